@@ -1,0 +1,38 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK = ihp-sg13g2
+
+JOBS ?= $(shell nproc)
+PYTHON311 ?= $(or $(shell command -v python3.11 2>/dev/null),$(wildcard /root/.pyenv/versions/3.11.7/bin/python3.11))
+VENV_STAMP = .venv/.installed
+
+.PHONY: .venv lib check accuracy clean
+
+# VENV
+.venv: $(VENV_STAMP)
+
+$(VENV_STAMP): pyproject.toml
+	@test -n "$(PYTHON311)" || { echo "error: no python3.11 on PATH and none at /root/.pyenv/versions/3.11.7/bin" >&2; exit 1; }
+	$(PYTHON311) -m venv .venv
+	.venv/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# MAIN JOB
+lib: .venv
+	.venv/bin/zirc lib --jobs $(JOBS)
+
+accuracy: .venv
+	.venv/bin/zirc accuracy
+
+# TESTS AND SIGN-OFF
+check: lib
+	.venv/bin/python -m pytest -q tests
+	signoff run signoff/zirc.toml
+	@echo
+	@echo "PENDING (signoff/pending)"
+	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending)"; fi
+	@echo
+	scripts/check_pending.sh signoff/pending
+
+clean:
+	rm -rf build .pytest_cache *.egg-info
+	find . -path ./.venv -prune -o -name __pycache__ -type d -prune -exec rm -rf {} +

@@ -1,0 +1,186 @@
+"""Charge-based equivalent-inverter stage.
+
+The output charge balance of Rossello and Segura,
+    Q_S(t) = (C_L + C_P) (VDD - x) + Q_M(t) + Q_O(t),
+is solved in its differential form with the full alpha-power currents of both
+devices, so the crossing cases before and after the end of the input ramp use
+one current expression, and the transition time includes the linear region.
+Coordinates are those of a falling output: the switching device turns on as
+its gate drive g rises from 0 to VDD over the full ramp duration tau, and x is
+the output measured from the rail that the switching device pulls to.
+"""
+from dataclasses import dataclass
+
+import numpy as np
+
+RAMP_STEPS = 300
+TAIL_STEPS = 900
+NEWTON = 4
+EXTEND = 5
+
+
+@dataclass(frozen=True)
+class Device:
+    """Alpha-power device of a given total effective width."""
+    vt0: float
+    alpha: float
+    b: float
+    k: float
+    m: float
+    lam: float
+    gamma: float
+    phi: float
+    width: float         # effective, ng * (Wfinger - dW)
+    length: float = 130e-9
+    vsb: float = 0.0
+    dibl: float = 0.0     # threshold drop per volt of VDS above dibl_ref
+    dibl_ref: float = 0.0
+
+    @property
+    def vt(self):
+        return self.vt0 + self.gamma * (np.sqrt(self.phi + self.vsb) - np.sqrt(self.phi))
+
+    def current(self, vgs, vds, scale=1.0):
+        """Drain current magnitude, odd in vds, zero below threshold."""
+        v = np.abs(vds)
+        drive = np.maximum(vgs - self.vt + self.dibl * (v - self.dibl_ref), 0.0)
+        id0 = scale * self.b * (self.width / self.length) * drive ** self.alpha
+        vd0 = np.maximum(self.k * drive ** self.m, 1e-6)
+        linear = (2.0 - v / vd0) * v / vd0
+        current = id0 * np.where(v < vd0, linear, 1.0 + self.lam * (v - vd0))
+        return np.sign(vds) * current
+
+
+@dataclass
+class Stage:
+    """One edge of one stage: switching and opposing devices, charges and calibration."""
+    switching: Device
+    opposing: Device
+    vdd: float
+    c_m: float            # gate-drain coupling, measured
+    drive: float = 1.0    # calibrated factor on the switching device's B
+    c_p: float = 0.0      # calibrated output parasitic
+    sc: float = 1.0       # calibrated short-circuit weight on the opposing device
+    curve_x: np.ndarray = None   # measured transfer curve, output in stage coordinates
+    curve_g: np.ndarray = None   # and the gate drive that holds it there
+
+
+def _rate(stage, g, slope, x, c_total, drive, sc, offsets):
+    vdd = stage.vdd
+    geff = g + np.interp(x, offsets[0], offsets[1])
+    i_s = stage.switching.current(geff, x, drive)
+    i_o = stage.opposing.current(vdd - geff, vdd - x, sc)
+    return (i_o - i_s + stage.c_m * slope) / c_total
+
+
+def static_drive(stage, x, drive=None, sc=None):
+    """Gate drive at which both devices carry equal current with the output at x."""
+    drive = stage.drive if drive is None else drive
+    sc = stage.sc if sc is None else sc
+    x = np.asarray(x, float)
+    low, high = np.zeros_like(x), np.full_like(x, stage.vdd)
+    for _ in range(50):
+        mid = 0.5 * (low + high)
+        net = stage.switching.current(mid, x, drive) - stage.opposing.current(stage.vdd - mid, stage.vdd - x, sc)
+        low, high = np.where(net < 0, mid, low), np.where(net < 0, high, mid)
+    return 0.5 * (low + high)
+
+
+def model_threshold(stage, drive=None, sc=None):
+    return float(static_drive(stage, stage.vdd / 2, drive, sc))
+
+
+def input_offsets(stage, drive=None, sc=None):
+    """Offset of the gate drive, per output level, that puts the model on the measured transfer curve.
+
+    At mid rail this is the threshold offset; over the rest of the curve it
+    anchors the slope, which the alpha-power saturation region alone makes too steep.
+    """
+    if stage.curve_x is None:
+        return np.array([0.0, stage.vdd]), np.zeros(2)
+    x = np.asarray(stage.curve_x)
+    return x, static_drive(stage, x, drive, sc) - np.asarray(stage.curve_g)
+
+
+def _integrate(stage, tau, load, drive, sc, c_p, offsets, t_end):
+    """BDF2 in two phases (ramp, tail), vectorised over points."""
+    vdd = stage.vdd
+    c_total = load + c_p + stage.c_m
+    n = tau.size
+    times = [np.zeros(n)]
+    waves = [np.full(n, vdd)]
+    x_prev, x = None, waves[0].copy()
+    phases = ((0.0, tau, RAMP_STEPS, vdd / tau), (tau, t_end, TAIL_STEPS, np.zeros(n)))
+    for start, stop, steps, slope in phases:
+        h = (stop - start) / steps
+        x_prev = None
+        for i in range(1, steps + 1):
+            t = start + i * h
+            g = np.minimum(vdd * t / tau, vdd)
+            guess = x if x_prev is None else 2 * x - x_prev
+            y = guess
+            for _ in range(NEWTON):
+                f = _rate(stage, g, slope, y, c_total, drive, sc, offsets)
+                df = (_rate(stage, g, slope, y + 1e-5, c_total, drive, sc, offsets) - f) / 1e-5
+                if x_prev is None:
+                    residual = y - x - h * f
+                    jacobian = 1 - h * df
+                else:
+                    residual = y - (4 * x - x_prev) / 3 - (2 / 3) * h * f
+                    jacobian = 1 - (2 / 3) * h * df
+                y = y - residual / jacobian
+            x_prev, x = x, y
+            times.append(t)
+            waves.append(x.copy())
+    return np.array(times), np.array(waves)
+
+
+def _falling_crossing(times, waves, level):
+    """First downward crossing per column, NaN where there is none."""
+    below = waves < level
+    first = np.argmax(below, axis=0)
+    found = below[first, np.arange(waves.shape[1])] & (first > 0)
+    index = np.where(found, first, 1)
+    cols = np.arange(waves.shape[1])
+    t0, t1 = times[index - 1, cols], times[index, cols]
+    v0, v1 = waves[index - 1, cols], waves[index, cols]
+    t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return np.where(found, t, np.nan)
+
+
+def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8):
+    """Delay (input 50% to output 50%), output 20-80% time and full output ramp duration.
+
+    tau is the full input ramp duration; tau and load broadcast over points,
+    the calibrated values are scalars.
+    """
+    tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)), np.atleast_1d(np.asarray(load, float)))
+    shape = tau.shape
+    tau, load = tau.ravel(), load.ravel()
+    drive = float(stage.drive if drive is None else drive)
+    sc = float(stage.sc if sc is None else sc)
+    c_p = float(stage.c_p if c_p is None else c_p)
+    offsets = input_offsets(stage, drive, sc)
+
+    vdd = stage.vdd
+    i_on = stage.switching.current(vdd + offsets[1].max(), vdd / 2, drive)
+    t_end = tau + 3.0 * (load + c_p + stage.c_m) * vdd / i_on + 0.25 * tau
+    delay = np.full(tau.size, np.nan)
+    slew = np.full(tau.size, np.nan)
+    todo = np.arange(tau.size)
+    for _ in range(EXTEND):
+        times, waves = _integrate(stage, tau[todo], load[todo], drive, sc, c_p, offsets, t_end[todo])
+        t50 = _falling_crossing(times, waves, 0.5 * vdd)
+        t_up = _falling_crossing(times, waves, upper * vdd)
+        t_low = _falling_crossing(times, waves, lower * vdd)
+        done = np.isfinite(t50) & np.isfinite(t_up) & np.isfinite(t_low)
+        delay[todo[done]] = t50[done] - tau[todo[done]] / 2
+        slew[todo[done]] = t_low[done] - t_up[done]
+        todo = todo[~done]
+        if todo.size == 0:
+            break
+        t_end[todo] *= 2
+    if todo.size:
+        raise RuntimeError(f"model output did not settle at {todo.size} points")
+    full = slew / (upper - lower)
+    return delay.reshape(shape), slew.reshape(shape), full.reshape(shape)

@@ -1,0 +1,127 @@
+import hashlib
+import importlib
+import multiprocessing
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zirc import kit
+from zirc.spice import cache as run_cache
+from zirc.spice.deck import content_key
+from zirc.spice.ngspice import NgSpice, SpiceError, library_path
+
+RUN_ROOT = kit.ROOT / "build" / "run"
+
+
+@dataclass
+class Job:
+    """One deck load with many points run on it through alterparam and reset."""
+    label: str
+    deck: str
+    points: list = field(default_factory=list)   # {"params": {}, "analysis": "tran ...", "measure": "mod:func", "args": {}}
+
+
+_ng = None
+_version = None
+
+
+def _init_worker(run_root, ids):
+    global _ng
+    folder = Path(run_root) / f"w{ids.get()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    _ng = NgSpice([str(path) for path in kit.osdi_files()])
+
+
+def _measure(name):
+    module, function = name.split(":")
+    return getattr(importlib.import_module(module), function)
+
+
+def _stop_time(analysis):
+    words = analysis.split()
+    if words[0].lower() != "tran":
+        return None
+    return float(words[2].lower().replace("p", "e-12").replace("n", "e-9").replace("u", "e-6"))
+
+
+def _run_job(job):
+    ng = _ng
+    ng.circuit(job.deck)
+    results = []
+    for point in job.points:
+        wall, cpu = time.perf_counter(), time.process_time()
+        ng.destroy_plots()
+        for name, value in point.get("params", {}).items():
+            ng.command(f"alterparam {name}={float(value):.10g}")
+        if point.get("params"):
+            ng.command("reset")
+        ng.command(point["analysis"])
+        log = ng.check(f"{job.label} {point.get('params')}")
+        stop = _stop_time(point["analysis"])
+        if stop is not None:
+            end = ng.vector("time")[-1]
+            if end < stop * (1 - 1e-6):
+                raise SpiceError(f"{job.label} {point.get('params')}: run stopped at {end:g} s of {stop:g} s")
+        result = _measure(point["measure"])(ng, **point.get("args", {}))
+        result["cpu_s"] = time.process_time() - cpu
+        result["wall_s"] = time.perf_counter() - wall
+        results.append(result)
+    return results
+
+
+def engine_version():
+    """Digest of the simulator library and the compiled device models it loads."""
+    global _version
+    if _version is None:
+        files = [library_path()] + [str(path) for path in kit.osdi_files()]
+        _version = "+".join(hashlib.sha256(Path(f).read_bytes()).hexdigest()[:16] for f in files)
+    return _version
+
+
+def run_jobs(jobs, workers=None, cache_path=None, progress=None, use_cache=True):
+    """Results per job and point, from the cache where the deck and point are unchanged."""
+    workers = workers or int(os.environ.get("ZIRC_JOBS", 0)) or os.cpu_count()
+    store = run_cache.Cache(cache_path or run_cache.DEFAULT) if use_cache else None
+    version = engine_version()
+    results = [[None] * len(job.points) for job in jobs]
+    keys = [[None] * len(job.points) for job in jobs]
+    todo = []
+    for j, job in enumerate(jobs):
+        deck_key = content_key(job.deck)
+        missing = []
+        for p, point in enumerate(job.points):
+            keys[j][p] = run_cache.key(deck_key, point, point["measure"], version)
+            hit = store.get(keys[j][p]) if store else None
+            if hit is None:
+                missing.append(p)
+            else:
+                results[j][p] = hit
+        if missing:
+            todo.append((j, missing, Job(job.label, job.deck, [job.points[p] for p in missing])))
+
+    total = sum(len(t[1]) for t in todo)
+    if progress:
+        progress.start(total)
+    if todo:
+        manager = multiprocessing.get_context("fork")
+        ids = manager.Queue()
+        for number in range(workers):
+            ids.put(number)
+        with ProcessPoolExecutor(min(workers, len(todo)), mp_context=manager,
+                                 initializer=_init_worker, initargs=(str(RUN_ROOT), ids)) as pool:
+            futures = {pool.submit(_run_job, job): (j, missing) for j, missing, job in todo}
+            for future in as_completed(futures):
+                j, missing = futures[future]
+                values = future.result()
+                for p, value in zip(missing, values):
+                    results[j][p] = value
+                    if store:
+                        store.put(keys[j][p], value)
+                if progress:
+                    progress.advance(len(missing))
+    if progress:
+        progress.stop()
+    return results
