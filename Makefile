@@ -26,12 +26,10 @@ accuracy: .venv
 # TESTS AND SIGN-OFF
 check: lib
 	.venv/bin/python -m pytest -q tests
-	signoff run signoff/zirc.toml
-	@echo
-	@echo "PENDING (signoff/pending)"
-	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending)"; fi
-	@echo
-	scripts/check_pending.sh signoff/pending
+	@status=0; signoff run signoff/zirc.toml || status=$$?; \
+	echo; echo "PENDING (signoff/pending)"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending)"; fi; echo; \
+	scripts/check_pending.sh signoff/pending && exit $$status
 
 clean:
 	rm -rf build .pytest_cache *.egg-info

@@ -57,7 +57,9 @@ def mos_library():
 
 
 def osdi_files():
-    return [kit_dir() / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi"]
+    # every compiled model that the kit's model files name, as signoff loads them
+    folder = kit_dir() / "libs.tech" / "ngspice" / "osdi"
+    return [folder / name for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
 
 
 def stdcell_dir():

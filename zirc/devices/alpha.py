@@ -26,6 +26,7 @@ class AlphaParams:
     dw: float
     phi: float = PHI
     polarity: int = 1   # +1 nMOS, -1 pMOS
+    smooth: float = 0.0  # width of the threshold knee (V); 0 gives the plain law
 
     def threshold(self, vsb=0.0):
         vsb = np.asarray(vsb, dtype=float)
@@ -35,7 +36,11 @@ class AlphaParams:
         return ng * (np.asarray(w_finger, dtype=float) - self.dw)
 
     def overdrive(self, vgs, vsb=0.0):
-        return np.maximum(np.asarray(vgs, dtype=float) - self.threshold(vsb), 0.0)
+        excess = np.asarray(vgs, dtype=float) - self.threshold(vsb)
+        if self.smooth <= 0:
+            return np.maximum(excess, 0.0)
+        # softplus knee, so the current and its slope are continuous through threshold
+        return self.smooth * np.logaddexp(0.0, excess / self.smooth)
 
     def vd0(self, vgs, vsb=0.0):
         return np.maximum(self.k * self.overdrive(vgs, vsb) ** self.m, VD0_FLOOR)
@@ -63,7 +68,7 @@ class AlphaParams:
     @classmethod
     def from_dict(cls, data):
         names = {f.name for f in fields(cls)}
-        missing = names - set(data) - {"phi", "polarity"}
+        missing = names - set(data) - {"phi", "polarity", "smooth"}
         if missing:
             raise KeyError(f"alpha-power parameters lack {', '.join(sorted(missing))}")
         values = {name: float(data[name]) for name in names if name in data}

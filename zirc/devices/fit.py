@@ -18,6 +18,7 @@ LOW_WEIGHT = 0.1
 HOLD_EVERY = 5          # every fifth bias point held back
 HOLD_AT = 2
 POWERS = (2, 4, 8, 12)
+KNEE_SLOPE = 1.5        # subthreshold slope factor n of the threshold knee, n kT/q
 PLAYBACK_CORNER = "typ_1p20V_25C"
 
 
@@ -97,14 +98,17 @@ def fit_sweep(sweep):
     scale = 0.01 * on[fitted]   # residuals in percent of the on-current
     args = (vgs[fitted], vds[fitted], bias[fitted], width[fitted])
 
+    smooth = knee(sweep.corner.temp)
+
     def model(values, vgs, vds, vsb, w_finger):
-        return params_of(values, device.polarity).current(vgs, vds, vsb, w_finger)
+        return params_of(values, device.polarity, smooth).current(vgs, vds, vsb, w_finger)
 
     def residual(params, power):
         error = weight * (model(params.valuesdict(), *args) - target) / scale
         return np.sign(error) * np.abs(error) ** (power / 2)
 
-    # start and bounds; b in uA / V^alpha and dW in um keep the steps even
+    # start and bounds
+    # b is fitted in uA / V^alpha and dW in um, so one finite-difference step suits every parameter.
     wide = np.argmax(device.fit_widths)
     start_b = sweep.on_current()[wide] / (device.fit_widths[wide] / LENGTH * (vdd - 0.35) ** 1.3 * (1 + 0.1 * vdd))
     params = lmfit.Parameters()
@@ -124,7 +128,7 @@ def fit_sweep(sweep):
         result = lmfit.minimize(residual, params, method="leastsq", kws={"power": power})
         params = result.params
         evaluations += result.nfev
-    fitted_params = params_of(params.valuesdict(), device.polarity)
+    fitted_params = params_of(params.valuesdict(), device.polarity, smooth)
 
     # errors above threshold
     model_current = fitted_params.current(vgs, vds, bias, width)
@@ -150,10 +154,14 @@ def fit_sweep(sweep):
     )
 
 
-def params_of(values, polarity):
+def knee(temp_c):
+    return KNEE_SLOPE * 8.617333e-5 * (temp_c + 273.15)
+
+
+def params_of(values, polarity, smooth=0.0):
     return AlphaParams(vt0=values["vt0"], alpha=values["alpha"], b=values["b"] * 1e-6, k=values["k"],
                        m=values["m"], lam=values["lam"], gamma=values["gamma"], dw=values["dw"] * 1e-6,
-                       polarity=polarity)
+                       polarity=polarity, smooth=smooth)
 
 
 def fit_sweeps(sweep_list, workers=None):

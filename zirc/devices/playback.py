@@ -10,7 +10,8 @@ FOLDER = kit.ROOT / "build" / "devices" / "playback"
 CELL = "sg13g2_inv_2"
 PORTS = "out in vdd vss"
 OVERDRIVE_FLOOR = 1e-6  # keeps pow() and its derivative finite below threshold (V)
-T0 = 20e-12
+T0 = 20e-12             # ramp start, t0 of cell_tran.sp
+EDGES = (True, False)   # rising input, falling input
 
 
 def subcircuit_name(device):
@@ -18,7 +19,7 @@ def subcircuit_name(device):
 
 
 def current_functions(device, params):
-    """ngspice .func lines of the alpha-power current in magnitudes; the last one is the current."""
+    """ngspice .func lines of the alpha-power current in magnitudes, the current itself last."""
     prefix = f"zirc_{device.name}"
     threshold = f"{params.vt0!r} + {params.gamma!r} * (sqrt(max({params.phi!r} + vsb, 0)) - {math.sqrt(params.phi)!r})"
     lines = [
@@ -31,7 +32,7 @@ def current_functions(device, params):
 
 
 def subcircuit(device, params):
-    """B-source device with the kit's instance parameters; no capacitance."""
+    """B-source device that takes the kit's instance parameters and has no capacitance."""
     function, definitions = current_functions(device, params)
     sign = "" if device.polarity > 0 else "-"
     gate, drain, body = (f"{sign}(v(g) - v(s))", f"{sign}(v(d) - v(s))", f"{sign}(v(s) - v(b))")
@@ -77,8 +78,8 @@ def compare(corner, params, loads=(10e-15, 50e-15, 200e-15), slew=100e-12, worke
     corner = as_corner(corner)
     netlist = write_netlist(corner.name, params)
 
-    jobs, keys = [], []
-    for rising_input in (True, False):
+    jobs = []
+    for rising_input in EDGES:
         points = [{"params": {"slew": slew, "load": load},
                    "analysis": "tran 0.5p 4n",
                    "measure": "zirc.spice.measure:edge",
@@ -88,11 +89,10 @@ def compare(corner, params, loads=(10e-15, 50e-15, 200e-15), slew=100e-12, worke
         transistors, played = _decks(corner, netlist, rising_input)
         label = f"{CELL} {corner.name} input {'rise' if rising_input else 'fall'}"
         jobs += [Job(f"{label} psp", transistors, points), Job(f"{label} playback", played, points)]
-        keys.append(rising_input)
     results = run_jobs(jobs, workers=workers)
 
     rows = []
-    for index, rising_input in enumerate(keys):
+    for index, rising_input in enumerate(EDGES):
         for load, psp, played in zip(loads, results[2 * index], results[2 * index + 1]):
             rows.append({
                 "output": "fall" if rising_input else "rise",

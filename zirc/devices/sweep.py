@@ -28,7 +28,7 @@ class Device:
         return self.fit_widths + (self.heldout_width,)
 
 
-# The pMOS sources are turned round, so both benches sweep positive magnitudes.
+# The pMOS sources are turned round to sweep positive magnitudes on both benches.
 DEVICES = {
     "nmos": Device("nmos", "sg13_lv_nmos", 1, (0.55e-6, 0.74e-6, 1.0e-6, 2.0e-6), 1.5e-6, "g s", "d s", "s b"),
     "pmos": Device("pmos", "sg13_lv_pmos", -1, (0.84e-6, 1.0e-6, 1.12e-6, 2.0e-6), 1.5e-6, "s g", "s d", "b s"),

@@ -24,22 +24,38 @@ def midpoint(low, high):
 
 
 class Sampler:
-    def __init__(self, model):
+    def __init__(self, model, batch=None):
         self.model = model
+        self.batch = batch
         self.values = {}
         self.size = None
+
+    def prefetch(self, points):
+        """Evaluate the points not yet known in one call of the batch model."""
+        missing = sorted({p for p in points if p not in self.values})
+        if self.batch is None or not missing:
+            return
+        results = self.batch(missing)
+        if len(results) != len(missing):
+            raise GridError(f"batch model gave {len(results)} results for {len(missing)} points")
+        for point, result in zip(missing, results):
+            self.values[point] = None
+            self._store(point, result)
+
+    def _store(self, key, result):
+        result = np.asarray(result, dtype=float).ravel()
+        where = f"model at slew {key[0]:g}, load {key[1]:g}"
+        if result.size == 0 or not np.isfinite(result).all():
+            raise GridError(f"{where} gave {result.tolist()}")
+        if self.size not in (None, result.size):
+            raise GridError(f"{where} gave {result.size} values, elsewhere {self.size}")
+        self.size = result.size
+        self.values[key] = result
 
     def __call__(self, slew, load):
         key = (slew, load)
         if key not in self.values:
-            result = np.asarray(self.model(slew, load), dtype=float).ravel()
-            where = f"model at slew {slew:g}, load {load:g}"
-            if result.size == 0 or not np.isfinite(result).all():
-                raise GridError(f"{where} gave {result.tolist()}")
-            if self.size not in (None, result.size):
-                raise GridError(f"{where} gave {result.size} values, elsewhere {self.size}")
-            self.size = result.size
-            self.values[key] = result
+            self._store(key, self.model(slew, load))
         return self.values[key]
 
 
@@ -63,12 +79,25 @@ def interval_error(sample, axis, other, which, i):
     return worst, point
 
 
-def refine(index_1, index_2, model, tolerance=TOLERANCE, limit=LIMIT):
+def needed(axes):
+    points = set()
+    for which in (0, 1):
+        axis, other = axes[which], axes[1 - which]
+        for low, high in zip(axis, axis[1:]):
+            for x in (low, midpoint(low, high), high):
+                if x is not None:
+                    points.update((x, y) if which == 0 else (y, x) for y in other)
+    return points
+
+
+def refine(index_1, index_2, model, tolerance=TOLERANCE, limit=LIMIT, batch=None):
+    """Refined axes; batch, if given, takes a list of (slew, load) and returns one result each."""
     axes = [check_axis(index_1, "index_1"), check_axis(index_2, "index_2")]
-    sample = Sampler(model)
+    sample = Sampler(model, batch)
     added = [0, 0]
 
     while True:
+        sample.prefetch(needed(axes))
         worst = None
         for which in (0, 1):
             if added[which] >= limit:

@@ -13,6 +13,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from zirc.devices.alpha import AlphaParams
+
 RAMP_STEPS = 300
 TAIL_STEPS = 900
 NEWTON = 4
@@ -21,34 +23,24 @@ EXTEND = 5
 
 @dataclass(frozen=True)
 class Device:
-    """Alpha-power device of a given total effective width."""
-    vt0: float
-    alpha: float
-    b: float
-    k: float
-    m: float
-    lam: float
-    gamma: float
-    phi: float
-    width: float         # effective, ng * (Wfinger - dW)
+    """Alpha-power device of the equivalent inverter."""
+    params: AlphaParams
+    w_finger: float
+    ng: float = 1.0
     length: float = 130e-9
     vsb: float = 0.0
-    dibl: float = 0.0     # threshold drop per volt of VDS above dibl_ref
-    dibl_ref: float = 0.0
-
-    @property
-    def vt(self):
-        return self.vt0 + self.gamma * (np.sqrt(self.phi + self.vsb) - np.sqrt(self.phi))
 
     def current(self, vgs, vds, scale=1.0):
         """Drain current magnitude, odd in vds, zero below threshold."""
-        v = np.abs(vds)
-        drive = np.maximum(vgs - self.vt + self.dibl * (v - self.dibl_ref), 0.0)
-        id0 = scale * self.b * (self.width / self.length) * drive ** self.alpha
-        vd0 = np.maximum(self.k * drive ** self.m, 1e-6)
-        linear = (2.0 - v / vd0) * v / vd0
-        current = id0 * np.where(v < vd0, linear, 1.0 + self.lam * (v - vd0))
-        return np.sign(vds) * current
+        return scale * self.params.current(vgs, vds, self.vsb, self.w_finger, self.ng, self.length)
+
+    def as_dict(self):
+        return {"params": self.params.as_dict(), "w_finger": self.w_finger, "ng": self.ng,
+                "length": self.length, "vsb": self.vsb}
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(AlphaParams.from_dict(data["params"]), data["w_finger"], data["ng"], data["length"], data["vsb"])
 
 
 @dataclass
@@ -64,10 +56,29 @@ class Stage:
     curve_x: np.ndarray = None   # measured transfer curve, output in stage coordinates
     curve_g: np.ndarray = None   # and the gate drive that holds it there
 
+    def as_dict(self):
+        return {"switching": self.switching.as_dict(), "opposing": self.opposing.as_dict(), "vdd": self.vdd,
+                "c_m": self.c_m, "drive": self.drive, "c_p": self.c_p, "sc": self.sc,
+                "curve_x": np.asarray(self.curve_x).tolist(), "curve_g": np.asarray(self.curve_g).tolist()}
+
+    @classmethod
+    def from_dict(cls, data):
+        return cls(Device.from_dict(data["switching"]), Device.from_dict(data["opposing"]), data["vdd"],
+                   data["c_m"], data["drive"], data["c_p"], data["sc"],
+                   np.asarray(data["curve_x"]), np.asarray(data["curve_g"]))
+
+
+def _taper(stage, g):
+    """1 over the gate drives of the measured curve, falling to 0 at either rail."""
+    if stage.curve_g is None:
+        return 1.0
+    low, high = float(np.min(stage.curve_g)), float(np.max(stage.curve_g))
+    return np.clip(np.minimum(g / low, (stage.vdd - g) / (stage.vdd - high)), 0.0, 1.0)
+
 
 def _rate(stage, g, slope, x, c_total, drive, sc, offsets):
     vdd = stage.vdd
-    geff = g + np.interp(x, offsets[0], offsets[1])
+    geff = g + np.interp(x, offsets[0], offsets[1]) * _taper(stage, g)
     i_s = stage.switching.current(geff, x, drive)
     i_o = stage.opposing.current(vdd - geff, vdd - x, sc)
     return (i_o - i_s + stage.c_m * slope) / c_total

@@ -3,6 +3,8 @@
 # slews 3, 5, 7 by loads 1, 4, 7, and slew 1 by loads 4, 7
 TRAINING = [(s, l) for s in (2, 4, 6) for l in (0, 3, 6)] + [(0, 3), (0, 6)]
 
+TRAINING_POINTS = [("grid", s, l) for s, l in TRAINING]
+
 # ("grid", slew index, load index) or ("mid", slew interval, load interval)
 CI_SAMPLE = [
     ("grid", 0, 0),      # fastest slew, smallest load

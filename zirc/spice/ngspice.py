@@ -115,8 +115,9 @@ class NgSpice:
 
     def check(self, what):
         out = self.take_output()
-        bad = [line for line in out if any(m.lower() in line.lower() for m in ERROR_MARKERS)
-               and "warning" not in line.lower()]
+        # a malformed element line is only warned about and then dropped
+        bad = [line for line in out if (any(m.lower() in line.lower() for m in ERROR_MARKERS)
+                                        and "warning" not in line.lower()) or "ignored" in line.lower()]
         if bad or self.exited:
             raise SpiceError(f"{what}: " + " | ".join(bad or out[-5:]))
         return out

@@ -40,11 +40,17 @@ def _measure(name):
     return getattr(importlib.import_module(module), function)
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
 def _stop_time(analysis):
     words = analysis.split()
     if words[0].lower() != "tran":
         return None
-    return float(words[2].lower().replace("p", "e-12").replace("n", "e-9").replace("u", "e-6"))
+    text = words[2].lower().rstrip("s")
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
 
 
 def _run_job(job):
@@ -115,7 +121,12 @@ def run_jobs(jobs, workers=None, cache_path=None, progress=None, use_cache=True)
             futures = {pool.submit(_run_job, job): (j, missing) for j, missing, job in todo}
             for future in as_completed(futures):
                 j, missing = futures[future]
-                values = future.result()
+                try:
+                    values = future.result()
+                except Exception:
+                    for other in futures:
+                        other.cancel()
+                    raise
                 for p, value in zip(missing, values):
                     results[j][p] = value
                     if store:

@@ -1,0 +1,51 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from zirc.devices.alpha import AlphaParams
+from zirc.model.inverter import Device, Stage, evaluate
+
+FF = 1e-15
+PS = 1e-12
+NMOS = AlphaParams(vt0=0.4, alpha=1.3, b=1e-4, k=0.5, m=0.5, lam=0.2, gamma=0.0, dw=0.0)
+PMOS = AlphaParams(vt0=0.4, alpha=1.3, b=5e-5, k=0.5, m=0.5, lam=0.2, gamma=0.0, dw=0.0, polarity=-1)
+
+
+@pytest.fixture
+def stage():
+    return Stage(Device(NMOS, 1e-6, 2), Device(PMOS, 1e-6, 2), vdd=1.2, c_m=2 * FF)
+
+
+def test_delay_and_slew_rise_with_load(stage):
+    delay, slew, _ = evaluate(stage, 50 * PS, np.array([1, 10, 100, 1000]) * FF)
+    assert np.all(np.diff(delay) > 0)
+    assert np.all(np.diff(slew) > 0)
+
+
+def test_double_drive_halves_large_load_delay(stage):
+    # fast input into 1 pF, so nearly all of the delay is the discharge itself
+    single, single_slew, _ = evaluate(stage, 10 * PS, 1000 * FF, drive=1.0)
+    double, double_slew, _ = evaluate(stage, 10 * PS, 1000 * FF, drive=2.0)
+    assert double[0] < single[0]
+    assert double[0] / single[0] == pytest.approx(0.5, abs=0.015)
+    assert double_slew[0] / single_slew[0] == pytest.approx(0.5, abs=0.015)
+
+
+def test_miller_charge(stage):
+    # A step input moves C_M by VDD and the output half swing moves it by VDD / 2, so
+    # C_M should cost what 3 C_M of plain load costs, not the C_M that a fixed load would.
+    coupled, _, _ = evaluate(stage, 1 * PS, 10 * FF)
+    bare = dataclasses.replace(stage, c_m=0.0)
+    uncoupled, _, _ = evaluate(bare, 1 * PS, 10 * FF)
+    equivalent, _, _ = evaluate(bare, 1 * PS, 16 * FF)
+    assert uncoupled[0] < coupled[0]
+    assert coupled[0] == pytest.approx(equivalent[0], rel=0.05)
+
+
+def test_output_held_above_mid_rail_raises(stage):
+    # a depletion pull-up that stays on with the input at VDD and outdrives the pull-down
+    held = dataclasses.replace(stage, switching=Device(NMOS, 1e-6, 1),
+                               opposing=Device(dataclasses.replace(PMOS, vt0=-0.5), 1e-6, 4))
+    with pytest.raises(RuntimeError, match="did not settle"):
+        evaluate(held, 50 * PS, 10 * FF)

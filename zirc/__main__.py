@@ -1,0 +1,5 @@
+import sys
+
+from zirc.cli import main
+
+sys.exit(main())

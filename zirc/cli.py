@@ -1,0 +1,132 @@
+import argparse
+import os
+import sys
+import time
+
+from rich.console import Console
+from rich.table import Table
+
+from zirc import kit
+
+console = Console(stderr=True, width=None if sys.stderr.isatty() else 180)
+
+
+def _corners(names):
+    return [kit.corner(n) for n in names] if names else kit.corners()
+
+
+def _cells(names):
+    return [kit.check_cell(n) for n in names] if names else list(ACTIVE_CELLS)
+
+
+# cells whose method is built; the rest stand in signoff/pending
+ACTIVE_CELLS = ("sg13g2_inv_2",)
+
+
+def cmd_devices(args):
+    from zirc.devices.fit import fit_all
+    with console.status("device sweeps and alpha-power fits"):
+        fits = fit_all(_corners(args.corner), args.jobs)
+    table = Table("corner", "nMOS held-out %", "pMOS held-out %", "result", title="device fits")
+    for corner, pair in fits.items():
+        n, p = pair["nmos"], pair["pmos"]
+        table.add_row(corner, f"{100 * n.heldout_error:.2f}", f"{100 * p.heldout_error:.2f}",
+                      "miss" if n.miss or p.miss else "pass")
+    console.print(table)
+    return 0
+
+
+def cmd_lib(args):
+    from zirc.devices import fit as device_fit
+    from zirc.model import library
+    from zirc.model.characterize import characterize
+    from zirc.model.exclusions import decide, write_misses
+
+    corners, cells = _corners(args.corner), _cells(args.cell)
+    start = time.time()
+    stale = [c for c in corners if not device_fit.path_of(c.name).is_file()] if not args.refit else corners
+    if stale:
+        with console.status(f"device fits at {len(stale)} corners"):
+            device_fit.fit_all(stale, args.jobs)
+    with console.status("characterisation") as status:
+        items, misses = characterize(corners, cells, args.jobs, progress=lambda text: status.update(text))
+    excluded = decide(items)
+    table = Table("corner", "arc", "edge", "drive", "C_P fF", "sc", "training", "sample", "in Liberty",
+                  title="driver model")
+    for item in items:
+        cal = item.calibration
+        table.add_row(item.corner.name, item.arc.name, item.edge, f"{cal['drive']:.3f}", f"{cal['c_p'] * 1e15:.2f}",
+                      f"{cal['sc']:.3f}", f"{cal['training_worst_ratio']:.2f}", f"{cal['sample_worst_ratio']:.2f}",
+                      "no" if item.arc.name in excluded.get(item.corner.name, ()) else "yes")
+    console.print(table)
+    with console.status("Liberty"):
+        for corner in corners:
+            if corner.name in misses:
+                continue
+            path = library.write(corner, cells, excluded.get(corner.name, set()))
+            console.print(f"{corner.name}: {path.relative_to(kit.ROOT) if path else 'no arc passed, no Liberty'}")
+    write_misses(items, misses)
+    for corner, text in misses.items():
+        console.print(f"[red]{corner}: {text}")
+    console.print(f"zirc lib: {len(corners)} corners, {len(cells)} cells in {time.time() - start:.0f} s")
+    return 0
+
+
+def cmd_bench(args):
+    from zirc.model.bench import heldout
+    return heldout(args.cell, args.jobs)
+
+
+def cmd_point(args):
+    from zirc.model.bench import point
+    return point(args.cell, kit.corner(args.corner), args.slew * 1e-9, args.load * 1e-12, args.jobs)
+
+
+def cmd_accuracy(args):
+    from zirc.model.bench import accuracy
+    return accuracy(_corners(args.corner), _cells(args.cell), args.jobs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="zirc", description="SG13G2 driver models, Liberty and nets")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("ZIRC_JOBS", 0)) or os.cpu_count())
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    devices = sub.add_parser("devices", help="DC sweeps and alpha-power fits")
+    devices.add_argument("--corner", action="append")
+    devices.set_defaults(run=cmd_devices)
+
+    lib = sub.add_parser("lib", help="characterise and write Liberty")
+    lib.add_argument("--corner", action="append")
+    lib.add_argument("--cell", action="append")
+    lib.add_argument("--refit", action="store_true", help="redo the device fits")
+    lib.set_defaults(run=cmd_lib)
+
+    bench = sub.add_parser("bench", help="benches that signoff runs")
+    bench_sub = bench.add_subparsers(dest="bench", required=True)
+    held = bench_sub.add_parser("heldout", help="model against ngspice on the CI sample")
+    held.add_argument("cell")
+    held.set_defaults(run=cmd_bench)
+
+    point = sub.add_parser("point", help="model against ngspice at one point of every arc-edge")
+    point.add_argument("cell")
+    point.add_argument("--corner", required=True)
+    point.add_argument("--slew", type=float, required=True, help="20-80% input slew, ns")
+    point.add_argument("--load", type=float, required=True, help="pF")
+    point.set_defaults(run=cmd_point)
+
+    accuracy = sub.add_parser("accuracy", help="every held-out point")
+    accuracy.add_argument("--corner", action="append")
+    accuracy.add_argument("--cell", action="append")
+    accuracy.set_defaults(run=cmd_accuracy)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (kit.KitError, FileNotFoundError) as error:
+        console.print(f"[red]zirc: {error}")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

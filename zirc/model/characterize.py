@@ -1,0 +1,197 @@
+import json
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from zirc import kit
+from zirc.devices import fit as device_fit
+from zirc.liberty.header import shipped_index
+from zirc.model import runs, sample
+from zirc.model.arcs import EDGES, arcs
+from zirc.model.calibrate import calibrate, ratio
+from zirc.model.inverter import Stage, evaluate
+from zirc.model.stage import build
+from zirc.spice.pool import run_jobs
+
+NS, PF = 1e-9, 1e-12
+MODEL_DIR = kit.ROOT / "build" / "model"
+
+
+@dataclass
+class ArcEdge:
+    corner: kit.Corner
+    arc: object
+    edge: str
+    stage: Stage = None
+    training: dict = field(default_factory=dict)
+    calibration: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)    # name -> list of point records
+
+    @property
+    def key(self):
+        return f"{self.arc.name}/{self.edge}"
+
+
+def grid(cell):
+    slews, loads = shipped_index(cell)
+    return np.asarray(slews) * NS, np.asarray(loads) * PF
+
+
+def points_of(cell, names):
+    slews, loads = grid(cell)
+    return [sample.coordinates(p, slews, loads) for p in names]
+
+
+def predict(stage, points):
+    """Model delay and slew, used only to size the ngspice runs."""
+    slews = np.array([s for s, _ in points])
+    loads = np.array([c for _, c in points])
+    delay, slew, _ = evaluate(stage, slews / 0.6, loads)
+    return [(s, c, abs(d), abs(o)) for s, c, d, o in zip(slews, loads, delay, slew)]
+
+
+def spice_points(items, names, workers, header=None, netlist=None, label=""):
+    """ngspice delay and slew at the named points of every arc-edge."""
+    jobs = []
+    for item in items:
+        points = points_of(item.arc.cell, names)
+        jobs.append(runs.tran_job(item.arc, item.corner, item.edge, predict(item.stage, points),
+                                  header, netlist, label))
+    results = run_jobs(jobs, workers)
+    out = []
+    for item, result in zip(items, results):
+        points = points_of(item.arc.cell, names)
+        out.append([{"point": list(name), "slew": s, "load": c, "spice_delay": r["delay"], "spice_slew": r["slew"]}
+                    for name, (s, c), r in zip(names, points, result)])
+    return out
+
+
+def compare(item, records):
+    """Model against ngspice on the records, each given its ratios."""
+    slews = np.array([r["slew"] for r in records])
+    loads = np.array([r["load"] for r in records])
+    delay, slew, _ = evaluate(item.stage, slews / 0.6, loads)
+    for record, d, s in zip(records, delay, slew):
+        record["model_delay"], record["model_slew"] = float(d), float(s)
+        record["delay_ratio"] = float(ratio(d, record["spice_delay"]))
+        record["slew_ratio"] = float(ratio(s, record["spice_slew"]))
+    return max(max(r["delay_ratio"], r["slew_ratio"]) for r in records)
+
+
+def _calibrate(task):
+    stage, records = task
+    tau = np.array([r["slew"] for r in records]) / 0.6
+    loads = np.array([r["load"] for r in records])
+    delay = np.array([r["spice_delay"] for r in records])
+    slew = np.array([r["spice_slew"] for r in records])
+    result = calibrate(stage, tau, loads, delay, slew)
+    return stage, result
+
+
+# MEASUREMENTS
+def measure(corners, cells, workers, fits):
+    """Transfer curves, coupling charges and input charges of every arc."""
+    jobs, keys = [], []
+    for corner in corners:
+        for cell in cells:
+            for arc in arcs(cell):
+                jobs.append(runs.vtc_job(arc, corner))
+                keys.append((corner.name, arc.name, "vtc"))
+                for rising in (True, False):
+                    jobs.append(runs.coupling_job(arc, corner, rising))
+                    keys.append((corner.name, arc.name, f"coupling_{'rise' if rising else 'fall'}"))
+                    jobs.append(runs.charge_job(arc, corner, rising))
+                    keys.append((corner.name, arc.name, f"charge_{'rise' if rising else 'fall'}"))
+    results = run_jobs(jobs, workers)
+    return {key: result[0] for key, result in zip(keys, results)}
+
+
+def stages(corners, cells, fits, measured):
+    items = []
+    for corner in corners:
+        for cell in cells:
+            for arc in arcs(cell):
+                vtc = measured[(corner.name, arc.name, "vtc")]
+                for edge in EDGES:
+                    rising_in = arc.input_rises(edge)
+                    charge = measured[(corner.name, arc.name, f"coupling_{'rise' if rising_in else 'fall'}")]["charge"]
+                    stage = build(arc, edge, fits[corner.name], corner.vdd, abs(charge) / corner.vdd,
+                                  vtc["vin"], vtc["vout"])
+                    items.append(ArcEdge(corner, arc, edge, stage))
+    return items
+
+
+def characterize(corners, cells, workers=None, progress=None):
+    workers = workers or os.cpu_count()
+    fits, misses = {}, {}
+    for corner in corners:
+        try:
+            fits[corner.name] = device_fit.load(corner.name)
+        except device_fit.DeviceMiss as miss:
+            misses[corner.name] = str(miss)
+    live = [c for c in corners if c.name in fits]
+
+    say = progress or (lambda text: None)
+    say("transfer curves and charges")
+    measured = measure(live, cells, workers, fits)
+    items = stages(live, cells, fits, measured)
+
+    say("training transients")
+    for item, records in zip(items, spice_points(items, sample.TRAINING_POINTS, workers, label="training")):
+        item.checks["training"] = records
+
+    say("calibration")
+    with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
+        done = list(pool.map(_calibrate, [(item.stage, item.checks["training"]) for item in items]))
+    for item, (stage, result) in zip(items, done):
+        item.stage, item.calibration = stage, result
+        compare(item, item.checks["training"])
+
+    say("held-out sample")
+    for item, records in zip(items, spice_points(items, sample.CI_SAMPLE, workers, label="sample")):
+        item.checks["sample"] = records
+        item.calibration["sample_worst_ratio"] = compare(item, records)
+
+    for corner in live:
+        save(corner, [i for i in items if i.corner.name == corner.name], measured, cells)
+    return items, misses
+
+
+# RECORDS
+def path_of(corner_name, cell):
+    return MODEL_DIR / corner_name / f"{cell}.json"
+
+
+def save(corner, items, measured, cells):
+    for cell in cells:
+        record = {"corner": corner.name, "cell": cell, "arcs": {}, "pins": {}}
+        for arc in arcs(cell):
+            charges = {edge: abs(measured[(corner.name, arc.name, f"charge_{edge}")]["charge"]) / corner.vdd
+                       for edge in ("rise", "fall")}
+            record["pins"].setdefault(arc.pin, charges)
+            entry = {"pin": arc.pin, "output": arc.output, "sides": [list(s) for s in arc.sides],
+                     "sense": arc.sense, "edges": {}}
+            for item in items:
+                if item.arc == arc:
+                    entry["edges"][item.edge] = {"stage": item.stage.as_dict(), "calibration": item.calibration,
+                                                 "checks": item.checks}
+            record["arcs"][arc.name] = entry
+        path = path_of(corner.name, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(".partial")
+        partial.write_text(json.dumps(record, indent=1))
+        partial.replace(path)
+
+
+def load(corner_name, cell):
+    path = path_of(corner_name, cell)
+    if not path.is_file():
+        raise FileNotFoundError(f"no model of {cell} at {corner_name}: {path} is missing (run `make lib`)")
+    record = json.loads(path.read_text())
+    for entry in record["arcs"].values():
+        for edge in entry["edges"].values():
+            edge["stage"] = Stage.from_dict(edge["stage"])
+    return record

@@ -1,0 +1,50 @@
+import json
+
+from zirc import kit
+
+PENDING = kit.ROOT / "signoff" / "pending"
+MISSES = kit.ROOT / "build" / "model" / "misses.json"
+
+
+def arc_key(arc_name, corner_name):
+    return f"arc:{arc_name}/{corner_name}"
+
+
+def cell_key(cell, corner_name):
+    return f"zirc:liberty:{cell}/{corner_name}/present"
+
+
+def decide(items):
+    """Arcs left out of each corner's Liberty: any edge past the bound on the held-out sample."""
+    excluded = {}
+    for item in items:
+        if item.calibration["sample_worst_ratio"] > 1.0:
+            excluded.setdefault(item.corner.name, set()).add(item.arc.name)
+    return excluded
+
+
+def pending_keys(path=PENDING):
+    if not path.is_file():
+        return set()
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def write_misses(items, device_misses):
+    """Every miss with its measured error, and whether signoff/pending lists it."""
+    known = pending_keys()
+    rows = []
+    for item in items:
+        worst = item.calibration["sample_worst_ratio"]
+        if worst > 1.0:
+            key = arc_key(item.arc.name, item.corner.name)
+            rows.append({"key": key, "edge": item.edge, "worst_ratio": worst, "listed": key in known})
+    for corner, text in device_misses.items():
+        key = f"zirc:liberty:{corner}/present"
+        rows.append({"key": key, "reason": text, "listed": key in known})
+    MISSES.parent.mkdir(parents=True, exist_ok=True)
+    MISSES.write_text(json.dumps(rows, indent=1))
+    return rows
