@@ -29,7 +29,7 @@ check: lib
 	@status=0; signoff run signoff/zirc.toml || status=$$?; \
 	echo; echo "PENDING (signoff/pending)"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending)"; fi; echo; \
-	scripts/check_pending.sh signoff/pending && exit $$status
+	scripts/check_pending.sh signoff/pending && .venv/bin/zirc misses && exit $$status
 
 clean:
 	rm -rf build .pytest_cache *.egg-info

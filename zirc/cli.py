@@ -4,11 +4,42 @@ import sys
 import time
 
 from rich.console import Console
+from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
 from rich.table import Table
 
 from zirc import kit
 
 console = Console(stderr=True, width=None if sys.stderr.isatty() else 180)
+
+
+class Bar:
+    """Progress of ngspice points, one bar a phase."""
+
+    def __init__(self):
+        self.progress = Progress(TextColumn("{task.description:<28}"), BarColumn(), MofNCompleteColumn(),
+                                 TimeElapsedColumn(), console=console)
+        self.task = None
+        self.text = ""
+
+    def __enter__(self):
+        self.progress.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.progress.stop()
+
+    def phase(self, text):
+        self.text = text
+        return self
+
+    def start(self, total):
+        self.task = self.progress.add_task(self.text, total=total)
+
+    def advance(self, count):
+        self.progress.advance(self.task, count)
+
+    def stop(self):
+        self.progress.update(self.task, completed=self.progress.tasks[self.task].total)
 
 
 def _corners(names):
@@ -48,8 +79,8 @@ def cmd_lib(args):
     if stale:
         with console.status(f"device fits at {len(stale)} corners"):
             device_fit.fit_all(stale, args.jobs)
-    with console.status("characterisation") as status:
-        items, misses = characterize(corners, cells, args.jobs, progress=lambda text: status.update(text))
+    with Bar() as bar:
+        items, misses = characterize(corners, cells, args.jobs, progress=bar)
     excluded = decide(items)
     table = Table("corner", "arc", "edge", "drive", "C_P fF", "sc", "training", "sample", "in Liberty",
                   title="driver model")
@@ -80,6 +111,21 @@ def cmd_bench(args):
 def cmd_point(args):
     from zirc.model.bench import point
     return point(args.cell, kit.corner(args.corner), args.slew * 1e-9, args.load * 1e-12, args.jobs)
+
+
+def cmd_misses(args):
+    import json
+    from zirc.model.exclusions import MISSES
+    if not MISSES.is_file():
+        console.print(f"[red]zirc: {MISSES} is missing (run `make lib`)")
+        return 2
+    rows = json.loads(MISSES.read_text())
+    for row in rows:
+        console.print(f"{row['key']}: {row.get('worst_ratio', row.get('reason'))} "
+                      f"{'listed' if row['listed'] else '[red]not in signoff/pending'}")
+    unlisted = [row for row in rows if not row["listed"]]
+    console.print(f"{len(rows)} left out, {len(unlisted)} not listed in signoff/pending")
+    return 1 if unlisted else 0
 
 
 def cmd_accuracy(args):
@@ -114,6 +160,9 @@ def main(argv=None):
     point.add_argument("--slew", type=float, required=True, help="20-80% input slew, ns")
     point.add_argument("--load", type=float, required=True, help="pF")
     point.set_defaults(run=cmd_point)
+
+    misses = sub.add_parser("misses", help="arcs and corners left out, each needing its pending row")
+    misses.set_defaults(run=cmd_misses)
 
     accuracy = sub.add_parser("accuracy", help="every held-out point")
     accuracy.add_argument("--corner", action="append")

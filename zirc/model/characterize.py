@@ -53,14 +53,14 @@ def predict(stage, points):
     return [(s, c, abs(d), abs(o)) for s, c, d, o in zip(slews, loads, delay, slew)]
 
 
-def spice_points(items, names, workers, header=None, netlist=None, label=""):
+def spice_points(items, names, workers, header=None, netlist=None, label="", progress=None):
     """ngspice delay and slew at the named points of every arc-edge."""
     jobs = []
     for item in items:
         points = points_of(item.arc.cell, names)
         jobs.append(runs.tran_job(item.arc, item.corner, item.edge, predict(item.stage, points),
                                   header, netlist, label))
-    results = run_jobs(jobs, workers)
+    results = run_jobs(jobs, workers, progress=progress)
     out = []
     for item, result in zip(items, results):
         points = points_of(item.arc.cell, names)
@@ -92,7 +92,7 @@ def _calibrate(task):
 
 
 # MEASUREMENTS
-def measure(corners, cells, workers, fits):
+def measure(corners, cells, workers, fits, progress=None):
     """Transfer curves, coupling charges and input charges of every arc."""
     jobs, keys = [], []
     for corner in corners:
@@ -105,7 +105,7 @@ def measure(corners, cells, workers, fits):
                     keys.append((corner.name, arc.name, f"coupling_{'rise' if rising else 'fall'}"))
                     jobs.append(runs.charge_job(arc, corner, rising))
                     keys.append((corner.name, arc.name, f"charge_{'rise' if rising else 'fall'}"))
-    results = run_jobs(jobs, workers)
+    results = run_jobs(jobs, workers, progress=progress)
     return {key: result[0] for key, result in zip(keys, results)}
 
 
@@ -125,6 +125,7 @@ def stages(corners, cells, fits, measured):
 
 
 def characterize(corners, cells, workers=None, progress=None):
+    """progress, if given, has start(total, text), advance(count) and stop()."""
     workers = workers or os.cpu_count()
     fits, misses = {}, {}
     for corner in corners:
@@ -134,24 +135,23 @@ def characterize(corners, cells, workers=None, progress=None):
             misses[corner.name] = str(miss)
     live = [c for c in corners if c.name in fits]
 
-    say = progress or (lambda text: None)
-    say("transfer curves and charges")
-    measured = measure(live, cells, workers, fits)
+    bar = progress.phase if progress else (lambda text: None)
+    measured = measure(live, cells, workers, fits, bar("transfer curves and charges"))
     items = stages(live, cells, fits, measured)
 
-    say("training transients")
-    for item, records in zip(items, spice_points(items, sample.TRAINING_POINTS, workers, label="training")):
+    training = spice_points(items, sample.TRAINING_POINTS, workers, label="training",
+                            progress=bar("training transients"))
+    for item, records in zip(items, training):
         item.checks["training"] = records
 
-    say("calibration")
     with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
         done = list(pool.map(_calibrate, [(item.stage, item.checks["training"]) for item in items]))
     for item, (stage, result) in zip(items, done):
         item.stage, item.calibration = stage, result
         compare(item, item.checks["training"])
 
-    say("held-out sample")
-    for item, records in zip(items, spice_points(items, sample.CI_SAMPLE, workers, label="sample")):
+    held = spice_points(items, sample.CI_SAMPLE, workers, label="sample", progress=bar("held-out sample"))
+    for item, records in zip(items, held):
         item.checks["sample"] = records
         item.calibration["sample_worst_ratio"] = compare(item, records)
 

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from zirc.devices.alpha import AlphaParams
+from zirc.model import kernel
 
 RAMP_STEPS = 300
 TAIL_STEPS = 900
@@ -68,22 +69,6 @@ class Stage:
                    np.asarray(data["curve_x"]), np.asarray(data["curve_g"]))
 
 
-def _taper(stage, g):
-    """1 over the gate drives of the measured curve, falling to 0 at either rail."""
-    if stage.curve_g is None:
-        return 1.0
-    low, high = float(np.min(stage.curve_g)), float(np.max(stage.curve_g))
-    return np.clip(np.minimum(g / low, (stage.vdd - g) / (stage.vdd - high)), 0.0, 1.0)
-
-
-def _rate(stage, g, slope, x, c_total, drive, sc, offsets):
-    vdd = stage.vdd
-    geff = g + np.interp(x, offsets[0], offsets[1]) * _taper(stage, g)
-    i_s = stage.switching.current(geff, x, drive)
-    i_o = stage.opposing.current(vdd - geff, vdd - x, sc)
-    return (i_o - i_s + stage.c_m * slope) / c_total
-
-
 def static_drive(stage, x, drive=None, sc=None):
     """Gate drive at which both devices carry equal current with the output at x."""
     drive = stage.drive if drive is None else drive
@@ -113,52 +98,6 @@ def input_offsets(stage, drive=None, sc=None):
     return x, static_drive(stage, x, drive, sc) - np.asarray(stage.curve_g)
 
 
-def _integrate(stage, tau, load, drive, sc, c_p, offsets, t_end):
-    """BDF2 in two phases (ramp, tail), vectorised over points."""
-    vdd = stage.vdd
-    c_total = load + c_p + stage.c_m
-    n = tau.size
-    times = [np.zeros(n)]
-    waves = [np.full(n, vdd)]
-    x_prev, x = None, waves[0].copy()
-    phases = ((0.0, tau, RAMP_STEPS, vdd / tau), (tau, t_end, TAIL_STEPS, np.zeros(n)))
-    for start, stop, steps, slope in phases:
-        h = (stop - start) / steps
-        x_prev = None
-        for i in range(1, steps + 1):
-            t = start + i * h
-            g = np.minimum(vdd * t / tau, vdd)
-            guess = x if x_prev is None else 2 * x - x_prev
-            y = guess
-            for _ in range(NEWTON):
-                f = _rate(stage, g, slope, y, c_total, drive, sc, offsets)
-                df = (_rate(stage, g, slope, y + 1e-5, c_total, drive, sc, offsets) - f) / 1e-5
-                if x_prev is None:
-                    residual = y - x - h * f
-                    jacobian = 1 - h * df
-                else:
-                    residual = y - (4 * x - x_prev) / 3 - (2 / 3) * h * f
-                    jacobian = 1 - (2 / 3) * h * df
-                y = y - residual / jacobian
-            x_prev, x = x, y
-            times.append(t)
-            waves.append(x.copy())
-    return np.array(times), np.array(waves)
-
-
-def _falling_crossing(times, waves, level):
-    """First downward crossing per column, NaN where there is none."""
-    below = waves < level
-    first = np.argmax(below, axis=0)
-    found = below[first, np.arange(waves.shape[1])] & (first > 0)
-    index = np.where(found, first, 1)
-    cols = np.arange(waves.shape[1])
-    t0, t1 = times[index - 1, cols], times[index, cols]
-    v0, v1 = waves[index - 1, cols], waves[index, cols]
-    t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return np.where(found, t, np.nan)
-
-
 def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8):
     """Delay (input 50% to output 50%), output 20-80% time and full output ramp duration.
 
@@ -176,14 +115,19 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     vdd = stage.vdd
     i_on = stage.switching.current(vdd + offsets[1].max(), vdd / 2, drive)
     t_end = tau + 3.0 * (load + c_p + stage.c_m) * vdd / i_on + 0.25 * tau
+    c_total = load + c_p + stage.c_m
+    switching, opposing = kernel.device_vector(stage.switching, drive), kernel.device_vector(stage.opposing, sc)
+    low, high = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) if stage.curve_g is not None \
+        else (1e-9, vdd - 1e-9)
+    levels = np.array([0.5, upper, lower]) * vdd
     delay = np.full(tau.size, np.nan)
     slew = np.full(tau.size, np.nan)
     todo = np.arange(tau.size)
     for _ in range(EXTEND):
-        times, waves = _integrate(stage, tau[todo], load[todo], drive, sc, c_p, offsets, t_end[todo])
-        t50 = _falling_crossing(times, waves, 0.5 * vdd)
-        t_up = _falling_crossing(times, waves, upper * vdd)
-        t_low = _falling_crossing(times, waves, lower * vdd)
+        crossings = kernel.integrate(switching, opposing, vdd, stage.c_m, c_total[todo], tau[todo], t_end[todo],
+                                     np.asarray(offsets[0], float), np.asarray(offsets[1], float), low, high,
+                                     levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
+        t50, t_up, t_low = crossings[:, 0], crossings[:, 1], crossings[:, 2]
         done = np.isfinite(t50) & np.isfinite(t_up) & np.isfinite(t_low)
         delay[todo[done]] = t50[done] - tau[todo[done]] / 2
         slew[todo[done]] = t_low[done] - t_up[done]
