@@ -18,7 +18,7 @@ $(VENV_STAMP): pyproject.toml
 
 # MAIN JOB
 lib: .venv
-	.venv/bin/zirc lib --jobs $(JOBS)
+	.venv/bin/zirc --jobs $(JOBS) lib
 
 accuracy: .venv
 	.venv/bin/zirc accuracy
