@@ -98,10 +98,8 @@ def fit_sweep(sweep):
     scale = 0.01 * on[fitted]   # residuals in percent of the on-current
     args = (vgs[fitted], vds[fitted], bias[fitted], width[fitted])
 
-    smooth = knee(sweep.corner.temp)
-
     def model(values, vgs, vds, vsb, w_finger):
-        return params_of(values, device.polarity, smooth).current(vgs, vds, vsb, w_finger)
+        return params_of(values, device.polarity).current(vgs, vds, vsb, w_finger)
 
     def residual(params, power):
         error = weight * (model(params.valuesdict(), *args) - target) / scale
@@ -120,6 +118,8 @@ def fit_sweep(sweep):
     params.add("lam", 0.1, min=0.0, max=2.0)
     params.add("gamma", 0.2, min=0.0, max=1.5)
     params.add("dw", 0.0, min=-0.3, max=0.3)
+    params.add("eta", 0.02, min=0.0, max=0.3)
+    params.add("smooth", knee(sweep.corner.temp), min=0.01, max=0.2)
 
     # Least squares first, then Lp norms that lean towards the worst point,
     # because the limit is set on the worst held-out error.
@@ -128,7 +128,7 @@ def fit_sweep(sweep):
         result = lmfit.minimize(residual, params, method="leastsq", kws={"power": power})
         params = result.params
         evaluations += result.nfev
-    fitted_params = params_of(params.valuesdict(), device.polarity, smooth)
+    fitted_params = params_of(params.valuesdict(), device.polarity)
 
     # errors above threshold
     model_current = fitted_params.current(vgs, vds, bias, width)
@@ -158,10 +158,10 @@ def knee(temp_c):
     return KNEE_SLOPE * 8.617333e-5 * (temp_c + 273.15)
 
 
-def params_of(values, polarity, smooth=0.0):
+def params_of(values, polarity):
     return AlphaParams(vt0=values["vt0"], alpha=values["alpha"], b=values["b"] * 1e-6, k=values["k"],
                        m=values["m"], lam=values["lam"], gamma=values["gamma"], dw=values["dw"] * 1e-6,
-                       polarity=polarity, smooth=smooth)
+                       polarity=polarity, smooth=values["smooth"], eta=values["eta"])
 
 
 def fit_sweeps(sweep_list, workers=None):

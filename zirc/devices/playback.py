@@ -21,11 +21,18 @@ def subcircuit_name(device):
 def current_functions(device, params):
     """ngspice .func lines of the alpha-power current in magnitudes, the current itself last."""
     prefix = f"zirc_{device.name}"
-    threshold = f"{params.vt0!r} + {params.gamma!r} * (sqrt(max({params.phi!r} + vsb, 0)) - {math.sqrt(params.phi)!r})"
+    threshold = (f"{params.vt0!r} + {params.gamma!r} * (sqrt(max({params.phi!r} + vsb, 0)) - {math.sqrt(params.phi)!r})"
+                 f" - {params.eta!r} * vds")
+    if params.smooth > 0:
+        knee = params.smooth
+        excess = f"(vgs - ({threshold})) / {knee!r}"
+        overdrive = f"max({knee!r} * (max({excess}, 0) + ln(1 + exp(-abs({excess})))), {OVERDRIVE_FLOOR!r})"
+    else:
+        overdrive = f"max(vgs - ({threshold}), {OVERDRIVE_FLOOR!r})"
     lines = [
-        f".func {prefix}_vov(vgs, vsb) {{max(vgs - ({threshold}), {OVERDRIVE_FLOOR!r})}}",
-        f".func {prefix}_x(vgs, vds, vsb) {{min(vds / ({params.k!r} * pow({prefix}_vov(vgs, vsb), {params.m!r})), 1)}}",
-        f".func {prefix}_id(vgs, vds, vsb, scale) {{{params.b!r} * scale * pow({prefix}_vov(vgs, vsb), {params.alpha!r})"
+        f".func {prefix}_vov(vgs, vds, vsb) {{{overdrive}}}",
+        f".func {prefix}_x(vgs, vds, vsb) {{min(vds / ({params.k!r} * pow({prefix}_vov(vgs, vds, vsb), {params.m!r})), 1)}}",
+        f".func {prefix}_id(vgs, vds, vsb, scale) {{{params.b!r} * scale * pow({prefix}_vov(vgs, vds, vsb), {params.alpha!r})"
         f" * (1 + {params.lam!r} * vds) * (2 - {prefix}_x(vgs, vds, vsb)) * {prefix}_x(vgs, vds, vsb)}}",
     ]
     return f"{prefix}_id", lines

@@ -34,6 +34,8 @@ def _parameter_rows(nmos, pmos):
         ("lambda", "1/V", lambda f: f"{f.params.lam:.4f}"),
         ("gamma", "V^0.5", lambda f: f"{f.params.gamma:.4f}"),
         ("dW", "nm", lambda f: f"{f.params.dw * 1e9:.1f}"),
+        ("eta (VT drop per volt of VDS)", "", lambda f: f"{f.params.eta:.4f}"),
+        ("knee width", "mV", lambda f: f"{f.params.smooth * 1e3:.1f}"),
         ("on-current, 1 um finger", "uA", lambda f: f"{_on_current(f, 1e-6) * 1e6:.1f}"),
         ("worst error, fitted points", "%", lambda f: _percent(f.fit_error)),
         ("rms error, fitted points", "%", lambda f: _percent(f.rms_error)),
@@ -61,6 +63,12 @@ def render(fits, limit, playback=None):
         f"The nMOS is fitted at finger widths {_listing(nmos.fit_widths, 1e6)} um "
         f"and the pMOS at {_listing(pmos.fit_widths, 1e6)} um. pMOS voltages and currents are magnitudes, and the "
         f"body-effect potential phi is held at {PHI:g} V.",
+        "",
+        "Two terms are added to the plain law, and both are fitted with the rest. The threshold drops by eta "
+        "per volt of VDS (drain-induced barrier lowering), and the overdrive VGS - VT passes through a softplus "
+        "knee of fitted width instead of a hard corner at threshold. Without them the fit overstated the "
+        "current at moderate overdrive, where a slow input switches a gate, and the driver model missed its "
+        "held-out bound at slow_1p08V_m40C (worst ratio 1.22 in `make accuracy`, with the plain law).",
         "",
         f"The {_listing([nmos.heldout_width], 1e6)} um width and one bias point in five are held back. The held-out "
         "error is the worst |ID_fit - ID_spice| over those points with VGS above the fitted VT, as a fraction of "

@@ -89,7 +89,9 @@ def accuracy(corners, cells, workers):
                              max(slew), worst))
     lines = ["Made by `make accuracy` (zirc accuracy): the model against fresh ngspice runs at every held-out",
              "point, the 38 grid points outside the training set and the 36 geometric midpoints.",
-             "A ratio is the error over the specification's bound (5% or 2 ps), so 1.0 is on the bound.", "",
+             "A ratio is the error over the specification's bound (5% or 2 ps), so 1.0 is on the bound.",
+             "No calibration uses these points, but they were read when the device law gained its threshold knee",
+             "and DIBL terms (reports/devices.md), so they are not blind to that choice.", "",
              "| corner | arc/edge | points | delay median | delay worst | slew median | slew worst | worst |",
              "|---|---|---|---|---|---|---|---|"]
     lines += [f"| {c} | {k} | {n} | {dm:.2f} | {dw:.2f} | {sm:.2f} | {sw:.2f} | {w:.2f} |"

@@ -12,7 +12,7 @@ def device_vector(device, scale):
     p = device.params
     width = device.ng * (device.w_finger - p.dw)
     return np.array([p.vt0, p.gamma, p.phi, device.vsb, p.alpha, scale * p.b * width / device.length,
-                     p.k, p.m, p.lam, p.smooth], dtype=np.float64)
+                     p.k, p.m, p.lam, p.smooth, p.eta], dtype=np.float64)
 
 
 @njit(cache=True)
@@ -21,7 +21,7 @@ def _current(d, vgs, vds):
     gate = vgs - vds if reverse else vgs
     body = d[3] + vds if reverse else d[3]
     span = abs(vds)
-    vt = d[0] + d[1] * (math.sqrt(max(d[2] + body, 0.0)) - math.sqrt(d[2]))
+    vt = d[0] + d[1] * (math.sqrt(max(d[2] + body, 0.0)) - math.sqrt(d[2])) - d[10] * span
     excess = gate - vt
     if d[9] > 0.0:
         z = excess / d[9]
