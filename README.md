@@ -1,6 +1,8 @@
 # Zirc
 
-Zirc characterises six IHP SG13G2 standard-cell drivers with a charge-based analytical driver model. The model is fitted to the kit's low-voltage MOS devices and calibrated against ngspice transients of the cells' own netlists. From it we write NLDM Liberty for nine corners, reduced SPEF and SDF. Every figure is compared with ngspice on points that the fit never saw, and the views are read back by OpenSTA and Yosys.
+Zirc characterises IHP SG13G2 standard-cell drivers with a charge-based driver model. The model is fitted to the kit's low-voltage MOS devices and calibrated against ngspice transients of the cells' own netlists, and the Liberty tables come from the model. Each written arc is compared with ngspice on points that the calibration never saw, and the Liberty files are read back by OpenSTA and Yosys.
+
+Today the method runs on `sg13g2_inv_2` at all nine corners. The other five drivers, the RC nets, SPEF, SDF and timed paths are planned in the same way and stand in `signoff/pending` until they are built. The model is described in `doc/model.rst`, and the held-out results are in `reports/accuracy/heldout.md`.
 
 ## Prerequisites
 
