@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before design work (R1 to R10), and a second reading
-of the plan and the specification raised four more cases (S1 to S4). The table
+The design review of the plan holds findings R1 to R10, and a second reading of
+the plan and the specification raised four more cases (S1 to S4). The table
 keeps each finding with its failing case, its severity, what was done, and the
 test or run that covers it. Where the part is not built yet, the row says so and
 the rule stands in ``signoff/pending``.

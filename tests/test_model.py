@@ -322,3 +322,25 @@ def test_missing_record_names_make_lib(tmp_path, monkeypatch):
     monkeypatch.setattr(characterize, "MODEL_DIR", tmp_path)
     with pytest.raises(FileNotFoundError, match="make lib"):
         characterize.load(CORNER, CELL)
+
+
+# COUPLING CAPACITANCE
+def overlap(model):
+    """Gate-drain overlap length and overlap oxide thickness of a PSP model card, pre_layout = 1."""
+    text = (kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib").read_text()
+    card = re.search(rf"^\.model\s+{model}\s.*?(?=^\.model|\Z)", text, re.M | re.S | re.I).group(0)
+    length = float(re.search(r"\blov\s*=\s*'([-+0-9.eE]+)", card, re.I).group(1))
+    thickness = float(re.search(r"\btoxovo\s*=\s*'([-+0-9.eE]+)", card, re.I).group(1))
+    return length, thickness
+
+
+def test_coupling_against_overlap(stages):
+    hand = 0.0
+    for device in read_cell(CELL).devices:
+        length, thickness = overlap(MODEL_CARDS[device.model])
+        _, permittivity = oxide(MODEL_CARDS[device.model])
+        hand += permittivity * EPSILON_0 / thickness * length * device.w
+
+    # overlap alone, 1.66 fF; fringe and the drain end of the channel add to the measured charge
+    for edge, stage in stages.items():
+        assert 0.8 < stage.c_m / hand < 1.6, (edge, stage.c_m, hand)

@@ -1,14 +1,3 @@
-"""Charge-based equivalent-inverter stage.
-
-The output charge balance of Rossello and Segura,
-    Q_S(t) = (C_L + C_P) (VDD - x) + Q_M(t) + Q_O(t),
-is solved in its differential form with the full alpha-power currents of both
-devices, so the crossing cases before and after the end of the input ramp use
-one current expression, and the transition time includes the linear region.
-Coordinates are those of a falling output: the switching device turns on as
-its gate drive g rises from 0 to VDD over the full ramp duration tau, and x is
-the output measured from the rail that the switching device pulls to.
-"""
 from dataclasses import dataclass
 
 import numpy as np
@@ -122,20 +111,20 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     levels = np.array([0.5, upper, lower]) * vdd
     delay = np.full(tau.size, np.nan)
     slew = np.full(tau.size, np.nan)
-    todo = np.arange(tau.size)
+    curve = np.asarray(offsets[0], float), np.asarray(offsets[1], float)
+    unsettled = np.arange(tau.size)
     for _ in range(EXTEND):
-        crossings = kernel.integrate(switching, opposing, vdd, stage.c_m, c_total[todo], tau[todo], t_end[todo],
-                                     np.asarray(offsets[0], float), np.asarray(offsets[1], float), low, high,
-                                     levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
+        crossings = kernel.integrate(switching, opposing, vdd, stage.c_m, c_total[unsettled], tau[unsettled],
+                                     t_end[unsettled], *curve, low, high, levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
         t50, t_up, t_low = crossings[:, 0], crossings[:, 1], crossings[:, 2]
         done = np.isfinite(t50) & np.isfinite(t_up) & np.isfinite(t_low)
-        delay[todo[done]] = t50[done] - tau[todo[done]] / 2
-        slew[todo[done]] = t_low[done] - t_up[done]
-        todo = todo[~done]
-        if todo.size == 0:
+        delay[unsettled[done]] = t50[done] - tau[unsettled[done]] / 2
+        slew[unsettled[done]] = t_low[done] - t_up[done]
+        unsettled = unsettled[~done]
+        if unsettled.size == 0:
             break
-        t_end[todo] *= 2
-    if todo.size:
-        raise RuntimeError(f"model output did not settle at {todo.size} points")
+        t_end[unsettled] *= 2
+    if unsettled.size:
+        raise RuntimeError(f"model output did not settle at {unsettled.size} points")
     full = slew / (upper - lower)
     return delay.reshape(shape), slew.reshape(shape), full.reshape(shape)

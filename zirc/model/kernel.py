@@ -1,4 +1,3 @@
-"""Compiled time integration of one equivalent-inverter stage, point by point."""
 import math
 
 import numpy as np

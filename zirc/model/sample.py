@@ -1,6 +1,4 @@
-"""Training set and the fixed CI sample of held-out points, as 0-based grid indices."""
-
-# slews 3, 5, 7 by loads 1, 4, 7, and slew 1 by loads 4, 7
+# training: slews 3, 5, 7 by loads 1, 4, 7 and slew 1 by loads 4, 7, as 0-based indices
 TRAINING = [(s, l) for s in (2, 4, 6) for l in (0, 3, 6)] + [(0, 3), (0, 6)]
 
 TRAINING_POINTS = [("grid", s, l) for s, l in TRAINING]
