@@ -83,10 +83,14 @@ def test_large_load_delay_against_rc(stages):
         assert abs(delay[0] / swapped - 1.0) > 0.12, edge
 
 
+def model_card(model):
+    text = (kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib").read_text()
+    return re.search(rf"^\.model\s+{model}\s.*?(?=^\.model|\Z)", text, re.M | re.S | re.I).group(0)
+
+
 def oxide(model):
     """Oxide thickness and permittivity of a PSP model card, at the typical section's scale of 1."""
-    text = (kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib").read_text()
-    card = re.search(rf"^\.model\s+{model}\s.*?(?=^\.model|\Z)", text, re.M | re.S | re.I).group(0)
+    card = model_card(model)
     thickness = float(re.search(r"\btoxo\s*=\s*'?([-+0-9.eE]+)", card, re.I).group(1))
     permittivity = float(re.search(r"\bepsroxo\s*=\s*([-+0-9.eE]+)", card, re.I).group(1))
     return thickness, permittivity
@@ -327,8 +331,7 @@ def test_missing_record_names_make_lib(tmp_path, monkeypatch):
 # COUPLING CAPACITANCE
 def overlap(model):
     """Gate-drain overlap length and overlap oxide thickness of a PSP model card, pre_layout = 1."""
-    text = (kit.kit_dir() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib").read_text()
-    card = re.search(rf"^\.model\s+{model}\s.*?(?=^\.model|\Z)", text, re.M | re.S | re.I).group(0)
+    card = model_card(model)
     length = float(re.search(r"\blov\s*=\s*'([-+0-9.eE]+)", card, re.I).group(1))
     thickness = float(re.search(r"\btoxovo\s*=\s*'([-+0-9.eE]+)", card, re.I).group(1))
     return length, thickness

@@ -1,7 +1,7 @@
-import re
 from dataclasses import dataclass
 
 from zirc import kit
+from zirc.cells import switch
 
 
 @dataclass(frozen=True)
@@ -50,11 +50,6 @@ def instance_ports(arc):
 
 
 def arcs(cell):
+    """Arcs of a cell from its switch-level analysis, one per input pin and sensitising side state."""
     kit.check_cell(cell)
-    if cell == "sg13g2_inv_2":
-        return [Arc(cell, "A", "Y")]
-    raise NotImplementedError(f"{cell}: arcs come from the switch-level analysis, not built yet")
-
-
-def safe(name):
-    return re.sub(r"[^A-Za-z0-9_]+", "_", name)
+    return [Arc(cell, a.pin, a.output, tuple(a.side), a.sense, a.stages) for a in switch.arcs(cell)]

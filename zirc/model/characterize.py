@@ -26,7 +26,6 @@ class ArcEdge:
     arc: object
     edge: str
     stage: Stage = None
-    training: dict = field(default_factory=dict)
     calibration: dict = field(default_factory=dict)
     checks: dict = field(default_factory=dict)    # name -> list of point records
 
