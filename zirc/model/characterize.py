@@ -104,6 +104,8 @@ def measure(corners, cells, workers, fits, progress=None):
                     keys.append((corner.name, arc.name, f"coupling_{'rise' if rising else 'fall'}"))
                     jobs.append(runs.charge_job(arc, corner, rising))
                     keys.append((corner.name, arc.name, f"charge_{'rise' if rising else 'fall'}"))
+                    jobs.append(runs.nodes_job(arc, corner, rising))
+                    keys.append((corner.name, arc.name, f"nodes_{'rise' if rising else 'fall'}"))
     results = run_jobs(jobs, workers, progress=progress)
     return {key: result[0] for key, result in zip(keys, results)}
 
@@ -115,10 +117,11 @@ def stages(corners, cells, fits, measured):
             for arc in arcs(cell):
                 vtc = measured[(corner.name, arc.name, "vtc")]
                 for edge in EDGES:
-                    rising_in = arc.input_rises(edge)
-                    charge = measured[(corner.name, arc.name, f"coupling_{'rise' if rising_in else 'fall'}")]["charge"]
+                    input_edge = "rise" if arc.input_rises(edge) else "fall"
+                    charge = measured[(corner.name, arc.name, f"coupling_{input_edge}")]["charge"]
+                    nodes = measured[(corner.name, arc.name, f"nodes_{input_edge}")]["nodes"]
                     stage = build(arc, edge, fits[corner.name], corner.vdd, abs(charge) / corner.vdd,
-                                  vtc["vin"], vtc["vout"])
+                                  vtc["vin"], vtc["vout"], nodes)
                     items.append(ArcEdge(corner, arc, edge, stage))
     return items
 

@@ -45,17 +45,20 @@ class Stage:
     sc: float = 1.0       # calibrated short-circuit weight on the opposing device
     curve_x: np.ndarray = None   # measured transfer curve, output in stage coordinates
     curve_g: np.ndarray = None   # and the gate drive that holds it there
+    c_int: float = 0.0    # internal nodes charged through the output, measured
+    q_int: float = 0.0    # internal charge the switching device removes before the output moves, measured
 
     def as_dict(self):
         return {"switching": self.switching.as_dict(), "opposing": self.opposing.as_dict(), "vdd": self.vdd,
                 "c_m": self.c_m, "drive": self.drive, "c_p": self.c_p, "sc": self.sc,
-                "curve_x": np.asarray(self.curve_x).tolist(), "curve_g": np.asarray(self.curve_g).tolist()}
+                "curve_x": np.asarray(self.curve_x).tolist(), "curve_g": np.asarray(self.curve_g).tolist(),
+                "c_int": self.c_int, "q_int": self.q_int}
 
     @classmethod
     def from_dict(cls, data):
         return cls(Device.from_dict(data["switching"]), Device.from_dict(data["opposing"]), data["vdd"],
                    data["c_m"], data["drive"], data["c_p"], data["sc"],
-                   np.asarray(data["curve_x"]), np.asarray(data["curve_g"]))
+                   np.asarray(data["curve_x"]), np.asarray(data["curve_g"]), data["c_int"], data["q_int"])
 
 
 def static_drive(stage, x, drive=None, sc=None):
@@ -103,8 +106,8 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
 
     vdd = stage.vdd
     i_on = stage.switching.current(vdd + offsets[1].max(), vdd / 2, drive)
-    t_end = tau + 3.0 * (load + c_p + stage.c_m) * vdd / i_on + 0.25 * tau
-    c_total = load + c_p + stage.c_m
+    c_total = load + c_p + stage.c_m + stage.c_int
+    t_end = tau + 3.0 * (c_total * vdd + stage.q_int) / i_on + 0.25 * tau
     switching, opposing = kernel.device_vector(stage.switching, drive), kernel.device_vector(stage.opposing, sc)
     low, high = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) if stage.curve_g is not None \
         else (1e-9, vdd - 1e-9)
@@ -114,7 +117,8 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     curve = np.asarray(offsets[0], float), np.asarray(offsets[1], float)
     unsettled = np.arange(tau.size)
     for _ in range(EXTEND):
-        crossings = kernel.integrate(switching, opposing, vdd, stage.c_m, c_total[unsettled], tau[unsettled],
+        crossings = kernel.integrate(switching, opposing, vdd, stage.c_m, c_total[unsettled], stage.q_int,
+                                     tau[unsettled],
                                      t_end[unsettled], *curve, low, high, levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
         t50, t_up, t_low = crossings[:, 0], crossings[:, 1], crossings[:, 2]
         done = np.isfinite(t50) & np.isfinite(t_up) & np.isfinite(t_low)

@@ -4,6 +4,7 @@ import numpy as np
 from numba import njit
 
 VD0_FLOOR = 1e-6
+DEBT_RAMP = 0.2     # last share of the internal charge over which the output takes over the current
 
 
 def device_vector(device, scale):
@@ -37,11 +38,24 @@ def _current(d, vgs, vds):
 
 
 @njit(cache=True)
-def _rate(sw, op, vdd, c_m, c_total, g, slope, x, curve_x, curve_offset, low, high):
+def _gate(vdd, g, x, curve_x, curve_offset, low, high):
     taper = min(g / low, (vdd - g) / (vdd - high))
     taper = min(max(taper, 0.0), 1.0)
-    geff = g + np.interp(x, curve_x, curve_offset) * taper
-    return (_current(op, vdd - geff, vdd - x) - _current(sw, geff, x) + c_m * slope) / c_total
+    return g + np.interp(x, curve_x, curve_offset) * taper
+
+
+@njit(cache=True)
+def _rate(sw, op, vdd, c_m, c_total, g, slope, x, curve_x, curve_offset, low, high, share):
+    geff = _gate(vdd, g, x, curve_x, curve_offset, low, high)
+    return (_current(op, vdd - geff, vdd - x) - share * _current(sw, geff, x) + c_m * slope) / c_total
+
+
+@njit(cache=True)
+def _share(paid, debt):
+    """Part of the switching current that reaches the output once the internal nodes are paid for."""
+    if debt <= 0.0:
+        return 1.0
+    return min(max((paid - (1.0 - DEBT_RAMP) * debt) / (DEBT_RAMP * debt), 0.0), 1.0)
 
 
 @njit(cache=True)
@@ -50,13 +64,13 @@ def _crossing(t0, t1, v0, v1, level):
 
 
 @njit(cache=True)
-def integrate(sw, op, vdd, c_m, c_total, tau, t_end, curve_x, curve_offset, low, high,
+def integrate(sw, op, vdd, c_m, c_total, debt, tau, t_end, curve_x, curve_offset, low, high,
               levels, ramp_steps, tail_steps, newton):
     """Falling crossings of each level per point (NaN where none), BDF2 in two phases."""
     n = tau.size
     out = np.full((n, levels.size), np.nan)
     for j in range(n):
-        t, x, x_prev, have_prev = 0.0, vdd, vdd, False
+        t, x, x_prev, have_prev, paid = 0.0, vdd, vdd, False, 0.0
         for phase in range(2):
             start = 0.0 if phase == 0 else tau[j]
             stop = tau[j] if phase == 0 else t_end[j]
@@ -68,10 +82,11 @@ def integrate(sw, op, vdd, c_m, c_total, tau, t_end, curve_x, curve_offset, low,
                 t_new = start + i * h
                 g = min(vdd * t_new / tau[j], vdd)
                 y = 2.0 * x - x_prev if have_prev else x
+                share = _share(paid, debt)
                 for _ in range(newton):
-                    f = _rate(sw, op, vdd, c_m, c_total[j], g, slope, y, curve_x, curve_offset, low, high)
+                    f = _rate(sw, op, vdd, c_m, c_total[j], g, slope, y, curve_x, curve_offset, low, high, share)
                     df = (_rate(sw, op, vdd, c_m, c_total[j], g, slope, y + 1e-5, curve_x, curve_offset,
-                                low, high) - f) / 1e-5
+                                low, high, share) - f) / 1e-5
                     if have_prev:
                         residual = y - (4.0 * x - x_prev) / 3.0 - (2.0 / 3.0) * h * f
                         jacobian = 1.0 - (2.0 / 3.0) * h * df
@@ -82,5 +97,7 @@ def integrate(sw, op, vdd, c_m, c_total, tau, t_end, curve_x, curve_offset, low,
                 for k in range(levels.size):
                     if math.isnan(out[j, k]) and x >= levels[k] and y < levels[k]:
                         out[j, k] = _crossing(t, t_new, x, y, levels[k])
+                if share < 1.0:
+                    paid += h * _current(sw, _gate(vdd, g, y, curve_x, curve_offset, low, high), y)
                 x_prev, x, t, have_prev = x, y, t_new, True
     return out

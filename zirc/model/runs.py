@@ -111,3 +111,75 @@ def tran_job(arc, corner, output_edge, points, header=None, netlist=None, label=
                      "args": {"vdd": corner.vdd, "t_in50": T0 + tau / 2, "out_rising": output_edge == "rise",
                               "node": "out"}})
     return Job(f"tran {arc.name} {output_edge} {corner.name} {label}", text, runs)
+
+
+# INTERNAL NODES
+PROBE_FREQUENCY = 1e9
+
+
+def internal_nodes(cell):
+    text = kit.cell_subckt(cell)
+    ports = set(text.splitlines()[0].split()[2:])
+    nets = set()
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        if words and words[0].upper().startswith("X"):
+            nets.update(words[1:5])
+    return sorted(nets - ports - {"VDD", "VSS"})
+
+
+def probe_subckt(cell, nodes):
+    """The kit's subcircuit with its internal nodes brought out as extra ports."""
+    lines = kit.cell_subckt(cell).splitlines()
+    head = lines[0].split()
+    return "\n".join([" ".join([".subckt", "zirc_probe", *head[2:], *nodes]), *lines[1:-1], ".ends"])
+
+
+def nodes_job(arc, corner, input_rises, header=None, netlist=None):
+    header, _ = (header, netlist) if header else kit_header(corner)
+    nodes = internal_nodes(arc.cell)
+    fields_ = fields(arc, header, "", input_rises)
+    text = deck.render("cell_nodes.sp", cell=arc.cell, pin=arc.pin, header=header,
+                       probe=probe_subckt(arc.cell, nodes), ports=fields_["ports"], sides="",
+                       nodes=" ".join(f"n_{n}" for n in nodes),
+                       amplitudes=" ".join(f"a{i}=0" for i in range(len(nodes))),
+                       sources="\n".join(f"I{i} 0 n_{n} dc 0 ac {{a{i}}}" for i, n in enumerate(nodes)))
+    start, end = (0.0, corner.vdd) if input_rises else (corner.vdd, 0.0)
+    point = {"params": {"vin": start}, "analysis": "op", "measure": "zirc.model.runs:measure_nodes",
+             "args": {"nodes": nodes, "start": start, "final": end}}
+    return Job(f"nodes {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
+
+
+def _node_capacitances(ng, nodes, vin):
+    values = {}
+    for i, node in enumerate(nodes):
+        for j in range(len(nodes)):
+            ng.command(f"alterparam a{j}={1 if j == i else 0}")
+        ng.command(f"alterparam vin={vin:.10g}")
+        ng.command("reset")
+        ng.command(f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}")
+        ng.check(f"nodes ac {node}")
+        admittance = 1.0 / ng.complex_vector(f"n_{node.lower()}")[0]
+        values[node] = float(admittance.imag / (2 * np.pi * PROBE_FREQUENCY))
+    return values
+
+
+def measure_nodes(ng, nodes, start, final):
+    """Charge that the internal nodes give up between the two input states.
+
+    Each node's swing is taken over the mean of its small-signal capacitance in
+    the two states, a trapezoid on its charge-voltage curve.
+    """
+    if not nodes:
+        return {"charge": 0.0, "nodes": {}}
+    before = {n: float(ng.vector(f"n_{n.lower()}")[0]) for n in nodes}
+    ng.command(f"alterparam vin={final:.10g}")
+    ng.command("reset")
+    ng.command("op")
+    ng.check("nodes final")
+    after = {n: float(ng.vector(f"n_{n.lower()}")[0]) for n in nodes}
+    first = _node_capacitances(ng, nodes, start)
+    last = _node_capacitances(ng, nodes, final)
+    result = {n: {"before": before[n], "after": after[n], "capacitance": 0.5 * (first[n] + last[n])} for n in nodes}
+    charge = sum(abs(r["before"] - r["after"]) * r["capacitance"] for r in result.values())
+    return {"charge": float(charge), "nodes": result}

@@ -144,6 +144,17 @@ class NgSpice:
             raise SpiceError(f"vector {name} is empty or complex")
         return np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
 
+    def complex_vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SpiceError(f"no vector {name}")
+        length = info.contents.v_length
+        if length <= 0 or not info.contents.v_compdata:
+            raise SpiceError(f"vector {name} is empty or real")
+        pairs = np.ctypeslib.as_array(ctypes.cast(info.contents.v_compdata, ctypes.POINTER(ctypes.c_double)),
+                                      shape=(length, 2))
+        return pairs[:, 0] + 1j * pairs[:, 1]
+
     def plot(self):
         return self.lib.ngSpice_CurPlot().decode()
 
