@@ -49,3 +49,36 @@ def test_output_held_above_mid_rail_raises(stage):
                                opposing=Device(dataclasses.replace(PMOS, vt0=-0.5), 1e-6, 4))
     with pytest.raises(RuntimeError, match="did not settle"):
         evaluate(held, 50 * PS, 10 * FF)
+
+
+# STACKS
+def test_stack_below_slows_the_pin(stage):
+    # the same pin device over a fully-on device of equal width: its source rises, so it is slower
+    stacked = dataclasses.replace(stage, below=Device(NMOS, 1e-6, 2), c_s=1 * FF)
+    single, _, _ = evaluate(stage, 50 * PS, 100 * FF)
+    over, _, _ = evaluate(stacked, 50 * PS, 100 * FF)
+    assert over[0] > 1.2 * single[0]
+
+
+def test_precharged_node_above_costs_charge(stage):
+    # a node between the pin and the output that starts high must be emptied first
+    empty = dataclasses.replace(stage, above=Device(NMOS, 1e-6, 2), c_d=3 * FF, d0=0.0)
+    full = dataclasses.replace(empty, d0=1.0)
+    first, _, _ = evaluate(empty, 20 * PS, 5 * FF)
+    second, _, _ = evaluate(full, 20 * PS, 5 * FF)
+    assert second[0] > first[0]
+
+
+def test_single_and_stacked_kernels_agree_without_stacks(stage):
+    # a stack part of zero strength leaves the pin alone, so the general kernel must match the single one
+    from zirc.model import kernel
+    from zirc.model.inverter import input_offsets
+    offsets = input_offsets(stage)
+    vectors = stage.vectors(1.0, 1.0)
+    tau, load = np.array([60 * PS]), np.array([20 * FF + stage.c_m])
+    levels = np.array([0.5, 0.8, 0.2]) * stage.vdd
+    args = (*offsets, 1e-9, stage.vdd - 1e-9, levels, 300, 900, 4)
+    single = kernel.integrate_single(vectors[0], vectors[3], stage.vdd, stage.c_m, load, tau, np.array([2e-9]), *args)
+    general = kernel.integrate(*vectors, stage.vdd, stage.c_m, load, np.ones(4) * FF, np.zeros(4), tau,
+                               np.array([2e-9]), *args)
+    assert np.allclose(single, general, rtol=1e-6)

@@ -106,3 +106,9 @@ def test_unknown_cell():
         kit.check_cell("sg13g2_inv_1")
     for cell in kit.CELLS:
         assert cell in str(error.value)
+
+
+def test_measure_digest_follows_its_module():
+    from zirc.spice.pool import measure_digest
+    assert measure_digest("zirc.spice.measure:edge") != measure_digest("zirc.model.runs:measure_vtc")
+    assert measure_digest("zirc.spice.measure:edge") == measure_digest("zirc.spice.measure:crossing")

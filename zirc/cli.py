@@ -70,6 +70,7 @@ def cmd_devices(args):
 def cmd_lib(args):
     from zirc.devices import fit as device_fit
     from zirc.model import library
+    from zirc.model import characterize as models
     from zirc.model.characterize import characterize
     from zirc.model.exclusions import decide, write_misses
 
@@ -90,13 +91,16 @@ def cmd_lib(args):
                       f"{cal['sc']:.3f}", f"{cal['training_worst_ratio']:.2f}", f"{cal['sample_worst_ratio']:.2f}",
                       "no" if item.arc.name in excluded.get(item.corner.name, ()) else "yes")
     console.print(table)
+    # the Liberty holds the cells whose method is built, whatever this run characterised
     with console.status("Liberty"):
         for corner in corners:
             if corner.name in misses:
                 continue
-            path = library.write(corner, cells, excluded.get(corner.name, set()))
+            path = library.write(corner, ACTIVE_CELLS)
             console.print(f"{corner.name}: {path.relative_to(kit.ROOT) if path else 'no arc passed, no Liberty'}")
-    write_misses(items, misses)
+    records = [models.load(c.name, cell) for c in kit.corners() for cell in ACTIVE_CELLS
+               if models.path_of(c.name, cell).is_file()]
+    write_misses(records, misses)
     for corner, text in misses.items():
         console.print(f"[red]{corner}: {text}")
     console.print(f"zirc lib: {len(corners)} corners, {len(cells)} cells in {time.time() - start:.0f} s")

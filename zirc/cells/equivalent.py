@@ -63,13 +63,13 @@ def connected(devices, start):
     return [d for d in devices if d.drain in reached]
 
 
-def reduce(cell, kind, values, top, swing, conductance, passes=2):
-    """Conductance between `top` and the rail of `kind`, and the node voltages at `swing` across it.
+def reduce(cell, kind, values, top, swing, conductance, passes=2, bottom=None):
+    """Conductance between `top` and `bottom` (the rail of `kind`), and the node voltages at `swing` across it.
 
     conductance(device, source_voltage) gives a device's conductance with its
     source that far above the rail, so upper devices carry their body effect.
     """
-    rail = rail_of(kind)
+    rail = bottom or rail_of(kind)
     devices = connected(conducting(cell, kind, values), top)
     if not any(rail in (d.drain, d.source) for d in devices):
         raise EquivalentError(f"{cell.name}: no conducting {kind}MOS path joins {top} to {rail}")

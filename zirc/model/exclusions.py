@@ -33,15 +33,24 @@ def pending_keys(path=PENDING):
     return keys
 
 
-def write_misses(items, device_misses):
-    """Every miss with its measured error, and whether signoff/pending lists it."""
+def record_misses(record):
+    """Arcs of a saved model record past the bound on the held-out sample, with their worst ratio."""
+    misses = {}
+    for name, entry in record["arcs"].items():
+        worst = max(edge["calibration"]["sample_worst_ratio"] for edge in entry["edges"].values())
+        if worst > 1.0:
+            misses[name] = worst
+    return misses
+
+
+def write_misses(records, device_misses):
+    """Every miss of the cells in the Liberty with its measured error, and whether signoff/pending lists it."""
     known = pending_keys()
     rows = []
-    for item in items:
-        worst = item.calibration["sample_worst_ratio"]
-        if worst > 1.0:
-            key = arc_key(item.arc.name, item.corner.name)
-            rows.append({"key": key, "edge": item.edge, "worst_ratio": worst, "listed": key in known})
+    for record in records:
+        for name, worst in record_misses(record).items():
+            key = arc_key(name, record["corner"])
+            rows.append({"key": key, "worst_ratio": worst, "listed": key in known})
     for corner, text in device_misses.items():
         key = f"zirc:liberty:{corner}/present"
         rows.append({"key": key, "reason": text, "listed": key in known})

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -33,49 +33,82 @@ class Device:
         return cls(AlphaParams.from_dict(data["params"]), data["w_finger"], data["ng"], data["length"], data["vsb"])
 
 
+DEVICES = ("switching", "opposing", "below", "above", "opposing_below", "opposing_above")
+
+
 @dataclass
 class Stage:
-    """One edge of one stage: switching and opposing devices, charges and calibration."""
+    """One edge of one stage: switching and opposing devices, charges and calibration.
+
+    The switching side is the pin's own device, with the conducting devices
+    between it and the rail (below) and between it and the output (above)
+    collapsed into one device each, and the nodes between them.
+    """
     switching: Device
     opposing: Device
     vdd: float
     c_m: float            # gate-drain coupling, measured
-    drive: float = 1.0    # calibrated factor on the switching device's B
+    drive: float = 1.0    # calibrated factor on the switching side's B
     c_p: float = 0.0      # calibrated output parasitic
     sc: float = 1.0       # calibrated short-circuit weight on the opposing device
     curve_x: np.ndarray = None   # measured transfer curve, output in stage coordinates
     curve_g: np.ndarray = None   # and the gate drive that holds it there
     c_int: float = 0.0    # internal nodes charged through the output, measured
-    q_int: float = 0.0    # internal charge the switching device removes before the output moves, measured
+    below: Device = None
+    above: Device = None
+    c_s: float = 0.0      # node between the pin's device and the stack below, measured
+    c_d: float = 0.0      # node between the pin's device and the stack above, measured
+    s0: float = 0.0       # their voltages before the edge, from the switching rail
+    d0: float = 0.0
+    opposing_below: Device = None   # the same on the opposing side, from its own rail
+    opposing_above: Device = None
+    c_os: float = 0.0
+    c_od: float = 0.0
+    os0: float = 0.0
+    od0: float = 0.0
 
     def as_dict(self):
-        return {"switching": self.switching.as_dict(), "opposing": self.opposing.as_dict(), "vdd": self.vdd,
-                "c_m": self.c_m, "drive": self.drive, "c_p": self.c_p, "sc": self.sc,
-                "curve_x": np.asarray(self.curve_x).tolist(), "curve_g": np.asarray(self.curve_g).tolist(),
-                "c_int": self.c_int, "q_int": self.q_int}
+        data = {name: getattr(self, name) for name in
+                ("vdd", "c_m", "drive", "c_p", "sc", "c_int", "c_s", "c_d", "s0", "d0",
+                 "c_os", "c_od", "os0", "od0")}
+        for name in DEVICES:
+            device = getattr(self, name)
+            data[name] = device.as_dict() if device else None
+        data["curve_x"] = np.asarray(self.curve_x).tolist()
+        data["curve_g"] = np.asarray(self.curve_g).tolist()
+        return data
 
     @classmethod
     def from_dict(cls, data):
-        return cls(Device.from_dict(data["switching"]), Device.from_dict(data["opposing"]), data["vdd"],
-                   data["c_m"], data["drive"], data["c_p"], data["sc"],
-                   np.asarray(data["curve_x"]), np.asarray(data["curve_g"]), data["c_int"], data["q_int"])
+        missing = sorted({f.name for f in fields(cls)} - set(data))
+        if missing:
+            raise KeyError(f"stage record lacks {', '.join(missing)}; rerun `make lib`")
+        values = dict(data)
+        for name in DEVICES:
+            values[name] = Device.from_dict(data[name]) if data[name] else None
+        values["curve_x"], values["curve_g"] = np.asarray(data["curve_x"]), np.asarray(data["curve_g"])
+        return cls(**values)
+
+    @property
+    def stacked(self):
+        return any((self.below, self.above, self.opposing_below, self.opposing_above))
+
+    def vectors(self, drive, sc):
+        return (kernel.device_vector(self.switching, drive), kernel.device_vector(self.below, drive),
+                kernel.device_vector(self.above, drive), kernel.device_vector(self.opposing, sc),
+                kernel.device_vector(self.opposing_below, sc), kernel.device_vector(self.opposing_above, sc))
 
 
 def static_drive(stage, x, drive=None, sc=None):
-    """Gate drive at which both devices carry equal current with the output at x."""
+    """Gate drive at which the switching side and the opposing device carry equal current with the output at x."""
     drive = stage.drive if drive is None else drive
     sc = stage.sc if sc is None else sc
-    x = np.asarray(x, float)
-    low, high = np.zeros_like(x), np.full_like(x, stage.vdd)
-    for _ in range(50):
-        mid = 0.5 * (low + high)
-        net = stage.switching.current(mid, x, drive) - stage.opposing.current(stage.vdd - mid, stage.vdd - x, sc)
-        low, high = np.where(net < 0, mid, low), np.where(net < 0, high, mid)
-    return 0.5 * (low + high)
+    x = np.atleast_1d(np.asarray(x, float))
+    return kernel.static_gates(*stage.vectors(drive, sc), stage.vdd, x)
 
 
 def model_threshold(stage, drive=None, sc=None):
-    return float(static_drive(stage, stage.vdd / 2, drive, sc))
+    return float(static_drive(stage, stage.vdd / 2, drive, sc)[0])
 
 
 def input_offsets(stage, drive=None, sc=None):
@@ -105,10 +138,11 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     offsets = input_offsets(stage, drive, sc)
 
     vdd = stage.vdd
-    i_on = stage.switching.current(vdd + offsets[1].max(), vdd / 2, drive)
+    vectors = stage.vectors(drive, sc)
+    i_on = kernel.static_current(*vectors[:3], vdd, vdd + offsets[1].max(), vdd / 2)
     c_total = load + c_p + stage.c_m + stage.c_int
-    t_end = tau + 3.0 * (c_total * vdd + stage.q_int) / i_on + 0.25 * tau
-    switching, opposing = kernel.device_vector(stage.switching, drive), kernel.device_vector(stage.opposing, sc)
+    internal = (stage.c_s * stage.s0 + stage.c_d * stage.d0 + stage.c_os * stage.os0 + stage.c_od * stage.od0) / vdd
+    t_end = tau + 3.0 * (c_total + internal) * vdd / i_on + 0.25 * tau
     low, high = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) if stage.curve_g is not None \
         else (1e-9, vdd - 1e-9)
     levels = np.array([0.5, upper, lower]) * vdd
@@ -117,9 +151,16 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     curve = np.asarray(offsets[0], float), np.asarray(offsets[1], float)
     unsettled = np.arange(tau.size)
     for _ in range(EXTEND):
-        crossings = kernel.integrate(switching, opposing, vdd, stage.c_m, c_total[unsettled], stage.q_int,
-                                     tau[unsettled],
-                                     t_end[unsettled], *curve, low, high, levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
+        if stage.stacked:
+            caps = np.array([stage.c_s, stage.c_d, stage.c_os, stage.c_od])
+            starts = np.array([stage.s0, stage.d0, stage.os0, stage.od0])
+            crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], caps, starts,
+                                         tau[unsettled], t_end[unsettled], *curve, low, high,
+                                         levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
+        else:
+            crossings = kernel.integrate_single(vectors[0], vectors[3], vdd, stage.c_m, c_total[unsettled],
+                                                tau[unsettled], t_end[unsettled], *curve, low, high,
+                                                levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
         t50, t_up, t_low = crossings[:, 0], crossings[:, 1], crossings[:, 2]
         done = np.isfinite(t50) & np.isfinite(t_up) & np.isfinite(t_low)
         delay[unsettled[done]] = t50[done] - tau[unsettled[done]] / 2

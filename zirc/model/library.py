@@ -9,6 +9,7 @@ from zirc.liberty.grid import refine
 from zirc.liberty.header import shipped_header
 from zirc.liberty.writer import library_name, write_library
 from zirc.model import characterize
+from zirc.model.exclusions import record_misses
 from zirc.model.inverter import evaluate
 
 NS, PF = 1e-9, 1e-12
@@ -23,13 +24,24 @@ def path_of(corner_name):
     return LIB_DIR / corner_name / f"sg13g2_zirc_{corner_name}.lib"
 
 
-def edge_tables(stage, slews_ns, loads_pf):
-    """Refined axes and model delay and slew tables of one arc-edge, in ns."""
+def slowest(delays, slews):
+    """Per point, the largest delay over the side states and the slew of the state that gives it."""
+    delays, slews = np.asarray(delays), np.asarray(slews)
+    if delays.ndim != 2 or delays.shape != slews.shape or delays.shape[0] == 0:
+        raise ValueError(f"expected one row per side state, got delays {delays.shape} and slews {slews.shape}")
+    state = np.argmax(delays, axis=0)
+    columns = np.arange(delays.shape[1])
+    return delays[state, columns], slews[state, columns]
+
+
+def edge_tables(stages, slews_ns, loads_pf):
+    """Refined axes and delay and slew tables of one edge, in ns, at each point the slowest of the stages."""
 
     def batch(points):
         slews = np.array([p[0] for p in points]) * NS
         loads = np.array([p[1] for p in points]) * PF
-        delay, slew, _ = evaluate(stage, slews / 0.6, loads)
+        results = [evaluate(stage, slews / 0.6, loads)[:2] for stage in stages]
+        delay, slew = slowest([r[0] for r in results], [r[1] for r in results])
         return np.stack([delay, slew], axis=1) / NS
 
     index_1, index_2 = refine(slews_ns, loads_pf, lambda s, l: batch([(s, l)])[0], batch=batch)
@@ -50,20 +62,31 @@ def cell_group(corner, cell, record, written_arcs):
     output = None
     timing = []
     conditions = {(a.pin, tuple(a.side)): a for a in switch_arcs(cell)}
+    by_pin = {}
     for name in written_arcs:
-        entry = record["arcs"][name]
-        output = entry["output"]
-        group = {"related_pin": entry["pin"], "timing_sense": entry["sense"]}
-        side = tuple(tuple(s) for s in entry["sides"])
-        if side:
-            analysed = conditions[(entry["pin"], side)]
-            group["when"], group["sdf_cond"] = analysed.condition, analysed.sdf_condition
+        by_pin.setdefault(record["arcs"][name]["pin"], []).append(record["arcs"][name])
+
+    def group_of(entries, condition=None):
+        group = {"related_pin": entries[0]["pin"], "timing_sense": entries[0]["sense"]}
+        if condition:
+            group["when"], group["sdf_cond"] = condition.condition, condition.sdf_condition
         for edge in ("rise", "fall"):
-            index_1, index_2, delay, slew = edge_tables(entry["edges"][edge]["stage"], slews_ns, loads_pf)
+            stages = [entry["edges"][edge]["stage"] for entry in entries]
+            index_1, index_2, delay, slew = edge_tables(stages, slews_ns, loads_pf)
             delay_kind, slew_kind = TABLE[edge]
             group[delay_kind] = table(index_1, index_2, delay)
             group[slew_kind] = table(index_1, index_2, slew)
-        timing.append(group)
+        return group
+
+    # one group per side state where a pin has several, and a default at the slowest of them
+    for pin, entries in by_pin.items():
+        output = entries[0]["output"]
+        if len({entry["sense"] for entry in entries}) > 1 or len(entries) > 1:
+            for entry in entries:
+                side = tuple(tuple(s) for s in entry["sides"])
+                timing.append(group_of([entry], conditions[(pin, side)]))
+        if len({entry["sense"] for entry in entries}) == 1:
+            timing.append(group_of(entries))
     pins = []
     for pin, charges in record["pins"].items():
         rise, fall = charges["rise"] / PF, charges["fall"] / PF
@@ -74,12 +97,15 @@ def cell_group(corner, cell, record, written_arcs):
     return {"name": cell, "area": kit.cell_area(cell), "pins": pins}
 
 
-def write(corner, cells, excluded):
-    """Liberty of one corner from the saved models, leaving out the excluded arcs."""
+def write(corner, cells):
+    """Liberty of one corner from the saved models, leaving out every arc that missed its held-out sample."""
     groups = []
+    excluded = set()
     for cell in cells:
         record = characterize.load(corner.name, cell)
-        written = [name for name in record["arcs"] if name not in excluded]
+        missed = record_misses(record)
+        excluded |= set(missed)
+        written = [name for name in record["arcs"] if name not in missed]
         if written:
             groups.append(cell_group(corner, cell, record, written))
     manifest = path_of(corner.name).with_name("arcs.json")

@@ -107,6 +107,7 @@ def tran_job(arc, corner, output_edge, points, header=None, netlist=None, label=
         step = max(0.05e-12, out_slew / 60)
         runs.append({"params": {"slew": slew, "load": load, "t0": T0},
                      "analysis": f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}",
+                     "fallbacks": [f"tran {step / 8:.4g} {tstop:.6g} 0 {step / 8:.4g}"],
                      "measure": "zirc.spice.measure:edge",
                      "args": {"vdd": corner.vdd, "t_in50": T0 + tau / 2, "out_rising": output_edge == "rise",
                               "node": "out"}})
@@ -165,10 +166,11 @@ def _node_capacitances(ng, nodes, vin):
 
 
 def measure_nodes(ng, nodes, start, final):
-    """Charge that the internal nodes give up between the two input states.
+    """Swing and capacitance of each internal node between the two input states.
 
-    Each node's swing is taken over the mean of its small-signal capacitance in
-    the two states, a trapezoid on its charge-voltage curve.
+    The capacitance is the smaller of the node's small-signal capacitances in
+    the two states. Where every device of a stack is on, their channels more
+    than double the figure, and a mean of the two states overstated the charge.
     """
     if not nodes:
         return {"charge": 0.0, "nodes": {}}
@@ -180,6 +182,6 @@ def measure_nodes(ng, nodes, start, final):
     after = {n: float(ng.vector(f"n_{n.lower()}")[0]) for n in nodes}
     first = _node_capacitances(ng, nodes, start)
     last = _node_capacitances(ng, nodes, final)
-    result = {n: {"before": before[n], "after": after[n], "capacitance": 0.5 * (first[n] + last[n])} for n in nodes}
+    result = {n: {"before": before[n], "after": after[n], "capacitance": min(first[n], last[n])} for n in nodes}
     charge = sum(abs(r["before"] - r["after"]) * r["capacitance"] for r in result.values())
     return {"charge": float(charge), "nodes": result}

@@ -1,11 +1,12 @@
 import numpy as np
 
-from zirc.cells.equivalent import rail_side, reduce
+from zirc.cells.equivalent import rail_of, rail_side, reduce
 from zirc.cells.netlist import read_cell
 from zirc.cells.switch import CONDUCTS
 from zirc.model.inverter import Device, Stage
 
 CURVE_LOW, CURVE_HIGH = 0.03, 0.97
+MOVES = 0.05   # V, swing below which an internal net is taken as still
 KIND = {"n": "nmos", "p": "pmos"}
 
 
@@ -22,25 +23,38 @@ def _conductance(fits):
     return conductance
 
 
-def equivalent_device(cell, arc, kind, values, fits, vdd):
-    """One device for the conducting network of `kind` from the output to its rail.
+def pin_device(cell, arc, kind):
+    gated = [d for d in cell.devices if d.kind == kind and d.gate == arc.pin]
+    if len(gated) != 1:
+        raise StageError(f"{arc.name}: pin {arc.pin} drives {len(gated)} {kind}MOS devices, one is handled")
+    return gated[0]
 
-    Series devices collapse to 1 / sum(1 / W) and parallel ones add, by a
-    resistive solve at half swing; the device takes the body effect of the
-    pin's device at that device's source voltage in the solve.
+
+def side_of(cell, arc, kind, values, fits):
+    """The pin's device, the conducting stack below and above it, and the nets of each part.
+
+    Each stack collapses to one fully-on device of width 1 / sum(1 / W) (parallel
+    devices add); its body effect follows its own source node in the model.
     """
     params = fits[KIND[kind]]
-    width, voltage = reduce(cell, kind, values, arc.output, vdd / 2, _conductance(fits))
-    gated = [d for d in cell.devices if d.kind == kind and d.gate == arc.pin]
-    lengths = {d.l for d in gated}
-    if len(lengths) != 1:
-        raise StageError(f"{arc.name}: {kind}MOS devices of pin {arc.pin} differ in length")
-    source = min(min(voltage.get(d.drain, 0.0), voltage.get(d.source, 0.0)) for d in gated)
-    return Device(params, width + params.dw, 1.0, lengths.pop(), source)
+    gated = pin_device(cell, arc, kind)
+    rail = rail_of(kind)
+    idle = {**values, arc.pin: 1 - CONDUCTS[kind]}
+    toward_rail = rail_side(cell, kind, idle, arc.output) | {rail}
+    source, drain = (gated.source, gated.drain) if gated.source in toward_rail else (gated.drain, gated.source)
+    parts = {}
+    for name, top, bottom in (("below", source, rail), ("above", drain, arc.output)):
+        if top == bottom:
+            parts[name] = (None, set())
+            continue
+        width, voltage = reduce(cell, kind, idle, top, 1.0, _conductance(fits), bottom=bottom)
+        parts[name] = (Device(params, width + params.dw, 1.0, gated.l), set(voltage) - {bottom})
+    device = Device(params, gated.finger_width, gated.ng, gated.l)
+    return device, parts, source, drain
 
 
-def devices(arc, output_edge, fits, vdd):
-    """Switching and opposing equivalent devices of a one-stage arc and output edge."""
+def devices(arc, output_edge, fits):
+    """Switching and opposing sides of a one-stage arc and output edge, each the pin's device and its stacks."""
     cell = read_cell(arc.cell)
     if arc.stages != 1:
         raise StageError(f"{arc.name}: {arc.stages} stages; stage chains are not built yet")
@@ -49,8 +63,7 @@ def devices(arc, output_edge, fits, vdd):
     sides = dict(arc.sides)
     final = {**sides, arc.pin: CONDUCTS[switching]}
     start = {**sides, arc.pin: CONDUCTS[opposing]}
-    return (equivalent_device(cell, arc, switching, final, fits, vdd),
-            equivalent_device(cell, arc, opposing, start, fits, vdd))
+    return side_of(cell, arc, switching, final, fits), side_of(cell, arc, opposing, start, fits)
 
 
 def curve(vin, vout, vdd, output_edge):
@@ -64,30 +77,37 @@ def curve(vin, vout, vdd, output_edge):
     return out[keep][order], gate[keep][order]
 
 
-def internal_charge(arc, output_edge, nodes):
-    """Internal charge split into what the switching device removes first and what moves with the output.
-
-    nodes maps each internal net to its measured swing and capacitance. A net
-    that the switching network joins to its rail without the output is paid
-    for by the switching device before the output moves; any other is charged
-    through the output, so it adds to the load.
-    """
-    cell = read_cell(arc.cell)
-    switching = "n" if output_edge == "fall" else "p"
-    final = {**dict(arc.sides), arc.pin: CONDUCTS[switching]}
-    first = rail_side(cell, switching, final, arc.output)
-    debt = load = 0.0
-    for net, node in nodes.items():
-        charge = abs(node["before"] - node["after"]) * node["capacitance"]
-        if net in first:
-            debt += charge
-        else:
-            load += charge
-    return debt, load
-
-
 def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
-    switching, opposing = devices(arc, output_edge, fits, vdd)
+    """Stage of one arc and output edge; nodes maps each internal net to its measured swing and capacitance."""
+    switching, opposing = devices(arc, output_edge, fits)
     x, g = curve(vin, vout, vdd, output_edge)
-    debt, load = internal_charge(arc, output_edge, nodes or {})
-    return Stage(switching, opposing, vdd, c_m, curve_x=x, curve_g=g, c_int=load / vdd, q_int=debt)
+    nodes = nodes or {}
+    stacked = set().union(*(side[1][part][1] for side in (switching, opposing) for part in ("below", "above")))
+    missing = stacked - set(nodes)
+    if missing:
+        raise StageError(f"{arc.name}: no measurement of nets {sorted(missing)}")
+
+    def level(net, pulls_down):
+        value = nodes[net]["before"]
+        return value if pulls_down else vdd - value
+
+    stage = Stage(switching[0], opposing[0], vdd, c_m, curve_x=x, curve_g=g,
+                  below=switching[1]["below"][0], above=switching[1]["above"][0],
+                  opposing_below=opposing[1]["below"][0], opposing_above=opposing[1]["above"][0])
+    def capacitance(net, inside):
+        # nets inside a collapsed stack that move are lumped into its node
+        moving = [n for n in inside - {net} if abs(nodes[n]["before"] - nodes[n]["after"]) > MOVES]
+        return nodes[net]["capacitance"] + sum(nodes[n]["capacitance"] for n in moving)
+
+    falling = output_edge == "fall"
+    placed = set()
+    for side, pulls_down, names in ((switching, falling, ("s", "d")), (opposing, not falling, ("os", "od"))):
+        for part, net, name in (("below", side[2], names[0]), ("above", side[3], names[1])):
+            if side[1][part][0] is None:
+                continue
+            setattr(stage, f"c_{name}", capacitance(net, side[1][part][1]))
+            setattr(stage, f"{name}0", level(net, pulls_down))
+            placed |= side[1][part][1]
+    elsewhere = set(nodes) - placed
+    stage.c_int = sum(abs(nodes[n]["before"] - nodes[n]["after"]) * nodes[n]["capacitance"] for n in elsewhere) / vdd
+    return stage

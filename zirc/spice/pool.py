@@ -53,6 +53,18 @@ def _stop_time(analysis):
     return float(text)
 
 
+def _analyse(ng, job, point, analysis):
+    if point.get("params"):
+        ng.command("reset")
+    ng.command(analysis)
+    ng.check(f"{job.label} {point.get('params')} {analysis}")
+    stop = _stop_time(analysis)
+    if stop is not None:
+        end = ng.vector("time")[-1]
+        if end < stop * (1 - 1e-6):
+            raise SpiceError(f"{job.label} {point.get('params')}: run stopped at {end:g} s of {stop:g} s")
+
+
 def _run_job(job):
     ng = _ng
     ng.circuit(job.deck)
@@ -62,15 +74,16 @@ def _run_job(job):
         ng.destroy_plots()
         for name, value in point.get("params", {}).items():
             ng.command(f"alterparam {name}={float(value):.10g}")
-        if point.get("params"):
-            ng.command("reset")
-        ng.command(point["analysis"])
-        log = ng.check(f"{job.label} {point.get('params')}")
-        stop = _stop_time(point["analysis"])
-        if stop is not None:
-            end = ng.vector("time")[-1]
-            if end < stop * (1 - 1e-6):
-                raise SpiceError(f"{job.label} {point.get('params')}: run stopped at {end:g} s of {stop:g} s")
+        analyses = [point["analysis"], *point.get("fallbacks", [])]
+        for attempt, analysis in enumerate(analyses):
+            try:
+                _analyse(ng, job, point, analysis)
+                break
+            except SpiceError:
+                # a listed fallback (a finer step) gets the point once more; the last failure stands
+                if attempt == len(analyses) - 1:
+                    raise
+                ng.take_output()
         result = _measure(point["measure"])(ng, **point.get("args", {}))
         result["cpu_s"] = time.process_time() - cpu
         result["wall_s"] = time.perf_counter() - wall
@@ -87,6 +100,12 @@ def engine_version():
     return _version
 
 
+def measure_digest(name):
+    """Digest of the module that holds a measure function, so a changed measurement misses the cache."""
+    module = importlib.import_module(name.split(":")[0])
+    return hashlib.sha256(Path(module.__file__).read_bytes()).hexdigest()[:16]
+
+
 def run_jobs(jobs, workers=None, cache_path=None, progress=None, use_cache=True):
     """Results per job and point, from the cache where the deck and point are unchanged."""
     workers = workers or int(os.environ.get("ZIRC_JOBS", 0)) or os.cpu_count()
@@ -99,7 +118,8 @@ def run_jobs(jobs, workers=None, cache_path=None, progress=None, use_cache=True)
         deck_key = content_key(job.deck)
         missing = []
         for p, point in enumerate(job.points):
-            keys[j][p] = run_cache.key(deck_key, point, point["measure"], version)
+            measure = f"{point['measure']}@{measure_digest(point['measure'])}"
+            keys[j][p] = run_cache.key(deck_key, point, measure, version)
             hit = store.get(keys[j][p]) if store else None
             if hit is None:
                 missing.append(p)
