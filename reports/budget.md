@@ -31,3 +31,7 @@ A device sweep (VGS and VDS from 0 to VDD in 20 mV steps, one width and one VSB)
 | 8 | warm | 64 s | 16 s | 2 min 25 s |
 
 The whole run includes making the venv, the nine-corner characterisation of `sg13g2_inv_2` from an empty run cache, the tests and `signoff run signoff/zirc.toml` with its held-out bench at nine corners and the Miller fault. The 2-core run is far inside the 40 minutes that we plan for, so the held-out sample and the training set keep their planned sizes.
+
+## Stacked cells
+
+`zirc lib --jobs 6 --cell sg13g2_inv_2 --cell sg13g2_nand3_1 --cell sg13g2_nor2_2 --cell sg13g2_a21oi_1` took 28 minutes of wall time on six cores (102 CPU minutes) for nine corners, with the ngspice runs from an empty cache. Most of it is the calibration of the stacked stages, whose five-node integration costs far more than the inverter's one node, and the model comparisons that run in the main process. These cells are not in `make lib` yet (`signoff/pending`), so CI does not pay for them; before they join, the comparisons must move into the worker pool and the calibration be made cheaper.
