@@ -40,7 +40,7 @@ def test_unknown_cell_fails(signoff_env):
 
 
 def test_worst_over_edges_in_both_orders(signoff_env, monkeypatch, capsys):
-    monkeypatch.setattr(library, "written", lambda corner: {"cells": {"sg13g2_inv_2": ["A"]}})
+    monkeypatch.setattr(library, "written", lambda corner: {"cells": {"sg13g2_inv_2": ["sg13g2_inv_2/A"]}})
     edges = [SimpleNamespace(key="sg13g2_inv_2/A/fall"), SimpleNamespace(key="sg13g2_inv_2/A/rise")]
     monkeypatch.setattr(bench, "_items", lambda corner, cell, names: edges)
     for ratios in ((0.4, 0.9), (0.9, 0.4)):
@@ -49,3 +49,19 @@ def test_worst_over_edges_in_both_orders(signoff_env, monkeypatch, capsys):
         monkeypatch.setattr(bench, "compare", lambda item, records: next(values))
         assert bench.heldout("sg13g2_inv_2", 1) == 0
         assert capsys.readouterr().out.splitlines()[-1] == "worst_ratio = 0.9000"
+
+
+def test_only_written_arcs_are_held_out(signoff_env, monkeypatch, capsys):
+    written = ["sg13g2_a21oi_1/B1_A10_A20"]
+    monkeypatch.setattr(library, "written", lambda corner: {"cells": {"sg13g2_a21oi_1": written}})
+    asked = []
+
+    def items(corner, cell, names):
+        asked.append(names)
+        return [SimpleNamespace(key=f"{written[0]}/fall")]
+
+    monkeypatch.setattr(bench, "_items", items)
+    monkeypatch.setattr(bench, "spice_points", lambda items, *a, **k: [[{}]])
+    monkeypatch.setattr(bench, "compare", lambda item, records: 0.5)
+    assert bench.heldout("sg13g2_a21oi_1", 1) == 0
+    assert asked == [set(written)]

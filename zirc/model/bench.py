@@ -40,8 +40,7 @@ def heldout(cell, workers):
     if not written:
         print(f"{cell} has no arc in the {corner.name} Liberty, so nothing can be held out", file=sys.stderr)
         return 1
-    names = {a.name for a in arcs(cell) if a.pin in written}
-    items = _items(corner, cell, names)
+    items = _items(corner, cell, set(written))
     worst = 0.0
     for item, records in zip(items, spice_points(items, sample.CI_SAMPLE, workers, header, netlist, "heldout")):
         ratio = compare(item, records)

@@ -101,6 +101,7 @@ def write(corner, cells):
     """Liberty of one corner from the saved models, leaving out every arc that missed its held-out sample."""
     groups = []
     excluded = set()
+    written_arcs = {}
     for cell in cells:
         record = characterize.load(corner.name, cell)
         missed = record_misses(record)
@@ -108,9 +109,9 @@ def write(corner, cells):
         written = [name for name in record["arcs"] if name not in missed]
         if written:
             groups.append(cell_group(corner, cell, record, written))
+            written_arcs[cell] = written
     manifest = path_of(corner.name).with_name("arcs.json")
     manifest.parent.mkdir(parents=True, exist_ok=True)
-    written_arcs = {g["name"]: [t["related_pin"] for p in g["pins"] for t in p.get("timing", ())] for g in groups}
     manifest.write_text(json.dumps({"corner": corner.name, "cells": written_arcs,
                                     "excluded": sorted(excluded)}, indent=1))
     if not groups:
