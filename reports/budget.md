@@ -27,10 +27,10 @@ A device sweep (VGS and VDS from 0 to VDD in 20 mV steps, one width and one VSB)
 
 | cores | pip cache | `zirc lib` | tests | whole run |
 |---|---|---|---|---|
-| 2 (`taskset -c 0,1`) | empty | 165 s | 34 s | 5 min 20 s |
+| 2 (`taskset -c 0,1`) | empty | 148 s | 32 s | 5 min 03 s |
 | 8 | warm | 93 s | 31 s | 3 min 38 s |
 
-These are the runs of the last commit of 2026-12-20. The first commit with the compiled stage kernel took 3 min 11 s on two cores; the stacked-stage kernel, whose compilation every worker repeats on a fresh clone, and the added tests account for the rest.
+The 2-core run is of the commit that lists the written arcs by name, and the 8-core run of the commit before it, both on 2026-12-20. The first commit with the compiled stage kernel took 3 min 11 s on two cores; the stacked-stage kernel, whose compilation every worker repeats on a fresh clone, and the added tests account for the rest.
 
 The whole run includes making the venv, the nine-corner characterisation of `sg13g2_inv_2` from an empty run cache, the tests and `signoff run signoff/zirc.toml` with its held-out bench at nine corners and the Miller fault. The 2-core run is far inside the 40 minutes that we plan for, so the held-out sample and the training set keep their planned sizes.
 
