@@ -10,7 +10,7 @@ NMOS = AlphaParams(vt0=0.4, alpha=1.5, b=5e-5, k=0.6, m=0.5, lam=0.3, gamma=0.3,
 PMOS = AlphaParams(vt0=0.4, alpha=1.5, b=2e-5, k=0.6, m=0.5, lam=0.3, gamma=0.3, dw=0.0, polarity=-1)
 
 
-def finger_width(device, source):
+def finger_width(device):
     return device.w
 
 

@@ -63,20 +63,14 @@ def connected(devices, start):
     return [d for d in devices if d.drain in reached]
 
 
-def reduce(cell, kind, values, top, swing, conductance, passes=2, bottom=None):
-    """Conductance between `top` and `bottom` (the rail of `kind`), and the node voltages at `swing` across it.
-
-    conductance(device, source_voltage) gives a device's conductance with its
-    source that far above the rail, so upper devices carry their body effect.
-    """
+def reduce(cell, kind, values, top, swing, conductance, bottom=None):
+    """Conductance between `top` and `bottom` (the rail of `kind`), and the node voltages at `swing` across it."""
     rail = bottom or rail_of(kind)
     devices = connected(conducting(cell, kind, values), top)
     if not any(rail in (d.drain, d.source) for d in devices):
         raise EquivalentError(f"{cell.name}: no conducting {kind}MOS path joins {top} to {rail}")
-    voltage = {}
-    for _ in range(passes):
-        g = {d.name: conductance(d, min(voltage.get(d.drain, 0.0), voltage.get(d.source, 0.0))) for d in devices}
-        voltage = node_voltages(devices, lambda d: g[d.name], top, rail, swing)
+    g = {d.name: conductance(d) for d in devices}
+    voltage = node_voltages(devices, lambda d: g[d.name], top, rail, swing)
     current = sum(g[d.name] * abs(voltage[d.drain] - voltage[d.source]) for d in devices if top in (d.drain, d.source))
     return current / swing, voltage
 

@@ -107,10 +107,6 @@ def static_drive(stage, x, drive=None, sc=None):
     return kernel.static_gates(*stage.vectors(drive, sc), stage.vdd, x)
 
 
-def model_threshold(stage, drive=None, sc=None):
-    return float(static_drive(stage, stage.vdd / 2, drive, sc)[0])
-
-
 def input_offsets(stage, drive=None, sc=None):
     """Offset of the gate drive, per output level, that puts the model on the measured transfer curve.
 

@@ -17,7 +17,7 @@ class StageError(ValueError):
 def _conductance(fits):
     """Conductance of a conducting device in width units."""
 
-    def conductance(device, source):
+    def conductance(device):
         return float(fits[KIND[device.kind]].width(device.finger_width, device.ng))
 
     return conductance
