@@ -347,3 +347,19 @@ def test_coupling_against_overlap(stages):
     # overlap alone, 1.66 fF; fringe and the drain end of the channel add to the measured charge
     for edge, stage in stages.items():
         assert 0.8 < stage.c_m / hand < 1.6, (edge, stage.c_m, hand)
+
+
+def test_cell_with_every_arc_missed_needs_its_own_row(monkeypatch, tmp_path):
+    monkeypatch.setattr(exclusions, "PENDING", tmp_path / "pending")
+    monkeypatch.setattr(exclusions, "MISSES", tmp_path / "misses.json")
+
+    def record(*ratios):
+        arcs_ = {f"{CELL}/A{i}": {"edges": {"fall": {"calibration": {"sample_worst_ratio": r}}}}
+                 for i, r in enumerate(ratios)}
+        return {"corner": CORNER, "cell": CELL, "arcs": arcs_}
+
+    keys = [row["key"] for row in exclusions.write_misses([record(1.2, 1.1)], {})]
+    assert exclusions.cell_key(CELL, CORNER) in keys
+    keys = [row["key"] for row in exclusions.write_misses([record(1.2, 0.9)], {})]
+    assert exclusions.cell_key(CELL, CORNER) not in keys
+    assert all(not row["listed"] for row in exclusions.write_misses([record(1.2)], {}))

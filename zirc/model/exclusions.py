@@ -4,6 +4,11 @@ from zirc import kit
 
 PENDING = kit.ROOT / "signoff" / "pending"
 MISSES = kit.ROOT / "build" / "model" / "misses.json"
+BOUND = 1.0   # worst ratio on the held-out sample that an arc in the Liberty may have
+
+
+def missed(ratio):
+    return ratio > BOUND
 
 
 def arc_key(arc_name, corner_name):
@@ -18,7 +23,7 @@ def decide(items):
     """Arcs left out of each corner's Liberty: any edge past the bound on the held-out sample."""
     excluded = {}
     for item in items:
-        if item.calibration["sample_worst_ratio"] > 1.0:
+        if missed(item.calibration["sample_worst_ratio"]):
             excluded.setdefault(item.corner.name, set()).add(item.arc.name)
     return excluded
 
@@ -38,7 +43,7 @@ def record_misses(record):
     misses = {}
     for name, entry in record["arcs"].items():
         worst = max(edge["calibration"]["sample_worst_ratio"] for edge in entry["edges"].values())
-        if worst > 1.0:
+        if missed(worst):
             misses[name] = worst
     return misses
 
@@ -48,9 +53,14 @@ def write_misses(records, device_misses):
     known = pending_keys()
     rows = []
     for record in records:
-        for name, worst in record_misses(record).items():
+        misses = record_misses(record)
+        for name, worst in misses.items():
             key = arc_key(name, record["corner"])
             rows.append({"key": key, "worst_ratio": worst, "listed": key in known})
+        # a cell with no arc left is missing from the Liberty, which signoff reports under its own key
+        if misses and len(misses) == len(record["arcs"]):
+            key = cell_key(record["cell"], record["corner"])
+            rows.append({"key": key, "worst_ratio": max(misses.values()), "listed": key in known})
     for corner, text in device_misses.items():
         key = f"zirc:liberty:{corner}/present"
         rows.append({"key": key, "reason": text, "listed": key in known})
