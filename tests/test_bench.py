@@ -1,9 +1,18 @@
+import tomllib
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from zirc import kit
-from zirc.model import bench, library
+from zirc.model import bench, characterize, exclusions, library, sample
+from zirc.model.arcs import arcs
+from zirc.model.characterize import ArcEdge
+
+CELL = "sg13g2_inv_2"
+CORNER = "typ_1p20V_25C"
+ARC = "sg13g2_inv_2/A"
+FF, PS = 1e-15, 1e-12
 
 
 @pytest.fixture
@@ -65,3 +74,96 @@ def test_only_written_arcs_are_held_out(signoff_env, monkeypatch, capsys):
     monkeypatch.setattr(bench, "compare", lambda item, records: 0.5)
     assert bench.heldout("sg13g2_a21oi_1", 1) == 0
     assert asked == [set(written)]
+
+
+# SAMPLES
+def test_training_and_samples_are_disjoint():
+    training = set(sample.TRAINING_POINTS)
+    decision, ci = set(sample.DECISION_SAMPLE), set(sample.CI_SAMPLE)
+    assert len(decision) == len(sample.DECISION_SAMPLE) == 6
+    assert len(ci) == len(sample.CI_SAMPLE) == 6
+    assert not training & decision
+    assert not training & ci
+    assert not decision & ci
+
+
+def test_samples_hold_their_corners():
+    assert {("grid", 0, 0), ("grid", 6, 5), ("grid", 5, 6)} <= set(sample.DECISION_SAMPLE)
+    assert {("mid", 0, 0), ("mid", 5, 5)} <= set(sample.CI_SAMPLE)
+    held = set(sample.held_out_grid()) | set(sample.held_out_mid())
+    assert set(sample.DECISION_SAMPLE) <= held
+    assert set(sample.CI_SAMPLE) <= held
+
+
+def spec_max(row):
+    config = tomllib.loads((kit.ROOT / "signoff" / "zirc.toml").read_text())
+    [spec] = [s for s in config["spec"] if s["name"] == row]
+    return spec["max"]
+
+
+def test_arc_passing_decision_and_missing_ci_fails(signoff_env, monkeypatch, capsys):
+    # the model sits 4% off ngspice on the decision sample and 8% off on one CI point
+    model_delay, model_slew = 300 * PS, 200 * PS
+    monkeypatch.setattr(characterize, "evaluate",
+                        lambda stage, tau, load: (np.full(len(tau), model_delay), np.full(len(tau), model_slew), None))
+    item = ArcEdge(kit.corner(CORNER), arcs(CELL)[0], "fall")
+
+    def records(points, off):
+        return [{"point": list(p), "slew": 100 * PS, "load": 10 * FF,
+                 "spice_delay": model_delay / (1 + off), "spice_slew": model_slew} for p in points]
+
+    item.calibration["decision_worst_ratio"] = characterize.compare(item, records(sample.DECISION_SAMPLE, 0.04))
+    assert exclusions.decide([item]) == {}
+
+    ci = records(sample.CI_SAMPLE, 0.04)
+    ci[3]["spice_delay"] = model_delay / 1.08
+    monkeypatch.setattr(library, "written", lambda corner: {"cells": {CELL: [ARC]}})
+    monkeypatch.setattr(bench, "_items", lambda corner, cell, names: [item])
+    monkeypatch.setattr(bench, "spice_points", lambda items, *a, **k: [ci])
+    assert bench.heldout(CELL, 1) == 0
+    figure = float(capsys.readouterr().out.splitlines()[-1].split("=")[1])
+    assert figure == pytest.approx(1.6, rel=1e-3)
+    assert figure > spec_max("heldout_sg13g2_inv_2")
+
+
+# NOTHING COMPARED
+@pytest.fixture
+def saved(monkeypatch):
+    stage = object()
+    record = {"arcs": {ARC: {"edges": {"fall": {"stage": stage}, "rise": {"stage": stage}}}}}
+    monkeypatch.setattr(characterize, "load", lambda corner_name, cell: record)
+    return record
+
+
+def test_manifest_arc_missing_from_record_fails(signoff_env, monkeypatch, saved):
+    monkeypatch.setattr(library, "written", lambda corner: {"cells": {CELL: [f"{CELL}/Z"]}})
+    with pytest.raises(bench.BenchError, match=f"{CELL}/Z"):
+        bench.heldout(CELL, 1)
+
+
+def test_record_without_edges_fails(signoff_env, monkeypatch, saved):
+    saved["arcs"][ARC]["edges"] = {}
+    monkeypatch.setattr(library, "written", lambda corner: {"cells": {CELL: [ARC]}})
+    with pytest.raises(bench.BenchError, match="holds edges"):
+        bench.heldout(CELL, 1)
+
+
+def test_record_with_one_edge_fails(signoff_env, monkeypatch, saved):
+    del saved["arcs"][ARC]["edges"]["rise"]
+    monkeypatch.setattr(library, "written", lambda corner: {"cells": {CELL: [ARC]}})
+    with pytest.raises(bench.BenchError, match="holds edges"):
+        bench.heldout(CELL, 1)
+
+
+def test_no_point_compared_fails(signoff_env, monkeypatch, saved):
+    monkeypatch.setattr(library, "written", lambda corner: {"cells": {CELL: [ARC]}})
+    monkeypatch.setattr(bench, "spice_points", lambda items, *a, **k: [[] for _ in items])
+    with pytest.raises(bench.BenchError, match="no point was compared"):
+        bench.heldout(CELL, 1)
+
+
+def test_short_results_fail(signoff_env, monkeypatch, saved):
+    monkeypatch.setattr(library, "written", lambda corner: {"cells": {CELL: [ARC]}})
+    monkeypatch.setattr(bench, "spice_points", lambda items, *a, **k: [[{}]])
+    with pytest.raises(bench.BenchError, match="1 results for 2 arc-edges"):
+        bench.heldout(CELL, 1)

@@ -4,7 +4,7 @@ from zirc import kit
 
 PENDING = kit.ROOT / "signoff" / "pending"
 MISSES = kit.ROOT / "build" / "model" / "misses.json"
-BOUND = 1.0   # worst ratio on the held-out sample that an arc in the Liberty may have
+BOUND = 1.0   # worst ratio on the decision sample that an arc in the Liberty may have
 
 
 def missed(ratio):
@@ -20,15 +20,16 @@ def cell_key(cell, corner_name):
 
 
 def decide(items):
-    """Arcs left out of each corner's Liberty: any edge past the bound on the held-out sample."""
+    """Arcs left out of each corner's Liberty: any edge past the bound on the decision sample."""
     excluded = {}
     for item in items:
-        if missed(item.calibration["sample_worst_ratio"]):
+        if missed(item.calibration["decision_worst_ratio"]):
             excluded.setdefault(item.corner.name, set()).add(item.arc.name)
     return excluded
 
 
-def pending_keys(path=PENDING):
+def pending_keys(path=None):
+    path = PENDING if path is None else path
     if not path.is_file():
         return set()
     keys = set()
@@ -39,10 +40,10 @@ def pending_keys(path=PENDING):
 
 
 def record_misses(record):
-    """Arcs of a saved model record past the bound on the held-out sample, with their worst ratio."""
+    """Arcs of a saved model record past the bound on the decision sample, with their worst ratio."""
     misses = {}
     for name, entry in record["arcs"].items():
-        worst = max(edge["calibration"]["sample_worst_ratio"] for edge in entry["edges"].values())
+        worst = max(edge["calibration"]["decision_worst_ratio"] for edge in entry["edges"].values())
         if missed(worst):
             misses[name] = worst
     return misses

@@ -4,13 +4,26 @@ TRAINING = [(s, l) for s in (2, 4, 6) for l in (0, 3, 6)] + [(0, 3), (0, 6)]
 TRAINING_POINTS = [("grid", s, l) for s, l in TRAINING]
 
 # ("grid", slew index, load index) or ("mid", slew interval, load interval)
-CI_SAMPLE = [
+
+# Read by zirc lib to choose the written arcs. The slowest slew into the largest load
+# is a training point, so its two neighbours stand in for that corner.
+DECISION_SAMPLE = [
     ("grid", 0, 0),      # fastest slew, smallest load
-    ("grid", 6, 6),      # slowest slew, largest load
-    ("mid", 5, 5),       # last interval of both axes
-    ("mid", 1, 2),
+    ("grid", 6, 5),      # slowest slew, second-largest load
+    ("grid", 5, 6),      # second-slowest slew, largest load
     ("grid", 1, 1),
-    ("grid", 5, 2),
+    ("grid", 3, 4),
+    ("mid", 2, 3),
+]
+
+# Read only by the heldout_CELL gate, never by a decision
+CI_SAMPLE = [
+    ("mid", 0, 0),       # first interval of both axes, next to the fast corner
+    ("mid", 5, 5),       # last interval of both axes
+    ("grid", 0, 2),
+    ("grid", 3, 1),
+    ("grid", 5, 3),
+    ("grid", 4, 5),
 ]
 
 
