@@ -11,6 +11,7 @@ from zirc.spice.pool import Job, run_jobs
 
 CORNER = "typ_1p20V_25C"
 HAND = AlphaParams(vt0=0.4, alpha=1.5, b=5e-5, k=0.6, m=0.5, lam=0.2, gamma=0.25, dw=0.05e-6)
+KNEE = AlphaParams(vt0=0.4, alpha=1.5, b=5e-5, k=0.6, m=0.5, lam=0.2, gamma=0.25, dw=0.05e-6, smooth=0.03, eta=0.05)
 
 
 @pytest.fixture(scope="module")
@@ -40,6 +41,40 @@ def test_linear_by_hand():
 
 def test_off_below_threshold():
     assert float(HAND.current(vgs=0.43, vds=1.0, vsb=0.3)) == 0.0
+
+
+# KNEE AND DIBL
+def test_saturation_with_knee_by_hand():
+    # VT = 0.438595 - 0.05 * 1.0 = 0.388595 V, so VGS - VT = 0.111405 V, 3.71349 knee widths
+    # overdrive = 0.03 ln(1 + e^3.71349) = 0.03 ln(41.9965) = 0.112128 V
+    # VD0 = 0.6 * 0.112128^0.5 = 0.200913 V, below VDS = 1.0 V
+    # ID = 5e-5 * 14.6154 * 0.112128^1.5 * (1 + 0.2 * 1.0) = 32.9253 uA
+    current = KNEE.current(vgs=0.5, vds=1.0, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)
+    assert float(KNEE.threshold(0.3, 1.0)) == pytest.approx(0.388595, abs=1e-6)
+    assert float(KNEE.overdrive(0.5, 0.3, 1.0)) == pytest.approx(0.112128, abs=1e-6)
+    assert float(KNEE.vd0(0.5, 0.3, 1.0)) == pytest.approx(0.200913, abs=1e-6)
+    assert float(current) == pytest.approx(32.9253e-6, rel=1e-5)
+
+
+def test_linear_with_knee_by_hand():
+    # VT = 0.438595 - 0.05 * 0.05 = 0.436095 V, so VGS - VT = 0.063905 V, 2.13015 knee widths
+    # overdrive = 0.03 ln(1 + e^2.13015) = 0.03 ln(9.41615) = 0.0672728 V
+    # VD0 = 0.6 * 0.0672728^0.5 = 0.155622 V, above VDS = 0.05 V
+    # ID0 = 5e-5 * 14.6154 * 0.0672728^1.5 * (1 + 0.2 * 0.05) = 12.8784 uA
+    # ID = 12.8784 uA * (2 - 0.321291) * 0.321291 = 6.94601 uA
+    current = KNEE.current(vgs=0.5, vds=0.05, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)
+    assert float(KNEE.vd0(0.5, 0.3, 0.05)) == pytest.approx(0.155622, abs=1e-6)
+    assert float(current) == pytest.approx(6.94601e-6, rel=1e-5)
+
+
+def test_knee_below_threshold():
+    # VGS - VT = 0.3 - 0.388595 = -0.088595 V, -2.95318 knee widths
+    # overdrive = 0.03 ln(1 + e^-2.95318) = 0.03 ln(1.0521735) = 1.52574 mV
+    # VD0 = 0.6 * 1.52574e-3^0.5 = 23.436 mV, below VDS = 1.0 V
+    # ID = 5e-5 * 14.6154 * 1.52574e-3^1.5 * (1 + 0.2 * 1.0) = 52.2616 nA, where the plain law gives none
+    current = KNEE.current(vgs=0.3, vds=1.0, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)
+    assert float(current) == pytest.approx(52.2616e-9, rel=1e-5)
+    assert float(HAND.current(vgs=0.3, vds=1.0, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)) == 0.0
 
 
 # SWEEPS

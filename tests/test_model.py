@@ -9,7 +9,8 @@ from liberty.parser import parse_liberty
 
 from zirc import kit
 from zirc.cells.netlist import read_cell
-from zirc.model import characterize, exclusions, library, runs
+from zirc.devices import fit
+from zirc.model import characterize, library, runs
 from zirc.model.arcs import arcs
 from zirc.model.calibrate import ratio
 from zirc.model.characterize import ArcEdge
@@ -20,9 +21,11 @@ CELL = "sg13g2_inv_2"
 CORNER = "typ_1p20V_25C"
 ARC = "sg13g2_inv_2/A"
 FF, PS = 1e-15, 1e-12
+NS, PF = 1e-9, 1e-12
 EPSILON_0 = 8.8541878128e-12
 MODEL_CARDS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PULLS = {"n": ("nmos", "fall"), "p": ("pmos", "rise")}    # fitted device and the output edge it drives
 
 
 @pytest.fixture(scope="module")
@@ -43,17 +46,19 @@ def other(edge):
 
 
 def model_corners():
-    present = [c.name for c in kit.corners() if characterize.path_of(c.name, CELL).is_file()]
-    if not present:
-        pytest.fail(f"no model of {CELL} under {characterize.MODEL_DIR} (run `make lib`)")
-    return present
+    names = [c.name for c in kit.corners()]
+    missing = [name for name in names if not characterize.path_of(name, CELL).is_file()]
+    if missing:
+        pytest.fail(f"no model of {CELL} at {', '.join(missing)} under {characterize.MODEL_DIR} (run `make lib`)")
+    return names
 
 
 def liberty_corners():
-    present = [c.name for c in kit.corners() if library.path_of(c.name).is_file()]
-    if not present:
-        pytest.fail(f"no Liberty under {library.LIB_DIR} (run `make lib`)")
-    return present
+    names = [c.name for c in kit.corners()]
+    missing = [name for name in names if not library.path_of(name).is_file()]
+    if missing:
+        pytest.fail(f"no Liberty at {', '.join(missing)} under {library.LIB_DIR} (run `make lib`)")
+    return names
 
 
 def cell_of(corner_name):
@@ -63,24 +68,37 @@ def cell_of(corner_name):
 
 
 # HAND ESTIMATES
-def effective_resistance(stage):
+def effective_resistance(params, device, vdd):
     # Mean of VDS / ID over the output's swing from VDD to VDD / 2 with the gate at VDD, the
     # resistance that the 0.7 RC rule assumes. The notes' VDD / I_sat would put a saturated
     # device's delay at about 0.7 of the estimate, because it discharges at nearly constant current.
-    vdd = stage.vdd
     vds = np.linspace(vdd / 2, vdd, 201)
-    return float(np.mean(vds / stage.switching.current(vdd, vds, stage.drive)))
+    return float(np.mean(vds / params.current(vdd, vds, 0.0, device.finger_width, device.ng, device.l)))
 
 
-def test_large_load_delay_against_rc(stages):
+def test_large_load_delay_against_rc():
+    # R of each edge is taken from the fitted device that drives it, at the cell's own sizes and
+    # without the calibrated drive factor, so the model's stages do not enter it. C is the load plus
+    # the stage's calibrated c_p and its measured c_m doubled for the Miller effect, as in the notes.
+    # At 600 fF the own edge lands 1.3% to 3.4% low (worst slow_1p08V_125C rise) and the swapped
+    # edge 7.2% (fast_1p32V_125C rise) to 22.6% (typ_1p20V_25C rise) away, so the band is 5%.
     load = 600 * FF
-    for edge, stage in stages.items():
-        capacitance = load + stage.c_p + 2 * stage.c_m    # Miller factor of the notes
-        delay, _, _ = evaluate(stage, 18.6 * PS / 0.6, load)
-        own = 0.7 * effective_resistance(stage) * capacitance
-        swapped = 0.7 * effective_resistance(stages[other(edge)]) * capacitance
-        assert delay[0] / own == pytest.approx(1.0, abs=0.12), edge
-        assert abs(delay[0] / swapped - 1.0) > 0.12, edge
+    band = 0.05
+    devices = {PULLS[d.kind]: d for d in read_cell(CELL).devices}
+    assert sorted(edge for _, edge in devices) == ["fall", "rise"]
+    for corner_name in model_corners():
+        fits = fit.load(corner_name)
+        vdd = kit.corner(corner_name).vdd
+        resistance = {edge: effective_resistance(fits[name], device, vdd) for (name, edge), device in devices.items()}
+        record = characterize.load(corner_name, CELL)
+        for edge, entry in record["arcs"][ARC]["edges"].items():
+            stage = entry["stage"]
+            capacitance = load + stage.c_p + 2 * stage.c_m
+            delay, _, _ = evaluate(stage, 18.6 * PS / 0.6, load)
+            own = 0.7 * resistance[edge] * capacitance
+            swapped = 0.7 * resistance[other(edge)] * capacitance
+            assert delay[0] / own == pytest.approx(1.0, abs=band), (corner_name, edge)
+            assert abs(delay[0] / swapped - 1.0) > band, (corner_name, edge)
 
 
 def model_card(model):
@@ -137,6 +155,42 @@ def test_tables_rise_with_load_and_edges_differ():
                 assert np.all(common_values(tables[rise], tables[fall]) != common_values(tables[fall], tables[rise]))
             checked += 1
     assert checked, f"no {CELL} timing in any Liberty"
+
+
+def on_grid(table, slews, loads):
+    """Values of a table at slews and loads given in s and F, each of which must be on its axes."""
+    places = []
+    for axis, points, unit in (("index_1", slews, NS), ("index_2", loads, PF)):
+        index = table.get_array(axis).ravel()
+        found = [np.flatnonzero(np.isclose(index, point / unit, rtol=1e-6, atol=0)) for point in points]
+        assert all(f.size == 1 for f in found), (axis, index.tolist(), (points / unit).tolist())
+        places.append([f[0] for f in found])
+    return table.get_array("values")[np.ix_(*places)]
+
+
+def test_tables_hold_the_model():
+    # The writer keeps six significant digits, so 2e-5 is the band. Table names are spelled out
+    # here rather than taken from the library module, to catch an exchange of the edges there.
+    slews, loads = characterize.grid(CELL)
+    mesh_slew, mesh_load = np.meshgrid(slews, loads, indexing="ij")
+    compared = 0
+    for corner_name in liberty_corners():
+        arc = characterize.load(corner_name, CELL)["arcs"][ARC]
+        cell = cell_of(corner_name)
+        timings = [] if cell is None else [t for t in cell.get_group("pin", arc["output"]).get_groups("timing")
+                                           if t["related_pin"] == arc["pin"]]
+        if ARC in library.written(corner_name)["excluded"]:
+            assert not timings, (corner_name, "excluded arc is written")
+            continue
+        assert len(timings) == 1, corner_name
+
+        for edge, kinds in (("rise", ("cell_rise", "rise_transition")), ("fall", ("cell_fall", "fall_transition"))):
+            model = evaluate(arc["edges"][edge]["stage"], mesh_slew / 0.6, mesh_load)[:2]
+            for kind, expected in zip(kinds, model):
+                written = on_grid(timings[0].get_group(kind), slews, loads) * NS
+                np.testing.assert_allclose(written, expected, rtol=2e-5, atol=0, err_msg=f"{corner_name} {kind}")
+        compared += 1
+    assert compared, f"{ARC} is excluded at every corner"
 
 
 # CONTINUITY AT THE END OF THE RAMP
@@ -254,21 +308,6 @@ def test_ratio_either_side_of_bound(spice, bound):
     assert ratio(spice - bound + margin, spice) < 1.0
 
 
-def arc_edge(edge, worst, corner_name=CORNER):
-    item = ArcEdge(kit.corner(corner_name), arcs(CELL)[0], edge)
-    item.calibration["sample_worst_ratio"] = worst
-    return item
-
-
-def test_exclusion_at_bound():
-    assert exclusions.decide([arc_edge("fall", 1.0001), arc_edge("rise", 0.5)]) == {CORNER: {ARC}}
-    assert exclusions.decide([arc_edge("rise", 0.5), arc_edge("fall", 1.0001)]) == {CORNER: {ARC}}
-    assert exclusions.decide([arc_edge("fall", 0.9999), arc_edge("rise", 0.9999)]) == {}
-    assert exclusions.decide([arc_edge("fall", 1.0), arc_edge("rise", 1.0)]) == {}
-    split = exclusions.decide([arc_edge("fall", 1.0001, "fast_1p32V_25C"), arc_edge("rise", 0.9999)])
-    assert split == {"fast_1p32V_25C": {ARC}}
-
-
 def spice_record(model_delay, model_slew, delay_ratio, slew_ratio):
     # spice values at which the model lands on the given ratios, both on the 5% branch
     return {"slew": 100 * PS, "load": 10 * FF,
@@ -347,19 +386,3 @@ def test_coupling_against_overlap(stages):
     # overlap alone, 1.66 fF; fringe and the drain end of the channel add to the measured charge
     for edge, stage in stages.items():
         assert 0.8 < stage.c_m / hand < 1.6, (edge, stage.c_m, hand)
-
-
-def test_cell_with_every_arc_missed_needs_its_own_row(monkeypatch, tmp_path):
-    monkeypatch.setattr(exclusions, "PENDING", tmp_path / "pending")
-    monkeypatch.setattr(exclusions, "MISSES", tmp_path / "misses.json")
-
-    def record(*ratios):
-        arcs_ = {f"{CELL}/A{i}": {"edges": {"fall": {"calibration": {"sample_worst_ratio": r}}}}
-                 for i, r in enumerate(ratios)}
-        return {"corner": CORNER, "cell": CELL, "arcs": arcs_}
-
-    keys = [row["key"] for row in exclusions.write_misses([record(1.2, 1.1)], {})]
-    assert exclusions.cell_key(CELL, CORNER) in keys
-    keys = [row["key"] for row in exclusions.write_misses([record(1.2, 0.9)], {})]
-    assert exclusions.cell_key(CELL, CORNER) not in keys
-    assert all(not row["listed"] for row in exclusions.write_misses([record(1.2)], {}))
