@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 from zirc import kit
 from zirc.cells import switch
 from zirc.cells.netlist import read_cell
-from zirc.liberty import grid, header, interp, writer
+from zirc.liberty import grid, header, interp, read, writer
 
 CORNER = kit.Corner("typ_1p20V_m40C", "tt", 1.20, -40.0)
 SLEWS = [0.0186, 0.1, 0.55, 2.5]
@@ -269,6 +269,31 @@ def test_vectorised_model_with_several_outputs():
     assert len(loads) > 2
 
 
+def bent(first, last):
+    # 100 at 2, 4 and 8 and straight between knots, so the chord over [1, 4] passes the midpoint 2
+    # at (2 * first + 100) / 3 and the chord over [4, 16] passes the midpoint 8 at (200 + last) / 3
+    return lambda s, c: np.interp(s, [1.0, 2.0, 4.0, 8.0, 16.0], [first, 100.0, 100.0, 100.0, last])
+
+
+def test_split_only_past_tolerance():
+    # [1, 4]: (2 * 101.53 + 100) / 3 = 101.02 against 100, 1.02 %
+    # [4, 16]: (200 + 102.94) / 3 = 100.98 against 100, 0.98 %
+    slews, loads = grid.refine([1.0, 4.0, 16.0], [1.0, 2.0], bent(101.53, 102.94))
+    assert slews == [1.0, 2.0, 4.0, 16.0]
+    assert loads == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("first, last, split", [
+    (104.5, 106.0, 2.0),  # [1, 4]: 309 / 3 = 103, 3 %; [4, 16]: 306 / 3 = 102, 2 %
+    (103.0, 109.0, 8.0),  # [1, 4]: 306 / 3 = 102, 2 %; [4, 16]: 309 / 3 = 103, 3 %
+])
+def test_worst_interval_is_split_first(first, last, split):
+    slews, loads = grid.refine([1.0, 4.0, 16.0], [1.0, 2.0], bent(first, last), limit=1)
+    assert slews == sorted([1.0, 4.0, 16.0, split])
+    assert loads == [1.0, 2.0]
+    assert grid.refine([1.0, 4.0, 16.0], [1.0, 2.0], bent(first, last))[0] == [1.0, 2.0, 4.0, 8.0, 16.0]
+
+
 def test_bad_model_or_axis_fails():
     with pytest.raises(grid.GridError, match="gave"):
         grid.refine([1.0, 2.0], [1.0, 2.0], lambda s, c: math.nan)
@@ -279,18 +304,43 @@ def test_bad_model_or_axis_fails():
 # INTERPOLATION
 INDEX_1 = [1.0, 2.0, 4.0]
 INDEX_2 = [10.0, 20.0, 50.0]
-VALUES = [[1.0, 2.0, 3.0], [4.0, 5.0, 7.0], [8.0, 11.0, 17.0]]
+VALUES = [[1.0, 2.0, 4.0], [3.0, 7.0, 12.0], [6.0, 13.0, 30.0]]  # no cell is a plane or holds a repeated corner
 
 
 @pytest.mark.parametrize("slew, load, expected", [
-    (2.0, 20.0, 5.0),  # grid point
-    (3.0, 35.0, 10.0),  # middle of the last cell: (5 + 11 + 17 + 7) / 4
-    (5.0, 60.0, 74.0 / 3.0),  # past both ends: u = 1.5, v = 4/3 on the last cell
-    (3.0, 60.0, 40.0 / 3.0),  # past the load end only
-    (0.5, 5.0, -1.0),  # below both ends: u = v = -0.5 on the first cell
+    (2.0, 20.0, 7.0),  # grid point
+    (4.0, 50.0, 30.0),  # last grid point of both axes
+    (1.3, 17.0, 2.93),  # first cell, u = 0.3, v = 0.7: 1.7 at slew 1, 5.8 at slew 2
+    (3.4, 29.0, 15.22),  # last cell, u = 0.7, v = 0.3: 8.5 at slew 2, 18.1 at slew 4
 ])
 def test_lookup_by_hand(slew, load, expected):
     assert interp.lookup(INDEX_1, INDEX_2, VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
+
+
+# Past either end of an axis the lookup keeps the end interval and extrapolates linearly along it,
+# with a fraction above 1 or below 0 in the same bilinear sum.
+@pytest.mark.parametrize("slew, load, expected", [
+    (4.4, 29.0, 20.02),  # past slew 4, u = 1.2, v = 0.3: 8.5 + 1.2 * (18.1 - 8.5)
+    (3.4, 53.0, 25.94),  # past load 50, u = 0.7, v = 1.1: 12.5 at slew 2, 31.7 at slew 4
+    (4.4, 53.0, 35.54),  # past both, u = 1.2, v = 1.1: 12.5 + 1.2 * (31.7 - 12.5)
+    (0.5, 5.0, 0.25),  # below both, u = v = -0.5: 0.5 at slew 1, 1 at slew 2
+])
+def test_lookup_past_the_grid(slew, load, expected):
+    assert interp.lookup(INDEX_1, INDEX_2, VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["slew", "load"])
+@pytest.mark.parametrize("bad, message", [
+    (math.nan, "not a finite number"),
+    (math.inf, "not a finite number"),
+    (-math.inf, "not a finite number"),
+    (None, "not a number"),
+    ("fast", "not a number"),
+])
+def test_lookup_rejects_bad_point(name, bad, message):
+    point = {"slew": 3.4, "load": 29.0} | {name: bad}
+    with pytest.raises(interp.TableError, match=f"^{name} .*{message}"):
+        interp.lookup(INDEX_1, INDEX_2, VALUES, **point)
 
 
 def test_lookup_matches_opensta(tmp_path):
@@ -320,3 +370,75 @@ def test_lookup_rejects_bad_table():
         interp.lookup(INDEX_1, INDEX_2, VALUES[:2], 1.0, 10.0)
     with pytest.raises(interp.TableError, match="rising"):
         interp.lookup([1.0, 1.0, 2.0], INDEX_2, VALUES, 1.0, 10.0)
+
+
+# READING
+def timing_of(cell, pin, when=None):
+    groups = [t for t in cell["pins"][-1]["timing"] if t["related_pin"] == pin and t.get("when") == when]
+    assert len(groups) == 1
+    return groups[0]
+
+
+def assert_tables(tables, group):
+    assert set(tables) == set(writer.TABLES)
+    for kind, (index_1, index_2, values) in tables.items():
+        assert index_1 == pytest.approx(group[kind]["index_1"])
+        assert index_2 == pytest.approx(group[kind]["index_2"])
+        assert values == pytest.approx(np.array(group[kind]["values"]), rel=5e-6)
+
+
+@pytest.fixture
+def mux(tmp_path, cells):
+    cell = copy.deepcopy(cells[-1])
+    default = {"related_pin": "S", "timing_sense": "non_unate"}
+    default |= {kind: table(40 + k) for k, kind in enumerate(writer.TABLES)}
+    cell["pins"][-1]["timing"].append(default)
+    return cell, write(tmp_path, [cell])
+
+
+def test_read_plain_group(written, cells):
+    assert_tables(read.timing_tables(written, "sg13g2_inv_2", "A"), timing_of(cells[0], "A"))
+
+
+def test_read_when_group(mux):
+    cell, path = mux
+    for arc in switch.arcs("sg13g2_mux2_1"):
+        assert_tables(read.timing_tables(path, cell["name"], arc.pin, arc.condition),
+                      timing_of(cell, arc.pin, arc.condition))
+
+
+def test_read_falls_back_to_group_without_when(mux):
+    cell, path = mux
+    assert_tables(read.timing_tables(path, cell["name"], "S"), timing_of(cell, "S"))
+    assert_tables(read.timing_tables(path, cell["name"], "S", "A0&A1"), timing_of(cell, "S"))
+
+
+def test_read_missing_group_fails(mux):
+    cell, path = mux
+    with pytest.raises(read.ReadError, match="0 timing groups from pin A0"):
+        read.timing_tables(path, cell["name"], "A0")
+    with pytest.raises(read.ReadError, match="no timing group is related to pin X"):
+        read.timing_tables(path, cell["name"], "X")
+
+
+def test_read_missing_cell_or_pin_fails(written):
+    with pytest.raises(read.ReadError, match="0 cells named sg13g2_nope"):
+        read.timing_tables(written, "sg13g2_nope", "A")
+    with pytest.raises(read.ReadError, match="sg13g2_inv_2 has no pin B"):
+        read.timing_tables(written, "sg13g2_inv_2", "B")
+
+
+def test_read_missing_or_garbled_file_fails(tmp_path, written):
+    with pytest.raises(read.ReadError, match="does not exist"):
+        read.timing_tables(tmp_path / "none.lib", "sg13g2_inv_2", "A")
+
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text('library (x) {\n  time_unit : "1ns" ;\n  cell (a) { area : ; }\n')
+    with pytest.raises(read.ReadError, match="cannot parse"):
+        read.timing_tables(garbled, "sg13g2_inv_2", "A")
+
+    short = tmp_path / "short.lib"
+    text = written.read_text()
+    short.write_text(text.replace('index_2 ("0.001, 0.02, 0.3");', 'index_2 ("0.001, 0.02");'))
+    with pytest.raises(read.ReadError, match=r"values are \(4, 3\), index is 4x2"):
+        read.timing_tables(short, "sg13g2_inv_2", "A")

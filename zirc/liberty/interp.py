@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 
@@ -27,7 +29,19 @@ def fraction(values, index, x):
     return (x - values[index]) / (values[index + 1] - values[index])
 
 
+def check_point(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise TableError(f"{name} '{value}' is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{name} {value} is not a finite number")
+    return value
+
+
 def lookup(index_1, index_2, values, slew, load):
+    slew = check_point(slew, "slew")
+    load = check_point(load, "load")
     slews = check_axis(index_1, "index_1")
     loads = check_axis(index_2, "index_2")
     table = np.asarray(values, dtype=float)
