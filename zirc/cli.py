@@ -76,6 +76,22 @@ def cmd_lib(args):
 
     corners, cells = _corners(args.corner), _cells(args.cell)
     start = time.time()
+
+    # what this run will not write, said before it starts
+    for cell in cells:
+        if cell not in ACTIVE_CELLS:
+            console.print(f"{cell} is not in the library yet: its model is saved in build/model, no Liberty holds it")
+    blocked = {}
+    if any(cell in ACTIVE_CELLS for cell in cells):
+        for corner in corners:
+            lacking = [c for c in ACTIVE_CELLS if c not in cells and not models.path_of(corner.name, c).is_file()]
+            if lacking:
+                blocked[corner.name] = lacking
+                console.print(f"{corner.name}: no Liberty is written, because {', '.join(lacking)} has no model "
+                              "there and this run does not characterise it")
+    else:
+        console.print("this run writes no Liberty")
+
     stale = [c for c in corners if not device_fit.path_of(c.name).is_file()] if not args.refit else corners
     if stale:
         with console.status(f"device fits at {len(stale)} corners"):
@@ -83,27 +99,47 @@ def cmd_lib(args):
     with Bar() as bar:
         items, misses = characterize(corners, cells, args.jobs, progress=bar)
     excluded = decide(items)
-    table = Table("corner", "arc", "edge", "drive", "C_P fF", "sc", "training", "sample", "in Liberty",
+    table = Table("corner", "arc", "edge", "drive", "C_P fF", "sc", "training", "decision", "in Liberty",
                   title="driver model")
     for item in items:
         cal = item.calibration
+        written = item.arc.cell in ACTIVE_CELLS and item.arc.name not in excluded.get(item.corner.name, ())
         table.add_row(item.corner.name, item.arc.name, item.edge, f"{cal['drive']:.3f}", f"{cal['c_p'] * 1e15:.2f}",
-                      f"{cal['sc']:.3f}", f"{cal['training_worst_ratio']:.2f}", f"{cal['sample_worst_ratio']:.2f}",
-                      "no" if item.arc.name in excluded.get(item.corner.name, ()) else "yes")
+                      f"{cal['sc']:.3f}", f"{cal['training_worst_ratio']:.2f}", f"{cal['decision_worst_ratio']:.2f}",
+                      "yes" if written else "no")
     console.print(table)
-    # the Liberty holds the cells whose method is built, whatever this run characterised
-    with console.status("Liberty"):
-        for corner in corners:
-            if corner.name in misses:
-                continue
-            path = library.write(corner, ACTIVE_CELLS)
-            console.print(f"{corner.name}: {path.relative_to(kit.ROOT) if path else 'no arc passed, no Liberty'}")
+
+    # a corner stopped by its device fit keeps nothing from an earlier run
+    for name in misses:
+        library.remove(name)
+        models.remove(name)
+    for name in blocked:
+        library.remove(name)
+    writable = [c for c in corners if c.name not in misses and c.name not in blocked]
+    if writable and any(cell in ACTIVE_CELLS for cell in cells):
+        with console.status("Liberty"):
+            paths = library.write(writable, ACTIVE_CELLS, args.jobs)
+        for name, path in paths.items():
+            console.print(f"{name}: {path.relative_to(kit.ROOT) if path else 'no arc passed, no Liberty'}")
+
     records = [models.load(c.name, cell) for c in kit.corners() for cell in ACTIVE_CELLS
                if models.path_of(c.name, cell).is_file()]
     write_misses(records, misses)
     for corner, text in misses.items():
         console.print(f"[red]{corner}: {text}")
     console.print(f"zirc lib: {len(corners)} corners, {len(cells)} cells in {time.time() - start:.0f} s")
+    return 0
+
+
+def cmd_playback(args):
+    from zirc.devices import fit as device_fit
+    try:
+        with console.status(f"playback at {device_fit.PLAYBACK_CORNER}"):
+            path = device_fit.run_playback(args.jobs)
+    except device_fit.DeviceError as error:
+        console.print(f"[red]zirc: {error}")
+        return 1
+    console.print(f"playback: {path.relative_to(kit.ROOT)}")
     return 0
 
 
@@ -157,6 +193,9 @@ def main(argv=None):
     held = bench_sub.add_parser("heldout", help="model against ngspice on the CI sample")
     held.add_argument("cell")
     held.set_defaults(run=cmd_bench)
+
+    playback = sub.add_parser("playback", help="fitted devices as B-sources against the PSP inverter")
+    playback.set_defaults(run=cmd_playback)
 
     point = sub.add_parser("point", help="model against ngspice at one point of every arc-edge")
     point.add_argument("cell")

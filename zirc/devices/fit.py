@@ -238,20 +238,28 @@ def fit_all(corners=None, workers=None):
     for corner in corners:
         save(corner, by_corner[corner.name].values())
 
-    saved = {c.name: read(c.name) for c in kit.corners() if path_of(c.name).is_file()}
-    report.write(saved, LIMIT, _playback(by_corner, workers))
+    # a refit of the playback corner makes its playback stale
+    if PLAYBACK_CORNER in by_corner:
+        _playback_path().unlink(missing_ok=True)
+    _report()
     return by_corner
 
 
-def _playback(by_corner, workers):
-    """Report lines of the inverter playback, rerun whenever its corner is refitted."""
-    path = playback.FOLDER / f"{PLAYBACK_CORNER}.json"
-    if PLAYBACK_CORNER in by_corner:
-        path.unlink(missing_ok=True)
-        fits = by_corner[PLAYBACK_CORNER]
-        if not any(fit.miss for fit in fits.values()):
-            rows = playback.compare(PLAYBACK_CORNER, {name: fit.params for name, fit in fits.items()}, workers=workers)
-            path.write_text(json.dumps(rows, indent=1) + "\n")
-    if not path.is_file():
-        return None
-    return playback.report_lines(PLAYBACK_CORNER, json.loads(path.read_text()))
+def _playback_path():
+    return playback.FOLDER / f"{PLAYBACK_CORNER}.json"
+
+
+def _report():
+    saved = {c.name: read(c.name) for c in kit.corners() if path_of(c.name).is_file()}
+    path = _playback_path()
+    lines = playback.report_lines(PLAYBACK_CORNER, json.loads(path.read_text())) if path.is_file() else None
+    return report.write(saved, LIMIT, lines)
+
+
+def run_playback(workers=None):
+    """The inverter of fitted B-source devices against the PSP cell at the playback corner, then the report."""
+    rows = playback.compare(PLAYBACK_CORNER, load(PLAYBACK_CORNER), workers=workers)
+    path = _playback_path()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(rows, indent=1) + "\n")
+    return _report()

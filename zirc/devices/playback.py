@@ -116,6 +116,8 @@ def compare(corner, params, loads=(10e-15, 50e-15, 200e-15), slew=100e-12, worke
 def report_lines(corner_name, rows):
     gaps = [1e12 * (row["delay_playback"] - row["delay_psp"]) for row in rows]
     lines = [
+        "Made by `zirc playback`, which `make check` runs.",
+        "",
         f"The fitted devices of {corner_name} are played back as ngspice B-source subcircuits, and "
         f"`{CELL}` built from them is compared with the same cell of PSP devices. The input is an ideal ramp "
         "of the stated 20% to 80% slew. The B-source devices carry no capacitance, so the playback leaves out "

@@ -1,3 +1,5 @@
+import hashlib
+import json
 from functools import cache
 from pathlib import Path
 
@@ -18,6 +20,9 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_fall",
 )
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+CACHE = kit.ROOT / "build" / "kit"
 
 
 class HeaderError(ValueError):
@@ -61,7 +66,13 @@ def number(group, key, path):
 
 
 def shipped_header(path=None):
-    path = path or kit.shipped_liberty()
+    if path is None:
+        saved = _shipped(str(kit.shipped_liberty()))
+        return saved["header"] | {"capacitive_load_unit": tuple(saved["header"]["capacitive_load_unit"])}
+    return _header(path)
+
+
+def _header(path):
     group = library(path)
     header = {}
 
@@ -98,7 +109,15 @@ def axis(table, template, key, where):
 
 
 def shipped_index(cell, path=None):
-    path = path or kit.shipped_liberty()
+    if path is None:
+        saved = _shipped(str(kit.shipped_liberty()))
+        if cell in saved["index"]:
+            return tuple(list(axis) for axis in saved["index"][cell])
+        path = kit.shipped_liberty()
+    return _index(cell, path)
+
+
+def _index(cell, path):
     group = library(path)
     cells = group.get_groups("cell", cell)
     if len(cells) != 1:
@@ -119,3 +138,28 @@ def shipped_index(cell, path=None):
                     raise HeaderError(f"{where}: values are {values.shape}, index is {len(slews)}x{len(loads)}")
                 return slews, loads
     raise HeaderError(f"{path}: cell {cell} has no timing table")
+
+
+# PARSED ONCE
+@cache
+def _shipped(path):
+    """Header and axes of the six cells, kept in build/kit and parsed again only when the file's digest changes."""
+    path = Path(path)
+    if not path.is_file():
+        raise HeaderError(f"Liberty file {path} does not exist")
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    saved = CACHE / f"{path.stem}.json"
+    if saved.is_file():
+        try:
+            data = json.loads(saved.read_text())
+            if data.get("digest") == digest:
+                return data
+        except json.JSONDecodeError:
+            pass
+    data = {"source": str(path), "digest": digest, "header": _header(path),
+            "index": {cell: _index(cell, path) for cell in kit.CELLS}}
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    partial = saved.with_suffix(".partial")
+    partial.write_text(json.dumps(data, indent=1))
+    partial.replace(saved)
+    return json.loads(saved.read_text())

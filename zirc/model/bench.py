@@ -5,22 +5,42 @@ import sys
 import numpy as np
 
 from zirc import kit
+from zirc.cells import switch
+from zirc.liberty import interp, read
 from zirc.model import characterize, library, runs, sample
-from zirc.model.arcs import arcs
+from zirc.model.arcs import EDGES, arcs
+from zirc.model.calibrate import ratio
 from zirc.model.characterize import ArcEdge, compare, spice_points
 from zirc.spice.pool import run_jobs
 
 REPORTS = kit.ROOT / "reports" / "accuracy"
 
 
+class BenchError(kit.KitError):
+    pass
+
+
 def _items(corner, cell, names=None):
     record = characterize.load(corner.name, cell)
+    if names is not None:
+        unknown = sorted(set(names) - set(record["arcs"]))
+        if unknown:
+            raise BenchError(f"the {corner.name} Liberty manifest lists {', '.join(unknown)}, "
+                             f"which the model record of {cell} does not hold")
     items = []
     for arc in arcs(cell):
         if names is not None and arc.name not in names:
             continue
-        for edge, entry in record["arcs"][arc.name]["edges"].items():
+        edges = record["arcs"][arc.name]["edges"]
+        if sorted(edges) != sorted(EDGES):
+            raise BenchError(f"the model record of {arc.name} at {corner.name} holds edges {sorted(edges)}, "
+                             f"not {sorted(EDGES)}")
+        for edge, entry in edges.items():
             items.append(ArcEdge(corner, arc, edge, entry["stage"]))
+    if names is not None:
+        unmatched = sorted(set(names) - {item.arc.name for item in items})
+        if unmatched:
+            raise BenchError(f"{', '.join(unmatched)} of the {corner.name} manifest is no arc of {cell}")
     return items
 
 
@@ -41,11 +61,19 @@ def heldout(cell, workers):
         print(f"{cell} has no arc in the {corner.name} Liberty, so nothing can be held out", file=sys.stderr)
         return 1
     items = _items(corner, cell, set(written))
-    worst = 0.0
-    for item, records in zip(items, spice_points(items, sample.CI_SAMPLE, workers, header, netlist, "heldout")):
+    results = spice_points(items, sample.CI_SAMPLE, workers, header, netlist, "heldout")
+    if len(results) != len(items):
+        raise BenchError(f"{len(results)} results for {len(items)} arc-edges of {cell} at {corner.name}")
+    worst, compared = 0.0, 0
+    for item, records in zip(items, results):
+        if not records:
+            raise BenchError(f"{item.key} at {corner.name}: no point was compared")
         ratio = compare(item, records)
         print(f"# {item.key}: worst ratio {ratio:.3f} over {len(records)} points")
         worst = max(worst, ratio)
+        compared += len(records)
+    if not compared or not np.isfinite(worst):
+        raise BenchError(f"{cell} at {corner.name}: {compared} points compared, worst ratio {worst}")
     print(f"worst_ratio = {worst:.4f}")
     return 0
 
@@ -73,28 +101,59 @@ def point(cell, corner, slew, load, workers):
 
 
 def accuracy(corners, cells, workers):
-    """Every held-out point, grid and off-grid, against ngspice."""
+    """Every held-out point, grid and off-grid, against ngspice, for the model and the written Liberty."""
     names = sample.held_out_grid() + sample.held_out_mid()
     REPORTS.mkdir(parents=True, exist_ok=True)
+
+    def table_worst(tables, edge, records):
+        delay_kind, slew_kind = library.TABLE[edge]
+        worst = {"grid": 0.0, "mid": 0.0}
+        for record in records:
+            slew_ns, load_pf = record["slew"] / library.NS, record["load"] / library.PF
+            delay = interp.lookup(*tables[delay_kind], slew_ns, load_pf) * library.NS
+            slew = interp.lookup(*tables[slew_kind], slew_ns, load_pf) * library.NS
+            kind = record["point"][0]
+            worst[kind] = max(worst[kind], ratio(delay, record["spice_delay"]), ratio(slew, record["spice_slew"]))
+        return float(worst["grid"]), float(worst["mid"])
+
     rows = []
     for corner in corners:
+        path = library.path_of(corner.name)
+        held = library.written(corner.name)["cells"]
         for cell in cells:
             items = _items(corner, cell)
-            for item, records in zip(items, spice_points(items, names, workers, label="accuracy")):
+            conditions = {(a.pin, tuple(a.side)): a.condition for a in switch.arcs(cell)}
+
+            # Read the tables ahead of the ngspice runs, so a broken Liberty stops the run early.
+            tables = [read.timing_tables(path, cell, item.arc.pin, conditions[(item.arc.pin, item.arc.sides)])
+                      if item.arc.name in held.get(cell, []) else None
+                      for item in items]
+
+            for item, lut, records in zip(items, tables, spice_points(items, names, workers, label="accuracy")):
                 worst = compare(item, records)
                 delay = [r["delay_ratio"] for r in records]
                 slew = [r["slew_ratio"] for r in records]
+                written = None if lut is None else table_worst(lut, item.edge, records)
                 rows.append((corner.name, item.key, len(records), np.median(delay), max(delay), np.median(slew),
-                             max(slew), worst))
+                             max(slew), worst, written))
+
     lines = ["Made by `make accuracy` (zirc accuracy): the model against fresh ngspice runs at every held-out",
              "point, the 38 grid points outside the training set and the 36 geometric midpoints.",
              "A ratio is the error over the specification's bound (5% or 2 ps), so 1.0 is on the bound.",
              "No calibration uses these points, but they were read when the device law gained its threshold knee",
              "and DIBL terms (reports/devices.md), so they are not blind to that choice.", "",
-             "| corner | arc/edge | points | delay median | delay worst | slew median | slew worst | worst |",
-             "|---|---|---|---|---|---|---|---|"]
-    lines += [f"| {c} | {k} | {n} | {dm:.2f} | {dw:.2f} | {sm:.2f} | {sw:.2f} | {w:.2f} |"
-              for c, k, n, dm, dw, sm, sw, w in rows]
+             "The two table columns come from the corner's written Liberty rather than the model. Its delay and",
+             "slew tables are interpolated at the same points, bilinearly as OpenSTA does, and each column gives",
+             "the worst ratio of delay or slew, first at the grid points and then at the midpoints. At the grid",
+             "points the tables hold the model's own values to six digits, so the midpoint column carries the",
+             "interpolation error. An arc left out of the Liberty has no tables, and its row says so.", "",
+             "| corner | arc/edge | points | delay median | delay worst | slew median | slew worst | worst "
+             "| table grid worst | table mid worst |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for c, k, n, dm, dw, sm, sw, w, written in rows:
+        on_grid, off_grid = ("left out of the Liberty",) * 2 if written is None else (f"{v:.2f}" for v in written)
+        lines.append(f"| {c} | {k} | {n} | {dm:.2f} | {dw:.2f} | {sm:.2f} | {sw:.2f} | {w:.2f} "
+                     f"| {on_grid} | {off_grid} |")
     (REPORTS / "heldout.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 1 if any(r[-1] > 1.0 for r in rows) else 0
+    return 1 if any(r[7] > 1.0 or (r[8] is not None and max(r[8]) > 1.0) for r in rows) else 0

@@ -1,6 +1,7 @@
 import json
 import multiprocessing
 import os
+import shutil
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
@@ -90,6 +91,15 @@ def _calibrate(task):
     return stage, result
 
 
+def model_map(function, tasks, workers=None):
+    """Model work spread over forked workers, results in the order of the tasks."""
+    workers = min(workers or os.cpu_count(), len(tasks))
+    if workers <= 1:
+        return [function(task) for task in tasks]
+    with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
+        return list(pool.map(function, tasks))
+
+
 # MEASUREMENTS
 def measure(corners, cells, workers, fits, progress=None):
     """Transfer curves, coupling charges and input charges of every arc."""
@@ -146,16 +156,16 @@ def characterize(corners, cells, workers=None, progress=None):
     for item, records in zip(items, training):
         item.checks["training"] = records
 
-    with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
-        done = list(pool.map(_calibrate, [(item.stage, item.checks["training"]) for item in items]))
+    done = model_map(_calibrate, [(item.stage, item.checks["training"]) for item in items], workers)
     for item, (stage, result) in zip(items, done):
         item.stage, item.calibration = stage, result
         compare(item, item.checks["training"])
 
-    held = spice_points(items, sample.CI_SAMPLE, workers, label="sample", progress=bar("held-out sample"))
+    held = spice_points(items, sample.DECISION_SAMPLE, workers, label="decision",
+                        progress=bar("decision sample"))
     for item, records in zip(items, held):
-        item.checks["sample"] = records
-        item.calibration["sample_worst_ratio"] = compare(item, records)
+        item.checks["decision"] = records
+        item.calibration["decision_worst_ratio"] = compare(item, records)
 
     for corner in live:
         save(corner, [i for i in items if i.corner.name == corner.name], measured, cells)
@@ -186,6 +196,11 @@ def save(corner, items, measured, cells):
         partial = path.with_suffix(".partial")
         partial.write_text(json.dumps(record, indent=1))
         partial.replace(path)
+
+
+def remove(corner_name):
+    """Every model record of the corner, so that no reader takes a stale one."""
+    shutil.rmtree(MODEL_DIR / corner_name, ignore_errors=True)
 
 
 def load(corner_name, cell):

@@ -7,7 +7,7 @@ from zirc import kit
 from zirc.cells.switch import arcs as switch_arcs, function_string
 from zirc.liberty.grid import refine
 from zirc.liberty.header import shipped_header
-from zirc.liberty.writer import library_name, write_library
+from zirc.liberty.writer import write_library
 from zirc.model import characterize
 from zirc.model.exclusions import record_misses
 from zirc.model.inverter import evaluate
@@ -56,77 +56,119 @@ def table(index_1, index_2, values):
     return {"index_1": index_1, "index_2": index_2, "values": np.asarray(values).tolist()}
 
 
-def cell_group(corner, cell, record, written_arcs):
-    slews_ns, loads_pf = characterize.grid(cell)
-    slews_ns, loads_pf = list(slews_ns / NS), list(loads_pf / PF)
-    output = None
-    timing = []
+def timing_groups(cell, record, written_arcs):
+    """Timing groups of the written arcs, each as its attributes and the record entries it takes the slowest of."""
     conditions = {(a.pin, tuple(a.side)): a for a in switch_arcs(cell)}
     by_pin = {}
     for name in written_arcs:
         by_pin.setdefault(record["arcs"][name]["pin"], []).append(record["arcs"][name])
 
-    def group_of(entries, condition=None):
-        group = {"related_pin": entries[0]["pin"], "timing_sense": entries[0]["sense"]}
-        if condition:
-            group["when"], group["sdf_cond"] = condition.condition, condition.sdf_condition
-        for edge in ("rise", "fall"):
-            stages = [entry["edges"][edge]["stage"] for entry in entries]
-            index_1, index_2, delay, slew = edge_tables(stages, slews_ns, loads_pf)
-            delay_kind, slew_kind = TABLE[edge]
-            group[delay_kind] = table(index_1, index_2, delay)
-            group[slew_kind] = table(index_1, index_2, slew)
-        return group
-
+    groups = []
     # one group per side state where a pin has several, and a default at the slowest of them
     for pin, entries in by_pin.items():
-        output = entries[0]["output"]
-        if len({entry["sense"] for entry in entries}) > 1 or len(entries) > 1:
+        senses = {entry["sense"] for entry in entries}
+        if len(senses) > 1 or len(entries) > 1:
             for entry in entries:
-                side = tuple(tuple(s) for s in entry["sides"])
-                timing.append(group_of([entry], conditions[(pin, side)]))
-        if len({entry["sense"] for entry in entries}) == 1:
-            timing.append(group_of(entries))
-    pins = []
-    for pin, charges in record["pins"].items():
-        rise, fall = charges["rise"] / PF, charges["fall"] / PF
-        pins.append({"name": pin, "direction": "input", "capacitance": 0.5 * (rise + fall),
-                     "rise_capacitance": rise, "fall_capacitance": fall})
-    pins.append({"name": output, "direction": "output", "function": function_string(cell),
-                 "max_capacitance": max(loads_pf), "timing": timing})
-    return {"name": cell, "area": kit.cell_area(cell), "pins": pins}
+                condition = conditions[(pin, tuple(tuple(s) for s in entry["sides"]))]
+                groups.append(({"related_pin": pin, "timing_sense": entry["sense"], "when": condition.condition,
+                                "sdf_cond": condition.sdf_condition}, [entry]))
+        if len(senses) == 1:
+            groups.append(({"related_pin": pin, "timing_sense": entries[0]["sense"]}, entries))
+    return groups
 
 
-def write(corner, cells):
-    """Liberty of one corner from the saved models, leaving out every arc that missed its held-out sample."""
-    groups = []
-    excluded = set()
-    written_arcs = {}
-    for cell in cells:
-        record = characterize.load(corner.name, cell)
-        missed = record_misses(record)
-        excluded |= set(missed)
-        written = [name for name in record["arcs"] if name not in missed]
-        if written:
-            groups.append(cell_group(corner, cell, record, written))
-            written_arcs[cell] = written
-    manifest = path_of(corner.name).with_name("arcs.json")
-    manifest.parent.mkdir(parents=True, exist_ok=True)
-    manifest.write_text(json.dumps({"corner": corner.name, "cells": written_arcs,
-                                    "excluded": sorted(excluded)}, indent=1))
-    if not groups:
-        path_of(corner.name).unlink(missing_ok=True)
-        return None
-    path = write_library(path_of(corner.name), corner, groups, shipped_header(), GENERATOR)
-    if corner.name == COMMITTED_CORNER:
-        COMMITTED.mkdir(exist_ok=True)
-        shutil.copyfile(path, COMMITTED / path.name)
-    return path
+def _edge_task(task):
+    stages, slews_ns, loads_pf = task
+    return edge_tables(stages, slews_ns, loads_pf)
+
+
+def cell_groups(plans, workers=None):
+    """Liberty cell groups of each plan (corner, {cell: (record, written arcs)}), every table made in the pool."""
+    layouts, tasks = [], []
+    for corner, records in plans:
+        for cell, (record, written_arcs) in records.items():
+            slews, loads = characterize.grid(cell)
+            slews_ns, loads_pf = list(slews / NS), list(loads / PF)
+            groups = timing_groups(cell, record, written_arcs)
+            layouts.append((corner.name, cell, record, written_arcs, groups, loads_pf))
+            for _, entries in groups:
+                for edge in ("rise", "fall"):
+                    tasks.append(([entry["edges"][edge]["stage"] for entry in entries], slews_ns, loads_pf))
+    tables = iter(characterize.model_map(_edge_task, tasks, workers))
+
+    out = {corner.name: [] for corner, _ in plans}
+    for corner_name, cell, record, written_arcs, groups, loads_pf in layouts:
+        timing = []
+        for attributes, _ in groups:
+            group = dict(attributes)
+            for edge in ("rise", "fall"):
+                index_1, index_2, delay, slew = next(tables)
+                delay_kind, slew_kind = TABLE[edge]
+                group[delay_kind] = table(index_1, index_2, delay)
+                group[slew_kind] = table(index_1, index_2, slew)
+            timing.append(group)
+        output = record["arcs"][written_arcs[0]]["output"]
+        pins = []
+        for pin, charges in record["pins"].items():
+            rise, fall = charges["rise"] / PF, charges["fall"] / PF
+            pins.append({"name": pin, "direction": "input", "capacitance": 0.5 * (rise + fall),
+                         "rise_capacitance": rise, "fall_capacitance": fall})
+        pins.append({"name": output, "direction": "output", "function": function_string(cell),
+                     "max_capacitance": max(loads_pf), "timing": timing})
+        out[corner_name].append({"name": cell, "area": kit.cell_area(cell), "pins": pins})
+    return out
+
+
+def manifest_of(corner_name):
+    return path_of(corner_name).with_name("arcs.json")
+
+
+def remove(corner_name):
+    """The corner's Liberty and manifest, so that no reader takes a stale one."""
+    path_of(corner_name).unlink(missing_ok=True)
+    manifest_of(corner_name).unlink(missing_ok=True)
+
+
+def write(corners, cells, workers=None):
+    """Liberty of each corner from the saved models, leaving out every arc that missed its decision sample.
+
+    Returns the path written for each corner, None where no arc passed.
+    """
+    plans, excluded = [], {}
+    for corner in corners:
+        remove(corner.name)
+        records = {}
+        excluded[corner.name] = set()
+        for cell in cells:
+            record = characterize.load(corner.name, cell)
+            missed = record_misses(record)
+            excluded[corner.name] |= set(missed)
+            written = [name for name in record["arcs"] if name not in missed]
+            if written:
+                records[cell] = (record, written)
+        plans.append((corner, records))
+    groups = cell_groups(plans, workers)
+
+    paths = {}
+    for corner, records in plans:
+        paths[corner.name] = None
+        if groups[corner.name]:
+            path = write_library(path_of(corner.name), corner, groups[corner.name], shipped_header(), GENERATOR)
+            if corner.name == COMMITTED_CORNER:
+                COMMITTED.mkdir(exist_ok=True)
+                shutil.copyfile(path, COMMITTED / path.name)
+            paths[corner.name] = path
+        manifest = manifest_of(corner.name)
+        manifest.parent.mkdir(parents=True, exist_ok=True)
+        manifest.write_text(json.dumps({"corner": corner.name,
+                                        "cells": {cell: written for cell, (_, written) in records.items()},
+                                        "excluded": sorted(excluded[corner.name])}, indent=1))
+    return paths
 
 
 def written(corner_name):
     """Cells and arcs that the corner's Liberty holds, from its manifest."""
-    manifest = path_of(corner_name).with_name("arcs.json")
+    manifest = manifest_of(corner_name)
     if not manifest.is_file():
         raise FileNotFoundError(f"no Liberty manifest for {corner_name}: {manifest} is missing (run `make lib`)")
     return json.loads(manifest.read_text())

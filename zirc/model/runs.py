@@ -3,7 +3,6 @@ import numpy as np
 from zirc import kit
 from zirc.model.arcs import instance_ports
 from zirc.spice import deck
-from zirc.spice.measure import crossing, edge as edge_measure
 from zirc.spice.pool import Job
 
 T0 = 20e-12

@@ -1,0 +1,116 @@
+import pytest
+
+from zirc import cli
+from zirc.devices import fit as device_fit
+from zirc.model import characterize, exclusions, library
+
+CORNER = "slow_1p08V_125C"
+
+
+class Console:
+    def __init__(self, events):
+        self.events = events
+
+    def print(self, *values):
+        self.events.append(("print", " ".join(str(v) for v in values)))
+
+    def status(self, text):
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+@pytest.fixture
+def build(monkeypatch, tmp_path):
+    """A build folder of its own, device fits present, and every step that runs ngspice or the model stubbed."""
+    events = []
+    monkeypatch.setattr(library, "LIB_DIR", tmp_path / "lib")
+    monkeypatch.setattr(characterize, "MODEL_DIR", tmp_path / "model")
+    monkeypatch.setattr(exclusions, "MISSES", tmp_path / "misses.json")
+    monkeypatch.setattr(exclusions, "PENDING", tmp_path / "pending")
+    monkeypatch.setattr(device_fit, "path_of", lambda name, folder=None: tmp_path / "pending")
+    (tmp_path / "pending").write_text("zirc:liberty:slow_1p08V_125C/present  device miss\n")
+    monkeypatch.setattr(cli, "console", Console(events))
+    monkeypatch.setattr(cli, "Bar", lambda: Console(events))
+
+    def characterize_(corners, cells, workers, progress=None):
+        events.append(("characterize", tuple(c.name for c in corners), tuple(cells)))
+        return [], {}
+
+    monkeypatch.setattr(characterize, "characterize", characterize_)
+    monkeypatch.setattr(characterize, "load", lambda corner_name, cell: {"corner": corner_name, "cell": cell,
+                                                                          "arcs": {}})
+    monkeypatch.setattr(library, "write", lambda corners, cells, workers=None:
+                        events.append(("write", tuple(c.name for c in corners), tuple(cells))) or {})
+    return tmp_path, events
+
+
+def run(*words):
+    return cli.main(["--jobs", "1", "lib", *words])
+
+
+def stale_files(corner_name):
+    files = [library.path_of(corner_name), library.manifest_of(corner_name),
+             characterize.path_of(corner_name, "sg13g2_inv_2")]
+    for path in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("from an earlier run\n")
+    return files
+
+
+# STALE CORNERS
+def test_device_miss_removes_the_corner(build, monkeypatch):
+    _, events = build
+    files = stale_files(CORNER)
+    kept = stale_files("typ_1p20V_25C")
+    monkeypatch.setattr(characterize, "characterize", lambda corners, cells, workers, progress=None:
+                        ([], {CORNER: "corner slow_1p08V_125C is not characterised"}))
+    assert run("--corner", CORNER) == 0
+    assert not any(path.exists() for path in files)
+    assert all(path.exists() for path in kept)
+    assert not [e for e in events if e[0] == "write"]
+
+
+def test_passing_corner_is_written(build):
+    _, events = build
+    assert run("--corner", CORNER) == 0
+    assert ("write", (CORNER,), cli.ACTIVE_CELLS) in events
+
+
+# PARTIAL RUNS
+def test_cell_outside_the_library_is_said_first(build):
+    _, events = build
+    assert run("--corner", CORNER, "--cell", "sg13g2_nand3_1") == 0
+    first = events.index(("characterize", (CORNER,), ("sg13g2_nand3_1",)))
+    said = [text for kind, text in events[:first] if kind == "print"]
+    assert any("sg13g2_nand3_1 is not in the library yet" in text for text in said)
+    assert "this run writes no Liberty" in said
+    assert not [e for e in events if e[0] == "write"]
+
+
+def test_library_cell_without_a_model_blocks_its_corner(build, monkeypatch):
+    _, events = build
+    monkeypatch.setattr(cli, "ACTIVE_CELLS", ("sg13g2_inv_2", "sg13g2_nor2_2"))
+    files = stale_files(CORNER)
+    assert run("--corner", CORNER, "--corner", "typ_1p20V_25C", "--cell", "sg13g2_inv_2") == 0
+    first = [i for i, e in enumerate(events) if e[0] == "characterize"][0]
+    said = [text for kind, text in events[:first] if kind == "print"]
+    assert sum("no Liberty is written, because sg13g2_nor2_2 has no model" in text for text in said) == 2
+    assert not library.path_of(CORNER).exists()
+    assert not library.manifest_of(CORNER).exists()
+    assert files[2].exists()
+    assert not [e for e in events if e[0] == "write"]
+
+
+def test_library_cell_with_an_earlier_model_is_written_beside(build, monkeypatch):
+    _, events = build
+    monkeypatch.setattr(cli, "ACTIVE_CELLS", ("sg13g2_inv_2", "sg13g2_nor2_2"))
+    earlier = characterize.path_of(CORNER, "sg13g2_nor2_2")
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("{}")
+    assert run("--corner", CORNER, "--cell", "sg13g2_inv_2") == 0
+    assert ("write", (CORNER,), ("sg13g2_inv_2", "sg13g2_nor2_2")) in events
