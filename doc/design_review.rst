@@ -1,11 +1,27 @@
 Design review
 =============
 
-The design review of the plan holds findings R1 to R10, and a second reading of
-the plan and the specification raised four more cases (S1 to S4). The table
-keeps each finding with its failing case, its severity, what was done, and the
-test or run that covers it. Where the part is not built yet, the row says so and
-the rule stands in ``signoff/pending``.
+We keep every finding against the plan here, with its failing case, its
+severity, what was done, and the test or run that covers it. Where the part is
+not built yet, the row says so and the rule stands in ``signoff/pending``.
+
+- R1 to R10 are the findings of the design review of the architecture, made
+  before any design work.
+- R11 to R17 are the findings of its "Review after the first landing", made
+  when the plan was changed for the stacked cells.
+- S1 to S4 came from a second reading of the plan and the specification.
+- T1 to T10 come from the review of the first landing, which ran deliberate
+  one-line changes on a copy of the code to see which tests catch them. The
+  architecture note holds none of them. T10 was found while T7 was being
+  repaired. The review gave no severity, so the T rows carry our own.
+
+Figures in the R rows are those of the design review of the architecture, from
+its own runs, and they were not re-run here. The 6% of S1 is the architecture
+note's figure for the paper's closed forms at heavy loads, and the 32% of S2 is
+a hand calculation in the architecture note (an Elmore delay of 0.5 RC against
+about 0.38 RC behind a fast edge). Figures in the T rows come from the review's
+runs on its copy of the code and from the runs on scratch copies made during
+the repair. T4 and T10 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +73,9 @@ the rule stands in ``signoff/pending``.
    * - R6
      - The CI budget did not close on 2 cores.
      - high
-     - Budget priced per cell, 11 training and 6 CI held-out points per
-       arc-edge, cache keyed by content digests.
+     - Budget priced per cell, with 11 training points and 6 points in each of
+       the decision and CI samples per arc-edge, and the cache keyed by content
+       digests.
      - ``reports/budget.md`` and the CI run time.
    * - R7
      - ngspice ran on two threads with ``OMP_NUM_THREADS=1`` alone.
@@ -69,10 +86,14 @@ the rule stands in ``signoff/pending``.
      - The smallest load was never trained, so ``sg13g2_buf_8`` at 1 fF was
        extrapolated 2.9 times past the bound.
      - medium
-     - The smallest load is trained at the slow slews, and the fastest slew at
-       the smallest load is held out (``zirc/model/sample.py``).
-     - ``heldout_sg13g2_inv_2`` and the ``miller_dropped`` fault.
-       ``heldout_sg13g2_buf_8`` is not written yet.
+     - The smallest load is trained at the slow slews. The fastest slew at the
+       smallest load is held out in the decision sample
+       (``zirc/model/sample.py``), so ``zirc lib`` leaves out an arc that
+       misses there. The CI sample holds the midpoint of the first interval of
+       both axes next to it.
+     - The ``miller_dropped`` fault (``zirc point`` at 18.6 ps and 1 fF),
+       ``heldout_sg13g2_inv_2`` at the first-interval midpoint, and ``make
+       accuracy``. ``heldout_sg13g2_buf_8`` is not written yet.
    * - R9
      - With 0.55 um held back, ``B`` and ``dW`` were collinear.
      - medium
@@ -89,7 +110,94 @@ the rule stands in ``signoff/pending``.
        to zero outside the curve's range of gate drive, so it does not alter
        the fully-on current.
      - ``tests/test_model.py::test_slow_input_limit_against_transfer_curve``
-       and the held-out sample at the slowest slew.
+       and ``make accuracy`` at the slowest slews.
+   * - R11
+     - ``sg13g2_nand3_1``, typical corner, 18.6 ps into 1 fF. ``A_B1_C1``
+       fall reached a ratio of 2.12 (38.58 ps against 43.16 ps in ngspice),
+       because the model lacks the input's 0.43 fC into ``net2`` and takes the
+       node at 2.33 fF (1 GHz small-signal) where it moves 1.88 fF per volt.
+       ``C_A1_B1`` rise reached 1.88, because only 0.66 fF of the measured
+       2.19 fF ``C_M`` is the pin's own coupling and the model charges the rest
+       again through its node capacitance.
+     - high
+     - Not built yet. Per arc, input edge and corner, ngspice is to give each
+       stack node's large-signal capacitance, the input injection into the
+       nodes next to the pin's device, and ``C_M`` of the pin's own devices.
+       With these terms the review's trial brought the two cases to 0.92 and
+       0.18. The rule stands in ``todo:cell/sg13g2_nand3_1``,
+       ``todo:cell/sg13g2_nor2_2`` and ``todo:cell/sg13g2_a21oi_1``.
+     - Nothing yet. ``heldout_sg13g2_nand3_1``, ``heldout_sg13g2_nor2_2`` and
+       ``heldout_sg13g2_a21oi_1`` are to cover it.
+   * - R12
+     - OpenSTA's ``prima`` falls back to ``dmp_ceff_elmore`` on an NLDM
+       library without a warning. On 2000 um of Metal1 behind ``sg13g2_buf_8``
+       it gave a sink slew of 218.3 ps against 172.2 ps in ngspice (27% high).
+     - high
+     - Not built yet. ``sta_nets_ratio`` is to gate OpenSTA's driver-pin delay
+       and slew with the reduced and the detailed SPEF, and OpenSTA's sink
+       figures are to be reported for each NLDM calculator, naming the one
+       that ran (``todo:sta/spef``, ``todo:nets/spef-reduced``).
+     - Nothing yet.
+   * - R13
+     - ``zirc lib`` of four cells at nine corners took 102 CPU minutes, 32 s
+       per stacked arc-edge. A 2 s calibration target still left 12 to 26 s
+       per arc-edge, against 80 CPU minutes for all of CI.
+     - high
+     - Partly done. The fixed costs are out of ``zirc lib``. Playback runs in
+       its own command, ``zirc playback``, which ``make check`` runs. The
+       Liberty tables are computed in the worker pool. The shipped Liberty's
+       header and axes are parsed once per build into ``build/kit/`` and again
+       only when its digest changes. The target of 5 s of CPU per stacked
+       arc-edge is not met yet and waits for the stacked stage work (R11).
+     - ``reports/budget.md``, which measures ``zirc lib`` before and after the
+       change, and CI's own time on 2 cores.
+   * - R14
+     - ``sg13g2_buf_8``, A rising at 18.6 ps into 187 fF, typical corner. The
+       output stage driven by an ideal ramp was 5.2 ps fast of the cell's
+       114.8 ps against a 5.7 ps bound. At 1 fF the inner node's slew was
+       32.4 ps where a fixed load gives 21.8 ps.
+     - medium
+     - Not built yet. The stages of a chain are to be integrated together,
+       each inner node a state and the next stage's gate
+       (``todo:cell/sg13g2_buf_8``, ``todo:cell/sg13g2_mux2_1``).
+     - Nothing yet. ``heldout_sg13g2_buf_8``, ``heldout_sg13g2_mux2_1`` and a
+       test of the inner node's waveform against ngspice are to cover it.
+   * - R15
+     - ``CI_SAMPLE`` held ``("grid", 6, 6)``, which is also in ``TRAINING``,
+       so the gate read a point that the fit saw and the slowest slew into the
+       largest load was never tested unseen.
+     - medium
+     - ``zirc/model/sample.py`` holds ``TRAINING``, ``DECISION_SAMPLE`` and
+       ``CI_SAMPLE``. The decision sample holds grid (0,0), (6,5) and (5,6),
+       the last two in place of the training point (6,6).
+     - ``tests/test_bench.py::test_training_and_samples_are_disjoint``,
+       ``test_samples_hold_their_corners``.
+   * - R16
+     - ``zirc lib`` left out any arc past the bound on ``CI_SAMPLE``, and
+       ``zirc bench heldout`` ran the same six points on the arcs kept. With
+       the kit's header the bench printed ``worst_ratio = 0.2461``, the stored
+       ratio to the last digit.
+     - high
+     - ``zirc lib`` leaves out arcs by the decision sample
+       (``decision_worst_ratio`` in the model records), and ``zirc bench
+       heldout`` runs only the CI sample, which no decision reads. The CI
+       sample holds the off-grid point of the first interval of both axes
+       (``("mid", 0, 0)``), one in the last interval of both axes
+       (``("mid", 5, 5)``) and four grid points elsewhere.
+     - ``tests/test_bench.py::test_arc_passing_decision_and_missing_ci_fails``.
+   * - R17
+     - OpenSTA 3.1 with the landed ``sg13g2_inv_2`` Liberty (typical, 25 C),
+       on 1700 um of Metal1 behind a 40 ps edge, gave a driver-pin slew of
+       113.7 ps against 188.4 ps in ngspice (40% low), and 18% low behind a
+       400 ps edge, while its pin delay stayed within 2.3%. One ramp into one
+       ``Ceff`` lacks the slow tail that the far capacitance gives.
+     - high
+     - Not built yet. ``sta_nets_ratio`` is to gate OpenSTA's pin delay only
+       and report its pin slew. Zirc's pin waveform is to come from the model
+       integrated with the pi as its load (``todo:nets/bench``,
+       ``todo:sta/spef``).
+     - Nothing yet. ``nets_ratio`` on the long Metal1 and Metal2 lines at both
+       input slews is to cover it.
    * - S1
      - One drive factor sets both delay and slew, so heavy loads leave about
        6% on both.
@@ -97,8 +205,8 @@ the rule stands in ``signoff/pending``.
      - Fixed by the same change as R2: the transition time comes from the
        integrated alpha-power current, linear region included, not from a
        fixed ratio to the delay.
-     - ``heldout_sg13g2_inv_2`` at the slowest slew and largest load, and
-       ``make accuracy``.
+     - ``heldout_sg13g2_inv_2`` in the last interval of both axes, and ``make
+       accuracy`` at the slow slews and heavy loads.
    * - S2
      - Reduced SPEF carries one Elmore number per sink, 32% high on 2000 um
        of Metal1, so ``sta_nets_ratio`` could not pass.
@@ -121,5 +229,114 @@ the rule stands in ``signoff/pending``.
        both read it. The bench gates every written arc and fails when the
        corner holds none of the cell's arcs. Each left-out arc needs its own
        ``arc:`` row in ``signoff/pending``.
-     - ``tests/test_model.py::test_exclusion_at_bound``,
+     - ``tests/test_exclusions.py::test_exclusion_at_bound``,
        ``tests/test_bench.py``.
+   * - T1
+     - With ``arcs.json`` listing ``sg13g2_inv_2/Z``, or with a model record
+       whose ``edges`` is empty, ``zirc bench heldout`` printed
+       ``worst_ratio = 0.0000`` and exited 0.
+     - high
+     - The bench stops with an error naming the arc when the manifest and the
+       model records disagree, when an arc lacks an edge, when ngspice returns
+       fewer results than there are arc-edges, or when no point was compared.
+     - ``tests/test_bench.py::test_manifest_arc_missing_from_record_fails``,
+       ``test_record_without_edges_fails``,
+       ``test_record_with_one_edge_fails``, ``test_no_point_compared_fails``,
+       ``test_short_results_fail``.
+   * - T2
+     - The shell check of ``signoff/pending`` accepted ``zirc:*``, ``*:*`` and
+       ``zirc:faults:miller_dropped``, so one row could waive a gate or a whole
+       check.
+     - high
+     - The check moved into ``zirc/pending.py`` (``python -m zirc.pending``).
+       It refuses any glob character, any ``zirc`` key on ``arcs``,
+       ``reference``, ``lock``, ``faults`` or ``spec`` (every spec row of the
+       project is an accuracy gate), and any ``zirc`` key without an item.
+     - ``tests/test_pending.py``.
+   * - T3
+     - Doubling every table value, or swapping ``cell_rise`` and ``cell_fall``
+       in the writer, passed all 155 tests.
+     - high
+     - ``tests/test_model.py::test_tables_hold_the_model`` reads the Liberty of
+       every corner back and finds the model's own value of each output edge
+       at the 49 shipped grid points of each table kind. On scratch copies the
+       doubling and the rise and fall swap each failed at 49 of 49 points.
+     - ``tests/test_model.py::test_tables_hold_the_model``.
+   * - T4
+     - The large-load check took its 0.7 RC figure from the same stage whose
+       delay it checked, so swapping the edges moved both and the check still
+       passed.
+     - medium
+     - R is taken from the fitted nMOS alone for the falling output and from
+       the fitted pMOS alone for the rising output, at 600 fF and 18.6 ps, in
+       a 5% band. Run on the nine-corner models built with this change, the
+       own edge landed within 1.3% to 3.4% and the swapped edge 7.2% to 22.6%
+       off. The alpha-power hand checks gained a case with the threshold knee
+       and DIBL non-zero.
+     - ``tests/test_model.py::test_large_load_delay_against_rc``,
+       ``tests/test_devices.py::test_saturation_with_knee_by_hand``,
+       ``test_linear_with_knee_by_hand``, ``test_knee_below_threshold``.
+   * - T5
+     - When a device miss stopped a corner, ``zirc lib`` left that corner's
+       earlier Liberty, manifest and model records in ``build/``, and the
+       tests that looped over built corners passed on the rest.
+     - high
+     - Such a corner's Liberty, manifest and model records are removed, and
+       the corner loops fail unless all nine corners are built.
+     - ``tests/test_lib_command.py::test_device_miss_removes_the_corner``, and
+       ``model_corners`` and ``liberty_corners`` in ``tests/test_model.py``.
+   * - T6
+     - ``record_misses`` took the worst edge, and ``min`` in its place passed.
+       A test that replaced ``PENDING`` had no effect, because
+       ``pending_keys`` bound the path at import.
+     - medium
+     - The path is read at call time. Tests were added at ratios of 1.0 and
+       1.0001, with unequal edges in both orders, and with a listed and an
+       unlisted miss.
+     - ``tests/test_exclusions.py``.
+   * - T7
+     - The 1% refinement rule and the bilinear lookup had no test near the
+       limit or off the grid in both axes, and ``interp.lookup`` was used
+       nowhere in the product.
+     - medium
+     - Tests were added at 1.02% and 0.98%, with unequal intervals in both
+       orders, with different fractions on both axes in the first and last
+       cells and past the last grid point (linear extrapolation on the last
+       interval), and with NaN and infinite inputs, which are refused. ``make
+       accuracy`` reads each written Liberty back through the lookup and
+       reports the table's error beside the model's.
+     - ``tests/test_liberty.py::test_split_only_past_tolerance``,
+       ``test_worst_interval_is_split_first``, ``test_lookup_by_hand``,
+       ``test_lookup_past_the_grid``, ``test_lookup_rejects_bad_point``, and
+       the ``test_read_*`` tests.
+   * - T8
+     - On a clean clone, ``zirc lib --corner slow_1p08V_125C --cell
+       sg13g2_nand3_1`` characterised the cell and then stopped with "no model
+       of sg13g2_inv_2 at slow_1p08V_125C", because the Liberty step wrote
+       every cell of the library.
+     - low
+     - Before it starts, ``zirc lib`` names each cell that no Liberty will
+       hold, and each corner whose Liberty it cannot write because a library
+       cell has no model there and the run does not characterise it. It
+       removes that corner's old Liberty and writes the other corners beside
+       what is already built.
+     - ``tests/test_lib_command.py``.
+   * - T9
+     - ``.ci/run`` neither installed nor checked Python 3.11, and the Makefile
+       fell back to a path on one machine.
+     - medium
+     - ``scripts/python311.sh``, called by ``.ci/run``, installs
+       ``python3.11`` and ``python3.11-venv`` with apt-get where they are
+       missing, and otherwise fails with a plain message. The Makefile takes
+       ``python3.11`` from PATH only.
+     - ``tests/test_setup.py``.
+   * - T10
+     - The refinement checks the midpoint of one axis at the grid points of
+       the other, and never the centre of a cell, where both fractions are off
+       the grid. ``make accuracy`` on 2026-12-20 gave a table midpoint ratio of
+       0.89 at ``slow_1p08V_m40C`` fall, where the model's own worst point of
+       that corner and edge was 0.65.
+     - medium
+     - Not fixed yet (``todo:liberty/cell-centres``).
+     - The ``table mid worst`` column of ``reports/accuracy/heldout.md``,
+       which ``make accuracy`` reports and no gate reads.

@@ -78,20 +78,73 @@ each node at 1 GHz, the smaller of the two states. Internal nodes that move but
 are not next to a pin device (a node that the output drags through a fully-on
 device) add their charge to the load.
 
-This goes beyond the plan, which collapses the whole stack into one device. On
-``typ_1p20V_25C`` the plain collapse left held-out ratios up to 14 on the three
-stacked cells, and the mean of the two states' node capacitance up to 6, where
-the form above reaches 0.2 to 3.3 over nine corners. These choices were made while reading the CI
-sample at that corner, so those points are not blind to them. The three cells
-still miss at their fastest slew and smallest load and stay out of the Liberty
-(``signoff/pending``).
+The first version of the architecture note collapsed the whole stack into one
+device. We chose the form above on ``zirc lib --cell`` runs of the three
+stacked cells during the work of the first landing. At ``typ_1p20V_25C`` the
+plain collapse left ratios up to 14, and the mean of the two states' node
+capacitance up to 6, both with earlier versions of the stage code. Over nine
+corners the form above reached 0.2 to 3.3. All three figures were read on the
+sample that was then called the CI sample. Of its six points, two are now in
+the decision sample, one is in the CI sample and one is a training point, so
+the decision sample and that point of the CI sample are not blind to these
+choices for the stacked cells. Those runs were not kept and cannot be re-run
+from this tree.
+
+The three cells still miss at their fastest slew and smallest load and stay out
+of the Liberty (``signoff/pending``). The architecture note now asks for the
+large-signal node capacitance, the input's injection into the stack nodes and
+``C_M`` of the pin's own devices (finding R11 of the design review of the
+architecture), which are not built yet.
 
 Accuracy
 --------
 
-Training, the CI sample and the full held-out sets are listed in
-``zirc/model/sample.py``. ``zirc lib`` runs the CI sample and leaves out of the
-Liberty any arc whose worst ratio passes 1.0; ``signoff`` runs the same sample
-again through ``zirc bench heldout`` with its own model files. ``make
-accuracy`` runs all 74 held-out points of every arc-edge and writes
-``reports/accuracy/heldout.md``.
+Every arc-edge has 49 shipped grid points. Eleven of them train the stage, and
+the other 38 and the 36 geometric midpoints of the grid's intervals are held
+out. Two fixed samples of six held-out points are taken from these, disjoint
+from each other and from training. All sets are listed in
+``zirc/model/sample.py``. No calibration reads a held-out point, but the
+held-out points were read when the device law gained its knee and DIBL terms,
+and some of them when the stack form was chosen (above), so they are not blind
+to those choices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - points
+     - read by
+   * - training (``TRAINING``)
+     - 11 grid points
+     - the calibration in ``zirc lib``
+   * - decision sample (``DECISION_SAMPLE``)
+     - 6 held-out points
+     - ``zirc lib``, to choose the written arcs
+   * - CI sample (``CI_SAMPLE``)
+     - 6 held-out points
+     - ``zirc bench heldout`` under signoff (rows ``heldout_CELL``)
+   * - all held-out points
+     - 74 points
+     - ``make accuracy``
+
+``zirc lib`` leaves out of the Liberty any arc whose worst ratio on the
+decision sample exceeds 1.0, and records that ratio as ``decision_worst_ratio``
+in the model records. The decision sample holds the fastest slew into the
+smallest load, where the Miller term matters most, and the two neighbours of
+the slowest slew into the largest load, which is a training point.
+
+The CI sample is read by no decision, so the gate can fail on an arc that
+``zirc lib`` wrote. The bench runs it with signoff's header on the written arcs
+that the corner's manifest lists, and fails when it compares no point. The
+sample holds the midpoint of the first interval of both axes, next to the fast
+corner, one midpoint in the last interval of both axes, and four grid points
+elsewhere.
+
+``make accuracy`` runs all 74 held-out points of every arc-edge against fresh
+ngspice and writes ``reports/accuracy/heldout.md``. It also reads the corner's
+written Liberty back and interpolates its tables at the same points with the
+bilinear lookup, as OpenSTA does, so the report gives the table's error beside
+the model's, at the grid points and at the midpoints. Note that the table
+refinement does not check the centre of a cell, where both axes are off the
+grid, so the midpoint column can exceed the model's own error (finding T10 of
+the Design review note).

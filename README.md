@@ -9,7 +9,7 @@ Today the method runs on `sg13g2_inv_2` at all nine corners. The other five driv
 - ngspice built with its shared library (`libngspice.so`, looked for in `/usr/local/lib` unless `ZIRC_LIBNGSPICE` names it)
 - OpenSTA as `sta` and Yosys as `yosys`, both on `PATH`
 - the IHP kit under `$PDK_ROOT/ihp-sg13g2` (the Makefile defaults `PDK_ROOT` to `/opt/pdk`)
-- Python 3.11
+- Python 3.11 with its venv module on `PATH` as `python3.11` (`.ci/run` installs Debian's `python3.11` and `python3.11-venv` where it is missing)
 - the machine's `signoff` command, which judges every Liberty file and runs our accuracy gates
 
 The Makefile makes the venv in `.venv` and installs the package with its test extra. It does this again only when `pyproject.toml` changes.
@@ -19,12 +19,12 @@ The Makefile makes the venv in `.venv` and installs the package with its test ex
 | command | what it does |
 |---|---|
 | `make lib` | the main job: device fits, characterisation and Liberty for every corner, on `JOBS` workers (default: `nproc`) |
-| `make check` | `make lib`, then the tests, then `signoff run signoff/zirc.toml`, then the pending list |
-| `make accuracy` | the model against ngspice on every held-out point, not only the CI sample |
+| `make check` | `make lib`, then `zirc playback`, the tests, `signoff run signoff/zirc.toml` and the pending list |
+| `make accuracy` | the model and the written tables against ngspice on every held-out point, not only the two samples |
 | `make clean` | removes `build/`, which holds the run cache too |
 
-CI runs `.ci/run`, which installs any missing Debian package, checks for the tools above and calls `make check`.
+CI runs `.ci/run`, which installs any missing Debian package, Python 3.11 included, checks for the tools above and calls `make check`.
 
 ## Sign-off
 
-Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` exits with 0, but it means that something failed and stands in `signoff/pending`, which `make check` prints. An arc, cell or corner that misses its bound is left out of the Liberty file and listed there by name. An accuracy gate itself is never listed, and `make check` fails if `signoff/pending` names one.
+Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` exits with 0, but it means that something failed and stands in `signoff/pending`, which `make check` prints. An arc, cell or corner that misses its bound is left out of the Liberty file and listed there by name. An accuracy gate itself is never listed, and `make check` fails if `signoff/pending` names one (`python -m zirc.pending` refuses every key on `arcs`, `reference`, `lock`, `faults` or `spec`, any glob, and any `zirc` key without an item).

@@ -19,7 +19,25 @@ These are five to seven times below the plan's figures (0.25 s to 0.95 s), mainl
 
 ## DC sweeps
 
-A device sweep (VGS and VDS from 0 to VDD in 20 mV steps, one width and one VSB) took 0.063 s of CPU on average over 540 sweeps. A transfer curve of `sg13g2_inv_2` (1 mV steps) took 0.031 s. The 270 device sweeps of nine corners therefore cost about 17 CPU seconds, against 8 minutes in the plan.
+A device sweep (VGS and VDS from 0 to VDD in 20 mV steps, one width and one VSB) took 0.102 s of CPU on average over 270 sweeps, and a transfer curve of `sg13g2_inv_2` (1 mV steps) 0.040 s over 18. Both are the means of the CPU time that the pool stores with each result in the run cache (`build/cache/runs.sqlite`), after `taskset -c 2-7 make lib JOBS=6` from an empty build on 2026-12-20, while another `zirc lib` held the other two cores. The 270 device sweeps of nine corners therefore cost about 28 CPU seconds, against 8 minutes in the plan. The first landing's run gave 0.063 s and 0.031 s on a quieter machine.
+
+## zirc lib
+
+`zirc lib` for `sg13g2_inv_2` on 2 cores (`taskset -c 0,1 .venv/bin/zirc --jobs 2 lib`), each run from an empty `build/` (no device fits, no run cache), on 2026-12-20. Before is commit 1b0eaa3, after is the commit that moved the fixed costs out. Wall and CPU times are from `/usr/bin/time` and the shell's `time`, which count the worker processes.
+
+| run | before: wall | before: CPU | after: wall | after: CPU |
+|---|---|---|---|---|
+| one corner (`--corner typ_1p20V_25C`) | 56.2 s | 62.7 s | 22.5 s | 37.8 s |
+| nine corners | 249.5 s | 245.6 s | 130.4 s | 248.0 s |
+
+Three fixed costs left the main job:
+- The device playback now runs in `zirc playback`, which `make check` calls after `make lib`. On its own it took 9.0 s of wall time and 14.5 s of CPU on the same 2 cores.
+- The Liberty tables of every corner are made in one pass of the worker pool, where the main process had made them one corner at a time.
+- The shipped Liberty is parsed once per build for its header and axes (1.3 s a parse), which are kept in `build/kit/` and parsed again only when the file's digest changes. Every later process, the held-out benches and the fault runs included, reads the small file.
+
+Before the change the nine-corner run used one core for 98% of its time. After it the CPU time is the same and the wall time is halved, so the gain is in parallel work and not in less work.
+
+The model is still the dearer side. Simulating all 288 points of the `sg13g2_inv_2` tables at `typ_1p20V_25C` directly in ngspice took 14.1 s to 18.5 s of CPU over three runs on one worker with no cache (`taskset -c 2 .venv/bin/python scripts/direct_tables.py` on 2026-12-20, the 144 refined points of each edge, one transient for both delay and slew), against 37.8 s of CPU for `zirc lib` of the same corner from an empty build. This stands in `signoff/pending` as `todo:budget/model-cost`.
 
 ## CI
 

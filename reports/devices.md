@@ -220,6 +220,8 @@ Section `mos_ff`, VDD 1.32 V, 125 C.
 
 ## Playback
 
+Made by `zirc playback`, which `make check` runs.
+
 The fitted devices of typ_1p20V_25C are played back as ngspice B-source subcircuits, and `sg13g2_inv_2` built from them is compared with the same cell of PSP devices. The input is an ideal ramp of the stated 20% to 80% slew. The B-source devices carry no capacitance, so the playback leaves out the cell's own drain and gate-drain capacitance. That part of the difference is roughly fixed in picoseconds and weighs most at the lightest load.
 
 Playback minus PSP delay runs from -9.8 ps to -6.5 ps over these points.
