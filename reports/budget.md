@@ -47,8 +47,9 @@ The model is still the dearer side. Simulating all 288 points of the `sg13g2_inv
 |---|---|---|---|---|
 | 2 (`taskset -c 0,1`) | empty | 148 s | 32 s | 5 min 03 s |
 | 8 | warm | 93 s | 31 s | 3 min 38 s |
+| 2 (`taskset -c 0,1`) | empty | 136 s | 34 s | 4 min 47 s |
 
-The 2-core run is of the commit that lists the written arcs by name, and the 8-core run of the commit before it, both on 2026-12-20. The first commit with the compiled stage kernel took 3 min 11 s on two cores; the stacked-stage kernel, whose compilation every worker repeats on a fresh clone, and the added tests account for the rest.
+The first two rows are of the first landing on 2026-12-20. The third is of commit 17c60e4 of the review repairs, the same day, with `zirc playback` as its own step of `make check` and 243 tests.
 
 The whole run includes making the venv, the nine-corner characterisation of `sg13g2_inv_2` from an empty run cache, the tests and `signoff run signoff/zirc.toml` with its held-out bench at nine corners and the Miller fault. The 2-core run is far inside the 40 minutes that we plan for, so the held-out sample and the training set keep their planned sizes.
 
