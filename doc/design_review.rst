@@ -333,9 +333,11 @@ the repair. T4 and T10 name their own runs.
    * - T10
      - The refinement checks the midpoint of one axis at the grid points of
        the other, and never the centre of a cell, where both fractions are off
-       the grid. ``make accuracy`` on 2026-12-20 gave a table midpoint ratio of
-       0.89 at ``slow_1p08V_m40C`` fall, where the model's own worst point of
-       that corner and edge was 0.65.
+       the grid. Both axes also stop at the limit of five added points before
+       1% is met, where a limit of 20 gives 19 by 15 points at
+       ``slow_1p08V_m40C`` fall (``grid.refine`` on that stage). ``make
+       accuracy`` on 2026-12-20 gave a table midpoint ratio of 0.89 at that
+       corner and edge, where the model's own worst point was 0.65.
      - medium
      - Not fixed yet (``todo:liberty/cell-centres``).
      - The ``table mid worst`` column of ``reports/accuracy/heldout.md``,
