@@ -102,22 +102,36 @@ def model_map(function, tasks, workers=None):
 
 # MEASUREMENTS
 def measure(corners, cells, workers, fits, progress=None):
-    """Transfer curves, coupling charges and input charges of every arc."""
-    jobs, keys = [], []
+    """Transfer curves, input charges and the stack terms of every arc and input edge.
+
+    The DC levels of the internal nets are run first, because the node charge,
+    injection and coupling decks hold or drive the nets from those levels.
+    """
+    edges = [(corner, arc, rising) for corner in corners for cell in cells for arc in arcs(cell)
+             for rising in (True, False)]
+    levels = run_jobs([runs.levels_job(arc, corner, rising) for corner, arc, rising in edges], workers)
+
+    jobs, keys, plans = [], [], []
     for corner in corners:
         for cell in cells:
             for arc in arcs(cell):
                 jobs.append(runs.vtc_job(arc, corner))
                 keys.append((corner.name, arc.name, "vtc"))
-                for rising in (True, False):
-                    jobs.append(runs.coupling_job(arc, corner, rising))
-                    keys.append((corner.name, arc.name, f"coupling_{'rise' if rising else 'fall'}"))
-                    jobs.append(runs.charge_job(arc, corner, rising))
-                    keys.append((corner.name, arc.name, f"charge_{'rise' if rising else 'fall'}"))
-                    jobs.append(runs.nodes_job(arc, corner, rising))
-                    keys.append((corner.name, arc.name, f"nodes_{'rise' if rising else 'fall'}"))
+    for (corner, arc, rising), [level] in zip(edges, levels):
+        edge = "rise" if rising else "fall"
+        jobs.append(runs.charge_job(arc, corner, rising))
+        keys.append((corner.name, arc.name, f"charge_{edge}"))
+        plan, stack = runs.stack_jobs(arc, corner, rising, level["nodes"])
+        plans.append((corner, arc, edge, plan, level["nodes"], len(jobs), len(stack)))
+        jobs.extend(stack)
+        keys.extend([None] * len(stack))
     results = run_jobs(jobs, workers, progress=progress)
-    return {key: result[0] for key, result in zip(keys, results)}
+
+    measured = {key: result[0] for key, result in zip(keys, results) if key}
+    for corner, arc, edge, plan, level, first, count in plans:
+        terms = runs.stack_terms(plan, level, [r[0] for r in results[first:first + count]])
+        measured[(corner.name, arc.name, f"stack_{edge}")] = terms
+    return measured
 
 
 def stages(corners, cells, fits, measured):
@@ -128,10 +142,9 @@ def stages(corners, cells, fits, measured):
                 vtc = measured[(corner.name, arc.name, "vtc")]
                 for edge in EDGES:
                     input_edge = "rise" if arc.input_rises(edge) else "fall"
-                    charge = measured[(corner.name, arc.name, f"coupling_{input_edge}")]["charge"]
-                    nodes = measured[(corner.name, arc.name, f"nodes_{input_edge}")]["nodes"]
-                    stage = build(arc, edge, fits[corner.name], corner.vdd, abs(charge) / corner.vdd,
-                                  vtc["vin"], vtc["vout"], nodes)
+                    terms = measured[(corner.name, arc.name, f"stack_{input_edge}")]
+                    stage = build(arc, edge, fits[corner.name], corner.vdd, terms["c_m"],
+                                  vtc["vin"], vtc["vout"], terms["nodes"])
                     items.append(ArcEdge(corner, arc, edge, stage))
     return items
 

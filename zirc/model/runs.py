@@ -1,7 +1,8 @@
 import numpy as np
 
 from zirc import kit
-from zirc.model.arcs import instance_ports
+from zirc.model.arcs import EDGES, instance_ports
+from zirc.model.stage import MOVES, stack_nodes
 from zirc.spice import deck
 from zirc.spice.pool import Job
 
@@ -114,9 +115,6 @@ def tran_job(arc, corner, output_edge, points, header=None, netlist=None, label=
 
 
 # INTERNAL NODES
-PROBE_FREQUENCY = 1e9
-
-
 def internal_nodes(cell):
     text = kit.cell_subckt(cell)
     ports = set(text.splitlines()[0].split()[2:])
@@ -135,52 +133,240 @@ def probe_subckt(cell, nodes):
     return "\n".join([" ".join([".subckt", "zirc_probe", *head[2:], *nodes]), *lines[1:-1], ".ends"])
 
 
-def nodes_job(arc, corner, input_rises, header=None, netlist=None):
+# STACK TERMS
+STACK_T0 = 10e-12
+STACK_TAU = 20e-12
+STACK_SETTLE = 30e-12
+STACK_STEP = 0.2e-12
+SWEEP_POINTS = 120
+TOP_LEVEL = {"VDD": "vdd", "VSS": "vss"}
+
+
+class StackError(ValueError):
+    pass
+
+
+def _checked_nets(cell, nets):
+    known = set(internal_nodes(cell))
+    unknown = sorted(set(nets) - known)
+    if unknown:
+        raise StackError(f"{cell} has no internal nets {unknown}; its internal nets are {sorted(known)}")
+
+
+def stack_subckt(cell, nodes, inside, bottom):
+    """The probe subcircuit with the channel ends that join `inside` to `bottom` moved onto an extra port, far."""
+    lines = kit.cell_subckt(cell).splitlines()
+    head = lines[0].split()
+    body = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0].upper().startswith("X"):
+            drain, source = words[1], words[3]
+            if drain == bottom and source in inside:
+                words[1] = "far"
+            elif source == bottom and drain in inside:
+                words[3] = "far"
+            line = " ".join(words)
+        body.append(line)
+    return "\n".join([" ".join([".subckt", "zirc_probe", *head[2:], *nodes, "far"]), *body, ".ends"])
+
+
+def _ports(arc, output="out"):
+    return " ".join(output if word == "out" else word for word in instance_ports(arc).split())
+
+
+def _holds(levels, prefix="VH"):
+    return "\n".join(f"{prefix}_{net} n_{net} 0 {value:.6g}" for net, value in sorted(levels.items()))
+
+
+def _integrate(ng, currents, sweep_source, lo, hi, label):
+    """Charge of each current beyond its DC value at the same source voltage, over the run."""
+    time = ng.vector("time")
+    driven = ng.vector(sweep_source[1])
+    waves = {name: sum(ng.vector(f"i({s})") for s in sources) for name, sources in currents.items()}
+    step = (hi - lo) / SWEEP_POINTS
+    # ngspice can stop a sweep one step short of its end, and a clamped end point
+    # is then integrated over the whole settled tail, so the sweep overshoots both ends
+    ng.command(f"dc {sweep_source[0]} {lo - 2 * step:.10g} {hi + 2 * step:.10g} {step:.6g}")
+    out = ng.check(f"{label} dc")
+    sweep = ng.vector("v-sweep")
+    if sweep.size < SWEEP_POINTS:
+        raise RuntimeError(f"{label} dc sweep is short: {out[-3:]}")
+    charges = {}
+    for name, sources in currents.items():
+        static = sum(ng.vector(f"i({s})") for s in sources)
+        charges[name] = float(np.trapezoid(waves[name] - np.interp(driven, sweep, static), time))
+    return charges
+
+
+# internal net levels
+def levels_job(arc, corner, input_rises, header=None, netlist=None):
     header, _ = (header, netlist) if header else kit_header(corner)
-    nodes = internal_nodes(arc.cell)
-    fields_ = fields(arc, header, "", input_rises)
-    text = deck.render("cell_nodes.sp", cell=arc.cell, pin=arc.pin, header=header,
-                       probe=probe_subckt(arc.cell, nodes), ports=fields_["ports"], sides="",
-                       nodes=" ".join(f"n_{n}" for n in nodes),
-                       amplitudes=" ".join(f"a{i}=0" for i in range(len(nodes))),
-                       sources="\n".join(f"I{i} 0 n_{n} dc 0 ac {{a{i}}}" for i, n in enumerate(nodes)))
+    nets = internal_nodes(arc.cell)
+    text = deck.render("cell_levels.sp", cell=arc.cell, pin=arc.pin, header=header,
+                       probe=probe_subckt(arc.cell, nets), sides="",
+                       free=" ".join([_ports(arc), *(f"n_{n}" for n in nets)]),
+                       held=" ".join([_ports(arc, "mid"), *(f"m_{n}" for n in nets)]))
     start, end = (0.0, corner.vdd) if input_rises else (corner.vdd, 0.0)
-    point = {"params": {"vin": start}, "analysis": "op", "measure": "zirc.model.runs:measure_nodes",
-             "args": {"nodes": nodes, "start": start, "final": end}}
-    return Job(f"nodes {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
+    point = {"params": {"vin": start}, "analysis": "op", "measure": "zirc.model.runs:measure_levels",
+             "args": {"nets": nets, "final": end}}
+    return Job(f"levels {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
 
-def _node_capacitances(ng, nodes, vin):
-    values = {}
-    for i, node in enumerate(nodes):
-        for j in range(len(nodes)):
-            ng.command(f"alterparam a{j}={1 if j == i else 0}")
-        ng.command(f"alterparam vin={vin:.10g}")
-        ng.command("reset")
-        ng.command(f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}")
-        ng.check(f"nodes ac {node}")
-        admittance = 1.0 / ng.complex_vector(f"n_{node.lower()}")[0]
-        values[node] = float(admittance.imag / (2 * np.pi * PROBE_FREQUENCY))
-    return values
-
-
-def measure_nodes(ng, nodes, start, final):
-    """Swing and capacitance of each internal node between the two input states.
-
-    The capacitance is the smaller of the node's small-signal capacitances in
-    the two states. Where every device of a stack is on, their channels more
-    than double the figure, and a mean of the two states overstated the charge.
-    """
-    if not nodes:
-        return {"charge": 0.0, "nodes": {}}
-    before = {n: float(ng.vector(f"n_{n.lower()}")[0]) for n in nodes}
+def measure_levels(ng, nets, final):
+    """DC level of each internal net at both input states, with the output free and held at mid rail."""
+    first = {n: (float(ng.vector(f"n_{n.lower()}")[0]), float(ng.vector(f"m_{n.lower()}")[0])) for n in nets}
     ng.command(f"alterparam vin={final:.10g}")
     ng.command("reset")
     ng.command("op")
-    ng.check("nodes final")
-    after = {n: float(ng.vector(f"n_{n.lower()}")[0]) for n in nodes}
-    first = _node_capacitances(ng, nodes, start)
-    last = _node_capacitances(ng, nodes, final)
-    result = {n: {"before": before[n], "after": after[n], "capacitance": min(first[n], last[n])} for n in nodes}
-    charge = sum(abs(r["before"] - r["after"]) * r["capacitance"] for r in result.values())
-    return {"charge": float(charge), "nodes": result}
+    ng.check("levels final")
+    last = {n: (float(ng.vector(f"n_{n.lower()}")[0]), float(ng.vector(f"m_{n.lower()}")[0])) for n in nets}
+    return {"nodes": {n: {"before": first[n][0], "after": last[n][0], "held_start": first[n][1],
+                          "held_end": last[n][1]} for n in nets}}
+
+
+# node charge
+def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=None, extra=""):
+    """Charge that `net` and the nets of its collapsed stack take from `swing[0]` to `swing[1]`."""
+    header = header or kit_header(corner)[0]
+    nets = internal_nodes(arc.cell)
+    _checked_nets(arc.cell, {net, *inside, *holds})
+    if net not in inside:
+        raise StackError(f"{arc.name}: driven net {net} is not among the nets it carries {sorted(inside)}")
+    if bottom is not None and bottom not in (*TOP_LEVEL, arc.output):
+        raise StackError(f"{arc.name}: stack of {net} ends on {bottom}, not a rail or the output {arc.output}")
+    v0, v1 = swing
+    text = deck.render("cell_stack_node.sp", cell=arc.cell, pin=arc.pin, header=header, net=net,
+                       probe=stack_subckt(arc.cell, nets, inside, bottom), sides="",
+                       vin=f"{vin:.6g}", vout=f"{vout:.6g}", v0=f"{v0:.6g}", v1=f"{v1:.6g}",
+                       far=TOP_LEVEL.get(bottom, "out") if bottom else "vss",
+                       holds=_holds({n: v for n, v in holds.items() if n != net}),
+                       ports=instance_ports(arc), nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
+    tstop = STACK_T0 + STACK_TAU + STACK_SETTLE
+    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": f"tran {STACK_STEP:.3g} {tstop:.6g} 0 {STACK_STEP:.3g}",
+             "measure": "zirc.model.runs:measure_node", "args": {"net": net, "v0": v0, "v1": v1}}
+    return Job(f"node {net} {arc.name} {corner.name}", text, [point])
+
+
+def measure_node(ng, net, v0, v1):
+    """Charge into the driven net and out through the far end of its stack, per volt of its swing."""
+    if abs(v1 - v0) < 1e-3:
+        raise StackError(f"net {net} is driven over {abs(v1 - v0) * 1e3:.2f} mV, too little to measure")
+    charges = _integrate(ng, {"node": ("vnode", "vfar")}, ("vnode", f"n_{net.lower()}"),
+                         min(v0, v1), max(v0, v1), f"node {net}")
+    # current into a source's positive end leaves the net
+    charge = -charges["node"]
+    return {"charge": charge, "capacitance": charge / (v1 - v0)}
+
+
+# input injection
+def injection_job(arc, corner, input_rises, levels, vout, header=None, extra=""):
+    """Charge that the input ramp pushes into every internal net, each held at its level."""
+    header = header or kit_header(corner)[0]
+    nets = internal_nodes(arc.cell)
+    _checked_nets(arc.cell, levels)
+    missing = sorted(set(nets) - set(levels))
+    if missing:
+        raise StackError(f"{arc.name}: no level to hold nets {missing} at")
+    text = deck.render("cell_stack_injection.sp", **fields(arc, header, "", input_rises),
+                       probe=probe_subckt(arc.cell, nets), vout=f"{vout:.6g}", holds=_holds(levels),
+                       nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
+    tstop = STACK_T0 + STACK_TAU + STACK_SETTLE
+    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": f"tran {STACK_STEP:.3g} {tstop:.6g} 0 {STACK_STEP:.3g}",
+             "measure": "zirc.model.runs:measure_injection",
+             "args": {"nets": nets, "vdd": corner.vdd, "rising": input_rises}}
+    return Job(f"injection {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
+
+
+def measure_injection(ng, nets, vdd, rising):
+    """Charge pushed into each held net per volt of input, positive where a rising input pushes charge in."""
+    if not nets:
+        return {"nodes": {}}
+    charges = _integrate(ng, {n: (f"vh_{n.lower()}",) for n in nets}, ("vin", "in"), 0.0, vdd, "injection")
+    swing = vdd if rising else -vdd
+    return {"nodes": {n: {"charge": charges[n], "injection": charges[n] / swing} for n in nets}}
+
+
+# gate-drain coupling
+def stack_coupling_job(arc, corner, input_rises, levels, header=None, extra=""):
+    """Coupling charge into the held output with every internal net held at its level."""
+    header = header or kit_header(corner)[0]
+    nets = internal_nodes(arc.cell)
+    _checked_nets(arc.cell, levels)
+    missing = sorted(set(nets) - set(levels))
+    if missing:
+        raise StackError(f"{arc.name}: no level to hold nets {missing} at")
+    text = deck.render("cell_stack_coupling.sp", **fields(arc, header, "", input_rises),
+                       probe=probe_subckt(arc.cell, nets), holds=_holds(levels),
+                       nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
+    tstop = STACK_T0 + STACK_TAU + STACK_SETTLE
+    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": f"tran {STACK_STEP:.3g} {tstop:.6g} 0 {STACK_STEP:.3g}",
+             "measure": "zirc.model.runs:measure_stack_coupling", "args": {"vdd": corner.vdd}}
+    return Job(f"stack coupling {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
+
+
+def measure_stack_coupling(ng, vdd):
+    charges = _integrate(ng, {"out": ("vout",)}, ("vin", "in"), 0.0, vdd, "stack coupling")
+    return {"charge": charges["out"], "c_m": abs(charges["out"]) / vdd}
+
+
+# PLAN OF AN ARC EDGE
+def node_plan(arc, corner, input_rises, levels):
+    """Swing, input and output levels and holds of every internal net that the model carries.
+
+    A net is driven with the input at its final level and the output held at mid
+    rail. The injection is taken with the nets held where they start, so the two
+    legs together join the state before the edge to the state after it. A net
+    that sits still in DC is driven to its level with its own pin device
+    conducting and the output at mid rail, which is where it goes during the edge.
+    """
+    output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
+    stack = stack_nodes(arc, output_edge)
+    missing = sorted({n for node in stack for n in node.inside} - set(levels))
+    if missing:
+        raise StackError(f"{arc.name}: no DC levels of nets {missing}")
+    vin = corner.vdd if input_rises else 0.0
+    state = {node.net for node in stack}
+    carried = {n for node in stack for n in node.inside}
+    plans = []
+    for node in stack:
+        level = levels[node.net]
+        switching = node.name in ("s", "d")
+        end = level["after"]
+        if abs(end - level["before"]) <= MOVES:
+            end = level["held_end"] if switching else level["held_start"]
+        holds = {n: levels[n]["held_end"] for n in state - node.inside}
+        plans.append({"net": node.net, "name": node.name, "inside": sorted(node.inside), "bottom": node.bottom,
+                      "swing": (level["before"], end), "vin": vin, "vout": corner.vdd / 2, "holds": holds})
+    for net in sorted(set(levels) - carried):
+        level = levels[net]
+        if abs(level["after"] - level["before"]) > MOVES:
+            plans.append({"net": net, "name": "int", "inside": [net], "bottom": None,
+                          "swing": (level["before"], level["after"]), "vin": vin, "vout": corner.vdd / 2,
+                          "holds": {n: levels[n]["held_end"] for n in state}})
+    return plans
+
+
+def stack_jobs(arc, corner, input_rises, levels, header=None):
+    """Coupling, injection and node charge jobs of one arc and input edge, given the levels of its nets."""
+    before = {n: v["before"] for n, v in levels.items()}
+    start = {n: v["held_start"] for n, v in levels.items()}
+    output_start = 0.0 if arc.input_rises("rise") == input_rises else corner.vdd
+    plans = node_plan(arc, corner, input_rises, levels)
+    jobs = [stack_coupling_job(arc, corner, input_rises, start, header),
+            injection_job(arc, corner, input_rises, before, output_start, header)]
+    for plan in plans:
+        jobs.append(node_job(arc, corner, plan["net"], set(plan["inside"]), plan["bottom"], plan["swing"],
+                             plan["vin"], plan["vout"], plan["holds"], header))
+    return plans, jobs
+
+
+def stack_terms(plans, levels, results):
+    """C_M and per net levels, capacitance and injection, from the results of stack_jobs."""
+    coupling, injection, *charges = results
+    nodes = {n: dict(v) for n, v in levels.items()}
+    for net, values in injection["nodes"].items():
+        nodes[net]["injection"] = values["injection"]
+    for plan, charge in zip(plans, charges):
+        nodes[plan["net"]].update(name=plan["name"], swing=list(plan["swing"]), capacitance=charge["capacitance"])
+    return {"c_m": coupling["c_m"], "coupling_charge": coupling["charge"], "nodes": nodes}

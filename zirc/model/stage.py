@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from zirc.cells.equivalent import rail_of, rail_side, reduce
@@ -30,6 +32,15 @@ def pin_device(cell, arc, kind):
     return gated[0]
 
 
+def _ends(cell, arc, kind, values):
+    """The pin's device, its source and drain, and the idle input state of its stacks."""
+    gated = pin_device(cell, arc, kind)
+    idle = {**values, arc.pin: 1 - CONDUCTS[kind]}
+    toward_rail = rail_side(cell, kind, idle, arc.output) | {rail_of(kind)}
+    source, drain = (gated.source, gated.drain) if gated.source in toward_rail else (gated.drain, gated.source)
+    return gated, source, drain, idle
+
+
 def side_of(cell, arc, kind, values, fits):
     """The pin's device, the conducting stack below and above it, and the nets of each part.
 
@@ -37,13 +48,9 @@ def side_of(cell, arc, kind, values, fits):
     devices add); its body effect follows its own source node in the model.
     """
     params = fits[KIND[kind]]
-    gated = pin_device(cell, arc, kind)
-    rail = rail_of(kind)
-    idle = {**values, arc.pin: 1 - CONDUCTS[kind]}
-    toward_rail = rail_side(cell, kind, idle, arc.output) | {rail}
-    source, drain = (gated.source, gated.drain) if gated.source in toward_rail else (gated.drain, gated.source)
+    gated, source, drain, idle = _ends(cell, arc, kind, values)
     parts = {}
-    for name, top, bottom in (("below", source, rail), ("above", drain, arc.output)):
+    for name, top, bottom in (("below", source, rail_of(kind)), ("above", drain, arc.output)):
         if top == bottom:
             parts[name] = (None, set())
             continue
@@ -51,6 +58,35 @@ def side_of(cell, arc, kind, values, fits):
         parts[name] = (Device(params, width + params.dw, 1.0, gated.l), set(voltage) - {bottom})
     device = Device(params, gated.finger_width, gated.ng, gated.l)
     return device, parts, source, drain
+
+
+@dataclass(frozen=True)
+class StackNode:
+    """A state node of the model next to the pin's device."""
+    name: str              # s, d, os or od
+    net: str
+    inside: frozenset      # the net and the nets of its collapsed stack
+    bottom: str            # far end of the collapsed stack, a rail or the output
+    kind: str
+
+
+def stack_nodes(arc, output_edge):
+    """State nodes of a one-stage arc and output edge, switching side first."""
+    cell = read_cell(arc.cell)
+    if arc.stages != 1:
+        raise StageError(f"{arc.name}: {arc.stages} stages; stage chains are not built yet")
+    switching = "n" if output_edge == "fall" else "p"
+    opposing = "p" if switching == "n" else "n"
+    sides = dict(arc.sides)
+    nodes = []
+    for kind, names in ((switching, ("s", "d")), (opposing, ("os", "od"))):
+        _, source, drain, idle = _ends(cell, arc, kind, {**sides, arc.pin: CONDUCTS[kind]})
+        for name, top, bottom in ((names[0], source, rail_of(kind)), (names[1], drain, arc.output)):
+            if top == bottom:
+                continue
+            _, voltage = reduce(cell, kind, idle, top, 1.0, lambda device: 1.0, bottom=bottom)
+            nodes.append(StackNode(name, top, frozenset(voltage) - {bottom}, bottom, kind))
+    return nodes
 
 
 def devices(arc, output_edge, fits):
@@ -78,7 +114,11 @@ def curve(vin, vout, vdd, output_edge):
 
 
 def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
-    """Stage of one arc and output edge; nodes maps each internal net to its measured swing and capacitance."""
+    """Stage of one arc and output edge.
+
+    nodes maps each internal net to its DC levels and, where the model carries
+    it, its large-signal capacitance and input injection.
+    """
     switching, opposing = devices(arc, output_edge, fits)
     x, g = curve(vin, vout, vdd, output_edge)
     nodes = nodes or {}
@@ -91,23 +131,27 @@ def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
         value = nodes[net]["before"]
         return value if pulls_down else vdd - value
 
+    def capacitance(net):
+        if "capacitance" not in nodes[net]:
+            raise StageError(f"{arc.name}: net {net} has no measured charge")
+        return nodes[net]["capacitance"]
+
     stage = Stage(switching[0], opposing[0], vdd, c_m, curve_x=x, curve_g=g,
                   below=switching[1]["below"][0], above=switching[1]["above"][0],
                   opposing_below=opposing[1]["below"][0], opposing_above=opposing[1]["above"][0])
-    def capacitance(net, inside):
-        # nets inside a collapsed stack that move are lumped into its node
-        moving = [n for n in inside - {net} if abs(nodes[n]["before"] - nodes[n]["after"]) > MOVES]
-        return nodes[net]["capacitance"] + sum(nodes[n]["capacitance"] for n in moving)
 
+    # state nodes, their collapsed stacks inside the measured charge
     falling = output_edge == "fall"
     placed = set()
     for side, pulls_down, names in ((switching, falling, ("s", "d")), (opposing, not falling, ("os", "od"))):
         for part, net, name in (("below", side[2], names[0]), ("above", side[3], names[1])):
             if side[1][part][0] is None:
                 continue
-            setattr(stage, f"c_{name}", capacitance(net, side[1][part][1]))
+            setattr(stage, f"c_{name}", capacitance(net))
             setattr(stage, f"{name}0", level(net, pulls_down))
             placed |= side[1][part][1]
-    elsewhere = set(nodes) - placed
-    stage.c_int = sum(abs(nodes[n]["before"] - nodes[n]["after"]) * nodes[n]["capacitance"] for n in elsewhere) / vdd
+
+    # nets charged through the output
+    moving = [n for n in set(nodes) - placed if abs(nodes[n]["before"] - nodes[n]["after"]) > MOVES]
+    stage.c_int = sum(abs(nodes[n]["before"] - nodes[n]["after"]) * capacitance(n) for n in moving) / vdd
     return stage
