@@ -28,9 +28,12 @@ one current expression before and after the end of the input ramp, so delay and
 slew are continuous there, and the transition time includes the linear region,
 so it has no fixed ratio to the delay.
 
-``C_M`` is measured: an ngspice run of the cell with the output held at mid
-rail and a 20 ps input ramp, less the quasi-static conduction current at each
-input voltage, integrated over the swing.
+``C_M`` is measured: an ngspice run of the cell with the output and every
+internal net held and a 20 ps input ramp, less the quasi-static conduction
+current at each input voltage, integrated over the swing. The output is held at
+mid rail and the internal nets at their DC levels there, so the held output
+fills no stack node and ``C_M`` is the gate-drain coupling of the pin's own
+devices at the output.
 
 Calibrated and measured terms
 -----------------------------
@@ -43,7 +46,9 @@ Calibrated and measured terms
    * - alpha-power devices
      - DC sweeps per corner (``reports/devices.md``)
    * - ``C_M``
-     - ngspice run with the output held
+     - ngspice run with the output and the internal nets held
+   * - stack node capacitance, input injection
+     - ngspice runs per arc and input edge (Stacks)
    * - input offset per output level
      - the arc's DC transfer curve, one ngspice sweep per corner
    * - drive factor ``k_d``, ``C_P``, short-circuit weight ``w_sc``
@@ -72,11 +77,68 @@ nodes next to the pin's device are states of the integration, so the pin
 device's source rises under current and its threshold follows the body effect
 there, and a node that starts charged (``sg13g2_nand3_1`` from ``C``, with
 ``net2`` and ``net3`` near ``VDD - VT``) must be emptied before the output
-moves. Their capacitance and starting voltage come from ngspice: the DC
-operating point before and after the edge and the small-signal capacitance of
-each node at 1 GHz, the smaller of the two states. Internal nodes that move but
-are not next to a pin device (a node that the output drags through a fully-on
-device) add their charge to the load.
+moves. Their starting voltage is the DC operating point before the edge.
+Internal nodes that move but are not next to a pin device (a node that the
+output drags through a fully-on device) add their charge to the load.
+
+The charges of the stack nodes are measured per arc, input edge and corner
+(``zirc/model/runs.py``). Every run is a 20 ps ramp with a 30 ps tail, less
+the DC current of the same holds at the same voltage of the ramped source,
+integrated over the run. A DC sweep overshoots its end points by two steps,
+because ngspice can stop one step short and the clamped end point would then be
+integrated over the whole tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - deck
+     - ramped
+     - held
+     - taken
+   * - DC levels
+     - ``cell_levels.sp``
+     - none (two operating points)
+     - output free, and output at mid rail
+     - each internal net at the input's start and end
+   * - node capacitance
+     - ``cell_stack_node.sp``
+     - the node
+     - input at its end level, output at mid rail, other state nodes
+     - charge into the node and out through the far end of its collapsed
+       stack (a 0 V source), per volt of the node
+   * - input injection
+     - ``cell_stack_injection.sp``
+     - the input
+     - output at its starting rail, every internal net where it starts
+     - charge into each held net per volt of input, in farads
+   * - ``C_M``
+     - ``cell_stack_coupling.sp``
+     - the input
+     - output at mid rail, every internal net at its level there
+     - charge into the output per volt of input
+
+The node is driven from its level before the edge to its level after. A node
+that sits still in DC (``net2`` of ``sg13g2_nand3_1`` from ``A``) is driven
+instead to where it goes during the edge. On the switching side that is its
+level with the pin device on and the output at mid rail (0.245 V for ``net2``,
+which peaked at 0.269 V in a transient at 18.6 ps into 1 fF). On the opposing
+side the input's injection pushes it past its rail while the pin device turns
+off (``net2`` fell to -72 mV and ``net1`` of ``sg13g2_nor2_2`` rose 86 mV
+above ``VDD``), so it is driven 0.1 V past its rail. The nets of its collapsed
+stack are left free, so they move with it and their charge is part of the
+figure, and the far end of the stack is measured so that the charge it passes
+is counted even though the stack leaks to a rail or to the output. The input
+is held at its end level because the injection is taken with the node where it
+starts, so the two runs join the state before the edge to the state after it.
+
+The injection is stored with the sign of the charge per volt of input, so it is
+positive where a rising input pushes charge into the net and a falling input
+draws charge out. The model can add ``injection * dVin/dt`` to the node's
+charge balance. On the pMOS side the node and the gate both count from
+``VDD``, so the same sign holds in the model's coordinates. The model does not
+use the injection yet, and ``stage.build`` leaves it in the measured node
+records (key ``injection``).
 
 The first version of the architecture note collapsed the whole stack into one
 device. We chose the form above on ``zirc lib --cell`` runs of the three
@@ -91,10 +153,10 @@ choices for the stacked cells. Those runs were not kept and cannot be re-run
 from this tree.
 
 The three cells still miss at their fastest slew and smallest load and stay out
-of the Liberty (``signoff/pending``). The architecture note now asks for the
-large-signal node capacitance, the input's injection into the stack nodes and
-``C_M`` of the pin's own devices (finding R11 of the design review of the
-architecture), which are not built yet.
+of the Liberty (``signoff/pending``). The large-signal node capacitance and
+``C_M`` of the pin's own devices now enter the stage (finding R11 of the design
+review of the architecture). The injection is measured but not yet a term of
+the model.
 
 Accuracy
 --------

@@ -139,6 +139,8 @@ STACK_TAU = 20e-12
 STACK_SETTLE = 30e-12
 STACK_STEP = 0.2e-12
 SWEEP_POINTS = 120
+MIN_SWING = 1e-3   # V
+STILL_SWING = 0.1  # V, past the rail; 18.6 ps into 1 fF at typ moved net2 of sg13g2_nand3_1 by 72 mV
 TOP_LEVEL = {"VDD": "vdd", "VSS": "vss"}
 
 
@@ -236,6 +238,7 @@ def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=N
     if bottom is not None and bottom not in (*TOP_LEVEL, arc.output):
         raise StackError(f"{arc.name}: stack of {net} ends on {bottom}, not a rail or the output {arc.output}")
     v0, v1 = swing
+    checked_swing(net, v0, v1)
     text = deck.render("cell_stack_node.sp", cell=arc.cell, pin=arc.pin, header=header, net=net,
                        probe=stack_subckt(arc.cell, nets, inside, bottom), sides="",
                        vin=f"{vin:.6g}", vout=f"{vout:.6g}", v0=f"{v0:.6g}", v1=f"{v1:.6g}",
@@ -248,10 +251,16 @@ def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=N
     return Job(f"node {net} {arc.name} {corner.name}", text, [point])
 
 
+def checked_swing(net, v0, v1):
+    if not abs(v1 - v0) >= MIN_SWING:
+        raise StackError(f"net {net} is driven over {abs(v1 - v0) * 1e3:.2f} mV, less than the "
+                         f"{MIN_SWING * 1e3:g} mV that a charge is measured over")
+    return v1 - v0
+
+
 def measure_node(ng, net, v0, v1):
     """Charge into the driven net and out through the far end of its stack, per volt of its swing."""
-    if abs(v1 - v0) < 1e-3:
-        raise StackError(f"net {net} is driven over {abs(v1 - v0) * 1e3:.2f} mV, too little to measure")
+    checked_swing(net, v0, v1)
     charges = _integrate(ng, {"node": ("vnode", "vfar")}, ("vnode", f"n_{net.lower()}"),
                          min(v0, v1), max(v0, v1), f"node {net}")
     # current into a source's positive end leaves the net
@@ -317,8 +326,10 @@ def node_plan(arc, corner, input_rises, levels):
     A net is driven with the input at its final level and the output held at mid
     rail. The injection is taken with the nets held where they start, so the two
     legs together join the state before the edge to the state after it. A net
-    that sits still in DC is driven to its level with its own pin device
-    conducting and the output at mid rail, which is where it goes during the edge.
+    that sits still in DC is driven to where it goes during the edge: on the
+    switching side to its level with the pin device on and the output at mid
+    rail, on the opposing side past its rail, where the input's injection
+    pushes it while the pin device turns off.
     """
     output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
     stack = stack_nodes(arc, output_edge)
@@ -334,7 +345,8 @@ def node_plan(arc, corner, input_rises, levels):
         switching = node.name in ("s", "d")
         end = level["after"]
         if abs(end - level["before"]) <= MOVES:
-            end = level["held_end"] if switching else level["held_start"]
+            past = -STILL_SWING if node.kind == "n" else STILL_SWING
+            end = level["held_end"] if switching else level["before"] + past
         holds = {n: levels[n]["held_end"] for n in state - node.inside}
         plans.append({"net": node.net, "name": node.name, "inside": sorted(node.inside), "bottom": node.bottom,
                       "swing": (level["before"], end), "vin": vin, "vout": corner.vdd / 2, "holds": holds})
