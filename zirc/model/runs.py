@@ -53,6 +53,7 @@ def threshold(vin, vout, vdd):
 
 # COUPLING CHARGE
 def coupling_job(arc, corner, input_rises, header=None, netlist=None):
+    """Whole charge into the held output with the internal nets free, the reference for stack_coupling_job."""
     header, netlist = (header, netlist) if header else kit_header(corner)
     text = deck.render("cell_coupling.sp", **fields(arc, header, netlist, input_rises))
     tstop = T0 + COUPLING_TAU + 40e-12
@@ -177,8 +178,12 @@ def _ports(arc, output="out"):
     return " ".join(output if word == "out" else word for word in instance_ports(arc).split())
 
 
-def _holds(levels, prefix="VH"):
-    return "\n".join(f"{prefix}_{net} n_{net} 0 {value:.6g}" for net, value in sorted(levels.items()))
+def _holds(levels):
+    return "\n".join(f"VH_{net} n_{net} 0 {value:.6g}" for net, value in sorted(levels.items()))
+
+
+def _stack_analysis():
+    return f"tran {STACK_STEP:.3g} {STACK_T0 + STACK_TAU + STACK_SETTLE:.6g} 0 {STACK_STEP:.3g}"
 
 
 def _integrate(ng, currents, sweep_source, lo, hi, label):
@@ -245,8 +250,7 @@ def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=N
                        far=TOP_LEVEL.get(bottom, "out") if bottom else "vss",
                        holds=_holds({n: v for n, v in holds.items() if n != net}),
                        ports=instance_ports(arc), nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
-    tstop = STACK_T0 + STACK_TAU + STACK_SETTLE
-    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": f"tran {STACK_STEP:.3g} {tstop:.6g} 0 {STACK_STEP:.3g}",
+    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
              "measure": "zirc.model.runs:measure_node", "args": {"net": net, "v0": v0, "v1": v1}}
     return Job(f"node {net} {arc.name} {corner.name}", text, [point])
 
@@ -280,8 +284,7 @@ def injection_job(arc, corner, input_rises, levels, vout, header=None, extra="")
     text = deck.render("cell_stack_injection.sp", **fields(arc, header, "", input_rises),
                        probe=probe_subckt(arc.cell, nets), vout=f"{vout:.6g}", holds=_holds(levels),
                        nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
-    tstop = STACK_T0 + STACK_TAU + STACK_SETTLE
-    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": f"tran {STACK_STEP:.3g} {tstop:.6g} 0 {STACK_STEP:.3g}",
+    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
              "measure": "zirc.model.runs:measure_injection",
              "args": {"nets": nets, "vdd": corner.vdd, "rising": input_rises}}
     return Job(f"injection {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
@@ -308,8 +311,7 @@ def stack_coupling_job(arc, corner, input_rises, levels, header=None, extra=""):
     text = deck.render("cell_stack_coupling.sp", **fields(arc, header, "", input_rises),
                        probe=probe_subckt(arc.cell, nets), holds=_holds(levels),
                        nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
-    tstop = STACK_T0 + STACK_TAU + STACK_SETTLE
-    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": f"tran {STACK_STEP:.3g} {tstop:.6g} 0 {STACK_STEP:.3g}",
+    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
              "measure": "zirc.model.runs:measure_stack_coupling", "args": {"vdd": corner.vdd}}
     return Job(f"stack coupling {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
