@@ -69,16 +69,10 @@ def test_precharged_node_above_costs_charge(stage):
     assert second[0] > first[0]
 
 
-def test_single_and_stacked_kernels_agree_without_stacks(stage):
-    # a stack part of zero strength leaves the pin alone, so the general kernel must match the single one
-    from zirc.model import kernel
-    from zirc.model.inverter import input_offsets
-    offsets = input_offsets(stage)
-    vectors = stage.vectors(1.0, 1.0)
-    tau, load = np.array([60 * PS]), np.array([20 * FF + stage.c_m])
-    levels = np.array([0.5, 0.8, 0.2]) * stage.vdd
-    args = (*offsets, 1e-9, stage.vdd - 1e-9, levels, 300, 900, 4)
-    single = kernel.integrate_single(vectors[0], vectors[3], stage.vdd, stage.c_m, load, tau, np.array([2e-9]), *args)
-    general = kernel.integrate(*vectors, stage.vdd, stage.c_m, load, np.ones(4) * FF, np.zeros(4), tau,
-                               np.array([2e-9]), *args)
-    assert np.allclose(single, general, rtol=1e-6)
+def test_zero_strength_stack_leaves_the_pin_alone(stage):
+    # a stack part of zero strength is no device to the kernel, so the output must not change
+    empty = Device(dataclasses.replace(NMOS, b=0.0), 1e-6, 2)
+    beside = dataclasses.replace(stage, below=empty, c_s=1 * FF)
+    for fine in (False, True):
+        alone = evaluate(stage, 60 * PS, 20 * FF, fine=fine)
+        assert np.allclose(alone, evaluate(beside, 60 * PS, 20 * FF, fine=fine), rtol=1e-12)

@@ -1,3 +1,4 @@
+import functools
 from dataclasses import dataclass, fields
 
 import numpy as np
@@ -5,10 +6,22 @@ import numpy as np
 from zirc.devices.alpha import AlphaParams
 from zirc.model import kernel
 
-RAMP_STEPS = 300
-TAIL_STEPS = 900
-NEWTON = 4
 EXTEND = 5
+
+
+@dataclass(frozen=True)
+class Integration:
+    """Step settings of the kernel: fixed steps, or moving steps where move is above 0."""
+    ramp_steps: int     # steps over the ramp, or the fewest with moving steps
+    tail_steps: int     # the same over the tail
+    newton: int         # iterations of a fixed step, or the most of a moving one
+    move: float = 0.0   # of VDD, largest move of a node in a moving step
+
+
+# The fine integration is the fixed-step kernel that the model had first. zirc lib
+# holds the coarse one to it at the CI-sample points of every arc-edge.
+FINE = Integration(300, 900, 4)
+COARSE = Integration(40, 40, 6, 0.01)
 
 
 @dataclass(frozen=True)
@@ -115,15 +128,28 @@ def input_offsets(stage, drive=None, sc=None):
     """
     if stage.curve_x is None:
         return np.array([0.0, stage.vdd]), np.zeros(2)
-    x = np.asarray(stage.curve_x)
-    return x, static_drive(stage, x, drive, sc) - np.asarray(stage.curve_g)
+    drive = float(stage.drive if drive is None else drive)
+    sc = float(stage.sc if sc is None else sc)
+    x, g = np.asarray(stage.curve_x, float), np.asarray(stage.curve_g, float)
+    devices = (stage.switching, stage.below, stage.above, stage.opposing, stage.opposing_below, stage.opposing_above)
+    return _offsets(devices, stage.vdd, drive, sc, x.tobytes(), g.tobytes())
 
 
-def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8):
+@functools.lru_cache(maxsize=256)
+def _offsets(devices, vdd, drive, sc, x, g):
+    # keyed on the stage's content, so a stage changed in place never reads an old entry
+    vectors = [kernel.device_vector(device, drive if k < 3 else sc) for k, device in enumerate(devices)]
+    x = np.frombuffer(x)
+    offsets = kernel.static_gates(*vectors, vdd, x) - np.frombuffer(g)
+    offsets.flags.writeable = False
+    return x, offsets
+
+
+def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False):
     """Delay (input 50% to output 50%), output 20-80% time and full output ramp duration.
 
     tau is the full input ramp duration; tau and load broadcast over points,
-    the calibrated values are scalars.
+    the calibrated values are scalars. fine takes the reference integration.
     """
     tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)), np.atleast_1d(np.asarray(load, float)))
     shape = tau.shape
@@ -146,17 +172,13 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     slew = np.full(tau.size, np.nan)
     curve = np.asarray(offsets[0], float), np.asarray(offsets[1], float)
     unsettled = np.arange(tau.size)
+    steps = FINE if fine else COARSE
+    caps = np.array([stage.c_s, stage.c_d, stage.c_os, stage.c_od])
+    starts = np.array([stage.s0, stage.d0, stage.os0, stage.od0])
     for _ in range(EXTEND):
-        if stage.stacked:
-            caps = np.array([stage.c_s, stage.c_d, stage.c_os, stage.c_od])
-            starts = np.array([stage.s0, stage.d0, stage.os0, stage.od0])
-            crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], caps, starts,
-                                         tau[unsettled], t_end[unsettled], *curve, low, high,
-                                         levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
-        else:
-            crossings = kernel.integrate_single(vectors[0], vectors[3], vdd, stage.c_m, c_total[unsettled],
-                                                tau[unsettled], t_end[unsettled], *curve, low, high,
-                                                levels, RAMP_STEPS, TAIL_STEPS, NEWTON)
+        crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], caps, starts,
+                                     tau[unsettled], t_end[unsettled], *curve, low, high, levels,
+                                     steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd)
         t50, t_up, t_low = crossings[:, 0], crossings[:, 1], crossings[:, 2]
         done = np.isfinite(t50) & np.isfinite(t_up) & np.isfinite(t_low)
         delay[unsettled[done]] = t50[done] - tau[unsettled[done]] / 2

@@ -5,8 +5,20 @@ from numba import njit
 
 VD0_FLOOR = 1e-6
 NO_DEVICE = np.zeros(11)
-PROBE = 1e-5        # V, finite-difference step of the Newton Jacobian
-STATIC_STEPS = 40   # bisection steps of the static solves
+SIZE = 5            # output and the four stack nodes
+PROBE = 1e-5        # V, finite-difference step of the Newton Jacobians
+
+# static solves
+STATIC_STEPS = 60   # iterations of a bracketed solve
+STATIC_NEWTON = 8   # Newton steps of a level before it takes the bracketed solves
+STATIC_TOLERANCE = 1e-12   # V
+
+# moving steps
+GROWTH = 2.0        # BDF2 with varying steps is zero-stable below a ratio of 1 + sqrt(2)
+PHASE_STEPS = 4000  # steps in a phase
+RETRIES = 6         # cuts of one step
+SETTLED = 1e-9      # of VDD, Newton update at which a step is settled
+CONTRACTION = 0.25  # the Jacobian is kept while each update shrinks by this factor
 
 
 def device_vector(device, scale):
@@ -42,11 +54,6 @@ def _law(d, vgs, vds, vsb):
 
 
 @njit(cache=True)
-def _current(d, vgs, vds):
-    return _law(d, vgs, vds, d[3])
-
-
-@njit(cache=True)
 def _gate(vdd, g, x, curve_x, curve_offset, low, high):
     taper = min(g / low, (vdd - g) / (vdd - high))
     taper = min(max(taper, 0.0), 1.0)
@@ -60,186 +67,372 @@ def _stack(sw, below, above, vdd, gate, x, s, d):
     has_s, has_d = below[5] > 0.0, above[5] > 0.0
     source = s if has_s else 0.0
     drain = d if has_d else x
-    pin = _law(sw, gate - source, drain - source, source)
+    pin = _law(sw, gate - source, drain - source, source if has_s else sw[3])
     lower = _law(below, vdd, s, 0.0) if has_s else pin
     upper = _law(above, vdd - d, x - d, d) if has_d else pin
     return pin, lower, upper
 
 
 @njit(cache=True)
-def _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, gate, slope, y):
-    """Rates of the output and the four stack nodes, each side in its own distance from its rail."""
+def _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, gate, slope, y, f):
+    """Rates of the output and the four stack nodes into f, each side in its own distance from its rail."""
     pin, lower, upper = _stack(sw, below, above, vdd, gate, y[0], y[1], y[2])
     o_pin, o_lower, o_upper = _stack(op, op_below, op_above, vdd, vdd - gate, vdd - y[0], y[3], y[4])
     out = upper if above[5] > 0.0 else pin
     supply = o_upper if op_above[5] > 0.0 else o_pin
-    f = np.zeros(5)
     f[0] = (supply - out + c_m * slope) / c_out
-    if below[5] > 0.0:
-        f[1] = (pin - lower) / caps[0]
-    if above[5] > 0.0:
-        f[2] = (upper - pin) / caps[1]
-    if op_below[5] > 0.0:
-        f[3] = (o_pin - o_lower) / caps[2]
-    if op_above[5] > 0.0:
-        f[4] = (o_upper - o_pin) / caps[3]
-    return f
+    f[1] = (pin - lower) / caps[0] if below[5] > 0.0 else 0.0
+    f[2] = (upper - pin) / caps[1] if above[5] > 0.0 else 0.0
+    f[3] = (o_pin - o_lower) / caps[2] if op_below[5] > 0.0 else 0.0
+    f[4] = (o_upper - o_pin) / caps[3] if op_above[5] > 0.0 else 0.0
+
+
+# STATIC SOLVES
+@njit(cache=True)
+def _narrow(a, b, fa, fb, c, fc, side):
+    """Illinois update of the bracket [a, b] by the trial c."""
+    if (fc > 0.0) == (fa > 0.0):
+        if side == 1:
+            fb *= 0.5
+        return c, b, fc, fb, 1
+    if side == -1:
+        fa *= 0.5
+    return a, c, fa, fc, -1
 
 
 @njit(cache=True)
 def _static_upper(sw, above, vdd, gate, x, source):
     """Drain node of the pin's device where the stack above it carries the same current."""
-    low, high = source, x
+    a, b = source, x
+    fa = _law(above, vdd - a, x - a, a) - _law(sw, gate - source, a - source, source)
+    fb = _law(above, vdd - b, x - b, b) - _law(sw, gate - source, b - source, source)
+    if fa * fb >= 0.0:
+        return a if abs(fa) <= abs(fb) else b
+    c, side = a, 0
     for _ in range(STATIC_STEPS):
-        d = 0.5 * (low + high)
-        pin = _law(sw, gate - source, d - source, source)
-        upper = _law(above, vdd - d, x - d, d)
-        if upper > pin:
-            low = d
-        else:
-            high = d
-    return 0.5 * (low + high)
+        trial = (a * fb - b * fa) / (fb - fa)
+        done = abs(trial - c) < STATIC_TOLERANCE
+        c = trial
+        fc = _law(above, vdd - c, x - c, c) - _law(sw, gate - source, c - source, source)
+        if done or fc == 0.0:
+            break
+        a, b, fa, fb, side = _narrow(a, b, fa, fb, c, fc, side)
+    return c
+
+
+@njit(cache=True)
+def _source_balance(sw, below, above, vdd, gate, x, s):
+    d = _static_upper(sw, above, vdd, gate, x, s) if above[5] > 0.0 else x
+    return _law(sw, gate - s, d - s, s) - _law(below, vdd, s, 0.0)
+
+
+@njit(cache=True)
+def _static_source(sw, below, above, vdd, gate, x):
+    """Source node of the pin's device where the stack below it carries the same current."""
+    a, b = 0.0, x
+    fa = _source_balance(sw, below, above, vdd, gate, x, a)
+    fb = _source_balance(sw, below, above, vdd, gate, x, b)
+    if fa * fb >= 0.0:
+        return a if abs(fa) <= abs(fb) else b
+    c, side = a, 0
+    for _ in range(STATIC_STEPS):
+        trial = (a * fb - b * fa) / (fb - fa)
+        done = abs(trial - c) < STATIC_TOLERANCE
+        c = trial
+        fc = _source_balance(sw, below, above, vdd, gate, x, c)
+        if done or fc == 0.0:
+            break
+        a, b, fa, fb, side = _narrow(a, b, fa, fb, c, fc, side)
+    return c
 
 
 @njit(cache=True)
 def static_current(sw, below, above, vdd, gate, x):
     """DC current of the switching stack at a gate drive and output level."""
-    has_s, has_d = below[5] > 0.0, above[5] > 0.0
-    if not has_s:
-        d = _static_upper(sw, above, vdd, gate, x, 0.0) if has_d else x
-        return _law(sw, gate, d, 0.0)
-    low, high = 0.0, x
+    if below[5] <= 0.0:
+        d = _static_upper(sw, above, vdd, gate, x, 0.0) if above[5] > 0.0 else x
+        return _law(sw, gate, d, sw[3])
+    return _law(below, vdd, _static_source(sw, below, above, vdd, gate, x), 0.0)
+
+
+@njit(cache=True)
+def _net_current(sw, below, above, op, op_below, op_above, vdd, g, x):
+    return static_current(sw, below, above, vdd, g, x) - static_current(op, op_below, op_above, vdd, vdd - g, vdd - x)
+
+
+@njit(cache=True)
+def _static_gate(sw, below, above, op, op_below, op_above, vdd, x):
+    a, b = 0.0, vdd
+    fa = _net_current(sw, below, above, op, op_below, op_above, vdd, a, x)
+    fb = _net_current(sw, below, above, op, op_below, op_above, vdd, b, x)
+    if fa * fb >= 0.0:
+        return a if abs(fa) <= abs(fb) else b
+    c, side = a, 0
     for _ in range(STATIC_STEPS):
-        s = 0.5 * (low + high)
-        d = _static_upper(sw, above, vdd, gate, x, s) if has_d else x
-        pin = _law(sw, gate - s, d - s, s)
-        if pin > _law(below, vdd, s, 0.0):
-            low = s
-        else:
-            high = s
-    s = 0.5 * (low + high)
-    return _law(below, vdd, s, 0.0)
+        trial = (a * fb - b * fa) / (fb - fa)
+        done = abs(trial - c) < STATIC_TOLERANCE
+        c = trial
+        fc = _net_current(sw, below, above, op, op_below, op_above, vdd, c, x)
+        if done or fc == 0.0:
+            break
+        a, b, fa, fb, side = _narrow(a, b, fa, fb, c, fc, side)
+    return c
+
+
+@njit(cache=True)
+def _side_nodes(sw, below, above, vdd, gate, x):
+    s = _static_source(sw, below, above, vdd, gate, x) if below[5] > 0.0 else 0.0
+    d = _static_upper(sw, above, vdd, gate, x, s) if above[5] > 0.0 else x
+    return s, d
+
+
+@njit(cache=True)
+def _active(below, above, op_below, op_above, active):
+    """Indices of the states that move, the output first; returns their count."""
+    n = 1
+    for k, present in enumerate((below[5] > 0.0, above[5] > 0.0, op_below[5] > 0.0, op_above[5] > 0.0)):
+        if present:
+            active[n] = k + 1
+            n += 1
+    return n
 
 
 @njit(cache=True)
 def static_gates(sw, below, above, op, op_below, op_above, vdd, xs):
-    """Gate drive at which the switching and opposing stacks balance, per output level."""
+    """Gate drive at which the switching and opposing stacks balance, per output level.
+
+    A level starts from the two before it and takes Newton steps on the gate and
+    the stack nodes together, which costs a few rate evaluations where the nested
+    bracketed solves cost thousands. A level where Newton does not settle inside
+    the rails takes the bracketed solves.
+    """
     out = np.empty(xs.size)
+    active = np.zeros(SIZE, np.int64)
+    n = _active(below, above, op_below, op_above, active)
+    caps = np.ones(4)
+    y, f, probe, step = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
+    previous, earlier = np.zeros(SIZE), np.zeros(SIZE)   # gate and nodes of the two levels before
+    jacobian, work = np.zeros((SIZE, SIZE)), np.zeros((SIZE, SIZE))
     for i in range(xs.size):
-        low, high = 0.0, vdd
-        for _ in range(50):
-            g = 0.5 * (low + high)
-            net = static_current(sw, below, above, vdd, g, xs[i]) \
-                - static_current(op, op_below, op_above, vdd, vdd - g, vdd - xs[i])
-            if net < 0.0:
-                low = g
-            else:
-                high = g
-        out[i] = 0.5 * (low + high)
+        y[0] = xs[i]
+        settled = False
+        if i > 0:
+            share = (xs[i] - xs[i - 1]) / (xs[i - 1] - xs[i - 2]) if i > 1 and xs[i - 1] != xs[i - 2] else 0.0
+            g = previous[0] + share * (previous[0] - earlier[0])
+            for p in range(1, n):
+                k = active[p]
+                y[k] = previous[k] + share * (previous[k] - earlier[k])
+            fresh, size = True, math.inf
+            for _ in range(STATIC_NEWTON):
+                _rates(sw, below, above, op, op_below, op_above, vdd, 0.0, 1.0, caps, g, 0.0, y, f)
+                if fresh:
+                    _rates(sw, below, above, op, op_below, op_above, vdd, 0.0, 1.0, caps, g + PROBE, 0.0, y, probe)
+                    for q in range(n):
+                        jacobian[q, 0] = (probe[active[q]] - f[active[q]]) / PROBE
+                    for p in range(1, n):
+                        k = active[p]
+                        y[k] += PROBE
+                        _rates(sw, below, above, op, op_below, op_above, vdd, 0.0, 1.0, caps, g, 0.0, y, probe)
+                        y[k] -= PROBE
+                        for q in range(n):
+                            jacobian[q, p] = (probe[active[q]] - f[active[q]]) / PROBE
+                for q in range(n):
+                    step[q] = f[active[q]]
+                    for p in range(n):
+                        work[q, p] = jacobian[q, p]
+                _solve(work, step, n)
+                g -= step[0]
+                largest = abs(step[0])
+                inside = 0.0 <= g <= vdd
+                for p in range(1, n):
+                    k = active[p]
+                    y[k] -= step[p]
+                    largest = max(largest, abs(step[p]))
+                    inside = inside and 0.0 <= y[k] <= vdd
+                if not inside or not math.isfinite(largest):
+                    break
+                if largest < STATIC_TOLERANCE:
+                    settled = True
+                    break
+                fresh = largest > CONTRACTION * size
+                size = largest
+        if not settled:
+            g = _static_gate(sw, below, above, op, op_below, op_above, vdd, xs[i])
+            y[1], y[2] = _side_nodes(sw, below, above, vdd, g, xs[i])
+            y[3], y[4] = _side_nodes(op, op_below, op_above, vdd, vdd - g, vdd - xs[i])
+        out[i] = g
+        earlier[:] = previous
+        previous[0] = g
+        previous[1:] = y[1:]
     return out
 
 
+# INTEGRATION
 @njit(cache=True)
 def _crossing(t0, t1, v0, v1, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 @njit(cache=True)
-def _output_rate(sw, op, vdd, c_m, c_out, g, slope, x, curve_x, curve_offset, low, high):
-    gate = _gate(vdd, g, x, curve_x, curve_offset, low, high)
-    return (_current(op, vdd - gate, vdd - x) - _current(sw, gate, x) + c_m * slope) / c_out
-
-
-@njit(cache=True)
-def integrate_single(sw, op, vdd, c_m, c_out, tau, t_end, curve_x, curve_offset, low, high,
-                     levels, ramp_steps, tail_steps, newton):
-    """As integrate, for a pin's device with no stack: the output is the only node."""
-    n = tau.size
-    out = np.full((n, levels.size), np.nan)
-    for j in range(n):
-        t, x, x_prev, have_prev = 0.0, vdd, vdd, False
-        for phase in range(2):
-            start = 0.0 if phase == 0 else tau[j]
-            stop = tau[j] if phase == 0 else t_end[j]
-            steps = ramp_steps if phase == 0 else tail_steps
-            slope = vdd / tau[j] if phase == 0 else 0.0
-            h = (stop - start) / steps
-            have_prev = False
-            for i in range(1, steps + 1):
-                t_new = start + i * h
-                g = min(vdd * t_new / tau[j], vdd)
-                y = 2.0 * x - x_prev if have_prev else x
-                for _ in range(newton):
-                    f = _output_rate(sw, op, vdd, c_m, c_out[j], g, slope, y, curve_x, curve_offset, low, high)
-                    df = (_output_rate(sw, op, vdd, c_m, c_out[j], g, slope, y + PROBE, curve_x, curve_offset,
-                                       low, high) - f) / PROBE
-                    if have_prev:
-                        residual = y - (4.0 * x - x_prev) / 3.0 - (2.0 / 3.0) * h * f
-                        jacobian = 1.0 - (2.0 / 3.0) * h * df
-                    else:
-                        residual = y - x - h * f
-                        jacobian = 1.0 - h * df
-                    y = y - residual / jacobian
-                for k in range(levels.size):
-                    if math.isnan(out[j, k]) and x >= levels[k] and y < levels[k]:
-                        out[j, k] = _crossing(t, t_new, x, y, levels[k])
-                x_prev, x, t, have_prev = x, y, t_new, True
-    return out
+def _solve(a, b, n):
+    """b <- a^-1 b for the leading n rows and columns, partial pivoting; a is overwritten."""
+    for p in range(n):
+        best = p
+        for q in range(p + 1, n):
+            if abs(a[q, p]) > abs(a[best, p]):
+                best = q
+        if best != p:
+            for c in range(n):
+                a[p, c], a[best, c] = a[best, c], a[p, c]
+            b[p], b[best] = b[best], b[p]
+        for q in range(p + 1, n):
+            factor = a[q, p] / a[p, p]
+            for c in range(p, n):
+                a[q, c] -= factor * a[p, c]
+            b[q] -= factor * b[p]
+    for p in range(n - 1, -1, -1):
+        total = b[p]
+        for c in range(p + 1, n):
+            total -= a[p, c] * b[c]
+        b[p] = total / a[p, p]
 
 
 @njit(cache=True)
 def integrate(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, starts, tau, t_end,
-              curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton):
+              curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton, move):
     """Falling crossings of each level per point (NaN where none), BDF2 in two phases.
 
     The state is the output and the nodes below and above the pin's device on
     each side; a node with no device on its far side stays where it started.
+    With move 0 the steps are fixed, ramp_steps over the ramp and tail_steps over
+    the tail, and every step takes newton iterations, each with a fresh Jacobian.
+    With move above 0 a step is as long as the fixed one at most, and is cut so
+    that no node moves by more than move volts at its extrapolated rate; Newton
+    keeps its Jacobian while it contracts and stops once it has settled, and a
+    step whose Newton does not settle within newton iterations is retried at a
+    quarter of its length. A point stops once its output has crossed every level.
     """
-    n = tau.size
-    out = np.full((n, levels.size), np.nan)
-    size = 5
-    y = np.zeros(size)
-    now = np.zeros(size)
-    before = np.zeros(size)
-    residual = np.zeros(size)
-    jacobian = np.zeros((size, size))
-    for j in range(n):
+    out = np.full((tau.size, levels.size), np.nan)
+    active = np.zeros(SIZE, np.int64)
+    n = _active(below, above, op_below, op_above, active)
+    moving = move > 0.0
+    y, now, before, past = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
+    f, probe, step = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
+    rate, rate_before = np.zeros(SIZE), np.zeros(SIZE)
+    jacobian, work = np.zeros((SIZE, SIZE)), np.zeros((SIZE, SIZE))
+
+    for j in range(tau.size):
         now[0] = vdd
         now[1:] = starts
         before[:] = now
-        t, have_prev = 0.0, False
+        t, h_prev, found, failed = 0.0, 0.0, 0, False
+        gate = _gate(vdd, 0.0, now[0], curve_x, curve_offset, low, high)
+        _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, vdd / tau[j], now, rate)
+        rate_before[:] = rate
+
         for phase in range(2):
+            if found == levels.size or failed:
+                break
             start = 0.0 if phase == 0 else tau[j]
             stop = tau[j] if phase == 0 else t_end[j]
             steps = ramp_steps if phase == 0 else tail_steps
+            fixed = (stop - start) / steps
             slope = vdd / tau[j] if phase == 0 else 0.0
-            h = (stop - start) / steps
-            have_prev = False
-            for i in range(1, steps + 1):
-                t_new = start + i * h
+            have_prev, i, last, retry = False, 0, False, 0
+            while not last and found < levels.size:
+                # step
+                if not moving:
+                    i += 1
+                    h = fixed
+                    t_new = start + i * h
+                    last = i == steps
+                else:
+                    if retry == 0:
+                        i += 1
+                        fastest = 0.0
+                        for p in range(n):
+                            k = active[p]
+                            ahead = 2.0 * rate[k] - rate_before[k] if have_prev else rate[k]
+                            fastest = max(fastest, abs(rate[k]), abs(ahead))
+                        h = fixed
+                        if fastest * h > move:
+                            h = move / fastest
+                        if have_prev:
+                            h = min(h, GROWTH * h_prev)
+                    else:
+                        h *= 0.25
+                    if i > PHASE_STEPS or retry > RETRIES:
+                        failed = True
+                        break
+                    t_new = t + h
+                    last = t_new >= stop
+                    if last:
+                        t_new, h = stop, stop - t
+
+                # BDF2 on the step ratio, backward Euler at the start of a phase
+                if have_prev:
+                    ratio = h / h_prev
+                    weight = h * (1.0 + ratio) / (1.0 + 2.0 * ratio)
+                    for k in range(SIZE):
+                        y[k] = now[k] + ratio * (now[k] - before[k])
+                        past[k] = ((1.0 + ratio) ** 2 * now[k] - ratio ** 2 * before[k]) / (1.0 + 2.0 * ratio)
+                else:
+                    weight = h
+                    y[:] = now
+                    past[:] = now
+
+                # Newton
                 g = min(vdd * t_new / tau[j], vdd)
-                for k in range(size):
-                    y[k] = 2.0 * now[k] - before[k] if have_prev else now[k]
-                weight = (2.0 / 3.0) * h if have_prev else h
+                settled, fresh, size = not moving, True, math.inf
                 for _ in range(newton):
                     gate = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
-                    f = _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, slope, y)
-                    for k in range(size):
-                        y[k] += PROBE
-                        gate_k = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
-                        fk = _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate_k,
-                                    slope, y)
-                        y[k] -= PROBE
-                        for m in range(size):
-                            jacobian[m, k] = (1.0 if m == k else 0.0) - weight * (fk[m] - f[m]) / PROBE
-                    for m in range(size):
-                        past = (4.0 * now[m] - before[m]) / 3.0 if have_prev else now[m]
-                        residual[m] = y[m] - past - weight * f[m]
-                    y -= np.linalg.solve(jacobian, residual)
+                    _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, slope, y, f)
+                    if fresh:
+                        for p in range(n):
+                            k = active[p]
+                            y[k] += PROBE
+                            gate = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
+                            _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, slope,
+                                   y, probe)
+                            y[k] -= PROBE
+                            for q in range(n):
+                                m = active[q]
+                                jacobian[q, p] = (1.0 if q == p else 0.0) - weight * (probe[m] - f[m]) / PROBE
+                    for q in range(n):
+                        m = active[q]
+                        step[q] = y[m] - past[m] - weight * f[m]
+                        for p in range(n):
+                            work[q, p] = jacobian[q, p]
+                    _solve(work, step, n)
+                    largest = 0.0
+                    for q in range(n):
+                        y[active[q]] -= step[q]
+                        largest = max(largest, abs(step[q]))
+                    if moving:
+                        if not largest < vdd:
+                            break
+                        if largest <= SETTLED * vdd:
+                            settled = True
+                            break
+                        fresh = largest > CONTRACTION * size
+                        size = largest
+                if not settled:
+                    retry += 1
+                    last = False
+                    continue
+                retry = 0
+
+                # rates at the new state, from the BDF2 relation
+                for q in range(n):
+                    m = active[q]
+                    rate_before[m] = rate[m]
+                    rate[m] = (y[m] - past[m]) / weight
+
                 for k in range(levels.size):
                     if math.isnan(out[j, k]) and now[0] >= levels[k] and y[0] < levels[k]:
                         out[j, k] = _crossing(t, t_new, now[0], y[0], levels[k])
+                        found += 1
                 before[:] = now
                 now[:] = y
-                t, have_prev = t_new, True
+                t, h_prev, have_prev = t_new, h, True
     return out
