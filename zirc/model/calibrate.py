@@ -29,7 +29,9 @@ def calibrate(stage, tau, load, delay, slew, max_nfev=120):
         return np.concatenate([(d - delay) / np.maximum(0.05 * np.abs(delay), 2e-12),
                                (s - slew) / np.maximum(0.05 * np.abs(slew), 2e-12)])
 
-    result = lmfit.minimize(residual, params, method="least_squares", max_nfev=max_nfev)
+    # The coarse integration stops its Newton and static solves on a tolerance, which
+    # leaves noise far below 1e-4 of a parameter but above scipy's default difference step.
+    result = lmfit.minimize(residual, params, method="least_squares", max_nfev=max_nfev, diff_step=1e-4)
     drive, c_p, sc = result.params["drive"].value, result.params["c_p"].value * FF, result.params["sc"].value
     stage.drive, stage.c_p, stage.sc = drive, c_p, sc
     worst = float(np.max(np.abs(residual(result.params))))
