@@ -10,7 +10,7 @@ import numpy as np
 from zirc import kit
 from zirc.devices import fit as device_fit
 from zirc.liberty.header import shipped_index
-from zirc.model import runs, sample
+from zirc.model import integration, runs, sample
 from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import calibrate, ratio
 from zirc.model.inverter import Stage, evaluate
@@ -53,13 +53,15 @@ def predict(stage, points):
     return [(s, c, abs(d), abs(o)) for s, c, d, o in zip(slews, loads, delay, slew)]
 
 
+def _predict(task):
+    return predict(*task)
+
+
 def spice_points(items, names, workers, header=None, netlist=None, label="", progress=None):
     """ngspice delay and slew at the named points of every arc-edge."""
-    jobs = []
-    for item in items:
-        points = points_of(item.arc.cell, names)
-        jobs.append(runs.tran_job(item.arc, item.corner, item.edge, predict(item.stage, points),
-                                  header, netlist, label))
+    sizes = model_map(_predict, [(item.stage, points_of(item.arc.cell, names)) for item in items], workers)
+    jobs = [runs.tran_job(item.arc, item.corner, item.edge, sized, header, netlist, label)
+            for item, sized in zip(items, sizes)]
     results = run_jobs(jobs, workers, progress=progress)
     out = []
     for item, result in zip(items, results):
@@ -89,6 +91,21 @@ def _calibrate(task):
     slew = np.array([r["spice_slew"] for r in records])
     result = calibrate(stage, tau, loads, delay, slew)
     return stage, result
+
+
+def _fit(item):
+    """Calibration, its training comparison and the integration check of one arc-edge, in a worker."""
+    item.stage, item.calibration = _calibrate((item.stage, item.checks["training"]))
+    compare(item, item.checks["training"])
+    item.calibration["integration_worst_ratio"] = integration.check(
+        f"{item.arc.name}/{item.edge} at {item.corner.name}", item.stage,
+        points_of(item.arc.cell, sample.CI_SAMPLE))
+    return item
+
+
+def _compare(task):
+    item, records = task
+    return records, compare(item, records)
 
 
 def model_map(function, tasks, workers=None):
@@ -156,16 +173,14 @@ def characterize(corners, cells, workers=None, progress=None):
     for item, records in zip(items, training):
         item.checks["training"] = records
 
-    done = model_map(_calibrate, [(item.stage, item.checks["training"]) for item in items], workers)
-    for item, (stage, result) in zip(items, done):
-        item.stage, item.calibration = stage, result
-        compare(item, item.checks["training"])
+    items = model_map(_fit, items, workers)
 
     held = spice_points(items, sample.DECISION_SAMPLE, workers, label="decision",
                         progress=bar("decision sample"))
-    for item, records in zip(items, held):
+    compared = model_map(_compare, list(zip(items, held)), workers)
+    for item, (records, worst) in zip(items, compared):
         item.checks["decision"] = records
-        item.calibration["decision_worst_ratio"] = compare(item, records)
+        item.calibration["decision_worst_ratio"] = worst
 
     for corner in live:
         save(corner, [i for i in items if i.corner.name == corner.name], measured, cells)
