@@ -147,10 +147,16 @@ the repair. T4 and T10 name their own runs.
        its own command, ``zirc playback``, which ``make check`` runs. The
        Liberty tables are computed in the worker pool. The shipped Liberty's
        header and axes are parsed once per build into ``build/kit/`` and again
-       only when its digest changes. The target of 5 s of CPU per stacked
-       arc-edge is not met yet and waits for the stacked stage work (R11).
-     - ``reports/budget.md``, which measures ``zirc lib`` before and after the
-       change, and CI's own time on 2 cores.
+       only when its digest changes. The stage kernel takes moving steps, and
+       every model step of ``zirc lib`` runs in the pool. At
+       ``typ_1p20V_25C`` the model work of a stacked arc-edge is at most
+       0.82 s of CPU and an evaluation at most 1.22 ms a point, except the
+       first call on a stage with two stack nodes (up to 2.6 ms). Every
+       arc-edge holds the coarse integration to the fine one at the CI
+       sample. The other corners are not measured yet.
+     - ``reports/budget.md``, which measures ``zirc lib`` and the model work
+       (``scripts/bench_stage.py``) before and after the change, and CI's own
+       time on 2 cores.
    * - R14
      - ``sg13g2_buf_8``, A rising at 18.6 ps into 187 fF, typical corner. The
        output stage driven by an ideal ramp was 5.2 ps fast of the cell's

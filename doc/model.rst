@@ -32,6 +32,61 @@ so it has no fixed ratio to the delay.
 rail and a 20 ps input ramp, less the quasi-static conduction current at each
 input voltage, integrated over the swing.
 
+Integration
+-----------
+
+The kernel integrates the output and the stack nodes with BDF2, with a backward
+Euler step at the start and at the end of the input ramp, where the input's
+slope changes. A point stops once its output has crossed 20% of the supply,
+the last level that the tables need. Two step settings are kept in
+``zirc/model/inverter.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration
+     - steps
+     - Newton
+     - used by
+   * - coarse (``COARSE``)
+     - no node moves more than 1% of VDD in a step at its extrapolated rate,
+       and no step is longer than a 40th of the ramp or of the tail
+     - at most 6 iterations, stopped once an update is below 1e-9 of VDD; a
+       step that does not settle is retried at a quarter of its length
+     - calibration, tables, comparisons
+   * - fine (``FINE``)
+     - 300 fixed steps over the ramp and 900 over the tail
+     - 4 iterations, each with a fresh Jacobian
+     - the integration check
+
+The coarse integration keeps its Jacobian while each Newton update shrinks by
+a factor of four, and rebuilds it otherwise. Its steps follow the state, so a
+calibrated parameter moves the result by a little noise at the size of the
+Newton tolerance, and the calibration therefore takes its finite differences
+at 1e-4 of each parameter.
+
+``zirc lib`` holds the coarse integration to the fine one for every arc-edge
+after its calibration. Both are run at the six points of the CI sample, and the
+difference in delay and in slew is divided by the bound, with the fine value in
+place of ngspice. A difference of 0.1 or more (``LIMIT`` in
+``zirc/model/integration.py``) stops the run with the arc-edge, the figure and
+the point. The worst ratio is kept as ``integration_worst_ratio`` in the model
+records.
+
+Note that the fine integration is not always the closer one. At a slow ramp
+into the smallest load the output switches within a few of its fixed ramp
+steps. For ``sg13g2_inv_2`` at ``fast_1p32V_25C``, falling, 2507.4 ps into
+1 fF, the fine slew is 0.97 ps from an integration with ten times its
+steps and the coarse slew 0.11 ps, so the check reads 0.08 there. That
+point is a grid point and not in the CI sample.
+
+The input offsets need, for every level of the transfer curve, the gate drive
+at which both stacks carry the same current. Each level is solved by Newton on
+the gate and the stack nodes together, from the two levels before it, with
+nested bracketed solves where Newton does not settle inside the rails. The
+offsets are cached on the stage's content, because the tables and comparisons
+call the model many times with the same calibration.
+
 Calibrated and measured terms
 -----------------------------
 

@@ -39,6 +39,29 @@ Before the change the nine-corner run used one core for 98% of its time. After i
 
 The model is still the dearer side. Simulating all 288 points of the `sg13g2_inv_2` tables at `typ_1p20V_25C` directly in ngspice took 14.1 s to 18.5 s of CPU over three runs on one worker with no cache (`taskset -c 2 .venv/bin/python scripts/direct_tables.py` on 2026-12-20, the 144 refined points of each edge, one transient for both delay and slew), against 37.8 s of CPU for `zirc lib` of the same corner from an empty build. This stands in `signoff/pending` as `todo:budget/model-cost`.
 
+## Model work
+
+CPU per evaluation point and per arc-edge of the driver model, from `taskset -c 5 .venv/bin/python scripts/bench_stage.py --before 17c60e4` on one core, at `typ_1p20V_25C`, with the model records of `make lib` and of `zirc lib --corner typ_1p20V_25C --cell sg13g2_nand3_1 --cell sg13g2_nor2_2 --cell sg13g2_a21oi_1`. Before is commit 17c60e4, with its fixed steps (300 over the ramp, 900 over the tail, four Newton iterations with a fresh Jacobian) and nested bisection for the input offsets. After is the coarse integration with moving steps (`doc/model.rst`). Each arc-edge is calibrated again on its 11 training records, its tables are made by `library.edge_tables` with refinement, and it is compared with ngspice on its training and decision records. After the change the integration check at the CI sample is counted as well.
+
+A batch is the 49 grid points in one call. A single point is the fourth slew into the fourth load, repeated, and the first call on a stage also pays for its static solves (0.3 ms to 1.4 ms), which later calls with the same calibration find cached.
+
+| cell | arc-edges | run | batch ms per point | first single point ms | single point ms | calibration s | tables s | model work s |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_2 | 2 | before | 3.2 (3.3) | 5.5 (5.7) | 5.3 (5.5) | 1.3 (1.3) | 2.2 (2.4) | 3.5 (3.7) |
+| sg13g2_inv_2 | 2 | after | 0.24 (0.30) | 0.88 (1.16) | 0.36 (0.45) | 0.10 (0.11) | 0.11 (0.12) | 0.23 (0.25) |
+| sg13g2_nand3_1 | 6 | before | 42 (85) | 1040 (2984) | 1004 (2843) | 42 (108) | 24 (45) | 68 (159) |
+| sg13g2_nand3_1 | 6 | after | 0.56 (0.88) | 1.86 (2.61) | 0.77 (1.18) | 0.19 (0.30) | 0.31 (0.45) | 0.55 (0.81) |
+| sg13g2_nor2_2 | 4 | before | 26 (31) | 105 (122) | 104 (118) | 12 (18) | 13 (13) | 25 (31) |
+| sg13g2_nor2_2 | 4 | after | 0.45 (0.59) | 1.45 (1.69) | 0.65 (0.87) | 0.15 (0.18) | 0.23 (0.33) | 0.41 (0.54) |
+| sg13g2_a21oi_1 | 10 | before | 25 (30) | 123 (174) | 125 (173) | 12 (16) | 14 (16) | 27 (32) |
+| sg13g2_a21oi_1 | 10 | after | 0.53 (0.92) | 1.64 (2.55) | 0.72 (1.22) | 0.16 (0.26) | 0.30 (0.50) | 0.50 (0.82) |
+
+Each figure is the mean over the cell's arc-edges, with the worst in parentheses. The comparisons took at most 0.02 s and the integration check at most 0.05 s of an arc-edge after the change. The model work of a stacked arc-edge is at most 0.82 s against the budget's 5 s, and an evaluation at most 0.92 ms a point in a batch and 1.22 ms for a single point. The first single point takes 2.0 ms to 2.6 ms on five stacked arc-edges, above the 2 ms a point: `sg13g2_nand3_1` from `B` and `sg13g2_a21oi_1` from `A2` in both edges, and `sg13g2_a21oi_1` from `A1` rising. These stages have two stack nodes where the others have one, and their static solves cost 0.9 ms to 1.4 ms.
+
+Before the change the input offsets were solved by nested bisection in every call, which cost 2.8 s a call on `sg13g2_nand3_1` from `B`, where both stacks carry nodes.
+
+`zirc lib --corner typ_1p20V_25C` of the three stacked cells took 252 s of wall time on 3 cores before the change, 26 s of it in the phases of ngspice runs, and 19 s after it, 14 s of it in ngspice. The runs are sized from the model's prediction, so most of them missed the cache after the change.
+
 ## CI
 
 `.ci/run` on a fresh clone of main with an empty HOME:
@@ -54,4 +77,4 @@ The whole run includes making the venv, the nine-corner characterisation of `sg1
 
 ## Stacked cells
 
-`zirc lib --jobs 6 --cell sg13g2_inv_2 --cell sg13g2_nand3_1 --cell sg13g2_nor2_2 --cell sg13g2_a21oi_1` took 28 minutes of wall time on six cores (102 CPU minutes) for nine corners, with the ngspice runs from an empty cache. Most of it is the calibration of the stacked stages, whose five-node integration costs far more than the inverter's one node, and the model comparisons that run in the main process. These cells are not in `make lib` yet (`signoff/pending`), so CI does not pay for them; before they join, the comparisons must move into the worker pool and the calibration be made cheaper.
+`zirc lib --jobs 6 --cell sg13g2_inv_2 --cell sg13g2_nand3_1 --cell sg13g2_nor2_2 --cell sg13g2_a21oi_1` took 28 minutes of wall time on six cores (102 CPU minutes) for nine corners, with the ngspice runs from an empty cache. Most of it is the calibration of the stacked stages, whose five-node integration costs far more than the inverter's one node, and the model comparisons that run in the main process. These cells are not in `make lib` yet (`signoff/pending`), so CI does not pay for them. Since then the comparisons and the calibration run in the worker pool and the model work of a stacked arc-edge is below 1 s (Model work, above). The nine-corner run has not been repeated.
