@@ -76,3 +76,17 @@ def test_zero_strength_stack_leaves_the_pin_alone(stage):
     for fine in (False, True):
         alone = evaluate(stage, 60 * PS, 20 * FF, fine=fine)
         assert np.allclose(alone, evaluate(beside, 60 * PS, 20 * FF, fine=fine), rtol=1e-12)
+
+
+def test_prepare_compiles_what_evaluate_calls(stage):
+    # workers forked after prepare must not compile the kernels again, each on its own
+    from zirc.model import kernel
+    kernel.prepare()
+    names = ("integrate", "static_gates", "static_current")
+    built = {name: len(getattr(kernel, name).signatures) for name in names}
+    curved = dataclasses.replace(stage, curve_x=np.linspace(0.1, 1.1, 30), curve_g=np.linspace(0.7, 0.5, 30),
+                                 below=Device(NMOS, 1e-6, 2), c_s=1 * FF)
+    for case in (stage, curved):
+        for fine in (False, True):
+            evaluate(case, np.array([20.0, 200.0]) * PS, np.array([5.0, 50.0]) * FF, fine=fine)
+    assert {name: len(getattr(kernel, name).signatures) for name in names} == built

@@ -10,7 +10,7 @@ import numpy as np
 from zirc import kit
 from zirc.devices import fit as device_fit
 from zirc.liberty.header import shipped_index
-from zirc.model import integration, runs, sample
+from zirc.model import integration, kernel, runs, sample
 from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import calibrate, ratio
 from zirc.model.inverter import Stage, evaluate
@@ -113,6 +113,7 @@ def model_map(function, tasks, workers=None):
     workers = min(workers or os.cpu_count(), len(tasks))
     if workers <= 1:
         return [function(task) for task in tasks]
+    kernel.prepare()
     with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
         return list(pool.map(function, tasks))
 

@@ -139,9 +139,9 @@ def input_offsets(stage, drive=None, sc=None):
 def _offsets(devices, vdd, drive, sc, x, g):
     # keyed on the stage's content, so a stage changed in place never reads an old entry
     vectors = [kernel.device_vector(device, drive if k < 3 else sc) for k, device in enumerate(devices)]
-    x = np.frombuffer(x)
+    x = np.frombuffer(x).copy()
     offsets = kernel.static_gates(*vectors, vdd, x) - np.frombuffer(g)
-    offsets.flags.writeable = False
+    x.flags.writeable = offsets.flags.writeable = False
     return x, offsets
 
 
@@ -170,7 +170,8 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     levels = np.array([0.5, upper, lower]) * vdd
     delay = np.full(tau.size, np.nan)
     slew = np.full(tau.size, np.nan)
-    curve = np.asarray(offsets[0], float), np.asarray(offsets[1], float)
+    # writable copies, so that every call takes the kernel build that kernel.prepare made
+    curve = np.array(offsets[0], float), np.array(offsets[1], float)
     unsettled = np.arange(tau.size)
     steps = FINE if fine else COARSE
     caps = np.array([stage.c_s, stage.c_d, stage.c_os, stage.c_od])

@@ -21,6 +21,16 @@ SETTLED = 1e-9      # of VDD, Newton update at which a step is settled
 CONTRACTION = 0.25  # the Jacobian is kept while each update shrinks by this factor
 
 
+def prepare():
+    """Compile the kernels in this process and integrate nothing, so that forked workers inherit them."""
+    none, empty = NO_DEVICE.copy(), np.zeros(0)
+    four, pair = np.zeros(4), np.array([0.0, 1.0])
+    static_current(none, none, none, 1.0, 1.0, 0.5)
+    static_gates(none, none, none, none, none, none, 1.0, empty)
+    integrate(none, none, none, none, none, none, 1.0, 0.0, empty, four, four, empty, empty, pair, pair, 0.1, 0.9,
+              pair, 1, 1, 1, 0.0)
+
+
 def device_vector(device, scale):
     """Alpha-power constants of a device as a flat array for the kernel."""
     if device is None:
