@@ -60,6 +60,8 @@ Each figure is the mean over the cell's arc-edges, with the worst in parentheses
 
 Before the change the input offsets were solved by nested bisection in every call, which cost 2.8 s a call on `sg13g2_nand3_1` from `B`, where both stacks carry nodes.
 
+`zirc lib --corner typ_1p20V_25C` of `sg13g2_inv_2` from an empty build (no device fits, no run cache, no compiled kernels) took 39.1 s of CPU and 29.3 s of wall time on 2 cores (`taskset -c 5,6`, `--jobs 2`) after the change. With the compiled kernels kept it took 24.6 s, and one compilation of the kernels takes 14 s of CPU. The model work of the two arc-edges in it is about 0.5 s, so `todo:budget/model-cost` now stands on the ngspice runs and the compilation.
+
 `zirc lib --corner typ_1p20V_25C` of the three stacked cells took 252 s of wall time on 3 cores before the change, 26 s of it in the phases of ngspice runs, and 19 s after it, 14 s of it in ngspice. The runs are sized from the model's prediction, so most of them missed the cache after the change.
 
 ## CI
