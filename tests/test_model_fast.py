@@ -69,16 +69,24 @@ def test_precharged_node_above_costs_charge(stage):
     assert second[0] > first[0]
 
 
-def test_single_and_stacked_kernels_agree_without_stacks(stage):
-    # a stack part of zero strength leaves the pin alone, so the general kernel must match the single one
+def test_zero_strength_stack_leaves_the_pin_alone(stage):
+    # a stack part of zero strength is no device to the kernel, so the output must not change
+    empty = Device(dataclasses.replace(NMOS, b=0.0), 1e-6, 2)
+    beside = dataclasses.replace(stage, below=empty, c_s=1 * FF)
+    for fine in (False, True):
+        alone = evaluate(stage, 60 * PS, 20 * FF, fine=fine)
+        assert np.allclose(alone, evaluate(beside, 60 * PS, 20 * FF, fine=fine), rtol=1e-12)
+
+
+def test_prepare_compiles_what_evaluate_calls(stage):
+    # workers forked after prepare must not compile the kernels again, each on its own
     from zirc.model import kernel
-    from zirc.model.inverter import input_offsets
-    offsets = input_offsets(stage)
-    vectors = stage.vectors(1.0, 1.0)
-    tau, load = np.array([60 * PS]), np.array([20 * FF + stage.c_m])
-    levels = np.array([0.5, 0.8, 0.2]) * stage.vdd
-    args = (*offsets, 1e-9, stage.vdd - 1e-9, levels, 300, 900, 4)
-    single = kernel.integrate_single(vectors[0], vectors[3], stage.vdd, stage.c_m, load, tau, np.array([2e-9]), *args)
-    general = kernel.integrate(*vectors, stage.vdd, stage.c_m, load, np.ones(4) * FF, np.zeros(4), tau,
-                               np.array([2e-9]), *args)
-    assert np.allclose(single, general, rtol=1e-6)
+    kernel.prepare()
+    names = ("integrate", "static_gates", "static_current")
+    built = {name: len(getattr(kernel, name).signatures) for name in names}
+    curved = dataclasses.replace(stage, curve_x=np.linspace(0.1, 1.1, 30), curve_g=np.linspace(0.7, 0.5, 30),
+                                 below=Device(NMOS, 1e-6, 2), c_s=1 * FF)
+    for case in (stage, curved):
+        for fine in (False, True):
+            evaluate(case, np.array([20.0, 200.0]) * PS, np.array([5.0, 50.0]) * FF, fine=fine)
+    assert {name: len(getattr(kernel, name).signatures) for name in names} == built
