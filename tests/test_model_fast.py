@@ -90,3 +90,23 @@ def test_prepare_compiles_what_evaluate_calls(stage):
         for fine in (False, True):
             evaluate(case, np.array([20.0, 200.0]) * PS, np.array([5.0, 50.0]) * FF, fine=fine)
     assert {name: len(getattr(kernel, name).signatures) for name in names} == built
+
+
+# INPUT INJECTION
+@pytest.mark.parametrize("fine", [False, True])
+def test_injection_into_the_source_node_slows_the_pin(stage, fine):
+    # a rising gate that pushes charge into the node below the pin lifts its source, so the pin turns on later
+    stacked = dataclasses.replace(stage, below=Device(NMOS, 1e-6, 2), c_s=2 * FF)
+    delays = [evaluate(dataclasses.replace(stacked, q_s=q * FF), 40 * PS, 5 * FF, fine=fine)[0][0]
+              for q in (-0.5, 0.0, 0.5)]
+    assert delays[0] < delays[1] < delays[2]
+
+
+@pytest.mark.parametrize("fine", [False, True])
+def test_injection_into_the_opposing_node_weakens_it(stage, fine):
+    # the opposing node counts from its own rail, so a positive figure moves its source away from that rail
+    stacked = dataclasses.replace(stage, opposing_below=Device(PMOS, 1e-6, 2), c_os=2 * FF)
+    delays = [evaluate(dataclasses.replace(stacked, q_os=q * FF), 300 * PS, 2 * FF, fine=fine)[0][0]
+              for q in (-0.5, 0.0, 0.5)]
+    assert delays[0] > delays[1] > delays[2]
+

@@ -192,8 +192,8 @@ def test_stage_takes_measured_capacitance():
     except FileNotFoundError as error:
         pytest.fail(str(error))
     arc = arc_of(NAND, "C")
-    nodes = {"net3": {"before": 1.0, "after": 0.0, "capacitance": 2.7 * FF},
-             "net2": {"before": 1.03, "after": 0.0, "capacitance": 1.8 * FF}}
+    nodes = {"net3": {"before": 1.0, "after": 0.0, "capacitance": 2.7 * FF, "injection": 0.55 * FF},
+             "net2": {"before": 1.03, "after": 0.0, "capacitance": 1.8 * FF, "injection": 0.0}}
     vin = np.linspace(0, 1.2, 121)
     vout = 1.2 / (1 + np.exp((vin - 0.6) / 0.02))
     stage = build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
@@ -202,4 +202,24 @@ def test_stage_takes_measured_capacitance():
     assert stage.c_d == 2.7 * FF and stage.c_int == 0.0 and stage.d0 == 1.0
     del nodes["net3"]["capacitance"]
     with pytest.raises(ValueError, match="net3 has no measured charge"):
+        build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
+
+
+def test_stage_injection_sign_by_side():
+    # net3 sits above the pin's nMOS: a switching node for the falling output, an opposing one for the rising
+    try:
+        fits = fit.load(CORNER)
+    except FileNotFoundError as error:
+        pytest.fail(str(error))
+    arc = arc_of(NAND, "C")
+    nodes = {"net3": {"before": 1.0, "after": 0.0, "capacitance": 2.7 * FF, "injection": 0.55 * FF},
+             "net2": {"before": 1.03, "after": 0.0, "capacitance": 1.8 * FF, "injection": 0.2 * FF}}
+    vin = np.linspace(0, 1.2, 121)
+    vout = 1.2 / (1 + np.exp((vin - 0.6) / 0.02))
+    falling = build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
+    rising = build(arc, "rise", fits, 1.2, 0.66 * FF, vin, vout, nodes)
+    assert (falling.q_d, falling.q_od) == (0.55 * FF, 0.0)
+    assert (rising.q_d, rising.q_od) == (0.0, -0.55 * FF)
+    del nodes["net3"]["injection"]
+    with pytest.raises(ValueError, match="net3 has no measured injection"):
         build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)

@@ -77,13 +77,17 @@ class Stage:
     opposing_above: Device = None
     c_os: float = 0.0
     c_od: float = 0.0
+    q_s: float = 0.0      # input injection into each node per volt of gate drive, measured
+    q_d: float = 0.0
+    q_os: float = 0.0
+    q_od: float = 0.0
     os0: float = 0.0
     od0: float = 0.0
 
     def as_dict(self):
         data = {name: getattr(self, name) for name in
                 ("vdd", "c_m", "drive", "c_p", "sc", "c_int", "c_s", "c_d", "s0", "d0",
-                 "c_os", "c_od", "os0", "od0")}
+                 "c_os", "c_od", "os0", "od0", "q_s", "q_d", "q_os", "q_od")}
         for name in DEVICES:
             device = getattr(self, name)
             data[name] = device.as_dict() if device else None
@@ -174,7 +178,7 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     curve = np.array(offsets[0], float), np.array(offsets[1], float)
     unsettled = np.arange(tau.size)
     steps = FINE if fine else COARSE
-    caps = np.array([stage.c_s, stage.c_d, stage.c_os, stage.c_od])
+    caps = np.array([stage.c_s, stage.c_d, stage.c_os, stage.c_od, stage.q_s, stage.q_d, stage.q_os, stage.q_od])
     starts = np.array([stage.s0, stage.d0, stage.os0, stage.od0])
     for _ in range(EXTEND):
         crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], caps, starts,

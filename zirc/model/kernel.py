@@ -91,10 +91,10 @@ def _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, gate
     out = upper if above[5] > 0.0 else pin
     supply = o_upper if op_above[5] > 0.0 else o_pin
     f[0] = (supply - out + c_m * slope) / c_out
-    f[1] = (pin - lower) / caps[0] if below[5] > 0.0 else 0.0
-    f[2] = (upper - pin) / caps[1] if above[5] > 0.0 else 0.0
-    f[3] = (o_pin - o_lower) / caps[2] if op_below[5] > 0.0 else 0.0
-    f[4] = (o_upper - o_pin) / caps[3] if op_above[5] > 0.0 else 0.0
+    f[1] = (pin - lower + caps[4] * slope) / caps[0] if below[5] > 0.0 else 0.0
+    f[2] = (upper - pin + caps[5] * slope) / caps[1] if above[5] > 0.0 else 0.0
+    f[3] = (o_pin - o_lower + caps[6] * slope) / caps[2] if op_below[5] > 0.0 else 0.0
+    f[4] = (o_upper - o_pin + caps[7] * slope) / caps[3] if op_above[5] > 0.0 else 0.0
 
 
 # STATIC SOLVES
@@ -219,7 +219,8 @@ def static_gates(sw, below, above, op, op_below, op_above, vdd, xs):
     out = np.empty(xs.size)
     active = np.zeros(SIZE, np.int64)
     n = _active(below, above, op_below, op_above, active)
-    caps = np.ones(4)
+    caps = np.zeros(8)
+    caps[:4] = 1.0
     y, f, probe, step = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
     previous, earlier = np.zeros(SIZE), np.zeros(SIZE)   # gate and nodes of the two levels before
     jacobian, work = np.zeros((SIZE, SIZE)), np.zeros((SIZE, SIZE))

@@ -136,6 +136,11 @@ def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
             raise StageError(f"{arc.name}: net {net} has no measured charge")
         return nodes[net]["capacitance"]
 
+    def injection(net):
+        if "injection" not in nodes[net]:
+            raise StageError(f"{arc.name}: net {net} has no measured injection")
+        return nodes[net]["injection"]
+
     stage = Stage(switching[0], opposing[0], vdd, c_m, curve_x=x, curve_g=g,
                   below=switching[1]["below"][0], above=switching[1]["above"][0],
                   opposing_below=opposing[1]["below"][0], opposing_above=opposing[1]["above"][0])
@@ -143,12 +148,16 @@ def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
     # state nodes, their collapsed stacks inside the measured charge
     falling = output_edge == "fall"
     placed = set()
-    for side, pulls_down, names in ((switching, falling, ("s", "d")), (opposing, not falling, ("os", "od"))):
+    # The stage's gate and its switching nodes are both measured from the switching rail, and the
+    # opposing nodes from the other rail, so the injection keeps its sign on the switching side only.
+    for side, pulls_down, names, sign in ((switching, falling, ("s", "d"), 1.0),
+                                          (opposing, not falling, ("os", "od"), -1.0)):
         for part, net, name in (("below", side[2], names[0]), ("above", side[3], names[1])):
             if side[1][part][0] is None:
                 continue
             setattr(stage, f"c_{name}", capacitance(net))
             setattr(stage, f"{name}0", level(net, pulls_down))
+            setattr(stage, f"q_{name}", sign * injection(net))
             placed |= side[1][part][1]
 
     # nets charged through the output
