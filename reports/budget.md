@@ -80,4 +80,6 @@ The whole run includes making the venv, the nine-corner characterisation of `sg1
 
 ## Stacked cells
 
-`zirc lib --jobs 6 --cell sg13g2_inv_2 --cell sg13g2_nand3_1 --cell sg13g2_nor2_2 --cell sg13g2_a21oi_1` took 28 minutes of wall time on six cores (102 CPU minutes) for nine corners, with the ngspice runs from an empty cache. Most of it is the calibration of the stacked stages, whose five-node integration costs far more than the inverter's one node, and the model comparisons that run in the main process. These cells are not in `make lib` yet (`signoff/pending`), so CI does not pay for them. Since then the comparisons and the calibration run in the worker pool and the model work of a stacked arc-edge is below 1 s (Model work, above). The nine-corner run has not been repeated.
+`zirc lib --jobs 6 --cell sg13g2_inv_2 --cell sg13g2_nand3_1 --cell sg13g2_nor2_2 --cell sg13g2_a21oi_1` took 28 minutes of wall time on six cores (102 CPU minutes) for nine corners, with the ngspice runs from an empty cache. Most of it is the calibration of the stacked stages, whose five-node integration costs far more than the inverter's one node, and the model comparisons that run in the main process. These cells are not in `make lib` yet (`signoff/pending`), so CI does not pay for them. Since then the comparisons and the calibration run in the worker pool and the model work of a stacked arc-edge is below 1 s (Model work, above).
+
+With the stack terms of the node charge, the pin's own `C_M` and the injection, `zirc lib --jobs 6 --cell sg13g2_nand3_1 --cell sg13g2_nor2_2 --cell sg13g2_a21oi_1` took 123 s of wall time and 688 s of CPU for nine corners (180 arc-edges) on commit 19102f2, with the ngspice runs of `sg13g2_inv_2` in the cache and the rest new, on 2026-12-20 (shell `time`, 6 workers on 8 cores).
