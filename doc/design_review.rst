@@ -342,8 +342,9 @@ the repair. T4 and T10 name their own runs.
        the grid. Both axes also stop at the limit of five added points before
        1% is met, where a limit of 20 gives 19 by 15 points at
        ``slow_1p08V_m40C`` fall (``grid.refine`` on that stage). ``make
-       accuracy`` on 2026-12-20 gave a table midpoint ratio of 0.89 at that
-       corner and edge, where the model's own worst point was 0.65.
+       accuracy`` on 2026-12-20 gave a table midpoint ratio of 0.85 at that
+       corner and edge, where the model's own worst point was 0.60 (after
+       the coarse integration and the stack terms; 0.89 and 0.65 before).
      - medium
      - Not fixed yet (``todo:liberty/cell-centres``).
      - The ``table mid worst`` column of ``reports/accuracy/heldout.md``,

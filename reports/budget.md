@@ -58,6 +58,8 @@ A batch is the 49 grid points in one call. A single point is the fourth slew int
 
 Each figure is the mean over the cell's arc-edges, with the worst in parentheses. The comparisons took at most 0.02 s and the integration check at most 0.05 s of an arc-edge after the change. The model work of a stacked arc-edge is at most 0.82 s against the budget's 5 s, and an evaluation at most 0.92 ms a point in a batch and 1.22 ms for a single point. The first single point takes 2.0 ms to 2.6 ms on five stacked arc-edges, above the 2 ms a point: `sg13g2_nand3_1` from `B` and `sg13g2_a21oi_1` from `A2` in both edges, and `sg13g2_a21oi_1` from `A1` rising. These stages have two stack nodes where the others have one, and their static solves cost 0.9 ms to 1.4 ms.
 
+The same script on commit 19102f2, with the stack terms and the injection in the stages (`taskset -c 0 .venv/bin/python scripts/bench_stage.py`, after the nine-corner run of the stacked cells), gave a model work of at most 0.58 s for a stacked arc-edge and 0.21 s for the inverter, at most 0.95 ms a point in a batch and 1.17 ms for a repeated single point. The first single point stayed above 2 ms on one arc-edge only, `sg13g2_a21oi_1` from `A2` falling (2.43 ms).
+
 Before the change the input offsets were solved by nested bisection in every call, which cost 2.8 s a call on `sg13g2_nand3_1` from `B`, where both stacks carry nodes.
 
 `zirc lib --corner typ_1p20V_25C` of `sg13g2_inv_2` from an empty build (no device fits, no run cache, no compiled kernels) took 39.1 s of CPU and 29.3 s of wall time on 2 cores (`taskset -c 5,6`, `--jobs 2`) after the change. With the compiled kernels kept it took 24.6 s, and one compilation of the kernels takes 14 s of CPU. The model work of the two arc-edges in it is about 0.5 s, so `todo:budget/model-cost` now stands on the ngspice runs and the compilation.
