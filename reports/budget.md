@@ -75,8 +75,9 @@ Before the change the input offsets were solved by nested bisection in every cal
 | 2 (`taskset -c 0,1`) | empty | 148 s | 32 s | 5 min 03 s |
 | 8 | warm | 93 s | 31 s | 3 min 38 s |
 | 2 (`taskset -c 0,1`) | empty | 136 s | 34 s | 4 min 47 s |
+| 2 (`taskset -c 0,1`) | empty | 95 s | 24 s | 4 min 12 s |
 
-The first two rows are of the first landing on 2026-12-20. The third is of commit 17c60e4 of the review repairs, the same day, with `zirc playback` as its own step of `make check` and 243 tests.
+The first two rows are of the first landing on 2026-12-20. The third is of commit 17c60e4 of the review repairs, the same day, with `zirc playback` as its own step of `make check` and 243 tests. The fourth is of commit 7ef55c0, with the coarse integration and the stack terms, and 288 tests.
 
 The whole run includes making the venv, the nine-corner characterisation of `sg13g2_inv_2` from an empty run cache, the tests and `signoff run signoff/zirc.toml` with its held-out bench at nine corners and the Miller fault. The 2-core run is far inside the 40 minutes that we plan for, so the held-out sample and the training set keep their planned sizes.
 
