@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zirc.model.library import slowest
+from zirc.model.library import slowest, timing_groups
 
 
 def test_slowest_state_per_point():
@@ -26,3 +26,38 @@ def test_tie_takes_the_first_state():
 def test_garbled_states_fail(delays, slews):
     with pytest.raises(ValueError, match="one row per side state"):
         slowest(delays, slews)
+
+
+# TIMING GROUPS
+A21OI = "sg13g2_a21oi_1"
+B1_STATES = {"sg13g2_a21oi_1/B1_A10_A20": [["A1", 0], ["A2", 0]],
+             "sg13g2_a21oi_1/B1_A10_A21": [["A1", 0], ["A2", 1]],
+             "sg13g2_a21oi_1/B1_A11_A20": [["A1", 1], ["A2", 0]]}
+
+
+def b1_record():
+    arcs = {name: {"pin": "B1", "sense": "negative_unate", "sides": sides} for name, sides in B1_STATES.items()}
+    return {"arcs": arcs}
+
+
+def test_b1_states_with_their_conditions():
+    # Y = !((A1 & A2) | B1): B1 reaches Y whenever A1 & A2 is 0, in three states
+    groups = timing_groups(A21OI, b1_record(), list(B1_STATES))
+    conditions = [(g["when"], g["sdf_cond"]) for g, _ in groups if "when" in g]
+    assert conditions == [("!A1&!A2", "A1 == 1'b0 && A2 == 1'b0"),
+                          ("!A1&A2", "A1 == 1'b0 && A2 == 1'b1"),
+                          ("A1&!A2", "A1 == 1'b1 && A2 == 1'b0")]
+    defaults = [entries for g, entries in groups if "when" not in g]
+    assert len(defaults) == 1 and len(defaults[0]) == 3
+
+
+def test_no_default_with_a_state_left_out():
+    written = [name for name in B1_STATES if name != "sg13g2_a21oi_1/B1_A11_A20"]
+    groups = timing_groups(A21OI, b1_record(), written)
+    assert [g.get("when") for g, _ in groups] == ["!A1&!A2", "!A1&A2"]
+
+
+def test_single_state_pin_has_one_group():
+    record = {"arcs": {"sg13g2_nor2_2/A_B0": {"pin": "A", "sense": "negative_unate", "sides": [["B", 0]]}}}
+    [(group, entries)] = timing_groups("sg13g2_nor2_2", record, ["sg13g2_nor2_2/A_B0"])
+    assert group == {"related_pin": "A", "timing_sense": "negative_unate"} and len(entries) == 1

@@ -51,7 +51,7 @@ def _cells(names):
 
 
 # cells whose method is built; the rest stand in signoff/pending
-ACTIVE_CELLS = ("sg13g2_inv_2",)
+ACTIVE_CELLS = ("sg13g2_inv_2", "sg13g2_nor2_2", "sg13g2_a21oi_1")
 
 
 def cmd_devices(args):

@@ -63,16 +63,21 @@ def timing_groups(cell, record, written_arcs):
     for name in written_arcs:
         by_pin.setdefault(record["arcs"][name]["pin"], []).append(record["arcs"][name])
 
+    states = {}
+    for pin, _ in conditions:
+        states[pin] = states.get(pin, 0) + 1
+
     groups = []
-    # one group per side state where a pin has several, and a default at the slowest of them
+    # One group per side state where a pin has several, and a default at the slowest of them. The
+    # default is written only when every state of the pin is, because it must be the slowest of all.
     for pin, entries in by_pin.items():
         senses = {entry["sense"] for entry in entries}
-        if len(senses) > 1 or len(entries) > 1:
+        if states[pin] > 1:
             for entry in entries:
                 condition = conditions[(pin, tuple(tuple(s) for s in entry["sides"]))]
                 groups.append(({"related_pin": pin, "timing_sense": entry["sense"], "when": condition.condition,
                                 "sdf_cond": condition.sdf_condition}, [entry]))
-        if len(senses) == 1:
+        if len(senses) == 1 and len(entries) == states[pin]:
             groups.append(({"related_pin": pin, "timing_sense": entries[0]["sense"]}, entries))
     return groups
 
