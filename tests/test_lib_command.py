@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from zirc import cli
@@ -114,3 +116,23 @@ def test_library_cell_with_an_earlier_model_is_written_beside(build, monkeypatch
     earlier.write_text("{}")
     assert run("--corner", CORNER, "--cell", "sg13g2_inv_2") == 0
     assert ("write", (CORNER,), ("sg13g2_inv_2", "sg13g2_nor2_2")) in events
+
+
+# MISSES
+def test_misses_read_the_pending_list_as_it_is_now(build, capsys):
+    tmp_path, _ = build
+    (tmp_path / "misses.json").write_text(json.dumps([
+        {"key": "arc:sg13g2_nor2_2/A_B0/typ_1p20V_25C", "worst_ratio": 1.3, "listed": True},
+        {"key": "arc:sg13g2_a21oi_1/A1_A21_B10/typ_1p20V_25C", "worst_ratio": 1.5, "listed": False}]))
+    (tmp_path / "pending").write_text("arc:sg13g2_a21oi_1/A1_A21_B10/typ_1p20V_25C  left out\n")
+    assert cli.main(["misses", "--rows"]) == 1
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("arc:")]
+    assert len(rows) == 1 and rows[0].startswith("arc:sg13g2_nor2_2/A_B0/typ_1p20V_25C ")
+    assert "worst decision-sample ratio 1.30" in rows[0]
+
+    (tmp_path / "pending").write_text("arc:sg13g2_a21oi_1/A1_A21_B10/typ_1p20V_25C  left out\n" + rows[0] + "\n")
+    assert cli.main(["misses"]) == 0
+
+
+def test_missing_misses_file_fails(build):
+    assert cli.main(["misses"]) == 2

@@ -155,16 +155,25 @@ def cmd_point(args):
 
 def cmd_misses(args):
     import json
-    from zirc.model.exclusions import MISSES
+    from datetime import date
+    from zirc.model.exclusions import MISSES, pending_keys
     if not MISSES.is_file():
         console.print(f"[red]zirc: {MISSES} is missing (run `make lib`)")
         return 2
     rows = json.loads(MISSES.read_text())
+    known = pending_keys()
+    for row in rows:
+        row["listed"] = row["key"] in known
     for row in rows:
         console.print(f"{row['key']}: {row.get('worst_ratio', row.get('reason'))} "
                       f"{'listed' if row['listed'] else '[red]not in signoff/pending'}")
     unlisted = [row for row in rows if not row["listed"]]
     console.print(f"{len(rows)} left out, {len(unlisted)} not listed in signoff/pending")
+    if args.rows:
+        for row in unlisted:
+            figure = (f"worst decision-sample ratio {row['worst_ratio']:.2f}" if "worst_ratio" in row
+                      else row["reason"])
+            print(f"{row['key']:<48} left out of the Liberty: {figure} (zirc lib, {date.today()})")
     return 1 if unlisted else 0
 
 
@@ -205,6 +214,7 @@ def main(argv=None):
     point.set_defaults(run=cmd_point)
 
     misses = sub.add_parser("misses", help="arcs and corners left out, each needing its pending row")
+    misses.add_argument("--rows", action="store_true", help="print a pending row for each one not listed")
     misses.set_defaults(run=cmd_misses)
 
     accuracy = sub.add_parser("accuracy", help="every held-out point")
