@@ -13,7 +13,8 @@ not built yet, the row says so and the rule stands in ``signoff/pending``.
 - T1 to T10 come from the review of the first landing, which ran deliberate
   one-line changes on a copy of the code to see which tests catch them. The
   architecture note holds none of them. T10 was found while T7 was being
-  repaired. The review gave no severity, so the T rows carry our own.
+  repaired, and T11 to T13 when the stacked cells joined the library. The
+  review gave no severity, so the T rows carry our own.
 
 Figures in the R rows are those of the design review of the architecture, from
 its own runs, and they were not re-run here. The 6% of S1 is the architecture
@@ -349,3 +350,34 @@ the repair. T4 and T10 name their own runs.
      - Not fixed yet (``todo:liberty/cell-centres``).
      - The ``table mid worst`` column of ``reports/accuracy/heldout.md``,
        which ``make accuracy`` reports and no gate reads.
+   * - T11
+     - Found while the stacked cells joined the library. With one side state
+       of ``sg13g2_a21oi_1`` from ``B1`` left out (``A1=1, A2=0``, decision
+       ratio up to 2.91), the writer built the default ``B1`` arc from the two
+       written states, so the default was not the slowest state that its
+       missing ``when`` allows.
+     - high
+     - The default arc of a pin is written only when every side state of that
+       pin is written. Otherwise the pin keeps its ``when`` arcs alone.
+     - ``tests/test_library.py::test_no_default_with_a_state_left_out``,
+       ``test_b1_states_with_their_conditions``.
+   * - T12
+     - Found by ``make accuracy`` on 2026-12-20 (commit be387ec). The written
+       ``sg13g2_a21oi_1`` arc from ``A2`` falling misses at 96.6 ps into 1 fF
+       at ``slow_1p08V_m40C`` (slew ratio 1.04), a held-out point in neither
+       sample. It passes its decision sample, its CI sample and signoff
+       ``arcs``.
+     - medium
+     - Not fixed. The decision rule reads the decision sample alone, so the
+       arc stays written and stands in ``signoff/pending`` as
+       ``todo:accuracy/a21oi-A2-slow``.
+     - ``make accuracy``, which exits 1 on it.
+   * - T13
+     - ``sg13g2_nand3_1`` misses its decision sample on every arc at
+       ``typ_1p20V_m40C`` (A 1.08, B 1.05, C 2.13), so it would be left out
+       whole there, and ``zirc bench heldout`` fails at a corner where it
+       compares no point (T1).
+     - medium
+     - The cell stays out of the library until an arc passes at every corner
+       (``todo:cell/sg13g2_nand3_1``).
+     - ``tests/test_bench.py::test_no_written_arc_fails``.
