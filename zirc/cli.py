@@ -47,11 +47,14 @@ def _corners(names):
 
 
 def _cells(names):
-    return [kit.check_cell(n) for n in names] if names else list(ACTIVE_CELLS)
+    return [kit.check_cell(n) for n in names] if names else list(CHARACTERISED_CELLS)
 
 
-# cells whose method is built; the rest stand in signoff/pending
+# cells in the Liberty; the rest stand in signoff/pending
 ACTIVE_CELLS = ("sg13g2_inv_2", "sg13g2_nor2_2", "sg13g2_a21oi_1")
+
+# characterised by make lib, the Liberty holding only the cells above
+CHARACTERISED_CELLS = (*ACTIVE_CELLS, "sg13g2_nand3_1")
 
 
 def cmd_devices(args):
