@@ -273,14 +273,20 @@ def measure_node(ng, net, v0, v1):
 
 
 # input injection
-def injection_job(arc, corner, input_rises, levels, vout, header=None, extra=""):
-    """Charge that the input ramp pushes into every internal net, each held at its level."""
-    header = header or kit_header(corner)[0]
+def _held_nets(arc, levels):
+    """Internal nets of the cell, each of which must have a level to be held at."""
     nets = internal_nodes(arc.cell)
     _checked_nets(arc.cell, levels)
     missing = sorted(set(nets) - set(levels))
     if missing:
         raise StackError(f"{arc.name}: no level to hold nets {missing} at")
+    return nets
+
+
+def injection_job(arc, corner, input_rises, levels, vout, header=None, extra=""):
+    """Charge that the input ramp pushes into every internal net, each held at its level."""
+    header = header or kit_header(corner)[0]
+    nets = _held_nets(arc, levels)
     text = deck.render("cell_stack_injection.sp", **fields(arc, header, "", input_rises),
                        probe=probe_subckt(arc.cell, nets), vout=f"{vout:.6g}", holds=_holds(levels),
                        nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
@@ -303,11 +309,7 @@ def measure_injection(ng, nets, vdd, rising):
 def stack_coupling_job(arc, corner, input_rises, levels, header=None, extra=""):
     """Coupling charge into the held output with every internal net held at its level."""
     header = header or kit_header(corner)[0]
-    nets = internal_nodes(arc.cell)
-    _checked_nets(arc.cell, levels)
-    missing = sorted(set(nets) - set(levels))
-    if missing:
-        raise StackError(f"{arc.name}: no level to hold nets {missing} at")
+    nets = _held_nets(arc, levels)
     text = deck.render("cell_stack_coupling.sp", **fields(arc, header, "", input_rises),
                        probe=probe_subckt(arc.cell, nets), holds=_holds(levels),
                        nodes=" ".join(f"n_{n}" for n in nets), extra=extra)

@@ -70,13 +70,17 @@ class StackNode:
     kind: str
 
 
-def stack_nodes(arc, output_edge):
-    """State nodes of a one-stage arc and output edge, switching side first."""
-    cell = read_cell(arc.cell)
+def _one_stage(arc, output_edge):
+    """The cell of a one-stage arc and the device kinds that switch and oppose at the output edge."""
     if arc.stages != 1:
         raise StageError(f"{arc.name}: {arc.stages} stages; stage chains are not built yet")
     switching = "n" if output_edge == "fall" else "p"
-    opposing = "p" if switching == "n" else "n"
+    return read_cell(arc.cell), switching, "p" if switching == "n" else "n"
+
+
+def stack_nodes(arc, output_edge):
+    """State nodes of a one-stage arc and output edge, switching side first."""
+    cell, switching, opposing = _one_stage(arc, output_edge)
     sides = dict(arc.sides)
     nodes = []
     for kind, names in ((switching, ("s", "d")), (opposing, ("os", "od"))):
@@ -91,11 +95,7 @@ def stack_nodes(arc, output_edge):
 
 def devices(arc, output_edge, fits):
     """Switching and opposing sides of a one-stage arc and output edge, each the pin's device and its stacks."""
-    cell = read_cell(arc.cell)
-    if arc.stages != 1:
-        raise StageError(f"{arc.name}: {arc.stages} stages; stage chains are not built yet")
-    switching = "n" if output_edge == "fall" else "p"
-    opposing = "p" if switching == "n" else "n"
+    cell, switching, opposing = _one_stage(arc, output_edge)
     sides = dict(arc.sides)
     final = {**sides, arc.pin: CONDUCTS[switching]}
     start = {**sides, arc.pin: CONDUCTS[opposing]}
