@@ -58,3 +58,28 @@ def test_stack_position_of_each_pin():
     assert parts["below"][0] is None
     assert parts["above"][0].ng * (parts["above"][0].w_finger - NMOS.dw) == pytest.approx(effective / 2)
     assert parts["above"][1] == {"net2", "net3"}
+
+
+def test_switching_stack_keeps_its_inner_net():
+    fits = {"nmos": NMOS, "pmos": PMOS}
+    by_pin = {arc.pin: arc for arc in arcs("sg13g2_nand3_1")}
+    cell = read_cell("sg13g2_nand3_1")
+    effective = 0.74e-6 - NMOS.dw
+    on = {"A": 1, "B": 1, "C": 1}
+
+    def width(device):
+        return device.ng * (device.w_finger - NMOS.dw)
+
+    # C: XN1 joins net3 to net2, and XN0 is left between net2 and the output
+    _, parts, _, _ = side_of(cell, by_pin["C"], "n", on, fits, split=True)
+    assert width(parts["above"][0]) == pytest.approx(effective) and parts["above"][1] == {"net3"}
+    assert width(parts["top"][0]) == pytest.approx(effective) and parts["top"][1:] == ({"net2"}, "net2")
+    assert parts["foot"][0] is None
+
+    # A: XN1 below the pin, XN2 between net3 and the rail
+    _, parts, _, _ = side_of(cell, by_pin["A"], "n", on, fits, split=True)
+    assert parts["below"][1] == {"net2"} and parts["foot"][1:] == ({"net3"}, "net3")
+
+    # B: one device on each side, so nothing is left to split
+    _, parts, _, _ = side_of(cell, by_pin["B"], "n", on, fits, split=True)
+    assert parts["foot"][0] is None and parts["top"][0] is None

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from zirc.devices.alpha import AlphaParams
-from zirc.model.inverter import Device, Stage, evaluate
+from zirc.model import kernel
+from zirc.model.inverter import SWITCHING, Device, Stage, evaluate
 
 FF = 1e-15
 PS = 1e-12
@@ -69,6 +70,26 @@ def test_precharged_node_above_costs_charge(stage):
     assert second[0] > first[0]
 
 
+@pytest.mark.parametrize("fine", [False, True])
+def test_output_waits_for_the_inner_node_above(stage, fine):
+    # the device at the output conducts from the inner node, so charge left there holds the output up
+    chain = dataclasses.replace(stage, above=Device(NMOS, 1e-6, 2), top=Device(NMOS, 1e-6, 2),
+                                c_d=1.5 * FF, d0=1.0, di0=1.0)
+    delays = [evaluate(dataclasses.replace(chain, c_di=c * FF), 20 * PS, 1 * FF, fine=fine)[0][0]
+              for c in (0.01, 1.0, 2.0)]
+    assert delays[0] < delays[1] < delays[2]
+
+
+def test_inner_node_below_follows_its_rail(stage):
+    # an inner node below the pin rises under the stack current and settles back to the rail
+    chain = dataclasses.replace(stage, below=Device(NMOS, 1e-6, 2), foot=Device(NMOS, 1e-6, 2),
+                                c_s=1 * FF, c_si=1 * FF)
+    alone = dataclasses.replace(stage, below=Device(NMOS, 1e-6, 2), c_s=1 * FF)
+    assert evaluate(chain, 50 * PS, 100 * FF)[0][0] > evaluate(alone, 50 * PS, 100 * FF)[0][0]
+    assert kernel.static_current(*chain.vectors(1.0, 1.0)[:SWITCHING], 1.2, 1.2, 0.6) < \
+        kernel.static_current(*alone.vectors(1.0, 1.0)[:SWITCHING], 1.2, 1.2, 0.6)
+
+
 def test_zero_strength_stack_leaves_the_pin_alone(stage):
     # a stack part of zero strength is no device to the kernel, so the output must not change
     empty = Device(dataclasses.replace(NMOS, b=0.0), 1e-6, 2)
@@ -86,7 +107,8 @@ def test_prepare_compiles_what_evaluate_calls(stage):
     built = {name: len(getattr(kernel, name).signatures) for name in names}
     curved = dataclasses.replace(stage, curve_x=np.linspace(0.1, 1.1, 30), curve_g=np.linspace(0.7, 0.5, 30),
                                  below=Device(NMOS, 1e-6, 2), c_s=1 * FF)
-    for case in (stage, curved):
+    chained = dataclasses.replace(curved, foot=Device(NMOS, 1e-6, 2), c_si=1 * FF)
+    for case in (stage, curved, chained):
         for fine in (False, True):
             evaluate(case, np.array([20.0, 200.0]) * PS, np.array([5.0, 50.0]) * FF, fine=fine)
     assert {name: len(getattr(kernel, name).signatures) for name in names} == built

@@ -38,7 +38,6 @@ def test_stack_order_rising_output(tmp_path):
     assert order(model) == order(spice), (model, spice)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss todo:test/nand3-stack-order: the model puts C ahead of B")
 def test_stack_order_falling_output(tmp_path):
     # A sits next to the output, so it has the least stack charge to move and is the fastest
     model, spice = delays("fall", tmp_path / "runs.sqlite")

@@ -39,21 +39,31 @@ def node_job(arc, plan, swing=None, extra=""):
 
 # NODE CHARGE
 def test_node_capacitance_against_added_capacitor(tmp_path):
-    # net2 on A rising carries net3 inside its collapsed stack
+    # net2 on A rising is a state beside net3, which is held
     arc = arc_of(NAND, "A")
     levels = levels_of(arc, True, tmp_path)
     plan = plan_of(runs.node_plan(arc, kit.corner(CORNER), True, levels), "net2")
-    assert plan["inside"] == ["net2", "net3"] and plan["bottom"] == "VSS"
+    assert plan["inside"] == ["net2"] and plan["bottom"] is None and list(plan["holds"]) == ["net3"]
     bare, loaded = run([node_job(arc, plan), node_job(arc, plan, extra="CADD n_net2 0 2f")], tmp_path)
     assert 0.9 < (loaded["capacitance"] - bare["capacitance"]) / (2 * FF) < 1.1
     assert 1.5 * FF < bare["capacitance"] < 5 * FF
 
 
+def test_switching_inner_nets_are_states(tmp_path):
+    arc = arc_of(NAND, "C")
+    levels = levels_of(arc, True, tmp_path)
+    plans = runs.node_plan(arc, kit.corner(CORNER), True, levels)
+    assert [(p["net"], p["name"], p["bottom"]) for p in plans] == [("net3", "d", None), ("net2", "di", "Y")]
+    assert plan_of(plans, "net2")["swing"] == (levels["net2"]["before"], levels["net2"]["after"])
+
+
 def test_node_capacitance_counts_its_stack(tmp_path):
-    # 2 fF on net3, which moves about 0.43 V per volt of net2, must show up in net2's charge
+    # 2 fF on net3, which moves about 0.43 V per volt of net2, must show up in net2's charge. The switching
+    # side keeps net3 as a state, so the plan is the collapsed one that the opposing side takes.
     arc = arc_of(NAND, "A")
     levels = levels_of(arc, True, tmp_path)
-    plan = plan_of(runs.node_plan(arc, kit.corner(CORNER), True, levels), "net2")
+    plan = {**plan_of(runs.node_plan(arc, kit.corner(CORNER), True, levels), "net2"),
+            "inside": ["net2", "net3"], "bottom": "VSS", "holds": {}}
     bare, loaded = run([node_job(arc, plan), node_job(arc, plan, extra="CADD n_net3 0 2f")], tmp_path)
     follows = levels["net3"]["held_end"] / levels["net2"]["held_end"]
     assert 0.9 < (loaded["capacitance"] - bare["capacitance"]) / (2 * FF * follows) < 1.1
@@ -136,8 +146,8 @@ def nand_levels(net2, net3):
 @pytest.mark.parametrize("after, end", [(MOVES * 1.02, MOVES * 1.02), (MOVES * 0.98, 0.25)])
 def test_still_net_driven_to_its_loaded_level(after, end):
     plans = runs.node_plan(arc_of(NAND, "A"), kit.corner(CORNER), True, nand_levels(after, 0.0))
-    assert [p["net"] for p in plans] == ["net2"]
-    assert plans[0]["swing"] == (0.0, end)
+    assert [p["net"] for p in plans] == ["net2", "net3"]
+    assert plans[0]["swing"] == (0.0, end) and plans[1]["swing"] == (0.0, 0.1)
 
 
 def test_opposing_still_net_driven_past_its_rail():
@@ -197,9 +207,10 @@ def test_stage_takes_measured_capacitance():
     vin = np.linspace(0, 1.2, 121)
     vout = 1.2 / (1 + np.exp((vin - 0.6) / 0.02))
     stage = build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
-    assert [n.net for n in stack_nodes(arc, "fall")] == ["net3"]
-    # net2 lies inside net3's stack, so it is neither added to c_d nor charged through the output
-    assert stage.c_d == 2.7 * FF and stage.c_int == 0.0 and stage.d0 == 1.0
+    assert [(n.name, n.net) for n in stack_nodes(arc, "fall")] == [("d", "net3"), ("di", "net2")]
+    # net2 is the inner state of the stack above, so it is not charged through the output
+    assert (stage.c_d, stage.c_di, stage.c_int) == (2.7 * FF, 1.8 * FF, 0.0)
+    assert (stage.d0, stage.di0) == (1.0, 1.03)
     del nodes["net3"]["capacitance"]
     with pytest.raises(ValueError, match="net3 has no measured charge"):
         build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
@@ -218,7 +229,7 @@ def test_stage_injection_sign_by_side():
     vout = 1.2 / (1 + np.exp((vin - 0.6) / 0.02))
     falling = build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
     rising = build(arc, "rise", fits, 1.2, 0.66 * FF, vin, vout, nodes)
-    assert (falling.q_d, falling.q_od) == (0.55 * FF, 0.0)
+    assert (falling.q_d, falling.q_di, falling.q_od) == (0.55 * FF, 0.2 * FF, 0.0)
     assert (rising.q_d, rising.q_od) == (0.0, -0.55 * FF)
     del nodes["net3"]["injection"]
     with pytest.raises(ValueError, match="net3 has no measured injection"):

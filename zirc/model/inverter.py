@@ -46,7 +46,8 @@ class Device:
         return cls(AlphaParams.from_dict(data["params"]), data["w_finger"], data["ng"], data["length"], data["vsb"])
 
 
-DEVICES = ("switching", "opposing", "below", "above", "opposing_below", "opposing_above")
+SWITCHING = 5   # devices of the switching side at the head of Stage.devices
+DEVICES = ("switching", "opposing", "below", "above", "foot", "top", "opposing_below", "opposing_above")
 
 
 @dataclass
@@ -55,7 +56,9 @@ class Stage:
 
     The switching side is the pin's own device, with the conducting devices
     between it and the rail (below) and between it and the output (above)
-    collapsed into one device each, and the nodes between them.
+    collapsed into one device each, and the nodes between them. Where a
+    switching stack is a series chain, below (above) is its device next to the
+    pin's, and the rest collapses into foot (top), with the inner node between.
     """
     switching: Device
     opposing: Device
@@ -83,11 +86,20 @@ class Stage:
     q_od: float = 0.0
     os0: float = 0.0
     od0: float = 0.0
+    foot: Device = None   # rest of the switching stacks beyond their inner nodes
+    top: Device = None
+    c_si: float = 0.0     # inner node below the source, and above the drain
+    c_di: float = 0.0
+    si0: float = 0.0
+    di0: float = 0.0
+    q_si: float = 0.0
+    q_di: float = 0.0
 
     def as_dict(self):
         data = {name: getattr(self, name) for name in
                 ("vdd", "c_m", "drive", "c_p", "sc", "c_int", "c_s", "c_d", "s0", "d0",
-                 "c_os", "c_od", "os0", "od0", "q_s", "q_d", "q_os", "q_od")}
+                 "c_os", "c_od", "os0", "od0", "q_s", "q_d", "q_os", "q_od", "c_si", "c_di", "si0", "di0",
+                 "q_si", "q_di")}
         for name in DEVICES:
             device = getattr(self, name)
             data[name] = device.as_dict() if device else None
@@ -110,10 +122,22 @@ class Stage:
     def stacked(self):
         return any((self.below, self.above, self.opposing_below, self.opposing_above))
 
+    @property
+    def devices(self):
+        return (self.switching, self.below, self.above, self.foot, self.top, self.opposing, self.opposing_below,
+                self.opposing_above)
+
     def vectors(self, drive, sc):
-        return (kernel.device_vector(self.switching, drive), kernel.device_vector(self.below, drive),
-                kernel.device_vector(self.above, drive), kernel.device_vector(self.opposing, sc),
-                kernel.device_vector(self.opposing_below, sc), kernel.device_vector(self.opposing_above, sc))
+        return tuple(kernel.device_vector(device, drive if k < SWITCHING else sc)
+                     for k, device in enumerate(self.devices))
+
+    def charges(self):
+        """Capacitances and then injections of the stack nodes, in the kernel's order."""
+        return np.array([self.c_s, self.c_d, self.c_os, self.c_od, self.c_si, self.c_di,
+                         self.q_s, self.q_d, self.q_os, self.q_od, self.q_si, self.q_di])
+
+    def starts(self):
+        return np.array([self.s0, self.d0, self.os0, self.od0, self.si0, self.di0])
 
 
 def static_drive(stage, x, drive=None, sc=None):
@@ -135,14 +159,13 @@ def input_offsets(stage, drive=None, sc=None):
     drive = float(stage.drive if drive is None else drive)
     sc = float(stage.sc if sc is None else sc)
     x, g = np.asarray(stage.curve_x, float), np.asarray(stage.curve_g, float)
-    devices = (stage.switching, stage.below, stage.above, stage.opposing, stage.opposing_below, stage.opposing_above)
-    return _offsets(devices, stage.vdd, drive, sc, x.tobytes(), g.tobytes())
+    return _offsets(stage.devices, stage.vdd, drive, sc, x.tobytes(), g.tobytes())
 
 
 @functools.lru_cache(maxsize=256)
 def _offsets(devices, vdd, drive, sc, x, g):
     # keyed on the stage's content, so a stage changed in place never reads an old entry
-    vectors = [kernel.device_vector(device, drive if k < 3 else sc) for k, device in enumerate(devices)]
+    vectors = [kernel.device_vector(device, drive if k < SWITCHING else sc) for k, device in enumerate(devices)]
     x = np.frombuffer(x).copy()
     offsets = kernel.static_gates(*vectors, vdd, x) - np.frombuffer(g)
     x.flags.writeable = offsets.flags.writeable = False
@@ -165,9 +188,9 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
 
     vdd = stage.vdd
     vectors = stage.vectors(drive, sc)
-    i_on = kernel.static_current(*vectors[:3], vdd, vdd + offsets[1].max(), vdd / 2)
+    i_on = kernel.static_current(*vectors[:SWITCHING], vdd, vdd + offsets[1].max(), vdd / 2)
     c_total = load + c_p + stage.c_m + stage.c_int
-    internal = (stage.c_s * stage.s0 + stage.c_d * stage.d0 + stage.c_os * stage.os0 + stage.c_od * stage.od0) / vdd
+    internal = float(stage.charges()[:6] @ stage.starts()) / vdd
     t_end = tau + 3.0 * (c_total + internal) * vdd / i_on + 0.25 * tau
     low, high = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) if stage.curve_g is not None \
         else (1e-9, vdd - 1e-9)
@@ -178,8 +201,7 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     curve = np.array(offsets[0], float), np.array(offsets[1], float)
     unsettled = np.arange(tau.size)
     steps = FINE if fine else COARSE
-    caps = np.array([stage.c_s, stage.c_d, stage.c_os, stage.c_od, stage.q_s, stage.q_d, stage.q_os, stage.q_od])
-    starts = np.array([stage.s0, stage.d0, stage.os0, stage.od0])
+    caps, starts = stage.charges(), stage.starts()
     for _ in range(EXTEND):
         crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], caps, starts,
                                      tau[unsettled], t_end[unsettled], *curve, low, high, levels,

@@ -5,7 +5,7 @@ from numba import njit
 
 VD0_FLOOR = 1e-6
 NO_DEVICE = np.zeros(11)
-SIZE = 5            # output and the four stack nodes
+SIZE = 7            # output, the four stack nodes and the inner nodes of the switching stacks
 PROBE = 1e-5        # V, finite-difference step of the Newton Jacobians
 
 # static solves
@@ -24,11 +24,11 @@ CONTRACTION = 0.25  # the Jacobian is kept while each update shrinks by this fac
 def prepare():
     """Compile the kernels in this process and integrate nothing, so that forked workers inherit them."""
     none, empty = NO_DEVICE.copy(), np.zeros(0)
-    four, pair = np.zeros(4), np.array([0.0, 1.0])
-    static_current(none, none, none, 1.0, 1.0, 0.5)
-    static_gates(none, none, none, none, none, none, 1.0, empty)
-    integrate(none, none, none, none, none, none, 1.0, 0.0, empty, four, four, empty, empty, pair, pair, 0.1, 0.9,
-              pair, 1, 1, 1, 0.0)
+    caps, starts, pair = np.zeros(12), np.zeros(6), np.array([0.0, 1.0])
+    static_current(none, none, none, none, none, 1.0, 1.0, 0.5)
+    static_gates(none, none, none, none, none, none, none, none, 1.0, empty)
+    integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, caps, starts, empty, empty, pair,
+              pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
 
 
 def device_vector(device, scale):
@@ -72,29 +72,46 @@ def _gate(vdd, g, x, curve_x, curve_offset, low, high):
 
 # SWITCHING STACK
 @njit(cache=True)
-def _stack(sw, below, above, vdd, gate, x, s, d):
-    """Currents of the pin's device, the stack below it and the stack above it."""
+def _stack(sw, below, above, foot, top, vdd, gate, x, s, d, s_inner, d_inner):
+    """Currents of the pin's device, the devices next to it below and above, and the stacks beyond them.
+
+    A foot (top) device sits between the inner node below (above) and the rail
+    (output); without one the device below (above) reaches the rail (output).
+    """
     has_s, has_d = below[5] > 0.0, above[5] > 0.0
     source = s if has_s else 0.0
     drain = d if has_d else x
     pin = _law(sw, gate - source, drain - source, source if has_s else sw[3])
-    lower = _law(below, vdd, s, 0.0) if has_s else pin
-    upper = _law(above, vdd - d, x - d, d) if has_d else pin
-    return pin, lower, upper
+    lower = lowest = upper = highest = pin
+    if has_s:
+        rail = s_inner if foot[5] > 0.0 else 0.0
+        lower = _law(below, vdd - rail, s - rail, rail)
+        lowest = _law(foot, vdd, s_inner, 0.0) if foot[5] > 0.0 else lower
+    if has_d:
+        end = d_inner if top[5] > 0.0 else x
+        upper = _law(above, vdd - d, end - d, d)
+        highest = _law(top, vdd - d_inner, x - d_inner, d_inner) if top[5] > 0.0 else upper
+    return pin, lower, upper, lowest, highest
 
 
 @njit(cache=True)
-def _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, gate, slope, y, f):
-    """Rates of the output and the four stack nodes into f, each side in its own distance from its rail."""
-    pin, lower, upper = _stack(sw, below, above, vdd, gate, y[0], y[1], y[2])
-    o_pin, o_lower, o_upper = _stack(op, op_below, op_above, vdd, vdd - gate, vdd - y[0], y[3], y[4])
-    out = upper if above[5] > 0.0 else pin
+def _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out, caps, gate, slope, y, f):
+    """Rates of the output and the stack nodes into f, each side in its own distance from its rail.
+
+    caps holds the capacitances of s, d, os, od, s_inner, d_inner and then their injections.
+    """
+    pin, lower, upper, lowest, highest = _stack(sw, below, above, foot, top, vdd, gate, y[0], y[1], y[2], y[5], y[6])
+    o_pin, o_lower, o_upper, _, _ = _stack(op, op_below, op_above, NO_DEVICE, NO_DEVICE, vdd, vdd - gate,
+                                           vdd - y[0], y[3], y[4], 0.0, 0.0)
+    out = highest if above[5] > 0.0 else pin
     supply = o_upper if op_above[5] > 0.0 else o_pin
     f[0] = (supply - out + c_m * slope) / c_out
-    f[1] = (pin - lower + caps[4] * slope) / caps[0] if below[5] > 0.0 else 0.0
-    f[2] = (upper - pin + caps[5] * slope) / caps[1] if above[5] > 0.0 else 0.0
-    f[3] = (o_pin - o_lower + caps[6] * slope) / caps[2] if op_below[5] > 0.0 else 0.0
-    f[4] = (o_upper - o_pin + caps[7] * slope) / caps[3] if op_above[5] > 0.0 else 0.0
+    f[1] = (pin - lower + caps[6] * slope) / caps[0] if below[5] > 0.0 else 0.0
+    f[2] = (upper - pin + caps[7] * slope) / caps[1] if above[5] > 0.0 else 0.0
+    f[3] = (o_pin - o_lower + caps[8] * slope) / caps[2] if op_below[5] > 0.0 else 0.0
+    f[4] = (o_upper - o_pin + caps[9] * slope) / caps[3] if op_above[5] > 0.0 else 0.0
+    f[5] = (lower - lowest + caps[10] * slope) / caps[4] if foot[5] > 0.0 and below[5] > 0.0 else 0.0
+    f[6] = (highest - upper + caps[11] * slope) / caps[5] if top[5] > 0.0 and above[5] > 0.0 else 0.0
 
 
 # STATIC SOLVES
@@ -111,11 +128,48 @@ def _narrow(a, b, fa, fb, c, fc, side):
 
 
 @njit(cache=True)
-def _static_upper(sw, above, vdd, gate, x, source):
+def _pair_node(lower, upper, vdd, low, high):
+    """Node between two fully-on devices in series from low to high where both carry the same current."""
+    a, b = low, high
+    fa = _law(lower, vdd - low, a - low, low) - _law(upper, vdd - a, high - a, a)
+    fb = _law(lower, vdd - low, b - low, low) - _law(upper, vdd - b, high - b, b)
+    if fa * fb >= 0.0:
+        return a if abs(fa) <= abs(fb) else b
+    c, side = a, 0
+    for _ in range(STATIC_STEPS):
+        trial = (a * fb - b * fa) / (fb - fa)
+        done = abs(trial - c) < STATIC_TOLERANCE
+        c = trial
+        fc = _law(lower, vdd - low, c - low, low) - _law(upper, vdd - c, high - c, c)
+        if done or fc == 0.0:
+            break
+        a, b, fa, fb, side = _narrow(a, b, fa, fb, c, fc, side)
+    return c
+
+
+@njit(cache=True)
+def _upper_current(above, top, vdd, x, d):
+    """DC current of the stack above the pin's device with its drain node at d."""
+    if top[5] > 0.0:
+        inner = _pair_node(above, top, vdd, d, x)
+        return _law(above, vdd - d, inner - d, d)
+    return _law(above, vdd - d, x - d, d)
+
+
+@njit(cache=True)
+def _lower_current(below, foot, vdd, s):
+    """DC current of the stack below the pin's device with its source node at s."""
+    if foot[5] > 0.0:
+        return _law(foot, vdd, _pair_node(foot, below, vdd, 0.0, s), 0.0)
+    return _law(below, vdd, s, 0.0)
+
+
+@njit(cache=True)
+def _static_upper(sw, above, top, vdd, gate, x, source):
     """Drain node of the pin's device where the stack above it carries the same current."""
     a, b = source, x
-    fa = _law(above, vdd - a, x - a, a) - _law(sw, gate - source, a - source, source)
-    fb = _law(above, vdd - b, x - b, b) - _law(sw, gate - source, b - source, source)
+    fa = _upper_current(above, top, vdd, x, a) - _law(sw, gate - source, a - source, source)
+    fb = _upper_current(above, top, vdd, x, b) - _law(sw, gate - source, b - source, source)
     if fa * fb >= 0.0:
         return a if abs(fa) <= abs(fb) else b
     c, side = a, 0
@@ -123,7 +177,7 @@ def _static_upper(sw, above, vdd, gate, x, source):
         trial = (a * fb - b * fa) / (fb - fa)
         done = abs(trial - c) < STATIC_TOLERANCE
         c = trial
-        fc = _law(above, vdd - c, x - c, c) - _law(sw, gate - source, c - source, source)
+        fc = _upper_current(above, top, vdd, x, c) - _law(sw, gate - source, c - source, source)
         if done or fc == 0.0:
             break
         a, b, fa, fb, side = _narrow(a, b, fa, fb, c, fc, side)
@@ -131,17 +185,17 @@ def _static_upper(sw, above, vdd, gate, x, source):
 
 
 @njit(cache=True)
-def _source_balance(sw, below, above, vdd, gate, x, s):
-    d = _static_upper(sw, above, vdd, gate, x, s) if above[5] > 0.0 else x
-    return _law(sw, gate - s, d - s, s) - _law(below, vdd, s, 0.0)
+def _source_balance(sw, below, above, foot, top, vdd, gate, x, s):
+    d = _static_upper(sw, above, top, vdd, gate, x, s) if above[5] > 0.0 else x
+    return _law(sw, gate - s, d - s, s) - _lower_current(below, foot, vdd, s)
 
 
 @njit(cache=True)
-def _static_source(sw, below, above, vdd, gate, x):
+def _static_source(sw, below, above, foot, top, vdd, gate, x):
     """Source node of the pin's device where the stack below it carries the same current."""
     a, b = 0.0, x
-    fa = _source_balance(sw, below, above, vdd, gate, x, a)
-    fb = _source_balance(sw, below, above, vdd, gate, x, b)
+    fa = _source_balance(sw, below, above, foot, top, vdd, gate, x, a)
+    fb = _source_balance(sw, below, above, foot, top, vdd, gate, x, b)
     if fa * fb >= 0.0:
         return a if abs(fa) <= abs(fb) else b
     c, side = a, 0
@@ -149,7 +203,7 @@ def _static_source(sw, below, above, vdd, gate, x):
         trial = (a * fb - b * fa) / (fb - fa)
         done = abs(trial - c) < STATIC_TOLERANCE
         c = trial
-        fc = _source_balance(sw, below, above, vdd, gate, x, c)
+        fc = _source_balance(sw, below, above, foot, top, vdd, gate, x, c)
         if done or fc == 0.0:
             break
         a, b, fa, fb, side = _narrow(a, b, fa, fb, c, fc, side)
@@ -157,24 +211,25 @@ def _static_source(sw, below, above, vdd, gate, x):
 
 
 @njit(cache=True)
-def static_current(sw, below, above, vdd, gate, x):
+def static_current(sw, below, above, foot, top, vdd, gate, x):
     """DC current of the switching stack at a gate drive and output level."""
     if below[5] <= 0.0:
-        d = _static_upper(sw, above, vdd, gate, x, 0.0) if above[5] > 0.0 else x
+        d = _static_upper(sw, above, top, vdd, gate, x, 0.0) if above[5] > 0.0 else x
         return _law(sw, gate, d, sw[3])
-    return _law(below, vdd, _static_source(sw, below, above, vdd, gate, x), 0.0)
+    return _lower_current(below, foot, vdd, _static_source(sw, below, above, foot, top, vdd, gate, x))
 
 
 @njit(cache=True)
-def _net_current(sw, below, above, op, op_below, op_above, vdd, g, x):
-    return static_current(sw, below, above, vdd, g, x) - static_current(op, op_below, op_above, vdd, vdd - g, vdd - x)
+def _net_current(sw, below, above, foot, top, op, op_below, op_above, vdd, g, x):
+    return static_current(sw, below, above, foot, top, vdd, g, x) - \
+        static_current(op, op_below, op_above, NO_DEVICE, NO_DEVICE, vdd, vdd - g, vdd - x)
 
 
 @njit(cache=True)
-def _static_gate(sw, below, above, op, op_below, op_above, vdd, x):
+def _static_gate(sw, below, above, foot, top, op, op_below, op_above, vdd, x):
     a, b = 0.0, vdd
-    fa = _net_current(sw, below, above, op, op_below, op_above, vdd, a, x)
-    fb = _net_current(sw, below, above, op, op_below, op_above, vdd, b, x)
+    fa = _net_current(sw, below, above, foot, top, op, op_below, op_above, vdd, a, x)
+    fb = _net_current(sw, below, above, foot, top, op, op_below, op_above, vdd, b, x)
     if fa * fb >= 0.0:
         return a if abs(fa) <= abs(fb) else b
     c, side = a, 0
@@ -182,7 +237,7 @@ def _static_gate(sw, below, above, op, op_below, op_above, vdd, x):
         trial = (a * fb - b * fa) / (fb - fa)
         done = abs(trial - c) < STATIC_TOLERANCE
         c = trial
-        fc = _net_current(sw, below, above, op, op_below, op_above, vdd, c, x)
+        fc = _net_current(sw, below, above, foot, top, op, op_below, op_above, vdd, c, x)
         if done or fc == 0.0:
             break
         a, b, fa, fb, side = _narrow(a, b, fa, fb, c, fc, side)
@@ -190,25 +245,30 @@ def _static_gate(sw, below, above, op, op_below, op_above, vdd, x):
 
 
 @njit(cache=True)
-def _side_nodes(sw, below, above, vdd, gate, x):
-    s = _static_source(sw, below, above, vdd, gate, x) if below[5] > 0.0 else 0.0
-    d = _static_upper(sw, above, vdd, gate, x, s) if above[5] > 0.0 else x
-    return s, d
+def _side_nodes(sw, below, above, foot, top, vdd, gate, x):
+    """Source, drain and inner nodes of one side at DC."""
+    s = _static_source(sw, below, above, foot, top, vdd, gate, x) if below[5] > 0.0 else 0.0
+    d = _static_upper(sw, above, top, vdd, gate, x, s) if above[5] > 0.0 else x
+    s_inner = _pair_node(foot, below, vdd, 0.0, s) if foot[5] > 0.0 and below[5] > 0.0 else 0.0
+    d_inner = _pair_node(above, top, vdd, d, x) if top[5] > 0.0 and above[5] > 0.0 else x
+    return s, d, s_inner, d_inner
 
 
 @njit(cache=True)
-def _active(below, above, op_below, op_above, active):
+def _active(below, above, foot, top, op_below, op_above, active):
     """Indices of the states that move, the output first; returns their count."""
     n = 1
-    for k, present in enumerate((below[5] > 0.0, above[5] > 0.0, op_below[5] > 0.0, op_above[5] > 0.0)):
-        if present:
+    present = (below[5] > 0.0, above[5] > 0.0, op_below[5] > 0.0, op_above[5] > 0.0,
+               foot[5] > 0.0 and below[5] > 0.0, top[5] > 0.0 and above[5] > 0.0)
+    for k in range(6):
+        if present[k]:
             active[n] = k + 1
             n += 1
     return n
 
 
 @njit(cache=True)
-def static_gates(sw, below, above, op, op_below, op_above, vdd, xs):
+def static_gates(sw, below, above, foot, top, op, op_below, op_above, vdd, xs):
     """Gate drive at which the switching and opposing stacks balance, per output level.
 
     A level starts from the two before it and takes Newton steps on the gate and
@@ -218,9 +278,9 @@ def static_gates(sw, below, above, op, op_below, op_above, vdd, xs):
     """
     out = np.empty(xs.size)
     active = np.zeros(SIZE, np.int64)
-    n = _active(below, above, op_below, op_above, active)
-    caps = np.zeros(8)
-    caps[:4] = 1.0
+    n = _active(below, above, foot, top, op_below, op_above, active)
+    caps = np.zeros(12)
+    caps[:6] = 1.0
     y, f, probe, step = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
     previous, earlier = np.zeros(SIZE), np.zeros(SIZE)   # gate and nodes of the two levels before
     jacobian, work = np.zeros((SIZE, SIZE)), np.zeros((SIZE, SIZE))
@@ -235,15 +295,17 @@ def static_gates(sw, below, above, op, op_below, op_above, vdd, xs):
                 y[k] = previous[k] + share * (previous[k] - earlier[k])
             fresh, size = True, math.inf
             for _ in range(STATIC_NEWTON):
-                _rates(sw, below, above, op, op_below, op_above, vdd, 0.0, 1.0, caps, g, 0.0, y, f)
+                _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, 0.0, 1.0, caps, g, 0.0, y, f)
                 if fresh:
-                    _rates(sw, below, above, op, op_below, op_above, vdd, 0.0, 1.0, caps, g + PROBE, 0.0, y, probe)
+                    _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, 0.0, 1.0, caps, g + PROBE, 0.0,
+                           y, probe)
                     for q in range(n):
                         jacobian[q, 0] = (probe[active[q]] - f[active[q]]) / PROBE
                     for p in range(1, n):
                         k = active[p]
                         y[k] += PROBE
-                        _rates(sw, below, above, op, op_below, op_above, vdd, 0.0, 1.0, caps, g, 0.0, y, probe)
+                        _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, 0.0, 1.0, caps, g, 0.0,
+                               y, probe)
                         y[k] -= PROBE
                         for q in range(n):
                             jacobian[q, p] = (probe[active[q]] - f[active[q]]) / PROBE
@@ -268,9 +330,9 @@ def static_gates(sw, below, above, op, op_below, op_above, vdd, xs):
                 fresh = largest > CONTRACTION * size
                 size = largest
         if not settled:
-            g = _static_gate(sw, below, above, op, op_below, op_above, vdd, xs[i])
-            y[1], y[2] = _side_nodes(sw, below, above, vdd, g, xs[i])
-            y[3], y[4] = _side_nodes(op, op_below, op_above, vdd, vdd - g, vdd - xs[i])
+            g = _static_gate(sw, below, above, foot, top, op, op_below, op_above, vdd, xs[i])
+            y[1], y[2], y[5], y[6] = _side_nodes(sw, below, above, foot, top, vdd, g, xs[i])
+            y[3], y[4], _, _ = _side_nodes(op, op_below, op_above, NO_DEVICE, NO_DEVICE, vdd, vdd - g, vdd - xs[i])
         out[i] = g
         earlier[:] = previous
         previous[0] = g
@@ -309,12 +371,13 @@ def _solve(a, b, n):
 
 
 @njit(cache=True)
-def integrate(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, starts, tau, t_end,
+def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out, caps, starts, tau, t_end,
               curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton, move):
     """Falling crossings of each level per point (NaN where none), BDF2 in two phases.
 
-    The state is the output and the nodes below and above the pin's device on
-    each side; a node with no device on its far side stays where it started.
+    The state is the output, the nodes below and above the pin's device on
+    each side and the inner nodes of the switching stacks; a node with no device
+    on its far side stays where it started.
     With move 0 the steps are fixed, ramp_steps over the ramp and tail_steps over
     the tail, and every step takes newton iterations, each with a fresh Jacobian.
     With move above 0 a step is as long as the fixed one at most, and is cut so
@@ -325,7 +388,7 @@ def integrate(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, s
     """
     out = np.full((tau.size, levels.size), np.nan)
     active = np.zeros(SIZE, np.int64)
-    n = _active(below, above, op_below, op_above, active)
+    n = _active(below, above, foot, top, op_below, op_above, active)
     moving = move > 0.0
     y, now, before, past = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
     f, probe, step = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
@@ -338,7 +401,8 @@ def integrate(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, s
         before[:] = now
         t, h_prev, found, failed = 0.0, 0.0, 0, False
         gate = _gate(vdd, 0.0, now[0], curve_x, curve_offset, low, high)
-        _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, vdd / tau[j], now, rate)
+        _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, vdd / tau[j],
+               now, rate)
         rate_before[:] = rate
 
         for phase in range(2):
@@ -397,14 +461,15 @@ def integrate(sw, below, above, op, op_below, op_above, vdd, c_m, c_out, caps, s
                 settled, fresh, size = not moving, True, math.inf
                 for _ in range(newton):
                     gate = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
-                    _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, slope, y, f)
+                    _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate,
+                           slope, y, f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
                             y[k] += PROBE
                             gate = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
-                            _rates(sw, below, above, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, slope,
-                                   y, probe)
+                            _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps,
+                                   gate, slope, y, probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]

@@ -346,7 +346,7 @@ def node_plan(arc, corner, input_rises, levels):
     plans = []
     for node in stack:
         level = levels[node.net]
-        switching = node.name in ("s", "d")
+        switching = node.name in ("s", "d", "si", "di")
         end = level["after"]
         if abs(end - level["before"]) <= MOVES:
             past = -STILL_SWING if node.kind == "n" else STILL_SWING

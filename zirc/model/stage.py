@@ -1,8 +1,9 @@
+import dataclasses
 from dataclasses import dataclass
 
 import numpy as np
 
-from zirc.cells.equivalent import rail_of, rail_side, reduce
+from zirc.cells.equivalent import conducting, connected, rail_of, rail_side, reduce
 from zirc.cells.netlist import read_cell
 from zirc.cells.switch import CONDUCTS
 from zirc.model.inverter import Device, Stage
@@ -10,6 +11,7 @@ from zirc.model.inverter import Device, Stage
 CURVE_LOW, CURVE_HIGH = 0.03, 0.97
 MOVES = 0.05   # V, swing below which an internal net is taken as still
 KIND = {"n": "nmos", "p": "pmos"}
+PARTS = ("below", "above", "foot", "top")
 
 
 class StageError(ValueError):
@@ -41,32 +43,70 @@ def _ends(cell, arc, kind, values):
     return gated, source, drain, idle
 
 
-def side_of(cell, arc, kind, values, fits):
-    """The pin's device, the conducting stack below and above it, and the nets of each part.
+def _chain(cell, kind, idle, start, bottom):
+    """The one device that joins `start` to the rest of its stack, and the net beyond it.
 
-    Each stack collapses to one fully-on device of width 1 / sum(1 / W) (parallel
-    devices add); its body effect follows its own source node in the model.
+    None where `start` meets several devices or the device reaches `bottom`, so
+    the stack stays one collapsed device.
+    """
+    touching = [d for d in connected(conducting(cell, kind, idle), start) if start in (d.drain, d.source)]
+    if len(touching) != 1:
+        return None, None
+    near = touching[0]
+    inner = near.source if near.drain == start else near.drain
+    return (None, None) if inner == bottom else (near, inner)
+
+
+def _split(cell, kind, idle, start, bottom, conductance):
+    """Parts of the stack from `start` to `bottom`: (width, nets) of the part next to the pin's device, and of
+    the rest beyond the inner net with that net, or None where the stack stays whole.
+
+    Widths are in width units (series 1 / sum(1 / W), parallel devices add).
+    """
+    near, inner = _chain(cell, kind, idle, start, bottom)
+    if near is None:
+        width, voltage = reduce(cell, kind, idle, start, 1.0, conductance, bottom=bottom)
+        return (width, set(voltage) - {bottom}), None
+    rest = dataclasses.replace(cell, devices=tuple(d for d in cell.devices if d != near))
+    width, voltage = reduce(rest, kind, idle, inner, 1.0, conductance, bottom=bottom)
+    return (conductance(near), {start}), (width, set(voltage) - {bottom}, inner)
+
+
+def side_of(cell, arc, kind, values, fits, split=False):
+    """The pin's device, the conducting stacks below and above it, and the nets of each part.
+
+    A stack collapses to one fully-on device, and its body effect follows its
+    own source node in the model. With split (the switching side) a series
+    chain keeps its inner net next to the pin's device as a state: the device
+    that joins it to the pin's node stands alone (below, above), and the rest
+    collapses (foot, top).
     """
     params = fits[KIND[kind]]
     gated, source, drain, idle = _ends(cell, arc, kind, values)
     parts = {}
-    for name, top, bottom in (("below", source, rail_of(kind)), ("above", drain, arc.output)):
-        if top == bottom:
-            parts[name] = (None, set())
+    for name, far, start, bottom in (("below", "foot", source, rail_of(kind)), ("above", "top", drain, arc.output)):
+        parts[name], parts[far] = (None, set()), (None, set(), None)
+        if start == bottom:
             continue
-        width, voltage = reduce(cell, kind, idle, top, 1.0, _conductance(fits), bottom=bottom)
-        parts[name] = (Device(params, width + params.dw, 1.0, gated.l), set(voltage) - {bottom})
+        if split:
+            whole, rest = _split(cell, kind, idle, start, bottom, _conductance(fits))
+        else:
+            width, voltage = reduce(cell, kind, idle, start, 1.0, _conductance(fits), bottom=bottom)
+            whole, rest = (width, set(voltage) - {bottom}), None
+        parts[name] = (Device(params, whole[0] + params.dw, 1.0, gated.l), whole[1])
+        if rest:
+            parts[far] = (Device(params, rest[0] + params.dw, 1.0, gated.l), rest[1], rest[2])
     device = Device(params, gated.finger_width, gated.ng, gated.l)
     return device, parts, source, drain
 
 
 @dataclass(frozen=True)
 class StackNode:
-    """A state node of the model next to the pin's device."""
-    name: str              # s, d, os or od
+    """A state node of the model next to the pin's device, or inside a switching stack."""
+    name: str              # s, d, os, od, si or di
     net: str
     inside: frozenset      # the net and the nets of its collapsed stack
-    bottom: str            # far end of the collapsed stack, a rail or the output
+    bottom: str            # far end of the collapsed stack, a rail or the output; None where a state node
     kind: str
 
 
@@ -83,14 +123,21 @@ def stack_nodes(arc, output_edge):
     cell, switching, opposing = _one_stage(arc, output_edge)
     sides = dict(arc.sides)
     nodes = []
-    for kind, names in ((switching, ("s", "d")), (opposing, ("os", "od"))):
+    inner = []
+    for kind, names in ((switching, ("s", "d", "si", "di")), (opposing, ("os", "od"))):
         _, source, drain, idle = _ends(cell, arc, kind, {**sides, arc.pin: CONDUCTS[kind]})
         for name, top, bottom in ((names[0], source, rail_of(kind)), (names[1], drain, arc.output)):
             if top == bottom:
                 continue
-            _, voltage = reduce(cell, kind, idle, top, 1.0, lambda device: 1.0, bottom=bottom)
-            nodes.append(StackNode(name, top, frozenset(voltage) - {bottom}, bottom, kind))
-    return nodes
+            if kind == opposing:
+                _, voltage = reduce(cell, kind, idle, top, 1.0, lambda device: 1.0, bottom=bottom)
+                nodes.append(StackNode(name, top, frozenset(voltage) - {bottom}, bottom, kind))
+                continue
+            whole, rest = _split(cell, kind, idle, top, bottom, lambda device: 1.0)
+            nodes.append(StackNode(name, top, frozenset(whole[1]), None if rest else bottom, kind))
+            if rest:
+                inner.append(StackNode(names[2 + (name == names[1])], rest[2], frozenset(rest[1]), bottom, kind))
+    return nodes + inner
 
 
 def devices(arc, output_edge, fits):
@@ -99,7 +146,7 @@ def devices(arc, output_edge, fits):
     sides = dict(arc.sides)
     final = {**sides, arc.pin: CONDUCTS[switching]}
     start = {**sides, arc.pin: CONDUCTS[opposing]}
-    return side_of(cell, arc, switching, final, fits), side_of(cell, arc, opposing, start, fits)
+    return side_of(cell, arc, switching, final, fits, split=True), side_of(cell, arc, opposing, start, fits)
 
 
 def curve(vin, vout, vdd, output_edge):
@@ -122,7 +169,7 @@ def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
     switching, opposing = devices(arc, output_edge, fits)
     x, g = curve(vin, vout, vdd, output_edge)
     nodes = nodes or {}
-    stacked = set().union(*(side[1][part][1] for side in (switching, opposing) for part in ("below", "above")))
+    stacked = set().union(*(side[1][part][1] for side in (switching, opposing) for part in PARTS))
     missing = stacked - set(nodes)
     if missing:
         raise StageError(f"{arc.name}: no measurement of nets {sorted(missing)}")
@@ -143,6 +190,7 @@ def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
 
     stage = Stage(switching[0], opposing[0], vdd, c_m, curve_x=x, curve_g=g,
                   below=switching[1]["below"][0], above=switching[1]["above"][0],
+                  foot=switching[1]["foot"][0], top=switching[1]["top"][0],
                   opposing_below=opposing[1]["below"][0], opposing_above=opposing[1]["above"][0])
 
     # state nodes, their collapsed stacks inside the measured charge
@@ -152,7 +200,9 @@ def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
     # opposing nodes from the other rail, so the injection keeps its sign on the switching side only.
     for side, pulls_down, names, sign in ((switching, falling, ("s", "d"), 1.0),
                                           (opposing, not falling, ("os", "od"), -1.0)):
-        for part, net, name in (("below", side[2], names[0]), ("above", side[3], names[1])):
+        inner = (side[1]["foot"][2], side[1]["top"][2])
+        for part, net, name in (("below", side[2], names[0]), ("above", side[3], names[1]),
+                                ("foot", inner[0], "si"), ("top", inner[1], "di")):
             if side[1][part][0] is None:
                 continue
             setattr(stage, f"c_{name}", capacitance(net))
