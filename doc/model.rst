@@ -136,6 +136,16 @@ moves. Their starting voltage is the DC operating point before the edge.
 Internal nodes that move but are not next to a pin device (a node that the
 output drags through a fully-on device) add their charge to the load.
 
+On the switching side a stack that is a series chain keeps one more node. The
+device next to the pin's device stands alone, the rest of the chain collapses
+beyond it, and the net between them is a state with its own capacitance,
+starting voltage and injection. In ``sg13g2_nand3_1`` this is ``net2`` from
+``C`` (above the pin, ``XN0`` left between it and ``Y``) and ``net3`` from
+``A`` (below the pin, ``XN2`` left between it and ``VSS``). Each of these nodes
+is measured with the other state nodes held, so the far end of its stack is a
+held node and no ammeter is placed there. The opposing side keeps the plain
+collapse.
+
 The charges of the stack nodes are measured per arc, input edge and corner
 (``zirc/model/runs.py``). Every run is a 20 ps ramp with a 30 ps tail, less
 the DC current of the same holds at the same voltage of the ramped source,
@@ -319,6 +329,68 @@ alike for every arc, because choosing it per arc on these points would tune the
 model to held-out data. ``a21oi_1`` ``B1`` with ``A1=1, A2=0`` stays near 2 at
 the light loads; its ``net1`` is charged through the output and the conducting
 ``A1`` device and is lumped into the load.
+
+The collapse of a series chain into one device was the cause of the
+``nand3_1`` ``C`` fall miss. We compared the model's states with the internal
+nets of one ngspice run at 18.6 ps into 1 fF at ``typ_1p20V_25C``
+(``scripts/stack_waveforms.py``). From ``C``, ``net3`` is emptied by the pin's
+device and falls from 1.17 V to 0.34 V by the end of the ramp (31 ps), while
+``net2`` holds 1.03 V until then and reaches 0.39 V only at 40 ps, because its
+charge must pass through ``XN1``. The collapsed device took ``net3`` as the
+source of ``XN0``, with the body bias there, so the output left its peak about
+5 ps early (1.21 V at 40 ps, where ngspice was at 1.33 V). The delay was
+52.9 ps against 58.9 ps. With ``net2`` as a state, ``net2`` follows ngspice
+within 20 mV and ``net3`` within 50 mV over the edge, and the delay is
+58.1 ps. From ``A`` the model's ``net2`` already followed ngspice within
+12 mV, so the change there is small.
+
+The decision and training ratios of the six falling arc-edges moved as below
+(``zirc lib --corner typ_1p20V_25C --corner typ_1p20V_m40C --cell
+sg13g2_nand3_1``, before and after). The rising outputs and the other cells,
+which have no series chain on their switching side, did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc-edge
+     - corner
+     - decision
+     - training
+   * - ``nand3_1/A_B1_C1/fall``
+     - ``typ_1p20V_25C``
+     - 1.27 to 1.02
+     - 0.51 to 0.48
+   * - ``nand3_1/B_A1_C1/fall``
+     - ``typ_1p20V_25C``
+     - 0.94 to 0.94
+     - 0.48 to 0.48
+   * - ``nand3_1/C_A1_B1/fall``
+     - ``typ_1p20V_25C``
+     - 2.06 to 1.06
+     - 1.05 to 1.34
+   * - ``nand3_1/A_B1_C1/fall``
+     - ``typ_1p20V_m40C``
+     - 1.08 to 0.84
+     - 0.49 to 0.46
+   * - ``nand3_1/B_A1_C1/fall``
+     - ``typ_1p20V_m40C``
+     - 1.05 to 1.05
+     - 0.60 to 0.60
+   * - ``nand3_1/C_A1_B1/fall``
+     - ``typ_1p20V_m40C``
+     - 2.13 to 1.09
+     - 1.11 to 1.40
+
+The ``C`` fall decision figure is now set by the slew at 18.6 ps into 1 fF
+(38.2 ps against 36.1 ps). Its training figure grew, and is set by the slew at
+640.8 ps into 1 fF (88.8 ps against 95.2 ps). At that point both nets follow
+ngspice but fall late, ``net2`` by up to 96 mV and ``net3`` by up to 69 mV,
+and the output passes 80% 7 ps late. Both stack devices run there with their
+sources between 0.4 V and 1.0 V, above the largest body bias of the device
+sweeps (0.6 V), so the device law there is a likely cause, which we have not
+checked. Scaling both node capacitances by 0.78 with a fresh calibration moved
+the training figure to 0.99 and the decision figure to 1.38, so the two points
+pull against each other. We keep the capacitances as measured.
 
 The three cells stay out of the Liberty until the library issue, and their
 worst ratios on the decision sample at nine corners stand in
