@@ -373,11 +373,18 @@ the repair. T4 and T10 name their own runs.
        ``todo:accuracy/a21oi-A2-slow``.
      - ``make accuracy``, which exits 1 on it.
    * - T13
-     - ``sg13g2_nand3_1`` misses its decision sample on every arc at
-       ``typ_1p20V_m40C`` (A 1.08, B 1.05, C 2.13), so it would be left out
-       whole there, and ``zirc bench heldout`` fails at a corner where it
-       compares no point (T1).
-     - medium
-     - The cell stays out of the library until an arc passes at every corner
-       (``todo:cell/sg13g2_nand3_1``).
-     - ``tests/test_bench.py::test_no_written_arc_fails``.
+     - ``sg13g2_nand3_1`` missed its decision sample on every arc at
+       ``typ_1p20V_m40C`` (A 1.08, B 1.05, C 2.13), so it would have been
+       left out whole there, and ``zirc bench heldout`` fails at a corner where
+       it compares no point (T1). The falling output from ``C`` ran 6 ps fast
+       at 18.6 ps into 1 fF, because ``net2`` was lumped into ``net3`` while in
+       ngspice it drains 5 to 8 ps later through ``XN1``
+       (``scripts/stack_waveforms.py``).
+     - high
+     - A series chain on the switching side keeps its inner net as a state of
+       its own, with its measured capacitance, level and injection. ``C`` fall
+       went from 2.06 to 1.06 at ``typ_1p20V_25C``, and every corner now keeps
+       at least one arc of the cell, so it is in the library.
+     - ``tests/test_stack_order.py``, ``heldout_sg13g2_nand3_1``, and the
+       inner-state tests in ``tests/test_model_fast.py`` and
+       ``tests/test_stack_terms.py``.

@@ -392,9 +392,9 @@ checked. Scaling both node capacitances by 0.78 with a fresh calibration moved
 the training figure to 0.99 and the decision figure to 1.38, so the two points
 pull against each other. We keep the capacitances as measured.
 
-The three cells stay out of the Liberty until the library issue, and their
-worst ratios on the decision sample at nine corners stand in
-``signoff/pending``.
+The three cells are in the Liberty at nine corners with every arc that passes
+its decision sample. Each arc left out stands in ``signoff/pending`` with its
+worst ratio on that sample.
 
 Accuracy
 --------

@@ -84,8 +84,9 @@ def test_passing_corner_is_written(build):
 
 
 # PARTIAL RUNS
-def test_cell_outside_the_library_is_said_first(build):
+def test_cell_outside_the_library_is_said_first(build, monkeypatch):
     _, events = build
+    monkeypatch.setattr(cli, "ACTIVE_CELLS", ("sg13g2_inv_2",))
     assert run("--corner", CORNER, "--cell", "sg13g2_nand3_1") == 0
     first = events.index(("characterize", (CORNER,), ("sg13g2_nand3_1",)))
     said = [text for kind, text in events[:first] if kind == "print"]

@@ -51,10 +51,10 @@ def _cells(names):
 
 
 # cells in the Liberty; the rest stand in signoff/pending
-ACTIVE_CELLS = ("sg13g2_inv_2", "sg13g2_nor2_2", "sg13g2_a21oi_1")
+ACTIVE_CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1")
 
-# characterised by make lib, the Liberty holding only the cells above
-CHARACTERISED_CELLS = (*ACTIVE_CELLS, "sg13g2_nand3_1")
+# characterised by make lib; a cell here and not above is kept out of the Liberty
+CHARACTERISED_CELLS = ACTIVE_CELLS
 
 
 def cmd_devices(args):
