@@ -12,6 +12,7 @@ class Arc:
     sides: tuple = ()                 # ((pin, 0 or 1), ...)
     sense: str = "negative_unate"
     stages: int = 1
+    chain: tuple = ()                 # nets from the pin's stage to the output, one per stage
 
     @property
     def name(self):
@@ -52,4 +53,4 @@ def instance_ports(arc):
 def arcs(cell):
     """Arcs of a cell from its switch-level analysis, one per input pin and sensitising side state."""
     kit.check_cell(cell)
-    return [Arc(cell, a.pin, a.output, tuple(a.side), a.sense, a.stages) for a in switch.arcs(cell)]
+    return [Arc(cell, a.pin, a.output, tuple(a.side), a.sense, a.stages, a.chain) for a in switch.arcs(cell)]

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from zirc.cells.equivalent import conducting, connected, rail_of, rail_side, reduce
-from zirc.cells.netlist import read_cell
+from zirc.cells import switch
+from zirc.cells.netlist import GROUND, SUPPLY, read_cell
 from zirc.cells.switch import CONDUCTS
 from zirc.model.inverter import Device, Stage
 
@@ -28,7 +29,8 @@ def _conductance(fits):
 
 
 def pin_device(cell, arc, kind):
-    gated = [d for d in cell.devices if d.kind == kind and d.gate == arc.pin]
+    group = switch.groups(cell).get(arc.output, ())
+    gated = [d for d in group if d.kind == kind and d.gate == arc.pin]
     if len(gated) != 1:
         raise StageError(f"{arc.name}: pin {arc.pin} drives {len(gated)} {kind}MOS devices, one is handled")
     return gated[0]
@@ -110,10 +112,54 @@ class StackNode:
     kind: str
 
 
+# CHAINS
+@dataclass(frozen=True)
+class Link:
+    """One stage of a chain, seen as a one-stage arc from its input net to its output net."""
+    cell: str
+    pin: str
+    output: str
+    sides: tuple     # ((net, 0 or 1), ...), every other net at its level after the edge
+    name: str
+    index: int
+    stages: int = 1
+
+
+def other_edge(edge):
+    return "rise" if edge == "fall" else "fall"
+
+
+def link_edge(arc, index, output_edge):
+    """Output edge of the stage at index; each stage inverts, so the edges alternate back from the output."""
+    return output_edge if (arc.stages - 1 - index) % 2 == 0 else other_edge(output_edge)
+
+
+def links(arc, output_edge):
+    """The stages of an arc's chain at one output edge, the pin's stage first."""
+    chain = tuple(arc.chain)
+    if arc.stages < 1 or len(chain) != arc.stages or not chain or chain[-1] != arc.output:
+        raise StageError(f"{arc.name}: chain {list(chain)} does not lead through {arc.stages} stages "
+                         f"to output {arc.output}")
+    cell = read_cell(arc.cell)
+    group_of = switch.groups(cell)
+    nets = (arc.pin, *chain)
+    for k, (net_in, net_out) in enumerate(zip(nets, nets[1:])):
+        if not any(d.gate == net_in for d in group_of.get(net_out, ())):
+            raise StageError(f"{arc.name}: no device of {cell.name} gated by {net_in} is channel-connected to "
+                             f"{net_out}, so stage {k} of chain {list(chain)} cannot be traced")
+    settled = switch.evaluate(cell, {**dict(arc.sides), arc.pin: int(arc.input_rises(output_edge))})
+    out = []
+    for k, (net_in, net_out) in enumerate(zip(nets, nets[1:])):
+        sides = tuple(sorted((net, value) for net, value in settled.items()
+                             if net not in (net_in, SUPPLY, GROUND) and value in (0, 1)))
+        out.append(Link(arc.cell, net_in, net_out, sides, f"{arc.name}/{net_out}", k))
+    return out
+
+
 def _one_stage(arc, output_edge):
     """The cell of a one-stage arc and the device kinds that switch and oppose at the output edge."""
     if arc.stages != 1:
-        raise StageError(f"{arc.name}: {arc.stages} stages; stage chains are not built yet")
+        raise StageError(f"{arc.name}: {arc.stages} stages; a chain is built one link at a time")
     switching = "n" if output_edge == "fall" else "p"
     return read_cell(arc.cell), switching, "p" if switching == "n" else "n"
 
