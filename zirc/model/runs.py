@@ -2,7 +2,7 @@ import numpy as np
 
 from zirc import kit
 from zirc.model.arcs import EDGES, instance_ports
-from zirc.model.stage import MOVES, stack_nodes
+from zirc.model.stage import MOVES, StageError, link_edge, links, stack_nodes
 from zirc.spice import deck
 from zirc.spice.pool import Job
 
@@ -386,3 +386,100 @@ def stack_terms(plans, levels, results):
     for plan, charge in zip(plans, charges):
         nodes[plan["net"]].update(name=plan["name"], swing=list(plan["swing"]), capacitance=charge["capacitance"])
     return {"c_m": coupling["c_m"], "coupling_charge": coupling["charge"], "nodes": nodes}
+
+
+# CHAIN STAGES
+def node_of(arc, net):
+    """Deck node of a net of the cell: the pin and output by their instance names, the rest brought out."""
+    return "in" if net == arc.pin else "out" if net == arc.output else f"n_{net}"
+
+
+def _stage_deck(arc, corner, link, sources, header=None):
+    header = header or kit_header(corner)[0]
+    nets = internal_nodes(arc.cell)
+    return deck.render("cell_stage.sp", cell=arc.cell, index=link.index, pin=arc.pin, net_in=link.pin,
+                       net_out=link.output, header=header, probe=probe_subckt(arc.cell, nets),
+                       sources="\n".join(sources), ports=instance_ports(arc),
+                       nodes=" ".join(f"n_{n}" for n in nets))
+
+
+def _pin_held(arc, link, level):
+    return [] if link.pin == arc.pin else [f"VPIN in 0 {level:.6g}"]
+
+
+def rises_into(arc, index, input_rises):
+    """Whether the input net of the stage at index rises with the arc's input."""
+    return input_rises if index % 2 == 0 else not input_rises
+
+
+def stage_vtc_job(arc, corner, index, header=None):
+    """Transfer curve of one stage, swept from its own input net with the pin held where that net settles high.
+
+    The model drives each stage with the previous stage's own waveform, so each
+    curve maps the stage's input net to its output net alone.
+    """
+    link = links(arc, "rise")[index]
+    level = corner.vdd if rises_into(arc, index, True) else 0.0
+    sources = [f"VIN {node_of(arc, link.pin)} 0 0", *_pin_held(arc, link, level)]
+    text = _stage_deck(arc, corner, link, sources, header)
+    point = {"params": {}, "analysis": f"dc vin 0 {corner.vdd:g} 1m", "measure": "zirc.model.runs:measure_stage_vtc",
+             "args": {"node": node_of(arc, link.output)}}
+    return Job(f"stage vtc {index} {arc.name} {corner.name}", text, [point])
+
+
+def measure_stage_vtc(ng, node):
+    return {"vin": ng.vector("v-sweep").tolist(), "vout": ng.vector(node.lower()).tolist()}
+
+
+def stage_coupling_job(arc, corner, index, input_rises, header=None):
+    """Coupling charge from one stage's input net into its output net held at mid rail, the pin at its final level."""
+    output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
+    link = links(arc, output_edge)[index]
+    rising = rises_into(arc, index, input_rises)
+    start, end = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    sources = [f"VIN {node_of(arc, link.pin)} 0 pwl(0 {start} {{t0}} {start} {{t0+tau}} {end})",
+               f"VHOLD {node_of(arc, link.output)} 0 {corner.vdd / 2:.6g}",
+               *_pin_held(arc, link, corner.vdd if input_rises else 0.0)]
+    text = _stage_deck(arc, corner, link, sources, header)
+    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
+             "measure": "zirc.model.runs:measure_stage_coupling",
+             "args": {"vdd": corner.vdd, "node": node_of(arc, link.pin)}}
+    return Job(f"stage coupling {index} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
+
+
+def measure_stage_coupling(ng, vdd, node):
+    charges = _integrate(ng, {"out": ("vhold",)}, ("vin", node.lower()), 0.0, vdd, "stage coupling")
+    return {"charge": charges["out"], "c_m": abs(charges["out"]) / vdd}
+
+
+def chain_jobs(arc, corner, input_rises, levels, header=None):
+    """Coupling of every stage and capacitance of every inner net of a chain arc at one input edge.
+
+    An inner net is driven over its swing with the pin at its final level and
+    the next stage's output held at mid rail, as when that stage's coupling
+    is measured, so the net's charge holds the next stage's gate-drain share once.
+    """
+    output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
+    chain = links(arc, output_edge)
+    for link in chain:
+        if stack_nodes(link, link_edge(arc, link.index, output_edge)):
+            raise StageError(f"{arc.name}: stage {link.index} ({link.pin} to {link.output}) has stack nodes, "
+                             "which are measured for one-stage arcs only")
+    missing = sorted({link.output for link in chain[:-1]} - set(levels))
+    if missing:
+        raise StackError(f"{arc.name}: no DC levels of inner nets {missing}")
+    jobs = [stage_coupling_job(arc, corner, link.index, input_rises, header) for link in chain]
+    vin = corner.vdd if input_rises else 0.0
+    for link, following in zip(chain, chain[1:]):
+        level = levels[link.output]
+        holds = {} if following.output == arc.output else {following.output: corner.vdd / 2}
+        jobs.append(node_job(arc, corner, link.output, {link.output}, None, (level["before"], level["after"]),
+                             vin, corner.vdd / 2, holds, header))
+    return jobs
+
+
+def chain_terms(arc, results):
+    """C_M of each stage and capacitance of each inner net, from the results of chain_jobs."""
+    couplings, nodes = results[:arc.stages], results[arc.stages:]
+    return {"c_m": [c["c_m"] for c in couplings], "coupling_charge": [c["charge"] for c in couplings],
+            "nets": list(arc.chain[:-1]), "capacitance": [n["capacitance"] for n in nodes]}
