@@ -29,6 +29,10 @@ def prepare():
     static_gates(none, none, none, none, none, none, none, none, 1.0, empty)
     integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, caps, starts, empty, empty, pair,
               pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
+    links = np.zeros((1, 8, 11))
+    integrate_chain(links, 1.0, np.zeros(1), np.zeros((0, 1)), np.zeros((1, 12)), np.zeros((1, 6)), empty, empty,
+                    np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]), np.array([0.9]), pair,
+                    1, 1, 1, 0.0, False)
 
 
 def device_vector(device, scale):
@@ -508,6 +512,185 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
                     if math.isnan(out[j, k]) and now[0] >= levels[k] and y[0] < levels[k]:
                         out[j, k] = _crossing(t, t_new, now[0], y[0], levels[k])
                         found += 1
+                before[:] = now
+                now[:] = y
+                t, h_prev, have_prev = t_new, h, True
+    return out
+
+
+# CHAINS
+@njit(cache=True)
+def _chain_rates(links, vdd, c_m, c_out, caps, curve_x, curve_offset, lengths, low, high, g0, slope0, y, past,
+                 weight, f):
+    """Rates of every stage of a chain into f, one block of SIZE states a stage.
+
+    Each stage's gate is the previous stage's output flipped into its own
+    coordinates, and the slope of that gate and the next stage's kick back come
+    from the BDF relation (y - past) / weight, so the Newton solve holds both
+    implicitly. With weight 0 the later stages see no slope and no kick.
+    """
+    count = links.shape[0]
+    for k in range(count):
+        base = k * SIZE
+        if k == 0:
+            raw, slope = g0, slope0
+        else:
+            raw = vdd - y[base - SIZE]
+            slope = -(y[base - SIZE] - past[base - SIZE]) / weight if weight > 0.0 else 0.0
+        n = lengths[k]
+        gate = _gate(vdd, raw, y[base], curve_x[k, :n], curve_offset[k, :n], low[k], high[k])
+        d = links[k]
+        _rates(d[0], d[1], d[2], d[3], d[4], d[5], d[6], d[7], vdd, c_m[k], c_out[k], caps[k], gate, slope,
+               y[base:base + SIZE], f[base:base + SIZE])
+        if k + 1 < count and weight > 0.0:
+            f[base] -= c_m[k + 1] * (y[base + SIZE] - past[base + SIZE]) / weight / c_out[k]
+
+
+@njit(cache=True)
+def integrate_chain(links, vdd, c_m, c_out, caps, starts, tau, t_end, curve_x, curve_offset, lengths, low, high,
+                    levels, ramp_steps, tail_steps, newton, move, inner):
+    """Falling crossings of each level by each stage's output per point, the stages integrated as one system.
+
+    links holds the eight device vectors of each stage, c_out the capacitance
+    of each stage's output per point, and caps and starts the stack nodes of
+    each stage, all in the stage's own coordinates. Steps and Newton follow
+    integrate. A point stops once the last output has crossed every level, or
+    with inner once every output has.
+    """
+    count = links.shape[0]
+    total = count * SIZE
+    out = np.full((tau.size, count, levels.size), np.nan)
+    active = np.zeros(total, np.int64)
+    local = np.zeros(SIZE, np.int64)
+    n = 0
+    for k in range(count):
+        d = links[k]
+        m = _active(d[1], d[2], d[3], d[4], d[6], d[7], local)
+        for p in range(m):
+            active[n] = k * SIZE + local[p]
+            n += 1
+    wanted = count * levels.size if inner else levels.size
+    moving = move > 0.0
+    y, now, before, past = np.zeros(total), np.zeros(total), np.zeros(total), np.zeros(total)
+    f, probe, step = np.zeros(total), np.zeros(total), np.zeros(total)
+    rate, rate_before = np.zeros(total), np.zeros(total)
+    jacobian, work = np.zeros((total, total)), np.zeros((total, total))
+
+    for j in range(tau.size):
+        for k in range(count):
+            now[k * SIZE] = vdd
+            now[k * SIZE + 1:(k + 1) * SIZE] = starts[k]
+        before[:] = now
+        t, h_prev, failed = 0.0, 0.0, False
+        found = np.zeros(count, np.int64)
+        _chain_rates(links, vdd, c_m, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0, vdd / tau[j],
+                     now, now, 0.0, rate)
+        rate_before[:] = rate
+
+        for phase in range(2):
+            done = found[count - 1] if not inner else found.sum()
+            if done == wanted or failed:
+                break
+            start = 0.0 if phase == 0 else tau[j]
+            stop = tau[j] if phase == 0 else t_end[j]
+            steps = ramp_steps if phase == 0 else tail_steps
+            fixed = (stop - start) / steps
+            slope = vdd / tau[j] if phase == 0 else 0.0
+            have_prev, i, last, retry = False, 0, False, 0
+            while not last and done < wanted:
+                # step
+                if not moving:
+                    i += 1
+                    h = fixed
+                    t_new = start + i * h
+                    last = i == steps
+                else:
+                    if retry == 0:
+                        i += 1
+                        fastest = 0.0
+                        for p in range(n):
+                            k = active[p]
+                            ahead = 2.0 * rate[k] - rate_before[k] if have_prev else rate[k]
+                            fastest = max(fastest, abs(rate[k]), abs(ahead))
+                        h = fixed
+                        if fastest * h > move:
+                            h = move / fastest
+                        if have_prev:
+                            h = min(h, GROWTH * h_prev)
+                    else:
+                        h *= 0.25
+                    if i > PHASE_STEPS or retry > RETRIES:
+                        failed = True
+                        break
+                    t_new = t + h
+                    last = t_new >= stop
+                    if last:
+                        t_new, h = stop, stop - t
+
+                # BDF2 on the step ratio, backward Euler at the start of a phase
+                if have_prev:
+                    ratio = h / h_prev
+                    weight = h * (1.0 + ratio) / (1.0 + 2.0 * ratio)
+                    for k in range(total):
+                        y[k] = now[k] + ratio * (now[k] - before[k])
+                        past[k] = ((1.0 + ratio) ** 2 * now[k] - ratio ** 2 * before[k]) / (1.0 + 2.0 * ratio)
+                else:
+                    weight = h
+                    y[:] = now
+                    past[:] = now
+
+                # Newton
+                g = min(vdd * t_new / tau[j], vdd)
+                settled, fresh, size = not moving, True, math.inf
+                for _ in range(newton):
+                    _chain_rates(links, vdd, c_m, c_out[j], caps, curve_x, curve_offset, lengths, low, high, g,
+                                 slope, y, past, weight, f)
+                    if fresh:
+                        for p in range(n):
+                            k = active[p]
+                            y[k] += PROBE
+                            _chain_rates(links, vdd, c_m, c_out[j], caps, curve_x, curve_offset, lengths, low, high,
+                                         g, slope, y, past, weight, probe)
+                            y[k] -= PROBE
+                            for q in range(n):
+                                m = active[q]
+                                jacobian[q, p] = (1.0 if q == p else 0.0) - weight * (probe[m] - f[m]) / PROBE
+                    for q in range(n):
+                        m = active[q]
+                        step[q] = y[m] - past[m] - weight * f[m]
+                        for p in range(n):
+                            work[q, p] = jacobian[q, p]
+                    _solve(work, step, n)
+                    largest = 0.0
+                    for q in range(n):
+                        y[active[q]] -= step[q]
+                        largest = max(largest, abs(step[q]))
+                    if moving:
+                        if not largest < vdd:
+                            break
+                        if largest <= SETTLED * vdd:
+                            settled = True
+                            break
+                        fresh = largest > CONTRACTION * size
+                        size = largest
+                if not settled:
+                    retry += 1
+                    last = False
+                    continue
+                retry = 0
+
+                for q in range(n):
+                    m = active[q]
+                    rate_before[m] = rate[m]
+                    rate[m] = (y[m] - past[m]) / weight
+
+                for k in range(count):
+                    node = k * SIZE
+                    for c in range(levels.size):
+                        if math.isnan(out[j, k, c]) and now[node] >= levels[c] and y[node] < levels[c]:
+                            out[j, k, c] = _crossing(t, t_new, now[node], y[node], levels[c])
+                            found[k] += 1
+                done = found[count - 1] if not inner else found.sum()
                 before[:] = now
                 now[:] = y
                 t, h_prev, have_prev = t_new, h, True

@@ -1,0 +1,181 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from zirc.model import kernel
+from zirc.model import inverter
+from zirc.model.inverter import EXTEND, SWITCHING, Stage, input_offsets
+from zirc.model.stage import StageError, build, link_edge, links
+
+
+class ChainError(StageError):
+    pass
+
+
+@dataclass
+class Chain:
+    """The stages of one chain arc and output edge, the pin's stage first, integrated as one system.
+
+    Every stage is in its own coordinates (gate rising, output falling). The
+    last stage carries the calibrated drive, C_P and short-circuit weight, and
+    the stages before it share one drive factor, lead. Each inner net is loaded
+    by its measured capacitance, which holds its own stage's junctions and
+    gate-drain share and the next stage's gate with that stage's output held.
+    """
+    stages: list
+    nets: list              # inner nets, one fewer than the stages
+    capacitance: list       # of each inner net over its swing, measured
+    lead: float = 1.0       # calibrated drive factor of the stages before the last
+
+    def __post_init__(self):
+        if len(self.stages) < 2:
+            raise ChainError(f"a chain has at least two stages, got {len(self.stages)}")
+        if not len(self.nets) == len(self.capacitance) == len(self.stages) - 1:
+            raise ChainError(f"{len(self.stages)} stages need {len(self.stages) - 1} inner nets and capacitances, "
+                             f"got {len(self.nets)} and {len(self.capacitance)}")
+        if not all(np.isfinite(c) and c > 0 for c in self.capacitance):
+            raise ChainError(f"inner net capacitances {list(self.capacitance)} must be positive")
+
+    # the calibrated parameters of the last stage
+    @property
+    def last(self):
+        return self.stages[-1]
+
+    @property
+    def vdd(self):
+        return self.last.vdd
+
+    @property
+    def drive(self):
+        return self.last.drive
+
+    @drive.setter
+    def drive(self, value):
+        self.last.drive = value
+
+    @property
+    def c_p(self):
+        return self.last.c_p
+
+    @c_p.setter
+    def c_p(self, value):
+        self.last.c_p = value
+
+    @property
+    def sc(self):
+        return self.last.sc
+
+    @sc.setter
+    def sc(self, value):
+        self.last.sc = value
+
+    @property
+    def c_m(self):
+        return self.stages[0].c_m
+
+    @property
+    def stacked(self):
+        return any(stage.stacked for stage in self.stages)
+
+    def as_dict(self):
+        return {"chain": [stage.as_dict() for stage in self.stages], "nets": list(self.nets),
+                "capacitance": [float(c) for c in self.capacitance], "lead": float(self.lead)}
+
+    @classmethod
+    def from_dict(cls, data):
+        missing = sorted({"chain", "nets", "capacitance", "lead"} - set(data))
+        if missing:
+            raise KeyError(f"chain record lacks {', '.join(missing)}; rerun `make lib`")
+        return cls([Stage.from_dict(stage) for stage in data["chain"]], list(data["nets"]),
+                   list(data["capacitance"]), data["lead"])
+
+    def settings(self, drive=None, sc=None, c_p=None, lead=None):
+        """Drive, short-circuit weight and C_P of every stage, the trial values in place of the calibrated ones."""
+        lead = float(self.lead if lead is None else lead)
+        out = [(lead, stage.sc, stage.c_p) for stage in self.stages[:-1]]
+        out.append((float(self.drive if drive is None else drive), float(self.sc if sc is None else sc),
+                    float(self.c_p if c_p is None else c_p)))
+        return out
+
+    def crossings(self, tau, load, drive=None, sc=None, c_p=None, lead=None, lower=0.2, upper=0.8, fine=False,
+                  inner=False):
+        """Per point and stage, the times of the output's 50%, upper and lower crossings (stage coordinates)."""
+        tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)),
+                                        np.atleast_1d(np.asarray(load, float)))
+        shape = tau.shape
+        tau, load = tau.ravel(), load.ravel()
+        vdd, count = self.vdd, len(self.stages)
+        settings = self.settings(drive, sc, c_p, lead)
+
+        # per stage devices, curves and charges
+        devices = np.zeros((count, 8, 11))
+        offsets = [input_offsets(stage, d, s) for stage, (d, s, _) in zip(self.stages, settings)]
+        width = max(o[0].size for o in offsets)
+        curve_x, curve_offset = np.zeros((count, width)), np.zeros((count, width))
+        lengths = np.zeros(count, np.int64)
+        low, high = np.zeros(count), np.zeros(count)
+        caps, starts, c_m = np.zeros((count, 12)), np.zeros((count, 6)), np.zeros(count)
+        fixed, charge, i_on = np.zeros(count), np.zeros(count), np.zeros(count)
+        for k, (stage, (d, s, c), (x, offset)) in enumerate(zip(self.stages, settings, offsets)):
+            devices[k] = np.array(stage.vectors(d, s))
+            lengths[k] = x.size
+            curve_x[k, :x.size], curve_offset[k, :x.size] = x, offset
+            curve_x[k, x.size:], curve_offset[k, x.size:] = x[-1], offset[-1]
+            low[k], high[k] = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) \
+                if stage.curve_g is not None else (1e-9, vdd - 1e-9)
+            caps[k], starts[k], c_m[k] = stage.charges(), stage.starts(), stage.c_m
+            charge[k] = float(stage.charges()[:6] @ stage.starts()) / vdd
+            i_on[k] = kernel.static_current(*devices[k][:SWITCHING], vdd, vdd + offset.max(), vdd / 2)
+            if k + 1 < count:
+                fixed[k] = self.capacitance[k] + c
+            else:
+                fixed[k] = c + stage.c_m + stage.c_int
+        c_out = np.tile(fixed, (tau.size, 1))
+        c_out[:, -1] += load
+        t_end = 1.25 * tau + 3.0 * vdd * ((c_out + charge) / i_on).sum(axis=1)
+
+        levels = np.array([0.5, upper, lower]) * vdd
+        result = np.full((tau.size, count, 3), np.nan)
+        unsettled = np.arange(tau.size)
+        steps = inverter.FINE if fine else inverter.COARSE
+        for _ in range(EXTEND):
+            found = kernel.integrate_chain(devices, vdd, c_m, c_out[unsettled], caps, starts, tau[unsettled],
+                                           t_end[unsettled], curve_x, curve_offset, lengths, low, high, levels,
+                                           steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd, inner)
+            wanted = found if inner else found[:, -1:, :]
+            done = np.isfinite(wanted).all(axis=(1, 2))
+            result[unsettled[done]] = found[done]
+            unsettled = unsettled[~done]
+            if unsettled.size == 0:
+                break
+            t_end[unsettled] *= 2
+        if unsettled.size:
+            raise RuntimeError(f"chain output did not settle at {unsettled.size} points")
+        return result.reshape(*shape, count, 3), tau.reshape(shape)
+
+    def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, lead=None):
+        """Delay, 20-80% time and full ramp duration of the chain's output, as inverter.evaluate gives a stage's."""
+        result, tau = self.crossings(tau, load, drive, sc, c_p, lead, lower, upper, fine)
+        last = result[..., -1, :]
+        delay = last[..., 0] - tau / 2
+        slew = last[..., 2] - last[..., 1]
+        return delay, slew, slew / (upper - lower)
+
+    def inner(self, tau, load, lower=0.2, upper=0.8, fine=False):
+        """Delay from the input's 50% and lower-to-upper time of every stage's output, stages in the last axis."""
+        result, tau = self.crossings(tau, load, lower=lower, upper=upper, fine=fine, inner=True)
+        return result[..., 0] - tau[..., None] / 2, result[..., 2] - result[..., 1]
+
+
+def build_chain(arc, output_edge, fits, vdd, terms, curves):
+    """Chain of one arc and output edge from its measured terms (chain_terms) and each stage's transfer curve."""
+    chain = links(arc, output_edge)
+    if len(curves) != len(chain) or len(terms["c_m"]) != len(chain):
+        raise ChainError(f"{arc.name}: {len(chain)} stages, but {len(curves)} transfer curves and "
+                         f"{len(terms['c_m'])} couplings")
+    if list(terms["nets"]) != [link.output for link in chain[:-1]]:
+        raise ChainError(f"{arc.name}: measured inner nets {terms['nets']} are not the chain's "
+                         f"{[link.output for link in chain[:-1]]}")
+    stages = [build(link, link_edge(arc, link.index, output_edge), fits, vdd, c_m, curve["vin"], curve["vout"])
+              for link, c_m, curve in zip(chain, terms["c_m"], curves)]
+    return Chain(stages, list(terms["nets"]), list(terms["capacitance"]))
