@@ -13,6 +13,7 @@ from zirc.liberty.header import shipped_index
 from zirc.model import integration, kernel, runs, sample
 from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import calibrate, ratio
+from zirc.model.chain import Chain, build_chain
 from zirc.model.inverter import Stage, evaluate
 from zirc.model.stage import build
 from zirc.spice.pool import run_jobs
@@ -124,6 +125,8 @@ def measure(corners, cells, workers, fits, progress=None):
 
     The DC levels of the internal nets are run first, because the node charge,
     injection and coupling decks hold or drive the nets from those levels.
+    A chain arc has a transfer curve and a coupling per stage and a capacitance
+    per inner net in place of the stack terms.
     """
     edges = [(corner, arc, rising) for corner in corners for cell in cells for arc in arcs(cell)
              for rising in (True, False)]
@@ -133,13 +136,21 @@ def measure(corners, cells, workers, fits, progress=None):
     for corner in corners:
         for cell in cells:
             for arc in arcs(cell):
-                jobs.append(runs.vtc_job(arc, corner))
-                keys.append((corner.name, arc.name, "vtc"))
+                if arc.stages == 1:
+                    jobs.append(runs.vtc_job(arc, corner))
+                    keys.append((corner.name, arc.name, "vtc"))
+                    continue
+                for index in range(arc.stages):
+                    jobs.append(runs.stage_vtc_job(arc, corner, index))
+                    keys.append((corner.name, arc.name, f"vtc_{index}"))
     for (corner, arc, rising), [level] in zip(edges, levels):
         edge = "rise" if rising else "fall"
         jobs.append(runs.charge_job(arc, corner, rising))
         keys.append((corner.name, arc.name, f"charge_{edge}"))
-        plan, stack = runs.stack_jobs(arc, corner, rising, level["nodes"])
+        if arc.stages == 1:
+            plan, stack = runs.stack_jobs(arc, corner, rising, level["nodes"])
+        else:
+            plan, stack = None, runs.chain_jobs(arc, corner, rising, level["nodes"])
         plans.append((corner, arc, edge, plan, level["nodes"], len(jobs), len(stack)))
         jobs.extend(stack)
         keys.extend([None] * len(stack))
@@ -147,9 +158,24 @@ def measure(corners, cells, workers, fits, progress=None):
 
     measured = {key: result[0] for key, result in zip(keys, results) if key}
     for corner, arc, edge, plan, level, first, count in plans:
-        terms = runs.stack_terms(plan, level, [r[0] for r in results[first:first + count]])
-        measured[(corner.name, arc.name, f"stack_{edge}")] = terms
+        found = [r[0] for r in results[first:first + count]]
+        if plan is None:
+            measured[(corner.name, arc.name, f"chain_{edge}")] = runs.chain_terms(arc, found)
+        else:
+            measured[(corner.name, arc.name, f"stack_{edge}")] = runs.stack_terms(plan, level, found)
     return measured
+
+
+def model_of(corner, arc, edge, fits, measured):
+    """Stage or chain of one arc and output edge from the measurements."""
+    input_edge = "rise" if arc.input_rises(edge) else "fall"
+    if arc.stages > 1:
+        curves = [measured[(corner.name, arc.name, f"vtc_{k}")] for k in range(arc.stages)]
+        terms = measured[(corner.name, arc.name, f"chain_{input_edge}")]
+        return build_chain(arc, edge, fits[corner.name], corner.vdd, terms, curves)
+    vtc = measured[(corner.name, arc.name, "vtc")]
+    terms = measured[(corner.name, arc.name, f"stack_{input_edge}")]
+    return build(arc, edge, fits[corner.name], corner.vdd, terms["c_m"], vtc["vin"], vtc["vout"], terms["nodes"])
 
 
 def stages(corners, cells, fits, measured):
@@ -157,13 +183,8 @@ def stages(corners, cells, fits, measured):
     for corner in corners:
         for cell in cells:
             for arc in arcs(cell):
-                vtc = measured[(corner.name, arc.name, "vtc")]
                 for edge in EDGES:
-                    input_edge = "rise" if arc.input_rises(edge) else "fall"
-                    terms = measured[(corner.name, arc.name, f"stack_{input_edge}")]
-                    stage = build(arc, edge, fits[corner.name], corner.vdd, terms["c_m"],
-                                  vtc["vin"], vtc["vout"], terms["nodes"])
-                    items.append(ArcEdge(corner, arc, edge, stage))
+                    items.append(ArcEdge(corner, arc, edge, model_of(corner, arc, edge, fits, measured)))
     return items
 
 
@@ -214,7 +235,7 @@ def save(corner, items, measured, cells):
                        for edge in ("rise", "fall")}
             record["pins"].setdefault(arc.pin, charges)
             entry = {"pin": arc.pin, "output": arc.output, "sides": [list(s) for s in arc.sides],
-                     "sense": arc.sense, "edges": {}}
+                     "sense": arc.sense, "chain": list(arc.chain), "edges": {}}
             for item in items:
                 if item.arc == arc:
                     entry["edges"][item.edge] = {"stage": item.stage.as_dict(), "calibration": item.calibration,
@@ -239,5 +260,9 @@ def load(corner_name, cell):
     record = json.loads(path.read_text())
     for entry in record["arcs"].values():
         for edge in entry["edges"].values():
-            edge["stage"] = Stage.from_dict(edge["stage"])
+            edge["stage"] = model_from_dict(edge["stage"])
     return record
+
+
+def model_from_dict(data):
+    return Chain.from_dict(data) if "chain" in data else Stage.from_dict(data)
