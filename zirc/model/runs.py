@@ -394,13 +394,13 @@ def node_of(arc, net):
     return "in" if net == arc.pin else "out" if net == arc.output else f"n_{net}"
 
 
-def _stage_deck(arc, corner, link, sources, header=None):
+def _stage_deck(arc, corner, link, sources, header=None, extra=""):
     header = header or kit_header(corner)[0]
     nets = internal_nodes(arc.cell)
     return deck.render("cell_stage.sp", cell=arc.cell, index=link.index, pin=arc.pin, net_in=link.pin,
                        net_out=link.output, header=header, probe=probe_subckt(arc.cell, nets),
                        sources="\n".join(sources), ports=instance_ports(arc),
-                       nodes=" ".join(f"n_{n}" for n in nets))
+                       nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
 
 
 def _pin_held(arc, link, level):
@@ -431,7 +431,7 @@ def measure_stage_vtc(ng, node):
     return {"vin": ng.vector("v-sweep").tolist(), "vout": ng.vector(node.lower()).tolist()}
 
 
-def stage_coupling_job(arc, corner, index, input_rises, header=None):
+def stage_coupling_job(arc, corner, index, input_rises, header=None, extra=""):
     """Coupling charge from one stage's input net into its output net held at mid rail, the pin at its final level."""
     output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
     link = links(arc, output_edge)[index]
@@ -440,7 +440,7 @@ def stage_coupling_job(arc, corner, index, input_rises, header=None):
     sources = [f"VIN {node_of(arc, link.pin)} 0 pwl(0 {start} {{t0}} {start} {{t0+tau}} {end})",
                f"VHOLD {node_of(arc, link.output)} 0 {corner.vdd / 2:.6g}",
                *_pin_held(arc, link, corner.vdd if input_rises else 0.0)]
-    text = _stage_deck(arc, corner, link, sources, header)
+    text = _stage_deck(arc, corner, link, sources, header, extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
              "measure": "zirc.model.runs:measure_stage_coupling",
              "args": {"vdd": corner.vdd, "node": node_of(arc, link.pin)}}

@@ -6,4 +6,5 @@ VDD vdd 0 {{vdd}}
 VSS vss 0 0
 {sources}
 XDUT {ports} {nodes} zirc_probe
+{extra}
 .end

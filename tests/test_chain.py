@@ -1,0 +1,253 @@
+import numpy as np
+import pytest
+
+from zirc import kit
+from zirc.devices import fit
+from zirc.model import characterize, integration, inverter, runs, trace
+from zirc.model.arcs import Arc, arcs
+from zirc.model.chain import Chain, ChainError
+from zirc.model.inverter import Device, Stage, evaluate, static_drive
+from zirc.model.stage import StageError, devices, link_edge, links
+from zirc.spice.pool import run_jobs
+
+CORNER = "typ_1p20V_25C"
+BUFFER = "sg13g2_buf_8"
+MUX = "sg13g2_mux2_1"
+PS, FF = 1e-12, 1e-15
+
+
+def arc_of(cell, name=None):
+    found = arcs(cell)
+    return found[0] if name is None else next(a for a in found if a.name == f"{cell}/{name}")
+
+
+def crossing(time, wave, level, rising):
+    above = wave >= level
+    hits = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    assert hits.size, f"no crossing of {level} V"
+    i = hits[0]
+    return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+
+
+# CHAINS AND LINKS
+def test_buffer_chain():
+    [arc] = arcs(BUFFER)
+    assert (arc.pin, arc.chain, arc.stages, arc.sense) == ("A", ("net1", "X"), 2, "positive_unate")
+
+
+def test_mux_chains():
+    found = {a.name.split("/")[1]: (a.chain, a.sense) for a in arcs(MUX)}
+    three = ("Sb", "net6", "X")
+    assert found["S_A01_A10"] == (three, "negative_unate")
+    others = {name: value for name, value in found.items() if name != "S_A01_A10"}
+    assert len(others) == 5
+    assert all(value == (("net6", "X"), "positive_unate") for value in others.values())
+
+
+@pytest.mark.parametrize("edge, kinds", [("rise", ("fall", "rise")), ("fall", ("rise", "fall"))])
+def test_buffer_links_alternate(edge, kinds):
+    arc = arc_of(BUFFER)
+    chain = links(arc, edge)
+    assert [(link.pin, link.output) for link in chain] == [("A", "net1"), ("net1", "X")]
+    assert tuple(link_edge(arc, link.index, edge) for link in chain) == kinds
+
+
+def test_select_links_alternate():
+    arc = arc_of(MUX, "S_A01_A10")
+    chain = links(arc, "fall")
+    assert [(link.pin, link.output) for link in chain] == [("S", "Sb"), ("Sb", "net6"), ("net6", "X")]
+    assert [link_edge(arc, link.index, "fall") for link in chain] == ["fall", "rise", "fall"]
+
+
+def test_link_devices_are_their_stage():
+    fits = fit.load(CORNER)
+    arc = arc_of(BUFFER)
+    first, last = (devices(link, link_edge(arc, link.index, "rise"), fits) for link in links(arc, "rise"))
+    # A rising: XN0 pulls net1 down against XP0, then XP1 pulls X up against XN1
+    assert (first[0][0].ng, first[1][0].ng) == (3, 3)
+    assert (last[0][0].ng, last[1][0].ng) == (8, 8)
+    assert first[0][0].params.vt0 == last[1][0].params.vt0 != last[0][0].params.vt0
+
+
+def test_chain_through_a_net_that_is_not_driven_fails():
+    arc = Arc(BUFFER, "A", "X", sense="positive_unate", stages=2, chain=("net9", "X"))
+    with pytest.raises(StageError, match="stage 0 of chain .* cannot be traced"):
+        links(arc, "rise")
+
+
+def test_chain_from_a_pin_with_no_path_fails():
+    arc = Arc(BUFFER, "B", "X", sense="positive_unate", stages=2, chain=("net1", "X"))
+    with pytest.raises(StageError, match="no device of sg13g2_buf_8 gated by B"):
+        links(arc, "rise")
+
+
+@pytest.mark.parametrize("stages, chain", [(2, ("X",)), (2, ("net1", "net2", "X")), (2, ("X", "net1")), (0, ())])
+def test_chain_of_wrong_length_or_end_fails(stages, chain):
+    arc = Arc(BUFFER, "A", "X", sense="positive_unate", stages=stages, chain=chain)
+    with pytest.raises(StageError, match="does not lead through"):
+        links(arc, "rise")
+
+
+def test_stacked_stage_in_a_chain_is_refused():
+    arc = arc_of(MUX, "A0_A10_S0")
+    levels = {n: {"before": 0.0, "after": 1.2} for n in runs.internal_nodes(MUX)}
+    with pytest.raises(StageError, match="stage 0 \\(A0 to net6\\) has stack nodes"):
+        runs.chain_jobs(arc, kit.corner(CORNER), True, levels)
+
+
+# MEASURED TERMS
+def test_stage_coupling_against_added_capacitor(tmp_path):
+    arc, corner = arc_of(BUFFER), kit.corner(CORNER)
+    jobs = [runs.stage_coupling_job(arc, corner, 1, True), runs.stage_coupling_job(arc, corner, 1, True,
+                                                                                   extra="CADD n_net1 out 2f")]
+    bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
+    assert 0.9 < (added["c_m"] - bare["c_m"]) / (2 * FF) < 1.1
+
+
+def test_inner_net_capacitance_against_added_capacitor(tmp_path):
+    arc, corner = arc_of(BUFFER), kit.corner(CORNER)
+    [[levels]] = run_jobs([runs.levels_job(arc, corner, True)], 1, cache_path=tmp_path / "runs.sqlite")
+    level = levels["nodes"]["net1"]
+    jobs = [runs.node_job(arc, corner, "net1", {"net1"}, None, (level["before"], level["after"]), corner.vdd,
+                          corner.vdd / 2, {}, extra=extra) for extra in ("", "CADD n_net1 0 5f")]
+    bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
+    assert 0.9 < (added["capacitance"] - bare["capacitance"]) / (5 * FF) < 1.1
+    assert bare["capacitance"] > 10 * FF
+
+
+# SYNTHETIC CHAIN
+def inverter_stage(fits, c_m, n_fingers, vdd):
+    stage = Stage(Device(fits["nmos"], 0.74e-6, n_fingers), Device(fits["pmos"], 1.12e-6, n_fingers), vdd, c_m)
+    # its own static curve stands in for a measured one
+    stage.curve_x = np.linspace(0.05, 0.95, 19) * vdd
+    stage.curve_g = static_drive(stage, stage.curve_x)
+    return stage
+
+
+def synthetic(next_c_m, capacitance=20 * FF):
+    fits = fit.load(CORNER)
+    vdd = kit.corner(CORNER).vdd
+    return Chain([inverter_stage(fits, 2 * FF, 3, vdd), inverter_stage(fits, next_c_m, 8, vdd)], ["net1"],
+                 [capacitance])
+
+
+def test_kick_back_slows_the_inner_net():
+    # the inner net's own capacitance is held, so only the kick of the next stage's C_M changes
+    slews = [synthetic(c_m * FF).inner(18.6 * PS / 0.6, 1 * FF)[1][0, 0] for c_m in (0.0, 2.0, 4.0, 8.0)]
+    assert all(b > a for a, b in zip(slews, slews[1:])), slews
+    low, high = (synthetic(c_m * FF).inner(18.6 * PS / 0.6, 1 * FF)[1][0, 0] for c_m in (8.0, 2.0))
+    assert low > high
+
+
+def test_heavier_inner_net_is_slower():
+    light, heavy = (synthetic(4 * FF, c).inner(18.6 * PS / 0.6, 1 * FF)[0][0, 0] for c in (15 * FF, 25 * FF))
+    assert heavy > light
+
+
+def test_evaluate_dispatches_to_the_chain():
+    chain = synthetic(4 * FF)
+    tau, load = np.array([31 * PS, 300 * PS]), np.array([1 * FF, 100 * FF])
+    for got, want in zip(evaluate(chain, tau, load), chain.evaluate(tau, load)):
+        assert np.array_equal(got, want)
+    delay, slew, full = evaluate(chain, tau, load)
+    assert np.all(delay > 0) and np.all(slew > 0) and np.allclose(full, slew / 0.6)
+
+
+def test_lead_moves_only_the_stages_before_the_last():
+    chain = synthetic(4 * FF)
+    slow = chain.inner(31 * PS, 1 * FF)[0][0]
+    chain.lead = 1.5
+    fast = chain.inner(31 * PS, 1 * FF)[0][0]
+    assert fast[0] < slow[0] and fast[1] < slow[1]
+    assert chain.stages[0].drive == 1.0 and chain.settings()[0][0] == 1.5
+
+
+# RECORDS
+def test_chain_record_round_trip():
+    chain = synthetic(4 * FF)
+    chain.lead, chain.drive, chain.c_p, chain.sc = 1.2, 0.9, 2 * FF, 0.5
+    back = Chain.from_dict(chain.as_dict())
+    assert back.lead == 1.2 and back.drive == 0.9 and back.stages[0].drive == 1.0
+    assert characterize.model_from_dict(chain.as_dict()).nets == ["net1"]
+    tau, load = np.array([31 * PS]), np.array([10 * FF])
+    assert np.array_equal(back.evaluate(tau, load)[0], chain.evaluate(tau, load)[0])
+
+
+@pytest.mark.parametrize("key", ["chain", "nets", "capacitance", "lead"])
+def test_chain_record_missing_a_key_fails(key):
+    data = synthetic(4 * FF).as_dict()
+    del data[key]
+    with pytest.raises(KeyError, match=f"lacks {key}"):
+        Chain.from_dict(data)
+
+
+def test_chain_record_with_a_garbled_stage_fails():
+    data = synthetic(4 * FF).as_dict()
+    del data["chain"][1]["c_m"]
+    with pytest.raises(KeyError, match="stage record lacks c_m"):
+        Chain.from_dict(data)
+
+
+@pytest.mark.parametrize("capacitance, fails", [(0.0, True), (-1 * FF, True), (float("nan"), True),
+                                                (1e-20, False)])
+def test_inner_capacitance_must_be_positive(capacitance, fails):
+    if fails:
+        with pytest.raises(ChainError, match="must be positive"):
+            synthetic(4 * FF, capacitance)
+    else:
+        synthetic(4 * FF, capacitance)
+
+
+def test_chain_needs_one_net_fewer_than_stages():
+    chain = synthetic(4 * FF)
+    with pytest.raises(ChainError, match="need 1 inner nets"):
+        Chain(chain.stages, ["net1", "net2"], [20 * FF, 20 * FF])
+    with pytest.raises(ChainError, match="at least two stages"):
+        Chain(chain.stages[:1], [], [])
+
+
+# INTEGRATION CHECK
+def test_integration_check_covers_chains():
+    chain = synthetic(4 * FF)
+    points = [(18.6 * PS, 1 * FF), (2507.4 * PS, 2400 * FF), (329.4 * PS, 187 * FF)]
+    assert 0.0 <= integration.check("synthetic", chain, points) < integration.LIMIT
+
+
+def test_integration_check_catches_a_coarse_chain(monkeypatch):
+    monkeypatch.setattr(inverter, "COARSE", inverter.Integration(3, 3, 1, 0.3))
+    with pytest.raises(integration.IntegrationError, match="synthetic"):
+        integration.check("synthetic", synthetic(4 * FF), [(18.6 * PS, 1 * FF), (640.8 * PS, 10 * FF)])
+
+
+# AGAINST NGSPICE
+@pytest.fixture(scope="module")
+def buffer_model(tmp_path_factory):
+    """sg13g2_buf_8 characterised at the typical corner into a scratch model folder."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterize, "MODEL_DIR", tmp_path_factory.mktemp("model"))
+        items, misses = characterize.characterize([kit.corner(CORNER)], [BUFFER], workers=2)
+    assert not misses
+    return {item.edge: item for item in items}
+
+
+def test_buffer_calibrates_four_parameters(buffer_model):
+    for item in buffer_model.values():
+        assert isinstance(item.stage, Chain)
+        assert {"drive", "c_p", "sc", "lead"} <= set(item.calibration)
+        assert item.stage.stages[0].c_p == 0.0 and item.stage.stages[0].sc == 1.0
+
+
+@pytest.mark.parametrize("load", [1 * FF, 187 * FF])
+def test_inner_net_against_ngspice(buffer_model, load):
+    # A rising at 18.6 ps, so net1 falls and X rises
+    corner, slew, edge = kit.corner(CORNER), 18.6 * PS, "rise"
+    tau = slew / 0.6
+    arc = arc_of(BUFFER)
+    [[waves]] = run_jobs([trace.spice_job(arc, corner, edge, slew, load, step=0.05 * PS, stop=400 * PS)], 1)
+    time, net1 = np.asarray(waves["time"]), np.asarray(waves["net1"])
+    vdd = corner.vdd
+    spice_delay = crossing(time, net1, 0.5 * vdd, False) - tau / 2
+    spice_slew = crossing(time, net1, 0.2 * vdd, False) - crossing(time, net1, 0.8 * vdd, False)
+    delay, slew_model = (v[0, 0] for v in buffer_model[edge].stage.inner(tau, load))
+    for model, spice in ((delay, spice_delay), (slew_model, spice_slew)):
+        assert abs(model - spice) <= max(0.05 * abs(spice), 2 * PS), (model / PS, spice / PS)
