@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1")
+CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_buf_8")
 NS, PF = 1e-9, 1e-12
 SINGLE_REPEATS = 5
 COLUMNS = ("batch_ms", "first_ms", "single_ms", "calibration_s", "tables_s", "compare_s", "total_s")
@@ -72,13 +72,16 @@ def measure(corner_name, model_dir):
 
     rows, warm = [], set()
     for cell in CELLS:
+        if not characterize.path_of(corner_name, cell).is_file():
+            continue
         record = characterize.load(corner_name, cell)
         for arc_name, entry in record["arcs"].items():
             for edge, data in entry["edges"].items():
                 # one untimed pass per kernel compiles it
-                if data["stage"].stacked not in warm:
+                kind = (type(data["stage"]).__name__, data["stage"].stacked)
+                if kind not in warm:
                     row(cell, arc_name, edge, data)
-                    warm.add(data["stage"].stacked)
+                    warm.add(kind)
                 rows.append(row(cell, arc_name, edge, data))
     return rows
 
