@@ -396,6 +396,39 @@ The three cells are in the Liberty at nine corners with every arc that passes
 its decision sample. Each arc left out stands in ``signoff/pending`` with its
 worst ratio on that sample.
 
+Chains
+------
+
+An arc of more than one stage (``sg13g2_buf_8``, ``sg13g2_mux2_1``) is split
+into one-stage links along its chain from the switch-level analysis
+(``stage.links``). Each link runs from its own input net to its own output net
+with every other net at its settled level, and its output edge alternates back
+from the arc's output. Each link has its own devices, its transfer curve swept
+from its own input net, and its own ``C_M`` (deck ``cell_stage.sp``). Each
+inner net has a capacitance measured with the next stage's output held at mid
+rail, so the next stage's ``C_M`` is not counted in it.
+
+The links are integrated as one system (``kernel.integrate_chain``). Every
+link keeps the single-stage coordinates, so the gate of link ``k + 1`` is
+``VDD - y_k`` in its own coordinates whichever way the inner net moves. The
+inner net's balance carries ``-C_M,k+1 * d y_k+1 / dt``, so it is kicked back
+by the stage that it drives. The calibration fits the last link's three
+parameters and one drive factor on the links before it (``lead``). With
+``lead`` fixed at 1 the decision ratios of ``sg13g2_buf_8`` at
+``typ_1p20V_25C`` were 1.95 and 1.43, and with one drive shared by both links
+1.46 and 1.04.
+
+``sg13g2_buf_8`` is characterised by ``zirc lib --cell sg13g2_buf_8`` and is
+not in the Liberty. ``lead`` runs from 1.03 to 1.88 over the nine corners
+(run of 2026-12-20), and it moves ``net1`` off ngspice. At 18.6 ps into 1 fF
+the model gives ``net1`` a delay of 20.6 ps against 27.4 ps and a 20% to 80%
+time of 15.0 ps against 32.3 ps, where the same model with every factor at 1
+gives 26.8 ps and 35.0 ps. That model misses the output slew at slow inputs
+into light loads (93.9 ps against 78.9 ps at 2507 ps into 1 fF), and ``lead``
+absorbs that error. The cause is not found yet (``todo:cell/sg13g2_buf_8``).
+The links of ``sg13g2_mux2_1`` are traced and extracted, but the stack terms of
+a stacked link inside a chain are not measured yet.
+
 Accuracy
 --------
 

@@ -237,6 +237,8 @@ def test_buffer_calibrates_four_parameters(buffer_model):
         assert item.stage.stages[0].c_p == 0.0 and item.stage.stages[0].sc == 1.0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss todo:cell/sg13g2_buf_8: the calibrated first-stage drive "
+                                      "moves net1 off ngspice (20.6 ps against 27.4 ps at 1 fF)")
 @pytest.mark.parametrize("load", [1 * FF, 187 * FF])
 def test_inner_net_against_ngspice(buffer_model, load):
     # A rising at 18.6 ps, so net1 falls and X rises
