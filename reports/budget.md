@@ -76,10 +76,12 @@ Before the change the input offsets were solved by nested bisection in every cal
 | 8 | warm | 93 s | 31 s | 3 min 38 s |
 | 2 (`taskset -c 0,1`) | empty | 136 s | 34 s | 4 min 47 s |
 | 2 (`taskset -c 0,1`) | empty | 95 s | 24 s | 4 min 12 s |
+| 2 (`taskset -c 0,1`) | empty | 522 s | 27 s | 12 min 25 s |
+| 2 (`taskset -c 0,1`) | empty | 721 s | 24 s | 16 min 37 s |
 
-The first two rows are of the first landing on 2026-12-20. The third is of commit 17c60e4 of the review repairs, the same day, with `zirc playback` as its own step of `make check` and 243 tests. The fourth is of commit 7ef55c0, with the coarse integration and the stack terms, and 288 tests.
+The first two rows are of the first landing on 2026-12-20. The third is of commit 17c60e4 of the review repairs, the same day, with `zirc playback` as its own step of `make check` and 243 tests. The fourth is of commit 7ef55c0, with the coarse integration and the stack terms, and 288 tests. The fifth is of commit 5ba15b4, with `sg13g2_nor2_2` and `sg13g2_a21oi_1` in the library, and the sixth of commit 53ac68e, with `sg13g2_nand3_1` in it too (four cells at nine corners, 300 tests). The stacked cells cost most of `zirc lib` there, in their ngspice runs (measurements, training and decision transients) from an empty cache, where the model work is below a second an arc-edge. Signoff took about 6 minutes of the last run, its `arcs`, `logic` and held-out benches of four cells at nine corners and two planted faults.
 
-The whole run includes making the venv, the nine-corner characterisation of `sg13g2_inv_2` from an empty run cache, the tests and `signoff run signoff/zirc.toml` with its held-out bench at nine corners and the Miller fault. The 2-core run is far inside the 40 minutes that we plan for, so the held-out sample and the training set keep their planned sizes.
+The whole run includes making the venv, the nine-corner characterisation of the cells of `make lib` from an empty run cache, the tests and `signoff run signoff/zirc.toml` with its held-out bench at nine corners and the Miller fault. The 2-core runs are inside the 40 minutes that we plan for, so the samples and the training set keep their planned sizes.
 
 ## Stacked cells
 
