@@ -13,7 +13,7 @@ not built yet, the row says so and the rule stands in ``signoff/pending``.
 - T1 to T10 come from the review of the first landing, which ran deliberate
   one-line changes on a copy of the code to see which tests catch them. The
   architecture note holds none of them. T10 was found while T7 was being
-  repaired, and T11 to T13 when the stacked cells joined the library. The
+  repaired, T11 to T13 when the stacked cells joined the library, and T14 when the chain model was merged. The
   review gave no severity, so the T rows carry our own.
 
 Figures in the R rows are those of the design review of the architecture, from
@@ -388,3 +388,11 @@ the repair. T4 and T10 name their own runs.
      - ``tests/test_stack_order.py``, ``heldout_sg13g2_nand3_1``, and the
        inner-state tests in ``tests/test_model_fast.py`` and
        ``tests/test_stack_terms.py``.
+   * - T14
+     - The ``miller_dropped`` patch stopped applying twice when
+       ``characterize`` changed around its line, and only signoff's
+       ``faults`` check, minutes into ``make check``, said so.
+     - low
+     - Every patch in ``tests/faults`` is dry-run against the tree, and its
+       first line must say that it is a deliberate test bug.
+     - ``tests/test_faults.py``.
