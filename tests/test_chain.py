@@ -104,6 +104,21 @@ def test_stage_coupling_against_added_capacitor(tmp_path):
     assert 0.9 < (added["c_m"] - bare["c_m"]) / (2 * FF) < 1.1
 
 
+def test_kick_against_added_capacitor(tmp_path):
+    arc, corner = arc_of(BUFFER), kit.corner(CORNER)
+    jobs = [runs.kick_job(arc, corner, 0, True), runs.kick_job(arc, corner, 0, True, extra="CADD n_net1 out 2f")]
+    bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
+    assert 0.9 < (added["kick"] - bare["kick"]) / (2 * FF) < 1.1
+
+
+def test_kick_is_not_the_next_stage_coupling(tmp_path):
+    # X moving shifts less charge onto net1 than net1 moving shifts onto X
+    arc, corner = arc_of(BUFFER), kit.corner(CORNER)
+    jobs = [runs.kick_job(arc, corner, 0, True), runs.stage_coupling_job(arc, corner, 1, True)]
+    kick, coupling = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
+    assert kick["kick"] < 0.9 * coupling["c_m"]
+
+
 def test_inner_net_capacitance_against_added_capacitor(tmp_path):
     arc, corner = arc_of(BUFFER), kit.corner(CORNER)
     [[levels]] = run_jobs([runs.levels_job(arc, corner, True)], 1, cache_path=tmp_path / "runs.sqlite")
@@ -124,19 +139,28 @@ def inverter_stage(fits, c_m, n_fingers, vdd):
     return stage
 
 
-def synthetic(next_c_m, capacitance=20 * FF):
+def synthetic(next_c_m, capacitance=20 * FF, kick=None):
     fits = fit.load(CORNER)
     vdd = kit.corner(CORNER).vdd
     return Chain([inverter_stage(fits, 2 * FF, 3, vdd), inverter_stage(fits, next_c_m, 8, vdd)], ["net1"],
-                 [capacitance])
+                 [capacitance], [0.8 * next_c_m if kick is None else kick])   # near the buffer's own ratio
 
 
 def test_kick_back_slows_the_inner_net():
-    # the inner net's own capacitance is held, so only the kick of the next stage's C_M changes
-    slews = [synthetic(c_m * FF).inner(18.6 * PS / 0.6, 1 * FF)[1][0, 0] for c_m in (0.0, 2.0, 4.0, 8.0)]
+    # the inner net's own capacitance and the next stage's C_M are held, so only the kick changes
+    slews = [synthetic(4 * FF, kick=kick * FF).inner(18.6 * PS / 0.6, 1 * FF)[1][0, 0]
+             for kick in (0.0, 2.0, 4.0, 8.0)]
     assert all(b > a for a, b in zip(slews, slews[1:])), slews
-    low, high = (synthetic(c_m * FF).inner(18.6 * PS / 0.6, 1 * FF)[1][0, 0] for c_m in (8.0, 2.0))
-    assert low > high
+
+
+def test_inner_net_without_kick_ignores_the_next_stage():
+    def net1(kick, drive):
+        chain = synthetic(4 * FF, kick=kick)
+        chain.drive = drive
+        return chain.inner(18.6 * PS / 0.6, 1 * FF)[0][0, 0]
+
+    assert net1(0.0, 0.5) == pytest.approx(net1(0.0, 2.0), rel=1e-9, abs=0)
+    assert net1(4 * FF, 0.5) != pytest.approx(net1(4 * FF, 2.0), rel=1e-3, abs=0)
 
 
 def test_heavier_inner_net_is_slower():
@@ -173,7 +197,7 @@ def test_chain_record_round_trip():
     assert np.array_equal(back.evaluate(tau, load)[0], chain.evaluate(tau, load)[0])
 
 
-@pytest.mark.parametrize("key", ["chain", "nets", "capacitance", "lead"])
+@pytest.mark.parametrize("key", ["chain", "nets", "capacitance", "kick", "lead"])
 def test_chain_record_missing_a_key_fails(key):
     data = synthetic(4 * FF).as_dict()
     del data[key]
@@ -198,12 +222,23 @@ def test_inner_capacitance_must_be_positive(capacitance, fails):
         synthetic(4 * FF, capacitance)
 
 
+@pytest.mark.parametrize("kick, fails", [(-1 * FF, True), (float("nan"), True), (0.0, False)])
+def test_kick_must_not_be_negative(kick, fails):
+    if fails:
+        with pytest.raises(ChainError, match="must be finite and not negative"):
+            synthetic(4 * FF, kick=kick)
+    else:
+        synthetic(4 * FF, kick=kick)
+
+
 def test_chain_needs_one_net_fewer_than_stages():
     chain = synthetic(4 * FF)
     with pytest.raises(ChainError, match="need 1 inner nets"):
-        Chain(chain.stages, ["net1", "net2"], [20 * FF, 20 * FF])
+        Chain(chain.stages, ["net1", "net2"], [20 * FF, 20 * FF], [3 * FF, 3 * FF])
+    with pytest.raises(ChainError, match="need 1 inner nets"):
+        Chain(chain.stages, ["net1"], [20 * FF], [])
     with pytest.raises(ChainError, match="at least two stages"):
-        Chain(chain.stages[:1], [], [])
+        Chain(chain.stages[:1], [], [], [])
 
 
 # INTEGRATION CHECK
@@ -238,7 +273,7 @@ def test_buffer_calibrates_four_parameters(buffer_model):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss todo:cell/sg13g2_buf_8: the calibrated first-stage drive "
-                                      "moves net1 off ngspice (20.6 ps against 27.4 ps at 1 fF)")
+                                      "moves net1 off ngspice (24.4 ps against 27.4 ps at 1 fF)")
 @pytest.mark.parametrize("load", [1 * FF, 187 * FF])
 def test_inner_net_against_ngspice(buffer_model, load):
     # A rising at 18.6 ps, so net1 falls and X rises

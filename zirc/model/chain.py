@@ -21,20 +21,25 @@ class Chain:
     the stages before it share one drive factor, lead. Each inner net is loaded
     by its measured capacitance, which holds its own stage's junctions and
     gate-drain share and the next stage's gate with that stage's output held.
+    The next stage's output kicks the inner net back through kick, measured
+    apart from that stage's C_M because the device charges are not reciprocal.
     """
     stages: list
     nets: list              # inner nets, one fewer than the stages
     capacitance: list       # of each inner net over its swing, measured
+    kick: list              # charge per volt into each inner net from the next stage's output, measured
     lead: float = 1.0       # calibrated drive factor of the stages before the last
 
     def __post_init__(self):
         if len(self.stages) < 2:
             raise ChainError(f"a chain has at least two stages, got {len(self.stages)}")
-        if not len(self.nets) == len(self.capacitance) == len(self.stages) - 1:
-            raise ChainError(f"{len(self.stages)} stages need {len(self.stages) - 1} inner nets and capacitances, "
-                             f"got {len(self.nets)} and {len(self.capacitance)}")
+        if not len(self.nets) == len(self.capacitance) == len(self.kick) == len(self.stages) - 1:
+            raise ChainError(f"{len(self.stages)} stages need {len(self.stages) - 1} inner nets, capacitances "
+                             f"and kicks, got {len(self.nets)}, {len(self.capacitance)} and {len(self.kick)}")
         if not all(np.isfinite(c) and c > 0 for c in self.capacitance):
             raise ChainError(f"inner net capacitances {list(self.capacitance)} must be positive")
+        if not all(np.isfinite(c) and c >= 0 for c in self.kick):
+            raise ChainError(f"inner net kicks {list(self.kick)} must be finite and not negative")
 
     # the calibrated parameters of the last stage
     @property
@@ -79,15 +84,16 @@ class Chain:
 
     def as_dict(self):
         return {"chain": [stage.as_dict() for stage in self.stages], "nets": list(self.nets),
-                "capacitance": [float(c) for c in self.capacitance], "lead": float(self.lead)}
+                "capacitance": [float(c) for c in self.capacitance], "kick": [float(c) for c in self.kick],
+                "lead": float(self.lead)}
 
     @classmethod
     def from_dict(cls, data):
-        missing = sorted({"chain", "nets", "capacitance", "lead"} - set(data))
+        missing = sorted({"chain", "nets", "capacitance", "kick", "lead"} - set(data))
         if missing:
             raise KeyError(f"chain record lacks {', '.join(missing)}; rerun `make lib`")
         return cls([Stage.from_dict(stage) for stage in data["chain"]], list(data["nets"]),
-                   list(data["capacitance"]), data["lead"])
+                   list(data["capacitance"]), list(data["kick"]), data["lead"])
 
     def settings(self, drive=None, sc=None, c_p=None, lead=None):
         """Drive, short-circuit weight and C_P of every stage, the trial values in place of the calibrated ones."""
@@ -130,6 +136,7 @@ class Chain:
                 fixed[k] = self.capacitance[k] + c
             else:
                 fixed[k] = c + stage.c_m + stage.c_int
+        kick = np.append(np.asarray(self.kick, float), 0.0)
         c_out = np.tile(fixed, (tau.size, 1))
         c_out[:, -1] += load
         t_end = 1.25 * tau + 3.0 * vdd * ((c_out + charge) / i_on).sum(axis=1)
@@ -139,7 +146,7 @@ class Chain:
         unsettled = np.arange(tau.size)
         steps = inverter.FINE if fine else inverter.COARSE
         for _ in range(EXTEND):
-            found = kernel.integrate_chain(devices, vdd, c_m, c_out[unsettled], caps, starts, tau[unsettled],
+            found = kernel.integrate_chain(devices, vdd, c_m, kick, c_out[unsettled], caps, starts, tau[unsettled],
                                            t_end[unsettled], curve_x, curve_offset, lengths, low, high, levels,
                                            steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd, inner)
             wanted = found if inner else found[:, -1:, :]
@@ -178,4 +185,4 @@ def build_chain(arc, output_edge, fits, vdd, terms, curves):
                          f"{[link.output for link in chain[:-1]]}")
     stages = [build(link, link_edge(arc, link.index, output_edge), fits, vdd, c_m, curve["vin"], curve["vout"])
               for link, c_m, curve in zip(chain, terms["c_m"], curves)]
-    return Chain(stages, list(terms["nets"]), list(terms["capacitance"]))
+    return Chain(stages, list(terms["nets"]), list(terms["capacitance"]), list(terms["kick"]))

@@ -30,9 +30,9 @@ def prepare():
     integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, caps, starts, empty, empty, pair,
               pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
     links = np.zeros((1, 8, 11))
-    integrate_chain(links, 1.0, np.zeros(1), np.zeros((0, 1)), np.zeros((1, 12)), np.zeros((1, 6)), empty, empty,
-                    np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]), np.array([0.9]), pair,
-                    1, 1, 1, 0.0, False)
+    integrate_chain(links, 1.0, np.zeros(1), np.zeros(1), np.zeros((0, 1)), np.zeros((1, 12)), np.zeros((1, 6)),
+                    empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]),
+                    np.array([0.9]), pair, 1, 1, 1, 0.0, False)
 
 
 def device_vector(device, scale):
@@ -520,14 +520,15 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
 
 # CHAINS
 @njit(cache=True)
-def _chain_rates(links, vdd, c_m, c_out, caps, curve_x, curve_offset, lengths, low, high, g0, slope0, y, past,
-                 weight, f):
+def _chain_rates(links, vdd, c_m, kick, c_out, caps, curve_x, curve_offset, lengths, low, high, g0, slope0, y,
+                 past, weight, f):
     """Rates of every stage of a chain into f, one block of SIZE states a stage.
 
     Each stage's gate is the previous stage's output flipped into its own
-    coordinates, and the slope of that gate and the next stage's kick back come
-    from the BDF relation (y - past) / weight, so the Newton solve holds both
-    implicitly. With weight 0 the later stages see no slope and no kick.
+    coordinates. The slope of that gate, and the next stage's output kicking
+    back through kick, come from the BDF relation (y - past) / weight, so the
+    Newton solve holds both implicitly. With weight 0 the later stages see no
+    slope and no kick.
     """
     count = links.shape[0]
     for k in range(count):
@@ -543,12 +544,12 @@ def _chain_rates(links, vdd, c_m, c_out, caps, curve_x, curve_offset, lengths, l
         _rates(d[0], d[1], d[2], d[3], d[4], d[5], d[6], d[7], vdd, c_m[k], c_out[k], caps[k], gate, slope,
                y[base:base + SIZE], f[base:base + SIZE])
         if k + 1 < count and weight > 0.0:
-            f[base] -= c_m[k + 1] * (y[base + SIZE] - past[base + SIZE]) / weight / c_out[k]
+            f[base] -= kick[k] * (y[base + SIZE] - past[base + SIZE]) / weight / c_out[k]
 
 
 @njit(cache=True)
-def integrate_chain(links, vdd, c_m, c_out, caps, starts, tau, t_end, curve_x, curve_offset, lengths, low, high,
-                    levels, ramp_steps, tail_steps, newton, move, inner):
+def integrate_chain(links, vdd, c_m, kick, c_out, caps, starts, tau, t_end, curve_x, curve_offset, lengths, low,
+                    high, levels, ramp_steps, tail_steps, newton, move, inner):
     """Falling crossings of each level by each stage's output per point, the stages integrated as one system.
 
     links holds the eight device vectors of each stage, c_out the capacitance
@@ -583,8 +584,8 @@ def integrate_chain(links, vdd, c_m, c_out, caps, starts, tau, t_end, curve_x, c
         before[:] = now
         t, h_prev, failed = 0.0, 0.0, False
         found = np.zeros(count, np.int64)
-        _chain_rates(links, vdd, c_m, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0, vdd / tau[j],
-                     now, now, 0.0, rate)
+        _chain_rates(links, vdd, c_m, kick, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0,
+                     vdd / tau[j], now, now, 0.0, rate)
         rate_before[:] = rate
 
         for phase in range(2):
@@ -643,14 +644,14 @@ def integrate_chain(links, vdd, c_m, c_out, caps, starts, tau, t_end, curve_x, c
                 g = min(vdd * t_new / tau[j], vdd)
                 settled, fresh, size = not moving, True, math.inf
                 for _ in range(newton):
-                    _chain_rates(links, vdd, c_m, c_out[j], caps, curve_x, curve_offset, lengths, low, high, g,
-                                 slope, y, past, weight, f)
+                    _chain_rates(links, vdd, c_m, kick, c_out[j], caps, curve_x, curve_offset, lengths, low, high,
+                                 g, slope, y, past, weight, f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
                             y[k] += PROBE
-                            _chain_rates(links, vdd, c_m, c_out[j], caps, curve_x, curve_offset, lengths, low, high,
-                                         g, slope, y, past, weight, probe)
+                            _chain_rates(links, vdd, c_m, kick, c_out[j], caps, curve_x, curve_offset, lengths, low,
+                                         high, g, slope, y, past, weight, probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]

@@ -452,8 +452,33 @@ def measure_stage_coupling(ng, vdd, node):
     return {"charge": charges["out"], "c_m": abs(charges["out"]) / vdd}
 
 
+def kick_job(arc, corner, index, input_rises, header=None, extra=""):
+    """Kick back into the output net of the stage at index from the next stage's output, per volt.
+
+    The net is held at mid rail and the pin at its final level, and the next
+    stage's output is driven over its swing.
+    """
+    output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
+    link, following = links(arc, output_edge)[index:index + 2]
+    rising = link_edge(arc, following.index, output_edge) == "rise"
+    start, end = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    sources = [f"VIN {node_of(arc, link.output)} 0 {corner.vdd / 2:.6g}",
+               f"VHOLD {node_of(arc, following.output)} 0 pwl(0 {start} {{t0}} {start} {{t0+tau}} {end})",
+               f"VPIN in 0 {corner.vdd if input_rises else 0.0:.6g}"]
+    text = _stage_deck(arc, corner, following, sources, header, extra)
+    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
+             "measure": "zirc.model.runs:measure_kick",
+             "args": {"vdd": corner.vdd, "node": node_of(arc, following.output)}}
+    return Job(f"kick {index} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
+
+
+def measure_kick(ng, vdd, node):
+    charges = _integrate(ng, {"net": ("vin",)}, ("vhold", node.lower()), 0.0, vdd, "kick")
+    return {"charge": charges["net"], "kick": abs(charges["net"]) / vdd}
+
+
 def chain_jobs(arc, corner, input_rises, levels, header=None):
-    """Coupling of every stage and capacitance of every inner net of a chain arc at one input edge.
+    """Coupling of every stage, and capacitance and kick back of every inner net, of a chain arc at one input edge.
 
     An inner net is driven over its swing with the pin at its final level and
     the next stage's output held at mid rail, as when that stage's coupling
@@ -475,11 +500,14 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
         holds = {} if following.output == arc.output else {following.output: corner.vdd / 2}
         jobs.append(node_job(arc, corner, link.output, {link.output}, None, (level["before"], level["after"]),
                              vin, corner.vdd / 2, holds, header))
+    jobs.extend(kick_job(arc, corner, link.index, input_rises, header) for link in chain[:-1])
     return jobs
 
 
 def chain_terms(arc, results):
-    """C_M of each stage and capacitance of each inner net, from the results of chain_jobs."""
-    couplings, nodes = results[:arc.stages], results[arc.stages:]
+    """C_M of each stage, and capacitance and kick back of each inner net, from the results of chain_jobs."""
+    inner = arc.stages - 1
+    couplings, nodes, kicks = results[:arc.stages], results[arc.stages:-inner], results[-inner:]
     return {"c_m": [c["c_m"] for c in couplings], "coupling_charge": [c["charge"] for c in couplings],
-            "nets": list(arc.chain[:-1]), "capacitance": [n["capacitance"] for n in nodes]}
+            "nets": list(arc.chain[:-1]), "capacitance": [n["capacitance"] for n in nodes],
+            "kick": [k["kick"] for k in kicks]}
