@@ -411,21 +411,52 @@ rail, so the next stage's ``C_M`` is not counted in it.
 The links are integrated as one system (``kernel.integrate_chain``). Every
 link keeps the single-stage coordinates, so the gate of link ``k + 1`` is
 ``VDD - y_k`` in its own coordinates whichever way the inner net moves. The
-inner net's balance carries ``-C_M,k+1 * d y_k+1 / dt``, so it is kicked back
+inner net's balance carries ``-C_K,k * d y_k+1 / dt``, so it is kicked back
 by the stage that it drives. The calibration fits the last link's three
-parameters and one drive factor on the links before it (``lead``). With
-``lead`` fixed at 1 the decision ratios of ``sg13g2_buf_8`` at
-``typ_1p20V_25C`` were 1.95 and 1.43, and with one drive shared by both links
-1.46 and 1.04.
+parameters and one drive factor on the links before it (``lead``).
+
+The kick ``C_K`` is measured on its own (``runs.kick_job``). The inner net is
+held at mid rail with the pin at its final level, the next stage's output is
+driven over its swing, and the charge into the inner net is taken per volt.
+It must not be replaced by the next stage's ``C_M``. The device charges are
+not reciprocal, so the charge that the gate takes per volt of drain differs
+from the charge that the drain takes per volt of gate. At ``typ_1p20V_25C``
+the kick of ``sg13g2_buf_8`` is 6.31 fF against a ``C_M`` of 7.96 fF, and
+it moves by less than 0.2 fF with the held level between 0.4 V and 0.8 V.
+
+The kick sets the slew at slow inputs into light loads. Both stages then stay
+near their transfer curves until ``X`` switches, and ``net1`` stalls near the
+second stage's threshold while the first stage's current goes into the kick,
+so the output slope is the first stage's current over ``C_K``. We checked
+that the link curves are not the cause. Each link's measured curve lies
+within 0.1 mV of one DC sweep of the whole cell from ``A`` with ``net1`` and
+``X`` probed. With every factor at 1, ``sg13g2_buf_8`` at 2507 ps into 1 fF
+(``typ_1p20V_25C``) gives the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge of ``X``
+     - ngspice delay, slew
+     - ``C_K = C_M``
+     - measured ``C_K``
+   * - rise
+     - 332.4 ps, 78.9 ps
+     - 341.1 ps, 93.9 ps
+     - 329.8 ps, 82.2 ps
+   * - fall
+     - 310.2 ps, 79.6 ps
+     - 315.6 ps, 99.1 ps
+     - 303.4 ps, 86.0 ps
 
 ``sg13g2_buf_8`` is characterised by ``zirc lib --cell sg13g2_buf_8`` and is
-not in the Liberty. ``lead`` runs from 1.03 to 1.88 over the nine corners
-(run of 2026-12-20), and it moves ``net1`` off ngspice. At 18.6 ps into 1 fF
-the model gives ``net1`` a delay of 20.6 ps against 27.4 ps and a 20% to 80%
-time of 15.0 ps against 32.3 ps, where the same model with every factor at 1
-gives 26.8 ps and 35.0 ps. That model misses the output slew at slow inputs
-into light loads (93.9 ps against 78.9 ps at 2507 ps into 1 fF), and ``lead``
-absorbs that error. The cause is not found yet (``todo:cell/sg13g2_buf_8``).
+not in the Liberty. With the measured kick the decision ratios run from 0.15
+to 0.75 and the training ratios from 0.12 to 0.93 over the nine corners, and
+``lead`` runs from 0.94 to 1.35 (run of 2026-12-20). ``lead`` still moves
+``net1`` off ngspice. At 18.6 ps into 1 fF (``typ_1p20V_25C``) the model gives
+``net1`` a delay of 24.4 ps against 27.4 ps, where every factor at 1 gives
+27.0 ps. The largest error left with every factor at 1 is the falling output
+at slow inputs into light loads (``todo:cell/sg13g2_buf_8``).
 The links of ``sg13g2_mux2_1`` are traced and extracted, but the stack terms of
 a stacked link inside a chain are not measured yet.
 
