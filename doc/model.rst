@@ -456,7 +456,10 @@ to 0.75 and the training ratios from 0.12 to 0.93 over the nine corners, and
 ``net1`` off ngspice. At 18.6 ps into 1 fF (``typ_1p20V_25C``) the model gives
 ``net1`` a delay of 24.4 ps against 27.4 ps, where every factor at 1 gives
 27.0 ps. The largest error left with every factor at 1 is the falling output
-at slow inputs into light loads (``todo:cell/sg13g2_buf_8``).
+at slow inputs into light loads (``todo:cell/sg13g2_buf_8``). A trial with the
+cell in the Liberty passed its decision samples but failed signoff ``arcs`` on
+the output slew at slow inputs at four corners, 5.6% to 7.7% short, so it stays
+out.
 The links of ``sg13g2_mux2_1`` are traced and extracted, but the stack terms of
 a stacked link inside a chain are not measured yet.
 
