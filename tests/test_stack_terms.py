@@ -196,16 +196,23 @@ def test_missing_level_fails():
 
 
 # STAGE
-def test_stage_takes_measured_capacitance():
+VIN = np.linspace(0, 1.2, 121)
+CURVE = (VIN, 1.2 / (1 + np.exp((VIN - 0.6) / 0.02)))    # a made-up transfer curve of the stage
+
+
+@pytest.fixture(scope="module")
+def fits():
     try:
-        fits = fit.load(CORNER)
+        return fit.load(CORNER)
     except FileNotFoundError as error:
         pytest.fail(str(error))
+
+
+def test_stage_takes_measured_capacitance(fits):
     arc = arc_of(NAND, "C")
     nodes = {"net3": {"before": 1.0, "after": 0.0, "capacitance": 2.7 * FF, "injection": 0.55 * FF},
              "net2": {"before": 1.03, "after": 0.0, "capacitance": 1.8 * FF, "injection": 0.0}}
-    vin = np.linspace(0, 1.2, 121)
-    vout = 1.2 / (1 + np.exp((vin - 0.6) / 0.02))
+    vin, vout = CURVE
     stage = build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
     assert [(n.name, n.net) for n in stack_nodes(arc, "fall")] == [("d", "net3"), ("di", "net2")]
     # net2 is the inner state of the stack above, so it is not charged through the output
@@ -216,17 +223,12 @@ def test_stage_takes_measured_capacitance():
         build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
 
 
-def test_stage_injection_sign_by_side():
+def test_stage_injection_sign_by_side(fits):
     # net3 sits above the pin's nMOS: a switching node for the falling output, an opposing one for the rising
-    try:
-        fits = fit.load(CORNER)
-    except FileNotFoundError as error:
-        pytest.fail(str(error))
     arc = arc_of(NAND, "C")
     nodes = {"net3": {"before": 1.0, "after": 0.0, "capacitance": 2.7 * FF, "injection": 0.55 * FF},
              "net2": {"before": 1.03, "after": 0.0, "capacitance": 1.8 * FF, "injection": 0.2 * FF}}
-    vin = np.linspace(0, 1.2, 121)
-    vout = 1.2 / (1 + np.exp((vin - 0.6) / 0.02))
+    vin, vout = CURVE
     falling = build(arc, "fall", fits, 1.2, 0.66 * FF, vin, vout, nodes)
     rising = build(arc, "rise", fits, 1.2, 0.66 * FF, vin, vout, nodes)
     assert (falling.q_d, falling.q_di, falling.q_od) == (0.55 * FF, 0.2 * FF, 0.0)
