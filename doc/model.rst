@@ -411,27 +411,35 @@ rail, so the next stage's ``C_M`` is not counted in it.
 The links are integrated as one system (``kernel.integrate_chain``). Every
 link keeps the single-stage coordinates, so the gate of link ``k + 1`` is
 ``VDD - y_k`` in its own coordinates whichever way the inner net moves. The
-inner net's balance carries ``-C_K,k * d y_k+1 / dt``, so it is kicked back
-by the stage that it drives. The calibration fits the last link's three
-parameters and one drive factor on the links before it (``lead``).
+inner net's balance carries ``-C_K,k(y_k+1) * d y_k+1 / dt``, so it is kicked
+back by the stage that it drives. The calibration fits the last link's three
+parameters. The links before it keep their measured devices with every factor
+at 1, so each inner net follows ngspice on its own.
 
 The kick ``C_K`` is measured on its own (``runs.kick_job``). The inner net is
 held at mid rail with the pin at its final level, the next stage's output is
-driven over its swing, and the charge into the inner net is taken per volt.
-It must not be replaced by the next stage's ``C_M``. The device charges are
-not reciprocal, so the charge that the gate takes per volt of drain differs
-from the charge that the drain takes per volt of gate. At ``typ_1p20V_25C``
-the kick of ``sg13g2_buf_8`` is 6.31 fF against a ``C_M`` of 7.96 fF, and
-it moves by less than 0.2 fF with the held level between 0.4 V and 0.8 V.
+driven over its swing, and the charge into the inner net is taken against
+that output's level. It must not be replaced by the next stage's ``C_M``. The
+device charges are not reciprocal, so the charge that the gate takes per volt
+of drain differs from the charge that the drain takes per volt of gate. At
+``typ_1p20V_25C`` the kick of ``sg13g2_buf_8`` is 6.31 fF over the whole
+swing against a ``C_M`` of 7.96 fF.
+
+The kick is kept in ten bins of the next output's level, because the gate-drain
+charge is far from linear near the rails. At ``typ_1p20V_125C`` it is 5.99 fF
+from 20% to 80% of the swing and 7.6 fF to 7.8 fF in the last tenth, against
+6.31 fF over the whole swing. The bins come from the charge during the ramp,
+scaled to the whole charge with the settling tail, and the kernel interpolates
+them at the next output's level.
 
 The kick sets the slew at slow inputs into light loads. Both stages then stay
 near their transfer curves until ``X`` switches, and ``net1`` stalls near the
 second stage's threshold while the first stage's current goes into the kick,
-so the output slope is the first stage's current over ``C_K``. We checked
-that the link curves are not the cause. Each link's measured curve lies
-within 0.1 mV of one DC sweep of the whole cell from ``A`` with ``net1`` and
-``X`` probed. With every factor at 1, ``sg13g2_buf_8`` at 2507 ps into 1 fF
-(``typ_1p20V_25C``) gives the results below.
+so the output slope is the first stage's current over ``C_K``. Each link's
+measured curve lies within 0.1 mV of one DC sweep of the whole cell from ``A``
+with ``net1`` and ``X`` probed, so the curves are not the cause. The table
+gives ``sg13g2_buf_8`` at 2507 ps into 1 fF (``typ_1p20V_25C``), with every
+factor at 1 for the first three model columns.
 
 .. list-table::
    :header-rows: 1
@@ -439,29 +447,37 @@ within 0.1 mV of one DC sweep of the whole cell from ``A`` with ``net1`` and
    * - edge of ``X``
      - ngspice delay, slew
      - ``C_K = C_M``
-     - measured ``C_K``
+     - whole-swing ``C_K``
+     - ``C_K`` in bins
+     - calibrated
    * - rise
-     - 332.4 ps, 78.9 ps
+     - 332.1 ps, 78.9 ps
      - 341.1 ps, 93.9 ps
-     - 329.8 ps, 82.2 ps
+     - 329.9 ps, 81.7 ps
+     - 328.9 ps, 79.8 ps
+     - 331.6 ps, 80.5 ps
    * - fall
-     - 310.2 ps, 79.6 ps
+     - 309.8 ps, 79.5 ps
      - 315.6 ps, 99.1 ps
-     - 303.4 ps, 86.0 ps
+     - 303.4 ps, 85.6 ps
+     - 305.5 ps, 83.8 ps
+     - 311.6 ps, 84.0 ps
 
-``sg13g2_buf_8`` is characterised by ``zirc lib --cell sg13g2_buf_8`` and is
-not in the Liberty. With the measured kick the decision ratios run from 0.15
-to 0.75 and the training ratios from 0.12 to 0.93 over the nine corners, and
-``lead`` runs from 0.94 to 1.35 (run of 2026-12-20). ``lead`` still moves
-``net1`` off ngspice. At 18.6 ps into 1 fF (``typ_1p20V_25C``) the model gives
-``net1`` a delay of 24.4 ps against 27.4 ps, where every factor at 1 gives
-27.0 ps. The largest error left with every factor at 1 is the falling output
-at slow inputs into light loads (``todo:cell/sg13g2_buf_8``). A trial with the
-cell in the Liberty passed its decision samples but failed signoff ``arcs`` on
-the output slew at slow inputs at four corners, 5.6% to 7.7% short, so it stays
-out.
-The links of ``sg13g2_mux2_1`` are traced and extracted, but the stack terms of
-a stacked link inside a chain are not measured yet.
+The ``C_K = C_M`` column is from the run of commit 45e1c1d and the others from
+the run of the commit that brought the bins (``scripts/chain_kick.py``). The
+falling output at slow inputs into light loads is still 5% to 6% slow. At
+``typ_1p20V_125C`` the first stage's current near the stall, measured in
+ngspice with ``net1`` held at the second stage's threshold and ``A`` 10 mV to
+100 mV past its own level there, is 1.5% to 3% above the model's, which
+accounts for about 1% of slew (``scripts/chain_kick.py stall``). The rest is not found
+(``todo:accuracy/buf8-slow-light``).
+
+With the bins and no factor on the first link, ``net1`` at 18.6 ps
+(``typ_1p20V_25C``, ``A`` rising) has a delay of 26.90 ps against 27.40 ps and
+a 20% to 80% time of 30.37 ps against 32.30 ps into 1 fF, and 27.49 ps against
+27.99 ps and 21.06 ps against 21.74 ps into 187 fF. The decision ratios of
+``sg13g2_buf_8`` run from 0.12 to 0.58 over the nine corners, and the cell is
+in the Liberty.
 
 Accuracy
 --------

@@ -167,3 +167,21 @@ def test_short_results_fail(signoff_env, monkeypatch, saved):
     monkeypatch.setattr(bench, "spice_points", lambda items, *a, **k: [[{}]])
     with pytest.raises(bench.BenchError, match="1 results for 2 arc-edges"):
         bench.heldout(CELL, 1)
+
+
+# ARC CLASSES
+def _row(stages, worst, written=(0.5, 0.5)):
+    return ("typ_1p20V_25C", "cell/arc/rise", stages, 74, 0.1, 0.2, 0.1, 0.2, worst, written)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_classes_split_by_stage_count(order):
+    rows = [_row(1, 0.4), _row(2, 1.2, None), _row(1, 1.01), _row(2, 0.3), _row(3, 0.9)][::order]
+    lines = bench.stage_classes(rows)
+    assert lines[2:] == ["| 1 | 2 | 2 | 0.71 | 1.01 | 1 |", "| 2 | 2 | 1 | 0.75 | 1.20 | 1 |",
+                         "| 3 | 1 | 1 | 0.90 | 0.90 | 0 |"]
+
+
+def test_stage_classes_count_one_just_past_the_bound():
+    assert bench.stage_classes([_row(2, 1.0)])[2].endswith("| 0 |")
+    assert bench.stage_classes([_row(2, 1.0001)])[2].endswith("| 1 |")

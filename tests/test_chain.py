@@ -109,6 +109,9 @@ def test_kick_against_added_capacitor(tmp_path):
     jobs = [runs.kick_job(arc, corner, 0, True), runs.kick_job(arc, corner, 0, True, extra="CADD n_net1 out 2f")]
     bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert 0.9 < (added["kick"] - bare["kick"]) / (2 * FF) < 1.1
+    # a linear capacitor adds the same at every level
+    steps = (np.array(added["curve"]) - np.array(bare["curve"])) / (2 * FF)
+    assert len(steps) == 10 and np.all((0.9 < steps) & (steps < 1.1)), steps
 
 
 def test_kick_is_not_the_next_stage_coupling(tmp_path):
@@ -177,27 +180,49 @@ def test_evaluate_dispatches_to_the_chain():
     assert np.all(delay > 0) and np.all(slew > 0) and np.allclose(full, slew / 0.6)
 
 
-def test_lead_moves_only_the_stages_before_the_last():
+def test_calibration_moves_only_the_last_stage():
     chain = synthetic(4 * FF)
-    slow = chain.inner(31 * PS, 1 * FF)[0][0]
-    chain.lead = 1.5
-    fast = chain.inner(31 * PS, 1 * FF)[0][0]
-    assert fast[0] < slow[0] and fast[1] < slow[1]
-    assert chain.stages[0].drive == 1.0 and chain.settings()[0][0] == 1.5
+    before = chain.inner(31 * PS, 1 * FF)[0][0]
+    chain.drive = 1.5
+    after = chain.inner(31 * PS, 1 * FF)[0][0]
+    assert chain.settings()[0] == (1.0, 1.0, 0.0) and chain.settings()[1] == (1.5, 1.0, 0.0)
+    assert after[1] < before[1]
+    # the inner net moves only through the kick of the faster last stage
+    assert abs(after[0] - before[0]) < 0.05 * before[0]
+
+
+def test_kick_is_taken_at_the_next_output_level():
+    # a slow edge into a light load spends the next output's 20-80% time in the middle bins
+    def slew(bins):
+        return synthetic(4 * FF, kick=np.asarray(bins) * FF).evaluate(2000 * PS / 0.6, 1 * FF)[1][0]
+
+    middle = [6.0] * 10
+    rails = [8.0, 7.0] + [6.0] * 6 + [7.0, 8.0]
+    average = [float(np.mean(rails))] * 10
+    assert abs(slew(rails) - slew(middle)) < 0.5 * abs(slew(average) - slew(middle))
+    assert slew(average) > slew(middle)
+
+
+@pytest.mark.parametrize("bins", [9, 11])
+def test_kick_with_other_bins_fails(bins):
+    with pytest.raises(ChainError, match="10 bins"):
+        synthetic(4 * FF, kick=np.full(bins, 3 * FF))
 
 
 # RECORDS
 def test_chain_record_round_trip():
     chain = synthetic(4 * FF)
-    chain.lead, chain.drive, chain.c_p, chain.sc = 1.2, 0.9, 2 * FF, 0.5
+    chain.drive, chain.c_p, chain.sc = 0.9, 2 * FF, 0.5
+    chain.kick[0] = np.linspace(2, 4, 10) * FF
     back = Chain.from_dict(chain.as_dict())
-    assert back.lead == 1.2 and back.drive == 0.9 and back.stages[0].drive == 1.0
+    assert back.drive == 0.9 and back.stages[0].drive == 1.0
+    assert np.array_equal(back.kick[0], chain.kick[0])
     assert characterize.model_from_dict(chain.as_dict()).nets == ["net1"]
     tau, load = np.array([31 * PS]), np.array([10 * FF])
     assert np.array_equal(back.evaluate(tau, load)[0], chain.evaluate(tau, load)[0])
 
 
-@pytest.mark.parametrize("key", ["chain", "nets", "capacitance", "kick", "lead"])
+@pytest.mark.parametrize("key", ["chain", "nets", "capacitance", "kick"])
 def test_chain_record_missing_a_key_fails(key):
     data = synthetic(4 * FF).as_dict()
     del data[key]
@@ -265,15 +290,13 @@ def buffer_model(tmp_path_factory):
     return {item.edge: item for item in items}
 
 
-def test_buffer_calibrates_four_parameters(buffer_model):
+def test_buffer_calibrates_three_parameters(buffer_model):
     for item in buffer_model.values():
         assert isinstance(item.stage, Chain)
-        assert {"drive", "c_p", "sc", "lead"} <= set(item.calibration)
-        assert item.stage.stages[0].c_p == 0.0 and item.stage.stages[0].sc == 1.0
+        assert {"drive", "c_p", "sc"} <= set(item.calibration) and "lead" not in item.calibration
+        assert item.stage.settings()[0] == (1.0, 1.0, 0.0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss todo:cell/sg13g2_buf_8: the calibrated first-stage drive "
-                                      "moves net1 off ngspice (24.4 ps against 27.4 ps at 1 fF)")
 @pytest.mark.parametrize("load", [1 * FF, 187 * FF])
 def test_inner_net_against_ngspice(buffer_model, load):
     # A rising at 18.6 ps, so net1 falls and X rises

@@ -51,7 +51,7 @@ def _cells(names):
 
 
 # cells in the Liberty; the rest stand in signoff/pending
-ACTIVE_CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1")
+ACTIVE_CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_buf_8")
 
 # characterised by make lib; a cell here and not above is kept out of the Liberty
 CHARACTERISED_CELLS = ACTIVE_CELLS
@@ -102,14 +102,13 @@ def cmd_lib(args):
     with Bar() as bar:
         items, misses = characterize(corners, cells, args.jobs, progress=bar)
     excluded = decide(items)
-    table = Table("corner", "arc", "edge", "drive", "C_P fF", "sc", "lead", "training", "decision", "in Liberty",
+    table = Table("corner", "arc", "stages", "edge", "drive", "C_P fF", "sc", "training", "decision", "in Liberty",
                   title="driver model")
     for item in items:
         cal = item.calibration
         written = item.arc.cell in ACTIVE_CELLS and item.arc.name not in excluded.get(item.corner.name, ())
-        table.add_row(item.corner.name, item.arc.name, item.edge, f"{cal['drive']:.3f}", f"{cal['c_p'] * 1e15:.2f}",
-                      f"{cal['sc']:.3f}", f"{cal['lead']:.3f}" if "lead" in cal else "",
-                      f"{cal['training_worst_ratio']:.2f}", f"{cal['decision_worst_ratio']:.2f}",
+        table.add_row(item.corner.name, item.arc.name, str(item.arc.stages), item.edge, f"{cal['drive']:.3f}", f"{cal['c_p'] * 1e15:.2f}",
+                      f"{cal['sc']:.3f}", f"{cal['training_worst_ratio']:.2f}", f"{cal['decision_worst_ratio']:.2f}",
                       "yes" if written else "no")
     console.print(table)
 

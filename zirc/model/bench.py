@@ -134,8 +134,8 @@ def accuracy(corners, cells, workers):
                 delay = [r["delay_ratio"] for r in records]
                 slew = [r["slew_ratio"] for r in records]
                 written = None if lut is None else table_worst(lut, item.edge, records)
-                rows.append((corner.name, item.key, len(records), np.median(delay), max(delay), np.median(slew),
-                             max(slew), worst, written))
+                rows.append((corner.name, item.key, item.arc.stages, len(records), np.median(delay), max(delay),
+                             np.median(slew), max(slew), worst, written))
 
     lines = ["Made by `make accuracy` (zirc accuracy): the model against fresh ngspice runs at every held-out",
              "point, the 38 grid points outside the training set and the 36 geometric midpoints.",
@@ -149,14 +149,28 @@ def accuracy(corners, cells, workers):
              "the worst ratio of delay or slew, first at the grid points and then at the midpoints. At the grid",
              "points the tables hold the model's own values to six digits, so the midpoint column carries the",
              "interpolation error. An arc left out of the Liberty has no tables, and its row says so.", "",
-             "| corner | arc/edge | points | delay median | delay worst | slew median | slew worst | worst "
+             *stage_classes(rows), "",
+             "| corner | arc/edge | stages | points | delay median | delay worst | slew median | slew worst | worst "
              "| table grid worst | table mid worst |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for c, k, n, dm, dw, sm, sw, w, written in rows:
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c, k, st, n, dm, dw, sm, sw, w, written in rows:
         on_grid, off_grid = ("left out of the Liberty",) * 2 if written is None else (f"{v:.2f}" for v in written)
-        lines.append(f"| {c} | {k} | {n} | {dm:.2f} | {dw:.2f} | {sm:.2f} | {sw:.2f} | {w:.2f} "
+        lines.append(f"| {c} | {k} | {st} | {n} | {dm:.2f} | {dw:.2f} | {sm:.2f} | {sw:.2f} | {w:.2f} "
                      f"| {on_grid} | {off_grid} |")
     (REPORTS / "heldout.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     # arcs left out of the Liberty already stand in signoff/pending with their decision-sample figure
-    return 1 if any(r[8] is not None and max(r[7], *r[8]) > 1.0 for r in rows) else 0
+    return 1 if any(r[9] is not None and max(r[8], *r[9]) > 1.0 for r in rows) else 0
+
+
+def stage_classes(rows):
+    """Summary lines of the report's rows by the stage count of their arcs."""
+    lines = ["| stages | arc-edges | in the Liberty | worst ratio median | worst ratio | arc-edges over 1.0 |",
+             "|---|---|---|---|---|---|"]
+    for count in sorted({r[2] for r in rows}):
+        group = [r for r in rows if r[2] == count]
+        worst = [r[8] for r in group]
+        written = sum(r[9] is not None for r in group)
+        lines.append(f"| {count} | {len(group)} | {written} | {np.median(worst):.2f} | {max(worst):.2f} "
+                     f"| {sum(w > 1.0 for w in worst)} |")
+    return lines

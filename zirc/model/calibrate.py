@@ -18,18 +18,14 @@ def calibrate(stage, tau, load, delay, slew, max_nfev=120):
     The input offsets follow from the stage's measured transfer curve at every trial.
     """
     tau, load, delay, slew = map(np.asarray, (tau, load, delay, slew))
-    chained = hasattr(stage, "lead")
     params = lmfit.Parameters()
     params.add("drive", value=1.0, min=0.3, max=3.0)
     params.add("c_p", value=0.5, min=0.0, max=30.0)      # fF
     params.add("sc", value=1.0, min=0.0, max=4.0)
-    if chained:
-        params.add("lead", value=1.0, min=0.3, max=3.0)  # drive of the stages before the last
 
     def residual(p):
         drive, c_p, sc = p["drive"].value, p["c_p"].value * FF, p["sc"].value
-        extra = {"lead": p["lead"].value} if chained else {}
-        d, s, _ = evaluate(stage, tau, load, drive, sc, c_p, **extra)
+        d, s, _ = evaluate(stage, tau, load, drive, sc, c_p)
         return np.concatenate([(d - delay) / np.maximum(0.05 * np.abs(delay), 2e-12),
                                (s - slew) / np.maximum(0.05 * np.abs(slew), 2e-12)])
 
@@ -39,7 +35,5 @@ def calibrate(stage, tau, load, delay, slew, max_nfev=120):
     drive, c_p, sc = result.params["drive"].value, result.params["c_p"].value * FF, result.params["sc"].value
     stage.drive, stage.c_p, stage.sc = drive, c_p, sc
     out = {"drive": drive, "c_p": c_p, "sc": sc}
-    if chained:
-        stage.lead = out["lead"] = result.params["lead"].value
     worst = float(np.max(np.abs(residual(result.params))))
     return out | {"training_worst_ratio": worst, "nfev": int(result.nfev), "success": bool(result.success)}

@@ -5,6 +5,7 @@ import numpy as np
 from zirc.model import kernel
 from zirc.model import inverter
 from zirc.model.inverter import EXTEND, SWITCHING, Stage, input_offsets
+from zirc.model.runs import KICK_BINS
 from zirc.model.stage import StageError, build, link_edge, links
 
 
@@ -18,7 +19,7 @@ class Chain:
 
     Every stage is in its own coordinates (gate rising, output falling). The
     last stage carries the calibrated drive, C_P and short-circuit weight, and
-    the stages before it share one drive factor, lead. Each inner net is loaded
+    the stages before it keep their measured devices as they are. Each inner net is loaded
     by its measured capacitance, which holds its own stage's junctions and
     gate-drain share and the next stage's gate with that stage's output held.
     The next stage's output kicks the inner net back through kick, measured
@@ -27,8 +28,7 @@ class Chain:
     stages: list
     nets: list              # inner nets, one fewer than the stages
     capacitance: list       # of each inner net over its swing, measured
-    kick: list              # charge per volt into each inner net from the next stage's output, measured
-    lead: float = 1.0       # calibrated drive factor of the stages before the last
+    kick: list              # per inner net, charge per volt from the next stage's output in bins of its level
 
     def __post_init__(self):
         if len(self.stages) < 2:
@@ -38,8 +38,12 @@ class Chain:
                              f"and kicks, got {len(self.nets)}, {len(self.capacitance)} and {len(self.kick)}")
         if not all(np.isfinite(c) and c > 0 for c in self.capacitance):
             raise ChainError(f"inner net capacitances {list(self.capacitance)} must be positive")
-        if not all(np.isfinite(c) and c >= 0 for c in self.kick):
-            raise ChainError(f"inner net kicks {list(self.kick)} must be finite and not negative")
+        # a single figure is the same kick at every level
+        self.kick = [np.full(KICK_BINS, float(c)) if np.ndim(c) == 0 else np.asarray(c, float) for c in self.kick]
+        if not all(c.shape == (KICK_BINS,) for c in self.kick):
+            raise ChainError(f"inner net kicks need {KICK_BINS} bins each, got {[c.size for c in self.kick]}")
+        if not all(np.isfinite(c).all() and (c >= 0).all() for c in self.kick):
+            raise ChainError(f"inner net kicks {[c.tolist() for c in self.kick]} must be finite and not negative")
 
     # the calibrated parameters of the last stage
     @property
@@ -84,26 +88,24 @@ class Chain:
 
     def as_dict(self):
         return {"chain": [stage.as_dict() for stage in self.stages], "nets": list(self.nets),
-                "capacitance": [float(c) for c in self.capacitance], "kick": [float(c) for c in self.kick],
-                "lead": float(self.lead)}
+                "capacitance": [float(c) for c in self.capacitance], "kick": [c.tolist() for c in self.kick]}
 
     @classmethod
     def from_dict(cls, data):
-        missing = sorted({"chain", "nets", "capacitance", "kick", "lead"} - set(data))
+        missing = sorted({"chain", "nets", "capacitance", "kick"} - set(data))
         if missing:
             raise KeyError(f"chain record lacks {', '.join(missing)}; rerun `make lib`")
         return cls([Stage.from_dict(stage) for stage in data["chain"]], list(data["nets"]),
-                   list(data["capacitance"]), list(data["kick"]), data["lead"])
+                   list(data["capacitance"]), list(data["kick"]))
 
-    def settings(self, drive=None, sc=None, c_p=None, lead=None):
+    def settings(self, drive=None, sc=None, c_p=None):
         """Drive, short-circuit weight and C_P of every stage, the trial values in place of the calibrated ones."""
-        lead = float(self.lead if lead is None else lead)
-        out = [(lead, stage.sc, stage.c_p) for stage in self.stages[:-1]]
+        out = [(stage.drive, stage.sc, stage.c_p) for stage in self.stages[:-1]]
         out.append((float(self.drive if drive is None else drive), float(self.sc if sc is None else sc),
                     float(self.c_p if c_p is None else c_p)))
         return out
 
-    def crossings(self, tau, load, drive=None, sc=None, c_p=None, lead=None, lower=0.2, upper=0.8, fine=False,
+    def crossings(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False,
                   inner=False):
         """Per point and stage, the times of the output's 50%, upper and lower crossings (stage coordinates)."""
         tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)),
@@ -111,7 +113,7 @@ class Chain:
         shape = tau.shape
         tau, load = tau.ravel(), load.ravel()
         vdd, count = self.vdd, len(self.stages)
-        settings = self.settings(drive, sc, c_p, lead)
+        settings = self.settings(drive, sc, c_p)
 
         # per stage devices, curves and charges
         devices = np.zeros((count, 8, 11))
@@ -136,7 +138,7 @@ class Chain:
                 fixed[k] = self.capacitance[k] + c
             else:
                 fixed[k] = c + stage.c_m + stage.c_int
-        kick = np.append(np.asarray(self.kick, float), 0.0)
+        kick = np.vstack([*self.kick, np.zeros(KICK_BINS)])
         c_out = np.tile(fixed, (tau.size, 1))
         c_out[:, -1] += load
         t_end = 1.25 * tau + 3.0 * vdd * ((c_out + charge) / i_on).sum(axis=1)
@@ -160,9 +162,9 @@ class Chain:
             raise RuntimeError(f"chain output did not settle at {unsettled.size} points")
         return result.reshape(*shape, count, 3), tau.reshape(shape)
 
-    def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, lead=None):
+    def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False):
         """Delay, 20-80% time and full ramp duration of the chain's output, as inverter.evaluate gives a stage's."""
-        result, tau = self.crossings(tau, load, drive, sc, c_p, lead, lower, upper, fine)
+        result, tau = self.crossings(tau, load, drive, sc, c_p, lower, upper, fine)
         last = result[..., -1, :]
         delay = last[..., 0] - tau / 2
         slew = last[..., 2] - last[..., 1]

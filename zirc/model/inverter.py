@@ -172,15 +172,15 @@ def _offsets(devices, vdd, drive, sc, x, g):
     return x, offsets
 
 
-def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, **chained):
+def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False):
     """Delay (input 50% to output 50%), output 20-80% time and full output ramp duration.
 
     tau is the full input ramp duration; tau and load broadcast over points,
     the calibrated values are scalars. fine takes the reference integration.
-    A chain evaluates itself, with lead as the drive of its stages before the last.
+    A chain evaluates itself.
     """
     if not isinstance(stage, Stage):
-        return stage.evaluate(tau, load, drive, sc, c_p, lower, upper, fine, **chained)
+        return stage.evaluate(tau, load, drive, sc, c_p, lower, upper, fine)
     tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)), np.atleast_1d(np.asarray(load, float)))
     shape = tau.shape
     tau, load = tau.ravel(), load.ravel()

@@ -30,7 +30,7 @@ def prepare():
     integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, caps, starts, empty, empty, pair,
               pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
     links = np.zeros((1, 8, 11))
-    integrate_chain(links, 1.0, np.zeros(1), np.zeros(1), np.zeros((0, 1)), np.zeros((1, 12)), np.zeros((1, 6)),
+    integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((0, 1)), np.zeros((1, 12)), np.zeros((1, 6)),
                     empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]),
                     np.array([0.9]), pair, 1, 1, 1, 0.0, False)
 
@@ -544,7 +544,12 @@ def _chain_rates(links, vdd, c_m, kick, c_out, caps, curve_x, curve_offset, leng
         _rates(d[0], d[1], d[2], d[3], d[4], d[5], d[6], d[7], vdd, c_m[k], c_out[k], caps[k], gate, slope,
                y[base:base + SIZE], f[base:base + SIZE])
         if k + 1 < count and weight > 0.0:
-            f[base] -= kick[k] * (y[base + SIZE] - past[base + SIZE]) / weight / c_out[k]
+            bins = kick.shape[1]
+            level = min(max(y[base + SIZE] / vdd * bins - 0.5, 0.0), bins - 1.0)
+            low_bin = min(int(level), bins - 2)
+            share = level - low_bin
+            c_kick = (1.0 - share) * kick[k, low_bin] + share * kick[k, low_bin + 1]
+            f[base] -= c_kick * (y[base + SIZE] - past[base + SIZE]) / weight / c_out[k]
 
 
 @njit(cache=True)

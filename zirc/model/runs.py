@@ -141,6 +141,7 @@ STACK_SETTLE = 30e-12
 STACK_STEP = 0.2e-12
 SWEEP_POINTS = 120
 MIN_SWING = 1e-3   # V
+KICK_BINS = 10
 STILL_SWING = 0.1  # V, past the rail; 18.6 ps into 1 fF at typ moved net2 of sg13g2_nand3_1 by 72 mV
 TOP_LEVEL = {"VDD": "vdd", "VSS": "vss"}
 
@@ -468,13 +469,33 @@ def kick_job(arc, corner, index, input_rises, header=None, extra=""):
     text = _stage_deck(arc, corner, following, sources, header, extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
              "measure": "zirc.model.runs:measure_kick",
-             "args": {"vdd": corner.vdd, "node": node_of(arc, following.output)}}
+             "args": {"vdd": corner.vdd, "node": node_of(arc, following.output), "rising": rising}}
     return Job(f"kick {index} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
 
-def measure_kick(ng, vdd, node):
+def measure_kick(ng, vdd, node, rising):
+    """Kick over the whole swing, and per bin of the driving output in its own stage's coordinates.
+
+    The device charges are far from linear near the rails, so the kick at mid
+    swing, where a slow edge spends its 20% to 80% time, is below its average.
+    The bins come from the charge during the ramp against the driven level,
+    scaled to the whole charge with the settling tail.
+    """
+    time, driven, current = ng.vector("time"), ng.vector(node.lower()), ng.vector("i(vin)")
     charges = _integrate(ng, {"net": ("vin",)}, ("vhold", node.lower()), 0.0, vdd, "kick")
-    return {"charge": charges["net"], "kick": abs(charges["net"]) / vdd}
+    sweep, static = ng.vector("v-sweep"), ng.vector("i(vin)")
+    excess = current - np.interp(driven, sweep, static)
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))])
+
+    # ramp only, levels in the next stage's coordinates (output falling from VDD)
+    ramp = np.flatnonzero((driven > 0.0) & (driven < vdd))
+    level = vdd - driven[ramp] if rising else driven[ramp]
+    order = np.argsort(level)
+    edges = np.linspace(0.0, vdd, KICK_BINS + 1)
+    at_edges = np.interp(edges, level[order], charge[ramp][order])
+    bins = np.abs(np.diff(at_edges)) / np.diff(edges)
+    scale = abs(charges["net"]) / max(abs(at_edges[-1] - at_edges[0]), 1e-30)
+    return {"charge": charges["net"], "kick": abs(charges["net"]) / vdd, "curve": (bins * scale).tolist()}
 
 
 def chain_jobs(arc, corner, input_rises, levels, header=None):
@@ -510,4 +531,4 @@ def chain_terms(arc, results):
     couplings, nodes, kicks = results[:arc.stages], results[arc.stages:-inner], results[-inner:]
     return {"c_m": [c["c_m"] for c in couplings], "coupling_charge": [c["charge"] for c in couplings],
             "nets": list(arc.chain[:-1]), "capacitance": [n["capacitance"] for n in nodes],
-            "kick": [k["kick"] for k in kicks]}
+            "kick": [k["curve"] for k in kicks]}
