@@ -60,6 +60,15 @@ Each figure is the mean over the cell's arc-edges, with the worst in parentheses
 
 The same script on commit 19102f2, with the stack terms and the injection in the stages (`taskset -c 0 .venv/bin/python scripts/bench_stage.py`, after the nine-corner run of the stacked cells), gave a model work of at most 0.58 s for a stacked arc-edge and 0.21 s for the inverter, at most 0.95 ms a point in a batch and 1.17 ms for a repeated single point. The first single point stayed above 2 ms on one arc-edge only, `sg13g2_a21oi_1` from `A2` falling (2.43 ms).
 
+The same script on commit e8d3b1e (`taskset -c 7 .venv/bin/python scripts/bench_stage.py`, after `make lib` with `sg13g2_buf_8` in the library) gave the figures below for the two-stage chain and, for comparison, the worst one-stage arc-edge.
+
+| cell | arc-edges | batch ms per point | first single point ms | single point ms | calibration s | tables s | model work s |
+|---|---|---|---|---|---|---|---|
+| sg13g2_buf_8 | 2 | 1.60 (1.62) | 3.22 (3.31) | 2.20 (2.29) | 0.56 (0.61) | 0.56 (0.66) | 1.18 (1.34) |
+| one-stage cells | 22 | 0.18 to 0.62 (1.26) | 0.72 to 1.85 (2.90) | 0.30 to 0.78 (1.54) | 0.12 to 0.21 (0.38) | 0.15 to 0.34 (0.59) | 0.29 to 0.60 (1.00) |
+
+The model work of a chain arc-edge is at most 1.34 s against the budget's 5 s. A chain integrates both stages at every step, so a point costs about three times a one-stage point, and a single point of `sg13g2_buf_8` is above the 2 ms a point (`todo:budget/first-point`).
+
 Before the change the input offsets were solved by nested bisection in every call, which cost 2.8 s a call on `sg13g2_nand3_1` from `B`, where both stacks carry nodes.
 
 `zirc lib --corner typ_1p20V_25C` of `sg13g2_inv_2` from an empty build (no device fits, no run cache, no compiled kernels) took 39.1 s of CPU and 29.3 s of wall time on 2 cores (`taskset -c 5,6`, `--jobs 2`) after the change. With the compiled kernels kept it took 24.6 s, and one compilation of the kernels takes 14 s of CPU. The model work of the two arc-edges in it is about 0.5 s, so `todo:budget/model-cost` now stands on the ngspice runs and the compilation.
