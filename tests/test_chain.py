@@ -7,7 +7,7 @@ from zirc.model import characterize, integration, inverter, runs, trace
 from zirc.model.arcs import Arc, arcs
 from zirc.model.chain import Chain, ChainError
 from zirc.model.inverter import Device, Stage, evaluate, static_drive
-from zirc.model.stage import StageError, devices, link_edge, links
+from zirc.model.stage import StageError, devices, link_edge, links, stack_nodes
 from zirc.spice.pool import run_jobs
 
 CORNER = "typ_1p20V_25C"
@@ -93,6 +93,14 @@ def test_stacked_stage_in_a_chain_is_refused():
     levels = {n: {"before": 0.0, "after": 1.2} for n in runs.internal_nodes(MUX)}
     with pytest.raises(StageError, match="stage 0 \\(A0 to net6\\) has stack nodes"):
         runs.chain_jobs(arc, kit.corner(CORNER), True, levels)
+
+
+
+def test_links_see_only_their_own_stage():
+    # XP1 joins net4 to VDD, where the inverters of Sb and X also meet the rail
+    link = links(arc_of(MUX, "A0_A10_S0"), "rise")[0]
+    assert [(n.name, n.net, sorted(n.inside), n.bottom) for n in stack_nodes(link, "fall")] == \
+        [("s", "net1", ["net1"], "VSS"), ("os", "net4", ["net4"], "VDD")]
 
 
 # MEASURED TERMS

@@ -124,6 +124,10 @@ class Link:
     index: int
     stages: int = 1
 
+    def input_rises(self, output_edge):
+        # every stage of a chain inverts
+        return output_edge == "fall"
+
 
 def other_edge(edge):
     return "rise" if edge == "fall" else "fall"
@@ -161,7 +165,11 @@ def _one_stage(arc, output_edge):
     if arc.stages != 1:
         raise StageError(f"{arc.name}: {arc.stages} stages; a chain is built one link at a time")
     switching = "n" if output_edge == "fall" else "p"
-    return read_cell(arc.cell), switching, "p" if switching == "n" else "n"
+    # Only the output's channel-connected group is the stage. The devices of the other stages of a chain
+    # meet it at the rails, and a stack collapsed through a rail would take in their nets.
+    cell = read_cell(arc.cell)
+    cell = dataclasses.replace(cell, devices=switch.groups(cell).get(arc.output, ()))
+    return cell, switching, "p" if switching == "n" else "n"
 
 
 def stack_nodes(arc, output_edge):
