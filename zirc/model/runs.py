@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from zirc import kit
@@ -11,9 +13,9 @@ COUPLING_TAU = 20e-12
 CHARGE_TAU = 160e-12
 
 
-def fields(arc, header, netlist, input_rises=True):
+def fields(arc, header, netlist, input_rises=True, wiring=None):
     return dict(cell=arc.cell, pin=arc.pin, header=header, netlist=netlist,
-                ports=instance_ports(arc), sides="",
+                ports=wiring.ports if wiring else instance_ports(arc), sides=wiring.sides if wiring else "",
                 start="0" if input_rises else "{vdd}", end="{vdd}" if input_rises else "0",
                 edge="rise" if input_rises else "fall")
 
@@ -150,11 +152,29 @@ class StackError(ValueError):
     pass
 
 
-def _checked_nets(cell, nets):
+@dataclass(frozen=True)
+class Wiring:
+    """Nodes on the ports and internal nets of the probe instance, and the sources that hold the pins."""
+    ports: str
+    nodes: str
+    sides: str
+    nets: tuple     # internal nets on n_<net>, which a deck can hold or drive
+
+
+def arc_wiring(arc):
+    nets = internal_nodes(arc.cell)
+    return Wiring(instance_ports(arc), " ".join(f"n_{n}" for n in nets), "", tuple(nets))
+
+
+def _checked_nets(cell, nets, wiring=None):
     known = set(internal_nodes(cell))
     unknown = sorted(set(nets) - known)
     if unknown:
         raise StackError(f"{cell} has no internal nets {unknown}; its internal nets are {sorted(known)}")
+    if wiring:
+        taken = sorted(set(nets) - set(wiring.nets))
+        if taken:
+            raise StackError(f"{cell}: nets {taken} are the input or output of the stage, not held or driven")
 
 
 def stack_subckt(cell, nodes, inside, bottom):
@@ -234,11 +254,12 @@ def measure_levels(ng, nets, final):
 
 
 # node charge
-def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=None, extra=""):
+def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=None, extra="", wiring=None):
     """Charge that `net` and the nets of its collapsed stack take from `swing[0]` to `swing[1]`."""
     header = header or kit_header(corner)[0]
     nets = internal_nodes(arc.cell)
-    _checked_nets(arc.cell, {net, *inside, *holds})
+    wiring = wiring or arc_wiring(arc)
+    _checked_nets(arc.cell, {net, *inside, *holds}, wiring)
     if net not in inside:
         raise StackError(f"{arc.name}: driven net {net} is not among the nets it carries {sorted(inside)}")
     if bottom is not None and bottom not in (*TOP_LEVEL, arc.output):
@@ -246,11 +267,11 @@ def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=N
     v0, v1 = swing
     checked_swing(net, v0, v1)
     text = deck.render("cell_stack_node.sp", cell=arc.cell, pin=arc.pin, header=header, net=net,
-                       probe=stack_subckt(arc.cell, nets, inside, bottom), sides="",
+                       probe=stack_subckt(arc.cell, nets, inside, bottom), sides=wiring.sides,
                        vin=f"{vin:.6g}", vout=f"{vout:.6g}", v0=f"{v0:.6g}", v1=f"{v1:.6g}",
                        far=TOP_LEVEL.get(bottom, "out") if bottom else "vss",
                        holds=_holds({n: v for n, v in holds.items() if n != net}),
-                       ports=instance_ports(arc), nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
+                       ports=wiring.ports, nodes=wiring.nodes, extra=extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
              "measure": "zirc.model.runs:measure_node", "args": {"net": net, "v0": v0, "v1": v1}}
     return Job(f"node {net} {arc.name} {corner.name}", text, [point])
@@ -274,23 +295,24 @@ def measure_node(ng, net, v0, v1):
 
 
 # input injection
-def _held_nets(arc, levels):
-    """Internal nets of the cell, each of which must have a level to be held at."""
-    nets = internal_nodes(arc.cell)
-    _checked_nets(arc.cell, levels)
+def _held_nets(arc, levels, wiring):
+    """Internal nets of the instance, each of which must have a level to be held at."""
+    nets = list(wiring.nets)
+    _checked_nets(arc.cell, levels, wiring)
     missing = sorted(set(nets) - set(levels))
     if missing:
         raise StackError(f"{arc.name}: no level to hold nets {missing} at")
     return nets
 
 
-def injection_job(arc, corner, input_rises, levels, vout, header=None, extra=""):
+def injection_job(arc, corner, input_rises, levels, vout, header=None, extra="", wiring=None):
     """Charge that the input ramp pushes into every internal net, each held at its level."""
     header = header or kit_header(corner)[0]
-    nets = _held_nets(arc, levels)
-    text = deck.render("cell_stack_injection.sp", **fields(arc, header, "", input_rises),
-                       probe=probe_subckt(arc.cell, nets), vout=f"{vout:.6g}", holds=_holds(levels),
-                       nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
+    wiring = wiring or arc_wiring(arc)
+    nets = _held_nets(arc, levels, wiring)
+    text = deck.render("cell_stack_injection.sp", **fields(arc, header, "", input_rises, wiring),
+                       probe=probe_subckt(arc.cell, internal_nodes(arc.cell)), vout=f"{vout:.6g}",
+                       holds=_holds(levels), nodes=wiring.nodes, extra=extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
              "measure": "zirc.model.runs:measure_injection",
              "args": {"nets": nets, "vdd": corner.vdd, "rising": input_rises}}
@@ -307,13 +329,14 @@ def measure_injection(ng, nets, vdd, rising):
 
 
 # gate-drain coupling
-def stack_coupling_job(arc, corner, input_rises, levels, header=None, extra=""):
+def stack_coupling_job(arc, corner, input_rises, levels, header=None, extra="", wiring=None):
     """Coupling charge into the held output with every internal net held at its level."""
     header = header or kit_header(corner)[0]
-    nets = _held_nets(arc, levels)
-    text = deck.render("cell_stack_coupling.sp", **fields(arc, header, "", input_rises),
-                       probe=probe_subckt(arc.cell, nets), holds=_holds(levels),
-                       nodes=" ".join(f"n_{n}" for n in nets), extra=extra)
+    wiring = wiring or arc_wiring(arc)
+    _held_nets(arc, levels, wiring)
+    text = deck.render("cell_stack_coupling.sp", **fields(arc, header, "", input_rises, wiring),
+                       probe=probe_subckt(arc.cell, internal_nodes(arc.cell)), holds=_holds(levels),
+                       nodes=wiring.nodes, extra=extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
              "measure": "zirc.model.runs:measure_stack_coupling", "args": {"vdd": corner.vdd}}
     return Job(f"stack coupling {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
@@ -325,7 +348,7 @@ def measure_stack_coupling(ng, vdd):
 
 
 # PLAN OF AN ARC EDGE
-def node_plan(arc, corner, input_rises, levels):
+def node_plan(arc, corner, input_rises, levels, charged=None):
     """Swing, input and output levels and holds of every internal net that the model carries.
 
     A net is driven with the input at its final level and the output held at mid
@@ -334,7 +357,8 @@ def node_plan(arc, corner, input_rises, levels):
     that sits still in DC is driven to where it goes during the edge: on the
     switching side to its level with the pin device on and the output at mid
     rail, on the opposing side past its rail, where the input's injection
-    pushes it while the pin device turns off.
+    pushes it while the pin device turns off. Of the other nets, those among
+    charged (every net where None) that move are charged through the output.
     """
     output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
     stack = stack_nodes(arc, output_edge)
@@ -355,7 +379,7 @@ def node_plan(arc, corner, input_rises, levels):
         holds = {n: levels[n]["held_end"] for n in state - node.inside}
         plans.append({"net": node.net, "name": node.name, "inside": sorted(node.inside), "bottom": node.bottom,
                       "swing": (level["before"], end), "vin": vin, "vout": corner.vdd / 2, "holds": holds})
-    for net in sorted(set(levels) - carried):
+    for net in sorted(set(levels if charged is None else set(levels) & set(charged)) - carried):
         level = levels[net]
         if abs(level["after"] - level["before"]) > MOVES:
             plans.append({"net": net, "name": "int", "inside": [net], "bottom": None,
@@ -364,17 +388,17 @@ def node_plan(arc, corner, input_rises, levels):
     return plans
 
 
-def stack_jobs(arc, corner, input_rises, levels, header=None):
+def stack_jobs(arc, corner, input_rises, levels, header=None, wiring=None, charged=None):
     """Coupling, injection and node charge jobs of one arc and input edge, given the levels of its nets."""
     before = {n: v["before"] for n, v in levels.items()}
     start = {n: v["held_start"] for n, v in levels.items()}
     output_start = 0.0 if arc.input_rises("rise") == input_rises else corner.vdd
-    plans = node_plan(arc, corner, input_rises, levels)
-    jobs = [stack_coupling_job(arc, corner, input_rises, start, header),
-            injection_job(arc, corner, input_rises, before, output_start, header)]
+    plans = node_plan(arc, corner, input_rises, levels, charged)
+    jobs = [stack_coupling_job(arc, corner, input_rises, start, header, wiring=wiring),
+            injection_job(arc, corner, input_rises, before, output_start, header, wiring=wiring)]
     for plan in plans:
         jobs.append(node_job(arc, corner, plan["net"], set(plan["inside"]), plan["bottom"], plan["swing"],
-                             plan["vin"], plan["vout"], plan["holds"], header))
+                             plan["vin"], plan["vout"], plan["holds"], header, wiring=wiring))
     return plans, jobs
 
 
