@@ -1,11 +1,14 @@
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from zirc import kit
 from zirc.devices import fit
-from zirc.model import characterize, integration, inverter, runs, trace
+from zirc.liberty.header import shipped_header
+from zirc.liberty.writer import write_library
+from zirc.model import characterize, integration, inverter, library, runs, trace
 from zirc.model.arcs import Arc, arcs
-from zirc.model.chain import Chain, ChainError
+from zirc.model.chain import Chain, ChainError, build_chain
 from zirc.model.inverter import Device, Stage, evaluate, static_drive
 from zirc.model.stage import StageError, devices, link_edge, links, stack_nodes
 from zirc.spice.pool import run_jobs
@@ -88,12 +91,13 @@ def test_chain_of_wrong_length_or_end_fails(stages, chain):
         links(arc, "rise")
 
 
-def test_stacked_stage_in_a_chain_is_refused():
+def test_stacked_link_without_stack_terms_fails():
     arc = arc_of(MUX, "A0_A10_S0")
-    levels = {n: {"before": 0.0, "after": 1.2} for n in runs.internal_nodes(MUX)}
-    with pytest.raises(StageError, match="stage 0 \\(A0 to net6\\) has stack nodes"):
-        runs.chain_jobs(arc, kit.corner(CORNER), True, levels)
-
+    vin = np.linspace(0, 1.2, 121)
+    curve = {"vin": vin, "vout": 1.2 / (1 + np.exp((vin - 0.6) / 0.02))}
+    terms = {"c_m": [1 * FF, 1 * FF], "nets": ["net6"], "capacitance": [7 * FF], "kick": [1 * FF]}
+    with pytest.raises(ChainError, match="stage 0 \\(A0 to net6\\) has stack nodes but no stack terms"):
+        build_chain(arc, "rise", fit.load(CORNER), 1.2, terms, [curve, curve])
 
 
 def test_links_see_only_their_own_stage():
@@ -139,6 +143,44 @@ def test_inner_net_capacitance_against_added_capacitor(tmp_path):
     bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert 0.9 < (added["capacitance"] - bare["capacitance"]) / (5 * FF) < 1.1
     assert bare["capacitance"] > 10 * FF
+
+
+# STACKED LINKS
+def link_plans(arc, rising, cache):
+    corner = kit.corner(CORNER)
+    [link] = runs.stacked_links(arc, rising)
+    [[levels]] = run_jobs([runs.link_levels_job(arc, corner, link.index, rising)], 1, cache_path=cache)
+    [(_, plans, _)], _ = runs.link_jobs(arc, corner, rising, {link.index: levels["nodes"]})
+    return link, levels["nodes"], plans, runs.link_wiring(arc, corner, link, rising)
+
+
+def test_stacked_link_node_against_added_capacitor(tmp_path):
+    # S falling: Sb rises and its nMOS pulls net6 down through net1, the stack node of the second stage
+    arc, corner = arc_of(MUX, "S_A01_A10"), kit.corner(CORNER)
+    link, _, plans, wiring = link_plans(arc, False, tmp_path / "runs.sqlite")
+    plan = next(p for p in plans if p["net"] == "net1")
+    assert (link.pin, link.output, plan["name"]) == ("Sb", "net6", "d")
+    jobs = [runs.node_job(link, corner, "net1", set(plan["inside"]), plan["bottom"], plan["swing"], plan["vin"],
+                          plan["vout"], plan["holds"], extra=extra, wiring=wiring)
+            for extra in ("", "CADD n_net1 0 1f")]
+    bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
+    assert 0.9 < (added["capacitance"] - bare["capacitance"]) / FF < 1.1
+
+
+def test_stacked_link_injection_and_coupling_against_added_capacitors(tmp_path):
+    # A0 rising with A1 = 0: the first stage's nMOS stands on net1 above XN2
+    arc, corner = arc_of(MUX, "A0_A10_S0"), kit.corner(CORNER)
+    link, levels, _, wiring = link_plans(arc, True, tmp_path / "runs.sqlite")
+    before = {n: v["before"] for n, v in levels.items()}
+    start = {n: v["held_start"] for n, v in levels.items()}
+    jobs = [runs.injection_job(link, corner, True, before, corner.vdd, extra=extra, wiring=wiring)
+            for extra in ("", "CADD in n_net1 1f")]
+    jobs += [runs.stack_coupling_job(link, corner, True, start, extra=extra, wiring=wiring)
+             for extra in ("", "CADD in out 1f")]
+    bare, injected, coupled, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
+    assert 0.9 < (injected["nodes"]["net1"]["injection"] - bare["nodes"]["net1"]["injection"]) / FF < 1.1
+    assert 0.9 < (added["c_m"] - coupled["c_m"]) / FF < 1.1
+    assert "net6" not in bare["nodes"] and "Sb" in bare["nodes"]
 
 
 # SYNTHETIC CHAIN
@@ -317,5 +359,57 @@ def test_inner_net_against_ngspice(buffer_model, load):
     spice_delay = crossing(time, net1, 0.5 * vdd, False) - tau / 2
     spice_slew = crossing(time, net1, 0.2 * vdd, False) - crossing(time, net1, 0.8 * vdd, False)
     delay, slew_model = (v[0, 0] for v in buffer_model[edge].stage.inner(tau, load))
+    for model, spice in ((delay, spice_delay), (slew_model, spice_slew)):
+        assert abs(model - spice) <= max(0.05 * abs(spice), 2 * PS), (model / PS, spice / PS)
+
+
+@pytest.fixture(scope="module")
+def mux_model(tmp_path_factory):
+    """sg13g2_mux2_1 characterised at the typical corner into a scratch model folder, and its record."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterize, "MODEL_DIR", tmp_path_factory.mktemp("model"))
+        items, misses = characterize.characterize([kit.corner(CORNER)], [MUX], workers=2)
+        record = characterize.load(CORNER, MUX)
+    assert not misses
+    return {(item.arc.name.split("/")[1], item.edge): item for item in items}, record
+
+
+def test_stacked_links_carry_their_stack_terms(mux_model):
+    items, _ = mux_model
+    select = items[("S_A01_A10", "fall")].stage.stages
+    assert [stage.stacked for stage in select] == [False, True, False]
+    # Sb's devices stand at the rails, so all their coupling into net6 goes through net1 and net5
+    assert select[1].c_m < 0.01 * FF
+    assert select[1].c_d > FF and select[1].c_od > FF and select[1].q_d > 0.1 * FF
+    data = items[("A0_A10_S0", "rise")].stage.stages
+    assert data[0].c_s > FF and data[0].c_os > FF and data[0].c_m > 0.5 * FF and not data[1].stacked
+
+
+def test_select_and_data_arcs_in_the_liberty(mux_model, tmp_path):
+    _, record = mux_model
+    corner = kit.corner(CORNER)
+    groups = library.cell_groups([(corner, {MUX: (record, list(record["arcs"]))})], workers=2)
+    path = write_library(tmp_path / "mux.lib", corner, groups[CORNER], shipped_header(), "zirc test library")
+    output = parse_liberty(path.read_text()).get_group("cell", MUX).get_group("pin", "X")
+    found = sorted((t["related_pin"].value, t["timing_sense"], t["when"].value if "when" in t else "")
+                   for t in output.get_groups("timing"))
+    assert found == [("A0", "positive_unate", ""), ("A0", "positive_unate", "!A1&!S"),
+                     ("A0", "positive_unate", "A1&!S"), ("A1", "positive_unate", ""),
+                     ("A1", "positive_unate", "!A0&S"), ("A1", "positive_unate", "A0&S"),
+                     ("S", "negative_unate", "A0&!A1"), ("S", "positive_unate", "!A0&A1")]
+
+
+def test_select_inner_net_against_ngspice(mux_model):
+    # S rising at 18.6 ps into 1 fF, so Sb falls, net6 rises and X falls
+    items, _ = mux_model
+    corner, slew, load, edge = kit.corner(CORNER), 18.6 * PS, 1 * FF, "fall"
+    tau = slew / 0.6
+    [[waves]] = run_jobs([trace.spice_job(arc_of(MUX, "S_A01_A10"), corner, edge, slew, load, step=0.05 * PS,
+                                          stop=400 * PS)], 1)
+    time, sb = np.asarray(waves["time"]), np.asarray(waves["Sb"])
+    vdd = corner.vdd
+    spice_delay = crossing(time, sb, 0.5 * vdd, False) - tau / 2
+    spice_slew = crossing(time, sb, 0.2 * vdd, False) - crossing(time, sb, 0.8 * vdd, False)
+    delay, slew_model = (v[0, 0] for v in items[("S_A01_A10", edge)].stage.inner(tau, load))
     for model, spice in ((delay, spice_delay), (slew_model, spice_slew)):
         assert abs(model - spice) <= max(0.05 * abs(spice), 2 * PS), (model / PS, spice / PS)

@@ -6,7 +6,7 @@ from zirc.model import kernel
 from zirc.model import inverter
 from zirc.model.inverter import EXTEND, SWITCHING, Stage, input_offsets
 from zirc.model.runs import KICK_BINS
-from zirc.model.stage import StageError, build, link_edge, links
+from zirc.model.stage import StageError, build, link_edge, links, stack_nodes
 
 
 class ChainError(StageError):
@@ -177,14 +177,29 @@ class Chain:
 
 
 def build_chain(arc, output_edge, fits, vdd, terms, curves):
-    """Chain of one arc and output edge from its measured terms (chain_terms) and each stage's transfer curve."""
+    """Chain of one arc and output edge from its measured terms and each stage's transfer curve.
+
+    terms are chain_terms, with the stack terms of each stacked link under
+    links (link_terms). A stacked link takes its C_M from its stack terms,
+    measured with its internal nets held, in place of its stage coupling.
+    """
     chain = links(arc, output_edge)
-    if len(curves) != len(chain) or len(terms["c_m"]) != len(chain):
-        raise ChainError(f"{arc.name}: {len(chain)} stages, but {len(curves)} transfer curves and "
-                         f"{len(terms['c_m'])} couplings")
+    stacks = terms.get("links") or [None] * len(chain)
+    if len(curves) != len(chain) or len(terms["c_m"]) != len(chain) or len(stacks) != len(chain):
+        raise ChainError(f"{arc.name}: {len(chain)} stages, but {len(curves)} transfer curves, "
+                         f"{len(terms['c_m'])} couplings and {len(stacks)} stack terms")
     if list(terms["nets"]) != [link.output for link in chain[:-1]]:
         raise ChainError(f"{arc.name}: measured inner nets {terms['nets']} are not the chain's "
                          f"{[link.output for link in chain[:-1]]}")
-    stages = [build(link, link_edge(arc, link.index, output_edge), fits, vdd, c_m, curve["vin"], curve["vout"])
-              for link, c_m, curve in zip(chain, terms["c_m"], curves)]
+    stages = []
+    for link, c_m, curve, stack in zip(chain, terms["c_m"], curves, stacks):
+        edge = link_edge(arc, link.index, output_edge)
+        if stack:
+            c_m, nodes = stack["c_m"], stack["nodes"]
+        elif stack_nodes(link, edge):
+            raise ChainError(f"{arc.name}: stage {link.index} ({link.pin} to {link.output}) has stack nodes "
+                             "but no stack terms")
+        else:
+            nodes = None
+        stages.append(build(link, edge, fits, vdd, c_m, curve["vin"], curve["vout"], nodes))
     return Chain(stages, list(terms["nets"]), list(terms["capacitance"]), list(terms["kick"]))

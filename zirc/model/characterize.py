@@ -126,11 +126,18 @@ def measure(corners, cells, workers, fits, progress=None):
     The DC levels of the internal nets are run first, because the node charge,
     injection and coupling decks hold or drive the nets from those levels.
     A chain arc has a transfer curve and a coupling per stage and a capacitance
-    per inner net in place of the stack terms.
+    per inner net, and each of its stacked links has its own levels and stack terms.
     """
     edges = [(corner, arc, rising) for corner in corners for cell in cells for arc in arcs(cell)
              for rising in (True, False)]
-    levels = run_jobs([runs.levels_job(arc, corner, rising) for corner, arc, rising in edges], workers)
+    link_indices = [[link.index for link in runs.stacked_links(arc, rising)] if arc.stages > 1 else []
+                    for _, arc, rising in edges]
+    level_jobs = [runs.levels_job(arc, corner, rising) for corner, arc, rising in edges]
+    level_jobs += [runs.link_levels_job(arc, corner, index, rising)
+                   for (corner, arc, rising), indices in zip(edges, link_indices) for index in indices]
+    found = iter(run_jobs(level_jobs, workers))
+    levels = [next(found) for _ in edges]
+    link_levels = [{index: next(found)[0]["nodes"] for index in indices} for indices in link_indices]
 
     jobs, keys, plans = [], [], []
     for corner in corners:
@@ -143,26 +150,29 @@ def measure(corners, cells, workers, fits, progress=None):
                 for index in range(arc.stages):
                     jobs.append(runs.stage_vtc_job(arc, corner, index))
                     keys.append((corner.name, arc.name, f"vtc_{index}"))
-    for (corner, arc, rising), [level] in zip(edges, levels):
+    for (corner, arc, rising), [level], own in zip(edges, levels, link_levels):
         edge = "rise" if rising else "fall"
         jobs.append(runs.charge_job(arc, corner, rising))
         keys.append((corner.name, arc.name, f"charge_{edge}"))
         if arc.stages == 1:
-            plan, stack = runs.stack_jobs(arc, corner, rising, level["nodes"])
+            chain, (plan, stack) = [], runs.stack_jobs(arc, corner, rising, level["nodes"])
         else:
-            plan, stack = None, runs.chain_jobs(arc, corner, rising, level["nodes"])
-        plans.append((corner, arc, edge, plan, level["nodes"], len(jobs), len(stack)))
-        jobs.extend(stack)
-        keys.extend([None] * len(stack))
+            chain, (plan, stack) = runs.chain_jobs(arc, corner, rising, level["nodes"]), \
+                runs.link_jobs(arc, corner, rising, own)
+        plans.append((corner, arc, edge, plan, level["nodes"], own, len(jobs), len(chain), len(stack)))
+        jobs.extend(chain + stack)
+        keys.extend([None] * (len(chain) + len(stack)))
     results = run_jobs(jobs, workers, progress=progress)
 
     measured = {key: result[0] for key, result in zip(keys, results) if key}
-    for corner, arc, edge, plan, level, first, count in plans:
-        found = [r[0] for r in results[first:first + count]]
-        if plan is None:
-            measured[(corner.name, arc.name, f"chain_{edge}")] = runs.chain_terms(arc, found)
-        else:
+    for corner, arc, edge, plan, level, own, first, chained, stacked in plans:
+        found = [r[0] for r in results[first:first + chained + stacked]]
+        if arc.stages == 1:
             measured[(corner.name, arc.name, f"stack_{edge}")] = runs.stack_terms(plan, level, found)
+        else:
+            terms = runs.chain_terms(arc, found[:chained])
+            terms["links"] = runs.link_terms(arc, plan, own, found[chained:])
+            measured[(corner.name, arc.name, f"chain_{edge}")] = terms
     return measured
 
 

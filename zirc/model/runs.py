@@ -3,8 +3,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from zirc import kit
+from zirc.cells import switch
+from zirc.cells.netlist import read_cell
 from zirc.model.arcs import EDGES, instance_ports
-from zirc.model.stage import MOVES, StageError, link_edge, links, stack_nodes
+from zirc.model.stage import MOVES, link_edge, links, stack_nodes
 from zirc.spice import deck
 from zirc.spice.pool import Job
 
@@ -528,14 +530,15 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
     An inner net is driven over its swing with the pin at its final level and
     the next stage's output held at mid rail, as when that stage's coupling
     is measured, so the net's charge holds the next stage's gate-drain share once.
+    The stack nodes of both stages are held at their levels after the edge,
+    because the model charges them itself. A stack node left free follows a
+    net through a conducting device, and 1.2 fF of net3 and net4 went into net6 of
+    sg13g2_mux2_1 from S at typ_1p20V_25C.
     """
     output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
     chain = links(arc, output_edge)
-    for link in chain:
-        if stack_nodes(link, link_edge(arc, link.index, output_edge)):
-            raise StageError(f"{arc.name}: stage {link.index} ({link.pin} to {link.output}) has stack nodes, "
-                             "which are measured for one-stage arcs only")
-    missing = sorted({link.output for link in chain[:-1]} - set(levels))
+    states = [{node.net for node in stack_nodes(link, link_edge(arc, link.index, output_edge))} for link in chain]
+    missing = sorted(({link.output for link in chain[:-1]} | set().union(*states)) - set(levels))
     if missing:
         raise StackError(f"{arc.name}: no DC levels of inner nets {missing}")
     jobs = [stage_coupling_job(arc, corner, link.index, input_rises, header) for link in chain]
@@ -543,6 +546,7 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
     for link, following in zip(chain, chain[1:]):
         level = levels[link.output]
         holds = {} if following.output == arc.output else {following.output: corner.vdd / 2}
+        holds |= {net: levels[net]["after"] for net in states[link.index] | states[following.index]}
         jobs.append(node_job(arc, corner, link.output, {link.output}, None, (level["before"], level["after"]),
                              vin, corner.vdd / 2, holds, header))
     jobs.extend(kick_job(arc, corner, link.index, input_rises, header) for link in chain[:-1])
@@ -556,3 +560,90 @@ def chain_terms(arc, results):
     return {"c_m": [c["c_m"] for c in couplings], "coupling_charge": [c["charge"] for c in couplings],
             "nets": list(arc.chain[:-1]), "capacitance": [n["capacitance"] for n in nodes],
             "kick": [k["curve"] for k in kicks]}
+
+
+# STACKED LINKS
+def stacked_links(arc, input_rises):
+    """Links of a chain arc at one input edge that have stack nodes."""
+    output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
+    return [link for link in links(arc, output_edge) if stack_nodes(link, link_edge(arc, link.index, output_edge))]
+
+
+def link_wiring(arc, corner, link, input_rises):
+    """Probe instance of one link, its input net on in and its output net on out as a one-stage arc has them.
+
+    The arc's pin, where it is not the link's input, is held at its final level
+    on pin, and the arc's output, where it is not the link's output, is left
+    free on x.
+    """
+    ports = {"in": "in" if link.pin == arc.pin else "pin", "out": "out" if link.output == arc.output else "x"}
+    ends = {link.pin: "in", link.output: "out"}
+    nets = internal_nodes(arc.cell)
+    level = corner.vdd if input_rises else 0.0
+    return Wiring(" ".join(ports.get(word, word) for word in instance_ports(arc).split()),
+                  " ".join(ends.get(n, f"n_{n}") for n in nets),
+                  "" if link.pin == arc.pin else f"VPIN pin 0 {level:.6g}",
+                  tuple(n for n in nets if n not in ends))
+
+
+def link_levels_job(arc, corner, index, input_rises, header=None):
+    """DC levels of the nets of the link at index, held with the link's output at mid rail.
+
+    The levels before and after the edge are the arc's own. The held levels
+    take the link's output net in place of the arc's output, so that they are
+    the levels that the link's stack decks start and end from.
+    """
+    header = header or kit_header(corner)[0]
+    output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
+    link = links(arc, output_edge)[index]
+    nets = internal_nodes(arc.cell)
+    output = "mid" if link.output == arc.output else "m_port_out"
+    held = [output if word == "out" else word for word in instance_ports(arc).split()]
+    held += ["mid" if n == link.output else f"m_{n}" for n in nets]
+    text = deck.render("cell_levels.sp", cell=arc.cell, pin=arc.pin, header=header,
+                       probe=probe_subckt(arc.cell, nets), sides="",
+                       free=" ".join([_ports(arc), *(f"n_{n}" for n in nets)]), held=" ".join(held))
+    start, end = (0.0, corner.vdd) if input_rises else (corner.vdd, 0.0)
+    point = {"params": {"vin": start}, "analysis": "op", "measure": "zirc.model.runs:measure_levels",
+             "args": {"nets": [n for n in nets if n not in (link.pin, link.output)], "final": end}}
+    return Job(f"link levels {index} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
+
+
+def link_jobs(arc, corner, input_rises, levels, header=None):
+    """Coupling, injection and node charges of every stacked link of a chain arc at one input edge.
+
+    Each link is measured as stack_jobs measures a one-stage arc, from its own
+    levels (link_levels_job, by link index). A link before the last charges its
+    other moving nets through its output net, whose measured capacitance holds
+    them, so only the last link measures them, and only those of its own group.
+    """
+    plans, jobs = [], []
+    for link in stacked_links(arc, input_rises):
+        if link.index not in levels:
+            raise StackError(f"{arc.name}: no levels of stage {link.index} ({link.pin} to {link.output})")
+        rising = rises_into(arc, link.index, input_rises)
+        group = {n for d in switch.groups(read_cell(arc.cell))[link.output] for n in (d.drain, d.source)}
+        charged = group if link.index == arc.stages - 1 else set()
+        plan, stack = stack_jobs(link, corner, rising, levels[link.index], header,
+                                 link_wiring(arc, corner, link, input_rises), charged)
+        plans.append((link.index, plan, len(stack)))
+        jobs.extend(stack)
+    return plans, jobs
+
+
+def link_terms(arc, plans, levels, results):
+    """Stack terms of each link from the results of link_jobs, None for a link without stack nodes.
+
+    Only the nets that a link's plan measured are kept, because the stage
+    charges every other net that it is given through its output.
+    """
+    terms, first = [None] * arc.stages, 0
+    for index, plan, count in plans:
+        found = stack_terms(plan, levels[index], results[first:first + count])
+        measured = {p["net"] for p in plan}
+        found["nodes"] = {n: v for n, v in found["nodes"].items() if n in measured}
+        terms[index] = found
+        first += count
+    if first != len(results):
+        raise StackError(f"{arc.name}: {len(results)} link results for {first} link jobs")
+    return terms
