@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
 from zirc import kit
+from zirc.cells import switch
+from zirc.cells.netlist import parse_subckt
 from zirc.devices import fit
 from zirc.liberty.header import shipped_header
 from zirc.liberty.writer import write_library
@@ -16,6 +20,7 @@ from zirc.spice.pool import run_jobs
 CORNER = "typ_1p20V_25C"
 BUFFER = "sg13g2_buf_8"
 MUX = "sg13g2_mux2_1"
+CASES = Path(__file__).parent / "cases"
 PS, FF = 1e-12, 1e-15
 
 
@@ -33,18 +38,37 @@ def crossing(time, wave, level, rising):
 
 
 # CHAINS AND LINKS
-def test_buffer_chain():
-    [arc] = arcs(BUFFER)
-    assert (arc.pin, arc.chain, arc.stages, arc.sense) == ("A", ("net1", "X"), 2, "positive_unate")
+CHAINS = {
+    "sg13g2_buf_8/A": ("net1", "X"),
+    "sg13g2_mux2_1/A0_A10_S0": ("net6", "X"),
+    "sg13g2_mux2_1/A0_A11_S0": ("net6", "X"),
+    "sg13g2_mux2_1/A1_A00_S1": ("net6", "X"),
+    "sg13g2_mux2_1/A1_A01_S1": ("net6", "X"),
+    "sg13g2_mux2_1/S_A00_A11": ("net6", "X"),
+    "sg13g2_mux2_1/S_A01_A10": ("Sb", "net6", "X"),
+}
 
 
-def test_mux_chains():
-    found = {a.name.split("/")[1]: (a.chain, a.sense) for a in arcs(MUX)}
-    three = ("Sb", "net6", "X")
-    assert found["S_A01_A10"] == (three, "negative_unate")
-    others = {name: value for name, value in found.items() if name != "S_A01_A10"}
-    assert len(others) == 5
-    assert all(value == (("net6", "X"), "positive_unate") for value in others.values())
+def test_every_side_state_has_its_chain():
+    assert sorted(a.name for cell in (BUFFER, MUX) for a in arcs(cell)) == sorted(CHAINS)
+
+
+@pytest.mark.parametrize("name", sorted(CHAINS))
+def test_chain_length_and_sense(name):
+    cell = name.split("/")[0]
+    arc = next(a for a in arcs(cell) if a.name == name)
+    assert arc.chain == CHAINS[name] and arc.stages == len(CHAINS[name])
+    # the sense from the cell's function at both levels of the pin, against the parity of the chain
+    levels = [switch.evaluate(cell, {**dict(arc.sides), arc.pin: v})[arc.output] for v in (0, 1)]
+    assert levels in ([0, 1], [1, 0])
+    assert arc.sense == ("positive_unate" if levels == [0, 1] else "negative_unate")
+    assert arc.sense == ("negative_unate" if arc.stages % 2 else "positive_unate")
+
+
+def test_pin_with_no_path_to_the_output_fails():
+    cell = parse_subckt((CASES / "dead_end_buffer.sp").read_text())
+    with pytest.raises(switch.SwitchError, match="input B has no path to output X"):
+        switch.arcs(cell)
 
 
 @pytest.mark.parametrize("edge, kinds", [("rise", ("fall", "rise")), ("fall", ("rise", "fall"))])
