@@ -61,3 +61,17 @@ def test_single_state_pin_has_one_group():
     record = {"arcs": {"sg13g2_nor2_2/A_B0": {"pin": "A", "sense": "negative_unate", "sides": [["B", 0]]}}}
     [(group, entries)] = timing_groups("sg13g2_nor2_2", record, ["sg13g2_nor2_2/A_B0"])
     assert group == {"related_pin": "A", "timing_sense": "negative_unate"} and len(entries) == 1
+
+
+def test_select_states_of_either_sense_have_no_default():
+    # X = S ? A1 : A0: S passes A1 when A0 = 0, and inverts through Sb when A0 = 1
+    states = {"sg13g2_mux2_1/S_A00_A11": ("S", "positive_unate", [["A0", 0], ["A1", 1]]),
+              "sg13g2_mux2_1/S_A01_A10": ("S", "negative_unate", [["A0", 1], ["A1", 0]]),
+              "sg13g2_mux2_1/A0_A10_S0": ("A0", "positive_unate", [["A1", 0], ["S", 0]]),
+              "sg13g2_mux2_1/A0_A11_S0": ("A0", "positive_unate", [["A1", 1], ["S", 0]])}
+    record = {"arcs": {name: {"pin": pin, "sense": sense, "sides": sides}
+                       for name, (pin, sense, sides) in states.items()}}
+    groups = timing_groups("sg13g2_mux2_1", record, list(states))
+    assert [(g["related_pin"], g["timing_sense"], g.get("when"), len(entries)) for g, entries in groups] == [
+        ("S", "positive_unate", "!A0&A1", 1), ("S", "negative_unate", "A0&!A1", 1),
+        ("A0", "positive_unate", "!A1&!S", 1), ("A0", "positive_unate", "A1&!S", 1), ("A0", "positive_unate", None, 2)]

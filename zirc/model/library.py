@@ -69,7 +69,8 @@ def timing_groups(cell, record, written_arcs):
 
     groups = []
     # One group per side state where a pin has several, and a default at the slowest of them. The
-    # default is written only when every state of the pin is, because it must be the slowest of all.
+    # default is written only when every state of the pin is, because it must be the slowest of all,
+    # and only when the states share a sense, so S of sg13g2_mux2_1 has its two conditional groups alone.
     for pin, entries in by_pin.items():
         senses = {entry["sense"] for entry in entries}
         if states[pin] > 1:
