@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_buf_8")
+CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_buf_8", "sg13g2_mux2_1")
 NS, PF = 1e-9, 1e-12
 SINGLE_REPEATS = 5
 COLUMNS = ("batch_ms", "first_ms", "single_ms", "calibration_s", "tables_s", "compare_s", "total_s")
