@@ -479,6 +479,53 @@ a 20% to 80% time of 30.37 ps against 32.30 ps into 1 fF, and 27.49 ps against
 ``sg13g2_buf_8`` run from 0.12 to 0.58 over the nine corners, and the cell is
 in the Liberty.
 
+Stacked links
+-------------
+
+A link with stack nodes inside a chain takes its stack terms as a one-stage
+arc does, from the same node, injection and coupling decks. The link's own
+input net is driven on ``in`` and its output net is held on ``out``, the arc's
+pin is held at its final level, and every other internal net is held at its
+level. The held levels of a link are taken with its output net at mid rail in
+place of the arc's output (``runs.link_levels_job``). The link's ``C_M`` comes
+from the coupling deck with the internal nets held, in place of its stage
+coupling. In ``sg13g2_mux2_1`` these are the first stage of the data arcs
+(``A0`` through ``net1`` and ``net4``, ``A1`` through ``net3`` and ``net5``),
+the first stage of the select arc with ``A0=0, A1=1`` and the ``Sb`` stage of
+the select arc with ``A0=1, A1=0``. The select devices stand at the rails, so
+their ``C_M`` is zero and all their coupling goes into the stack nodes as
+injection. A link before the last measures no other moving net, because the
+capacitance of its output net already holds them.
+
+A stage sees only the channel-connected group of its own output. The other
+stages of a chain meet it at the rails, and a stack collapsed through ``VDD``
+took in ``Sb`` and ``X``. The capacitance of an inner net is measured with the
+stack nodes of the stages on both sides of it held at their levels after the
+edge. Left free, ``net3`` and ``net4`` follow ``net6`` through conducting
+devices and add 1.22 fF to the 5.86 fF of ``net6`` in the select arc (``A0=0,
+A1=1``, ``typ_1p20V_25C``), charge that the model already carries in its own
+stack nodes.
+
+``sg13g2_mux2_1`` is characterised by ``zirc lib --cell sg13g2_mux2_1`` at nine
+corners and is not in the Liberty. The select arcs pass their decision samples
+with ratios from 0.12 to 0.97, except the rising output from ``S`` with ``A0=1,
+A1=0`` at ``fast_1p32V_25C``, which is on the bound (1.001, 81.83 ps against
+77.93 ps at 18.6 ps into 1 fF). The data arcs miss in one side state per edge
+at every corner, with decision ratios from 1.48 to 2.80, and pass in the other
+(at most 0.93). The cause is the internal node of the branch that is not
+selected. With ``A1=0`` and ``A0`` falling, ``net5`` sits at 0.19 V behind
+``XP4`` and joins ``net6`` only when ``net6`` passes about 0.6 V, near the
+switching point of ``X``. The model carries ``net5`` in the fixed capacitance
+of ``net6`` over the whole swing. At 18.6 ps into 1 fF (``typ_1p20V_25C``,
+every factor at 1) ``net6`` then comes out at 68.1 ps against 55.9 ps and ``X``
+has a slew of 23.1 ps against 28.2 ps. With ``net5`` held out of the
+capacitance, ``net6`` gives 57.1 ps, but the slew of ``X`` falls to 20.9 ps. No
+fixed capacitance gives both, and the calibration takes the short-circuit
+weight to its limit of 4 at the slow corners. ``A1=1`` with ``A0`` rising is
+the same with ``net3``, which sits at 1.03 V behind ``XN3``. In the other state
+of each edge the node joins ``net6`` from the start of the swing. A load of
+``net6`` that follows its voltage would need a change to the chain kernel.
+
 Accuracy
 --------
 
