@@ -80,7 +80,7 @@ def test_only_written_arcs_are_held_out(signoff_env, monkeypatch, capsys):
 def test_training_and_samples_are_disjoint():
     training = set(sample.TRAINING_POINTS)
     decision, ci = set(sample.DECISION_SAMPLE), set(sample.CI_SAMPLE)
-    assert len(decision) == len(sample.DECISION_SAMPLE) == 6
+    assert len(decision) == len(sample.DECISION_SAMPLE) == 8
     assert len(ci) == len(sample.CI_SAMPLE) == 6
     assert not training & decision
     assert not training & ci
@@ -88,7 +88,7 @@ def test_training_and_samples_are_disjoint():
 
 
 def test_samples_hold_their_corners():
-    assert {("grid", 0, 0), ("grid", 6, 5), ("grid", 5, 6)} <= set(sample.DECISION_SAMPLE)
+    assert {("grid", 0, 0), ("grid", 6, 5), ("grid", 5, 6), ("grid", 6, 1), ("mid", 5, 0)} <= set(sample.DECISION_SAMPLE)
     assert {("mid", 0, 0), ("mid", 5, 5)} <= set(sample.CI_SAMPLE)
     held = set(sample.held_out_grid()) | set(sample.held_out_mid())
     assert set(sample.DECISION_SAMPLE) <= held
@@ -113,6 +113,7 @@ def test_arc_passing_decision_and_missing_ci_fails(signoff_env, monkeypatch, cap
                  "spice_delay": model_delay / (1 + off), "spice_slew": model_slew} for p in points]
 
     item.calibration["decision_worst_ratio"] = characterize.compare(item, records(sample.DECISION_SAMPLE, 0.04))
+    item.calibration["training_worst_ratio"] = characterize.compare(item, records(sample.TRAINING_POINTS, 0.04))
     assert exclusions.decide([item]) == {}
 
     ci = records(sample.CI_SAMPLE, 0.04)

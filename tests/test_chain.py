@@ -163,10 +163,25 @@ def test_inner_net_capacitance_against_added_capacitor(tmp_path):
     [[levels]] = run_jobs([runs.levels_job(arc, corner, True)], 1, cache_path=tmp_path / "runs.sqlite")
     level = levels["nodes"]["net1"]
     jobs = [runs.node_job(arc, corner, "net1", {"net1"}, None, (level["before"], level["after"]), corner.vdd,
-                          corner.vdd / 2, {}, extra=extra) for extra in ("", "CADD n_net1 0 5f")]
+                          corner.vdd / 2, {}, extra=extra, binned=True, tau=runs.NET_TAU)
+            for extra in ("", "CADD n_net1 0 5f")]
     bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert 0.9 < (added["capacitance"] - bare["capacitance"]) / (5 * FF) < 1.1
     assert bare["capacitance"] > 10 * FF
+    # a linear capacitor adds the same at every level
+    steps = (np.array(added["curve"]) - np.array(bare["curve"])) / (5 * FF)
+    assert len(steps) == 10 and np.all((0.9 < steps) & (steps < 1.1)), steps
+
+
+def test_inner_net_bins_follow_a_net_that_joins_late(tmp_path):
+    # A0 falling with A1=0: net5 joins net6 through the A1 device only once net6 is well up,
+    # so net6 takes more charge per volt late in its swing (low levels in its stage's coordinates)
+    arc, corner = arc_of(MUX, "A0_A10_S0"), kit.corner(CORNER)
+    [[levels]] = run_jobs([runs.levels_job(arc, corner, False)], 1, cache_path=tmp_path / "runs.sqlite")
+    [node] = [job for job in runs.chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
+    [[result]] = run_jobs([node], 1, cache_path=tmp_path / "runs.sqlite")
+    curve = np.array(result["curve"])
+    assert curve[:5].mean() > 1.2 * curve[5:].mean(), curve / FF
 
 
 # STACKED LINKS
@@ -263,6 +278,17 @@ def test_calibration_moves_only_the_last_stage():
     assert after[1] < before[1]
     # the inner net moves only through the kick of the faster last stage
     assert abs(after[0] - before[0]) < 0.05 * before[0]
+
+
+def test_inner_capacitance_is_taken_at_its_own_level():
+    # the same charge over the swing, placed late or early in the inner net's fall
+    def inner(bins):
+        return synthetic(4 * FF, capacitance=np.asarray(bins) * FF).inner(18.6 * PS / 0.6, 1 * FF)[0][0, 0]
+
+    late, early = [30.0] * 5 + [10.0] * 5, [10.0] * 5 + [30.0] * 5
+    flat = [20.0] * 10
+    # the 50% crossing sees the charge above mid rail, which the late placement lacks
+    assert inner(late) < inner(flat) < inner(early)
 
 
 def test_kick_is_taken_at_the_next_output_level():

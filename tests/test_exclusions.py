@@ -10,9 +10,10 @@ CORNER = "typ_1p20V_25C"
 ARC = "sg13g2_inv_2/A"
 
 
-def arc_edge(edge, worst, corner_name=CORNER):
+def arc_edge(edge, worst, corner_name=CORNER, training=0.1):
     item = ArcEdge(kit.corner(corner_name), arcs(CELL)[0], edge)
     item.calibration["decision_worst_ratio"] = worst
+    item.calibration["training_worst_ratio"] = training
     return item
 
 
@@ -20,7 +21,8 @@ def record(*arcs_ratios):
     """A saved model record of one corner; each argument is the (fall, rise) ratios of one arc."""
     arcs_ = {}
     for i, ratios in enumerate(arcs_ratios):
-        edges = {edge: {"calibration": {"decision_worst_ratio": r}} for edge, r in zip(("fall", "rise"), ratios)}
+        edges = {edge: {"calibration": {"decision_worst_ratio": r, "training_worst_ratio": 0.1}}
+                 for edge, r in zip(("fall", "rise"), ratios)}
         arcs_[f"{CELL}/A{i}"] = {"edges": edges}
     return {"corner": CORNER, "cell": CELL, "arcs": arcs_}
 
@@ -41,6 +43,17 @@ def test_exclusion_at_bound():
     assert exclusions.decide([arc_edge("fall", 1.0), arc_edge("rise", 1.0)]) == {}
     split = exclusions.decide([arc_edge("fall", 1.0001, "fast_1p32V_25C"), arc_edge("rise", 0.9999)])
     assert split == {"fast_1p32V_25C": {ARC}}
+
+
+@pytest.mark.parametrize("decision, training, left_out", [
+    (0.5, 1.0001, True), (1.0001, 0.5, True), (0.5, 1.0, False), (1.0, 0.5, False)])
+def test_training_points_count_as_well(decision, training, left_out):
+    got = exclusions.decide([arc_edge("fall", decision, training=training), arc_edge("rise", 0.2)])
+    assert got == ({CORNER: {ARC}} if left_out else {})
+    saved = record((0.2, 0.2))
+    saved["arcs"][f"{CELL}/A0"]["edges"]["rise"]["calibration"] = {"decision_worst_ratio": decision,
+                                                                    "training_worst_ratio": training}
+    assert exclusions.record_misses(saved) == ({f"{CELL}/A0": max(decision, training)} if left_out else {})
 
 
 # SAVED RECORDS

@@ -120,8 +120,9 @@ def test_library_cell_with_an_earlier_model_is_written_beside(build, monkeypatch
 
 
 # MISSES
-def test_misses_read_the_pending_list_as_it_is_now(build, capsys):
+def test_misses_read_the_pending_list_as_it_is_now(build, capsys, monkeypatch):
     tmp_path, _ = build
+    monkeypatch.setattr(cli, "heldout_corner_mismatches", lambda: [])
     (tmp_path / "misses.json").write_text(json.dumps([
         {"key": "arc:sg13g2_nor2_2/A_B0/typ_1p20V_25C", "worst_ratio": 1.3, "listed": True},
         {"key": "arc:sg13g2_a21oi_1/A1_A21_B10/typ_1p20V_25C", "worst_ratio": 1.5, "listed": False}]))
@@ -129,7 +130,7 @@ def test_misses_read_the_pending_list_as_it_is_now(build, capsys):
     assert cli.main(["misses", "--rows"]) == 1
     rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("arc:")]
     assert len(rows) == 1 and rows[0].startswith("arc:sg13g2_nor2_2/A_B0/typ_1p20V_25C ")
-    assert "worst decision-sample ratio 1.30" in rows[0]
+    assert "worst ratio at its training and decision points 1.30" in rows[0]
 
     (tmp_path / "pending").write_text("arc:sg13g2_a21oi_1/A1_A21_B10/typ_1p20V_25C  left out\n" + rows[0] + "\n")
     assert cli.main(["misses"]) == 0
@@ -137,3 +138,51 @@ def test_misses_read_the_pending_list_as_it_is_now(build, capsys):
 
 def test_missing_misses_file_fails(build):
     assert cli.main(["misses"]) == 2
+
+
+def test_misses_fail_on_a_heldout_row_off_its_corners(build, monkeypatch):
+    tmp_path, _ = build
+    (tmp_path / "misses.json").write_text("[]")
+    monkeypatch.setattr(cli, "heldout_corner_mismatches", lambda: ["heldout_sg13g2_buf_8 judges ..."])
+    assert cli.main(["misses"]) == 1
+
+
+# HELD-OUT ROWS AND THE CORNERS THAT HOLD THE CELL
+def heldout_config(tmp_path, corners=None):
+    text = ('[[bench]]\nname = "heldout_buf_8"\ncell = "sg13g2_buf_8"\ncommand = "true"\n\n'
+            '[[spec]]\nname = "heldout_sg13g2_buf_8"\nfigure = "heldout_buf_8.worst_ratio"\nmax = 1.0\n')
+    if corners is not None:
+        text += f"corners = {json.dumps(corners)}\n"
+    path = tmp_path / "zirc.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def holding(monkeypatch):
+    """The cell in every corner's Liberty but typ_1p20V_25C."""
+    def written(corner_name):
+        return {"cells": {} if corner_name == "typ_1p20V_25C" else {"sg13g2_buf_8": ["sg13g2_buf_8/A"]}}
+    monkeypatch.setattr(library, "written", written)
+    return [c.name for c in cli.kit.corners() if c.name != "typ_1p20V_25C"]
+
+
+def test_heldout_row_on_the_corners_that_hold_the_cell(tmp_path, holding):
+    assert cli.heldout_corner_mismatches(heldout_config(tmp_path, holding)) == []
+    assert cli.heldout_corner_mismatches(heldout_config(tmp_path, holding[::-1])) == []
+
+
+def test_heldout_row_on_a_corner_without_the_cell_fails(tmp_path, holding):
+    [text] = cli.heldout_corner_mismatches(heldout_config(tmp_path))
+    assert "heldout_sg13g2_buf_8 judges" in text
+
+
+def test_heldout_row_missing_a_corner_that_holds_the_cell_fails(tmp_path, holding):
+    assert cli.heldout_corner_mismatches(heldout_config(tmp_path, holding[1:]))
+
+
+def test_heldout_rows_of_a_garbled_configuration_fail(tmp_path, holding):
+    path = tmp_path / "zirc.toml"
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(Exception, match="(?i)expected|invalid"):
+        cli.heldout_corner_mismatches(path)

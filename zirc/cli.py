@@ -51,7 +51,8 @@ def _cells(names):
 
 
 # cells in the Liberty; the rest stand in signoff/pending
-ACTIVE_CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_buf_8")
+ACTIVE_CELLS = ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_buf_8",
+                "sg13g2_mux2_1")
 
 # characterised by make lib; a cell here and not above is kept out of the Liberty
 CHARACTERISED_CELLS = ACTIVE_CELLS
@@ -172,12 +173,39 @@ def cmd_misses(args):
                       f"{'listed' if row['listed'] else '[red]not in signoff/pending'}")
     unlisted = [row for row in rows if not row["listed"]]
     console.print(f"{len(rows)} left out, {len(unlisted)} not listed in signoff/pending")
+    mismatched = heldout_corner_mismatches()
+    for text in mismatched:
+        console.print(f"[red]{text}")
     if args.rows:
         for row in unlisted:
-            figure = (f"worst decision-sample ratio {row['worst_ratio']:.2f}" if "worst_ratio" in row
+            figure = (f"worst ratio at its training and decision points {row['worst_ratio']:.2f}" if "worst_ratio" in row
                       else row["reason"])
             print(f"{row['key']:<48} left out of the Liberty: {figure} (zirc lib, {date.today()})")
-    return 1 if unlisted else 0
+    return 1 if unlisted or mismatched else 0
+
+
+def heldout_corner_mismatches(config=None):
+    """Held-out rows whose corners are not exactly those where the cell is in the Liberty.
+
+    A row names fewer corners only where its cell has no arc left, so that no
+    written arc goes unjudged and no row runs on a cell that the corner lacks.
+    """
+    import tomllib
+    from zirc.model import library
+    config = tomllib.loads((config or kit.ROOT / "signoff" / "zirc.toml").read_text())
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    names = [corner.name for corner in kit.corners()]
+    out = []
+    for spec in config.get("spec", []):
+        bench = benches.get(spec["figure"].split(".")[0], {})
+        if not spec["name"].startswith("heldout_") or "cell" not in bench:
+            continue
+        holding = [name for name in names if library.written(name)["cells"].get(bench["cell"])]
+        judged = spec.get("corners", names)
+        if sorted(judged) != sorted(holding):
+            out.append(f"{spec['name']} judges {sorted(judged)}, but {bench['cell']} is in the Liberty at "
+                       f"{sorted(holding)}")
+    return out
 
 
 def cmd_accuracy(args):

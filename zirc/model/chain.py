@@ -21,13 +21,16 @@ class Chain:
     last stage carries the calibrated drive, C_P and short-circuit weight, and
     the stages before it keep their measured devices as they are. Each inner net is loaded
     by its measured capacitance, which holds its own stage's junctions and
-    gate-drain share and the next stage's gate with that stage's output held.
+    gate-drain share, the next stage's gate with that stage's output held, and
+    any net that joins it through a device part way through its swing.
     The next stage's output kicks the inner net back through kick, measured
     apart from that stage's C_M because the device charges are not reciprocal.
+    Both are kept in bins of level, in the coordinates of the stage whose
+    output sets that level.
     """
     stages: list
     nets: list              # inner nets, one fewer than the stages
-    capacitance: list       # of each inner net over its swing, measured
+    capacitance: list       # per inner net, charge per volt in bins of its own level
     kick: list              # per inner net, charge per volt from the next stage's output in bins of its level
 
     def __post_init__(self):
@@ -36,12 +39,14 @@ class Chain:
         if not len(self.nets) == len(self.capacitance) == len(self.kick) == len(self.stages) - 1:
             raise ChainError(f"{len(self.stages)} stages need {len(self.stages) - 1} inner nets, capacitances "
                              f"and kicks, got {len(self.nets)}, {len(self.capacitance)} and {len(self.kick)}")
-        if not all(np.isfinite(c) and c > 0 for c in self.capacitance):
-            raise ChainError(f"inner net capacitances {list(self.capacitance)} must be positive")
-        # a single figure is the same kick at every level
-        self.kick = [np.full(KICK_BINS, float(c)) if np.ndim(c) == 0 else np.asarray(c, float) for c in self.kick]
-        if not all(c.shape == (KICK_BINS,) for c in self.kick):
-            raise ChainError(f"inner net kicks need {KICK_BINS} bins each, got {[c.size for c in self.kick]}")
+        # a single figure is the same at every level
+        self.capacitance, self.kick = ([np.full(KICK_BINS, float(c)) if np.ndim(c) == 0 else np.asarray(c, float)
+                                        for c in values] for values in (self.capacitance, self.kick))
+        for name, values in (("capacitances", self.capacitance), ("kicks", self.kick)):
+            if not all(c.shape == (KICK_BINS,) for c in values):
+                raise ChainError(f"inner net {name} need {KICK_BINS} bins each, got {[c.size for c in values]}")
+        if not all(np.isfinite(c).all() and (c > 0).all() for c in self.capacitance):
+            raise ChainError(f"inner net capacitances {[c.tolist() for c in self.capacitance]} must be positive")
         if not all(np.isfinite(c).all() and (c >= 0).all() for c in self.kick):
             raise ChainError(f"inner net kicks {[c.tolist() for c in self.kick]} must be finite and not negative")
 
@@ -88,7 +93,7 @@ class Chain:
 
     def as_dict(self):
         return {"chain": [stage.as_dict() for stage in self.stages], "nets": list(self.nets),
-                "capacitance": [float(c) for c in self.capacitance], "kick": [c.tolist() for c in self.kick]}
+                "capacitance": [c.tolist() for c in self.capacitance], "kick": [c.tolist() for c in self.kick]}
 
     @classmethod
     def from_dict(cls, data):
@@ -134,21 +139,19 @@ class Chain:
             caps[k], starts[k], c_m[k] = stage.charges(), stage.starts(), stage.c_m
             charge[k] = float(stage.charges()[:6] @ stage.starts()) / vdd
             i_on[k] = kernel.static_current(*devices[k][:SWITCHING], vdd, vdd + offset.max(), vdd / 2)
-            if k + 1 < count:
-                fixed[k] = self.capacitance[k] + c
-            else:
-                fixed[k] = c + stage.c_m + stage.c_int
+            fixed[k] = c if k + 1 < count else c + stage.c_m + stage.c_int
         kick = np.vstack([*self.kick, np.zeros(KICK_BINS)])
+        nets = np.vstack([*self.capacitance, np.zeros(KICK_BINS)])
         c_out = np.tile(fixed, (tau.size, 1))
         c_out[:, -1] += load
-        t_end = 1.25 * tau + 3.0 * vdd * ((c_out + charge) / i_on).sum(axis=1)
+        t_end = 1.25 * tau + 3.0 * vdd * ((c_out + nets.max(axis=1) + charge) / i_on).sum(axis=1)
 
         levels = np.array([0.5, upper, lower]) * vdd
         result = np.full((tau.size, count, 3), np.nan)
         unsettled = np.arange(tau.size)
         steps = inverter.FINE if fine else inverter.COARSE
         for _ in range(EXTEND):
-            found = kernel.integrate_chain(devices, vdd, c_m, kick, c_out[unsettled], caps, starts, tau[unsettled],
+            found = kernel.integrate_chain(devices, vdd, c_m, kick, nets, c_out[unsettled], caps, starts, tau[unsettled],
                                            t_end[unsettled], curve_x, curve_offset, lengths, low, high, levels,
                                            steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd, inner)
             wanted = found if inner else found[:, -1:, :]

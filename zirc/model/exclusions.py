@@ -4,11 +4,20 @@ from zirc import kit
 
 PENDING = kit.ROOT / "signoff" / "pending"
 MISSES = kit.ROOT / "build" / "model" / "misses.json"
-BOUND = 1.0   # worst ratio on the decision sample that an arc in the Liberty may have
+BOUND = 1.0   # worst ratio at its training and decision points that an arc in the Liberty may have
 
 
 def missed(ratio):
     return ratio > BOUND
+
+
+def worst_known(calibration):
+    """Worst ratio of an arc-edge wherever zirc lib compared it with ngspice.
+
+    The training points count as well as the decision sample, because a fit
+    that misses its own points misses there in the tables too.
+    """
+    return max(calibration["decision_worst_ratio"], calibration["training_worst_ratio"])
 
 
 def arc_key(arc_name, corner_name):
@@ -20,10 +29,10 @@ def cell_key(cell, corner_name):
 
 
 def decide(items):
-    """Arcs left out of each corner's Liberty: any edge past the bound on the decision sample."""
+    """Arcs left out of each corner's Liberty: any edge past the bound at its training or decision points."""
     excluded = {}
     for item in items:
-        if missed(item.calibration["decision_worst_ratio"]):
+        if missed(worst_known(item.calibration)):
             excluded.setdefault(item.corner.name, set()).add(item.arc.name)
     return excluded
 
@@ -40,10 +49,10 @@ def pending_keys(path=None):
 
 
 def record_misses(record):
-    """Arcs of a saved model record past the bound on the decision sample, with their worst ratio."""
+    """Arcs of a saved model record past the bound at their training or decision points, with their worst ratio."""
     misses = {}
     for name, entry in record["arcs"].items():
-        worst = max(edge["calibration"]["decision_worst_ratio"] for edge in entry["edges"].values())
+        worst = max(worst_known(edge["calibration"]) for edge in entry["edges"].values())
         if missed(worst):
             misses[name] = worst
     return misses

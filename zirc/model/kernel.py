@@ -30,7 +30,8 @@ def prepare():
     integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, caps, starts, empty, empty, pair,
               pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
     links = np.zeros((1, 8, 11))
-    integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((0, 1)), np.zeros((1, 12)), np.zeros((1, 6)),
+    integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 2)), np.zeros((0, 1)),
+                    np.zeros((1, 12)), np.zeros((1, 6)),
                     empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]),
                     np.array([0.9]), pair, 1, 1, 1, 0.0, False)
 
@@ -520,12 +521,23 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
 
 # CHAINS
 @njit(cache=True)
-def _chain_rates(links, vdd, c_m, kick, c_out, caps, curve_x, curve_offset, lengths, low, high, g0, slope0, y,
+def _binned(bins, level, vdd):
+    """Linear between the centres of equal bins over 0 to vdd, flat beyond the outer centres."""
+    count = bins.size
+    at = min(max(level / vdd * count - 0.5, 0.0), count - 1.0)
+    below = min(int(at), count - 2)
+    share = at - below
+    return (1.0 - share) * bins[below] + share * bins[below + 1]
+
+
+@njit(cache=True)
+def _chain_rates(links, vdd, c_m, kick, nets, c_out, caps, curve_x, curve_offset, lengths, low, high, g0, slope0, y,
                  past, weight, f):
     """Rates of every stage of a chain into f, one block of SIZE states a stage.
 
     Each stage's gate is the previous stage's output flipped into its own
-    coordinates. The slope of that gate, and the next stage's output kicking
+    coordinates. An inner net's capacitance follows its level through nets.
+    The slope of that gate, and the next stage's output kicking
     back through kick, come from the BDF relation (y - past) / weight, so the
     Newton solve holds both implicitly. With weight 0 the later stages see no
     slope and no kick.
@@ -541,19 +553,15 @@ def _chain_rates(links, vdd, c_m, kick, c_out, caps, curve_x, curve_offset, leng
         n = lengths[k]
         gate = _gate(vdd, raw, y[base], curve_x[k, :n], curve_offset[k, :n], low[k], high[k])
         d = links[k]
-        _rates(d[0], d[1], d[2], d[3], d[4], d[5], d[6], d[7], vdd, c_m[k], c_out[k], caps[k], gate, slope,
+        c_here = c_out[k] + _binned(nets[k], y[base], vdd)
+        _rates(d[0], d[1], d[2], d[3], d[4], d[5], d[6], d[7], vdd, c_m[k], c_here, caps[k], gate, slope,
                y[base:base + SIZE], f[base:base + SIZE])
         if k + 1 < count and weight > 0.0:
-            bins = kick.shape[1]
-            level = min(max(y[base + SIZE] / vdd * bins - 0.5, 0.0), bins - 1.0)
-            low_bin = min(int(level), bins - 2)
-            share = level - low_bin
-            c_kick = (1.0 - share) * kick[k, low_bin] + share * kick[k, low_bin + 1]
-            f[base] -= c_kick * (y[base + SIZE] - past[base + SIZE]) / weight / c_out[k]
+            f[base] -= _binned(kick[k], y[base + SIZE], vdd) * (y[base + SIZE] - past[base + SIZE]) / weight / c_here
 
 
 @njit(cache=True)
-def integrate_chain(links, vdd, c_m, kick, c_out, caps, starts, tau, t_end, curve_x, curve_offset, lengths, low,
+def integrate_chain(links, vdd, c_m, kick, nets, c_out, caps, starts, tau, t_end, curve_x, curve_offset, lengths, low,
                     high, levels, ramp_steps, tail_steps, newton, move, inner):
     """Falling crossings of each level by each stage's output per point, the stages integrated as one system.
 
@@ -589,7 +597,7 @@ def integrate_chain(links, vdd, c_m, kick, c_out, caps, starts, tau, t_end, curv
         before[:] = now
         t, h_prev, failed = 0.0, 0.0, False
         found = np.zeros(count, np.int64)
-        _chain_rates(links, vdd, c_m, kick, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0,
+        _chain_rates(links, vdd, c_m, kick, nets, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0,
                      vdd / tau[j], now, now, 0.0, rate)
         rate_before[:] = rate
 
@@ -649,13 +657,13 @@ def integrate_chain(links, vdd, c_m, kick, c_out, caps, starts, tau, t_end, curv
                 g = min(vdd * t_new / tau[j], vdd)
                 settled, fresh, size = not moving, True, math.inf
                 for _ in range(newton):
-                    _chain_rates(links, vdd, c_m, kick, c_out[j], caps, curve_x, curve_offset, lengths, low, high,
+                    _chain_rates(links, vdd, c_m, kick, nets, c_out[j], caps, curve_x, curve_offset, lengths, low, high,
                                  g, slope, y, past, weight, f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
                             y[k] += PROBE
-                            _chain_rates(links, vdd, c_m, kick, c_out[j], caps, curve_x, curve_offset, lengths, low,
+                            _chain_rates(links, vdd, c_m, kick, nets, c_out[j], caps, curve_x, curve_offset, lengths, low,
                                          high, g, slope, y, past, weight, probe)
                             y[k] -= PROBE
                             for q in range(n):

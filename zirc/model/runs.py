@@ -146,6 +146,7 @@ STACK_STEP = 0.2e-12
 SWEEP_POINTS = 120
 MIN_SWING = 1e-3   # V
 KICK_BINS = 10
+NET_TAU = 400e-12
 STILL_SWING = 0.1  # V, past the rail; 18.6 ps into 1 fF at typ moved net2 of sg13g2_nand3_1 by 72 mV
 TOP_LEVEL = {"VDD": "vdd", "VSS": "vss"}
 
@@ -205,8 +206,8 @@ def _holds(levels):
     return "\n".join(f"VH_{net} n_{net} 0 {value:.6g}" for net, value in sorted(levels.items()))
 
 
-def _stack_analysis():
-    return f"tran {STACK_STEP:.3g} {STACK_T0 + STACK_TAU + STACK_SETTLE:.6g} 0 {STACK_STEP:.3g}"
+def _stack_analysis(tau=None):
+    return f"tran {STACK_STEP:.3g} {STACK_T0 + (tau or STACK_TAU) + STACK_SETTLE:.6g} 0 {STACK_STEP:.3g}"
 
 
 def _integrate(ng, currents, sweep_source, lo, hi, label):
@@ -256,7 +257,8 @@ def measure_levels(ng, nets, final):
 
 
 # node charge
-def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=None, extra="", wiring=None):
+def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=None, extra="", wiring=None,
+             binned=False, tau=None):
     """Charge that `net` and the nets of its collapsed stack take from `swing[0]` to `swing[1]`."""
     header = header or kit_header(corner)[0]
     nets = internal_nodes(arc.cell)
@@ -274,8 +276,10 @@ def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=N
                        far=TOP_LEVEL.get(bottom, "out") if bottom else "vss",
                        holds=_holds({n: v for n, v in holds.items() if n != net}),
                        ports=wiring.ports, nodes=wiring.nodes, extra=extra)
-    point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
+    point = {"params": {"t0": STACK_T0, "tau": tau or STACK_TAU}, "analysis": _stack_analysis(tau),
              "measure": "zirc.model.runs:measure_node", "args": {"net": net, "v0": v0, "v1": v1}}
+    if binned:
+        point["args"]["vdd"] = corner.vdd
     return Job(f"node {net} {arc.name} {corner.name}", text, [point])
 
 
@@ -286,14 +290,51 @@ def checked_swing(net, v0, v1):
     return v1 - v0
 
 
-def measure_node(ng, net, v0, v1):
-    """Charge into the driven net and out through the far end of its stack, per volt of its swing."""
+def measure_node(ng, net, v0, v1, vdd=None):
+    """Charge into the driven net and out through the far end of its stack, per volt of its swing.
+
+    With vdd, also per bin of the net's level in its own stage's coordinates
+    (output falling from VDD), as the kick is taken.
+    """
     checked_swing(net, v0, v1)
+    time, driven = ng.vector("time"), ng.vector(f"n_{net.lower()}")
+    current = ng.vector("i(vnode)") + ng.vector("i(vfar)")
     charges = _integrate(ng, {"node": ("vnode", "vfar")}, ("vnode", f"n_{net.lower()}"),
                          min(v0, v1), max(v0, v1), f"node {net}")
     # current into a source's positive end leaves the net
     charge = -charges["node"]
-    return {"charge": charge, "capacitance": charge / (v1 - v0)}
+    out = {"charge": charge, "capacitance": charge / (v1 - v0)}
+    if vdd is not None:
+        static = ng.vector("i(vnode)") + ng.vector("i(vfar)")
+        excess = -(current - np.interp(driven, ng.vector("v-sweep"), static))
+        out["curve"] = _bins(time, driven, excess, v0, v1, vdd, abs(charge))
+    return out
+
+
+def _bins(time, driven, excess, v0, v1, vdd, whole):
+    """Charge per volt in KICK_BINS bins of the level in stage coordinates, from a ramp of the driven source.
+
+    Bins outside the swing take the nearest bin inside it, and the bins are
+    scaled so that the swing holds the whole charge with its settling tail.
+    """
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))])
+    low, high = min(v0, v1), max(v0, v1)
+    ramp = np.flatnonzero((driven > low) & (driven < high))
+    if ramp.size < 2 * KICK_BINS:
+        raise StackError(f"{ramp.size} samples on the ramp, too few for {KICK_BINS} bins")
+    rising = v1 > v0
+    level = vdd - driven[ramp] if rising else driven[ramp]
+    order = np.argsort(level)
+    edges = np.linspace(0.0, vdd, KICK_BINS + 1)
+    lo, hi = (vdd - high, vdd - low) if rising else (low, high)
+    clipped = np.clip(edges, lo, hi)
+    widths = np.diff(clipped)
+    at_edges = np.interp(clipped, level[order], charge[ramp][order])
+    inside = widths > 0.2 * vdd / KICK_BINS
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    bins = np.abs(np.diff(at_edges)[inside]) / widths[inside]
+    bins = np.interp(centres, centres[inside], bins)
+    return (bins * whole / max(float(bins @ widths), 1e-30)).tolist()
 
 
 # input injection
@@ -509,19 +550,10 @@ def measure_kick(ng, vdd, node, rising):
     """
     time, driven, current = ng.vector("time"), ng.vector(node.lower()), ng.vector("i(vin)")
     charges = _integrate(ng, {"net": ("vin",)}, ("vhold", node.lower()), 0.0, vdd, "kick")
-    sweep, static = ng.vector("v-sweep"), ng.vector("i(vin)")
-    excess = current - np.interp(driven, sweep, static)
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))])
-
-    # ramp only, levels in the next stage's coordinates (output falling from VDD)
-    ramp = np.flatnonzero((driven > 0.0) & (driven < vdd))
-    level = vdd - driven[ramp] if rising else driven[ramp]
-    order = np.argsort(level)
-    edges = np.linspace(0.0, vdd, KICK_BINS + 1)
-    at_edges = np.interp(edges, level[order], charge[ramp][order])
-    bins = np.abs(np.diff(at_edges)) / np.diff(edges)
-    scale = abs(charges["net"]) / max(abs(at_edges[-1] - at_edges[0]), 1e-30)
-    return {"charge": charges["net"], "kick": abs(charges["net"]) / vdd, "curve": (bins * scale).tolist()}
+    excess = current - np.interp(driven, ng.vector("v-sweep"), ng.vector("i(vin)"))
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    return {"charge": charges["net"], "kick": abs(charges["net"]) / vdd,
+            "curve": _bins(time, driven, excess, start, end, vdd, abs(charges["net"]))}
 
 
 def chain_jobs(arc, corner, input_rises, levels, header=None):
@@ -548,7 +580,7 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
         holds = {} if following.output == arc.output else {following.output: corner.vdd / 2}
         holds |= {net: levels[net]["after"] for net in states[link.index] | states[following.index]}
         jobs.append(node_job(arc, corner, link.output, {link.output}, None, (level["before"], level["after"]),
-                             vin, corner.vdd / 2, holds, header))
+                             vin, corner.vdd / 2, holds, header, binned=True, tau=NET_TAU))
     jobs.extend(kick_job(arc, corner, link.index, input_rises, header) for link in chain[:-1])
     return jobs
 
@@ -558,7 +590,7 @@ def chain_terms(arc, results):
     inner = arc.stages - 1
     couplings, nodes, kicks = results[:arc.stages], results[arc.stages:-inner], results[-inner:]
     return {"c_m": [c["c_m"] for c in couplings], "coupling_charge": [c["charge"] for c in couplings],
-            "nets": list(arc.chain[:-1]), "capacitance": [n["capacitance"] for n in nodes],
+            "nets": list(arc.chain[:-1]), "capacitance": [n["curve"] for n in nodes],
             "kick": [k["curve"] for k in kicks]}
 
 

@@ -14,6 +14,9 @@ DECISION_SAMPLE = [
     ("grid", 1, 1),
     ("grid", 3, 4),
     ("mid", 2, 3),
+    # slow inputs into light loads, where a chain's inner net sets the output slew
+    ("grid", 6, 1),
+    ("mid", 5, 0),
 ]
 
 # Read only by the heldout_CELL gate, never by a decision
