@@ -164,11 +164,14 @@ the repair. T4 and T10 name their own runs.
        114.8 ps against a 5.7 ps bound. At 1 fF the inner node's slew was
        32.4 ps where a fixed load gives 21.8 ps.
      - medium
-     - Not built yet. The stages of a chain are to be integrated together,
-       each inner node a state and the next stage's gate
-       (``todo:cell/sg13g2_buf_8``, ``todo:cell/sg13g2_mux2_1``).
-     - Nothing yet. ``heldout_sg13g2_buf_8``, ``heldout_sg13g2_mux2_1`` and a
-       test of the inner node's waveform against ngspice are to cover it.
+     - The stages of a chain are integrated together (``zirc/model/chain.py``),
+       each inner net a state and the next stage's gate, with its capacitance
+       and the next stage's kick measured in bins of level. The stages before
+       the last keep their measured devices, and the last one carries the
+       three calibrated parameters.
+     - ``tests/test_chain.py::test_inner_net_against_ngspice`` (``net1`` at
+       1 fF and 187 fF), ``test_select_inner_net_against_ngspice`` (``Sb``),
+       ``heldout_sg13g2_buf_8`` and ``heldout_sg13g2_mux2_1``.
    * - R15
      - ``CI_SAMPLE`` held ``("grid", 6, 6)``, which is also in ``TRAINING``,
        so the gate read a point that the fit saw and the slowest slew into the
@@ -396,3 +399,37 @@ the repair. T4 and T10 name their own runs.
      - Every patch in ``tests/faults`` is dry-run against the tree, and its
        first line must say that it is a deliberate test bug.
      - ``tests/test_faults.py``.
+   * - T15
+     - Found by signoff ``arcs`` with ``sg13g2_buf_8`` and ``sg13g2_mux2_1``
+       in the Liberty (commit 32c802f with the inner nets in bins). It failed
+       five slews of chain arcs at slow inputs into light loads, 5.3% to 8.6%
+       slow, for example ``sg13g2_mux2_1`` from ``A1`` falling at
+       ``fast_1p32V_m40C``, 105.1 ps against 96.74 ps at 2404 ps into
+       14.4 fF. Every such arc had passed its decision sample, which held no
+       point there, and several missed their own training point at the
+       slowest slew into 1 fF.
+     - high
+     - The decision sample holds grid (6, 1) and the midpoint of the last slew
+       and first load intervals, and an arc is left out where it misses at its
+       training points as well. ``sg13g2_buf_8`` is then in the Liberty at
+       four corners, ``sg13g2_mux2_1`` keeps its select arcs at eight, and
+       the held-out rows of the two cells name the corners that hold them.
+       The model error itself stands as ``todo:model/chain-slow-light`` and
+       ``todo:model/side-node``.
+     - ``tests/test_exclusions.py::test_training_points_count_as_well``,
+       ``tests/test_bench.py::test_samples_hold_their_corners``, and
+       ``zirc misses`` (``tests/test_lib_command.py``), which fails when a
+       held-out row's corners differ from the corners whose Liberty holds its
+       cell.
+   * - T16
+     - Found while ``sg13g2_mux2_1`` joined the chain model. The node of the
+       branch that is not selected (``net5``, ``net3``) joins ``net6``
+       through its device part way through the swing and lags it, so no
+       fixed capacitance of ``net6`` gave both its delay and the output slew.
+     - high
+     - The inner net's capacitance is kept in bins of level from a 400 ps
+       ramp. The data arcs' worst ratios on the former decision points fell
+       from 1.48 to 2.80 to 0.13 to 1.31, but they still miss at slow inputs
+       and are left out at every corner (``todo:model/side-node``).
+     - ``tests/test_chain.py::test_inner_net_bins_follow_a_net_that_joins_late``,
+       ``test_inner_capacitance_is_taken_at_its_own_level``.

@@ -406,7 +406,10 @@ with every other net at its settled level, and its output edge alternates back
 from the arc's output. Each link has its own devices, its transfer curve swept
 from its own input net, and its own ``C_M`` (deck ``cell_stage.sp``). Each
 inner net has a capacitance measured with the next stage's output held at mid
-rail, so the next stage's ``C_M`` is not counted in it.
+rail, so the next stage's ``C_M`` is not counted in it. It is kept in ten bins
+of the net's own level, from a 400 ps ramp of the net (``runs.NET_TAU``), so
+that a net which joins it through a device part way through its swing is
+charged at that level (Stacked links, below).
 
 The links are integrated as one system (``kernel.integrate_chain``). Every
 link keeps the single-stage coordinates, so the gate of link ``k + 1`` is
@@ -453,19 +456,23 @@ factor at 1 for the first three model columns.
    * - rise
      - 332.1 ps, 78.9 ps
      - 341.1 ps, 93.9 ps
-     - 329.9 ps, 81.7 ps
-     - 328.9 ps, 79.8 ps
-     - 331.6 ps, 80.5 ps
+     - 329.4 ps, 82.5 ps
+     - 328.4 ps, 80.6 ps
+     - 331.2 ps, 81.0 ps
    * - fall
      - 309.8 ps, 79.5 ps
      - 315.6 ps, 99.1 ps
-     - 303.4 ps, 85.6 ps
-     - 305.5 ps, 83.8 ps
-     - 311.6 ps, 84.0 ps
+     - 304.3 ps, 86.0 ps
+     - 306.4 ps, 84.1 ps
+     - 311.9 ps, 84.4 ps
 
 The ``C_K = C_M`` column is from the run of commit 45e1c1d and the others from
-the run of the commit that brought the bins (``scripts/chain_kick.py``). The
-falling output at slow inputs into light loads is still 5% to 6% slow. At
+``scripts/chain_kick.py table`` on commit 68fd3a0, with the inner net's
+capacitance in bins. The falling output at slow inputs into light loads is
+still 6% slow, and the model's response agrees with ngspice's. With 1 fF added
+from ``net1`` to ``X`` in both (as inner-net capacitance, kick and ``C_M``),
+the slew grows by 8.7% against 9.1% in ngspice, and by 8.4% against 8.7% on
+the rising output (commit e8d3b1e). At
 ``typ_1p20V_125C`` the first stage's current near the stall, measured in
 ngspice with ``net1`` held at the second stage's threshold and ``A`` 10 mV to
 100 mV past its own level there, is 1.5% to 3% above the model's, which
@@ -473,11 +480,16 @@ accounts for about 1% of slew (``scripts/chain_kick.py stall``). The rest is not
 (``todo:accuracy/buf8-slow-light``).
 
 With the bins and no factor on the first link, ``net1`` at 18.6 ps
-(``typ_1p20V_25C``, ``A`` rising) has a delay of 26.90 ps against 27.40 ps and
-a 20% to 80% time of 30.37 ps against 32.30 ps into 1 fF, and 27.49 ps against
-27.99 ps and 21.06 ps against 21.74 ps into 187 fF. The decision ratios of
-``sg13g2_buf_8`` run from 0.12 to 0.58 over the nine corners, and the cell is
-in the Liberty.
+(``typ_1p20V_25C``, ``A`` rising) has a delay of 26.65 ps against 27.40 ps and
+a 20% to 80% time of 31.05 ps against 32.30 ps into 1 fF, and 27.28 ps against
+27.99 ps and 21.19 ps against 21.74 ps into 187 fF (commit 68fd3a0).
+
+The decision ratios of ``sg13g2_buf_8`` run from 0.15 to 1.08 over the nine
+corners. The falling output misses at slow inputs into light loads at five
+corners, on the decision sample (1.04 to 1.08 at three of them) or at the
+slowest slew into 1 fF, a training point (1.06 to 1.29), so the cell is in the Liberty at
+``typ_1p20V_m40C``, ``slow_1p08V_m40C``, ``slow_1p08V_25C`` and
+``fast_1p32V_125C`` only (``todo:model/chain-slow-light``).
 
 Stacked links
 -------------
@@ -506,25 +518,52 @@ devices and add 1.22 fF to the 5.86 fF of ``net6`` in the select arc (``A0=0,
 A1=1``, ``typ_1p20V_25C``), charge that the model already carries in its own
 stack nodes.
 
-``sg13g2_mux2_1`` is characterised by ``zirc lib --cell sg13g2_mux2_1`` at nine
-corners and is not in the Liberty. The select arcs pass their decision samples
-with ratios from 0.12 to 0.97, except the rising output from ``S`` with ``A0=1,
-A1=0`` at ``fast_1p32V_25C``, which is on the bound (1.001, 81.83 ps against
-77.93 ps at 18.6 ps into 1 fF). The data arcs miss in one side state per edge
-at every corner, with decision ratios from 1.48 to 2.80, and pass in the other
-(at most 0.93). The cause is the internal node of the branch that is not
-selected. With ``A1=0`` and ``A0`` falling, ``net5`` sits at 0.19 V behind
-``XP4`` and joins ``net6`` only when ``net6`` passes about 0.6 V, near the
-switching point of ``X``. The model carries ``net5`` in the fixed capacitance
-of ``net6`` over the whole swing. At 18.6 ps into 1 fF (``typ_1p20V_25C``,
-every factor at 1) ``net6`` then comes out at 68.1 ps against 55.9 ps and ``X``
-has a slew of 23.1 ps against 28.2 ps. With ``net5`` held out of the
-capacitance, ``net6`` gives 57.1 ps, but the slew of ``X`` falls to 20.9 ps. No
-fixed capacitance gives both, and the calibration takes the short-circuit
-weight to its limit of 4 at the slow corners. ``A1=1`` with ``A0`` rising is
-the same with ``net3``, which sits at 1.03 V behind ``XN3``. In the other state
-of each edge the node joins ``net6`` from the start of the swing. A load of
-``net6`` that follows its voltage would need a change to the chain kernel.
+``sg13g2_mux2_1`` is in ``make lib`` at nine corners. The select arcs pass
+their decision samples (0.21 to 0.92) and their training points everywhere but
+``slow_1p08V_m40C``, where both miss (1.02 and 1.16 at the slowest slew into
+1 fF, and 1.01 on the decision sample), so the cell is left out of that
+corner's Liberty. The data arcs are left out at every corner (run of commit
+68fd3a0).
+
+Their miss comes from the internal node of the branch that is not selected.
+With ``A1=0`` and ``A0`` falling, ``net5`` sits at 0.19 V behind the ``A1``
+device and joins ``net6`` only when ``net6`` passes about 0.6 V, near the
+switching point of ``X``. ``A1=1`` with ``A0`` rising is the same with
+``net3``, which sits at 1.03 V. In the other state of each edge the node joins
+``net6`` from the start of the swing. With ``net5`` in the fixed capacitance of
+``net6``, 18.6 ps into 1 fF (``typ_1p20V_25C``, every factor at 1) gave ``net6``
+a delay of 68.1 ps against 55.9 ps and ``X`` a slew of 23.1 ps against 28.2 ps.
+
+The bins of the inner net's capacitance place the charge of ``net5`` at the
+level where it joins, but ``net5`` lags ``net6`` through its device, so the
+bins depend on the ramp that measures them. The table gives the bins of
+``net6`` in its stage's coordinates (``VDD`` at the right) for that edge at
+``typ_1p20V_25C``, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - 0 to 0.6 V of ``net6``'s stage level
+     - 0.6 V to 1.2 V
+   * - 20 ps
+     - 9.45, 9.00, 8.12, 7.53, 7.16
+     - 6.84, 6.57, 6.54, 6.57, 6.46
+   * - 100 ps
+     - 8.88, 10.21, 10.36, 8.56, 7.00
+     - 6.14, 5.79, 5.75, 5.77, 5.78
+   * - 400 ps
+     - 8.25, 8.18, 8.35, 10.94, 9.17
+     - 6.48, 5.74, 5.68, 5.70, 5.72
+
+With the 400 ps bins, every factor at 1, ``net6`` comes out at 57.7 ps against
+55.9 ps and ``X`` at 94.7 ps and 26.3 ps against 94.6 ps and 28.2 ps. On the
+six decision points that the sample held before, the data arcs' worst ratios
+fell from 1.48 to 2.80 (scalar capacitance) to 0.13 to 1.31. The output slew at
+slow inputs into light loads is still up to 13% slow (2.62 at
+``slow_1p08V_m40C``), where ``net6`` moves slowly and ``net5`` follows it more
+closely than in any ramp of the bins. Such a node needs its own
+state with its device in the chain kernel (``todo:model/side-node``).
 
 Accuracy
 --------
@@ -548,7 +587,7 @@ to those choices.
      - 11 grid points
      - the calibration in ``zirc lib``
    * - decision sample (``DECISION_SAMPLE``)
-     - 6 held-out points
+     - 8 held-out points
      - ``zirc lib``, to choose the written arcs
    * - CI sample (``CI_SAMPLE``)
      - 6 held-out points
@@ -558,10 +597,17 @@ to those choices.
      - ``make accuracy``
 
 ``zirc lib`` leaves out of the Liberty any arc whose worst ratio on the
-decision sample exceeds 1.0, and records that ratio as ``decision_worst_ratio``
-in the model records. The decision sample holds the fastest slew into the
-smallest load, where the Miller term matters most, and the two neighbours of
-the slowest slew into the largest load, which is a training point.
+decision sample or at its training points exceeds 1.0. The model records hold
+both as ``decision_worst_ratio`` and ``training_worst_ratio``. A fit that
+misses its own training point misses there in the tables too, and signoff
+``arcs`` checks grid points. The decision sample holds the fastest slew into
+the smallest load, where the Miller term matters most, the two neighbours of
+the slowest slew into the largest load, which is a training point, and two
+points of slow inputs into light loads (grid (6, 1) and the midpoint of the
+last slew interval and the first load interval), where a chain's inner net
+sets its output slew. Before those two points and the training rule, a run of
+six cells failed signoff ``arcs`` at five items there (design review note,
+T15).
 
 The CI sample is read by no decision, so the gate can fail on an arc that
 ``zirc lib`` wrote. The bench runs it with signoff's header on the written arcs
