@@ -69,6 +69,17 @@ The same script on commit e8d3b1e (`taskset -c 7 .venv/bin/python scripts/bench_
 
 The model work of a chain arc-edge is at most 1.34 s against the budget's 5 s. A chain integrates both stages at every step, so a point costs about three times a one-stage point, and a single point of `sg13g2_buf_8` is above the 2 ms a point (`todo:budget/first-point`).
 
+With `sg13g2_mux2_1` in the library, the same script on commit d6792c2 (`taskset -c 0`, while `make accuracy` held the other cores, so the figures are CPU times under load) gave the figures below. The three-stage select arc from `S` with `A0=1, A1=0` is the dearest.
+
+| corner | cell | arc-edges | batch ms per point | first single point ms | single point ms | calibration s | tables s | model work s |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_buf_8 | 2 | 1.11 (1.13) | 2.26 (2.47) | 1.45 (1.61) | 0.55 (0.65) | 0.70 (0.73) | 1.33 (1.39) |
+| typ_1p20V_25C | sg13g2_mux2_1 | 12 | 3.55 (6.83) | 5.82 (10.06) | 3.86 (7.25) | 1.28 (2.05) | 1.37 (1.62) | 2.84 (3.91) |
+| slow_1p08V_m40C | sg13g2_buf_8 | 2 | 1.13 (1.13) | 1.86 (1.94) | 1.44 (1.47) | 0.48 (0.50) | 0.60 (0.67) | 1.17 (1.27) |
+| slow_1p08V_m40C | sg13g2_mux2_1 | 12 | 2.98 (8.43) | 4.11 (9.46) | 3.40 (8.81) | 1.15 (2.30) | 1.14 (2.30) | 2.47 (4.77) |
+
+The model work of a chain arc-edge is at most 4.77 s (`sg13g2_mux2_1` from `S` rising at `slow_1p08V_m40C`), within the budget's 5 s but with little margin. A point of a three-stage chain costs up to 8.4 ms in a batch and 8.8 ms on its own, four times the 2 ms a point (`todo:budget/first-point`).
+
 Before the change the input offsets were solved by nested bisection in every call, which cost 2.8 s a call on `sg13g2_nand3_1` from `B`, where both stacks carry nodes.
 
 `zirc lib --corner typ_1p20V_25C` of `sg13g2_inv_2` from an empty build (no device fits, no run cache, no compiled kernels) took 39.1 s of CPU and 29.3 s of wall time on 2 cores (`taskset -c 5,6`, `--jobs 2`) after the change. With the compiled kernels kept it took 24.6 s, and one compilation of the kernels takes 14 s of CPU. The model work of the two arc-edges in it is about 0.5 s, so `todo:budget/model-cost` now stands on the ngspice runs and the compilation.
