@@ -213,6 +213,34 @@ def cmd_accuracy(args):
     return accuracy(_corners(args.corner), _cells(args.cell), args.jobs)
 
 
+def cmd_nets(args):
+    from pathlib import Path
+    from zirc.nets import generate, spef, verilog, wires
+
+    out = Path(args.out) if args.out else kit.ROOT / "tests" / "cases" / "nets"
+    try:
+        trees = generate.families()
+    except (generate.NetError, wires.WireError) as error:
+        console.print(f"[red]zirc: {error}")
+        return 2
+
+    # a net that the generator no longer makes must not linger
+    for family in generate.FAMILIES:
+        folder = out / family
+        for stale in [*folder.glob("*.spef"), *folder.glob("*.v")]:
+            stale.unlink()
+        folder.mkdir(parents=True, exist_ok=True)
+    for tree in trees:
+        folder = out / tree.family
+        spef.write(tree, folder / f"{tree.name}.spef", corner=generate.PIN_CORNER)
+        verilog.write(tree, folder / f"{tree.name}.v")
+    (out / "README.md").write_text(generate.readme(trees))
+
+    counts = ", ".join(f"{sum(t.family == f for t in trees)} {f}" for f in generate.FAMILIES)
+    console.print(f"zirc nets: {counts} in {out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="zirc", description="SG13G2 driver models, Liberty and nets")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("ZIRC_JOBS", 0)) or os.cpu_count())
@@ -252,6 +280,10 @@ def main(argv=None):
     accuracy.add_argument("--corner", action="append")
     accuracy.add_argument("--cell", action="append")
     accuracy.set_defaults(run=cmd_accuracy)
+
+    nets = sub.add_parser("nets", help="generated RC nets as SPEF and Verilog in tests/cases/nets")
+    nets.add_argument("--out", help="folder to write in place of tests/cases/nets")
+    nets.set_defaults(run=cmd_nets)
 
     args = parser.parse_args(argv)
     try:

@@ -322,7 +322,7 @@ def readme(trees):
         f"| ladders | {counts['ladders']} | widths that taper or step, and layer changes through a via stack every 100 um |",
         f"| trees | {counts['trees']} | 2 to 8 sinks, balanced and unbalanced, up to {MOST_WIRE} um of wire |",
         "",
-        "| net | sinks | wire um | R ohm | wire C fF | pin C fF | segments |",
+        "| net | sinks | wire um | wire R ohm | wire C fF | pin C fF | segments |",
         "|---|---|---|---|---|---|---|",
     ]
     for tree in trees:
