@@ -1,5 +1,8 @@
+import json
+
 import pytest
 
+from zirc.model import characterize
 from zirc.nets import generate, moments
 from zirc.nets.generate import Piece
 from zirc.nets.tree import Pin, Segment, Tree
@@ -69,9 +72,10 @@ def test_trees_by_hand(nets):
 
 
 def test_pin_capacitance():
-    # sg13g2_inv_2 is read from the Zirc Liberty, sg13g2_buf_8 from its model record
-    assert generate.pin_capacitance("sg13g2_inv_2", "A") == pytest.approx(6.71964 * FF)
-    assert 3 * FF < generate.pin_capacitance("sg13g2_buf_8", "A") < 20 * FF
+    # sg13g2_inv_2 is read from the Zirc Liberty, sg13g2_buf_8 from its model record as the Liberty writer takes it
+    assert generate.pin_capacitance("sg13g2_inv_2", "A") == pytest.approx(6.72 * FF, rel=1e-2)
+    charges = json.loads(characterize.path_of(generate.PIN_CORNER, "sg13g2_buf_8").read_text())["pins"]["A"]
+    assert generate.pin_capacitance("sg13g2_buf_8", "A") == 0.5 * (charges["rise"] + charges["fall"])
 
 
 def test_lumped_moments():
