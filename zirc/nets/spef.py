@@ -1,0 +1,278 @@
+import re
+from collections import defaultdict
+from pathlib import Path
+
+from zirc.nets.tree import Pin, Segment, Tree, TreeError
+
+PROGRAM = "zirc nets"
+OHM = 1.0      # R_UNIT written
+FF = 1e-15     # C_UNIT written
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+UNITS = {
+    "*T_UNIT": {"S": 1.0, "MS": 1e-3, "US": 1e-6, "NS": 1e-9, "PS": 1e-12, "FS": 1e-15},
+    "*C_UNIT": {"F": 1.0, "MF": 1e-3, "UF": 1e-6, "NF": 1e-9, "PF": 1e-12, "FF": 1e-15},
+    "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6},
+    "*L_UNIT": {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6},
+}
+HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
+          "*DELIMITER", "*BUS_DELIMITER")
+
+
+class SpefError(ValueError):
+    pass
+
+
+# WRITER
+
+def _number(value):
+    return format(value, ".12g")
+
+
+def node_names(tree):
+    """SPEF name of every tree node: instance:pin on a pin, net:k on the wire."""
+    for text in [tree.name, tree.driver.instance, tree.driver.pin] + [p for s in tree.sinks for p in (s.instance, s.pin)]:
+        if not NAME.match(text):
+            raise SpefError(f"{tree.name}: name '{text}' would need escaping in SPEF")
+    names = {tree.driver.node: f"{tree.driver.instance}:{tree.driver.pin}"}
+    for sink in tree.sinks:
+        if sink.node in names:
+            raise SpefError(f"{tree.name}: node {sink.node} holds two pins, {names[sink.node]} and "
+                            f"{sink.instance}:{sink.pin}")
+        names[sink.node] = f"{sink.instance}:{sink.pin}"
+    count = 0
+    for node in tree.nodes():
+        if node not in names:
+            count += 1
+            names[node] = f"{tree.name}:{count}"
+    return names
+
+
+def text(tree):
+    tree.check()
+    names = node_names(tree)
+    lines = [
+        '*SPEF "IEEE 1481-1998"',
+        f'*DESIGN "{tree.name}"',
+        '*DATE ""',
+        '*VENDOR "Zirc"',
+        f'*PROGRAM "{PROGRAM}"',
+        '*VERSION "0.1.0"',
+        '*DESIGN_FLOW "PIN_CAP NONE"',
+        "*DIVIDER /",
+        "*DELIMITER :",
+        "*BUS_DELIMITER [ ]",
+        "*T_UNIT 1 NS",
+        "*C_UNIT 1 FF",
+        "*R_UNIT 1 OHM",
+        "*L_UNIT 1 HENRY",
+        "",
+        f"*D_NET {tree.name} {_number(tree.wire_capacitance / FF)}",
+        "",
+        "*CONN",
+        f"*I {names[tree.driver.node]} O *D {tree.driver.cell}",
+    ]
+    for sink in tree.sinks:
+        load = f" *L {_number(sink.capacitance / FF)}" if sink.capacitance else ""
+        lines.append(f"*I {names[sink.node]} I{load} *D {sink.cell}")
+
+    lines += ["", "*CAP"]
+    for index, node in enumerate((n for n in tree.nodes() if tree.capacitance.get(n)), start=1):
+        lines.append(f"{index} {names[node]} {_number(tree.capacitance[node] / FF)}")
+
+    lines += ["", "*RES"]
+    for index, segment in enumerate(tree.segments, start=1):
+        lines.append(f"{index} {names[segment.start]} {names[segment.end]} {_number(segment.resistance / OHM)}")
+    lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+def write(tree, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text(tree))
+    return path
+
+
+# READER
+
+def _tokens(path):
+    """Tokens of each line with comments removed, as (line number, tokens)."""
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        line = line.split("//", 1)[0].strip()
+        if line:
+            yield number, line.split()
+
+
+def _value(token, where):
+    try:
+        return float(token)
+    except ValueError:
+        raise SpefError(f"{where}: '{token}' is not a number") from None
+
+
+def read(path):
+    """Every *D_NET of a SPEF file as a Tree, units SI."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpefError(f"{path}: no such SPEF file")
+    scale = {}
+    names = {}
+    nets = []
+    net = None
+    section = None
+    started = False
+
+    for number, tokens in _tokens(path):
+        where = f"{path.name} line {number}"
+        key = tokens[0]
+        if not started:
+            if key != "*SPEF":
+                raise SpefError(f"{where}: a SPEF file begins with *SPEF, not '{' '.join(tokens)}'")
+            started = True
+            continue
+
+        # header and units
+        if key in UNITS:
+            if len(tokens) != 3:
+                raise SpefError(f"{where}: {key} takes a multiplier and a unit")
+            unit = tokens[2].upper()
+            if unit not in UNITS[key]:
+                raise SpefError(f"{where}: unknown unit '{tokens[2]}' in {key}, known: {', '.join(UNITS[key])}")
+            scale[key] = _value(tokens[1], where) * UNITS[key][unit]
+            continue
+        if key in HEADER:
+            continue
+        if key == "*NAME_MAP":
+            section = "names"
+            continue
+        if section == "names" and re.match(r"^\*\d+$", key):
+            if len(tokens) != 2:
+                raise SpefError(f"{where}: a name map entry is an index and a name")
+            names[key] = tokens[1]
+            continue
+
+        # nets
+        tokens = [_mapped(t, names) for t in tokens]
+        if key == "*D_NET":
+            if net is not None:
+                raise SpefError(f"{where}: *D_NET {tokens[1:2]} begins inside {net['name']}, which has no *END")
+            missing = sorted(set(("*C_UNIT", "*R_UNIT")) - set(scale))
+            if missing:
+                raise SpefError(f"{where}: *D_NET before {' and '.join(missing)}")
+            if len(tokens) != 3:
+                raise SpefError(f"{where}: *D_NET takes a net name and its total capacitance")
+            net = {"name": tokens[1], "total": _value(tokens[2], where) * scale["*C_UNIT"], "line": number,
+                   "driver": None, "sinks": [], "capacitance": {}, "resistors": []}
+            section = None
+            continue
+        if key in ("*CONN", "*CAP", "*RES"):
+            if net is None:
+                raise SpefError(f"{where}: {key} outside a *D_NET")
+            section = key
+            continue
+        if key == "*END":
+            if net is None:
+                raise SpefError(f"{where}: *END outside a *D_NET")
+            nets.append(_tree(net, path.name))
+            net, section = None, None
+            continue
+        if net is None:
+            raise SpefError(f"{where}: unexpected '{' '.join(tokens)}'")
+
+        if section == "*CONN" and key in ("*I", "*P"):
+            net_pin(net, tokens, scale, where)
+        elif section == "*CAP" and len(tokens) == 3:
+            node = tokens[1]
+            net["capacitance"][node] = net["capacitance"].get(node, 0.0) + _value(tokens[2], where) * scale["*C_UNIT"]
+        elif section == "*CAP" and len(tokens) == 4:
+            raise SpefError(f"{where}: coupling capacitance {tokens[1]}-{tokens[2]} is not supported")
+        elif section == "*RES" and len(tokens) == 4:
+            net["resistors"].append((tokens[1], tokens[2], _value(tokens[3], where) * scale["*R_UNIT"], where))
+        else:
+            raise SpefError(f"{where}: cannot read '{' '.join(tokens)}' in {section or 'the net header'}")
+
+    if not started:
+        raise SpefError(f"{path.name}: empty file")
+    if net is not None:
+        raise SpefError(f"{path.name}: net {net['name']} has no *END")
+    if not nets:
+        raise SpefError(f"{path.name}: no *D_NET")
+    return nets
+
+
+def _mapped(token, names):
+    if token.startswith("*") and token.split(":")[0] in names:
+        head, _, tail = token.partition(":")
+        return names[head] + (":" + tail if tail else "")
+    return token
+
+
+def net_pin(net, tokens, scale, where):
+    if len(tokens) < 3 or tokens[2] not in ("I", "O", "B"):
+        raise SpefError(f"{where}: a connection is a pin and its direction I, O or B")
+    name = tokens[1]
+    instance, _, pin = name.rpartition(":") if tokens[0] == "*I" else ("", "", name)
+    if tokens[0] == "*I" and not instance:
+        raise SpefError(f"{where}: instance pin '{name}' has no ':'")
+    options = dict(zip(tokens[3::2], tokens[4::2]))
+    if len(tokens[3:]) % 2:
+        raise SpefError(f"{where}: connection '{' '.join(tokens)}' has an option without a value")
+    load = _value(options["*L"], where) * scale["*C_UNIT"] if "*L" in options else 0.0
+    # a top-level input port drives the net, like a cell output
+    driving = tokens[2] == "O" if tokens[0] == "*I" else tokens[2] == "I"
+    pin = Pin(name, instance, options.get("*D", ""), pin, 0.0 if driving else load)
+    if driving:
+        if net["driver"] is not None:
+            raise SpefError(f"{where}: net {net['name']} has a second driver {name}")
+        net["driver"] = pin
+    else:
+        net["sinks"].append(pin)
+
+
+def _tree(net, filename):
+    where = f"{filename} net {net['name']} (line {net['line']})"
+    if net["driver"] is None:
+        raise SpefError(f"{where}: no driver in *CONN")
+
+    # orient every resistor away from the driver
+    touching = defaultdict(list)
+    for resistor in net["resistors"]:
+        touching[resistor[0]].append(resistor)
+        touching[resistor[1]].append(resistor)
+    placed = {net["driver"].node}
+    used = set()
+    segments = []
+    frontier = [net["driver"].node]
+    while frontier:
+        node = frontier.pop(0)
+        for resistor in touching[node]:
+            if id(resistor) in used:
+                continue
+            used.add(id(resistor))
+            start, end = (resistor[0], resistor[1]) if resistor[0] == node else (resistor[1], resistor[0])
+            if end in placed:
+                raise SpefError(f"{where}: resistor {resistor[0]}-{resistor[1]} ({resistor[3]}) closes a loop, "
+                                "so the net is not a tree")
+            placed.add(end)
+            segments.append(Segment(start, end, resistor[2], ""))
+            frontier.append(end)
+
+    islands = [f"{r[0]}-{r[1]}" for r in net["resistors"] if id(r) not in used]
+    if islands:
+        raise SpefError(f"{where}: resistors {islands} are not connected to the driver {net['driver'].node}")
+    floating = sorted(set(net["capacitance"]) - placed)
+    if floating:
+        raise SpefError(f"{where}: floating nodes {floating} hold capacitance that no resistor reaches")
+    unreached = [p.node for p in net["sinks"] if p.node not in placed]
+    if unreached:
+        raise SpefError(f"{where}: sinks {unreached} are not connected to the driver {net['driver'].node}")
+    total = sum(net["capacitance"].values())
+    if abs(total - net["total"]) > 1e-6 * max(total, net["total"]) + 1e-21:
+        raise SpefError(f"{where}: total capacitance {net['total'] / FF:g} fF differs from the sum of its "
+                        f"*CAP, {total / FF:g} fF")
+    tree = Tree(net["name"], "", net["driver"], segments, dict(net["capacitance"]), list(net["sinks"]))
+    try:
+        return tree.check()
+    except TreeError as error:
+        raise SpefError(f"{where}: {error}") from None
