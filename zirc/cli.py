@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 import time
+from pathlib import Path
 
 from rich.console import Console
 from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
@@ -213,6 +214,44 @@ def cmd_accuracy(args):
     return accuracy(_corners(args.corner), _cells(args.cell), args.jobs)
 
 
+def cmd_sta_read(args):
+    from zirc.sta import opensta
+    paths = [p for path in args.path for p in (sorted(path.rglob("*.spef")) if path.is_dir() else [path])]
+    if not paths:
+        console.print(f"[red]zirc: no SPEF in {', '.join(map(str, args.path))}")
+        return 1
+    failed = 0
+    for path in paths:
+        try:
+            opensta.read_nets(path)
+            console.print(f"{path}: read at {len(opensta.liberty_files())} corners")
+        except (opensta.StaError, ValueError) as error:
+            console.print(f"[red]{error}")
+            failed += 1
+    return 1 if failed else 0
+
+
+def cmd_sta_hand_check(args):
+    from zirc.sta import opensta
+    try:
+        check = opensta.hand_check(args.spef, args.ohm, args.ff * 1e-15, args.corner)
+    except (opensta.StaError, ValueError) as error:
+        console.print(f"[red]zirc: {error}")
+        return 1
+    resistance_error, capacitance_error = check.errors
+    print(f"{args.spef}: OpenSTA reads {check.resistance:.2f} ohm ({100 * resistance_error:+.2f}% of {args.ohm:g}) "
+          f"and {check.capacitance * 1e15:.3f} fF ({100 * capacitance_error:+.2f}% of {args.ff:g})")
+    print("hand check pass" if check.passed else "hand check miss")
+    return 0 if check.passed else 1
+
+
+def cmd_sta_hand_cases(args):
+    from zirc.nets import hand
+    for path in hand.write():
+        console.print(f"{path.relative_to(kit.ROOT)} and its .v")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="zirc", description="SG13G2 driver models, Liberty and nets")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("ZIRC_JOBS", 0)) or os.cpu_count())
@@ -252,6 +291,20 @@ def main(argv=None):
     accuracy.add_argument("--corner", action="append")
     accuracy.add_argument("--cell", action="append")
     accuracy.set_defaults(run=cmd_accuracy)
+
+    sta = sub.add_parser("sta", help="OpenSTA on the written views")
+    sta_sub = sta.add_subparsers(dest="sta", required=True)
+    read = sta_sub.add_parser("read", help="read each SPEF with its Verilog and every Liberty, failing on a warning")
+    read.add_argument("path", nargs="+", type=Path, help="SPEF files or folders of them")
+    read.set_defaults(run=cmd_sta_read)
+    hand_check = sta_sub.add_parser("hand-check", help="R and C of a uniform line as OpenSTA reads them")
+    hand_check.add_argument("spef", type=Path)
+    hand_check.add_argument("--ohm", type=float, required=True, help="hand value of the resistance")
+    hand_check.add_argument("--ff", type=float, required=True, help="hand value of the wire capacitance")
+    hand_check.add_argument("--corner", default="typ_1p20V_25C")
+    hand_check.set_defaults(run=cmd_sta_hand_check)
+    hand_cases = sta_sub.add_parser("hand-cases", help="write the hand-built nets into tests/cases/nets_hand")
+    hand_cases.set_defaults(run=cmd_sta_hand_cases)
 
     args = parser.parse_args(argv)
     try:

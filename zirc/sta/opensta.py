@@ -1,0 +1,139 @@
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from zirc import kit
+from zirc.nets import spef
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+SCRIPTS = kit.ROOT / "build" / "sta"
+LIBERTY = kit.ROOT / "build" / "lib"
+FLAGGED = re.compile(r"Warning|Error")
+HAND_TOLERANCE = 0.01
+
+
+class StaError(RuntimeError):
+    pass
+
+
+def render(name, **fields):
+    path = TEMPLATES / name
+    if not path.is_file():
+        raise StaError(f"no Tcl template {name} in {TEMPLATES}")
+    text = path.read_text()
+    missing = sorted(set(re.findall(r"(?<!\{)\{([a-z_]+)\}(?!\})", text)) - set(fields))
+    if missing:
+        raise StaError(f"Tcl template {name} needs fields: {', '.join(missing)}")
+    # Tcl braces are written doubled in templates
+    return text.format(**{key: _word(value) for key, value in fields.items()})
+
+
+def _word(value):
+    value = str(value)
+    if re.search(r"[\s{}\[\]$\\\"]", value):
+        raise StaError(f"'{value}' cannot be passed to Tcl as a bare word")
+    return value
+
+
+def run(script, name):
+    """Run a Tcl script in OpenSTA and return its output; any warning or error is a failure."""
+    program = shutil.which("sta")
+    if program is None:
+        raise StaError("OpenSTA (sta) is not on PATH")
+    SCRIPTS.mkdir(parents=True, exist_ok=True)
+    path = SCRIPTS / f"{name}.tcl"
+    path.write_text(script)
+    done = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(path)], capture_output=True, text=True,
+                          timeout=300)
+    output = done.stdout + done.stderr
+    flagged = [line for line in output.splitlines() if FLAGGED.search(line)]
+    if flagged or done.returncode:
+        raise StaError(f"OpenSTA on {path} (exit {done.returncode}):\n" + "\n".join(flagged or output.splitlines()[-5:]))
+    return output
+
+
+def liberty_files():
+    paths = sorted(LIBERTY.glob("*/sg13g2_zirc_*.lib"))
+    if not paths:
+        raise StaError(f"no Liberty in {LIBERTY} (run `make lib`)")
+    return paths
+
+
+def design_of(verilog):
+    found = re.findall(r"^\s*module\s+(\w+)", Path(verilog).read_text(), re.M)
+    if len(found) != 1:
+        raise StaError(f"{verilog}: expected one module, found {found}")
+    return found[0]
+
+
+def case_files(spef_path):
+    spef_path = Path(spef_path)
+    verilog = spef_path.with_suffix(".v")
+    if not spef_path.is_file():
+        raise StaError(f"no SPEF file {spef_path}")
+    if not verilog.is_file():
+        raise StaError(f"{spef_path} has no Verilog beside it ({verilog.name})")
+    return spef_path, verilog
+
+
+def read_nets(spef_path, liberty=None):
+    """Read one case through OpenSTA with each Liberty in its own run, and its nets annotated in each."""
+    spef_path, verilog = case_files(spef_path)
+    drivers = [f"{t.driver.instance}/{t.driver.pin}" for t in spef.read(spef_path)]
+    for library in liberty or liberty_files():
+        script = render("read_nets.tcl", liberty=library, verilog=verilog, design=design_of(verilog),
+                        spef=spef_path)
+        output = run(script, f"read_{spef_path.stem}_{library.parent.name}")
+
+        # OpenSTA lists each unannotated driver on a line of its own
+        listed = {line.strip() for line in output.splitlines()}
+        bare = [d for d in drivers if d in listed]
+        partial = re.search(r"Found (\d+) partially unannotated drivers", output)
+        if bare or not partial or partial.group(1) != "0":
+            raise StaError(f"{spef_path} with {library.name}: nets not annotated from the SPEF "
+                           f"(drivers {bare or 'partially'})")
+
+
+@dataclass
+class HandCheck:
+    resistance: float          # ohm, as OpenSTA reads it
+    capacitance: float         # F of wire, as OpenSTA reads it
+    expected_resistance: float
+    expected_capacitance: float
+
+    @property
+    def errors(self):
+        return (self.resistance / self.expected_resistance - 1, self.capacitance / self.expected_capacitance - 1)
+
+    @property
+    def passed(self):
+        return all(abs(error) <= HAND_TOLERANCE for error in self.errors)
+
+
+def hand_check(spef_path, expected_resistance, expected_capacitance, corner="typ_1p20V_25C"):
+    """Resistance and wire capacitance of a uniform line with one sink as OpenSTA reads them.
+
+    OpenSTA gives no figure for the resistance of a net, so it is taken from the Elmore
+    delay to the sink, which for a line of equal pi sections is R (C_wire / 2 + C_pin).
+    """
+    spef_path, verilog = case_files(spef_path)
+    trees = spef.read(spef_path)
+    if len(trees) != 1 or len(trees[0].sinks) != 1:
+        raise StaError(f"{spef_path}: the hand check takes one net with one sink")
+    tree = trees[0]
+    library = next((p for p in liberty_files() if p.parent.name == kit.corner(corner).name), None)
+    if library is None:
+        raise StaError(f"no Liberty for {corner} in {LIBERTY}")
+    sink = tree.sinks[0]
+    script = render("hand_check.tcl", liberty=library, verilog=verilog, design=design_of(verilog), spef=spef_path,
+                    net=tree.name, driver=f"{tree.driver.instance}/{tree.driver.pin}",
+                    sink=f"{sink.instance}/{sink.pin}")
+    output = run(script, f"hand_{spef_path.stem}_{corner}")
+    figures = dict(re.findall(r"^zirc (\w+) (\S+)$", output, re.M))
+    try:
+        wire, pin, elmore = (float(figures[key]) for key in ("wire_capacitance", "pin_capacitance", "elmore"))
+    except (KeyError, ValueError):
+        raise StaError(f"OpenSTA gave no figures for {spef_path}:\n{output}") from None
+    return HandCheck(elmore / (wire / 2 + pin), wire, expected_resistance, expected_capacitance)

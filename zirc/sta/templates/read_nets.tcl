@@ -1,0 +1,8 @@
+# READ
+read_liberty {liberty}
+read_verilog {verilog}
+link_design {design}
+read_spef {spef}
+
+# ANNOTATION
+report_parasitic_annotation -report_unannotated
