@@ -239,7 +239,7 @@ def cmd_sta_hand_check(args):
         console.print(f"[red]zirc: {error}")
         return 1
     resistance_error, capacitance_error = check.errors
-    print(f"{args.spef}: OpenSTA reads {check.resistance:.2f} ohm ({100 * resistance_error:+.2f}% of {args.ohm:g}) "
+    print(f"{args.spef}: OpenSTA reads {check.resistance:.4g} ohm ({100 * resistance_error:+.2f}% of {args.ohm:g}) "
           f"and {check.capacitance * 1e15:.3f} fF ({100 * capacitance_error:+.2f}% of {args.ff:g})")
     print("hand check pass" if check.passed else "hand check miss")
     return 0 if check.passed else 1
