@@ -11,15 +11,16 @@ GENERATED = sorted((CASES / "nets").glob("**/*.spef"))
 HANDMADE = sorted((CASES / "nets_hand").glob("*.spef"))
 CORNERS = [path.parent.name for path in opensta.LIBERTY.glob("*/sg13g2_zirc_*.lib")]
 
-# a sink cell that a corner's Liberty lacks becomes a black box, with a warning
-ABSENT = {("branched_3", "slow_1p08V_m40C"): "sg13g2_mux2_1 is not in the slow_1p08V_m40C Liberty"}
-
 
 def _cases():
     out = []
     for path in GENERATED + HANDMADE:
+        trees = spef.read(path)
+        cells = {tree.driver.cell for tree in trees} | {sink.cell for tree in trees for sink in tree.sinks}
         for corner in sorted(CORNERS):
-            reason = ABSENT.get((path.stem, corner))
+            # a cell left out of a corner's Liberty is linked as a black box, with a warning
+            absent = sorted(cells - opensta.liberty_cells(opensta.LIBERTY / corner / f"sg13g2_zirc_{corner}.lib"))
+            reason = f"{', '.join(absent)} not in the {corner} Liberty" if absent else None
             marks = [pytest.mark.xfail(strict=True, raises=opensta.StaError, reason=reason)] if reason else []
             out.append(pytest.param(path, corner, marks=marks, id=f"{path.parent.name}/{path.stem}/{corner}"))
     return out

@@ -181,7 +181,7 @@ def read(path):
             raise SpefError(f"{where}: unexpected '{' '.join(tokens)}'")
 
         if section == "*CONN" and key in ("*I", "*P"):
-            net_pin(net, tokens, scale, where)
+            _pin(net, tokens, scale, where)
         elif section == "*CAP" and len(tokens) == 3:
             node = tokens[1]
             net["capacitance"][node] = net["capacitance"].get(node, 0.0) + _value(tokens[2], where) * scale["*C_UNIT"]
@@ -208,7 +208,7 @@ def _mapped(token, names):
     return token
 
 
-def net_pin(net, tokens, scale, where):
+def _pin(net, tokens, scale, where):
     if len(tokens) < 3 or tokens[2] not in ("I", "O", "B"):
         raise SpefError(f"{where}: a connection is a pin and its direction I, O or B")
     name = tokens[1]

@@ -61,6 +61,10 @@ def liberty_files():
     return paths
 
 
+def liberty_cells(path):
+    return set(re.findall(r"^\s*cell\s*\(\s*(\w+)\s*\)", Path(path).read_text(), re.M))
+
+
 def design_of(verilog):
     found = re.findall(r"^\s*module\s+(\w+)", Path(verilog).read_text(), re.M)
     if len(found) != 1:
