@@ -21,6 +21,8 @@ The Makefile makes the venv in `.venv` and installs the package with its test ex
 | `make lib` | the main job: device fits, characterisation and Liberty for every corner, on `JOBS` workers (default: `nproc`) |
 | `make check` | `make lib`, then `zirc playback`, the tests, `signoff run signoff/zirc.toml` and the pending list |
 | `make accuracy` | the model and the written tables against ngspice on every held-out point, not only the two samples |
+| `zirc sta read PATH` | reads each SPEF under `PATH` with the Verilog beside it into OpenSTA, once with each corner's Liberty, and fails on any warning |
+| `zirc sta hand-check LINE.spef --ohm R --ff C` | the resistance and wire capacitance of a uniform line with one sink as OpenSTA reads them, against hand values to 1% |
 | `make clean` | removes `build/`, which holds the run cache too |
 
 CI runs `.ci/run`, which installs any missing Debian package, Python 3.11 included, checks for the tools above and calls `make check`.
