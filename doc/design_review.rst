@@ -63,9 +63,11 @@ the repair. T4 and T10 name their own runs.
      - A SPEF written in kilohms under ``*R_UNIT 1 OHM`` fooled both the
        reference and OpenSTA.
      - high
-     - Not built yet. The reference deck must come from the generator's tree
-       in memory (``todo:sta/spef``, ``todo:fault/spef-kilohm``).
-     - Nothing yet.
+     - Partly built. OpenSTA reads the written 1000 um Metal2 line back as
+       515.0 ohm and 93.02 fF. The reference deck from the generator's tree
+       in memory is not built (``todo:sta/spef``, ``todo:fault/spef-kilohm``).
+     - ``zirc sta hand-check`` on ``tests/cases/nets_hand/metal2_1000um.spef``
+       in ``tests/test_sta.py``, and ``tests/faults/spef_kilohm.patch``.
    * - R5
      - D2M at the sink of 2000 um of Metal1 misses the ramp response by 10%.
      - high
