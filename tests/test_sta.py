@@ -69,3 +69,13 @@ def test_hand_check_misses_a_line_in_kilohms(tmp_path):
 def test_hand_check_limit_is_one_percent(scale, passed):
     assert opensta.HandCheck(515.0 * scale, 93e-15, 515.0, 93e-15).passed is passed
     assert opensta.HandCheck(515.0, 93e-15 * scale, 515.0, 93e-15).passed is passed
+
+
+def test_hand_check_refuses_a_line_of_l_sections(tmp_path):
+    line = hand.metal2_line()
+    piece = line.capacitance["1"]
+    line.capacitance = {node: (0.0 if node == "0" else piece) for node in line.capacitance}
+    path = spef.write(line, tmp_path / f"{line.name}.spef")
+    verilog.write(line, path.with_suffix(".v"))
+    with pytest.raises(opensta.StaError, match="uniform line of equal pi sections"):
+        opensta.hand_check(path, 515.0, 93e-15)

@@ -116,6 +116,21 @@ class HandCheck:
         return all(abs(error) <= HAND_TOLERANCE for error in self.errors)
 
 
+def _check_uniform(tree, where):
+    """A chain of equal resistors, equal capacitance inside and half of it at each end."""
+    order = [tree.driver.node] + [s.end for s in tree.segments]
+    chained = all(s.start == order[k] for k, s in enumerate(tree.segments))
+    resistances = [s.resistance for s in tree.segments]
+    capacitances = [tree.capacitance.get(node, 0.0) for node in order]
+    inside = capacitances[1:-1] or [2 * capacitances[0]]
+    equal = (chained and max(resistances) <= min(resistances) * (1 + 1e-6)
+             and max(inside) <= min(inside) * (1 + 1e-6)
+             and all(abs(c / inside[0] - 0.5) < 1e-6 for c in (capacitances[0], capacitances[-1]))
+             and tree.sinks[0].node == order[-1])
+    if not equal:
+        raise StaError(f"{where}: the hand check takes a uniform line of equal pi sections with its sink at the end")
+
+
 def hand_check(spef_path, expected_resistance, expected_capacitance, corner="typ_1p20V_25C"):
     """Resistance and wire capacitance of a uniform line with one sink as OpenSTA reads them.
 
@@ -127,6 +142,7 @@ def hand_check(spef_path, expected_resistance, expected_capacitance, corner="typ
     if len(trees) != 1 or len(trees[0].sinks) != 1:
         raise StaError(f"{spef_path}: the hand check takes one net with one sink")
     tree = trees[0]
+    _check_uniform(tree, spef_path)
     library = next((p for p in liberty_files() if p.parent.name == kit.corner(corner).name), None)
     if library is None:
         raise StaError(f"no Liberty for {corner} in {LIBERTY}")
