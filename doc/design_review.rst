@@ -66,8 +66,11 @@ the repair. T4 and T10 name their own runs.
      - Partly built. OpenSTA reads the written 1000 um Metal2 line back as
        515.0 ohm and 93.02 fF. The reference deck from the generator's tree
        in memory is not built (``todo:sta/spef``, ``todo:fault/spef-kilohm``).
-     - ``zirc sta hand-check`` on ``tests/cases/nets_hand/metal2_1000um.spef``
-       in ``tests/test_sta.py``, and ``tests/faults/spef_kilohm.patch``.
+     - ``zirc sta hand-check`` on the generator's
+       ``tests/cases/nets/lines/line_metal2_1000um.spef`` and on
+       ``tests/cases/nets_hand/metal2_1000um.spef`` in ``tests/test_sta.py``,
+       and the ``spef_kilohm`` fault, whose hand check on the generator's
+       line must miss.
    * - R5
      - D2M at the sink of 2000 um of Metal1 misses the ramp response by 10%.
      - high
