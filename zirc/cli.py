@@ -307,7 +307,7 @@ def main(argv=None):
     point = sub.add_parser("point", help="model against ngspice at one point of every arc-edge")
     point.add_argument("cell")
     point.add_argument("--corner", required=True)
-    point.add_argument("--slew", type=float, required=True, help="20-80% input slew, ns")
+    point.add_argument("--slew", type=float, required=True, help="20-80%% input slew, ns")
     point.add_argument("--load", type=float, required=True, help="pF")
     point.set_defaults(run=cmd_point)
 

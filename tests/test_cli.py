@@ -1,0 +1,26 @@
+import re
+
+import pytest
+
+from zirc import cli
+
+COMMANDS = [[], ["devices"], ["lib"], ["bench"], ["bench", "heldout"], ["playback"], ["point"], ["misses"],
+            ["accuracy"], ["nets"], ["sta"], ["sta", "read"], ["sta", "hand-check"], ["sta", "hand-cases"]]
+
+
+@pytest.mark.parametrize("command", COMMANDS, ids=lambda command: " ".join(command) or "zirc")
+def test_help_prints(command, capsys):
+    # a bare % in a help string made `zirc point --help` crash in argparse
+    with pytest.raises(SystemExit) as stop:
+        cli.main(command + ["--help"])
+    assert stop.value.code == 0
+    assert "usage: zirc" in capsys.readouterr().out
+
+
+def test_help_lists_every_command(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    listed = capsys.readouterr().out
+    top = {command[0] for command in COMMANDS if command}
+    choices = set(re.search(r"\{([a-z,-]+)\}", listed).group(1).split(","))
+    assert choices == top, f"commands without a help test: {sorted(choices - top)}"
