@@ -21,6 +21,7 @@ class Bar:
                                  TimeElapsedColumn(), console=console)
         self.task = None
         self.text = ""
+        self.mark = time.time()
 
     def __enter__(self):
         self.progress.start()
@@ -41,6 +42,11 @@ class Bar:
 
     def stop(self):
         self.progress.update(self.task, completed=self.progress.tasks[self.task].total)
+
+    def lap(self, text):
+        now = time.time()
+        self.progress.console.print(f"{text}: {now - self.mark:.0f} s")
+        self.mark = now
 
 
 def _corners(names):
@@ -101,6 +107,7 @@ def cmd_lib(args):
     if stale:
         with console.status(f"device fits at {len(stale)} corners"):
             device_fit.fit_all(stale, args.jobs)
+        console.print(f"device fits: {time.time() - start:.0f} s")
     with Bar() as bar:
         items, misses = characterize(corners, cells, args.jobs, progress=bar)
     excluded = decide(items)
@@ -122,8 +129,10 @@ def cmd_lib(args):
         library.remove(name)
     writable = [c for c in corners if c.name not in misses and c.name not in blocked]
     if writable and any(cell in ACTIVE_CELLS for cell in cells):
+        tables_start = time.time()
         with console.status("Liberty"):
             paths = library.write(writable, ACTIVE_CELLS, args.jobs)
+        console.print(f"Liberty tables: {time.time() - tables_start:.0f} s")
         for name, path in paths.items():
             console.print(f"{name}: {path.relative_to(kit.ROOT) if path else 'no arc passed, no Liberty'}")
 

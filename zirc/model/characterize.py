@@ -199,7 +199,8 @@ def stages(corners, cells, fits, measured):
 
 
 def characterize(corners, cells, workers=None, progress=None):
-    """progress, if given, has start(total, text), advance(count) and stop()."""
+    """progress, if given, has phase(text) giving an object with start(total), advance(count) and stop(),
+    and lap(text), which prints the wall time since the last lap."""
     workers = workers or os.cpu_count()
     fits, misses = {}, {}
     for corner in corners:
@@ -210,19 +211,25 @@ def characterize(corners, cells, workers=None, progress=None):
     live = [c for c in corners if c.name in fits]
 
     bar = progress.phase if progress else (lambda text: None)
+    lap = progress.lap if progress else (lambda text: None)
     measured = measure(live, cells, workers, fits, bar("transfer curves and charges"))
     items = stages(live, cells, fits, measured)
+    lap("measurements")
 
     training = spice_points(items, sample.TRAINING_POINTS, workers, label="training",
                             progress=bar("training transients"))
     for item, records in zip(items, training):
         item.checks["training"] = records
+    lap("training transients")
 
     items = model_map(_fit, items, workers)
+    lap("calibration")
 
     held = spice_points(items, sample.DECISION_SAMPLE, workers, label="decision",
                         progress=bar("decision sample"))
+    lap("decision transients")
     compared = model_map(_compare, list(zip(items, held)), workers)
+    lap("decision comparison")
     for item, (records, worst) in zip(items, compared):
         item.checks["decision"] = records
         item.calibration["decision_worst_ratio"] = worst
