@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc.nets import hand, spef, verilog
+from zirc.nets import hand, pi, spef, verilog
 
 CASES = Path(__file__).resolve().parent / "cases" / "spef"
 
@@ -58,3 +58,55 @@ def test_verilog_ties_other_inputs_to_the_side_input():
     text = verilog.text(hand.branched())
     assert "sg13g2_nand3_1 s1 (.A(side), .B(branched_3), .C(side), .Y(s1_Y));" in text
     assert "sg13g2_inv_2 drv (.A(source), .Y(branched_3));" in text
+
+
+# REDUCED
+def test_reduced_round_trip_keeps_the_pi_and_the_elmore_delays(tmp_path):
+    tree = hand.branched()
+    [read] = spef.read_reduced(spef.write_reduced(tree, tmp_path / "net.reduced.spef"))
+    model = pi.of_tree(tree)
+    assert (read.name, read.driver, read.cell) == (tree.name, "drv:Y", "sg13g2_inv_2")
+    assert (read.pi.c_near, read.pi.r_pi, read.pi.c_far) == pytest.approx((model.c_near, model.r_pi, model.c_far),
+                                                                           rel=1e-11)
+    assert read.total == pytest.approx(model.c_near + model.c_far, rel=1e-11)
+    assert list(read.loads) == [f"{s.instance}:{s.pin}" for s in tree.sinks]
+    assert list(read.loads.values()) == pytest.approx(pi.elmore(tree), rel=1e-9)
+
+
+def test_near_capacitance_is_written_first():
+    tree = hand.branched()
+    model = pi.of_tree(tree)
+    [line] = [line for line in spef.reduced_text(tree).splitlines() if line.startswith("*C2_R1_C1")]
+    assert [float(value) for value in line.split()[1:]] == pytest.approx(
+        [model.c_near / 1e-15, model.r_pi, model.c_far / 1e-15], rel=1e-11)
+    assert model.c_near < model.c_far
+
+
+def _reduced_copy(tmp_path, old, new):
+    text = spef.reduced_text(hand.branched())
+    assert old in text
+    path = tmp_path / "net.reduced.spef"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C2_R1_C1 ", "*C2_R1_C1 1.5.", "is not a number"),
+    ("*C2_R1_C1 ", "*C2_R1_C1 -", "holds a negative element"),
+    ("*C2_R1_C1 ", "*C2_R1_C1 7 ", "takes three values, not 4"),
+    ("*LOADS\n", "", "*LOADS expected"),
+    ("*CELL sg13g2_inv_2\n", "", "*CELL expected"),
+    ("*RC s1:B ", "*RC s1:B 2 ", "*RC takes a pin and its Elmore delay"),
+    ("*END\n", "", "has no *END"),
+    ("*T_UNIT 1 NS\n", "", "*R_NET before *T_UNIT"),
+    ("*R_NET", "*D_NET", "is a detailed net"),
+])
+def test_bad_reduced_spef_fails(tmp_path, old, new, message):
+    with pytest.raises(spef.SpefError) as error:
+        spef.read_reduced(_reduced_copy(tmp_path, old, new))
+    assert message in str(error.value)
+
+
+def test_reduced_file_is_not_read_as_detailed(tmp_path):
+    with pytest.raises(spef.SpefError, match="is a reduced net"):
+        spef.read(spef.write_reduced(hand.branched(), tmp_path / "net.reduced.spef"))

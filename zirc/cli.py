@@ -216,7 +216,7 @@ def cmd_accuracy(args):
 
 def cmd_nets(args):
     from pathlib import Path
-    from zirc.nets import generate, spef, verilog, wires
+    from zirc.nets import generate, pi, spef, verilog, wires
 
     out = Path(args.out) if args.out else kit.ROOT / "tests" / "cases" / "nets"
     try:
@@ -235,10 +235,15 @@ def cmd_nets(args):
         folder = out / tree.family
         spef.write(tree, folder / f"{tree.name}.spef")
         verilog.write(tree, folder / f"{tree.name}.v")
+    reduced, kept = pi.reduce(trees)
+    for tree, _ in reduced:
+        spef.write_reduced(tree, spef.reduced_path(out / tree.family / f"{tree.name}.spef"))
+    for tree, reason in kept:
+        console.print(f"{tree.family}/{tree.name} kept detailed: {reason}")
     (out / "README.md").write_text(generate.readme(trees))
 
     counts = ", ".join(f"{sum(t.family == f for t in trees)} {f}" for f in generate.FAMILIES)
-    console.print(f"zirc nets: {counts} in {out}")
+    console.print(f"zirc nets: {counts} in {out}, {len(reduced)} reduced and {len(kept)} kept detailed")
     return 0
 
 

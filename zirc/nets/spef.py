@@ -1,12 +1,16 @@
 import re
 from collections import defaultdict
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from zirc.nets import pi
 from zirc.nets.tree import Pin, Segment, Tree, TreeError
 
 PROGRAM = "zirc nets"
 OHM = 1.0      # R_UNIT written
 FF = 1e-15     # C_UNIT written
+NS = 1e-9      # T_UNIT written
+REDUCED = ".reduced.spef"
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 UNITS = {
@@ -48,17 +52,15 @@ def node_names(tree):
     return names
 
 
-def text(tree):
-    tree.check()
-    names = node_names(tree)
-    lines = [
+def _header(tree, pin_capacitance="NONE"):
+    return [
         '*SPEF "IEEE 1481-1998"',
         f'*DESIGN "{tree.name}"',
         '*DATE ""',
         '*VENDOR "Zirc"',
         f'*PROGRAM "{PROGRAM}"',
         '*VERSION "0.1.0"',
-        '*DESIGN_FLOW "PIN_CAP NONE"',
+        f'*DESIGN_FLOW "PIN_CAP {pin_capacitance}"',
         "*DIVIDER /",
         "*DELIMITER :",
         "*BUS_DELIMITER [ ]",
@@ -67,6 +69,13 @@ def text(tree):
         "*R_UNIT 1 OHM",
         "*L_UNIT 1 HENRY",
         "",
+    ]
+
+
+def text(tree):
+    tree.check()
+    names = node_names(tree)
+    lines = _header(tree) + [
         f"*D_NET {tree.name} {_number(tree.wire_capacitance / FF)}",
         "",
         "*CONN",
@@ -94,6 +103,38 @@ def write(tree, path):
     return path
 
 
+def reduced_text(tree):
+    """The net as one *R_NET: its pi under *C2_R1_C1 and the Elmore delay to each sink under *LOADS."""
+    model = pi.of_tree(tree)
+    names = node_names(tree)
+    driver = names[tree.driver.node]
+    lines = _header(tree, "INPUT_ONLY") + [
+        f"*R_NET {tree.name} {_number((model.c_near + model.c_far) / FF)}",
+        "",
+        f"*DRIVER {driver}",
+        f"*CELL {tree.driver.cell}",
+        f"*C2_R1_C1 {_number(model.c_near / FF)} {_number(model.r_pi / OHM)} {_number(model.c_far / FF)}",
+        "*LOADS",
+    ]
+    for sink, delay in zip(tree.sinks, pi.elmore(tree)):
+        lines.append(f"*RC {names[sink.node]} {_number(delay / NS)}")
+    lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+def reduced_path(path):
+    """NAME.reduced.spef beside NAME.spef."""
+    path = Path(path)
+    return path.with_name(path.name.removesuffix(".spef") + REDUCED)
+
+
+def write_reduced(tree, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(reduced_text(tree))
+    return path
+
+
 # READER
 
 def _tokens(path):
@@ -111,16 +152,16 @@ def _value(token, where):
         raise SpefError(f"{where}: '{token}' is not a number") from None
 
 
-def read(path):
-    """Every *D_NET of a SPEF file as a Tree, units SI."""
+def _body(path, scale):
+    """Lines after the header and name map as (line number, where, tokens), names mapped.
+
+    Units are put into scale as they are read, so a net can check that they came first.
+    """
     path = Path(path)
     if not path.is_file():
         raise SpefError(f"{path}: no such SPEF file")
-    scale = {}
     names = {}
-    nets = []
-    net = None
-    section = None
+    mapping = False
     started = False
 
     for number, tokens in _tokens(path):
@@ -144,16 +185,32 @@ def read(path):
         if key in HEADER:
             continue
         if key == "*NAME_MAP":
-            section = "names"
+            mapping = True
             continue
-        if section == "names" and re.match(r"^\*\d+$", key):
+        if mapping and re.match(r"^\*\d+$", key):
             if len(tokens) != 2:
                 raise SpefError(f"{where}: a name map entry is an index and a name")
             names[key] = tokens[1]
             continue
+        mapping = False
+        yield number, where, [_mapped(t, names) for t in tokens]
 
-        # nets
-        tokens = [_mapped(t, names) for t in tokens]
+    if not started:
+        raise SpefError(f"{path.name}: empty file")
+
+
+def read(path):
+    """Every *D_NET of a SPEF file as a Tree, units SI."""
+    path = Path(path)
+    scale = {}
+    nets = []
+    net = None
+    section = None
+
+    for number, where, tokens in _body(path, scale):
+        key = tokens[0]
+        if key == "*R_NET":
+            raise SpefError(f"{where}: *R_NET {tokens[1:2]} is a reduced net, which read_reduced takes")
         if key == "*D_NET":
             if net is not None:
                 raise SpefError(f"{where}: *D_NET {tokens[1:2]} begins inside {net['name']}, which has no *END")
@@ -192,13 +249,92 @@ def read(path):
         else:
             raise SpefError(f"{where}: cannot read '{' '.join(tokens)}' in {section or 'the net header'}")
 
-    if not started:
-        raise SpefError(f"{path.name}: empty file")
     if net is not None:
         raise SpefError(f"{path.name}: net {net['name']} has no *END")
     if not nets:
         raise SpefError(f"{path.name}: no *D_NET")
     return nets
+
+
+@dataclass
+class Reduced:
+    """One *R_NET as read back, units SI."""
+    name: str
+    total: float          # F
+    driver: str           # instance:pin
+    cell: str
+    pi: pi.Pi
+    loads: dict = field(default_factory=dict)    # instance:pin -> Elmore delay in s
+
+
+def read_reduced(path):
+    """Every *R_NET of a SPEF file, one driver each."""
+    path = Path(path)
+    scale = {}
+    nets = []
+    net = None
+    expected = None       # the keyword that must come next in the net
+
+    for number, where, tokens in _body(path, scale):
+        key = tokens[0]
+        if key == "*D_NET":
+            raise SpefError(f"{where}: *D_NET {tokens[1:2]} is a detailed net, which read takes")
+        if key == "*R_NET":
+            if net is not None:
+                raise SpefError(f"{where}: *R_NET {tokens[1:2]} begins inside {net.name}, which has no *END")
+            missing = sorted(set(("*C_UNIT", "*R_UNIT", "*T_UNIT")) - set(scale))
+            if missing:
+                raise SpefError(f"{where}: *R_NET before {' and '.join(missing)}")
+            if len(tokens) != 3:
+                raise SpefError(f"{where}: *R_NET takes a net name and its total capacitance")
+            net = Reduced(tokens[1], _value(tokens[2], where) * scale["*C_UNIT"], "", "", None)
+            expected = "*DRIVER"
+            continue
+        if net is None:
+            raise SpefError(f"{where}: unexpected '{' '.join(tokens)}' outside an *R_NET")
+        if key == "*END" and expected == "*RC":
+            nets.append(net)
+            net, expected = None, None
+            continue
+        if key != expected:
+            raise SpefError(f"{where}: {expected} expected in *R_NET {net.name}, not '{' '.join(tokens)}'")
+
+        if key in ("*DRIVER", "*CELL"):
+            if len(tokens) != 2:
+                raise SpefError(f"{where}: {key} takes one name")
+            if key == "*DRIVER":
+                net.driver, expected = tokens[1], "*CELL"
+            else:
+                net.cell, expected = tokens[1], "*C2_R1_C1"
+        elif key == "*C2_R1_C1":
+            if len(tokens) != 4:
+                raise SpefError(f"{where}: *C2_R1_C1 takes three values, not {len(tokens) - 1}")
+            c2, r1, c1 = (_value(token, where) for token in tokens[1:])
+            if min(c2, r1, c1) < 0:
+                raise SpefError(f"{where}: *C2_R1_C1 of {net.name} holds a negative element")
+            net.pi = pi.Pi(c2 * scale["*C_UNIT"], r1 * scale["*R_UNIT"], c1 * scale["*C_UNIT"])
+            expected = "*LOADS"
+        elif key == "*LOADS":
+            if len(tokens) != 1:
+                raise SpefError(f"{where}: *LOADS stands on its own line")
+            expected = "*RC"
+        else:
+            if len(tokens) != 3:
+                raise SpefError(f"{where}: *RC takes a pin and its Elmore delay")
+            if tokens[1] in net.loads:
+                raise SpefError(f"{where}: pin {tokens[1]} is listed twice under *LOADS")
+            net.loads[tokens[1]] = _value(tokens[2], where) * scale["*T_UNIT"]
+
+    if net is not None:
+        raise SpefError(f"{path.name}: net {net.name} has no *END")
+    if not nets:
+        raise SpefError(f"{path.name}: no *R_NET")
+    return nets
+
+
+def reduced(path):
+    """Whether a SPEF file holds reduced nets."""
+    return any(tokens[0] == "*R_NET" for _, tokens in _tokens(path))
 
 
 def _mapped(token, names):
