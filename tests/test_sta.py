@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc.nets import hand, spef, verilog
+from zirc.nets import hand, pi, spef, verilog
 from zirc.sta import opensta
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -15,8 +15,7 @@ CORNERS = [path.parent.name for path in opensta.LIBERTY.glob("*/sg13g2_zirc_*.li
 def _cases():
     out = []
     for path in GENERATED + HANDMADE:
-        trees = spef.read(path)
-        cells = {tree.driver.cell for tree in trees} | {sink.cell for tree in trees for sink in tree.sinks}
+        cells = opensta.verilog_cells(opensta.case_files(path)[1])
         for corner in sorted(CORNERS):
             # a cell left out of a corner's Liberty is linked as a black box, with a warning
             absent = sorted(cells - opensta.liberty_cells(opensta.LIBERTY / corner / f"sg13g2_zirc_{corner}.lib"))
@@ -33,6 +32,11 @@ def test_every_corner_has_a_liberty():
 def test_generator_wrote_its_nets():
     assert GENERATED, "no SPEF in tests/cases/nets"
 
+    # a reduced SPEF beside every detailed one whose net has a pi
+    detailed = [path for path in GENERATED if not path.name.endswith(spef.REDUCED)]
+    reducible = [path for path in detailed if pi.reduce(spef.read(path))[0]]
+    assert sorted(map(spef.reduced_path, reducible)) == sorted(set(GENERATED) - set(detailed))
+
 
 @pytest.mark.parametrize("path, corner", _cases())
 def test_opensta_reads_the_net_without_a_warning(path, corner):
@@ -47,6 +51,15 @@ def test_a_warning_fails_the_run():
 def test_a_net_without_its_verilog_fails(tmp_path):
     with pytest.raises(opensta.StaError, match="no Verilog"):
         opensta.read_nets(spef.write(hand.metal2_line(), tmp_path / "line.spef"))
+
+
+def test_reduced_net_on_a_pin_that_is_not_there_fails(tmp_path):
+    line = hand.metal2_line()
+    verilog.write(line, tmp_path / f"{line.name}.v")
+    path = spef.write_reduced(line, tmp_path / f"{line.name}.reduced.spef")
+    path.write_text(path.read_text().replace("*DRIVER drv:Y", "*DRIVER drv:Q"))
+    with pytest.raises(opensta.StaError, match="pin drv:Q not found"):
+        opensta.read_nets(path, [opensta.LIBERTY / "typ_1p20V_25C" / "sg13g2_zirc_typ_1p20V_25C.lib"])
 
 
 def test_generated_metal2_line_reads_515_ohm_and_93_ff():

@@ -72,9 +72,15 @@ def design_of(verilog):
     return found[0]
 
 
+def verilog_cells(verilog):
+    """Cell of every instance in a netlist that the nets generator writes."""
+    return set(re.findall(r"^\s*(\w+)\s+\w+\s*\(\.", Path(verilog).read_text(), re.M))
+
+
 def case_files(spef_path):
     spef_path = Path(spef_path)
-    verilog = spef_path.with_suffix(".v")
+    stem = spef_path.name.removesuffix(spef.REDUCED).removesuffix(".spef")
+    verilog = spef_path.with_name(stem + ".v")
     if not spef_path.is_file():
         raise StaError(f"no SPEF file {spef_path}")
     if not verilog.is_file():
@@ -85,7 +91,10 @@ def case_files(spef_path):
 def read_nets(spef_path, liberty=None):
     """Read one case through OpenSTA with each Liberty in its own run, and its nets annotated in each."""
     spef_path, verilog = case_files(spef_path)
-    drivers = [f"{t.driver.instance}/{t.driver.pin}" for t in spef.read(spef_path)]
+    if spef.reduced(spef_path):
+        drivers = [net.driver.replace(":", "/") for net in spef.read_reduced(spef_path)]
+    else:
+        drivers = [f"{t.driver.instance}/{t.driver.pin}" for t in spef.read(spef_path)]
     for library in liberty or liberty_files():
         script = render("read_nets.tcl", liberty=library, verilog=verilog, design=design_of(verilog),
                         spef=spef_path)
