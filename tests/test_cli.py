@@ -5,7 +5,8 @@ import pytest
 from zirc import cli
 
 COMMANDS = [[], ["devices"], ["lib"], ["bench"], ["bench", "heldout"], ["playback"], ["point"], ["misses"],
-            ["accuracy"], ["nets"], ["sta"], ["sta", "read"], ["sta", "hand-check"], ["sta", "hand-cases"]]
+            ["accuracy"], ["nets"], ["sta"], ["sta", "read"], ["sta", "hand-check"], ["sta", "hand-cases"],
+            ["sta", "pi"]]
 
 
 @pytest.mark.parametrize("command", COMMANDS, ids=lambda command: " ".join(command) or "zirc")

@@ -99,7 +99,7 @@ def _reduced_copy(tmp_path, old, new):
     ("*RC s1:B ", "*RC s1:B 2 ", "*RC takes a pin and its Elmore delay"),
     ("*END\n", "", "has no *END"),
     ("*T_UNIT 1 NS\n", "", "*R_NET before *T_UNIT"),
-    ("*R_NET", "*D_NET", "is a detailed net"),
+    ("*R_NET", "*D_NET", "is a detailed net, not a reduced one"),
 ])
 def test_bad_reduced_spef_fails(tmp_path, old, new, message):
     with pytest.raises(spef.SpefError) as error:
@@ -108,5 +108,5 @@ def test_bad_reduced_spef_fails(tmp_path, old, new, message):
 
 
 def test_reduced_file_is_not_read_as_detailed(tmp_path):
-    with pytest.raises(spef.SpefError, match="is a reduced net"):
+    with pytest.raises(spef.SpefError, match="is a reduced net, not a detailed one"):
         spef.read(spef.write_reduced(hand.branched(), tmp_path / "net.reduced.spef"))

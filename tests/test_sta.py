@@ -97,3 +97,60 @@ def test_hand_check_refuses_a_line_of_l_sections(tmp_path):
     verilog.write(line, path.with_suffix(".v"))
     with pytest.raises(opensta.StaError, match="uniform line of equal pi sections"):
         opensta.hand_check(path, 515.0, 93e-15)
+
+
+# DRIVER PI IN REPORT_DCALC
+READBACK = ["lines/line_metal1_2000um", "trees/tree_unbalanced_6"]
+UNITS = " time 1ns\n capacitance 1pF\n resistance 1kohm\n"
+
+
+@pytest.mark.parametrize("name", READBACK)
+def test_opensta_uses_the_written_pi_on_the_rising_driver(name):
+    path = CASES / "nets" / f"{name}{spef.REDUCED}"
+    [net] = spef.read_reduced(path)
+    edges = opensta.dcalc_pi(path)
+    assert not opensta.misplaced(edges["rise"], net.pi), f"OpenSTA reads the pi misplaced: {edges['rise']}"
+
+    # OpenSTA 3.1 keeps the pi of an *R_NET under the rising edge alone
+    assert edges["fall"] is None
+
+
+@pytest.mark.parametrize("name", READBACK)
+def test_opensta_reduces_the_detailed_net_to_the_same_pi(name):
+    path = CASES / "nets" / f"{name}.spef"
+    [tree] = spef.read(path)
+    edges = opensta.dcalc_pi(path)
+    assert set(edges) == {"rise", "fall"}
+    for read in edges.values():
+        assert not opensta.misplaced(read, pi.of_tree(tree)), read
+
+
+@pytest.mark.parametrize("scale, flagged", [(1.0009, []), (1.0011, ["c_near"]), (0.9989, ["c_near"])])
+def test_readback_limit_is_a_tenth_of_a_percent(scale, flagged):
+    written = pi.Pi(24e-15, 850.0, 120e-15)
+    assert opensta.misplaced(dataclasses.replace(written, c_near=24e-15 * scale), written) == flagged
+
+
+def test_swapped_capacitances_are_misplaced():
+    written = pi.Pi(24e-15, 850.0, 120e-15)
+    assert opensta.misplaced(pi.Pi(120e-15, 850.0, 24e-15), written) == ["c_near", "c_far"]
+
+
+def test_dcalc_pi_in_user_units():
+    edges = opensta.parse_dcalc(UNITS + "A v -> Y ^\nPi model C2=0.023152 Rpi=0.812376 C1=0.114416, Ceff=0.09\n"
+                                "A ^ -> Y v\nDelay = 0.02\n")
+    assert edges["fall"] is None
+    assert (edges["rise"].c_near, edges["rise"].r_pi, edges["rise"].c_far) == pytest.approx(
+        (23.152e-15, 812.376, 114.416e-15), rel=1e-12)
+
+
+@pytest.mark.parametrize("output, message", [
+    (UNITS + "A v -> Y ^\nDelay = 0.14\n", "printed no pi model"),
+    (UNITS + "A v -> Y ^\nPi model C2=0.02x Rpi=0.81 C1=0.11, Ceff=0.09\n", "cannot read the pi"),
+    (UNITS + "A v -> Y ^\nPi model C2=0.02 C1=0.11, Ceff=0.09\n", "cannot read the pi"),
+    (" time 1ns\n resistance 1kohm\nA v -> Y ^\nPi model C2=0.02 Rpi=0.81 C1=0.11, Ceff=0.09\n",
+     "no capacitance unit"),
+])
+def test_missing_or_garbled_pi_fails(output, message):
+    with pytest.raises(opensta.StaError, match=message):
+        opensta.parse_dcalc(output)

@@ -278,6 +278,25 @@ def cmd_sta_hand_check(args):
     return 0 if check.passed else 1
 
 
+def cmd_sta_pi(args):
+    from zirc.nets import spef
+    from zirc.sta import opensta
+    try:
+        [written] = spef.read_reduced(args.spef)
+        edges = opensta.dcalc_pi(args.spef, args.corner)
+    except (opensta.StaError, ValueError) as error:
+        console.print(f"[red]zirc: {error}")
+        return 1
+    rows = [("written", written.pi)] + [(f"OpenSTA {edge}", model) for edge, model in sorted(edges.items())]
+    for label, model in rows:
+        text = f"C_near {model.c_near * 1e15:.4f} fF, R_pi {model.r_pi:.3f} ohm, C_far {model.c_far * 1e15:.4f} fF" \
+            if model else "no pi"
+        print(f"{label:14} {text}")
+    misplaced = opensta.misplaced(edges["rise"], written.pi) if edges.get("rise") else ["all"]
+    print(f"pi misplaced: {', '.join(misplaced)}" if misplaced else "pi read back")
+    return 1 if misplaced else 0
+
+
 def cmd_sta_hand_cases(args):
     from zirc.nets import hand
     for path in hand.write():
@@ -340,6 +359,10 @@ def main(argv=None):
     hand_check.add_argument("--ff", type=float, required=True, help="hand value of the wire capacitance")
     hand_check.add_argument("--corner", default="typ_1p20V_25C")
     hand_check.set_defaults(run=cmd_sta_hand_check)
+    pi_read = sta_sub.add_parser("pi", help="the pi of a reduced SPEF as written and as report_dcalc uses it")
+    pi_read.add_argument("spef", type=Path)
+    pi_read.add_argument("--corner", default="typ_1p20V_25C")
+    pi_read.set_defaults(run=cmd_sta_pi)
     hand_cases = sta_sub.add_parser("hand-cases", help="write the hand-built nets into tests/cases/nets_hand")
     hand_cases.set_defaults(run=cmd_sta_hand_cases)
 

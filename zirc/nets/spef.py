@@ -210,7 +210,7 @@ def read(path):
     for number, where, tokens in _body(path, scale):
         key = tokens[0]
         if key == "*R_NET":
-            raise SpefError(f"{where}: *R_NET {tokens[1:2]} is a reduced net, which read_reduced takes")
+            raise SpefError(f"{where}: *R_NET {tokens[1:2]} is a reduced net, not a detailed one")
         if key == "*D_NET":
             if net is not None:
                 raise SpefError(f"{where}: *D_NET {tokens[1:2]} begins inside {net['name']}, which has no *END")
@@ -278,7 +278,7 @@ def read_reduced(path):
     for number, where, tokens in _body(path, scale):
         key = tokens[0]
         if key == "*D_NET":
-            raise SpefError(f"{where}: *D_NET {tokens[1:2]} is a detailed net, which read takes")
+            raise SpefError(f"{where}: *D_NET {tokens[1:2]} is a detailed net, not a reduced one")
         if key == "*R_NET":
             if net is not None:
                 raise SpefError(f"{where}: *R_NET {tokens[1:2]} begins inside {net.name}, which has no *END")

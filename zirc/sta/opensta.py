@@ -5,13 +5,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from zirc import kit
-from zirc.nets import spef
+from zirc.cells.netlist import read_cell
+from zirc.nets import pi, spef, verilog as netlist
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 SCRIPTS = kit.ROOT / "build" / "sta"
 LIBERTY = kit.ROOT / "build" / "lib"
 FLAGGED = re.compile(r"Warning|Error")
 HAND_TOLERANCE = 0.01
+DCALC_SLEW = 0.02      # ns at the driver input for report_dcalc
+READBACK_TOLERANCE = 1e-3
+UNIT_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
 
 
 class StaError(RuntimeError):
@@ -166,3 +170,62 @@ def hand_check(spef_path, expected_resistance, expected_capacitance, corner="typ
     except (KeyError, ValueError):
         raise StaError(f"OpenSTA gave no figures for {spef_path}:\n{output}") from None
     return HandCheck(elmore / (wire / 2 + pin), wire, expected_resistance, expected_capacitance)
+
+
+# DRIVER PI
+def _unit(output, quantity, base):
+    found = re.search(rf"^\s*{quantity} 1([fpnumkM]?){base}$", output, re.M)
+    if not found:
+        raise StaError(f"report_units gave no {quantity} unit")
+    return UNIT_SCALE[found.group(1)]
+
+
+def parse_dcalc(output):
+    """Pi that report_dcalc prints for each output edge of the driver, or None where it prints none."""
+    farad, ohm = _unit(output, "capacitance", "F"), _unit(output, "resistance", "ohm")
+    edges = {}
+    edge = None
+    for line in output.splitlines():
+        arc = re.match(r"^\S+ [\^v] -> \S+ ([\^v])$", line.strip())
+        if arc:
+            edge = "rise" if arc.group(1) == "^" else "fall"
+            edges[edge] = None
+            continue
+        if "Pi model" not in line:
+            continue
+        found = re.match(r"^Pi model C2=(\S+) Rpi=(\S+) C1=(\S+), Ceff=\S+$", line.strip())
+        if edge is None or not found:
+            raise StaError(f"cannot read the pi in '{line.strip()}'")
+        try:
+            c2, rpi, c1 = (float(value) for value in found.groups())
+        except ValueError:
+            raise StaError(f"cannot read the pi in '{line.strip()}'") from None
+        edges[edge] = pi.Pi(c2 * farad, rpi * ohm, c1 * farad)
+    if not any(edges.values()):
+        raise StaError("report_dcalc printed no pi model for the driver")
+    return edges
+
+
+def dcalc_pi(spef_path, corner="typ_1p20V_25C"):
+    """Pi that OpenSTA uses at the driver of a one-net case, by output edge, from its report_dcalc."""
+    spef_path, verilog = case_files(spef_path)
+    if spef.reduced(spef_path):
+        [net] = spef.read_reduced(spef_path)
+        instance, _, pin = net.driver.partition(":")
+        cell = net.cell
+    else:
+        [tree] = spef.read(spef_path)
+        instance, pin, cell = tree.driver.instance, tree.driver.pin, tree.driver.cell
+    library = next((p for p in liberty_files() if p.parent.name == kit.corner(corner).name), None)
+    if library is None:
+        raise StaError(f"no Liberty for {corner} in {LIBERTY}")
+    script = render("dcalc_pi.tcl", liberty=library, verilog=verilog, design=design_of(verilog), spef=spef_path,
+                    slew=DCALC_SLEW, port=netlist.SOURCE, driver_input=f"{instance}/{read_cell(cell).inputs[0]}",
+                    driver=f"{instance}/{pin}")
+    return parse_dcalc(run(script, f"dcalc_{spef_path.stem}_{corner}"))
+
+
+def misplaced(read, written):
+    """Elements of the pi that OpenSTA read which differ from the written ones by more than READBACK_TOLERANCE."""
+    return [name for name in ("c_near", "r_pi", "c_far")
+            if abs(getattr(read, name) / getattr(written, name) - 1) > READBACK_TOLERANCE]
