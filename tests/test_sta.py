@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc.nets import hand, pi, spef, verilog
+from zirc.nets import generate, hand, pi, spef, verilog
 from zirc.sta import opensta
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -105,11 +105,11 @@ UNITS = " time 1ns\n capacitance 1pF\n resistance 1kohm\n"
 
 
 @pytest.mark.parametrize("name", READBACK)
-def test_opensta_uses_the_written_pi_on_the_rising_driver(name):
-    path = CASES / "nets" / f"{name}{spef.REDUCED}"
-    [net] = spef.read_reduced(path)
-    edges = opensta.dcalc_pi(path)
-    assert not opensta.misplaced(edges["rise"], net.pi), f"OpenSTA reads the pi misplaced: {edges['rise']}"
+def test_opensta_uses_the_generators_pi_on_the_rising_driver(name):
+    # held to the tree in memory, so a writer that swaps the capacitances fails here
+    model = pi.of_tree(generate.find(Path(name).name))
+    edges = opensta.dcalc_pi(CASES / "nets" / f"{name}{spef.REDUCED}")
+    assert not opensta.misplaced(edges["rise"], model), f"OpenSTA reads the pi misplaced: {edges['rise']}"
 
     # OpenSTA 3.1 keeps the pi of an *R_NET under the rising edge alone
     assert edges["fall"] is None
