@@ -113,3 +113,97 @@ generator's 1000 um of Metal2 reads back as 515.0 ohm and 93.02 fF at
 ``typ_1p20V_25C``, against 515 ohm and 93 fF by hand (run of commit ca48535).
 The ``spef_kilohm`` fault writes the resistances in kilohms under
 ``*R_UNIT 1 OHM``, and the hand check then reads 0.515 ohm and misses.
+
+Pi model and reduced SPEF
+-------------------------
+
+``zirc/nets/pi.py`` takes the moments ``y1``, ``y2`` and ``y3`` of the
+driving-point admittance from one traversal of the tree and forms the pi of
+O'Brien and Savarino, ``C_far = y2^2 / y3``, ``C_near = y1 - C_far`` and
+``R_pi = -y3^2 / y2^3``. The code names the two capacitances ``C_near`` and
+``C_far`` everywhere. Only ``zirc/nets/spef.py`` maps them to SPEF, with
+``C_near`` as ``C2`` (the first value of ``*C2_R1_C1``) and ``C_far`` as ``C1``
+(finding R3).
+
+``zirc nets`` writes ``NAME.reduced.spef`` beside each detailed file from the
+tree in memory. It holds one ``*R_NET`` with ``*DRIVER``, ``*CELL``,
+``*C2_R1_C1`` and, under ``*LOADS``, one ``*RC`` per sink with the Elmore delay
+from the driver pin to that sink in ns. There is no ``*CONN`` section, because
+OpenSTA's grammar does not take one in an ``*R_NET``. The total of the
+``*R_NET`` line is ``C_near + C_far``.
+
+Both the pi and the Elmore delays include the sink pin capacitances, and the
+header says ``PIN_CAP INPUT_ONLY``. We found that OpenSTA 3.1 takes the
+``*C2_R1_C1`` values as the whole load of the driver and adds no pin
+capacitance to them, while for a detailed net it adds the Liberty pin
+capacitance before its own reduction. With the pi of the wire alone, 2000 um
+of Metal1 gave a driver delay of 145.5 ps (Ceff 92.7 fF) against 148.4 ps
+(94.9 fF) from the detailed SPEF. With the pins included, the two files give
+the same delay.
+
+Every committed net reduces. Over the 32 nets the pi's first three moments
+match the net's within 7e-16 in memory and 1.5e-11 as written with 12 digits.
+No RC tree with positive elements can give a negative element, because its
+moments are sums over positive residues and Cauchy-Schwarz gives
+``y2^2 <= y1 y3``. One resistor into one capacitor is the limit, with
+``C_near`` of exactly zero. The guard is still kept for garbled input. A
+``C_near`` below ``-1e-12 y1``, or moments without ``y1 > 0``, ``y2 < 0`` and
+``y3 > 0``, make ``zirc nets`` print the net and the reason and write its
+detailed SPEF alone.
+
+For a uniform line of total R and C the pi is ``C/6``, ``12R/25`` and ``5C/6``.
+The generator's 16-section ladder gives ``C_near`` 0.98% high, ``C_far``
+0.20% low and ``R_pi`` 0.29% high against these, on every line, because the
+errors depend on the section count alone.
+
+OpenSTA reading the pi
+----------------------
+
+``zirc sta read`` and ``tests/test_sta.py`` read every reduced SPEF at the
+nine corners with the same rules as the detailed ones. ``zirc sta pi`` runs
+``report_dcalc`` from the driver input to its output (template
+``dcalc_pi.tcl``, 20 ps input transition) and parses the line
+``Pi model C2=... Rpi=... C1=...`` in the units of ``report_units``. A test
+holds the pi that OpenSTA uses to the generator's pi within 0.1% for 2000 um of
+Metal1 and for ``tree_unbalanced_6``. OpenSTA's own reduction of the detailed
+file of each net meets the same bound. For 2000 um of Metal1 at
+``typ_1p20V_25C`` (``zirc sta pi`` on commit 0bb24b9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - C_near (fF)
+     - R_pi (ohm)
+     - C_far (fF)
+   * - written by Zirc
+     - 24.2577
+     - 851.729
+     - 120.0300
+   * - OpenSTA, reduced SPEF, output rising
+     - 24.2577
+     - 851.729
+     - 120.0300
+   * - OpenSTA, detailed SPEF, output rising
+     - 24.2577
+     - 851.729
+     - 120.0299
+   * - OpenSTA, detailed SPEF, output falling
+     - 24.2577
+     - 851.730
+     - 120.0301
+
+OpenSTA prints ``Pi model C2=0.02425768 Rpi=0.85172915 C1=0.12002996`` for the
+reduced file, which is the file's values in pF and kohm.
+
+Note that OpenSTA 3.1 stores the pi of an ``*R_NET`` under the rising edge of
+max analysis alone and does not fall back to it for the other edge. On the
+reduced SPEF a falling driver output, and every edge under ``-min``, sees only
+the pin capacitance. For 2000 um of Metal1 with ``sg13g2_inv_2`` output
+falling, the reduced file gave 22.6 ps and the detailed one 103.3 ps, with no
+warning. The test expects no pi on the falling edge, so a change in OpenSTA
+shows up, and the gap stands in ``signoff/pending`` as
+``todo:sta/reduced-fall``.
+
+The ``swap_cnear_cfar`` fault writes ``C_far`` first, and the readback test on
+2000 um of Metal1 then finds the pi misplaced.
