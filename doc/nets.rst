@@ -3,9 +3,9 @@ Nets
 
 The nets half starts from the wire data of the kit's tech LEF. ``zirc nets``
 builds every test net as an RC tree in memory (``zirc/nets/generate.py``, fixed
-seed) and writes each one as detailed SPEF and a small Verilog netlist into
-``tests/cases/nets/``, where ``README.md`` lists every net with its sinks,
-wire length, R and C. Later reference decks are built from the trees in
+seed) and writes each one as detailed SPEF, reduced SPEF and a small Verilog
+netlist into ``tests/cases/nets/``, where ``README.md`` lists every net with
+its sinks, wire length, R, C and pi. Later reference decks are built from the trees in
 memory, never from the written SPEF (finding R4 of the Design review note).
 
 Wire R and C

@@ -105,13 +105,13 @@ def write(tree, path):
 
 def reduced_text(tree):
     """The net as one *R_NET: its pi under *C2_R1_C1 and the Elmore delay to each sink under *LOADS."""
+    # The pi carries the sink pins too, because OpenSTA adds no pin capacitance to an *R_NET.
     model = pi.of_tree(tree)
     names = node_names(tree)
-    driver = names[tree.driver.node]
     lines = _header(tree, "INPUT_ONLY") + [
         f"*R_NET {tree.name} {_number((model.c_near + model.c_far) / FF)}",
         "",
-        f"*DRIVER {driver}",
+        f"*DRIVER {names[tree.driver.node]}",
         f"*CELL {tree.driver.cell}",
         f"*C2_R1_C1 {_number(model.c_near / FF)} {_number(model.r_pi / OHM)} {_number(model.c_far / FF)}",
         "*LOADS",
