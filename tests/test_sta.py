@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from zirc.nets import hand, spef, verilog
+from zirc.nets import generate, hand, pi, spef, verilog
 from zirc.sta import opensta
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -15,8 +15,7 @@ CORNERS = [path.parent.name for path in opensta.LIBERTY.glob("*/sg13g2_zirc_*.li
 def _cases():
     out = []
     for path in GENERATED + HANDMADE:
-        trees = spef.read(path)
-        cells = {tree.driver.cell for tree in trees} | {sink.cell for tree in trees for sink in tree.sinks}
+        cells = opensta.verilog_cells(opensta.case_files(path)[1])
         for corner in sorted(CORNERS):
             # a cell left out of a corner's Liberty is linked as a black box, with a warning
             absent = sorted(cells - opensta.liberty_cells(opensta.LIBERTY / corner / f"sg13g2_zirc_{corner}.lib"))
@@ -33,6 +32,11 @@ def test_every_corner_has_a_liberty():
 def test_generator_wrote_its_nets():
     assert GENERATED, "no SPEF in tests/cases/nets"
 
+    # a reduced SPEF beside every detailed one whose net has a pi
+    detailed = [path for path in GENERATED if not path.name.endswith(spef.REDUCED)]
+    reducible = [path for path in detailed if pi.reduce(spef.read(path))[0]]
+    assert sorted(map(spef.reduced_path, reducible)) == sorted(set(GENERATED) - set(detailed))
+
 
 @pytest.mark.parametrize("path, corner", _cases())
 def test_opensta_reads_the_net_without_a_warning(path, corner):
@@ -47,6 +51,15 @@ def test_a_warning_fails_the_run():
 def test_a_net_without_its_verilog_fails(tmp_path):
     with pytest.raises(opensta.StaError, match="no Verilog"):
         opensta.read_nets(spef.write(hand.metal2_line(), tmp_path / "line.spef"))
+
+
+def test_reduced_net_on_a_pin_that_is_not_there_fails(tmp_path):
+    line = hand.metal2_line()
+    verilog.write(line, tmp_path / f"{line.name}.v")
+    path = spef.write_reduced(line, tmp_path / f"{line.name}.reduced.spef")
+    path.write_text(path.read_text().replace("*DRIVER drv:Y", "*DRIVER drv:Q"))
+    with pytest.raises(opensta.StaError, match="pin drv:Q not found"):
+        opensta.read_nets(path, [opensta.LIBERTY / "typ_1p20V_25C" / "sg13g2_zirc_typ_1p20V_25C.lib"])
 
 
 def test_generated_metal2_line_reads_515_ohm_and_93_ff():
@@ -84,3 +97,60 @@ def test_hand_check_refuses_a_line_of_l_sections(tmp_path):
     verilog.write(line, path.with_suffix(".v"))
     with pytest.raises(opensta.StaError, match="uniform line of equal pi sections"):
         opensta.hand_check(path, 515.0, 93e-15)
+
+
+# DRIVER PI IN REPORT_DCALC
+READBACK = ["lines/line_metal1_2000um", "trees/tree_unbalanced_6"]
+UNITS = " time 1ns\n capacitance 1pF\n resistance 1kohm\n"
+
+
+@pytest.mark.parametrize("name", READBACK)
+def test_opensta_uses_the_generators_pi_on_the_rising_driver(name):
+    # held to the tree in memory, so a writer that swaps the capacitances fails here
+    model = pi.of_tree(generate.find(Path(name).name))
+    edges = opensta.dcalc_pi(CASES / "nets" / f"{name}{spef.REDUCED}")
+    assert not opensta.misplaced(edges["rise"], model), f"OpenSTA reads the pi misplaced: {edges['rise']}"
+
+    # OpenSTA 3.1 keeps the pi of an *R_NET under the rising edge alone
+    assert edges["fall"] is None
+
+
+@pytest.mark.parametrize("name", READBACK)
+def test_opensta_reduces_the_detailed_net_to_the_same_pi(name):
+    path = CASES / "nets" / f"{name}.spef"
+    [tree] = spef.read(path)
+    edges = opensta.dcalc_pi(path)
+    assert set(edges) == {"rise", "fall"}
+    for read in edges.values():
+        assert not opensta.misplaced(read, pi.of_tree(tree)), read
+
+
+@pytest.mark.parametrize("scale, flagged", [(1.0009, []), (1.0011, ["c_near"]), (0.9989, ["c_near"])])
+def test_readback_limit_is_a_tenth_of_a_percent(scale, flagged):
+    written = pi.Pi(24e-15, 850.0, 120e-15)
+    assert opensta.misplaced(dataclasses.replace(written, c_near=24e-15 * scale), written) == flagged
+
+
+def test_swapped_capacitances_are_misplaced():
+    written = pi.Pi(24e-15, 850.0, 120e-15)
+    assert opensta.misplaced(pi.Pi(120e-15, 850.0, 24e-15), written) == ["c_near", "c_far"]
+
+
+def test_dcalc_pi_in_user_units():
+    edges = opensta.parse_dcalc(UNITS + "A v -> Y ^\nPi model C2=0.023152 Rpi=0.812376 C1=0.114416, Ceff=0.09\n"
+                                "A ^ -> Y v\nDelay = 0.02\n")
+    assert edges["fall"] is None
+    assert (edges["rise"].c_near, edges["rise"].r_pi, edges["rise"].c_far) == pytest.approx(
+        (23.152e-15, 812.376, 114.416e-15), rel=1e-12)
+
+
+@pytest.mark.parametrize("output, message", [
+    (UNITS + "A v -> Y ^\nDelay = 0.14\n", "printed no pi model"),
+    (UNITS + "A v -> Y ^\nPi model C2=0.02x Rpi=0.81 C1=0.11, Ceff=0.09\n", "cannot read the pi"),
+    (UNITS + "A v -> Y ^\nPi model C2=0.02 C1=0.11, Ceff=0.09\n", "cannot read the pi"),
+    (" time 1ns\n resistance 1kohm\nA v -> Y ^\nPi model C2=0.02 Rpi=0.81 C1=0.11, Ceff=0.09\n",
+     "no capacitance unit"),
+])
+def test_missing_or_garbled_pi_fails(output, message):
+    with pytest.raises(opensta.StaError, match=message):
+        opensta.parse_dcalc(output)
