@@ -112,3 +112,30 @@ def test_measure_digest_follows_its_module():
     from zirc.spice.pool import measure_digest
     assert measure_digest("zirc.spice.measure:edge") != measure_digest("zirc.model.runs:measure_vtc")
     assert measure_digest("zirc.spice.measure:edge") == measure_digest("zirc.spice.measure:crossing")
+
+
+# WORKER RECYCLING
+def test_results_keep_their_order_across_fresh_pools(tmp_path, monkeypatch):
+    # seven decks of unequal loads through pools of two decks a worker, so two pools
+    loads = [600e-15, 10e-15, 300e-15, 1e-15, 150e-15, 40e-15, 80e-15]
+    jobs = []
+    for k, load in enumerate(loads):
+        point = falling_point("10n")
+        point["params"] = {"slew": SLEW, "load": load}
+        jobs.append(pool.Job(f"load {k}", inverter_deck(), [point]))
+    monkeypatch.setattr(pool, "RECYCLE_JOBS", 2)
+    delays = [result["delay"] for [result] in pool.run_jobs(jobs, workers=2, use_cache=False)]
+    by_load = [delay for _, delay in sorted(zip(loads, delays))]
+    assert by_load == sorted(by_load) and len(set(delays)) == len(loads)
+
+    monkeypatch.setattr(pool, "RECYCLE_JOBS", 100)
+    again = [result["delay"] for [result] in pool.run_jobs(jobs, workers=2, use_cache=False)]
+    assert again == pytest.approx(delays, rel=1e-9)
+
+
+def test_a_failure_in_a_later_pool_is_raised(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "RECYCLE_JOBS", 1)
+    jobs = [pool.Job(f"load {k}", inverter_deck(), [falling_point("10n")]) for k in range(3)]
+    jobs.append(pool.Job("garbled", inverter_deck().replace("XDUT", "QDUT"), [falling_point("10n")]))
+    with pytest.raises(SpiceError):
+        pool.run_jobs(jobs, workers=2, use_cache=False)

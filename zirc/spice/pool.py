@@ -13,6 +13,7 @@ from zirc.spice.deck import content_key
 from zirc.spice.ngspice import NgSpice, SpiceError, library_path
 
 RUN_ROOT = kit.ROOT / "build" / "run"
+RECYCLE_JOBS = 40   # decks a worker loads before the pool is made anew
 
 
 @dataclass
@@ -131,14 +132,17 @@ def run_jobs(jobs, workers=None, cache_path=None, progress=None, use_cache=True)
     total = sum(len(t[1]) for t in todo)
     if progress:
         progress.start(total)
-    if todo:
-        manager = multiprocessing.get_context("fork")
-        ids = manager.Queue()
+    # fresh workers every RECYCLE_JOBS decks a worker, because libngspice loads each deck slower than the last
+    batch = workers * RECYCLE_JOBS
+    for first in range(0, len(todo), batch):
+        part = todo[first:first + batch]
+        context = multiprocessing.get_context("fork")
+        ids = context.Queue()
         for number in range(workers):
             ids.put(number)
-        with ProcessPoolExecutor(min(workers, len(todo)), mp_context=manager,
+        with ProcessPoolExecutor(min(workers, len(part)), mp_context=context,
                                  initializer=_init_worker, initargs=(str(RUN_ROOT), ids)) as pool:
-            futures = {pool.submit(_run_job, job): (j, missing) for j, missing, job in todo}
+            futures = {pool.submit(_run_job, job): (j, missing) for j, missing, job in part}
             for future in as_completed(futures):
                 j, missing = futures[future]
                 try:
