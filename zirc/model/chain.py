@@ -5,7 +5,7 @@ import numpy as np
 from zirc.model import kernel
 from zirc.model import inverter
 from zirc.model.inverter import EXTEND, SWITCHING, Stage, input_offsets
-from zirc.model.runs import KICK_BINS
+from zirc.model.runs import KICK_BINS, NEXT_LEVELS
 from zirc.model.stage import StageError, build, link_edge, links, stack_nodes
 
 
@@ -26,11 +26,13 @@ class Chain:
     The next stage's output kicks the inner net back through kick, measured
     apart from that stage's C_M because the device charges are not reciprocal.
     Both are kept in bins of level, in the coordinates of the stage whose
-    output sets that level.
+    output sets that level. The capacitance has a row of bins for each level
+    of the next stage's output (runs.next_levels) and is interpolated between
+    them, and a single row is taken as the same at every level.
     """
     stages: list
     nets: list              # inner nets, one fewer than the stages
-    capacitance: list       # per inner net, charge per volt in bins of its own level
+    capacitance: list       # per inner net, charge per volt in bins of its own level, a row per next output level
     kick: list              # per inner net, charge per volt from the next stage's output in bins of its level
 
     def __post_init__(self):
@@ -40,11 +42,15 @@ class Chain:
             raise ChainError(f"{len(self.stages)} stages need {len(self.stages) - 1} inner nets, capacitances "
                              f"and kicks, got {len(self.nets)}, {len(self.capacitance)} and {len(self.kick)}")
         # a single figure is the same at every level
-        self.capacitance, self.kick = ([np.full(KICK_BINS, float(c)) if np.ndim(c) == 0 else np.asarray(c, float)
-                                        for c in values] for values in (self.capacitance, self.kick))
-        for name, values in (("capacitances", self.capacitance), ("kicks", self.kick)):
-            if not all(c.shape == (KICK_BINS,) for c in values):
-                raise ChainError(f"inner net {name} need {KICK_BINS} bins each, got {[c.size for c in values]}")
+        self.kick = [np.full(KICK_BINS, float(c)) if np.ndim(c) == 0 else np.asarray(c, float) for c in self.kick]
+        if not all(c.shape == (KICK_BINS,) for c in self.kick):
+            raise ChainError(f"inner net kicks need {KICK_BINS} bins each, got {[c.size for c in self.kick]}")
+        self.capacitance = [np.broadcast_to(np.asarray(c, float), (NEXT_LEVELS, KICK_BINS)).copy()
+                            if np.ndim(c) < 2 and np.size(c) in (1, KICK_BINS) else np.asarray(c, float)
+                            for c in self.capacitance]
+        if not all(c.shape == (NEXT_LEVELS, KICK_BINS) for c in self.capacitance):
+            raise ChainError(f"inner net capacitances need {KICK_BINS} bins, in one row or one row for each of "
+                             f"{NEXT_LEVELS} next output levels, got {[c.shape for c in self.capacitance]}")
         if not all(np.isfinite(c).all() and (c > 0).all() for c in self.capacitance):
             raise ChainError(f"inner net capacitances {[c.tolist() for c in self.capacitance]} must be positive")
         if not all(np.isfinite(c).all() and (c >= 0).all() for c in self.kick):
@@ -141,10 +147,10 @@ class Chain:
             i_on[k] = kernel.static_current(*devices[k][:SWITCHING], vdd, vdd + offset.max(), vdd / 2)
             fixed[k] = c if k + 1 < count else c + stage.c_m + stage.c_int
         kick = np.vstack([*self.kick, np.zeros(KICK_BINS)])
-        nets = np.vstack([*self.capacitance, np.zeros(KICK_BINS)])
+        nets = np.stack([*self.capacitance, np.zeros((NEXT_LEVELS, KICK_BINS))])
         c_out = np.tile(fixed, (tau.size, 1))
         c_out[:, -1] += load
-        t_end = 1.25 * tau + 3.0 * vdd * ((c_out + nets.max(axis=1) + charge) / i_on).sum(axis=1)
+        t_end = 1.25 * tau + 3.0 * vdd * ((c_out + nets.max(axis=(1, 2)) + charge) / i_on).sum(axis=1)
 
         levels = np.array([0.5, upper, lower]) * vdd
         result = np.full((tau.size, count, 3), np.nan)

@@ -30,7 +30,7 @@ def prepare():
     integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, caps, starts, empty, empty, pair,
               pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
     links = np.zeros((1, 8, 11))
-    integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 2)), np.zeros((0, 1)),
+    integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 1, 2)), np.zeros((0, 1)),
                     np.zeros((1, 12)), np.zeros((1, 6)),
                     empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]),
                     np.array([0.9]), pair, 1, 1, 1, 0.0, False)
@@ -531,12 +531,27 @@ def _binned(bins, level, vdd):
 
 
 @njit(cache=True)
+def _net_capacitance(rows, level, following, vdd):
+    """Inner net capacitance at its own level, between the rows taken at the next output's levels.
+
+    The rows stand at the next output's starting rail, mid rail and final
+    rail, which in its stage's coordinates are vdd, vdd / 2 and 0.
+    """
+    count = rows.shape[0]
+    at = min(max((vdd - following) / vdd * (count - 1), 0.0), count - 1.0)
+    below = min(int(at), count - 2)
+    share = at - below
+    return (1.0 - share) * _binned(rows[below], level, vdd) + share * _binned(rows[below + 1], level, vdd)
+
+
+@njit(cache=True)
 def _chain_rates(links, vdd, c_m, kick, nets, c_out, caps, curve_x, curve_offset, lengths, low, high, g0, slope0, y,
                  past, weight, f):
     """Rates of every stage of a chain into f, one block of SIZE states a stage.
 
     Each stage's gate is the previous stage's output flipped into its own
-    coordinates. An inner net's capacitance follows its level through nets.
+    coordinates. An inner net's capacitance follows its own level and the
+    next stage's output through nets.
     The slope of that gate, and the next stage's output kicking
     back through kick, come from the BDF relation (y - past) / weight, so the
     Newton solve holds both implicitly. With weight 0 the later stages see no
@@ -553,7 +568,7 @@ def _chain_rates(links, vdd, c_m, kick, nets, c_out, caps, curve_x, curve_offset
         n = lengths[k]
         gate = _gate(vdd, raw, y[base], curve_x[k, :n], curve_offset[k, :n], low[k], high[k])
         d = links[k]
-        c_here = c_out[k] + _binned(nets[k], y[base], vdd)
+        c_here = c_out[k] + (_net_capacitance(nets[k], y[base], y[base + SIZE], vdd) if k + 1 < count else 0.0)
         _rates(d[0], d[1], d[2], d[3], d[4], d[5], d[6], d[7], vdd, c_m[k], c_here, caps[k], gate, slope,
                y[base:base + SIZE], f[base:base + SIZE])
         if k + 1 < count and weight > 0.0:

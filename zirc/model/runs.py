@@ -149,6 +149,7 @@ SWEEP_POINTS = 120
 MIN_SWING = 1e-3   # V
 KICK_BINS = 10
 NET_TAU = 400e-12
+NEXT_LEVELS = 3   # next stage's output at its starting rail, mid rail and final rail
 STILL_SWING = 0.1  # V, past the rail; 18.6 ps into 1 fF at typ moved net2 of sg13g2_nand3_1 by 72 mV
 TOP_LEVEL = {"VDD": "vdd", "VSS": "vss"}
 
@@ -562,8 +563,9 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
     """Coupling of every stage, and capacitance and kick back of every inner net, of a chain arc at one input edge.
 
     An inner net is driven over its swing with the pin at its final level and
-    the next stage's output held at mid rail, as when that stage's coupling
-    is measured, so the net's charge holds the next stage's gate-drain share once.
+    the next stage's output held, once at each of next_levels. The kick is
+    measured apart, so the net's charge holds the next stage's gate-drain share
+    at a held output only.
     The stack nodes of both stages are held at their levels after the edge,
     because the model charges them itself. A stack node left free follows a
     net through a conducting device, and 1.2 fF of net3 and net4 went into net6 of
@@ -579,21 +581,45 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
     vin = corner.vdd if input_rises else 0.0
     for link, following in zip(chain, chain[1:]):
         level = levels[link.output]
-        holds = {} if following.output == arc.output else {following.output: corner.vdd / 2}
-        holds |= {net: levels[net]["after"] for net in states[link.index] | states[following.index]}
-        jobs.append(node_job(arc, corner, link.output, {link.output}, None, (level["before"], level["after"]),
-                             vin, corner.vdd / 2, holds, header, binned=True, tau=NET_TAU))
+        held = {net: levels[net]["after"] for net in states[link.index] | states[following.index]}
+        for next_level in next_levels(arc, following, output_edge, corner.vdd):
+            if following.output == arc.output:
+                holds, vout = held, next_level
+            else:
+                holds, vout = held | {following.output: next_level}, corner.vdd / 2
+            jobs.append(node_job(arc, corner, link.output, {link.output}, None, (level["before"], level["after"]),
+                                 vin, vout, holds, header, binned=True, tau=NET_TAU))
     jobs.extend(kick_job(arc, corner, link.index, input_rises, header) for link in chain[:-1])
     return jobs
 
 
+def next_levels(arc, following, output_edge, vdd):
+    """Levels of the next stage's output at which an inner net is measured, from its starting rail to its final one.
+
+    The gate charge of the next stage depends on where its output stands. At a
+    slow input the output rests at its starting rail while the inner net climbs
+    to the switching point, and there the net of sg13g2_buf_8 takes about 1 fF
+    more than with the output at mid rail.
+    """
+    rising = link_edge(arc, following.index, output_edge) == "rise"
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    return [start, vdd / 2, end]
+
+
 def chain_terms(arc, results):
-    """C_M of each stage, and capacitance and kick back of each inner net, from the results of chain_jobs."""
+    """C_M of each stage, and capacitance and kick back of each inner net, from the results of chain_jobs.
+
+    The capacitance of an inner net has one row of bins per level of the next
+    stage's output (next_levels).
+    """
     inner = arc.stages - 1
+    if len(results) != arc.stages + inner * NEXT_LEVELS + inner:
+        raise StackError(f"{arc.name}: {len(results)} chain results, want {arc.stages} couplings, "
+                         f"{inner * NEXT_LEVELS} inner net runs and {inner} kicks")
     couplings, nodes, kicks = results[:arc.stages], results[arc.stages:-inner], results[-inner:]
+    rows = [[n["curve"] for n in nodes[k * NEXT_LEVELS:(k + 1) * NEXT_LEVELS]] for k in range(inner)]
     return {"c_m": [c["c_m"] for c in couplings], "coupling_charge": [c["charge"] for c in couplings],
-            "nets": list(arc.chain[:-1]), "capacitance": [n["curve"] for n in nodes],
-            "kick": [k["curve"] for k in kicks]}
+            "nets": list(arc.chain[:-1]), "capacitance": rows, "kick": [k["curve"] for k in kicks]}
 
 
 # STACKED LINKS
