@@ -405,11 +405,14 @@ into one-stage links along its chain from the switch-level analysis
 with every other net at its settled level, and its output edge alternates back
 from the arc's output. Each link has its own devices, its transfer curve swept
 from its own input net, and its own ``C_M`` (deck ``cell_stage.sp``). Each
-inner net has a capacitance measured with the next stage's output held at mid
-rail, so the next stage's ``C_M`` is not counted in it. It is kept in ten bins
-of the net's own level, from a 400 ps ramp of the net (``runs.NET_TAU``), so
-that a net which joins it through a device part way through its swing is
-charged at that level (Stacked links, below).
+inner net has a capacitance measured with the next stage's output held, so the
+next stage's ``C_M`` is not counted in it. It is measured three times, with
+that output at its starting rail, at mid rail and at its final rail
+(``runs.next_levels``), and the kernel interpolates between the three at the
+output's level. Each run is kept in ten bins of the net's own level, from a
+400 ps ramp of the net (``runs.NET_TAU``), so that a net which joins it through
+a device part way through its swing is charged at that level (Stacked links,
+below).
 
 The links are integrated as one system (``kernel.integrate_chain``). Every
 link keeps the single-stage coordinates, so the gate of link ``k + 1`` is
@@ -476,7 +479,82 @@ the rising output (commit e8d3b1e). At
 ``typ_1p20V_125C`` the first stage's current near the stall, measured in
 ngspice with ``net1`` held at the second stage's threshold and ``A`` 10 mV to
 100 mV past its own level there, is 1.5% to 3% above the model's, which
-accounts for about 1% of slew (``scripts/chain_kick.py stall``). The rest is not found
+accounts for about 1% of slew (``scripts/chain_kick.py stall``).
+
+The larger part of the rest was the capacitance of ``net1`` before ``X``
+moves. We ran the cell in ngspice at 2507 ps into 1 fF (``typ_1p20V_25C``,
+``A`` falling) with ``net1`` split by a 0 V source between the first stage's
+drains and the second stage's gates, and took small-signal capacitances and the
+first stage's DC current at the (``A``, ``net1``, ``X``) of that run, from
+``X`` at 90% to 10% of its swing. These runs used scratch decks on commit
+98571d1 that are not kept in the tree. On the ngspice trajectory the model's
+terms hold, except the first stage's current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term at ``X`` = 50%
+     - ngspice
+     - model
+   * - kick ``C_K``
+     - 6.03 fF
+     - 6.09 fF
+   * - ``net1`` capacitance with ``X`` held
+     - 21.98 fF
+     - 22.12 fF
+   * - first stage's DC current
+     - 71.5 uA
+     - 69.1 uA
+   * - ``X`` slew with ngspice's ``net1`` driving the second stage
+     - 79.5 ps
+     - 78.4 ps
+
+The current is 3.1% to 3.6% above the model's along the trajectory, and 2% to
+3.7% over ``A`` from 200 mV before to 20 mV past the first stage's switching
+point with ``net1`` held from 0.55 V to 0.7 V. The two stages agree with
+ngspice on their own, but the closed loop is sensitive to what happens before
+``X`` moves. While ``net1`` climbs to the second stage's switching point, ``X``
+still stands at ``VDD`` and the second stage's gate takes 0.7 fF to 1.3 fF
+more than with ``X`` at mid rail (22.2 fF to 23.3 fF against 21.1 fF to
+22.2 fF for ``net1`` from 0 V to 0.65 V). With the mid-rail figure ``net1``
+arrived early, with ``A`` less far past the first stage's switching point, so
+the first stage's current when ``net1`` stalls was low and ``X`` slow. The
+first stage regulates itself in the same way, so a first stage 3.3% stronger
+gives only 1.2% less slew. We integrated the two-stage balance with scipy
+and replaced the model's terms by ngspice's small-signal ones, every factor at
+1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - terms
+     - delay
+     - slew
+   * - model, one row of ``net1`` capacitance
+     - 306.5 ps
+     - 84.08 ps
+   * - ``net1`` capacitance at three levels of ``X``
+     - 313.1 ps
+     - 82.77 ps
+   * - ``net1`` capacitance over a grid of ``net1`` and ``X``
+     - 312.7 ps
+     - 82.59 ps
+   * - and the kick over the same grid
+     - 313.3 ps
+     - 81.82 ps
+   * - and the first stage 3.3% stronger
+     - 307.1 ps
+     - 80.81 ps
+   * - ngspice
+     - 309.8 ps
+     - 79.52 ps
+
+Of the 4.6 ps of excess slew, the ``net1`` capacitance with ``X`` at its
+starting rail takes 1.5 ps, the kick at the level of ``net1`` 0.8 ps and the
+first stage's current 1.0 ps. The last 1.3 ps is not assigned. The three levels
+of the inner net's capacitance are now measured. The first stage's current and
+the kick at the level of ``net1`` are not, so the falling output at slow inputs
+into light loads is still 2% to 4% slow after the calibration
 (``todo:accuracy/buf8-slow-light``).
 
 With the bins and no factor on the first link, ``net1`` at 18.6 ps
@@ -484,12 +562,69 @@ With the bins and no factor on the first link, ``net1`` at 18.6 ps
 a 20% to 80% time of 31.05 ps against 32.30 ps into 1 fF, and 27.28 ps against
 27.99 ps and 21.19 ps against 21.74 ps into 187 fF (commit 68fd3a0).
 
-The decision ratios of ``sg13g2_buf_8`` run from 0.15 to 1.08 over the nine
-corners. The falling output misses at slow inputs into light loads at five
-corners, on the decision sample (1.04 to 1.08 at three of them) or at the
-slowest slew into 1 fF, a training point (1.06 to 1.29), so the cell is in the Liberty at
-``typ_1p20V_m40C``, ``slow_1p08V_m40C``, ``slow_1p08V_25C`` and
-``fast_1p32V_125C`` only (``todo:model/chain-slow-light``).
+The worst ratios of ``sg13g2_buf_8`` moved as below with the three levels
+(``zirc --jobs 4 lib --cell sg13g2_buf_8`` on commit 98571d1 and on commit
+f4d4589). Each cell gives training, then decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fall, before
+     - fall, after
+     - rise, before
+     - rise, after
+   * - ``typ_1p20V_m40C``
+     - 0.91, 0.36
+     - 0.62, 0.50
+     - 0.45, 0.15
+     - 0.19, 0.14
+   * - ``typ_1p20V_25C``
+     - 1.21, 0.76
+     - 0.75, 0.72
+     - 0.55, 0.33
+     - 0.29, 0.21
+   * - ``typ_1p20V_125C``
+     - 1.21, 1.08
+     - 0.87, 0.79
+     - 0.55, 0.53
+     - 0.35, 0.38
+   * - ``slow_1p08V_m40C``
+     - 0.39, 0.20
+     - 0.36, 0.15
+     - 0.64, 0.72
+     - 0.58, 0.67
+   * - ``slow_1p08V_25C``
+     - 0.42, 0.17
+     - 0.36, 0.14
+     - 0.18, 0.51
+     - 0.14, 0.44
+   * - ``slow_1p08V_125C``
+     - 1.28, 0.52
+     - 0.80, 1.11
+     - 0.67, 0.23
+     - 0.38, 0.28
+   * - ``fast_1p32V_m40C``
+     - 1.11, 1.05
+     - 0.74, 0.67
+     - 0.55, 0.49
+     - 0.35, 0.25
+   * - ``fast_1p32V_25C``
+     - 1.06, 1.03
+     - 0.76, 0.67
+     - 0.52, 0.52
+     - 0.34, 0.31
+   * - ``fast_1p32V_125C``
+     - 0.93, 0.91
+     - 0.78, 0.66
+     - 0.63, 0.55
+     - 0.51, 0.40
+
+The cell is in the Liberty at every corner but ``slow_1p08V_125C``. There the
+falling output still comes out 4% slow at slow inputs into 1 fF, and the
+calibration pulls it in with a short-circuit weight of 1.91, which makes the
+delay at 18.6 ps into 1 fF, a decision point, 71.5 ps against 75.6 ps
+(``todo:model/chain-slow-light``).
 
 Stacked links
 -------------
@@ -523,7 +658,13 @@ their decision samples (0.21 to 0.92) and their training points everywhere but
 ``slow_1p08V_m40C``, where both miss (1.02 and 1.16 at the slowest slew into
 1 fF, and 1.01 on the decision sample), so the cell is left out of that
 corner's Liberty. The data arcs are left out at every corner (run of commit
-68fd3a0).
+68fd3a0). With the inner net's capacitance at three levels of the next output
+(commit f4d4589, ``zirc --jobs 4 lib --cell sg13g2_mux2_1`` at
+``slow_1p08V_m40C`` and ``typ_1p20V_25C``), the select arc with ``A0=0, A1=1``
+rising reads 0.99 in training at ``slow_1p08V_m40C`` and the other select arc
+falling 1.17 in training and 1.01 on the decision sample, so the cell stays
+out there. The data arcs grew worse by up to 0.15 (``A0`` with ``A1=0``
+falling, 1.37 to 1.52 in training at ``typ_1p20V_25C``).
 
 Their miss comes from the internal node of the branch that is not selected.
 With ``A1=0`` and ``A0`` falling, ``net5`` sits at 0.19 V behind the ``A1``

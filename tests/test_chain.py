@@ -10,7 +10,7 @@ from zirc.cells.netlist import parse_subckt
 from zirc.devices import fit
 from zirc.liberty.header import shipped_header
 from zirc.liberty.writer import write_library
-from zirc.model import characterize, integration, inverter, library, runs, trace
+from zirc.model import characterize, integration, inverter, kernel, library, runs, trace
 from zirc.model.arcs import Arc, arcs
 from zirc.model.chain import Chain, ChainError, build_chain
 from zirc.model.inverter import Device, Stage, evaluate, static_drive
@@ -178,10 +178,38 @@ def test_inner_net_bins_follow_a_net_that_joins_late(tmp_path):
     # so net6 takes more charge per volt late in its swing (low levels in its stage's coordinates)
     arc, corner = arc_of(MUX, "A0_A10_S0"), kit.corner(CORNER)
     [[levels]] = run_jobs([runs.levels_job(arc, corner, False)], 1, cache_path=tmp_path / "runs.sqlite")
-    [node] = [job for job in runs.chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
-    [[result]] = run_jobs([node], 1, cache_path=tmp_path / "runs.sqlite")
+    nodes = [job for job in runs.chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
+    assert len(nodes) == runs.NEXT_LEVELS
+    # X held at mid rail
+    [[result]] = run_jobs([nodes[1]], 1, cache_path=tmp_path / "runs.sqlite")
     curve = np.array(result["curve"])
     assert curve[:5].mean() > 1.2 * curve[5:].mean(), curve / FF
+
+
+@pytest.mark.parametrize("edge, levels", [("fall", (1.2, 0.6, 0.0)), ("rise", (0.0, 0.6, 1.2))])
+def test_next_levels_run_from_the_starting_rail(edge, levels):
+    arc = arc_of(BUFFER)
+    following = links(arc, edge)[1]
+    assert runs.next_levels(arc, following, edge, 1.2) == pytest.approx(levels)
+
+
+def test_inner_net_takes_more_charge_with_the_next_output_at_its_starting_rail(tmp_path):
+    # A falling: net1 climbs to the second stage's switching point while X still stands at VDD
+    arc, corner = arc_of(BUFFER), kit.corner(CORNER)
+    [[levels]] = run_jobs([runs.levels_job(arc, corner, False)], 1, cache_path=tmp_path / "runs.sqlite")
+    nodes = [job for job in runs.chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
+    start, middle, _ = (np.array(r[0]["curve"]) for r in run_jobs(nodes, 3, cache_path=tmp_path / "runs.sqlite"))
+    # bins of net1 from 0.24 V to 0.72 V, in its stage's coordinates
+    assert np.all(start[4:8] > middle[4:8] + 0.5 * FF), (start - middle) / FF
+
+
+def test_chain_terms_with_a_missing_run_fail():
+    arc = arc_of(BUFFER)
+    coupling, node, kick = {"c_m": 3 * FF, "charge": 3.6 * FF}, {"curve": [20 * FF] * 10}, {"curve": [6 * FF] * 10}
+    terms = runs.chain_terms(arc, [coupling, coupling, node, node, node, kick])
+    assert np.array(terms["capacitance"]).shape == (1, runs.NEXT_LEVELS, runs.KICK_BINS)
+    with pytest.raises(runs.StackError, match="5 chain results"):
+        runs.chain_terms(arc, [coupling, coupling, node, node, kick])
 
 
 # STACKED LINKS
@@ -303,6 +331,39 @@ def test_kick_is_taken_at_the_next_output_level():
     assert slew(average) > slew(middle)
 
 
+def test_inner_capacitance_follows_the_next_output():
+    # a slow edge: the inner net nears the switching point with the next output still at its starting rail
+    def delay(rows):
+        chain = synthetic(4 * FF, capacitance=np.repeat(np.asarray(rows)[:, None], 10, axis=1) * FF)
+        return chain.inner(2000 * PS / 0.6, 1 * FF)[0][0, 0]
+
+    flat = delay([20.0, 20.0, 20.0])
+    assert delay([24.0, 20.0, 20.0]) > flat
+    assert abs(delay([20.0, 20.0, 24.0]) - flat) < 0.2 * (delay([24.0, 20.0, 20.0]) - flat)
+
+
+def test_inner_capacitance_rows_clamp_at_the_rails():
+    rows = np.array([np.full(10, 3.0), np.full(10, 2.0), np.full(10, 1.0)])
+    vdd = 1.2
+    assert kernel._net_capacitance(rows, 0.6, vdd, vdd) == pytest.approx(3.0)
+    assert kernel._net_capacitance(rows, 0.6, vdd + 0.01, vdd) == pytest.approx(3.0)
+    assert kernel._net_capacitance(rows, 0.6, vdd / 2, vdd) == pytest.approx(2.0)
+    assert kernel._net_capacitance(rows, 0.6, 0.3, vdd) == pytest.approx(1.5)
+    assert kernel._net_capacitance(rows, 0.6, -0.01, vdd) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("shape", [(2, 10), (4, 10), (3, 9), (3, 11), (9,)])
+def test_inner_capacitance_of_another_shape_fails(shape):
+    with pytest.raises(ChainError, match="inner net capacitances need 10 bins"):
+        synthetic(4 * FF, capacitance=np.full(shape, 20 * FF))
+
+
+def test_single_row_of_inner_capacitance_is_taken_at_every_level():
+    chain = synthetic(4 * FF, capacitance=np.linspace(15, 25, 10) * FF)
+    assert chain.capacitance[0].shape == (runs.NEXT_LEVELS, runs.KICK_BINS)
+    assert np.array_equal(chain.capacitance[0][0], chain.capacitance[0][2])
+
+
 @pytest.mark.parametrize("bins", [9, 11])
 def test_kick_with_other_bins_fails(bins):
     with pytest.raises(ChainError, match="10 bins"):
@@ -314,9 +375,11 @@ def test_chain_record_round_trip():
     chain = synthetic(4 * FF)
     chain.drive, chain.c_p, chain.sc = 0.9, 2 * FF, 0.5
     chain.kick[0] = np.linspace(2, 4, 10) * FF
+    chain.capacitance[0] = np.linspace(15, 25, 30).reshape(3, 10) * FF
     back = Chain.from_dict(chain.as_dict())
     assert back.drive == 0.9 and back.stages[0].drive == 1.0
     assert np.array_equal(back.kick[0], chain.kick[0])
+    assert np.array_equal(back.capacitance[0], chain.capacitance[0])
     assert characterize.model_from_dict(chain.as_dict()).nets == ["net1"]
     tau, load = np.array([31 * PS]), np.array([10 * FF])
     assert np.array_equal(back.evaluate(tau, load)[0], chain.evaluate(tau, load)[0])
