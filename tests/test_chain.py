@@ -1,3 +1,4 @@
+import copy
 from pathlib import Path
 
 import numpy as np
@@ -203,6 +204,30 @@ def test_inner_net_takes_more_charge_with_the_next_output_at_its_starting_rail(t
     assert np.all(start[4:8] > middle[4:8] + 0.5 * FF), (start - middle) / FF
 
 
+@pytest.mark.parametrize("net, state, sign", [("net1", 1, 1.0), ("net5", 3, -1.0)])
+def test_stack_node_charge_against_added_capacitor(tmp_path, net, state, sign):
+    # S falling with A0=1, A1=0: net1 is the d node and net5 the od node of the Sb stage
+    arc, corner = arc_of(MUX, "S_A01_A10"), kit.corner(CORNER)
+    cache = tmp_path / "runs.sqlite"
+    [[levels]] = run_jobs([runs.levels_job(arc, corner, False)], 1, cache_path=cache)
+    terms = []
+    for extra in ("", f"CADD n_Sb n_{net} 1f"):
+        plans, jobs = runs.back_jobs(arc, corner, False, levels["nodes"], extra=extra)
+        assert plans == [(0, "d"), (0, "od")]
+        terms.append(np.array(runs.back_terms(arc, plans, [r[0] for r in run_jobs(jobs, 2, cache_path=cache)])))
+    bare, added = terms
+    # the opposing node is kept from its own rail, so its charge turns sign
+    assert 0.95 < sign * (added[0, state] - bare[0, state]) / FF < 1.05
+    assert bare[0, 1] > 0.2 * FF and bare[0, 3] < -0.2 * FF and not bare[1].any()
+
+
+@pytest.mark.parametrize("results, message", [([{"back": 1e-16}], "1 stack node charge results for 2 nodes"),
+                                              ([{"back": 1e-16}, {"back": float("nan")}], "gave charge nan")])
+def test_stack_node_charges_missing_or_garbled_fail(results, message):
+    with pytest.raises(runs.StackError, match=message):
+        runs.back_terms(arc_of(MUX, "S_A01_A10"), [(0, "d"), (0, "od")], results)
+
+
 def test_chain_terms_with_a_missing_run_fail():
     arc = arc_of(BUFFER)
     coupling, node, kick = {"c_m": 3 * FF, "charge": 3.6 * FF}, {"curve": [20 * FF] * 10}, {"curve": [6 * FF] * 10}
@@ -376,16 +401,18 @@ def test_chain_record_round_trip():
     chain.drive, chain.c_p, chain.sc = 0.9, 2 * FF, 0.5
     chain.kick[0] = np.linspace(2, 4, 10) * FF
     chain.capacitance[0] = np.linspace(15, 25, 30).reshape(3, 10) * FF
+    chain.back[0] = np.array([0.0, 0.5, 0.0, -0.5, 0.0, 0.0]) * FF
     back = Chain.from_dict(chain.as_dict())
     assert back.drive == 0.9 and back.stages[0].drive == 1.0
     assert np.array_equal(back.kick[0], chain.kick[0])
     assert np.array_equal(back.capacitance[0], chain.capacitance[0])
+    assert np.array_equal(back.back[0], chain.back[0])
     assert characterize.model_from_dict(chain.as_dict()).nets == ["net1"]
     tau, load = np.array([31 * PS]), np.array([10 * FF])
     assert np.array_equal(back.evaluate(tau, load)[0], chain.evaluate(tau, load)[0])
 
 
-@pytest.mark.parametrize("key", ["chain", "nets", "capacitance", "kick"])
+@pytest.mark.parametrize("key", ["chain", "nets", "capacitance", "kick", "back"])
 def test_chain_record_missing_a_key_fails(key):
     data = synthetic(4 * FF).as_dict()
     del data[key]
@@ -417,6 +444,14 @@ def test_kick_must_not_be_negative(kick, fails):
             synthetic(4 * FF, kick=kick)
     else:
         synthetic(4 * FF, kick=kick)
+
+
+@pytest.mark.parametrize("back, message", [(np.zeros(5), "6 stack node charges"),
+                                            (np.full(6, float("nan")), "must be finite")])
+def test_stack_node_charge_of_another_shape_or_not_finite_fails(back, message):
+    chain = synthetic(4 * FF)
+    with pytest.raises(ChainError, match=message):
+        Chain(chain.stages, chain.nets, chain.capacitance, chain.kick, [back])
 
 
 def test_chain_needs_one_net_fewer_than_stages():
@@ -457,7 +492,9 @@ def test_buffer_calibrates_three_parameters(buffer_model):
     for item in buffer_model.values():
         assert isinstance(item.stage, Chain)
         assert {"drive", "c_p", "sc"} <= set(item.calibration) and "lead" not in item.calibration
-        assert item.stage.settings()[0] == (1.0, 1.0, 0.0)
+        # the first stage keeps its drive and takes its measured short-circuit weight
+        drive, sc, c_p = item.stage.settings()[0]
+        assert (drive, c_p) == (1.0, 0.0) and 0.9 < sc < 1.2
 
 
 @pytest.mark.parametrize("load", [1 * FF, 187 * FF])
@@ -510,6 +547,17 @@ def test_select_and_data_arcs_in_the_liberty(mux_model, tmp_path):
                      ("A0", "positive_unate", "A1&!S"), ("A1", "positive_unate", ""),
                      ("A1", "positive_unate", "!A0&S"), ("A1", "positive_unate", "A0&S"),
                      ("S", "negative_unate", "A0&!A1"), ("S", "positive_unate", "!A0&A1")]
+
+
+def test_stack_nodes_of_the_next_stage_slow_the_inner_net(mux_model):
+    # S rising at 2507 ps into 1 fF: net1 and net5 of the Sb stage follow Sb and take charge from it
+    items, _ = mux_model
+    chain = items[("S_A01_A10", "fall")].stage
+    without = copy.deepcopy(chain)
+    without.back = [np.zeros(runs.STACK_STATES) for _ in chain.nets]
+    tau, load = 2507.4 * PS / 0.6, 1 * FF
+    (delay, _), (plain, _) = (c.inner(tau, load) for c in (chain, without))
+    assert delay[0, 0] > plain[0, 0] + 3 * PS, (delay / PS, plain / PS)
 
 
 def test_select_inner_net_against_ngspice(mux_model):

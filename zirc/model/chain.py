@@ -2,10 +2,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from zirc.model import kernel
+from zirc.model import drive, kernel
 from zirc.model import inverter
 from zirc.model.inverter import EXTEND, SWITCHING, Stage, input_offsets
-from zirc.model.runs import KICK_BINS, NEXT_LEVELS
+from zirc.model.runs import KICK_BINS, NEXT_LEVELS, STACK_STATES
 from zirc.model.stage import StageError, build, link_edge, links, stack_nodes
 
 
@@ -19,14 +19,17 @@ class Chain:
 
     Every stage is in its own coordinates (gate rising, output falling). The
     last stage carries the calibrated drive, C_P and short-circuit weight, and
-    the stages before it keep their measured devices as they are. Each inner net is loaded
-    by its measured capacitance, which holds its own stage's junctions and
-    gate-drain share, the next stage's gate with that stage's output held, and
-    any net that joins it through a device part way through its swing.
+    the stages before it carry a measured short-circuit weight (drive.weight).
+    Each inner net is loaded by its measured capacitance, which holds its own
+    stage's junctions and gate-drain share, the next stage's gate with that
+    stage's output held, and any net that joins it through a device part way
+    through its swing.
     The next stage's output kicks the inner net back through kick, measured
     apart from that stage's C_M because the device charges are not reciprocal.
     Both are kept in bins of level, in the coordinates of the stage whose
-    output sets that level. The capacitance has a row of bins for each level
+    output sets that level. The stack nodes of the next stage give charge
+    back into the inner net through back, one figure per stack state in the
+    kernel's order, measured apart for the same reason. The capacitance has a row of bins for each level
     of the next stage's output (runs.next_levels) and is interpolated between
     them, and a single row is taken as the same at every level.
     """
@@ -34,6 +37,7 @@ class Chain:
     nets: list              # inner nets, one fewer than the stages
     capacitance: list       # per inner net, charge per volt in bins of its own level, a row per next output level
     kick: list              # per inner net, charge per volt from the next stage's output in bins of its level
+    back: list = None       # per inner net, charge per volt from each stack node of the next stage
 
     def __post_init__(self):
         if len(self.stages) < 2:
@@ -55,6 +59,14 @@ class Chain:
             raise ChainError(f"inner net capacitances {[c.tolist() for c in self.capacitance]} must be positive")
         if not all(np.isfinite(c).all() and (c >= 0).all() for c in self.kick):
             raise ChainError(f"inner net kicks {[c.tolist() for c in self.kick]} must be finite and not negative")
+        if self.back is None:
+            self.back = [np.zeros(STACK_STATES) for _ in self.nets]
+        self.back = [np.asarray(c, float) for c in self.back]
+        if len(self.back) != len(self.nets) or not all(c.shape == (STACK_STATES,) for c in self.back):
+            raise ChainError(f"inner nets need {STACK_STATES} stack node charges each, got "
+                             f"{[c.shape for c in self.back]} for {len(self.nets)} nets")
+        if not all(np.isfinite(c).all() for c in self.back):
+            raise ChainError(f"stack node charges {[c.tolist() for c in self.back]} must be finite")
 
     # the calibrated parameters of the last stage
     @property
@@ -99,15 +111,16 @@ class Chain:
 
     def as_dict(self):
         return {"chain": [stage.as_dict() for stage in self.stages], "nets": list(self.nets),
-                "capacitance": [c.tolist() for c in self.capacitance], "kick": [c.tolist() for c in self.kick]}
+                "capacitance": [c.tolist() for c in self.capacitance], "kick": [c.tolist() for c in self.kick],
+                "back": [c.tolist() for c in self.back]}
 
     @classmethod
     def from_dict(cls, data):
-        missing = sorted({"chain", "nets", "capacitance", "kick"} - set(data))
+        missing = sorted({"chain", "nets", "capacitance", "kick", "back"} - set(data))
         if missing:
             raise KeyError(f"chain record lacks {', '.join(missing)}; rerun `make lib`")
         return cls([Stage.from_dict(stage) for stage in data["chain"]], list(data["nets"]),
-                   list(data["capacitance"]), list(data["kick"]))
+                   list(data["capacitance"]), list(data["kick"]), list(data["back"]))
 
     def settings(self, drive=None, sc=None, c_p=None):
         """Drive, short-circuit weight and C_P of every stage, the trial values in place of the calibrated ones."""
@@ -147,6 +160,7 @@ class Chain:
             i_on[k] = kernel.static_current(*devices[k][:SWITCHING], vdd, vdd + offset.max(), vdd / 2)
             fixed[k] = c if k + 1 < count else c + stage.c_m + stage.c_int
         kick = np.vstack([*self.kick, np.zeros(KICK_BINS)])
+        back = np.vstack([*self.back, np.zeros(STACK_STATES)])
         nets = np.stack([*self.capacitance, np.zeros((NEXT_LEVELS, KICK_BINS))])
         c_out = np.tile(fixed, (tau.size, 1))
         c_out[:, -1] += load
@@ -157,8 +171,9 @@ class Chain:
         unsettled = np.arange(tau.size)
         steps = inverter.FINE if fine else inverter.COARSE
         for _ in range(EXTEND):
-            found = kernel.integrate_chain(devices, vdd, c_m, kick, nets, c_out[unsettled], caps, starts, tau[unsettled],
-                                           t_end[unsettled], curve_x, curve_offset, lengths, low, high, levels,
+            found = kernel.integrate_chain(devices, vdd, c_m, kick, back, nets, c_out[unsettled], caps, starts,
+                                           tau[unsettled], t_end[unsettled], curve_x, curve_offset, lengths, low,
+                                           high, levels,
                                            steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd, inner)
             wanted = found if inner else found[:, -1:, :]
             done = np.isfinite(wanted).all(axis=(1, 2))
@@ -189,8 +204,12 @@ def build_chain(arc, output_edge, fits, vdd, terms, curves):
     """Chain of one arc and output edge from its measured terms and each stage's transfer curve.
 
     terms are chain_terms, with the stack terms of each stacked link under
-    links (link_terms). A stacked link takes its C_M from its stack terms,
-    measured with its internal nets held, in place of its stage coupling.
+    links (link_terms), the drive runs of each stage before the last under
+    drive (drive.drive_job) and the stack node charges under back
+    (back_terms). A stacked link takes its C_M from its stack terms, measured
+    with its internal nets held, in place of its stage coupling.
+    A stage before the last takes its short-circuit weight from its drive runs
+    (drive.weight).
     """
     chain = links(arc, output_edge)
     stacks = terms.get("links") or [None] * len(chain)
@@ -211,4 +230,16 @@ def build_chain(arc, output_edge, fits, vdd, terms, curves):
         else:
             nodes = None
         stages.append(build(link, edge, fits, vdd, c_m, curve["vin"], curve["vout"], nodes))
-    return Chain(stages, list(terms["nets"]), list(terms["capacitance"]), list(terms["kick"]))
+
+    # measured short-circuit weight of the stages before the last
+    runs = terms.get("drive")
+    if runs is None or len(runs) != len(chain) - 1:
+        raise ChainError(f"{arc.name}: {len(chain)} stages need {len(chain) - 1} drive runs, got "
+                         f"{'none' if runs is None else len(runs)}")
+    for k, (stage, found) in enumerate(zip(stages, runs)):
+        rising = link_edge(arc, k, output_edge) == "fall"
+        stage.sc = drive.weight(stage, rising, found, f"{arc.name} stage {k} {output_edge}")
+    if len(terms.get("back") or []) != len(chain) - 1:
+        raise ChainError(f"{arc.name}: {len(chain) - 1} inner nets need their stack node charges, got "
+                         f"{len(terms.get('back') or [])}")
+    return Chain(stages, list(terms["nets"]), list(terms["capacitance"]), list(terms["kick"]), list(terms["back"]))

@@ -10,7 +10,7 @@ import numpy as np
 from zirc import kit
 from zirc.devices import fit as device_fit
 from zirc.liberty.header import shipped_index
-from zirc.model import integration, kernel, runs, sample
+from zirc.model import drive, integration, kernel, runs, sample
 from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import calibrate, ratio
 from zirc.model.chain import Chain, build_chain
@@ -135,9 +135,13 @@ def measure(corners, cells, workers, fits, progress=None):
     level_jobs = [runs.levels_job(arc, corner, rising) for corner, arc, rising in edges]
     level_jobs += [runs.link_levels_job(arc, corner, index, rising)
                    for (corner, arc, rising), indices in zip(edges, link_indices) for index in indices]
+    stage_curves = [(corner, arc, index) for corner in corners for cell in cells for arc in arcs(cell)
+                    if arc.stages > 1 for index in range(arc.stages)]
+    level_jobs += [runs.stage_vtc_job(arc, corner, index) for corner, arc, index in stage_curves]
     found = iter(run_jobs(level_jobs, workers))
     levels = [next(found) for _ in edges]
     link_levels = [{index: next(found)[0]["nodes"] for index in indices} for indices in link_indices]
+    measured = {(corner.name, arc.name, f"vtc_{index}"): next(found)[0] for corner, arc, index in stage_curves}
 
     jobs, keys, plans = [], [], []
     for corner in corners:
@@ -146,10 +150,6 @@ def measure(corners, cells, workers, fits, progress=None):
                 if arc.stages == 1:
                     jobs.append(runs.vtc_job(arc, corner))
                     keys.append((corner.name, arc.name, "vtc"))
-                    continue
-                for index in range(arc.stages):
-                    jobs.append(runs.stage_vtc_job(arc, corner, index))
-                    keys.append((corner.name, arc.name, f"vtc_{index}"))
     for (corner, arc, rising), [level], own in zip(edges, levels, link_levels):
         edge = "rise" if rising else "fall"
         jobs.append(runs.charge_job(arc, corner, rising))
@@ -157,20 +157,29 @@ def measure(corners, cells, workers, fits, progress=None):
         if arc.stages == 1:
             chain, (plan, stack) = [], runs.stack_jobs(arc, corner, rising, level["nodes"])
         else:
-            chain, (plan, stack) = runs.chain_jobs(arc, corner, rising, level["nodes"]), \
-                runs.link_jobs(arc, corner, rising, own)
+            curves = [measured[(corner.name, arc.name, f"vtc_{index}")] for index in range(arc.stages)]
+            chain = runs.chain_jobs(arc, corner, rising, level["nodes"])
+            chain += [drive.drive_job(arc, corner, index, rising, curves) for index in range(arc.stages - 1)]
+            backs, back = runs.back_jobs(arc, corner, rising, level["nodes"])
+            chain += back
+            plan, stack = runs.link_jobs(arc, corner, rising, own)
+            plan = (plan, backs)
         plans.append((corner, arc, edge, plan, level["nodes"], own, len(jobs), len(chain), len(stack)))
         jobs.extend(chain + stack)
         keys.extend([None] * (len(chain) + len(stack)))
     results = run_jobs(jobs, workers, progress=progress)
 
-    measured = {key: result[0] for key, result in zip(keys, results) if key}
+    measured |= {key: result[0] for key, result in zip(keys, results) if key}
     for corner, arc, edge, plan, level, own, first, chained, stacked in plans:
         found = [r[0] for r in results[first:first + chained + stacked]]
         if arc.stages == 1:
             measured[(corner.name, arc.name, f"stack_{edge}")] = runs.stack_terms(plan, level, found)
         else:
-            terms = runs.chain_terms(arc, found[:chained])
+            plan, backs = plan
+            inner, measured_back = arc.stages - 1, len(backs)
+            terms = runs.chain_terms(arc, found[:chained - inner - measured_back])
+            terms["drive"] = results[first + chained - inner - measured_back:first + chained - measured_back]
+            terms["back"] = runs.back_terms(arc, backs, found[chained - measured_back:chained])
             terms["links"] = runs.link_terms(arc, plan, own, found[chained:])
             measured[(corner.name, arc.name, f"chain_{edge}")] = terms
     return measured

@@ -30,7 +30,7 @@ def prepare():
     integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, caps, starts, empty, empty, pair,
               pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
     links = np.zeros((1, 8, 11))
-    integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 1, 2)), np.zeros((0, 1)),
+    integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 6)), np.zeros((1, 1, 2)), np.zeros((0, 1)),
                     np.zeros((1, 12)), np.zeros((1, 6)),
                     empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]),
                     np.array([0.9]), pair, 1, 1, 1, 0.0, False)
@@ -545,17 +545,17 @@ def _net_capacitance(rows, level, following, vdd):
 
 
 @njit(cache=True)
-def _chain_rates(links, vdd, c_m, kick, nets, c_out, caps, curve_x, curve_offset, lengths, low, high, g0, slope0, y,
-                 past, weight, f):
+def _chain_rates(links, vdd, c_m, kick, back, nets, c_out, caps, curve_x, curve_offset, lengths, low, high, g0, slope0,
+                 y, past, weight, f):
     """Rates of every stage of a chain into f, one block of SIZE states a stage.
 
     Each stage's gate is the previous stage's output flipped into its own
     coordinates. An inner net's capacitance follows its own level and the
     next stage's output through nets.
-    The slope of that gate, and the next stage's output kicking
-    back through kick, come from the BDF relation (y - past) / weight, so the
-    Newton solve holds both implicitly. With weight 0 the later stages see no
-    slope and no kick.
+    The slope of that gate, the next stage's output kicking back through
+    kick and its stack nodes giving charge back through back, come from the
+    BDF relation (y - past) / weight, so the Newton solve holds them
+    implicitly. With weight 0 the later stages see no slope and no kick.
     """
     count = links.shape[0]
     for k in range(count):
@@ -573,11 +573,14 @@ def _chain_rates(links, vdd, c_m, kick, nets, c_out, caps, curve_x, curve_offset
                y[base:base + SIZE], f[base:base + SIZE])
         if k + 1 < count and weight > 0.0:
             f[base] -= _binned(kick[k], y[base + SIZE], vdd) * (y[base + SIZE] - past[base + SIZE]) / weight / c_here
+            for i in range(6):
+                node = base + SIZE + 1 + i
+                f[base] -= back[k, i] * (y[node] - past[node]) / weight / c_here
 
 
 @njit(cache=True)
-def integrate_chain(links, vdd, c_m, kick, nets, c_out, caps, starts, tau, t_end, curve_x, curve_offset, lengths, low,
-                    high, levels, ramp_steps, tail_steps, newton, move, inner):
+def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, caps, starts, tau, t_end, curve_x, curve_offset, lengths,
+                    low, high, levels, ramp_steps, tail_steps, newton, move, inner):
     """Falling crossings of each level by each stage's output per point, the stages integrated as one system.
 
     links holds the eight device vectors of each stage, c_out the capacitance
@@ -612,7 +615,7 @@ def integrate_chain(links, vdd, c_m, kick, nets, c_out, caps, starts, tau, t_end
         before[:] = now
         t, h_prev, failed = 0.0, 0.0, False
         found = np.zeros(count, np.int64)
-        _chain_rates(links, vdd, c_m, kick, nets, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0,
+        _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0,
                      vdd / tau[j], now, now, 0.0, rate)
         rate_before[:] = rate
 
@@ -672,14 +675,14 @@ def integrate_chain(links, vdd, c_m, kick, nets, c_out, caps, starts, tau, t_end
                 g = min(vdd * t_new / tau[j], vdd)
                 settled, fresh, size = not moving, True, math.inf
                 for _ in range(newton):
-                    _chain_rates(links, vdd, c_m, kick, nets, c_out[j], caps, curve_x, curve_offset, lengths, low, high,
-                                 g, slope, y, past, weight, f)
+                    _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset, lengths, low,
+                                 high, g, slope, y, past, weight, f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
                             y[k] += PROBE
-                            _chain_rates(links, vdd, c_m, kick, nets, c_out[j], caps, curve_x, curve_offset, lengths, low,
-                                         high, g, slope, y, past, weight, probe)
+                            _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset,
+                                         lengths, low, high, g, slope, y, past, weight, probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]

@@ -150,6 +150,7 @@ MIN_SWING = 1e-3   # V
 KICK_BINS = 10
 NET_TAU = 400e-12
 NEXT_LEVELS = 3   # next stage's output at its starting rail, mid rail and final rail
+STACK_STATES = 6  # s, d, os, od, si and di, in the kernel's order
 STILL_SWING = 0.1  # V, past the rail; 18.6 ps into 1 fF at typ moved net2 of sg13g2_nand3_1 by 72 mV
 TOP_LEVEL = {"VDD": "vdd", "VSS": "vss"}
 
@@ -591,6 +592,65 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
                                  vin, vout, holds, header, binned=True, tau=NET_TAU))
     jobs.extend(kick_job(arc, corner, link.index, input_rises, header) for link in chain[:-1])
     return jobs
+
+
+def back_jobs(arc, corner, input_rises, levels, header=None, extra=""):
+    """Charge into each inner net per volt of each stack node of the stage that it drives.
+
+    The net and the next stage's output are held at mid rail, the pin at its
+    final level, and the other stack nodes of both stages where they settle.
+    A node that stays still in DC is driven from rail to rail.
+    """
+    output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
+    chain = links(arc, output_edge)
+    states = [stack_nodes(link, link_edge(arc, link.index, output_edge)) for link in chain]
+    missing = sorted({node.net for nodes in states for node in nodes} - set(levels))
+    if missing:
+        raise StackError(f"{arc.name}: no DC levels of stack nodes {missing}")
+    plans, jobs = [], []
+    for link, following in zip(chain, chain[1:]):
+        for node in states[following.index]:
+            level = levels[node.net]
+            swing = (level["before"], level["after"])
+            if abs(swing[1] - swing[0]) <= MOVES:
+                swing = (0.0, corner.vdd) if swing[0] < corner.vdd / 2 else (corner.vdd, 0.0)
+            holds = {other.net: levels[other.net]["after"] for other in states[link.index] + states[following.index]
+                     if other.net != node.net}
+            sources = [f"VIN {node_of(arc, link.output)} 0 {corner.vdd / 2:.6g}",
+                       f"VHOLD n_{node.net} 0 pwl(0 {swing[0]:.6g} {{t0}} {swing[0]:.6g} {{t0+tau}} {swing[1]:.6g})",
+                       f"VOUT {node_of(arc, following.output)} 0 {corner.vdd / 2:.6g}",
+                       f"VPIN in 0 {corner.vdd if input_rises else 0.0:.6g}", _holds(holds)]
+            text = _stage_deck(arc, corner, following, sources, header, extra)
+            point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
+                     "measure": "zirc.model.runs:measure_back",
+                     "args": {"node": f"n_{node.net}", "v0": swing[0], "v1": swing[1]}}
+            plans.append((link.index, node.name))
+            jobs.append(Job(f"back {node.net} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text,
+                            [point]))
+    return plans, jobs
+
+
+def measure_back(ng, node, v0, v1):
+    charges = _integrate(ng, {"net": ("vin",)}, ("vhold", node.lower()), min(v0, v1), max(v0, v1), "back")
+    return {"back": charges["net"] / (v1 - v0)}
+
+
+def back_terms(arc, plans, results):
+    """Charge per volt of every stack node of the next stage, per inner net in the kernel's order of states.
+
+    The kernel keeps an opposing node as its distance from its own rail, so its
+    charge changes sign there.
+    """
+    if len(plans) != len(results):
+        raise StackError(f"{arc.name}: {len(results)} stack node charge results for {len(plans)} nodes")
+    names = ("s", "d", "os", "od", "si", "di")
+    terms = [np.zeros(STACK_STATES) for _ in range(arc.stages - 1)]
+    for (index, name), result in zip(plans, results):
+        back = result["back"]
+        if not np.isfinite(back):
+            raise StackError(f"{arc.name}: stack node {name} of stage {index + 1} gave charge {back}")
+        terms[index][names.index(name)] = back if name in ("s", "d", "si", "di") else -back
+    return [t.tolist() for t in terms]
 
 
 def next_levels(arc, following, output_edge, vdd):
