@@ -418,9 +418,11 @@ The links are integrated as one system (``kernel.integrate_chain``). Every
 link keeps the single-stage coordinates, so the gate of link ``k + 1`` is
 ``VDD - y_k`` in its own coordinates whichever way the inner net moves. The
 inner net's balance carries ``-C_K,k(y_k+1) * d y_k+1 / dt``, so it is kicked
-back by the stage that it drives. The calibration fits the last link's three
-parameters. The links before it keep their measured devices with every factor
-at 1, so each inner net follows ngspice on its own.
+back by the stage that it drives, and ``-C_B,i * d s_i / dt`` for each stack
+node ``s_i`` of that stage (Stacked links, below). The calibration fits the
+last link's three parameters. The links before it keep a drive of 1 and no
+``C_P``, and take a short-circuit weight measured in DC (below), so each inner
+net follows ngspice on its own.
 
 The kick ``C_K`` is measured on its own (``runs.kick_job``). The inner net is
 held at mid rail with the pin at its final level, the next stage's output is
@@ -552,15 +554,15 @@ and replaced the model's terms by ngspice's small-signal ones, every factor at
 Of the 4.6 ps of excess slew, the ``net1`` capacitance with ``X`` at its
 starting rail takes 1.5 ps, the kick at the level of ``net1`` 0.8 ps and the
 first stage's current 1.0 ps. The last 1.3 ps is not assigned. The three levels
-of the inner net's capacitance are now measured. The first stage's current and
-the kick at the level of ``net1`` are not, so the falling output at slow inputs
-into light loads is still 2% to 4% slow after the calibration
-(``todo:accuracy/buf8-slow-light``).
+of the inner net's capacitance and the first stage's current near its switching
+point are now measured (below). The kick at the level of ``net1`` is not.
 
 With the bins and no factor on the first link, ``net1`` at 18.6 ps
 (``typ_1p20V_25C``, ``A`` rising) has a delay of 26.65 ps against 27.40 ps and
 a 20% to 80% time of 31.05 ps against 32.30 ps into 1 fF, and 27.28 ps against
-27.99 ps and 21.19 ps against 21.74 ps into 187 fF (commit 68fd3a0).
+27.99 ps and 21.19 ps against 21.74 ps into 187 fF (commit 68fd3a0). With the
+measured short-circuit weight on the first link (commit 5656efc) these are
+27.24 ps and 31.44 ps into 1 fF, and 27.72 ps and 21.57 ps into 187 fF.
 
 The worst ratios of ``sg13g2_buf_8`` moved as below with the three levels
 (``zirc --jobs 4 lib --cell sg13g2_buf_8`` on commit 98571d1 and on commit
@@ -620,11 +622,137 @@ f4d4589). Each cell gives training, then decision.
      - 0.63, 0.55
      - 0.51, 0.40
 
-The cell is in the Liberty at every corner but ``slow_1p08V_125C``. There the
-falling output still comes out 4% slow at slow inputs into 1 fF, and the
-calibration pulls it in with a short-circuit weight of 1.91, which makes the
-delay at 18.6 ps into 1 fF, a decision point, 71.5 ps against 75.6 ps
-(``todo:model/chain-slow-light``).
+With the three levels the cell missed only at ``slow_1p08V_125C``. There the
+falling output came out 4% slow at slow inputs into 1 fF, and the calibration
+pulled it in with a short-circuit weight of 1.91, which made the delay at
+18.6 ps into 1 fF, a decision point, 71.5 ps against 75.6 ps.
+
+The current of a stage before the last is now measured near its switching
+point (``drive.drive_job``). The stage's output net is held where the next
+stage's output stands at 80%, 50% and 20% of the rail, read from the next
+stage's transfer curve, and its input is swept from 10 mV to 100 mV past its
+own curve in the direction of the edge, with the pin where it stands for that
+curve. This is where an inner net stalls under a slow input. The table gives
+ngspice's current over the model's for the first stage of ``sg13g2_buf_8``,
+with ``net1`` held where ``X`` is at mid rail and ``A`` 10 mV and 100 mV past
+(``scripts/chain_kick.py stall`` on commit 2b312f6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``A`` falling
+     - ``A`` rising
+   * - ``typ_1p20V_25C``
+     - 1.026, 1.032
+     - 1.023, 1.004
+   * - ``slow_1p08V_125C``
+     - 1.036, 1.052
+     - 1.028, 0.996
+   * - ``slow_1p08V_m40C``
+     - 0.929, 1.003
+     - 0.908, 0.876
+   * - ``fast_1p32V_m40C``
+     - 1.027, 1.033
+     - 1.025, 1.016
+
+We first scaled both sides of the stage by the least-squares ratio. That also
+changes the stage's full drive at fast inputs, which the device fit already
+holds, and at ``slow_1p08V_m40C`` with ``A`` rising (0.875) the delay at
+18.6 ps into 1 fF became 71.0 ps against 67.5 ps, a decision ratio of 1.03
+(an uncommitted variant of commit 5656efc). The measured term is therefore a
+short-circuit weight, which acts on the opposing device alone. That device
+conducts only near the switching point, and the input offsets follow the
+weight, so the full drive and the transfer curve are kept. Every stage before
+the last takes the weight at which the least-squares ratio of measured to
+model current over the held points is 1 (``drive.weight``). The build stops if
+the weight is outside 0.25 to 4, the calibration's own range, or if a held
+point does not carry current the way of the edge.
+
+The table gives the weights of the first stage of ``sg13g2_buf_8`` and its
+worst ratios (training, then decision) before, on commit f4d4589, and after,
+on commit 5656efc, from ``zirc --jobs 4 lib --cell sg13g2_buf_8``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - weight, fall
+     - weight, rise
+     - fall, before
+     - fall, after
+     - rise, before
+     - rise, after
+   * - ``typ_1p20V_m40C``
+     - 1.068
+     - 1.015
+     - 0.62, 0.50
+     - 0.54, 0.24
+     - 0.19, 0.14
+     - 0.19, 0.13
+   * - ``typ_1p20V_25C``
+     - 1.085
+     - 1.020
+     - 0.75, 0.72
+     - 0.70, 0.59
+     - 0.29, 0.21
+     - 0.28, 0.20
+   * - ``typ_1p20V_125C``
+     - 1.073
+     - 1.036
+     - 0.87, 0.79
+     - 0.90, 0.65
+     - 0.35, 0.38
+     - 0.29, 0.34
+   * - ``slow_1p08V_m40C``
+     - 0.973
+     - 0.696
+     - 0.36, 0.15
+     - 0.38, 0.18
+     - 0.58, 0.67
+     - 0.15, 0.25
+   * - ``slow_1p08V_25C``
+     - 1.119
+     - 0.963
+     - 0.36, 0.14
+     - 0.24, 0.15
+     - 0.14, 0.44
+     - 0.13, 0.39
+   * - ``slow_1p08V_125C``
+     - 1.145
+     - 1.008
+     - 0.80, 1.11
+     - 0.82, 0.29
+     - 0.38, 0.28
+     - 0.38, 0.26
+   * - ``fast_1p32V_m40C``
+     - 1.086
+     - 1.041
+     - 0.74, 0.67
+     - 0.66, 0.61
+     - 0.35, 0.25
+     - 0.26, 0.25
+   * - ``fast_1p32V_25C``
+     - 1.080
+     - 1.035
+     - 0.76, 0.67
+     - 0.69, 0.63
+     - 0.34, 0.31
+     - 0.26, 0.29
+   * - ``fast_1p32V_125C``
+     - 1.089
+     - 1.068
+     - 0.78, 0.66
+     - 0.61, 0.53
+     - 0.51, 0.40
+     - 0.30, 0.29
+
+The cell now passes at all nine corners. The falling output at slow inputs
+into light loads is still slow after the calibration, by 3.4% at
+``typ_1p20V_25C`` (82.2 ps against 79.5 ps at 2507 ps into 1 fF) and by 4.1%
+at ``slow_1p08V_125C`` (105.8 ps against 101.6 ps), which are training ratios
+of 0.66 and 0.82. The kick at the level of ``net1`` is the largest term found
+and not yet measured (``todo:model/chain-slow-light``).
 
 Stacked links
 -------------
@@ -653,6 +781,64 @@ devices and add 1.22 fF to the 5.86 fF of ``net6`` in the select arc (``A0=0,
 A1=1``, ``typ_1p20V_25C``), charge that the model already carries in its own
 stack nodes.
 
+The stack nodes of the next stage also take charge from the inner net, which is
+their gate, and the model did not give it back. In the select arc with ``A0=1,
+A1=0`` the ``Sb`` stage has ``net1`` (``d``) and ``net5`` (``od``), which
+follow ``Sb`` through its devices. At ``fast_1p32V_m40C`` with ``S`` falling,
+``Sb`` at 0.66 V and ``net6`` held at ``VDD``, the small-signal capacitance of
+``Sb`` is 4.60 fF with the two nodes free and 4.12 fF with them held, against
+the model's 4.11 fF (AC runs of scratch decks, not kept in the tree, against
+the bins of commit 5656efc). With the
+measured weights and no such charge, ``Sb`` reached mid rail 19 ps early at
+2507 ps into 1 fF, and the calibration hid it with a short-circuit weight of
+0.21 on the last stage, which made the delay at 18.6 ps into 1 fF 80.6 ps
+against 75.9 ps (decision ratio 1.24).
+
+Each stack node of the next stage is now driven over its swing with the inner
+net and the next stage's output held at mid rail, the pin at its final level
+and the other stack nodes held (``runs.back_jobs``). The charge into the inner
+net per volt is ``C_B``, and the inner net's balance carries
+``-C_B,i * d s_i / dt`` with the node's own state ``s_i`` in the kernel. An
+opposing node is kept from its own rail, so its ``C_B`` changes sign. At
+``typ_1p20V_25C`` with ``X`` falling, ``C_B`` is 0.50 fF for ``net1`` and
+0.47 fF for ``net5``, against injections of 0.55 fF and 0.61 fF the other way.
+We tried the injections in place of ``C_B`` first, and the select arc at
+``fast_1p32V_m40C`` with ``X`` rising then missed its decision sample (1.04)
+with the calibration's weight at its limit of 4. Measuring ``Sb`` with the two
+nodes free instead made its 20% to 80% time 18.1 ps against 16.0 ps at 18.6 ps
+into 1 fF (``typ_1p20V_25C``, ``X`` falling), because they do not follow a fast
+edge. Both were uncommitted variants of commit 5656efc. The table gives the
+nets of that arc at ``fast_1p32V_m40C`` with ``X`` rising, 2507 ps into 1 fF,
+every factor of the last stage at 1, as delay and 20% to 80% time in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - ``Sb``
+     - ``net6``
+     - ``X``
+   * - ngspice
+     - 115.2, 277.2
+     - 200.8, 68.6
+     - 223.3, 18.0
+   * - no charge from the stack nodes
+     - 96.3, 267.3
+     - 182.7, 65.7
+     - 204.3, 17.1
+   * - ``Sb`` measured with the nodes free
+     - 110.5, 281.3
+     - 198.1, 66.8
+     - 219.8, 17.2
+   * - ``C_B`` (commit 5656efc)
+     - 110.1, 304.3
+     - 203.5, 74.3
+     - 226.3, 18.5
+
+With ``C_B`` the 20% to 80% time of ``Sb`` at 18.6 ps into 1 fF is 16.1 ps
+against 16.0 ps (``typ_1p20V_25C``) and 15.6 ps against 15.9 ps
+(``fast_1p32V_m40C``). At slow inputs it is 10% slow, and the delays are right.
+
 ``sg13g2_mux2_1`` is in ``make lib`` at nine corners. The select arcs pass
 their decision samples (0.21 to 0.92) and their training points everywhere but
 ``slow_1p08V_m40C``, where both miss (1.02 and 1.16 at the slowest slew into
@@ -665,6 +851,58 @@ rising reads 0.99 in training at ``slow_1p08V_m40C`` and the other select arc
 falling 1.17 in training and 1.01 on the decision sample, so the cell stays
 out there. The data arcs grew worse by up to 0.15 (``A0`` with ``A1=0``
 falling, 1.37 to 1.52 in training at ``typ_1p20V_25C``).
+
+With the measured weights and ``C_B`` (commit 5656efc, ``zirc --jobs 4 lib
+--cell sg13g2_mux2_1`` at nine corners) every select arc passes at every
+corner, from 0.17 to 0.65. The table gives training, then decision, at the
+corners that were also run on commit 2b312f6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc and edge of ``X``
+     - ``slow_1p08V_m40C``
+     - ``typ_1p20V_25C``
+     - ``fast_1p32V_m40C``
+   * - ``S_A00_A11`` fall, before
+     - 0.43, 0.32
+     - 0.32, 0.33
+     - 0.33, 0.28
+   * - ``S_A00_A11`` fall, after
+     - 0.17, 0.45
+     - 0.34, 0.23
+     - 0.36, 0.28
+   * - ``S_A00_A11`` rise, before
+     - 0.99, 0.81
+     - 0.37, 0.26
+     - 0.20, 0.22
+   * - ``S_A00_A11`` rise, after
+     - 0.24, 0.51
+     - 0.32, 0.24
+     - 0.22, 0.23
+   * - ``S_A01_A10`` fall, before
+     - 1.17, 1.01
+     - 0.59, 0.43
+     - 0.64, 0.47
+   * - ``S_A01_A10`` fall, after
+     - 0.26, 0.39
+     - 0.29, 0.40
+     - 0.41, 0.56
+   * - ``S_A01_A10`` rise, before
+     - 0.99, 0.84
+     - 0.80, 0.75
+     - 0.82, 0.88
+   * - ``S_A01_A10`` rise, after
+     - 0.41, 0.35
+     - 0.37, 0.51
+     - 0.37, 0.62
+
+The data arcs change only through the weight of their first stage. At
+``fast_1p32V_m40C`` ``A0`` with ``A1=0`` now passes (0.84 and 0.94 falling,
+0.26 and 0.35 rising, against 0.85 and 1.79, 0.39 and 1.06). The worst change
+the other way is ``A0`` with ``A1=1`` rising, whose decision ratio went from
+1.24 to 1.44 at ``slow_1p08V_m40C`` and from 1.22 to 1.42 at
+``typ_1p20V_25C``.
 
 Their miss comes from the internal node of the branch that is not selected.
 With ``A1=0`` and ``A0`` falling, ``net5`` sits at 0.19 V behind the ``A1``

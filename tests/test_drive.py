@@ -46,11 +46,11 @@ def runs_of(stage, sc, scale=1.0):
 
 
 # HELD POINTS
-@pytest.mark.parametrize("input_rises, sign", [(True, -1.0), (False, 1.0)])
-def test_window_holds_the_net_where_the_next_stage_switches(input_rises, sign):
+@pytest.mark.parametrize("pin_rises, sign", [(False, -1.0), (True, 1.0)])
+def test_window_holds_the_net_where_the_next_stage_switches(pin_rises, sign):
     # A falling runs the input down past the first stage's curve, so the pMOS pulls net1 up
     curves = [inverter_curve(0.58), inverter_curve(0.62)]
-    found = drive.window(buffer(), 0, not input_rises, curves, VDD)
+    found = drive.window(buffer(), 0, pin_rises, curves, VDD)
     assert [held for held, _, _ in found] == pytest.approx([0.62 - 0.03 * np.log(x / (1 - x))
                                                             for x in drive.NEXT_OUTPUT], abs=1e-3)
     for held, low, high in found:
