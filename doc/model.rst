@@ -555,7 +555,8 @@ Of the 4.6 ps of excess slew, the ``net1`` capacitance with ``X`` at its
 starting rail takes 1.5 ps, the kick at the level of ``net1`` 0.8 ps and the
 first stage's current 1.0 ps. The last 1.3 ps is not assigned. The three levels
 of the inner net's capacitance and the first stage's current near its switching
-point are now measured (below). The kick at the level of ``net1`` is not.
+point are now measured, and the kick at the level of ``net1`` was found to be
+small (below).
 
 With the bins and no factor on the first link, ``net1`` at 18.6 ps
 (``typ_1p20V_25C``, ``A`` rising) has a delay of 26.65 ps against 27.40 ps and
@@ -751,8 +752,17 @@ The cell now passes at all nine corners. The falling output at slow inputs
 into light loads is still slow after the calibration, by 3.4% at
 ``typ_1p20V_25C`` (82.2 ps against 79.5 ps at 2507 ps into 1 fF) and by 4.1%
 at ``slow_1p08V_125C`` (105.8 ps against 101.6 ps), which are training ratios
-of 0.66 and 0.82. The kick at the level of ``net1`` is the largest term found
-and not yet measured (``todo:model/chain-slow-light``).
+of 0.66 and 0.82.
+
+We measured the kick at other levels of ``net1`` with the kick deck and
+``net1`` held from 0.45 V to 0.75 V in place of mid rail (``typ_1p20V_25C``,
+``A`` falling, scratch copies of ``runs.kick_job`` on commit 5656efc). From
+0.55 V to 0.65 V, where ``net1`` stands while ``X`` moves, the bins from 20% to
+80% of the swing of ``X`` change by less than 1% (6.03 fF to 6.16 fF at
+0.55 V and 6.03 fF to 6.15 fF at 0.65 V). Only the bins of the first and last
+tenth move, by 0.2 fF to 0.4 fF. The kick is therefore kept at one held level,
+and the rest of the slow output is not assigned
+(``todo:model/chain-slow-light``).
 
 Stacked links
 -------------
