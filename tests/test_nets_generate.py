@@ -72,10 +72,22 @@ def test_trees_by_hand(nets):
 
 
 def test_pin_capacitance():
-    # sg13g2_inv_2 is read from the Zirc Liberty, sg13g2_buf_8 from its model record as the Liberty writer takes it
     assert generate.pin_capacitance("sg13g2_inv_2", "A") == pytest.approx(6.72 * FF, rel=1e-2)
+
+    # the Liberty's figure is the model record's mean, rounded by the writer
+    charges = json.loads(characterize.path_of(generate.PIN_CORNER, "sg13g2_buf_8").read_text())["pins"]["A"]
+    assert generate.pin_capacitance("sg13g2_buf_8", "A") == pytest.approx(0.5 * (charges["rise"] + charges["fall"]),
+                                                                          rel=1e-5)
+
+
+def test_pin_capacitance_of_a_cell_without_liberty(tmp_path, monkeypatch):
+    from zirc.model import library
+
+    monkeypatch.setattr(library, "path_of", lambda corner: tmp_path / "absent.lib")
     charges = json.loads(characterize.path_of(generate.PIN_CORNER, "sg13g2_buf_8").read_text())["pins"]["A"]
     assert generate.pin_capacitance("sg13g2_buf_8", "A") == 0.5 * (charges["rise"] + charges["fall"])
+    with pytest.raises(generate.NetError, match="no pin B"):
+        generate.pin_capacitance("sg13g2_buf_8", "B")
 
 
 def test_lumped_moments():
