@@ -136,6 +136,21 @@ def test_misses_read_the_pending_list_as_it_is_now(build, capsys, monkeypatch):
     assert cli.main(["misses"]) == 0
 
 
+def test_misses_fail_on_a_row_of_a_written_arc(build, monkeypatch):
+    tmp_path, events = build
+    monkeypatch.setattr(cli, "heldout_corner_mismatches", lambda: [])
+    listed = "arc:sg13g2_nor2_2/A_B0/typ_1p20V_25C"
+    (tmp_path / "misses.json").write_text(json.dumps([{"key": listed, "worst_ratio": 1.3}]))
+    for stale in ("arc:sg13g2_nor2_2/B_A0/typ_1p20V_25C", "zirc:liberty:sg13g2_buf_8/typ_1p20V_25C/present",
+                  "zirc:liberty:slow_1p08V_125C/present"):
+        (tmp_path / "pending").write_text(f"{listed}  left out\n{stale}  left out\ntodo:sdf  not built\n")
+        events.clear()
+        assert cli.main(["misses"]) == 1
+        assert any(stale in text for kind, text, *_ in events if kind == "print")
+    (tmp_path / "pending").write_text(f"{listed}  left out\ntodo:sdf  not built\n")
+    assert cli.main(["misses"]) == 0
+
+
 def test_missing_misses_file_fails(build):
     assert cli.main(["misses"]) == 2
 

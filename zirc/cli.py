@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -167,6 +168,9 @@ def cmd_point(args):
     return point(args.cell, kit.corner(args.corner), args.slew * 1e-9, args.load * 1e-12, args.jobs)
 
 
+LEFT_OUT = re.compile(r"^(arc:\S+|zirc:liberty:[^/\s]+(/[^/\s]+)?/present)$")
+
+
 def cmd_misses(args):
     import json
     from datetime import date
@@ -183,6 +187,10 @@ def cmd_misses(args):
                       f"{'listed' if row['listed'] else '[red]not in signoff/pending'}")
     unlisted = [row for row in rows if not row["listed"]]
     console.print(f"{len(rows)} left out, {len(unlisted)} not listed in signoff/pending")
+    # a row of a part that is written again must go
+    stale = sorted(key for key in known if LEFT_OUT.match(key) and key not in {row["key"] for row in rows})
+    for key in stale:
+        console.print(f"[red]{key} is in signoff/pending, but the last zirc lib left it in the Liberty")
     mismatched = heldout_corner_mismatches()
     for text in mismatched:
         console.print(f"[red]{text}")
@@ -191,7 +199,7 @@ def cmd_misses(args):
             figure = (f"worst ratio at its training and decision points {row['worst_ratio']:.2f}" if "worst_ratio" in row
                       else row["reason"])
             print(f"{row['key']:<48} left out of the Liberty: {figure} (zirc lib, {date.today()})")
-    return 1 if unlisted or mismatched else 0
+    return 1 if unlisted or stale or mismatched else 0
 
 
 def heldout_corner_mismatches(config=None):
