@@ -13,11 +13,11 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET ladder_via_metal1_metal5_2000um 167.299820456
+*R_NET ladder_via_metal1_metal5_2000um 167.29982
 
 *DRIVER drv:Y
 *CELL sg13g2_inv_2
-*C2_R1_C1 28.8305140992 1495.59119132 138.469306357
+*C2_R1_C1 28.8305140262 1495.59118734 138.469305974
 *LOADS
-*RC s1:A 0.257532303263
+*RC s1:A 0.25753230195
 *END

@@ -13,11 +13,11 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*R_NET ladder_via_metal2_metal5_1000um 100.612820456
+*R_NET ladder_via_metal2_metal5_1000um 100.61282
 
 *DRIVER drv:Y
 *CELL sg13g2_inv_2
-*C2_R1_C1 18.8490818551 575.530828531 81.763738601
+*C2_R1_C1 18.8490817866 575.530826065 81.7637382134
 *LOADS
-*RC s1:A 0.0580677353312
+*RC s1:A 0.05806773485
 *END

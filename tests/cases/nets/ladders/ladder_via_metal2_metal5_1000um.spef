@@ -17,7 +17,7 @@
 
 *CONN
 *I drv:Y O *D sg13g2_inv_2
-*I s1:A I *L 9.68982045613 *D sg13g2_buf_8
+*I s1:A I *L 9.68982 *D sg13g2_buf_8
 
 *CAP
 1 drv:Y 2.3255

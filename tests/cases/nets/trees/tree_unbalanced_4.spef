@@ -20,7 +20,7 @@
 *I s1:A2 I *L 3.54177 *D sg13g2_a21oi_1
 *I s2:A1 I *L 3.63444 *D sg13g2_a21oi_1
 *I s3:C I *L 3.64301 *D sg13g2_nand3_1
-*I s4:A I *L 9.68982045613 *D sg13g2_buf_8
+*I s4:A I *L 9.68982 *D sg13g2_buf_8
 
 *CAP
 1 drv:Y 2.6733255

@@ -17,7 +17,7 @@
 
 *CONN
 *I drv:Y O *D sg13g2_inv_2
-*I s1:A I *L 9.68982045613 *D sg13g2_buf_8
+*I s1:A I *L 9.68982 *D sg13g2_buf_8
 *I s2:A2 I *L 3.54177 *D sg13g2_a21oi_1
 *I s3:B I *L 3.65659 *D sg13g2_nand3_1
 *I s4:A I *L 6.53292 *D sg13g2_nor2_2

@@ -18,7 +18,7 @@
 *CONN
 *I drv:Y O *D sg13g2_inv_2
 *I s1:B1 I *L 3.74902 *D sg13g2_a21oi_1
-*I s2:A I *L 9.68982045613 *D sg13g2_buf_8
+*I s2:A I *L 9.68982 *D sg13g2_buf_8
 *I s3:B I *L 3.65659 *D sg13g2_nand3_1
 *I s4:A0 I *L 3.5239 *D sg13g2_mux2_1
 *I s5:S I *L 6.13291 *D sg13g2_mux2_1
