@@ -84,10 +84,12 @@ def test_pin_capacitance_of_a_cell_without_liberty(tmp_path, monkeypatch):
     from zirc.model import library
 
     monkeypatch.setattr(library, "path_of", lambda corner: tmp_path / "absent.lib")
+    generate.pin_capacitance.cache_clear()
     charges = json.loads(characterize.path_of(generate.PIN_CORNER, "sg13g2_buf_8").read_text())["pins"]["A"]
     assert generate.pin_capacitance("sg13g2_buf_8", "A") == 0.5 * (charges["rise"] + charges["fall"])
     with pytest.raises(generate.NetError, match="no pin B"):
         generate.pin_capacitance("sg13g2_buf_8", "B")
+    generate.pin_capacitance.cache_clear()
 
 
 def test_lumped_moments():
