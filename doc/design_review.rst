@@ -226,10 +226,14 @@ the repair. T4 and T10 name their own runs.
      - Reduced SPEF carries one Elmore number per sink, 32% high on 2000 um
        of Metal1, so ``sta_nets_ratio`` could not pass.
      - high
-     - Not built yet. The rule is in ``todo:nets/spef-reduced``: the reduced
-       SPEF is gated on driver-pin delay and slew, sink delays on the detailed
-       SPEF with a higher-order calculator.
-     - Nothing yet.
+     - The reduced SPEF is written beside every detailed one, with the
+       Elmore delay of each sink in its ``*RC``. By R12 and R17 of the design
+       review of the architecture, ``sta_nets_ratio`` gates OpenSTA's
+       driver-pin delay with both files and only reports its pin slew and
+       sink figures, naming the calculator that ran. The row is not built
+       (``todo:sta/spef``).
+     - ``tests/test_pi.py``, ``tests/test_sta.py`` (the pi read back from
+       ``report_dcalc``).
    * - S3
      - Temperatures between the fitted ones are never compared with ngspice.
      - medium
@@ -438,3 +442,45 @@ the repair. T4 and T10 name their own runs.
        and are left out at every corner (``todo:model/side-node``).
      - ``tests/test_chain.py::test_inner_net_bins_follow_a_net_that_joins_late``,
        ``test_inner_capacitance_is_taken_at_its_own_level``.
+   * - T17
+     - Found while ``todo:model/chain-slow-light`` was worked on. The falling
+       output slew of ``sg13g2_buf_8`` at slow inputs into light loads was
+       5% to 6% slow, so the cell was left out at five corners. At
+       ``typ_1p20V_25C``, 2507 ps into 1 fF, the model gave 84.1 ps against
+       79.5 ps. Driven by ngspice's own ``net1``, the last stage gave 78.4 ps,
+       so the error lay before it.
+     - high
+     - Three measured terms. The inner net's capacitance is measured with the
+       next output held at its starting rail, at mid rail and at its final
+       rail, and the kernel interpolates between them (``net1`` takes 0.7 fF
+       to 1.3 fF more while ``X`` is still at the rail). Every stage before
+       the last gets a short-circuit weight from DC runs near the next
+       stage's switching point. The inner net of the select arc of
+       ``sg13g2_mux2_1`` gets the charge that the next stage's stack nodes
+       push back into it. Both cells are then in the Liberty at all nine
+       corners. The slew is still 3% to 4% slow there, and the rest of the
+       error is not assigned.
+     - ``tests/test_chain.py``, ``tests/test_drive.py``.
+   * - T18
+     - Found by timing the phases of ``zirc lib`` on 2 cores from an empty
+       build: the measurement decks took 1472 s of 2272 s, while their
+       ngspice runs took about 350 s of CPU. One libngspice loads each deck
+       more slowly than the last (0.13 s for the first, 1.06 s after 400,
+       with the kit's model library in every deck), and a worker loaded
+       about 1100 of them.
+     - high
+     - The run pool is made anew every 40 decks a worker
+       (``pool.RECYCLE_JOBS``). The measurements then took 526 s and
+       ``zirc lib`` 1305 s on the same 2 cores (``reports/budget.md``).
+     - ``tests/test_spice.py::test_results_keep_their_order_across_fresh_pools``,
+       ``test_a_failure_in_a_later_pool_is_raised``.
+   * - T19
+     - Found while the reduced SPEF was read back. OpenSTA 3.1 keeps the pi of
+       an ``*R_NET`` under the rising edge of max analysis alone, so a
+       falling driver output sees the pin capacitance and no wire, with no
+       warning. On 2000 um of Metal1 driven by ``sg13g2_inv_2`` with Y
+       falling, the reduced file gave 22.6 ps and the detailed one 103.3 ps.
+     - high
+     - Not worked around (``todo:sta/reduced-fall``). A test expects no pi on
+       the falling edge, so that a change in OpenSTA shows.
+     - ``tests/test_sta.py``.

@@ -86,6 +86,23 @@ Before the change the input offsets were solved by nested bisection in every cal
 
 `zirc lib --corner typ_1p20V_25C` of the three stacked cells took 252 s of wall time on 3 cores before the change, 26 s of it in the phases of ngspice runs, and 19 s after it, 14 s of it in ngspice. The runs are sized from the model's prediction, so most of them missed the cache after the change.
 
+## Deck loads
+
+`zirc lib` prints the wall time of each phase. From an empty build on 2 cores (`taskset -c 6,7`, `--jobs 2`, the other six cores busy with other runs), commit 00e3152 gave the first column below, and commit b24be34, which makes the run pool anew every 40 decks a worker, the second (`taskset -c 4,5`), both on 2026-12-20.
+
+| phase | 00e3152 | b24be34 |
+|---|---|---|
+| device fits | 59 s | 62 s |
+| measurements (2224 decks) | 1472 s | 526 s |
+| training transients | 338 s | 323 s |
+| calibration | 104 s | 97 s |
+| decision transients | 248 s | 242 s |
+| Liberty tables | 46 s | 51 s |
+| `zirc lib` | 2272 s | 1305 s |
+| CPU of the whole process | 4437 s | 2469 s |
+
+The measurement decks ran about 350 s of ngspice CPU, so most of the phase was spent loading decks. One libngspice loads each deck more slowly than the one before: with the kit's model library in it, a deck took 0.13 s of CPU to load first and 1.06 s after 400 loads, and `remcirc` did not stop the growth (`/tmp` scripts, not kept). A worker loaded about 1100 measurement decks in a build. With fresh workers every 40 decks, 600 charge decks on 2 workers took 106 s against 199 s (20 decks: 113 s, 80 decks: 124 s). The transient phases load one deck per arc-edge and gained little.
+
 ## CI
 
 `.ci/run` on a fresh clone of main with an empty HOME:
