@@ -101,7 +101,7 @@ Before the change the input offsets were solved by nested bisection in every cal
 | `zirc lib` | 2272 s | 1305 s |
 | CPU of the whole process | 4437 s | 2469 s |
 
-The measurement decks ran about 350 s of ngspice CPU, so most of the phase was spent loading decks. One libngspice loads each deck more slowly than the one before: with the kit's model library in it, a deck took 0.13 s of CPU to load first and 1.06 s after 400 loads, and `remcirc` did not stop the growth (`/tmp` scripts, not kept). A worker loaded about 1100 measurement decks in a build. With fresh workers every 40 decks, 600 charge decks on 2 workers took 106 s against 199 s (20 decks: 113 s, 80 decks: 124 s). The transient phases load one deck per arc-edge and gained little.
+The measurement decks ran about 350 s of ngspice CPU, so most of the phase was spent loading decks. One libngspice loads each deck more slowly than the one before: with the kit's model library in it, a deck took 0.13 s of CPU to load first and 1.06 s after 400 loads, and `remcirc` did not stop the growth (`taskset -c 5 .venv/bin/python scripts/deck_loads.py`; a rerun on another core gave 0.20 s and 0.92 s). A worker loaded about 1100 measurement decks in a build. With fresh workers every 40 decks, 600 charge decks on 2 workers took 106 s against 199 s with one pool (20 decks: 113 s, 80 decks: 124 s; `taskset -c 4,5 .venv/bin/python scripts/pool_recycle.py N`, with N of 100000 for one pool, while other runs held the remaining cores). The transient phases load one deck per arc-edge and gained little.
 
 ## CI
 
