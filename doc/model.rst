@@ -914,6 +914,13 @@ the other way is ``A0`` with ``A1=1`` rising, whose decision ratio went from
 1.24 to 1.44 at ``slow_1p08V_m40C`` and from 1.22 to 1.42 at
 ``typ_1p20V_25C``.
 
+In ``make lib`` of commit 8d53b19 five data arcs pass their training points and
+decision sample and are written, with little margin on one of the two: ``A0``
+with ``A1=0`` and ``A1`` with ``A0=0`` at ``fast_1p32V_m40C`` (0.94 and 0.95 in
+training), and ``A0`` with ``A1=0`` (0.99 in training), ``A0`` with ``A1=1`` and
+``A1`` with ``A0=1`` (0.92 and 0.91 on the decision sample) at
+``typ_1p20V_125C``. The other 31 are left out.
+
 Their miss comes from the internal node of the branch that is not selected.
 With ``A1=0`` and ``A0`` falling, ``net5`` sits at 0.19 V behind the ``A1``
 device and joins ``net6`` only when ``net6`` passes about 0.6 V, near the
