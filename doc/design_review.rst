@@ -56,9 +56,12 @@ the repair. T4 and T10 name their own runs.
      - The pi's far capacitance was written as ``C2``, which OpenSTA reads as
        the near one.
      - high
-     - Not built yet. The rule (``C_near`` and ``C_far`` in code, mapped to
-       ``C2`` and ``C1`` in the writer alone) is in ``todo:nets/spef-reduced``.
-     - Nothing yet.
+     - ``zirc/nets/pi.py`` uses ``C_near`` and ``C_far``, and the reduced
+       SPEF writer alone maps them to ``C2`` and ``C1``. OpenSTA's
+       ``report_dcalc`` reads the pi back in place. The ``sta_nets_ratio``
+       row is not built (``todo:sta/spef``).
+     - ``tests/test_pi.py`` (``C/6``, ``12R/25``, ``5C/6``),
+       ``tests/test_sta.py``, and the ``swap_cnear_cfar`` fault.
    * - R4
      - A SPEF written in kilohms under ``*R_UNIT 1 OHM`` fooled both the
        reference and OpenSTA.
@@ -140,9 +143,9 @@ the repair. T4 and T10 name their own runs.
        it gave a sink slew of 218.3 ps against 172.2 ps in ngspice (27% high).
      - high
      - Not built yet. ``sta_nets_ratio`` is to gate OpenSTA's driver-pin delay
-       and slew with the reduced and the detailed SPEF, and OpenSTA's sink
-       figures are to be reported for each NLDM calculator, naming the one
-       that ran (``todo:sta/spef``, ``todo:nets/spef-reduced``).
+       with the reduced and the detailed SPEF. By R17 the pin slew is only
+       reported, and OpenSTA's sink figures are reported for each NLDM
+       calculator, naming the one that ran (``todo:sta/spef``).
      - Nothing yet.
    * - R13
      - ``zirc lib`` of four cells at nine corners took 102 CPU minutes, 32 s
@@ -423,8 +426,8 @@ the repair. T4 and T10 name their own runs.
        training points as well. ``sg13g2_buf_8`` is then in the Liberty at
        four corners, ``sg13g2_mux2_1`` keeps its select arcs at eight, and
        the held-out rows of the two cells name the corners that hold them.
-       The model error itself stands as ``todo:model/chain-slow-light`` and
-       ``todo:model/side-node``.
+       The model error itself stood as ``todo:model/chain-slow-light`` until
+       T17, and stands as ``todo:model/side-node``.
      - ``tests/test_exclusions.py::test_training_points_count_as_well``,
        ``tests/test_bench.py::test_samples_hold_their_corners``, and
        ``zirc misses`` (``tests/test_lib_command.py``), which fails when a
@@ -443,7 +446,7 @@ the repair. T4 and T10 name their own runs.
      - ``tests/test_chain.py::test_inner_net_bins_follow_a_net_that_joins_late``,
        ``test_inner_capacitance_is_taken_at_its_own_level``.
    * - T17
-     - Found while ``todo:model/chain-slow-light`` was worked on. The falling
+     - Found while the row ``todo:model/chain-slow-light`` was worked on. The falling
        output slew of ``sg13g2_buf_8`` at slow inputs into light loads was
        5% to 6% slow, so the cell was left out at five corners. At
        ``typ_1p20V_25C``, 2507 ps into 1 fF, the model gave 84.1 ps against

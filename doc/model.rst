@@ -761,8 +761,9 @@ We measured the kick at other levels of ``net1`` with the kick deck and
 80% of the swing of ``X`` change by less than 1% (6.03 fF to 6.16 fF at
 0.55 V and 6.03 fF to 6.15 fF at 0.65 V). Only the bins of the first and last
 tenth move, by 0.2 fF to 0.4 fF. The kick is therefore kept at one held level,
-and the rest of the slow output is not assigned
-(``todo:model/chain-slow-light``).
+and the rest of the slow output is not assigned. It is inside the bound at
+every held-out point (0.80 at worst, ``make accuracy`` on commit 6d10c08), so
+it stands in no pending row.
 
 Stacked links
 -------------

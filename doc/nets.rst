@@ -101,9 +101,9 @@ share one OpenSTA run. The arcs that each corner leaves out differ, so the
 later files raise ``Warning 1111``, and with one scene per Liberty the
 reduction took its pin capacitances from the first file read (93.38 fF in
 place of 93.02 fF). A sink whose cell a corner's Liberty leaves out is linked
-as a black box with ``Warning 198``. Those pairs of net and corner are expected
-failures in ``tests/test_sta.py`` and stand in ``signoff/pending``
-(``todo:sta/absent-cells``).
+as a black box with ``Warning 198``. ``tests/test_sta.py`` marks such a pair
+as an expected failure naming the cell and corner. Since commit d1f9f83 every
+corner's Liberty holds all six cells, so no pair is marked.
 
 OpenSTA has no command that prints a net's resistance. ``zirc sta hand-check``
 reads the wire and pin capacitance of the net and the Elmore delay from the
