@@ -118,12 +118,15 @@ The measurement decks ran about 350 s of ngspice CPU, so most of the phase was s
 | 2 (`taskset -c 0,1`) | empty | 779 s | 31 s | 18 min 09 s |
 | 2 (`taskset -c 0,1`) | empty | 2918 s | 59 s | 56 min 32 s |
 | 2 (`taskset -c 0,1`) | empty | 2479 s | 91 s | 48 min 38 s |
+| 2 (`taskset -c 0,1`) | empty | 1274 s | 134 s | 29 min 18 s |
 
 The first two rows are of the first landing on 2026-12-20. The third is of commit 17c60e4 of the review repairs, the same day, with `zirc playback` as its own step of `make check` and 243 tests. The fourth is of commit 7ef55c0, with the coarse integration and the stack terms, and 288 tests. The fifth is of commit 5ba15b4, with `sg13g2_nor2_2` and `sg13g2_a21oi_1` in the library, and the sixth of commit 53ac68e, with `sg13g2_nand3_1` in it too (four cells at nine corners, 300 tests). The stacked cells cost most of `zirc lib` there, in their ngspice runs (measurements, training and decision transients) from an empty cache, where the model work is below a second an arc-edge. Signoff took about 6 minutes of the last run, its `arcs`, `logic` and held-out benches of four cells at nine corners and two planted faults.
 
 The seventh row is of commit 65969cb, with `sg13g2_buf_8` in the library (five cells). The eighth is of commit d6792c2, with `sg13g2_mux2_1` too and the decision sample of eight points. That run shared the machine with a second CI run on two other cores for most of its time, and `zirc lib` took 49 minutes. A fresh build of that commit spent 1587 s of CPU in 7104 transients (0.22 s a point), 330 s in 2224 measurement runs, about 430 s in model work and about 0.12 s in loading each deck. The transients were the largest share, and their step was then a sixtieth of the predicted output slew over the whole run, so a slow input into a light load took thousands of steps. A thirtieth moved delays by under 0.9 ps and slews by under 0.11% on 28 points of four cells, and took the transient CPU of a fresh build from 1587 s to 846 s (0.12 s a point, ninth row, commit 2c31902, on a quiet machine). `zirc lib` still took 2479 s and the whole run 48 min 38 s, over the 40 minutes that we plan for and inside the 60 of CI (`todo:budget/ci-time`). Much of what is left is the 2224 measurement runs, each of which loads its own deck, and the model work of the chains, whose calibration integrates two or three stages at every trial. The model work of a chain arc-edge is within its 5 s, and it was not shrunk.
 
-The whole run includes making the venv, the nine-corner characterisation of the cells of `make lib` from an empty run cache, the tests and `signoff run signoff/zirc.toml` with its held-out bench at nine corners and the Miller fault. The 2-core runs up to the seventh row are inside the 40 minutes that we plan for. With six cells they are not, and the samples and the training set keep their planned sizes all the same.
+The tenth row is of commit e6fb6d9, with the run pool made anew every 40 decks a worker (Deck loads, above) and every cell in the Liberty at every corner. Its `zirc lib` printed 67 s of device fits, 591 s of measurements (2845 decks, with the new DC and stack node runs of the chains), 235 s of training transients, 132 s of calibration, 190 s of decision transients and 55 s of Liberty tables, and signoff took about 10 minutes (`logic` 97 s, `arcs` 103 s, `spec` 168 s, `faults` 131 s). The run is inside the 40 minutes that we plan for.
+
+The whole run includes making the venv, the nine-corner characterisation of the cells of `make lib` from an empty run cache, the tests and `signoff run signoff/zirc.toml` with its held-out bench at nine corners and the Miller fault. The 2-core runs up to the seventh row and the tenth are inside the 40 minutes that we plan for. The eighth and ninth, with six cells and one pool a phase, are not. The samples and the training set keep their planned sizes in every run.
 
 ## Stacked cells
 
