@@ -154,33 +154,34 @@ def measure(corners, cells, workers, fits, progress=None):
         edge = "rise" if rising else "fall"
         jobs.append(runs.charge_job(arc, corner, rising))
         keys.append((corner.name, arc.name, f"charge_{edge}"))
+        # groups of runs, in this order: chain, drive, stack node charge, stack terms
         if arc.stages == 1:
-            chain, (plan, stack) = [], runs.stack_jobs(arc, corner, rising, level["nodes"])
+            backs, groups = None, [[], [], []]
+            plan, stack = runs.stack_jobs(arc, corner, rising, level["nodes"])
         else:
             curves = [measured[(corner.name, arc.name, f"vtc_{index}")] for index in range(arc.stages)]
-            chain = runs.chain_jobs(arc, corner, rising, level["nodes"])
-            chain += [drive.drive_job(arc, corner, index, rising, curves) for index in range(arc.stages - 1)]
             backs, back = runs.back_jobs(arc, corner, rising, level["nodes"])
-            chain += back
+            groups = [runs.chain_jobs(arc, corner, rising, level["nodes"]),
+                      [drive.drive_job(arc, corner, index, rising, curves) for index in range(arc.stages - 1)], back]
             plan, stack = runs.link_jobs(arc, corner, rising, own)
-            plan = (plan, backs)
-        plans.append((corner, arc, edge, plan, level["nodes"], own, len(jobs), len(chain), len(stack)))
-        jobs.extend(chain + stack)
-        keys.extend([None] * (len(chain) + len(stack)))
+        groups.append(stack)
+        plans.append((corner, arc, edge, plan, backs, level["nodes"], own, len(jobs), [len(g) for g in groups]))
+        for group in groups:
+            jobs.extend(group)
+            keys.extend([None] * len(group))
     results = run_jobs(jobs, workers, progress=progress)
 
     measured |= {key: result[0] for key, result in zip(keys, results) if key}
-    for corner, arc, edge, plan, level, own, first, chained, stacked in plans:
-        found = [r[0] for r in results[first:first + chained + stacked]]
+    for corner, arc, edge, plan, backs, level, own, first, sizes in plans:
+        ends = np.cumsum([first, *sizes])
+        chained, drove, backed, stacked = (results[start:end] for start, end in zip(ends[:-1], ends[1:]))
         if arc.stages == 1:
-            measured[(corner.name, arc.name, f"stack_{edge}")] = runs.stack_terms(plan, level, found)
+            measured[(corner.name, arc.name, f"stack_{edge}")] = runs.stack_terms(plan, level, [r[0] for r in stacked])
         else:
-            plan, backs = plan
-            inner, measured_back = arc.stages - 1, len(backs)
-            terms = runs.chain_terms(arc, found[:chained - inner - measured_back])
-            terms["drive"] = results[first + chained - inner - measured_back:first + chained - measured_back]
-            terms["back"] = runs.back_terms(arc, backs, found[chained - measured_back:chained])
-            terms["links"] = runs.link_terms(arc, plan, own, found[chained:])
+            terms = runs.chain_terms(arc, [r[0] for r in chained])
+            terms["drive"] = drove
+            terms["back"] = runs.back_terms(arc, backs, [r[0] for r in backed])
+            terms["links"] = runs.link_terms(arc, plan, own, [r[0] for r in stacked])
             measured[(corner.name, arc.name, f"chain_{edge}")] = terms
     return measured
 

@@ -573,7 +573,7 @@ def _chain_rates(links, vdd, c_m, kick, back, nets, c_out, caps, curve_x, curve_
                y[base:base + SIZE], f[base:base + SIZE])
         if k + 1 < count and weight > 0.0:
             f[base] -= _binned(kick[k], y[base + SIZE], vdd) * (y[base + SIZE] - past[base + SIZE]) / weight / c_here
-            for i in range(6):
+            for i in range(back.shape[1]):
                 node = base + SIZE + 1 + i
                 f[base] -= back[k, i] * (y[node] - past[node]) / weight / c_here
 

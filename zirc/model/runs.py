@@ -150,7 +150,8 @@ MIN_SWING = 1e-3   # V
 KICK_BINS = 10
 NET_TAU = 400e-12
 NEXT_LEVELS = 3   # next stage's output at its starting rail, mid rail and final rail
-STACK_STATES = 6  # s, d, os, od, si and di, in the kernel's order
+STATES = ("s", "d", "os", "od", "si", "di")   # stack node states, in the kernel's order
+STACK_STATES = len(STATES)
 STILL_SWING = 0.1  # V, past the rail; 18.6 ps into 1 fF at typ moved net2 of sg13g2_nand3_1 by 72 mV
 TOP_LEVEL = {"VDD": "vdd", "VSS": "vss"}
 
@@ -643,13 +644,12 @@ def back_terms(arc, plans, results):
     """
     if len(plans) != len(results):
         raise StackError(f"{arc.name}: {len(results)} stack node charge results for {len(plans)} nodes")
-    names = ("s", "d", "os", "od", "si", "di")
     terms = [np.zeros(STACK_STATES) for _ in range(arc.stages - 1)]
     for (index, name), result in zip(plans, results):
         back = result["back"]
         if not np.isfinite(back):
             raise StackError(f"{arc.name}: stack node {name} of stage {index + 1} gave charge {back}")
-        terms[index][names.index(name)] = back if name in ("s", "d", "si", "di") else -back
+        terms[index][STATES.index(name)] = back if name in ("s", "d", "si", "di") else -back
     return [t.tolist() for t in terms]
 
 

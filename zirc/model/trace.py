@@ -6,7 +6,7 @@ from zirc.model.inverter import input_offsets
 from zirc.spice import deck
 from zirc.spice.pool import Job
 
-STATES = ("s", "d", "os", "od", "si", "di")
+STATES = runs.STATES
 
 
 # NGSPICE
