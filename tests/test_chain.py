@@ -231,10 +231,29 @@ def test_stack_node_charges_missing_or_garbled_fail(results, message):
 def test_chain_terms_with_a_missing_run_fail():
     arc = arc_of(BUFFER)
     coupling, node, kick = {"c_m": 3 * FF, "charge": 3.6 * FF}, {"curve": [20 * FF] * 10}, {"curve": [6 * FF] * 10}
-    terms = runs.chain_terms(arc, [coupling, coupling, node, node, node, kick])
+    terms = runs.chain_terms(arc, [coupling, coupling, node, node, node, kick], False)
     assert np.array(terms["capacitance"]).shape == (1, runs.NEXT_LEVELS, runs.KICK_BINS)
     with pytest.raises(runs.StackError, match="5 chain results"):
-        runs.chain_terms(arc, [coupling, coupling, node, node, kick])
+        runs.chain_terms(arc, [coupling, coupling, node, node, kick], False)
+
+
+@pytest.mark.parametrize("input_rises", [True, False])
+def test_stacked_links_get_no_coupling_run(input_rises):
+    # their C_M comes from the stack terms, so a coupling run would be thrown away
+    arc = arc_of(MUX, "S_A01_A10")
+    stacked = {link.index for link in runs.stacked_links(arc, input_rises)}
+    assert stacked and len(stacked) < arc.stages
+    levels = {net: {"before": 0.1, "after": 1.1} for net in runs.internal_nodes(arc.cell)}
+    corner = kit.corner(CORNER)
+    jobs = runs.chain_jobs(arc, corner, input_rises, levels)
+    couplings = [job for job in jobs if job.label.startswith("stage coupling")]
+    assert len(couplings) == arc.stages - len(stacked)
+
+    coupling, node, kick = {"c_m": 3 * FF, "charge": 3.6 * FF}, {"curve": [20 * FF] * 10}, {"curve": [6 * FF] * 10}
+    inner = arc.stages - 1
+    results = [coupling] * len(couplings) + [node] * (inner * runs.NEXT_LEVELS) + [kick] * inner
+    terms = runs.chain_terms(arc, results, input_rises)
+    assert [c is None for c in terms["c_m"]] == [index in stacked for index in range(arc.stages)]
 
 
 # STACKED LINKS

@@ -227,6 +227,8 @@ def build_chain(arc, output_edge, fits, vdd, terms, curves):
         elif stack_nodes(link, edge):
             raise ChainError(f"{arc.name}: stage {link.index} ({link.pin} to {link.output}) has stack nodes "
                              "but no stack terms")
+        elif c_m is None:
+            raise ChainError(f"{arc.name}: stage {link.index} ({link.pin} to {link.output}) has no coupling run")
         else:
             nodes = None
         stages.append(build(link, edge, fits, vdd, c_m, curve["vin"], curve["vout"], nodes))

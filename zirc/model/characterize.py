@@ -178,7 +178,7 @@ def measure(corners, cells, workers, fits, progress=None):
         if arc.stages == 1:
             measured[(corner.name, arc.name, f"stack_{edge}")] = runs.stack_terms(plan, level, [r[0] for r in stacked])
         else:
-            terms = runs.chain_terms(arc, [r[0] for r in chained])
+            terms = runs.chain_terms(arc, [r[0] for r in chained], rising)
             terms["drive"] = drove
             terms["back"] = runs.back_terms(arc, backs, [r[0] for r in backed])
             terms["links"] = runs.link_terms(arc, plan, own, [r[0] for r in stacked])

@@ -579,7 +579,10 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
     missing = sorted(({link.output for link in chain[:-1]} | set().union(*states)) - set(levels))
     if missing:
         raise StackError(f"{arc.name}: no DC levels of inner nets {missing}")
-    jobs = [stage_coupling_job(arc, corner, link.index, input_rises, header) for link in chain]
+    # a stacked link takes its C_M from its own stack terms (link_jobs)
+    stacked = {link.index for link in stacked_links(arc, input_rises)}
+    jobs = [stage_coupling_job(arc, corner, link.index, input_rises, header) for link in chain
+            if link.index not in stacked]
     vin = corner.vdd if input_rises else 0.0
     for link, following in zip(chain, chain[1:]):
         level = levels[link.output]
@@ -666,19 +669,24 @@ def next_levels(arc, following, output_edge, vdd):
     return [start, vdd / 2, end]
 
 
-def chain_terms(arc, results):
+def chain_terms(arc, results, input_rises):
     """C_M of each stage, and capacitance and kick back of each inner net, from the results of chain_jobs.
 
-    The capacitance of an inner net has one row of bins per level of the next
-    stage's output (next_levels).
+    A stacked link has no coupling run, and its C_M and coupling charge are
+    None here. The capacitance of an inner net has one row of bins per level
+    of the next stage's output (next_levels).
     """
     inner = arc.stages - 1
-    if len(results) != arc.stages + inner * NEXT_LEVELS + inner:
-        raise StackError(f"{arc.name}: {len(results)} chain results, want {arc.stages} couplings, "
+    stacked = {link.index for link in stacked_links(arc, input_rises)}
+    coupled = [index for index in range(arc.stages) if index not in stacked]
+    if len(results) != len(coupled) + inner * NEXT_LEVELS + inner:
+        raise StackError(f"{arc.name}: {len(results)} chain results, want {len(coupled)} couplings, "
                          f"{inner * NEXT_LEVELS} inner net runs and {inner} kicks")
-    couplings, nodes, kicks = results[:arc.stages], results[arc.stages:-inner], results[-inner:]
+    found = dict(zip(coupled, results[:len(coupled)]))
+    couplings = [found.get(index) for index in range(arc.stages)]
+    nodes, kicks = results[len(coupled):-inner], results[-inner:]
     rows = [[n["curve"] for n in nodes[k * NEXT_LEVELS:(k + 1) * NEXT_LEVELS]] for k in range(inner)]
-    return {"c_m": [c["c_m"] for c in couplings], "coupling_charge": [c["charge"] for c in couplings],
+    return {"c_m": [c and c["c_m"] for c in couplings], "coupling_charge": [c and c["charge"] for c in couplings],
             "nets": list(arc.chain[:-1]), "capacitance": rows, "kick": [k["curve"] for k in kicks]}
 
 
