@@ -207,7 +207,7 @@ def build_chain(arc, output_edge, fits, vdd, terms, curves):
     links (link_terms), the drive runs of each stage before the last under
     drive (drive.drive_job) and the stack node charges under back
     (back_terms). A stacked link takes its C_M from its stack terms, measured
-    with its internal nets held, in place of its stage coupling.
+    with its internal nets held, and has no stage coupling run.
     A stage before the last takes its short-circuit weight from its drive runs
     (drive.weight).
     """
