@@ -123,7 +123,7 @@ def test_arc_passing_decision_and_missing_ci_fails(signoff_env, monkeypatch, cap
     monkeypatch.setattr(bench, "spice_points", lambda items, *a, **k: [ci])
     assert bench.heldout(CELL, 1) == 0
     figure = float(capsys.readouterr().out.splitlines()[-1].split("=")[1])
-    assert figure == pytest.approx(1.6, rel=1e-3)
+    assert figure == pytest.approx(1.6, rel=1e-3, abs=0)
     assert figure > spec_max("heldout_sg13g2_inv_2")
 
 

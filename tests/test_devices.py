@@ -28,7 +28,7 @@ def test_saturation_by_hand():
     current = HAND.current(vgs=1.2, vds=1.0, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)
     assert float(HAND.threshold(0.3)) == pytest.approx(0.438595, abs=1e-6)
     assert float(HAND.vd0(1.2, 0.3)) == pytest.approx(0.523551, abs=1e-6)
-    assert float(current) == pytest.approx(582.619e-6, rel=1e-5)
+    assert float(current) == pytest.approx(582.619e-6, rel=1e-5, abs=0)
 
 
 def test_linear_by_hand():
@@ -36,7 +36,7 @@ def test_linear_by_hand():
     # ID0 = 5e-5 * 14.6154 * 0.761405^1.5 * (1 + 0.2 * 0.2) = 504.937 uA
     # ID = 504.937 uA * (2 - 0.382006) * 0.382006 = 312.093 uA
     current = HAND.current(vgs=1.2, vds=0.2, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)
-    assert float(current) == pytest.approx(312.093e-6, rel=1e-5)
+    assert float(current) == pytest.approx(312.093e-6, rel=1e-5, abs=0)
 
 
 def test_off_below_threshold():
@@ -53,7 +53,7 @@ def test_saturation_with_knee_by_hand():
     assert float(KNEE.threshold(0.3, 1.0)) == pytest.approx(0.388595, abs=1e-6)
     assert float(KNEE.overdrive(0.5, 0.3, 1.0)) == pytest.approx(0.112128, abs=1e-6)
     assert float(KNEE.vd0(0.5, 0.3, 1.0)) == pytest.approx(0.200913, abs=1e-6)
-    assert float(current) == pytest.approx(32.9253e-6, rel=1e-5)
+    assert float(current) == pytest.approx(32.9253e-6, rel=1e-5, abs=0)
 
 
 def test_linear_with_knee_by_hand():
@@ -64,7 +64,7 @@ def test_linear_with_knee_by_hand():
     # ID = 12.8784 uA * (2 - 0.321291) * 0.321291 = 6.94601 uA
     current = KNEE.current(vgs=0.5, vds=0.05, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)
     assert float(KNEE.vd0(0.5, 0.3, 0.05)) == pytest.approx(0.155622, abs=1e-6)
-    assert float(current) == pytest.approx(6.94601e-6, rel=1e-5)
+    assert float(current) == pytest.approx(6.94601e-6, rel=1e-5, abs=0)
 
 
 def test_knee_below_threshold():
@@ -73,7 +73,7 @@ def test_knee_below_threshold():
     # VD0 = 0.6 * 1.52574e-3^0.5 = 23.436 mV, below VDS = 1.0 V
     # ID = 5e-5 * 14.6154 * 1.52574e-3^1.5 * (1 + 0.2 * 1.0) = 52.2616 nA, where the plain law gives none
     current = KNEE.current(vgs=0.3, vds=1.0, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)
-    assert float(current) == pytest.approx(52.2616e-9, rel=1e-5)
+    assert float(current) == pytest.approx(52.2616e-9, rel=1e-5, abs=0)
     assert float(HAND.current(vgs=0.3, vds=1.0, vsb=0.3, w_finger=1.0e-6, ng=2, l=130e-9)) == 0.0
 
 

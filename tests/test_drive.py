@@ -83,7 +83,7 @@ def test_last_stage_has_no_window():
 # WEIGHT
 def test_weight_finds_the_current_it_was_given():
     stage = inverter_stage()
-    assert drive.weight(stage, True, runs_of(stage, 1.5)) == pytest.approx(1.5, rel=2e-3)
+    assert drive.weight(stage, True, runs_of(stage, 1.5)) == pytest.approx(1.5, rel=2e-3, abs=0)
 
 
 def test_weight_leaves_the_transfer_curve():

@@ -41,7 +41,7 @@ def test_miller_charge(stage):
     uncoupled, _, _ = evaluate(bare, 1 * PS, 10 * FF)
     equivalent, _, _ = evaluate(bare, 1 * PS, 16 * FF)
     assert uncoupled[0] < coupled[0]
-    assert coupled[0] == pytest.approx(equivalent[0], rel=0.05)
+    assert coupled[0] == pytest.approx(equivalent[0], rel=0.05, abs=0)
 
 
 def test_output_held_above_mid_rail_raises(stage):

@@ -38,23 +38,23 @@ def test_every_net_is_a_tree_of_known_pins(nets):
 def test_line_by_hand(nets):
     line = nets["line_metal2_1000um"]
     assert [(s.instance, s.cell, s.pin) for s in line.sinks] == [("s1", "sg13g2_inv_2", "A")]
-    assert line.wire_length == pytest.approx(1000 * UM)
-    assert line.resistance == pytest.approx(1000 * METAL2[0])
-    assert line.wire_capacitance / FF == pytest.approx(1000 * METAL2[1])
-    assert nets["line_metal1_2000um"].resistance == pytest.approx(2000 * 0.135 / 0.16)
+    assert line.wire_length == pytest.approx(1000 * UM, abs=0)
+    assert line.resistance == pytest.approx(1000 * METAL2[0], abs=0)
+    assert line.wire_capacitance / FF == pytest.approx(1000 * METAL2[1], abs=0)
+    assert nets["line_metal1_2000um"].resistance == pytest.approx(2000 * 0.135 / 0.16, abs=0)
 
 
 def test_ladders_by_hand(nets):
     taper = nets["ladder_taper_metal2_1000um"]
     widths = (1.0, 0.8, 0.6, 0.4, 0.2)
-    assert len(taper.sinks) == 1 and taper.wire_length == pytest.approx(1000 * UM)
-    assert taper.resistance == pytest.approx(sum(200 * 0.103 / w for w in widths))
-    assert taper.wire_capacitance / FF == pytest.approx(sum(200 * (1.81e-5 * w + 2 * 4.47e-5) * 1e3 for w in widths))
+    assert len(taper.sinks) == 1 and taper.wire_length == pytest.approx(1000 * UM, abs=0)
+    assert taper.resistance == pytest.approx(sum(200 * 0.103 / w for w in widths), abs=0)
+    assert taper.wire_capacitance / FF == pytest.approx(sum(200 * (1.81e-5 * w + 2 * 4.47e-5) * 1e3 for w in widths), abs=0)
 
     # five runs on each layer and nine stacks of Via2, Via3 and Via4 at 20 ohm a cut
     stacked = nets["ladder_via_metal2_metal5_1000um"]
-    assert stacked.resistance == pytest.approx(500 * METAL2[0] + 500 * METAL5[0] + 9 * 60)
-    assert stacked.wire_capacitance / FF == pytest.approx(500 * METAL2[1] + 500 * METAL5[1])
+    assert stacked.resistance == pytest.approx(500 * METAL2[0] + 500 * METAL5[0] + 9 * 60, abs=0)
+    assert stacked.wire_capacitance / FF == pytest.approx(500 * METAL2[1] + 500 * METAL5[1], abs=0)
     assert sum(s.layer == "Via2+Via3+Via4" for s in stacked.segments) == 9
 
 
@@ -66,18 +66,18 @@ def test_trees_by_hand(nets):
     # 300 um of trunk, two branches of 200 um and four of 150 um, on Metal2 from the seed
     balanced = nets["tree_balanced_4"]
     assert {s.layer for s in balanced.segments} == {"Metal2"}
-    assert balanced.wire_length == pytest.approx(1300 * UM)
-    assert balanced.wire_capacitance / FF == pytest.approx(1300 * METAL2[1])
-    assert sum(s.capacitance for s in balanced.sinks) == pytest.approx(4 * balanced.sinks[0].capacitance)
+    assert balanced.wire_length == pytest.approx(1300 * UM, abs=0)
+    assert balanced.wire_capacitance / FF == pytest.approx(1300 * METAL2[1], abs=0)
+    assert sum(s.capacitance for s in balanced.sinks) == pytest.approx(4 * balanced.sinks[0].capacitance, abs=0)
 
 
 def test_pin_capacitance():
-    assert generate.pin_capacitance("sg13g2_inv_2", "A") == pytest.approx(6.72 * FF, rel=1e-2)
+    assert generate.pin_capacitance("sg13g2_inv_2", "A") == pytest.approx(6.72 * FF, rel=1e-2, abs=0)
 
     # the Liberty's figure is the model record's mean, rounded by the writer
     charges = json.loads(characterize.path_of(generate.PIN_CORNER, "sg13g2_buf_8").read_text())["pins"]["A"]
     assert generate.pin_capacitance("sg13g2_buf_8", "A") == pytest.approx(0.5 * (charges["rise"] + charges["fall"]),
-                                                                          rel=1e-5)
+                                                                          rel=1e-5, abs=0)
 
 
 def test_pin_capacitance_of_a_cell_without_liberty(tmp_path, monkeypatch):
@@ -95,7 +95,7 @@ def test_pin_capacitance_of_a_cell_without_liberty(tmp_path, monkeypatch):
 def test_lumped_moments():
     # Y = sC / (1 + sRC) behind one resistor
     tree = Tree("rc", "lines", Pin("a", "drv", "sg13g2_inv_2", "Y"), [Segment("a", "b", 100.0, "Metal2")], {"b": FF})
-    assert moments.admittance(tree) == pytest.approx((FF, -100.0 * FF**2, 100.0**2 * FF**3), rel=1e-12)
+    assert moments.admittance(tree) == pytest.approx((FF, -100.0 * FF**2, 100.0**2 * FF**3), rel=1e-12, abs=0)
 
 
 def test_uniform_line_moments():
@@ -103,7 +103,7 @@ def test_uniform_line_moments():
     resistance, capacitance = 1000.0, 100 * FF
     line = moments.distributed([("drv", "s1", resistance, capacitance)], "drv")
     hand = (capacitance, -resistance * capacitance**2 / 3, 2 * resistance**2 * capacitance**3 / 15)
-    assert line == pytest.approx(hand, rel=1e-12)
+    assert line == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 def test_line_sections_just_past_the_bound():
@@ -118,8 +118,8 @@ def test_line_sections_just_past_the_bound():
 
     # pi sections hold y1 exactly and make y2 short by 1/(4 N^2)
     assert count == 16
-    assert errors(count)[1] == pytest.approx(1 / (4 * count**2)) and max(errors(count)) <= 1e-3
-    assert errors(count - 1)[1] == pytest.approx(1 / (4 * (count - 1)**2)) and max(errors(count - 1)) > 1e-3
+    assert errors(count)[1] == pytest.approx(1 / (4 * count**2), abs=0) and max(errors(count)) <= 1e-3
+    assert errors(count - 1)[1] == pytest.approx(1 / (4 * (count - 1)**2), abs=0) and max(errors(count - 1)) > 1e-3
 
 
 def test_tree_sections_just_past_the_bound():

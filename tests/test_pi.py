@@ -41,9 +41,9 @@ def test_pi_holds_the_moments_of_every_committed_net(path):
 def test_uniform_line_by_hand():
     resistance, capacitance = 1000.0, 100 * FF
     model = pi.from_moments(*moments.distributed([("drv", "s1", resistance, capacitance)], "drv"))
-    assert model.c_near == pytest.approx(16.6666666667 * FF, rel=1e-9)      # C/6
-    assert model.c_far == pytest.approx(83.3333333333 * FF, rel=1e-9)       # 5C/6
-    assert model.r_pi == pytest.approx(480.0, rel=1e-9)                     # 12R/25
+    assert model.c_near == pytest.approx(16.6666666667 * FF, rel=1e-9, abs=0)      # C/6
+    assert model.c_far == pytest.approx(83.3333333333 * FF, rel=1e-9, abs=0)       # 5C/6
+    assert model.r_pi == pytest.approx(480.0, rel=1e-9, abs=0)                     # 12R/25
 
 
 def test_line_of_16_sections_is_close_to_the_distributed_pi():
@@ -52,16 +52,16 @@ def test_line_of_16_sections_is_close_to_the_distributed_pi():
     line = generate.find("line_metal1_2000um")
     resistance, capacitance = line.resistance, line.wire_capacitance
     model = pi.from_moments(*moments.admittance(line))
-    assert model.c_near == pytest.approx(capacitance / 6, rel=0.01)
-    assert model.c_far == pytest.approx(5 * capacitance / 6, rel=0.003)
-    assert model.r_pi == pytest.approx(12 * resistance / 25, rel=0.003)
+    assert model.c_near == pytest.approx(capacitance / 6, rel=0.01, abs=0)
+    assert model.c_far == pytest.approx(5 * capacitance / 6, rel=0.003, abs=0)
+    assert model.r_pi == pytest.approx(12 * resistance / 25, rel=0.003, abs=0)
     assert model.c_near / (capacitance / 6) - 1 > 0.009
 
 
 def test_branch_order_does_not_matter():
     first, second = _forked("long first"), _forked("short first")
-    assert moments.admittance(second, pins=True) == pytest.approx(moments.admittance(first, pins=True), rel=1e-12)
-    assert pi.elmore(second) == pytest.approx(pi.elmore(first), rel=1e-12)
+    assert moments.admittance(second, pins=True) == pytest.approx(moments.admittance(first, pins=True), rel=1e-12, abs=0)
+    assert pi.elmore(second) == pytest.approx(pi.elmore(first), rel=1e-12, abs=0)
     assert pi.of_tree(second).c_near > 0
 
 
@@ -69,7 +69,7 @@ def test_branch_order_does_not_matter():
 def test_elmore_of_a_line_of_pi_sections_by_hand():
     line = generate.find("line_metal1_2000um")
     [delay] = pi.elmore(line)
-    assert delay == pytest.approx(line.resistance * (line.wire_capacitance / 2 + line.sinks[0].capacitance), rel=1e-12)
+    assert delay == pytest.approx(line.resistance * (line.wire_capacitance / 2 + line.sinks[0].capacitance), rel=1e-12, abs=0)
 
 
 def test_elmore_of_a_branched_net_by_hand():
@@ -78,7 +78,7 @@ def test_elmore_of_a_branched_net_by_hand():
     trunk = 100.0 * wire_and_pins * FF
     far = trunk + 400.0 * (20 + 10 + 6.7) * FF + 400.0 * (10 + 6.7) * FF
     near = trunk + 50.0 * (3 + 3.1) * FF
-    assert pi.elmore(tree) == pytest.approx([far, near], rel=1e-12)
+    assert pi.elmore(tree) == pytest.approx([far, near], rel=1e-12, abs=0)
 
 
 # NEGATIVE ELEMENTS
@@ -87,8 +87,8 @@ def test_one_resistor_into_one_capacitor_has_no_near_capacitance():
     model = pi.from_moments(*moments.admittance(tree))
     assert model.c_near == pytest.approx(0.0, abs=1e-12 * 137.568 * FF)
     assert model.c_near >= 0
-    assert model.c_far == pytest.approx(137.568 * FF, rel=1e-12)
-    assert model.r_pi == pytest.approx(1687.5, rel=1e-12)
+    assert model.c_far == pytest.approx(137.568 * FF, rel=1e-12, abs=0)
+    assert model.r_pi == pytest.approx(1687.5, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("tree", [

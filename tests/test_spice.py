@@ -130,7 +130,7 @@ def test_results_keep_their_order_across_fresh_pools(tmp_path, monkeypatch):
 
     monkeypatch.setattr(pool, "RECYCLE_JOBS", 100)
     again = [result["delay"] for [result] in pool.run_jobs(jobs, workers=2, use_cache=False)]
-    assert again == pytest.approx(delays, rel=1e-9)
+    assert again == pytest.approx(delays, rel=1e-9, abs=0)
 
 
 def test_a_failure_in_a_later_pool_is_raised(tmp_path, monkeypatch):

@@ -76,7 +76,7 @@ def test_node_capacitance_either_direction(tmp_path):
     v0, v1 = plan["swing"]
     assert v0 > v1
     down, up = run([node_job(arc, plan), node_job(arc, plan, swing=(v1, v0))], tmp_path)
-    assert down["capacitance"] == pytest.approx(up["capacitance"], rel=0.02)
+    assert down["capacitance"] == pytest.approx(up["capacitance"], rel=0.02, abs=0)
     assert down["charge"] * up["charge"] < 0
 
 
@@ -134,7 +134,7 @@ def test_inverter_coupling_unchanged(tmp_path):
         jobs += [runs.coupling_job(arc, corner, rising), runs.stack_coupling_job(arc, corner, rising, {})]
     results = run(jobs, tmp_path)
     for (corner, rising), old, new in zip(cases, results[::2], results[1::2]):
-        assert new["c_m"] == pytest.approx(abs(old["charge"]) / corner.vdd, rel=0.02), (corner.name, rising)
+        assert new["c_m"] == pytest.approx(abs(old["charge"]) / corner.vdd, rel=0.02, abs=0), (corner.name, rising)
 
 
 # PLAN AND LIMITS
@@ -164,7 +164,7 @@ def test_swing_limit(swing, fails):
         with pytest.raises(runs.StackError, match="net2 is driven over"):
             runs.checked_swing("net2", 0.3, 0.3 + swing)
     else:
-        assert runs.checked_swing("net2", 0.3, 0.3 + swing) == pytest.approx(swing)
+        assert runs.checked_swing("net2", 0.3, 0.3 + swing) == pytest.approx(swing, abs=0)
 
 
 def test_far_end_moved_onto_ammeter():

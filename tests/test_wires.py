@@ -15,16 +15,16 @@ def test_metal1_and_metal2_from_the_tech_lef():
     # RPERSQ, WIDTH, CPERSQDIST and EDGECAPACITANCE as the kit's tech LEF gives them (ohm, um, pF)
     metal1 = (0.135 / 0.16, (3.49e-5 * 0.16 + 2 * 3.16e-5) * 1e3)
     metal2 = (0.103 / 0.20, (1.81e-5 * 0.20 + 2 * 4.47e-5) * 1e3)
-    assert per_um(wires.layer("Metal1")) == pytest.approx(metal1, rel=1e-12)
-    assert per_um(wires.layer("Metal2")) == pytest.approx(metal2, rel=1e-12)
+    assert per_um(wires.layer("Metal1")) == pytest.approx(metal1, rel=1e-12, abs=0)
+    assert per_um(wires.layer("Metal2")) == pytest.approx(metal2, rel=1e-12, abs=0)
     assert [round(v, 3) for v in metal1] == [0.844, 0.069]
     assert [round(v, 3) for v in metal2] == [0.515, 0.093]
 
 
 def test_wider_wire():
     metal2 = wires.layer("Metal2")
-    assert metal2.resistance(0.6e-6) * 1e-6 == pytest.approx(0.103 / 0.6)
-    assert metal2.capacitance(0.6e-6) * 1e6 == pytest.approx(1.81e-5 * 0.6 + 2 * 4.47e-5)
+    assert metal2.resistance(0.6e-6) * 1e-6 == pytest.approx(0.103 / 0.6, abs=0)
+    assert metal2.capacitance(0.6e-6) * 1e6 == pytest.approx(1.81e-5 * 0.6 + 2 * 4.47e-5, abs=0)
     with pytest.raises(wires.WireError, match="below its minimum"):
         metal2.resistance(0.1e-6)
 
