@@ -67,7 +67,7 @@ def test_training_points_count_as_well(decision, training, left_out):
     ((0.3, 0.9), {}),
 ])
 def test_record_misses_take_the_worst_edge(ratios, expected):
-    assert exclusions.record_misses(record(ratios)) == pytest.approx(expected)
+    assert exclusions.record_misses(record(ratios)) == pytest.approx(expected, abs=0)
 
 
 def test_pending_keys_follow_the_module_path(pending):
@@ -95,6 +95,13 @@ def test_cell_with_every_arc_missed_needs_its_own_row(pending):
     assert exclusions.cell_key(CELL, CORNER) in keys
     keys = [row["key"] for row in exclusions.write_misses([record((1.2, 0.1), (0.9, 0.1))], {})]
     assert exclusions.cell_key(CELL, CORNER) not in keys
+
+
+@pytest.mark.parametrize("ratios", [((1.2, 0.1), (0.1, 1.5)), ((1.5, 0.1), (0.1, 1.2))])
+def test_cell_row_takes_the_worst_arc(pending, ratios):
+    rows = exclusions.write_misses([record(*ratios)], {})
+    worst = {row["key"]: row["worst_ratio"] for row in rows}
+    assert worst[exclusions.cell_key(CELL, CORNER)] == 1.5
 
 
 def test_device_miss_needs_the_corner_row(pending):

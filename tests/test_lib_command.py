@@ -34,8 +34,9 @@ def build(monkeypatch, tmp_path):
     monkeypatch.setattr(characterize, "MODEL_DIR", tmp_path / "model")
     monkeypatch.setattr(exclusions, "MISSES", tmp_path / "misses.json")
     monkeypatch.setattr(exclusions, "PENDING", tmp_path / "pending")
-    monkeypatch.setattr(device_fit, "path_of", lambda name, folder=None: tmp_path / "pending")
-    (tmp_path / "pending").write_text("zirc:liberty:slow_1p08V_125C/present  device miss\n")
+    monkeypatch.setattr(device_fit, "path_of", lambda name, folder=None: tmp_path / "fits.json")
+    (tmp_path / "fits.json").write_text("{}")
+    (tmp_path / "pending").write_text("todo:sdf  not built\n")
     monkeypatch.setattr(cli, "console", Console(events))
     monkeypatch.setattr(cli, "Bar", lambda: Console(events))
 
@@ -156,10 +157,13 @@ def test_missing_misses_file_fails(build):
 
 
 def test_misses_fail_on_a_heldout_row_off_its_corners(build, monkeypatch):
-    tmp_path, _ = build
+    tmp_path, events = build
     (tmp_path / "misses.json").write_text("[]")
+    monkeypatch.setattr(cli, "heldout_corner_mismatches", lambda: [])
+    assert cli.main(["misses"]) == 0
     monkeypatch.setattr(cli, "heldout_corner_mismatches", lambda: ["heldout_sg13g2_buf_8 judges ..."])
     assert cli.main(["misses"]) == 1
+    assert ("print", "[red]heldout_sg13g2_buf_8 judges ...") in events
 
 
 # HELD-OUT ROWS AND THE CORNERS THAT HOLD THE CELL

@@ -45,8 +45,8 @@ def test_shipped_header():
 def test_shipped_index():
     slews, loads = header.shipped_index("sg13g2_inv_2")
     assert len(slews) == 7 and len(loads) == 7
-    assert slews[0] == pytest.approx(0.0186) and slews[-1] == pytest.approx(2.5074)
-    assert loads[0] == pytest.approx(0.001) and loads[-1] == pytest.approx(0.6)
+    assert slews[0] == pytest.approx(0.0186, abs=0) and slews[-1] == pytest.approx(2.5074, abs=0)
+    assert loads[0] == pytest.approx(0.001, abs=0) and loads[-1] == pytest.approx(0.6, abs=0)
     assert all(b > a for a, b in zip(slews, slews[1:]))
 
 
@@ -119,20 +119,20 @@ def test_library_reads_back(written, cells):
     library = parse_liberty(written.read_text())
     assert library.args == ["sg13g2_zirc_typ_1p20V_m40C"]
     assert library["nom_temperature"] == -40
-    assert library["nom_voltage"] == pytest.approx(1.2)
+    assert library["nom_voltage"] == pytest.approx(1.2, abs=0)
     assert library["nom_process"] == 1
     assert library["slew_upper_threshold_pct_rise"] == 80
     assert library["comment"].value == "zirc test library"
     conditions = library.get_group("operating_conditions", "typ_1p20V_m40C")
-    assert conditions["temperature"] == -40 and conditions["voltage"] == pytest.approx(1.2)
+    assert conditions["temperature"] == -40 and conditions["voltage"] == pytest.approx(1.2, abs=0)
     assert not library.get_groups("power_lut_template")
 
     mux = library.get_group("cell", "sg13g2_mux2_1")
-    assert mux["area"] == pytest.approx(18.144)
-    assert mux.get_group("pin", "S")["rise_capacitance"] == pytest.approx(0.0024)
+    assert mux["area"] == pytest.approx(18.144, abs=0)
+    assert mux.get_group("pin", "S")["rise_capacitance"] == pytest.approx(0.0024, abs=0)
     output = mux.get_group("pin", "X")
     assert output["function"].value == switch.function_string("sg13g2_mux2_1")
-    assert output["max_capacitance"] == pytest.approx(0.3)
+    assert output["max_capacitance"] == pytest.approx(0.3, abs=0)
     assert not output.get_groups("internal_power")
 
     timings = output.get_groups("timing")
@@ -147,9 +147,9 @@ def test_library_reads_back(written, cells):
             assert group["sdf_cond"].value == data["sdf_cond"]
         for kind in writer.TABLES:
             lut = group.get_group(kind)
-            assert lut.get_array("index_1").ravel() == pytest.approx(SLEWS)
-            assert lut.get_array("index_2").ravel() == pytest.approx(LOADS)
-            assert lut.get_array("values") == pytest.approx(np.array(data[kind]["values"]), rel=5e-6)
+            assert lut.get_array("index_1").ravel() == pytest.approx(SLEWS, abs=0)
+            assert lut.get_array("index_2").ravel() == pytest.approx(LOADS, abs=0)
+            assert lut.get_array("values") == pytest.approx(np.array(data[kind]["values"]), rel=5e-6, abs=0)
 
 
 def test_six_significant_digits(written):
@@ -235,6 +235,20 @@ def test_header_units_are_checked(tmp_path, cells):
         write(tmp_path, cells, header=short)
 
 
+@pytest.mark.parametrize("index", [[1, 1, 2], [1, 2, 2], [0.1, 0.1], [2, 1, 3], [0, 1, 2]])
+def test_axis_not_positive_and_rising_fails(index):
+    with pytest.raises(writer.WriterError, match="not positive and rising"):
+        writer.axis(index, "index_1")
+
+
+def test_axis_repeated_in_a_table_fails(tmp_path, cells):
+    broken = copy.deepcopy(cells)
+    broken[0]["pins"][-1]["timing"][0]["cell_fall"]["index_2"] = [0.001, 0.3, 0.3]
+    with pytest.raises(writer.WriterError, match=r"cell_fall index_2: index \[0.001, 0.3, 0.3\]"):
+        write(tmp_path, broken)
+    assert writer.axis([1, 1.5, 2], "index_1") == [1, 1.5, 2]
+
+
 # GRID
 def test_linear_model_adds_nothing():
     slews, loads = header.shipped_index("sg13g2_inv_2")
@@ -314,7 +328,7 @@ VALUES = [[1.0, 2.0, 4.0], [3.0, 7.0, 12.0], [6.0, 13.0, 30.0]]  # no cell is a 
     (3.4, 29.0, 15.22),  # last cell, u = 0.7, v = 0.3: 8.5 at slew 2, 18.1 at slew 4
 ])
 def test_lookup_by_hand(slew, load, expected):
-    assert interp.lookup(INDEX_1, INDEX_2, VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
+    assert interp.lookup(INDEX_1, INDEX_2, VALUES, slew, load) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # Past either end of an axis the lookup keeps the end interval and extrapolates linearly along it,
@@ -326,7 +340,7 @@ def test_lookup_by_hand(slew, load, expected):
     (0.5, 5.0, 0.25),  # below both, u = v = -0.5: 0.5 at slew 1, 1 at slew 2
 ])
 def test_lookup_past_the_grid(slew, load, expected):
-    assert interp.lookup(INDEX_1, INDEX_2, VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
+    assert interp.lookup(INDEX_1, INDEX_2, VALUES, slew, load) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("name", ["slew", "load"])
@@ -362,7 +376,7 @@ def test_lookup_matches_opensta(tmp_path):
     found = [float(line.split("=")[1]) for line in run.stdout.splitlines() if line.startswith("Table value")]
     assert found, run.stdout + run.stderr
     expected = interp.lookup(SLEWS, LOADS, values, slew, load)
-    assert found[0] == pytest.approx(expected, rel=1e-5)
+    assert found[0] == pytest.approx(expected, rel=1e-5, abs=0)
 
 
 def test_lookup_rejects_bad_table():
@@ -382,9 +396,9 @@ def timing_of(cell, pin, when=None):
 def assert_tables(tables, group):
     assert set(tables) == set(writer.TABLES)
     for kind, (index_1, index_2, values) in tables.items():
-        assert index_1 == pytest.approx(group[kind]["index_1"])
-        assert index_2 == pytest.approx(group[kind]["index_2"])
-        assert values == pytest.approx(np.array(group[kind]["values"]), rel=5e-6)
+        assert index_1 == pytest.approx(group[kind]["index_1"], abs=0)
+        assert index_2 == pytest.approx(group[kind]["index_2"], abs=0)
+        assert values == pytest.approx(np.array(group[kind]["values"]), rel=5e-6, abs=0)
 
 
 @pytest.fixture
