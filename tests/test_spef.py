@@ -6,6 +6,8 @@ import pytest
 from zirc.nets import hand, pi, spef, verilog
 
 CASES = Path(__file__).resolve().parent / "cases" / "spef"
+NET = Path(__file__).resolve().parent / "cases" / "nets" / "trees" / "tree_unbalanced_2.spef"
+FF = 1e-15
 
 
 def _loaded(tree):
@@ -19,18 +21,18 @@ def test_round_trip_keeps_r_and_c_of_every_node(tree, tmp_path):
     names = spef.node_names(tree)
     [read] = spef.read(spef.write(tree, tmp_path / "net.spef"))
     assert read.name == tree.name
-    assert read.capacitance == pytest.approx({names[n]: c for n, c in tree.capacitance.items()}, rel=1e-9)
+    assert read.capacitance == pytest.approx({names[n]: c for n, c in tree.capacitance.items()}, rel=1e-9, abs=0)
     written = {(names[s.start], names[s.end]): s.resistance for s in tree.segments}
-    assert {(s.start, s.end): s.resistance for s in read.segments} == pytest.approx(written, rel=1e-9)
+    assert {(s.start, s.end): s.resistance for s in read.segments} == pytest.approx(written, rel=1e-9, abs=0)
     assert [(p.node, p.cell) for p in read.sinks] == [(names[p.node], p.cell) for p in tree.sinks]
-    assert [p.capacitance for p in read.sinks] == pytest.approx([p.capacitance for p in tree.sinks], rel=1e-9)
+    assert [p.capacitance for p in read.sinks] == pytest.approx([p.capacitance for p in tree.sinks], rel=1e-9, abs=0)
     assert read.driver.node == names[tree.driver.node]
 
 
 def test_metal2_line_holds_its_hand_values():
     line = hand.metal2_line()
-    assert line.resistance == pytest.approx(515.0)
-    assert line.wire_capacitance == pytest.approx(93.02e-15)
+    assert line.resistance == pytest.approx(515.0, rel=1e-12, abs=0)
+    assert line.wire_capacitance / FF == pytest.approx(93.02, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -45,6 +47,99 @@ def test_bad_spef_fails(name, message):
     with pytest.raises(spef.SpefError) as error:
         spef.read(CASES / f"{name}.spef")
     assert message in str(error.value)
+
+
+# UNITS
+def _in_units(path, key, unit, size, out):
+    """The committed file with one unit changed and every value in that unit divided by its size."""
+    quantity = {"*C_UNIT": "C", "*R_UNIT": "R", "*T_UNIT": "T"}[key]
+    lines, section = [], None
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        head = tokens[0] if tokens else ""
+        section = head if head in ("*CONN", "*CAP", "*RES", "*END") else section
+        kinds = {"*D_NET": {2: "C"}, "*R_NET": {2: "C"}, "*C2_R1_C1": {1: "C", 2: "R", 3: "C"}, "*RC": {2: "T"}}
+        kinds = kinds.get(head, {})
+        if head == "*I" and "*L" in tokens:
+            kinds = {tokens.index("*L") + 1: "C"}
+        if head.isdigit():
+            kinds = {2: "C"} if section == "*CAP" else {3: "R"}
+        if head == key:
+            tokens[1:] = unit.split()
+        for index, kind in kinds.items():
+            if kind == quantity:
+                tokens[index] = repr(float(tokens[index]) / size)
+        lines.append(" ".join(tokens))
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+@pytest.mark.parametrize("key, unit, size", [
+    ("*C_UNIT", "1 PF", 1e3),
+    ("*C_UNIT", "10 FF", 10.0),
+    ("*R_UNIT", "1 KOHM", 1e3),
+    ("*T_UNIT", "1 PS", 1e-3),
+], ids=["pf", "10ff", "kohm", "ps"])
+def test_net_in_other_units_reads_the_same(tmp_path, key, unit, size):
+    # the committed file is in FF, OHM and NS, so size is the new unit in those
+    [want] = spef.read(NET)
+    [read] = spef.read(_in_units(NET, key, unit, size, tmp_path / "net.spef"))
+    assert read.capacitance == pytest.approx(want.capacitance, rel=1e-12, abs=0)
+    resistances = [s.resistance for s in want.segments]
+    assert [s.resistance for s in read.segments] == pytest.approx(resistances, rel=1e-12, abs=0)
+    assert [p.capacitance for p in read.sinks] == pytest.approx([p.capacitance for p in want.sinks], rel=1e-12, abs=0)
+    assert min(p.capacitance for p in read.sinks) > 3 * FF
+
+    [want] = spef.read_reduced(spef.reduced_path(NET))
+    [read] = spef.read_reduced(_in_units(spef.reduced_path(NET), key, unit, size, tmp_path / "net.reduced.spef"))
+    assert read.total == pytest.approx(want.total, rel=1e-12, abs=0)
+    assert (read.pi.c_near, read.pi.r_pi, read.pi.c_far) == pytest.approx(
+        (want.pi.c_near, want.pi.r_pi, want.pi.c_far), rel=1e-12, abs=0)
+    assert read.loads == pytest.approx(want.loads, rel=1e-12, abs=0)
+
+
+# DETAILED READER CHECKS
+def _detailed_copy(tmp_path, old, new):
+    text = NET.read_text()
+    assert old in text
+    path = tmp_path / "net.spef"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_node_listed_twice_under_cap_holds_the_sum(tmp_path):
+    [want] = spef.read(NET)
+    [read] = spef.read(_detailed_copy(tmp_path, "1 drv:Y 0.9064065\n", "1 drv:Y 0.5\n26 drv:Y 0.4064065\n"))
+    assert read.capacitance["drv:Y"] / FF == pytest.approx(0.9064065, rel=1e-12, abs=0)
+    assert read.capacitance == pytest.approx(want.capacitance, rel=1e-12, abs=0)
+
+
+def test_negative_capacitance_fails(tmp_path):
+    with pytest.raises(spef.SpefError, match="line 40: negative capacitance -1.09571925 on s1:C"):
+        spef.read(_detailed_copy(tmp_path, "17 s1:C 1.09571925", "17 s1:C -1.09571925"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("1 drv:Y tree_unbalanced_2:1 10.17125", "1 drv:Y tree_unbalanced_2:1 -10.17125",
+     "line 51: negative resistance -10.17125 between drv:Y and tree_unbalanced_2:1"),
+    ("*I s1:C I *L 3.64301", "*I s1:C I *L -3.64301", "line 20: negative pin capacitance -3.64301 on s1:C"),
+], ids=["res", "pin"])
+def test_negative_resistance_or_pin_capacitance_fails(tmp_path, old, new, message):
+    with pytest.raises(spef.SpefError, match=message):
+        spef.read(_detailed_copy(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("offset, passed", [(0.9e-6, True), (-0.9e-6, True), (1.1e-6, False), (-1.1e-6, False)])
+def test_total_capacitance_limit_is_a_millionth_of_the_cap_sum(tmp_path, offset, passed):
+    total = format(64.618752 * (1 + offset), ".12g")
+    path = _detailed_copy(tmp_path, "*D_NET tree_unbalanced_2 64.618752\n", f"*D_NET tree_unbalanced_2 {total}\n")
+    if passed:
+        spef.read(path)
+    else:
+        with pytest.raises(spef.SpefError) as error:
+            spef.read(path)
+        message = f"total capacitance {float(total):.9g} fF differs from the sum of its *CAP, 64.618752 fF"
+        assert message in str(error.value)
 
 
 def test_two_pins_on_one_node_fail():
@@ -67,10 +162,17 @@ def test_reduced_round_trip_keeps_the_pi_and_the_elmore_delays(tmp_path):
     model = pi.of_tree(tree)
     assert (read.name, read.driver, read.cell) == (tree.name, "drv:Y", "sg13g2_inv_2")
     assert (read.pi.c_near, read.pi.r_pi, read.pi.c_far) == pytest.approx((model.c_near, model.r_pi, model.c_far),
-                                                                           rel=1e-11)
-    assert read.total == pytest.approx(model.c_near + model.c_far, rel=1e-11)
+                                                                           rel=1e-11, abs=0)
+    assert read.total == pytest.approx(model.c_near + model.c_far, rel=1e-11, abs=0)
     assert list(read.loads) == [f"{s.instance}:{s.pin}" for s in tree.sinks]
-    assert list(read.loads.values()) == pytest.approx(pi.elmore(tree), rel=1e-9)
+    assert list(read.loads.values()) == pytest.approx(pi.elmore(tree), rel=1e-9, abs=0)
+
+
+def test_design_flow_names_the_pin_capacitance_of_each_file():
+    # only the pi of the reduced file holds the sink pins
+    tree = hand.branched()
+    assert '*DESIGN_FLOW "PIN_CAP NONE"' in spef.text(tree).splitlines()
+    assert '*DESIGN_FLOW "PIN_CAP INPUT_ONLY"' in spef.reduced_text(tree).splitlines()
 
 
 def test_near_capacitance_is_written_first():
@@ -78,7 +180,7 @@ def test_near_capacitance_is_written_first():
     model = pi.of_tree(tree)
     [line] = [line for line in spef.reduced_text(tree).splitlines() if line.startswith("*C2_R1_C1")]
     assert [float(value) for value in line.split()[1:]] == pytest.approx(
-        [model.c_near / 1e-15, model.r_pi, model.c_far / 1e-15], rel=1e-11)
+        [model.c_near / 1e-15, model.r_pi, model.c_far / 1e-15], rel=1e-11, abs=0)
     assert model.c_near < model.c_far
 
 
@@ -105,6 +207,15 @@ def test_bad_reduced_spef_fails(tmp_path, old, new, message):
     with pytest.raises(spef.SpefError) as error:
         spef.read_reduced(_reduced_copy(tmp_path, old, new))
     assert message in str(error.value)
+
+
+@pytest.mark.parametrize("index", [1, 2], ids=["r1", "c1"])
+def test_negative_resistance_or_far_capacitance_of_the_pi_fails(tmp_path, index):
+    [line] = [line for line in spef.reduced_text(hand.branched()).splitlines() if line.startswith("*C2_R1_C1")]
+    tokens = line.split()
+    tokens[index + 1] = "-" + tokens[index + 1]
+    with pytest.raises(spef.SpefError, match="holds a negative element"):
+        spef.read_reduced(_reduced_copy(tmp_path, line, " ".join(tokens)))
 
 
 def test_reduced_file_is_not_read_as_detailed(tmp_path):

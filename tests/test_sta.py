@@ -1,4 +1,5 @@
 import dataclasses
+import shutil
 from pathlib import Path
 
 import pytest
@@ -43,6 +44,40 @@ def test_opensta_reads_the_net_without_a_warning(path, corner):
     opensta.read_nets(path, [opensta.LIBERTY / corner / f"sg13g2_zirc_{corner}.lib"])
 
 
+# OpenSTA 3.1 report_parasitic_annotation -report_unannotated on tree_unbalanced_2: its committed SPEF,
+# that SPEF with s2:A cut from the net, and a SPEF that holds the side net alone
+ANNOTATED = "Found 4 unannotated drivers.\n side\n source\n s1/Y\n s2/Y\nFound 0 partially unannotated drivers.\n"
+PARTIAL = ("Found 4 unannotated drivers.\n side\n source\n s1/Y\n s2/Y\nFound 1 partially unannotated drivers.\n"
+           " drv/Y\n  s2/A\n")
+BARE = "Found 4 unannotated drivers.\n source\n drv/Y\n s1/Y\n s2/Y\nFound 0 partially unannotated drivers.\n"
+
+
+def test_annotated_net_passes_the_annotation_check():
+    opensta.check_annotation(ANNOTATED, ["drv/Y"])
+
+
+@pytest.mark.parametrize("output, message", [
+    (PARTIAL, "1 partially unannotated drivers, each with its unannotated pins:\n drv/Y\n  s2/A"),
+    (BARE, "drivers drv/Y not annotated from the SPEF"),
+    (ANNOTATED.replace("Found 0 partially unannotated drivers.\n", ""), "printed no count"),
+    (ANNOTATED.replace("Found 4 unannotated drivers.\n", ""), "printed no count"),
+], ids=["partial", "bare", "no partial count", "no count"])
+def test_unannotated_driver_fails_the_annotation_check(output, message):
+    with pytest.raises(opensta.StaError) as error:
+        opensta.check_annotation(output, ["drv/Y"])
+    assert message in str(error.value)
+
+
+def test_net_with_a_sink_cut_from_its_spef_fails_the_read(tmp_path):
+    source = CASES / "nets" / "trees" / "tree_unbalanced_2"
+    text = source.with_suffix(".spef").read_text()
+    path = tmp_path / "tree_unbalanced_2.spef"
+    path.write_text(text.replace("*I s2:A I *L 3.7491 *D sg13g2_nand3_1\n", "").replace("s2:A", "tree_unbalanced_2:23"))
+    shutil.copy(source.with_suffix(".v"), tmp_path)
+    with pytest.raises(opensta.StaError, match="1 partially unannotated drivers"):
+        opensta.read_nets(path, [opensta.LIBERTY / "typ_1p20V_25C" / "sg13g2_zirc_typ_1p20V_25C.lib"])
+
+
 def test_a_warning_fails_the_run():
     with pytest.raises(opensta.StaError, match="Warning: planted"):
         opensta.run('puts "Warning: planted"', "planted_warning")
@@ -80,7 +115,7 @@ def test_hand_check_misses_a_line_in_kilohms(tmp_path):
     verilog.write(line, path.with_suffix(".v"))
     check = opensta.hand_check(path, 515.0, 93e-15)
     assert not check.passed
-    assert check.resistance == pytest.approx(0.515, rel=1e-3)
+    assert check.resistance == pytest.approx(0.515, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("scale, passed", [(1.0099, True), (1.0101, False), (0.9899, False)])
@@ -116,6 +151,16 @@ def test_opensta_uses_the_generators_pi_on_the_rising_driver(name):
 
 
 @pytest.mark.parametrize("name", READBACK)
+def test_opensta_uses_the_pi_of_a_freshly_written_reduced_net(name, tmp_path):
+    # the committed files lag the writer until `zirc nets` runs again
+    tree = generate.find(Path(name).name)
+    path = spef.write_reduced(tree, tmp_path / f"{tree.name}{spef.REDUCED}")
+    verilog.write(tree, tmp_path / f"{tree.name}.v")
+    edges = opensta.dcalc_pi(path)
+    assert not opensta.misplaced(edges["rise"], pi.of_tree(tree)), f"OpenSTA reads the pi misplaced: {edges['rise']}"
+
+
+@pytest.mark.parametrize("name", READBACK)
 def test_opensta_reduces_the_detailed_net_to_the_same_pi(name):
     path = CASES / "nets" / f"{name}.spef"
     [tree] = spef.read(path)
@@ -141,7 +186,7 @@ def test_dcalc_pi_in_user_units():
                                 "A ^ -> Y v\nDelay = 0.02\n")
     assert edges["fall"] is None
     assert (edges["rise"].c_near, edges["rise"].r_pi, edges["rise"].c_far) == pytest.approx(
-        (23.152e-15, 812.376, 114.416e-15), rel=1e-12)
+        (23.152e-15, 812.376, 114.416e-15), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("output, message", [

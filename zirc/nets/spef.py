@@ -240,12 +240,18 @@ def read(path):
         if section == "*CONN" and key in ("*I", "*P"):
             _pin(net, tokens, scale, where)
         elif section == "*CAP" and len(tokens) == 3:
-            node = tokens[1]
-            net["capacitance"][node] = net["capacitance"].get(node, 0.0) + _value(tokens[2], where) * scale["*C_UNIT"]
+            node, value = tokens[1], _value(tokens[2], where)
+            if value < 0:
+                raise SpefError(f"{where}: negative capacitance {tokens[2]} on {node}")
+            # a node listed twice holds the sum, as OpenSTA reads it
+            net["capacitance"][node] = net["capacitance"].get(node, 0.0) + value * scale["*C_UNIT"]
         elif section == "*CAP" and len(tokens) == 4:
             raise SpefError(f"{where}: coupling capacitance {tokens[1]}-{tokens[2]} is not supported")
         elif section == "*RES" and len(tokens) == 4:
-            net["resistors"].append((tokens[1], tokens[2], _value(tokens[3], where) * scale["*R_UNIT"], where))
+            value = _value(tokens[3], where)
+            if value < 0:
+                raise SpefError(f"{where}: negative resistance {tokens[3]} between {tokens[1]} and {tokens[2]}")
+            net["resistors"].append((tokens[1], tokens[2], value * scale["*R_UNIT"], where))
         else:
             raise SpefError(f"{where}: cannot read '{' '.join(tokens)}' in {section or 'the net header'}")
 
@@ -355,6 +361,8 @@ def _pin(net, tokens, scale, where):
     if len(tokens[3:]) % 2:
         raise SpefError(f"{where}: connection '{' '.join(tokens)}' has an option without a value")
     load = _value(options["*L"], where) * scale["*C_UNIT"] if "*L" in options else 0.0
+    if load < 0:
+        raise SpefError(f"{where}: negative pin capacitance {options['*L']} on {name}")
     # a top-level input port drives the net, like a cell output
     driving = tokens[2] == "O" if tokens[0] == "*I" else tokens[2] == "I"
     pin = Pin(name, instance, options.get("*D", ""), pin, 0.0 if driving else load)
@@ -405,8 +413,8 @@ def _tree(net, filename):
         raise SpefError(f"{where}: sinks {unreached} are not connected to the driver {net['driver'].node}")
     total = sum(net["capacitance"].values())
     if abs(total - net["total"]) > 1e-6 * max(total, net["total"]) + 1e-21:
-        raise SpefError(f"{where}: total capacitance {net['total'] / FF:g} fF differs from the sum of its "
-                        f"*CAP, {total / FF:g} fF")
+        raise SpefError(f"{where}: total capacitance {net['total'] / FF:.9g} fF differs from the sum of its "
+                        f"*CAP, {total / FF:.9g} fF")
     tree = Tree(net["name"], "", net["driver"], segments, dict(net["capacitance"]), list(net["sinks"]))
     try:
         return tree.check()

@@ -103,14 +103,34 @@ def read_nets(spef_path, liberty=None):
         script = render("read_nets.tcl", liberty=library, verilog=verilog, design=design_of(verilog),
                         spef=spef_path)
         output = run(script, f"read_{spef_path.stem}_{library.parent.name}")
+        try:
+            check_annotation(output, drivers)
+        except StaError as error:
+            raise StaError(f"{spef_path} with {library.name}: {error}") from None
 
-        # OpenSTA lists each unannotated driver on a line of its own
-        listed = {line.strip() for line in output.splitlines()}
-        bare = [d for d in drivers if d in listed]
-        partial = re.search(r"Found (\d+) partially unannotated drivers", output)
-        if bare or not partial or partial.group(1) != "0":
-            raise StaError(f"{spef_path} with {library.name}: nets not annotated from the SPEF "
-                           f"(drivers {bare or 'partially'})")
+
+def check_annotation(output, drivers):
+    """Fail where report_parasitic_annotation lists a driver of the case unannotated or counts a partial one."""
+    # Each count heads its drivers, one a line, and a partial driver's missing pins follow it indented
+    # one step further. Drivers of nets outside the SPEF (ports, sink outputs) are listed bare as well.
+    counts, bare, partial = {}, [], []
+    section = None
+    for line in output.splitlines():
+        found = re.match(r"^Found (\d+) (partially )?unannotated drivers\.?$", line.strip())
+        if found:
+            section = "partial" if found.group(2) else "bare"
+            counts[section] = int(found.group(1))
+        elif section == "bare" and line.strip() in drivers:
+            bare.append(line.strip())
+        elif section == "partial" and line.strip():
+            partial.append(line.rstrip())
+    if set(counts) != {"bare", "partial"}:
+        raise StaError("report_parasitic_annotation printed no count of unannotated drivers")
+    if bare:
+        raise StaError(f"drivers {', '.join(bare)} not annotated from the SPEF")
+    if counts["partial"]:
+        raise StaError(f"{counts['partial']} partially unannotated drivers, each with its unannotated pins:\n"
+                       + "\n".join(partial))
 
 
 @dataclass
