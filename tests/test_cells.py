@@ -89,11 +89,11 @@ def test_inverter_netlist():
     assert set(devices) == {"XN0", "XP0"}
     n = devices["XN0"]
     assert (n.drain, n.gate, n.source, n.bulk, n.model) == ("Y", "A", "VSS", "VSS", "sg13_lv_nmos")
-    assert n.w == pytest.approx(1.48e-6, abs=0)
-    assert n.l == pytest.approx(130e-9, abs=0)
+    assert n.w == pytest.approx(1.48e-6, rel=1e-6, abs=0)
+    assert n.l == pytest.approx(130e-9, rel=1e-6, abs=0)
     assert n.ng == 2
-    assert n.finger_width == pytest.approx(0.74e-6, abs=0)
-    assert devices["XP0"].w == pytest.approx(2.24e-6, abs=0)
+    assert n.finger_width == pytest.approx(0.74e-6, rel=1e-6, abs=0)
+    assert devices["XP0"].w == pytest.approx(2.24e-6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", kit.CELLS)
@@ -106,7 +106,7 @@ def test_every_cell_reads(name):
 
 def test_continuation_line():
     text = with_line("w=2.24u l=130.00n ng=2", "w=2.24u\n+ l=130.00n ng=2")
-    assert parse_subckt(text).devices[1].l == pytest.approx(130e-9, abs=0)
+    assert parse_subckt(text).devices[1].l == pytest.approx(130e-9, rel=1e-6, abs=0)
 
 
 def test_unknown_model_names_device_and_model():

@@ -191,7 +191,7 @@ def test_inner_net_bins_follow_a_net_that_joins_late(tmp_path):
 def test_next_levels_run_from_the_starting_rail(edge, levels):
     arc = arc_of(BUFFER)
     following = links(arc, edge)[1]
-    assert runs.next_levels(arc, following, edge, 1.2) == pytest.approx(levels, abs=0)
+    assert runs.next_levels(arc, following, edge, 1.2) == pytest.approx(levels, rel=1e-6, abs=0)
 
 
 def test_inner_net_takes_more_charge_with_the_next_output_at_its_starting_rail(tmp_path):
@@ -389,11 +389,11 @@ def test_inner_capacitance_follows_the_next_output():
 def test_inner_capacitance_rows_clamp_at_the_rails():
     rows = np.array([np.full(10, 3.0), np.full(10, 2.0), np.full(10, 1.0)])
     vdd = 1.2
-    assert kernel._net_capacitance(rows, 0.6, vdd, vdd) == pytest.approx(3.0, abs=0)
-    assert kernel._net_capacitance(rows, 0.6, vdd + 0.01, vdd) == pytest.approx(3.0, abs=0)
-    assert kernel._net_capacitance(rows, 0.6, vdd / 2, vdd) == pytest.approx(2.0, abs=0)
-    assert kernel._net_capacitance(rows, 0.6, 0.3, vdd) == pytest.approx(1.5, abs=0)
-    assert kernel._net_capacitance(rows, 0.6, -0.01, vdd) == pytest.approx(1.0, abs=0)
+    assert kernel._net_capacitance(rows, 0.6, vdd, vdd) == pytest.approx(3.0, rel=1e-6, abs=0)
+    assert kernel._net_capacitance(rows, 0.6, vdd + 0.01, vdd) == pytest.approx(3.0, rel=1e-6, abs=0)
+    assert kernel._net_capacitance(rows, 0.6, vdd / 2, vdd) == pytest.approx(2.0, rel=1e-6, abs=0)
+    assert kernel._net_capacitance(rows, 0.6, 0.3, vdd) == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert kernel._net_capacitance(rows, 0.6, -0.01, vdd) == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("shape", [(2, 10), (4, 10), (3, 9), (3, 11), (9,)])

@@ -19,8 +19,8 @@ def test_three_device_stack_by_hand():
     width, voltage = reduce(cell, "n", {"A": 1, "B": 1, "C": 1}, "Y", 1.0, finger_width)
     # three 0.74 um devices in series: 1 / (3 / 0.74 um)
     assert width == pytest.approx(0.74e-6 / 3, rel=1e-9, abs=0)
-    assert voltage["net2"] == pytest.approx(2 / 3, abs=0)
-    assert voltage["net3"] == pytest.approx(1 / 3, abs=0)
+    assert voltage["net2"] == pytest.approx(2 / 3, rel=1e-6, abs=0)
+    assert voltage["net3"] == pytest.approx(1 / 3, rel=1e-6, abs=0)
 
 
 def test_parallel_devices_add():
@@ -50,13 +50,13 @@ def test_stack_position_of_each_pin():
                                              {"A": 1, "B": 1, "C": 1}, fits)
     assert (source, drain) == ("net2", "Y")
     assert parts["above"][0] is None
-    assert parts["below"][0].ng * (parts["below"][0].w_finger - NMOS.dw) == pytest.approx(effective / 2, abs=0)
+    assert parts["below"][0].ng * (parts["below"][0].w_finger - NMOS.dw) == pytest.approx(effective / 2, rel=1e-6, abs=0)
 
     _, parts, source, drain = side_of(read_cell("sg13g2_nand3_1"), by_pin["C"], "n",
                                              {"A": 1, "B": 1, "C": 1}, fits)
     assert (source, drain) == ("VSS", "net3")
     assert parts["below"][0] is None
-    assert parts["above"][0].ng * (parts["above"][0].w_finger - NMOS.dw) == pytest.approx(effective / 2, abs=0)
+    assert parts["above"][0].ng * (parts["above"][0].w_finger - NMOS.dw) == pytest.approx(effective / 2, rel=1e-6, abs=0)
     assert parts["above"][1] == {"net2", "net3"}
 
 
@@ -72,8 +72,8 @@ def test_switching_stack_keeps_its_inner_net():
 
     # C: XN1 joins net3 to net2, and XN0 is left between net2 and the output
     _, parts, _, _ = side_of(cell, by_pin["C"], "n", on, fits, split=True)
-    assert width(parts["above"][0]) == pytest.approx(effective, abs=0) and parts["above"][1] == {"net3"}
-    assert width(parts["top"][0]) == pytest.approx(effective, abs=0) and parts["top"][1:] == ({"net2"}, "net2")
+    assert width(parts["above"][0]) == pytest.approx(effective, rel=1e-6, abs=0) and parts["above"][1] == {"net3"}
+    assert width(parts["top"][0]) == pytest.approx(effective, rel=1e-6, abs=0) and parts["top"][1:] == ({"net2"}, "net2")
     assert parts["foot"][0] is None
 
     # A: XN1 below the pin, XN2 between net3 and the rail

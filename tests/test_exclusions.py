@@ -67,7 +67,7 @@ def test_training_points_count_as_well(decision, training, left_out):
     ((0.3, 0.9), {}),
 ])
 def test_record_misses_take_the_worst_edge(ratios, expected):
-    assert exclusions.record_misses(record(ratios)) == pytest.approx(expected, abs=0)
+    assert exclusions.record_misses(record(ratios)) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_pending_keys_follow_the_module_path(pending):

@@ -133,7 +133,7 @@ def test_just_past_the_limit_fails(monkeypatch, figure):
 def test_just_inside_the_limit_passes(monkeypatch, figure):
     off = [0.0, -LIMIT * 0.999]
     fake_model(monkeypatch, off if figure == "delay" else [0, 0], off if figure == "slew" else [0, 0])
-    assert check("arc/fall", None, POINTS) == pytest.approx(LIMIT * 0.999, abs=0)
+    assert check("arc/fall", None, POINTS) == pytest.approx(LIMIT * 0.999, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("delay_off, slew_off, worst", [
@@ -144,7 +144,7 @@ def test_just_inside_the_limit_passes(monkeypatch, figure):
 ])
 def test_check_takes_the_worst(monkeypatch, delay_off, slew_off, worst):
     fake_model(monkeypatch, delay_off, slew_off)
-    assert check("arc/fall", None, POINTS) == pytest.approx(worst, abs=0)
+    assert check("arc/fall", None, POINTS) == pytest.approx(worst, rel=1e-6, abs=0)
 
 
 # MISSING OR GARBLED

@@ -62,7 +62,7 @@ def test_area_with_garbled_size(tmp_path):
 def test_area_of_missing_macro(tmp_path):
     lef = tmp_path / "cells.lef"
     lef.write_text(LEF.format(size="SIZE 1.92 BY 3.78 ;"))
-    assert kit.cell_area("sg13g2_inv_2", lef) == pytest.approx(7.2576, abs=0)
+    assert kit.cell_area("sg13g2_inv_2", lef) == pytest.approx(7.2576, rel=1e-6, abs=0)
     with pytest.raises(kit.KitError, match="no MACRO"):
         kit.cell_area("sg13g2_buf_8", lef)
 

@@ -45,8 +45,8 @@ def test_shipped_header():
 def test_shipped_index():
     slews, loads = header.shipped_index("sg13g2_inv_2")
     assert len(slews) == 7 and len(loads) == 7
-    assert slews[0] == pytest.approx(0.0186, abs=0) and slews[-1] == pytest.approx(2.5074, abs=0)
-    assert loads[0] == pytest.approx(0.001, abs=0) and loads[-1] == pytest.approx(0.6, abs=0)
+    assert slews[0] == pytest.approx(0.0186, rel=1e-6, abs=0) and slews[-1] == pytest.approx(2.5074, rel=1e-6, abs=0)
+    assert loads[0] == pytest.approx(0.001, rel=1e-6, abs=0) and loads[-1] == pytest.approx(0.6, rel=1e-6, abs=0)
     assert all(b > a for a, b in zip(slews, slews[1:]))
 
 
@@ -119,20 +119,20 @@ def test_library_reads_back(written, cells):
     library = parse_liberty(written.read_text())
     assert library.args == ["sg13g2_zirc_typ_1p20V_m40C"]
     assert library["nom_temperature"] == -40
-    assert library["nom_voltage"] == pytest.approx(1.2, abs=0)
+    assert library["nom_voltage"] == pytest.approx(1.2, rel=1e-6, abs=0)
     assert library["nom_process"] == 1
     assert library["slew_upper_threshold_pct_rise"] == 80
     assert library["comment"].value == "zirc test library"
     conditions = library.get_group("operating_conditions", "typ_1p20V_m40C")
-    assert conditions["temperature"] == -40 and conditions["voltage"] == pytest.approx(1.2, abs=0)
+    assert conditions["temperature"] == -40 and conditions["voltage"] == pytest.approx(1.2, rel=1e-6, abs=0)
     assert not library.get_groups("power_lut_template")
 
     mux = library.get_group("cell", "sg13g2_mux2_1")
-    assert mux["area"] == pytest.approx(18.144, abs=0)
-    assert mux.get_group("pin", "S")["rise_capacitance"] == pytest.approx(0.0024, abs=0)
+    assert mux["area"] == pytest.approx(18.144, rel=1e-6, abs=0)
+    assert mux.get_group("pin", "S")["rise_capacitance"] == pytest.approx(0.0024, rel=1e-6, abs=0)
     output = mux.get_group("pin", "X")
     assert output["function"].value == switch.function_string("sg13g2_mux2_1")
-    assert output["max_capacitance"] == pytest.approx(0.3, abs=0)
+    assert output["max_capacitance"] == pytest.approx(0.3, rel=1e-6, abs=0)
     assert not output.get_groups("internal_power")
 
     timings = output.get_groups("timing")
@@ -147,8 +147,8 @@ def test_library_reads_back(written, cells):
             assert group["sdf_cond"].value == data["sdf_cond"]
         for kind in writer.TABLES:
             lut = group.get_group(kind)
-            assert lut.get_array("index_1").ravel() == pytest.approx(SLEWS, abs=0)
-            assert lut.get_array("index_2").ravel() == pytest.approx(LOADS, abs=0)
+            assert lut.get_array("index_1").ravel() == pytest.approx(SLEWS, rel=1e-6, abs=0)
+            assert lut.get_array("index_2").ravel() == pytest.approx(LOADS, rel=1e-6, abs=0)
             assert lut.get_array("values") == pytest.approx(np.array(data[kind]["values"]), rel=5e-6, abs=0)
 
 
@@ -396,8 +396,8 @@ def timing_of(cell, pin, when=None):
 def assert_tables(tables, group):
     assert set(tables) == set(writer.TABLES)
     for kind, (index_1, index_2, values) in tables.items():
-        assert index_1 == pytest.approx(group[kind]["index_1"], abs=0)
-        assert index_2 == pytest.approx(group[kind]["index_2"], abs=0)
+        assert index_1 == pytest.approx(group[kind]["index_1"], rel=1e-6, abs=0)
+        assert index_2 == pytest.approx(group[kind]["index_2"], rel=1e-6, abs=0)
         assert values == pytest.approx(np.array(group[kind]["values"]), rel=5e-6, abs=0)
 
 

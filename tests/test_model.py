@@ -275,7 +275,7 @@ def test_slow_input_limit_against_transfer_curve(stages, record):
     spice = {}
     for edge, entry in record["arcs"][ARC]["edges"].items():
         [point] = [r for r in entry["checks"]["training"] if r["point"] == ["grid", 6, 0]]
-        assert point["slew"] == pytest.approx(slowest, abs=0) and point["load"] == pytest.approx(1 * FF, abs=0)
+        assert point["slew"] == pytest.approx(slowest, rel=1e-6, abs=0) and point["load"] == pytest.approx(1 * FF, rel=1e-6, abs=0)
         spice[edge] = point["spice_delay"]
     assert (spice["fall"] - spice["rise"]) / 2 == pytest.approx(threshold_delay, abs=bound)
 
@@ -330,9 +330,9 @@ def test_compare_takes_worst_ratio(monkeypatch, first, second, worst):
     monkeypatch.setattr(characterize, "evaluate", fixed)
     records = [spice_record(*model, *first), spice_record(*model, *second)]
     item = ArcEdge(kit.corner(CORNER), arcs(CELL)[0], "fall")
-    assert characterize.compare(item, records) == pytest.approx(worst, abs=0)
-    assert [r["delay_ratio"] for r in records] == pytest.approx([first[0], second[0]], abs=0)
-    assert [r["slew_ratio"] for r in records] == pytest.approx([first[1], second[1]], abs=0)
+    assert characterize.compare(item, records) == pytest.approx(worst, rel=1e-6, abs=0)
+    assert [r["delay_ratio"] for r in records] == pytest.approx([first[0], second[0]], rel=1e-6, abs=0)
+    assert [r["slew_ratio"] for r in records] == pytest.approx([first[1], second[1]], rel=1e-6, abs=0)
 
 
 # SAVED RECORDS

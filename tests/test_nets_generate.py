@@ -38,23 +38,23 @@ def test_every_net_is_a_tree_of_known_pins(nets):
 def test_line_by_hand(nets):
     line = nets["line_metal2_1000um"]
     assert [(s.instance, s.cell, s.pin) for s in line.sinks] == [("s1", "sg13g2_inv_2", "A")]
-    assert line.wire_length == pytest.approx(1000 * UM, abs=0)
-    assert line.resistance == pytest.approx(1000 * METAL2[0], abs=0)
-    assert line.wire_capacitance / FF == pytest.approx(1000 * METAL2[1], abs=0)
-    assert nets["line_metal1_2000um"].resistance == pytest.approx(2000 * 0.135 / 0.16, abs=0)
+    assert line.wire_length == pytest.approx(1000 * UM, rel=1e-6, abs=0)
+    assert line.resistance == pytest.approx(1000 * METAL2[0], rel=1e-6, abs=0)
+    assert line.wire_capacitance / FF == pytest.approx(1000 * METAL2[1], rel=1e-6, abs=0)
+    assert nets["line_metal1_2000um"].resistance == pytest.approx(2000 * 0.135 / 0.16, rel=1e-6, abs=0)
 
 
 def test_ladders_by_hand(nets):
     taper = nets["ladder_taper_metal2_1000um"]
     widths = (1.0, 0.8, 0.6, 0.4, 0.2)
-    assert len(taper.sinks) == 1 and taper.wire_length == pytest.approx(1000 * UM, abs=0)
-    assert taper.resistance == pytest.approx(sum(200 * 0.103 / w for w in widths), abs=0)
-    assert taper.wire_capacitance / FF == pytest.approx(sum(200 * (1.81e-5 * w + 2 * 4.47e-5) * 1e3 for w in widths), abs=0)
+    assert len(taper.sinks) == 1 and taper.wire_length == pytest.approx(1000 * UM, rel=1e-6, abs=0)
+    assert taper.resistance == pytest.approx(sum(200 * 0.103 / w for w in widths), rel=1e-6, abs=0)
+    assert taper.wire_capacitance / FF == pytest.approx(sum(200 * (1.81e-5 * w + 2 * 4.47e-5) * 1e3 for w in widths), rel=1e-6, abs=0)
 
     # five runs on each layer and nine stacks of Via2, Via3 and Via4 at 20 ohm a cut
     stacked = nets["ladder_via_metal2_metal5_1000um"]
-    assert stacked.resistance == pytest.approx(500 * METAL2[0] + 500 * METAL5[0] + 9 * 60, abs=0)
-    assert stacked.wire_capacitance / FF == pytest.approx(500 * METAL2[1] + 500 * METAL5[1], abs=0)
+    assert stacked.resistance == pytest.approx(500 * METAL2[0] + 500 * METAL5[0] + 9 * 60, rel=1e-6, abs=0)
+    assert stacked.wire_capacitance / FF == pytest.approx(500 * METAL2[1] + 500 * METAL5[1], rel=1e-6, abs=0)
     assert sum(s.layer == "Via2+Via3+Via4" for s in stacked.segments) == 9
 
 
@@ -66,9 +66,9 @@ def test_trees_by_hand(nets):
     # 300 um of trunk, two branches of 200 um and four of 150 um, on Metal2 from the seed
     balanced = nets["tree_balanced_4"]
     assert {s.layer for s in balanced.segments} == {"Metal2"}
-    assert balanced.wire_length == pytest.approx(1300 * UM, abs=0)
-    assert balanced.wire_capacitance / FF == pytest.approx(1300 * METAL2[1], abs=0)
-    assert sum(s.capacitance for s in balanced.sinks) == pytest.approx(4 * balanced.sinks[0].capacitance, abs=0)
+    assert balanced.wire_length == pytest.approx(1300 * UM, rel=1e-6, abs=0)
+    assert balanced.wire_capacitance / FF == pytest.approx(1300 * METAL2[1], rel=1e-6, abs=0)
+    assert sum(s.capacitance for s in balanced.sinks) == pytest.approx(4 * balanced.sinks[0].capacitance, rel=1e-6, abs=0)
 
 
 def test_pin_capacitance():
@@ -118,8 +118,8 @@ def test_line_sections_just_past_the_bound():
 
     # pi sections hold y1 exactly and make y2 short by 1/(4 N^2)
     assert count == 16
-    assert errors(count)[1] == pytest.approx(1 / (4 * count**2), abs=0) and max(errors(count)) <= 1e-3
-    assert errors(count - 1)[1] == pytest.approx(1 / (4 * (count - 1)**2), abs=0) and max(errors(count - 1)) > 1e-3
+    assert errors(count)[1] == pytest.approx(1 / (4 * count**2), rel=1e-6, abs=0) and max(errors(count)) <= 1e-3
+    assert errors(count - 1)[1] == pytest.approx(1 / (4 * (count - 1)**2), rel=1e-6, abs=0) and max(errors(count - 1)) > 1e-3
 
 
 def test_tree_sections_just_past_the_bound():

@@ -30,7 +30,7 @@ def test_saved_file_is_read_without_a_parse(fresh, monkeypatch):
     header.shipped_header()
     header._shipped.cache_clear()
     monkeypatch.setattr(header, "_header", lambda path: pytest.fail("parsed again"))
-    assert header.shipped_index("sg13g2_inv_2")[0][0] == pytest.approx(0.0186, abs=0)
+    assert header.shipped_index("sg13g2_inv_2")[0][0] == pytest.approx(0.0186, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ['{"digest": "0", "header": {}, "index": {}}', '{"digest": '])

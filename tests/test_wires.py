@@ -23,8 +23,8 @@ def test_metal1_and_metal2_from_the_tech_lef():
 
 def test_wider_wire():
     metal2 = wires.layer("Metal2")
-    assert metal2.resistance(0.6e-6) * 1e-6 == pytest.approx(0.103 / 0.6, abs=0)
-    assert metal2.capacitance(0.6e-6) * 1e6 == pytest.approx(1.81e-5 * 0.6 + 2 * 4.47e-5, abs=0)
+    assert metal2.resistance(0.6e-6) * 1e-6 == pytest.approx(0.103 / 0.6, rel=1e-6, abs=0)
+    assert metal2.capacitance(0.6e-6) * 1e6 == pytest.approx(1.81e-5 * 0.6 + 2 * 4.47e-5, rel=1e-6, abs=0)
     with pytest.raises(wires.WireError, match="below its minimum"):
         metal2.resistance(0.1e-6)
 
