@@ -47,8 +47,8 @@ def build(monkeypatch, tmp_path):
     monkeypatch.setattr(characterize, "characterize", characterize_)
     monkeypatch.setattr(characterize, "load", lambda corner_name, cell: {"corner": corner_name, "cell": cell,
                                                                           "arcs": {}})
-    monkeypatch.setattr(library, "write", lambda corners, cells, workers=None:
-                        events.append(("write", tuple(c.name for c in corners), tuple(cells))) or {})
+    monkeypatch.setattr(library, "write", lambda corners, cells, workers=None, scoped=False:
+                        events.append(("write", tuple(c.name for c in corners), tuple(cells), scoped)) or {})
     return tmp_path, events
 
 
@@ -81,7 +81,7 @@ def test_device_miss_removes_the_corner(build, monkeypatch):
 def test_passing_corner_is_written(build):
     _, events = build
     assert run("--corner", CORNER) == 0
-    assert ("write", (CORNER,), cli.ACTIVE_CELLS) in events
+    assert ("write", (CORNER,), cli.ACTIVE_CELLS, False) in events
 
 
 # PARTIAL RUNS
@@ -96,18 +96,16 @@ def test_cell_outside_the_library_is_said_first(build, monkeypatch):
     assert not [e for e in events if e[0] == "write"]
 
 
-def test_library_cell_without_a_model_blocks_its_corner(build, monkeypatch):
+def test_library_cell_without_a_model_scopes_its_corner(build, monkeypatch):
     _, events = build
     monkeypatch.setattr(cli, "ACTIVE_CELLS", ("sg13g2_inv_2", "sg13g2_nor2_2"))
     files = stale_files(CORNER)
     assert run("--corner", CORNER, "--corner", "typ_1p20V_25C", "--cell", "sg13g2_inv_2") == 0
     first = [i for i, e in enumerate(events) if e[0] == "characterize"][0]
     said = [text for kind, text in events[:first] if kind == "print"]
-    assert sum("no Liberty is written, because sg13g2_nor2_2 has no model" in text for text in said) == 2
-    assert not library.path_of(CORNER).exists()
-    assert not library.manifest_of(CORNER).exists()
-    assert files[2].exists()
-    assert not [e for e in events if e[0] == "write"]
+    assert sum("full Liberty is left as it is, because sg13g2_nor2_2 has no model" in text for text in said) == 2
+    assert all(path.read_text() == "from an earlier run\n" for path in files)
+    assert [e for e in events if e[0] == "write"] == [("write", (CORNER, "typ_1p20V_25C"), ("sg13g2_inv_2",), True)]
 
 
 def test_library_cell_with_an_earlier_model_is_written_beside(build, monkeypatch):
@@ -117,7 +115,7 @@ def test_library_cell_with_an_earlier_model_is_written_beside(build, monkeypatch
     earlier.parent.mkdir(parents=True)
     earlier.write_text("{}")
     assert run("--corner", CORNER, "--cell", "sg13g2_inv_2") == 0
-    assert ("write", (CORNER,), ("sg13g2_inv_2", "sg13g2_nor2_2")) in events
+    assert ("write", (CORNER,), ("sg13g2_inv_2", "sg13g2_nor2_2"), False) in events
 
 
 # MISSES

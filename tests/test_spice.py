@@ -1,11 +1,14 @@
+import multiprocessing
+import os
 import shutil
+import signal
 
 import pytest
 
 from zirc import kit
-from zirc.spice import deck, pool
+from zirc.spice import deck, measure, pool
 from zirc.spice.measure import MeasureError
-from zirc.spice.ngspice import SpiceError
+from zirc.spice.ngspice import LibraryError, SpiceError, check_library, library_path
 
 CELL = "sg13g2_inv_2"
 CORNER = kit.corner("typ_1p20V_25C")
@@ -139,3 +142,91 @@ def test_a_failure_in_a_later_pool_is_raised(tmp_path, monkeypatch):
     jobs.append(pool.Job("garbled", inverter_deck().replace("XDUT", "QDUT"), [falling_point("10n")]))
     with pytest.raises(SpiceError):
         pool.run_jobs(jobs, workers=2, use_cache=False)
+
+
+# SIMULATOR LIBRARY
+def test_library_is_checked_before_the_pool(tmp_path, monkeypatch):
+    named = tmp_path / "libngspice.so"
+    named.write_text("not a library\n")
+    monkeypatch.setenv("ZIRC_LIBNGSPICE", str(named))
+    monkeypatch.setattr(pool, "_version", None)
+    monkeypatch.setattr(pool, "ProcessPoolExecutor", lambda *args, **kwargs: pytest.fail("the pool started"))
+    with pytest.raises(LibraryError, match=f"ZIRC_LIBNGSPICE names {named}, which is no ngspice shared library"):
+        pool.run_jobs([pool.Job("test", inverter_deck(), [falling_point("3n")])], workers=1,
+                      cache_path=tmp_path / "runs.sqlite")
+
+
+def test_library_of_the_machine_passes():
+    path = library_path()
+    assert check_library(path) == path
+
+
+# INTERRUPT
+class Interrupt:
+    """Progress that stops the run with Ctrl-C after its first result."""
+
+    def __init__(self):
+        self.totals = []
+
+    def start(self, total):
+        self.totals.append(total)
+
+    def advance(self, count):
+        raise KeyboardInterrupt
+
+    def stop(self):
+        pass
+
+
+class Count(Interrupt):
+    def advance(self, count):
+        pass
+
+
+def logged_edge(ng, log, **args):
+    with open(log, "a") as out:
+        out.write("measured\n")
+    return measure.edge(ng, **args)
+
+
+def test_interrupted_run_resumes_from_the_cache(tmp_path):
+    loads = [600e-15, 10e-15, 300e-15]
+    log = tmp_path / "measured.log"
+    jobs = []
+    for load in loads:
+        point = falling_point("10n")
+        point["params"] = {"slew": SLEW, "load": load}
+        point["measure"] = f"{__name__}:logged_edge"
+        point["args"]["log"] = str(log)
+        jobs.append(pool.Job(f"load {load}", inverter_deck(), [point]))
+    cache_path = tmp_path / "runs.sqlite"
+    with pytest.raises(KeyboardInterrupt):
+        pool.run_jobs(jobs, workers=1, cache_path=cache_path, progress=Interrupt())
+    assert multiprocessing.active_children() == []
+    # the worker is stopped at once, not left to run the decks that were queued
+    assert len(log.read_text().splitlines()) < len(loads)
+
+    count = Count()
+    results = pool.run_jobs(jobs, workers=1, cache_path=cache_path, progress=count)
+    assert count.totals == [len(loads) - 1]
+    assert all(result["delay"] > 0 for [result] in results)
+
+
+class WorkerInterrupt(Count):
+    """Progress that sends SIGINT to the workers alone, as Ctrl-C reaches the whole process group."""
+
+    def advance(self, count):
+        for child in multiprocessing.active_children():
+            os.kill(child.pid, signal.SIGINT)
+
+
+def test_workers_leave_the_interrupt_to_the_parent(tmp_path, capfd):
+    # Python's own handler, which a forked worker inherits, even where this run was started with SIGINT ignored
+    before = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        jobs = [pool.Job(f"load {k}", inverter_deck(), [falling_point("10n")]) for k in range(3)]
+        results = pool.run_jobs(jobs, workers=2, use_cache=False, progress=WorkerInterrupt())
+    finally:
+        signal.signal(signal.SIGINT, before)
+    assert all(result["delay"] > 0 for [result] in results)
+    assert "KeyboardInterrupt" not in capfd.readouterr().err

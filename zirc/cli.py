@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -10,43 +11,61 @@ from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, T
 from rich.table import Table
 
 from zirc import kit
+from zirc.spice.cache import DEFAULT
 
-console = Console(stderr=True, width=None if sys.stderr.isatty() else 180)
+CACHE = DEFAULT.relative_to(kit.ROOT)
+
+# a log keeps each message on one line
+console = Console(stderr=True, width=None if sys.stderr.isatty() else 180, soft_wrap=not sys.stderr.isatty())
 
 
 class Bar:
-    """Progress of ngspice points, one bar a phase."""
+    """Progress of ngspice points, one bar a phase.
+
+    Where stderr is no terminal (a log of make), each phase gives one plain line when it ends instead,
+    because rich holds its bars back until the very end there.
+    """
 
     def __init__(self):
+        self.live = console.is_terminal
         self.progress = Progress(TextColumn("{task.description:<28}"), BarColumn(), MofNCompleteColumn(),
-                                 TimeElapsedColumn(), console=console)
+                                 TimeElapsedColumn(), console=console) if self.live else None
         self.task = None
         self.text = ""
-        self.mark = time.time()
+        self.total = 0
+        self.started = self.mark = time.time()
 
     def __enter__(self):
-        self.progress.start()
+        if self.live:
+            self.progress.start()
         return self
 
     def __exit__(self, *exc):
-        self.progress.stop()
+        if self.live:
+            self.progress.stop()
 
     def phase(self, text):
         self.text = text
         return self
 
     def start(self, total):
-        self.task = self.progress.add_task(self.text, total=total)
+        self.total, self.started = total, time.time()
+        if self.live:
+            self.task = self.progress.add_task(self.text, total=total)
 
     def advance(self, count):
-        self.progress.advance(self.task, count)
+        if self.live:
+            self.progress.advance(self.task, count)
 
     def stop(self):
-        self.progress.update(self.task, completed=self.progress.tasks[self.task].total)
+        if self.live:
+            self.progress.update(self.task, completed=self.progress.tasks[self.task].total)
+        else:
+            console.print(f"{self.text}: {self.total} runs in {time.time() - self.started:.0f} s")
 
     def lap(self, text):
         now = time.time()
-        self.progress.console.print(f"{text}: {now - self.mark:.0f} s")
+        console.print(f"{text}: {now - self.mark:.0f} s")
         self.mark = now
 
 
@@ -67,9 +86,12 @@ CHARACTERISED_CELLS = ACTIVE_CELLS
 
 
 def cmd_devices(args):
-    from zirc.devices.fit import fit_all
+    from zirc.devices.fit import every_corner, fit_all
+    corners = _corners(args.corner)
     with console.status("device sweeps and alpha-power fits"):
-        fits = fit_all(_corners(args.corner), args.jobs)
+        fits = fit_all(corners, args.jobs)
+    if not every_corner(corners):
+        console.print("reports/devices.md is left as it is, because it is written only from fits of every corner")
     table = Table("corner", "nMOS held-out %", "pMOS held-out %", "result", title="device fits")
     for corner, pair in fits.items():
         n, p = pair["nmos"], pair["pmos"]
@@ -81,26 +103,30 @@ def cmd_devices(args):
 
 def cmd_lib(args):
     from zirc.devices import fit as device_fit
-    from zirc.model import library
+    from zirc.model import exclusions, library
     from zirc.model import characterize as models
     from zirc.model.characterize import characterize
     from zirc.model.exclusions import decide, write_misses
 
     corners, cells = _corners(args.corner), _cells(args.cell)
+    library_cells = [cell for cell in ACTIVE_CELLS if cell in cells]
     start = time.time()
+    wrote = []
 
     # what this run will not write, said before it starts
     for cell in cells:
         if cell not in ACTIVE_CELLS:
             console.print(f"{cell} is not in the library yet: its model is saved in build/model, no Liberty holds it")
-    blocked = {}
-    if any(cell in ACTIVE_CELLS for cell in cells):
+    scoped = {}
+    if library_cells:
         for corner in corners:
             lacking = [c for c in ACTIVE_CELLS if c not in cells and not models.path_of(corner.name, c).is_file()]
             if lacking:
-                blocked[corner.name] = lacking
-                console.print(f"{corner.name}: no Liberty is written, because {', '.join(lacking)} has no model "
-                              "there and this run does not characterise it")
+                scoped[corner.name] = lacking
+                console.print(f"{corner.name}: the full Liberty is left as it is, because {', '.join(lacking)} "
+                              f"{'has' if len(lacking) == 1 else 'have'} no model there and this run does not "
+                              f"characterise {'it' if len(lacking) == 1 else 'them'}. A scoped Liberty holds "
+                              f"{', '.join(library_cells)} instead")
     else:
         console.print("this run writes no Liberty")
 
@@ -109,41 +135,68 @@ def cmd_lib(args):
         with console.status(f"device fits at {len(stale)} corners"):
             device_fit.fit_all(stale, args.jobs)
         console.print(f"device fits: {time.time() - start:.0f} s")
+        wrote += [device_fit.path_of(c.name) for c in stale]
+        if device_fit.every_corner(stale):
+            wrote.append(device_fit.report.REPORT)
     with Bar() as bar:
         items, misses = characterize(corners, cells, args.jobs, progress=bar)
     excluded = decide(items)
-    table = Table("corner", "arc", "stages", "edge", "drive", "C_P fF", "sc", "training", "decision", "in Liberty",
-                  title="driver model")
-    for item in items:
-        cal = item.calibration
-        written = item.arc.cell in ACTIVE_CELLS and item.arc.name not in excluded.get(item.corner.name, ())
-        table.add_row(item.corner.name, item.arc.name, str(item.arc.stages), item.edge, f"{cal['drive']:.3f}", f"{cal['c_p'] * 1e15:.2f}",
-                      f"{cal['sc']:.3f}", f"{cal['training_worst_ratio']:.2f}", f"{cal['decision_worst_ratio']:.2f}",
-                      "yes" if written else "no")
-    console.print(table)
 
     # a corner stopped by its device fit keeps nothing from an earlier run
     for name in misses:
         library.remove(name)
         models.remove(name)
-    for name in blocked:
-        library.remove(name)
-    writable = [c for c in corners if c.name not in misses and c.name not in blocked]
-    if writable and any(cell in ACTIVE_CELLS for cell in cells):
+    live = [c for c in corners if c.name not in misses]
+    wrote += [models.path_of(c.name, cell) for c in live for cell in cells]
+
+    full = [c for c in live if c.name not in scoped]
+    partial = [c for c in live if c.name in scoped]
+    paths = {}
+    if library_cells and live:
         tables_start = time.time()
         with console.status("Liberty"):
-            paths = library.write(writable, ACTIVE_CELLS, args.jobs)
+            if full:
+                paths |= library.write(full, ACTIVE_CELLS, args.jobs)
+            if partial:
+                paths |= library.write(partial, library_cells, args.jobs, scoped=True)
         console.print(f"Liberty tables: {time.time() - tables_start:.0f} s")
-        for name, path in paths.items():
-            console.print(f"{name}: {path.relative_to(kit.ROOT) if path else 'no arc passed, no Liberty'}")
+        for corner in live:
+            path = paths.get(corner.name)
+            if path is None:
+                console.print(f"{corner.name}: no arc passed, no Liberty")
+            else:
+                wrote.append(path)
+            if corner in full:
+                wrote.append(library.manifest_of(corner.name))
+                if path and corner.name == library.COMMITTED_CORNER:
+                    wrote.append(library.COMMITTED / path.name)
+
+    table = Table("corner", "arc", "stages", "edge", "drive", "C_P fF", "sc", "training", "decision", "Liberty",
+                  title="driver model")
+    for item in items:
+        cal = item.calibration
+        name = item.corner.name
+        written = (paths.get(name) is not None and item.arc.cell in library_cells
+                   and item.arc.name not in excluded.get(name, ()))
+        table.add_row(name, item.arc.name, str(item.arc.stages), item.edge, f"{cal['drive']:.3f}", f"{cal['c_p'] * 1e15:.2f}",
+                      f"{cal['sc']:.3f}", f"{cal['training_worst_ratio']:.2f}", f"{cal['decision_worst_ratio']:.2f}",
+                      ("scoped" if name in scoped else "full") if written else "no")
+    console.print(table)
 
     records = [models.load(c.name, cell) for c in kit.corners() for cell in ACTIVE_CELLS
                if models.path_of(c.name, cell).is_file()]
     write_misses(records, misses)
+    wrote.append(exclusions.MISSES)
+    for path in wrote:
+        console.print(f"wrote {_shown(path)}")
     for corner, text in misses.items():
         console.print(f"[red]{corner}: {text}")
     console.print(f"zirc lib: {len(corners)} corners, {len(cells)} cells in {time.time() - start:.0f} s")
     return 0
+
+
+def _shown(path):
+    return path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path
 
 
 def cmd_playback(args):
@@ -165,7 +218,32 @@ def cmd_bench(args):
 
 def cmd_point(args):
     from zirc.model.bench import point
+    if args.cell not in CHARACTERISED_CELLS:
+        raise kit.KitError(f"{args.cell} is not characterised. The known cells, which make lib characterises, are "
+                           f"{', '.join(CHARACTERISED_CELLS)}")
     return point(args.cell, kit.corner(args.corner), args.slew * 1e-9, args.load * 1e-12, args.jobs)
+
+
+# POINT ARGUMENTS
+def _number(text, unit):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number of {unit}") from None
+
+
+def slew_ns(text):
+    value = _number(text, "ns")
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text} ns is no slew, which must be positive and finite")
+    return value
+
+
+def load_pf(text):
+    value = _number(text, "pF")
+    if not (math.isfinite(value) and value >= 0):
+        raise argparse.ArgumentTypeError(f"{text} pF is no load, which must be zero or positive and finite")
+    return value
 
 
 LEFT_OUT = re.compile(r"^(arc:\S+|zirc:liberty:[^/\s]+(/[^/\s]+)?/present)$")
@@ -321,8 +399,14 @@ def cmd_sta_hand_cases(args):
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        # one line like every other refusal of zirc, and --help gives the usage
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="zirc", description="SG13G2 driver models, Liberty and nets")
+    parser = Parser(prog="zirc", description="SG13G2 driver models, Liberty and nets")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("ZIRC_JOBS", 0)) or os.cpu_count())
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -348,8 +432,8 @@ def main(argv=None):
     point = sub.add_parser("point", help="model against ngspice at one point of every arc-edge")
     point.add_argument("cell")
     point.add_argument("--corner", required=True)
-    point.add_argument("--slew", type=float, required=True, help="20-80%% input slew, ns")
-    point.add_argument("--load", type=float, required=True, help="pF")
+    point.add_argument("--slew", type=slew_ns, required=True, help="20-80%% input slew, ns")
+    point.add_argument("--load", type=load_pf, required=True, help="pF")
     point.set_defaults(run=cmd_point)
 
     misses = sub.add_parser("misses", help="arcs and corners left out, each needing its pending row")
@@ -389,6 +473,9 @@ def main(argv=None):
     except (kit.KitError, FileNotFoundError) as error:
         console.print(f"[red]zirc: {error}")
         return 2
+    except KeyboardInterrupt:
+        console.print(f"zirc: interrupted, every finished ngspice run is kept in {CACHE} for the next run")
+        return 130
 
 
 if __name__ == "__main__":

@@ -227,7 +227,7 @@ def load(corner_name, folder=None):
 
 # COMMAND
 def fit_all(corners=None, workers=None):
-    """Sweep, fit and save every device type at each corner, then rewrite the report."""
+    """Sweep, fit and save every device type at each corner, then rewrite the report if that is every corner."""
     corners = [sweeps.as_corner(c) for c in (corners or kit.corners())]
     swept = sweeps.run(corners, workers=workers)
     fits = fit_sweeps(list(swept.values()), workers)
@@ -241,8 +241,14 @@ def fit_all(corners=None, workers=None):
     # a refit of the playback corner makes its playback stale
     if PLAYBACK_CORNER in by_corner:
         _playback_path().unlink(missing_ok=True)
-    _report()
+    # the committed report holds every corner, so a run at some corners leaves it alone
+    if every_corner(corners):
+        _report()
     return by_corner
+
+
+def every_corner(corners):
+    return sorted(sweeps.as_corner(c).name for c in corners) == sorted(c.name for c in kit.corners())
 
 
 def _playback_path():

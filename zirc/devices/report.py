@@ -108,7 +108,8 @@ def render(fits, limit, playback=None):
     return "\n".join(lines) + "\n"
 
 
-def write(fits, limit, playback=None, path=REPORT):
+def write(fits, limit, playback=None, path=None):
+    path = path or REPORT
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render(fits, limit, playback))
     return path

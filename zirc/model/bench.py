@@ -80,6 +80,9 @@ def heldout(cell, workers):
 
 def point(cell, corner, slew, load, workers):
     """Model against ngspice at one point of every arc-edge; a miss exits 1."""
+    if not characterize.path_of(corner.name, cell).is_file():
+        raise BenchError(f"no model of {cell} at {corner.name}: "
+                         f"`zirc lib --corner {corner.name} --cell {cell}` builds it")
     items = _items(corner, cell)
     jobs = [runs.tran_job(item.arc, corner, item.edge, characterize.predict(item.stage, [(slew, load)]), label="point")
             for item in items]

@@ -1,12 +1,22 @@
 import ctypes
 import ctypes.util
 import os
+import subprocess
+import sys
 import threading
 
 import numpy as np
 
+from zirc import kit
+
+VARIABLE = "ZIRC_LIBNGSPICE"
+
 
 class SpiceError(RuntimeError):
+    pass
+
+
+class LibraryError(SpiceError, kit.KitError):
     pass
 
 
@@ -30,15 +40,29 @@ ERROR_MARKERS = ("error", "fatal", "doAnalyses", "simulation(s) aborted", "Times
 
 
 def library_path():
-    if os.environ.get("ZIRC_LIBNGSPICE"):
-        return os.environ["ZIRC_LIBNGSPICE"]
+    named = os.environ.get(VARIABLE)
+    if named:
+        if not os.path.exists(named):
+            raise LibraryError(f"{VARIABLE} names {named}, which does not exist")
+        return named
     for folder in ("/usr/local/lib", "/usr/lib/x86_64-linux-gnu", "/usr/lib"):
         for name in ("libngspice.so", "libngspice.so.0"):
             if os.path.exists(os.path.join(folder, name)):
                 return os.path.join(folder, name)
     if ctypes.util.find_library("ngspice"):
         return ctypes.util.find_library("ngspice")
-    raise SpiceError("libngspice not found: install ngspice with its shared library or set ZIRC_LIBNGSPICE")
+    raise LibraryError(f"libngspice not found: install ngspice with its shared library or set {VARIABLE}")
+
+
+def check_library(path):
+    """Loads the library once in a child process, so that a bad one fails here and not in every pool worker."""
+    probe = "import ctypes, sys; ctypes.CDLL(sys.argv[1], mode=ctypes.RTLD_GLOBAL).ngSpice_Init"
+    done = subprocess.run([sys.executable, "-I", "-c", probe, path], capture_output=True, text=True)
+    if done.returncode:
+        lines = done.stderr.strip().splitlines() or [f"exit status {done.returncode}"]
+        named = f"{VARIABLE} names {path}" if os.environ.get(VARIABLE) else path
+        raise LibraryError(f"{named}, which is no ngspice shared library ({lines[-1].replace(f'{path}: ', '')})")
+    return path
 
 
 class NgSpice:

@@ -2,6 +2,7 @@ import hashlib
 import importlib
 import multiprocessing
 import os
+import signal
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -10,7 +11,7 @@ from pathlib import Path
 from zirc import kit
 from zirc.spice import cache as run_cache
 from zirc.spice.deck import content_key
-from zirc.spice.ngspice import NgSpice, SpiceError, library_path
+from zirc.spice.ngspice import NgSpice, SpiceError, check_library, library_path
 
 RUN_ROOT = kit.ROOT / "build" / "run"
 RECYCLE_JOBS = 40   # decks a worker loads before the pool is made anew
@@ -30,6 +31,8 @@ _version = None
 
 def _init_worker(run_root, ids):
     global _ng
+    # Ctrl-C reaches the whole process group, and the parent alone handles it
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     folder = Path(run_root) / f"w{ids.get()}"
     folder.mkdir(parents=True, exist_ok=True)
     os.chdir(folder)
@@ -96,7 +99,7 @@ def engine_version():
     """Digest of the simulator library and the compiled device models it loads."""
     global _version
     if _version is None:
-        files = [library_path()] + [str(path) for path in kit.osdi_files()]
+        files = [check_library(library_path())] + [str(path) for path in kit.osdi_files()]
         _version = "+".join(hashlib.sha256(Path(f).read_bytes()).hexdigest()[:16] for f in files)
     return _version
 
@@ -143,20 +146,27 @@ def run_jobs(jobs, workers=None, cache_path=None, progress=None, use_cache=True)
         with ProcessPoolExecutor(min(workers, len(part)), mp_context=context,
                                  initializer=_init_worker, initargs=(str(RUN_ROOT), ids)) as pool:
             futures = {pool.submit(_run_job, job): (j, missing) for j, missing, job in part}
-            for future in as_completed(futures):
-                j, missing = futures[future]
-                try:
-                    values = future.result()
-                except Exception:
-                    for other in futures:
-                        other.cancel()
-                    raise
-                for p, value in zip(missing, values):
-                    results[j][p] = value
-                    if store:
-                        store.put(keys[j][p], value)
-                if progress:
-                    progress.advance(len(missing))
+            try:
+                for future in as_completed(futures):
+                    j, missing = futures[future]
+                    try:
+                        values = future.result()
+                    except Exception:
+                        for other in futures:
+                            other.cancel()
+                        raise
+                    for p, value in zip(missing, values):
+                        results[j][p] = value
+                        if store:
+                            store.put(keys[j][p], value)
+                    if progress:
+                        progress.advance(len(missing))
+            except KeyboardInterrupt:
+                # The workers ignore SIGINT, so they are stopped here rather than waited for. Every result
+                # stored so far is committed and is taken from the cache by the next run.
+                for process in list(pool._processes.values()):
+                    process.terminate()
+                raise
     if progress:
         progress.stop()
     return results
