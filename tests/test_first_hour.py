@@ -308,6 +308,23 @@ def test_device_fit_of_every_corner_writes_the_report(device_build):
     assert "not fitted" not in text
 
 
+def test_playback_after_a_scoped_fit_leaves_the_report_alone(device_build, monkeypatch):
+    monkeypatch.setattr(playback, "compare", lambda corner, params, workers=None: [])
+    fit.fit_all([fit.PLAYBACK_CORNER], workers=1)
+    assert fit.run_playback(workers=1) is None
+    assert (device_build / "devices.md").read_text() == "committed report\n"
+
+
+@pytest.mark.parametrize("scope", [["--corner", "typ_1p20V_25C"], ["--cell", CELL]], ids=["corner", "cell"])
+def test_scoped_accuracy_leaves_the_report_alone(monkeypatch, scope):
+    calls = []
+    monkeypatch.setattr(bench, "accuracy", lambda corners, cells, workers, report=True: calls.append(report) or 0)
+    assert cli.main(["accuracy", *scope]) == 0
+    assert calls == [False]
+    assert cli.main(["accuracy"]) == 0
+    assert calls == [False, True]
+
+
 # PROGRESS IN A LOG
 def test_log_gets_one_line_a_phase(monkeypatch):
     out = io.StringIO()

@@ -2,6 +2,8 @@ import multiprocessing
 import os
 import shutil
 import signal
+import time
+from pathlib import Path
 
 import pytest
 
@@ -230,3 +232,54 @@ def test_workers_leave_the_interrupt_to_the_parent(tmp_path, capfd):
         signal.signal(signal.SIGINT, before)
     assert all(result["delay"] > 0 for [result] in results)
     assert "KeyboardInterrupt" not in capfd.readouterr().err
+
+
+def _slow_square(value):
+    time.sleep(0.2 if value else 0.0)
+    return value * value
+
+
+def _interrupt_both_at_the_first(task):
+    value, log = task
+    with open(log, "a") as out:
+        out.write(f"pid {os.getpid()}\n")
+    # Ctrl-C reaches the parent and every worker, here once the pool has started both
+    if value == 0:
+        time.sleep(0.5)
+        os.kill(os.getpid(), signal.SIGINT)
+        os.kill(os.getppid(), signal.SIGINT)
+        return 0
+    time.sleep(2.0)
+    with open(log, "a") as out:
+        out.write(f"finished {value}\n")
+    return value
+
+
+def _running(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+def _ignores_interrupt(value):
+    return signal.getsignal(signal.SIGINT) == signal.SIG_IGN
+
+
+def test_fork_map_keeps_order_and_leaves_the_interrupt_to_the_parent(tmp_path):
+    assert pool.fork_map(_slow_square, [3, 1, 2], workers=2) == [9, 1, 4]
+    assert pool.fork_map(_ignores_interrupt, [0, 1], workers=2) == [True, True]
+
+    log = tmp_path / "finished.log"
+    log.touch()
+    before = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            pool.fork_map(_interrupt_both_at_the_first, [(value, str(log)) for value in range(20)], workers=2)
+    finally:
+        signal.signal(signal.SIGINT, before)
+    # the workers are stopped, not left to finish the tasks that they hold
+    lines = log.read_text().splitlines()
+    assert not any(line.startswith("finished") for line in lines)
+    assert not any(_running(int(line.split()[1])) for line in lines)

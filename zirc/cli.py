@@ -207,7 +207,11 @@ def cmd_playback(args):
     except device_fit.DeviceError as error:
         console.print(f"[red]zirc: {error}")
         return 1
-    console.print(f"playback: {path.relative_to(kit.ROOT)}")
+    if path is None:
+        console.print(f"playback: {device_fit.report.REPORT.relative_to(kit.ROOT)} is left as it is, because "
+                      "it is written only from fits of every corner")
+    else:
+        console.print(f"playback: {path.relative_to(kit.ROOT)}")
     return 0
 
 
@@ -306,7 +310,11 @@ def heldout_corner_mismatches(config=None):
 
 def cmd_accuracy(args):
     from zirc.model.bench import accuracy
-    return accuracy(_corners(args.corner), _cells(args.cell), args.jobs)
+    scoped = bool(args.corner or args.cell)
+    if scoped:
+        console.print("reports/accuracy/heldout.md is left as it is, because only a run of every corner and cell "
+                      "writes it")
+    return accuracy(_corners(args.corner), _cells(args.cell), args.jobs, report=not scoped)
 
 
 def cmd_nets(args):
@@ -406,32 +414,35 @@ class Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
+    corner_names = ", ".join(corner.name for corner in kit.corners())
+    corner_help = f"repeat for more, default every corner: {corner_names}"
+    cell_help = f"repeat for more, default every cell: {', '.join(CHARACTERISED_CELLS)}"
     parser = Parser(prog="zirc", description="SG13G2 driver models, Liberty and nets")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("ZIRC_JOBS", 0)) or os.cpu_count())
     sub = parser.add_subparsers(dest="command", required=True)
 
     devices = sub.add_parser("devices", help="DC sweeps and alpha-power fits")
-    devices.add_argument("--corner", action="append")
+    devices.add_argument("--corner", action="append", help=corner_help)
     devices.set_defaults(run=cmd_devices)
 
     lib = sub.add_parser("lib", help="characterise and write Liberty")
-    lib.add_argument("--corner", action="append")
-    lib.add_argument("--cell", action="append")
+    lib.add_argument("--corner", action="append", help=corner_help)
+    lib.add_argument("--cell", action="append", help=cell_help)
     lib.add_argument("--refit", action="store_true", help="redo the device fits")
     lib.set_defaults(run=cmd_lib)
 
     bench = sub.add_parser("bench", help="benches that signoff runs")
     bench_sub = bench.add_subparsers(dest="bench", required=True)
     held = bench_sub.add_parser("heldout", help="model against ngspice on the CI sample")
-    held.add_argument("cell")
+    held.add_argument("cell", help=f"one of {', '.join(CHARACTERISED_CELLS)}")
     held.set_defaults(run=cmd_bench)
 
     playback = sub.add_parser("playback", help="fitted devices as B-sources against the PSP inverter")
     playback.set_defaults(run=cmd_playback)
 
     point = sub.add_parser("point", help="model against ngspice at one point of every arc-edge")
-    point.add_argument("cell")
-    point.add_argument("--corner", required=True)
+    point.add_argument("cell", help=f"one of {', '.join(CHARACTERISED_CELLS)}")
+    point.add_argument("--corner", required=True, help=f"one of {corner_names}")
     point.add_argument("--slew", type=slew_ns, required=True, help="20-80%% input slew, ns")
     point.add_argument("--load", type=load_pf, required=True, help="pF")
     point.set_defaults(run=cmd_point)
@@ -441,8 +452,8 @@ def main(argv=None):
     misses.set_defaults(run=cmd_misses)
 
     accuracy = sub.add_parser("accuracy", help="every held-out point")
-    accuracy.add_argument("--corner", action="append")
-    accuracy.add_argument("--cell", action="append")
+    accuracy.add_argument("--corner", action="append", help=corner_help)
+    accuracy.add_argument("--cell", action="append", help=cell_help)
     accuracy.set_defaults(run=cmd_accuracy)
 
     nets = sub.add_parser("nets", help="generated RC nets as SPEF and Verilog in tests/cases/nets")

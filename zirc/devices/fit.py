@@ -1,7 +1,5 @@
 import json
-import multiprocessing
 import os
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import lmfit
@@ -10,6 +8,7 @@ import numpy as np
 from zirc import kit
 from zirc.devices import playback, report, sweep as sweeps
 from zirc.devices.alpha import LENGTH, AlphaParams
+from zirc.spice.pool import fork_map
 
 BUILD = kit.ROOT / "build" / "devices"
 LIMIT = 0.05            # held-out error limit, fraction of the on-current
@@ -168,8 +167,7 @@ def fit_sweeps(sweep_list, workers=None):
     workers = min(workers or os.cpu_count(), len(sweep_list))
     if workers == 1:
         return [fit_sweep(item) for item in sweep_list]
-    with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
-        return list(pool.map(fit_sweep, sweep_list))
+    return fork_map(fit_sweep, sweep_list, workers)
 
 
 # STORAGE
@@ -256,7 +254,10 @@ def _playback_path():
 
 
 def _report():
+    """reports/devices.md from the saved fits, or None where a corner has none, so a scoped build keeps it."""
     saved = {c.name: read(c.name) for c in kit.corners() if path_of(c.name).is_file()}
+    if len(saved) < len(kit.corners()):
+        return None
     path = _playback_path()
     lines = playback.report_lines(PLAYBACK_CORNER, json.loads(path.read_text())) if path.is_file() else None
     return report.write(saved, LIMIT, lines)

@@ -103,10 +103,12 @@ def point(cell, corner, slew, load, workers):
     return 0
 
 
-def accuracy(corners, cells, workers):
-    """Every held-out point, grid and off-grid, against ngspice, for the model and the written Liberty."""
+def accuracy(corners, cells, workers, report=True):
+    """Every held-out point, grid and off-grid, against ngspice, for the model and the written Liberty.
+
+    Only a run of every corner and cell rewrites the committed report; a scoped run prints its rows.
+    """
     names = sample.held_out_grid() + sample.held_out_mid()
-    REPORTS.mkdir(parents=True, exist_ok=True)
 
     def table_worst(tables, edge, records):
         delay_kind, slew_kind = library.TABLE[edge]
@@ -160,7 +162,9 @@ def accuracy(corners, cells, workers):
         on_grid, off_grid = ("left out of the Liberty",) * 2 if written is None else (f"{v:.2f}" for v in written)
         lines.append(f"| {c} | {k} | {st} | {n} | {dm:.2f} | {dw:.2f} | {sm:.2f} | {sw:.2f} | {w:.2f} "
                      f"| {on_grid} | {off_grid} |")
-    (REPORTS / "heldout.md").write_text("\n".join(lines) + "\n")
+    if report:
+        REPORTS.mkdir(parents=True, exist_ok=True)
+        (REPORTS / "heldout.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     # arcs left out of the Liberty already stand in signoff/pending with their decision-sample figure
     return 1 if any(r[9] is not None and max(r[8], *r[9]) > 1.0 for r in rows) else 0

@@ -1,8 +1,6 @@
 import json
-import multiprocessing
 import os
 import shutil
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -16,7 +14,7 @@ from zirc.model.calibrate import calibrate, ratio
 from zirc.model.chain import Chain, build_chain
 from zirc.model.inverter import Stage, evaluate
 from zirc.model.stage import build
-from zirc.spice.pool import run_jobs
+from zirc.spice.pool import fork_map, run_jobs
 
 NS, PF = 1e-9, 1e-12
 MODEL_DIR = kit.ROOT / "build" / "model"
@@ -115,8 +113,7 @@ def model_map(function, tasks, workers=None):
     if workers <= 1:
         return [function(task) for task in tasks]
     kernel.prepare()
-    with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
-        return list(pool.map(function, tasks))
+    return fork_map(function, tasks, workers)
 
 
 # MEASUREMENTS

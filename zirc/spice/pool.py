@@ -29,10 +29,30 @@ _ng = None
 _version = None
 
 
+def _ignore_interrupt():
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def fork_map(function, items, workers):
+    """function over items in forked workers, results in order; Ctrl-C stops the workers at once."""
+    with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork"),
+                             initializer=_ignore_interrupt) as pool:
+        try:
+            return list(pool.map(function, items))
+        except KeyboardInterrupt:
+            processes = list(pool._processes.values())
+            pool.shutdown(wait=False, cancel_futures=True)
+            for process in processes:
+                process.terminate()
+            for process in processes:
+                process.join()
+            raise
+
+
 def _init_worker(run_root, ids):
     global _ng
     # Ctrl-C reaches the whole process group, and the parent alone handles it
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    _ignore_interrupt()
     folder = Path(run_root) / f"w{ids.get()}"
     folder.mkdir(parents=True, exist_ok=True)
     os.chdir(folder)
