@@ -6,13 +6,13 @@ Today `make lib` characterises `sg13g2_inv_2`, `sg13g2_nand3_1`, `sg13g2_nor2_2`
 
 ## Prerequisites
 
-- ngspice built with its shared library (`libngspice.so`, looked for in `/usr/local/lib` unless `ZIRC_LIBNGSPICE` names it)
+- ngspice built with its shared library. Zirc loads the file that `ZIRC_LIBNGSPICE` names; without it, it looks for `libngspice.so` and then `libngspice.so.0` in `/usr/local/lib`, `/usr/lib/x86_64-linux-gnu` and `/usr/lib`, and last asks the system's library search (`ctypes.util.find_library("ngspice")`). A path that is missing or no shared library stops the run before any job with a message that names the variable and the path.
 - OpenSTA as `sta` and Yosys as `yosys`, both on `PATH`
-- the IHP kit under `$PDK_ROOT/ihp-sg13g2` (the Makefile defaults `PDK_ROOT` to `/opt/pdk`)
+- the IHP kit under `$PDK_ROOT/ihp-sg13g2`. The Makefile defaults `PDK_ROOT` to `/opt/pdk` for its own targets only, so export `PDK_ROOT` in the shell before running `zirc` directly.
 - Python 3.11 with its venv module on `PATH` as `python3.11` (`.ci/run` installs Debian's `python3.11` and `python3.11-venv` where it is missing)
 - the machine's `signoff` command, which judges every Liberty file and runs our accuracy gates
 
-The Makefile makes the venv in `.venv` and installs the package with its test extra. It does this again only when `pyproject.toml` changes.
+`make .venv` makes the venv in `.venv` and installs the package with its test extra. Every other target does this first, and again only when `pyproject.toml` changes. The `zirc` command is then `.venv/bin/zirc` (or `.venv/bin/python -m zirc`), and each subcommand prints its options with `--help`.
 
 ## Use
 
@@ -28,6 +28,37 @@ The Makefile makes the venv in `.venv` and installs the package with its test ex
 | `make clean` | removes `build/`, which holds the run cache too |
 
 CI runs `.ci/run`, which installs any missing Debian package, Python 3.11 included, checks for the tools above and calls `make check`.
+
+`zirc lib --cell CELL --corner CORNER` characterises some cells at some corners, each option repeated for more (`zirc lib --help` lists the six cells and nine corners). Where every cell of the library has a model at a corner, from this run or an earlier one, the full Liberty of that corner is written again. Otherwise the run writes a scoped Liberty of its own cells, `build/lib/CORNER/scoped/sg13g2_zirc_CORNER_CELL.lib`, whose library name says the same, and leaves the full Liberty as it was. A scoped run never rewrites the committed reports. Every run prints the path of each file that it wrote.
+
+The `sta` commands read the Liberty files under `build/lib/`, so they need a `make lib` first.
+
+## Outputs
+
+| path | what it holds |
+|---|---|
+| `build/devices/CORNER.json` | the alpha-power fit of both devices at a corner |
+| `build/model/CORNER/CELL.json` | the model record of a cell: every arc-edge's calibration and its training and decision figures |
+| `build/model/misses.json` | every arc, cell or corner left out, with its measured error, which `zirc misses` holds to `signoff/pending` |
+| `build/lib/CORNER/sg13g2_zirc_CORNER.lib` | the Liberty of a corner, which signoff reads, with `arcs.json` listing the arcs that it holds |
+| `build/lib/CORNER/scoped/` | Liberty files of scoped runs |
+| `build/cache/runs.sqlite` | the run cache |
+| `lib/sg13g2_zirc_typ_1p20V_25C.lib` | the committed sample of the typical corner, copied from `build/lib/` by a full `make lib` and compared with the built file by signoff's `rebuilt` check |
+| `reports/` | short committed reports, written only by runs of every corner and cell (`make lib`, `make check`, `make accuracy`) |
+
+## Cache and reruns
+
+Every ngspice result is stored in `build/cache/runs.sqlite` under the digest of its deck, the files that it includes and the ngspice version, one transaction a result. A rerun takes every unchanged run from the cache and simulates only what changed. A run stopped by Ctrl-C prints one line and keeps every result finished so far, and a killed run loses at most the runs that were under way, so the next run resumes where it stopped. The device fits stay in `build/devices/` and are redone only with `zirc lib --refit`, while the model calibration and the tables are computed again on each run. `make clean` removes `build/` with the cache.
+
+When stderr is a terminal, each phase shows a progress bar. In a log (`zirc lib > log 2>&1`) each phase prints one line with its run count and its time.
+
+## Run times
+
+| run | wall time |
+|---|---|
+| `make lib JOBS=6` from an empty `build/` on an 8-core machine that was running tests beside it (commit 50c9e5a, 2026-12-20) | 950 s, of which the device fits took 44 s |
+| `.ci/run` on 2 cores from a fresh clone (commit 12c9bff, 2026-12-20) | 26 min 51 s, of which `zirc lib` took 1166 s |
+| `zirc --jobs 2 lib --cell sg13g2_inv_2 --corner typ_1p20V_25C` from an empty `build/` (commit 50c9e5a with the scoped Liberty, 2026-12-20) | 26 s |
 
 ## Sign-off
 
