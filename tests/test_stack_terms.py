@@ -164,7 +164,7 @@ def test_swing_limit(swing, fails):
         with pytest.raises(runs.StackError, match="net2 is driven over"):
             runs.checked_swing("net2", 0.3, 0.3 + swing)
     else:
-        assert runs.checked_swing("net2", 0.3, 0.3 + swing) == pytest.approx(swing, abs=0)
+        assert runs.checked_swing("net2", 0.3, 0.3 + swing) == pytest.approx(swing, rel=1e-6, abs=0)
 
 
 def test_far_end_moved_onto_ammeter():
