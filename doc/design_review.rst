@@ -15,6 +15,12 @@ not built yet, the row says so and the rule stands in ``signoff/pending``.
   architecture note holds none of them. T10 was found while T7 was being
   repaired, T11 to T13 when the stacked cells joined the library, and T14 when the chain model was merged. The
   review gave no severity, so the T rows carry our own.
+- T20 to T28 come from the third review, which ran the landed build of
+  commit 12c9bff and sixty one-line changes on a copy of the code. 21 of the
+  changes passed every fast test. Each row names the changes of one kind, and
+  the repair made every one of them fail at least one test. The exact change
+  of each row was made again here on a scratch copy, because the review gave
+  its changes by kind and not line by line.
 
 Figures in the R rows are those of the design review of the architecture, from
 its own runs, and they were not re-run here. The 6% of S1 is the architecture
@@ -487,3 +493,107 @@ the repair. T4 and T10 name their own runs.
      - Not worked around (``todo:sta/reduced-fall``). A test expects no pi on
        the falling edge, so that a change in OpenSTA shows.
      - ``tests/test_sta.py``.
+   * - T20
+     - ``pytest.approx(x, rel=...)`` keeps pytest's absolute tolerance of
+       1e-12, so on farads and seconds it accepts anything within 1 pF or
+       1 ps (``16e-15 == approx(83e-15, rel=1e-9)`` holds). A reduced writer
+       that wrote ``C_far`` alone as the ``*R_NET`` total passed, and so did
+       wrong node, sink and total capacitances, Elmore delays, ``C/6`` and
+       ``5C/6`` of the uniform line, the 93.02 fF of Metal2 and ``C2`` and
+       ``C1`` of the ``report_dcalc`` parser.
+     - medium
+     - Every ``approx()`` in the tests names ``abs=`` (0, or a value in the
+       compared unit), with pytest's relative 1e-6 kept where no ``rel`` was
+       given.
+     - ``tests/test_approx.py`` scans every test file for an ``approx()``
+       without ``abs=``. ``tests/test_spef.py``, ``tests/test_pi.py`` and
+       ``tests/test_sta.py::test_dcalc_pi_in_user_units`` now fail on each
+       change above.
+   * - T21
+     - SPEF units: the ``KOHM`` scale set to 1, the ``PF`` scale set to
+       1e-15, the multiplier of ``*C_UNIT 10 FF`` ignored, ``*T_UNIT`` ignored
+       on a reduced file, and ``*L`` taken as fF under any ``*C_UNIT``, each
+       passed.
+     - high
+     - No product change was needed.
+     - ``tests/test_spef.py::test_net_in_other_units_reads_the_same``
+       rewrites a committed net in ``KOHM``, ``PF``, ``10 FF`` and ``PS``
+       with its values scaled and reads back the same SI values.
+   * - T22
+     - SPEF reader: a repeated ``*CAP`` node that overwrote its first value,
+       a negative ``R`` or ``C1`` in ``*C2_R1_C1``, a negative ``*CAP`` read
+       without a word, and a total check ten times wider than 1e-6, each
+       passed.
+     - high
+     - The reader sums a node listed twice, as OpenSTA 3.1 reads it, and
+       refuses a negative ``*CAP``, ``*RES`` or ``*L`` with the line and the
+       node. The total's message prints nine digits, so a case just past the
+       limit does not print two equal numbers.
+     - ``tests/test_spef.py``: ``test_node_listed_twice_under_cap_holds_the_sum``,
+       ``test_negative_resistance_or_far_capacitance_of_the_pi_fails``,
+       ``test_negative_capacitance_fails``,
+       ``test_negative_resistance_or_pin_capacitance_fails`` and
+       ``test_total_capacitance_limit_is_a_millionth_of_the_cap_sum`` at 0.9
+       and 1.1 millionths either side.
+   * - T23
+     - Reduced writer: ``PIN_CAP NONE`` written in a reduced file passed, and
+       only the committed reduced files went through the ``report_dcalc``
+       readback.
+     - medium
+     - No product change was needed.
+     - ``tests/test_spef.py::test_design_flow_names_the_pin_capacitance_of_each_file``
+       and ``tests/test_sta.py::test_opensta_uses_the_pi_of_a_freshly_written_reduced_net``.
+   * - T24
+     - Tables tied to their edge: ``cell_rise`` and ``cell_fall`` swapped in
+       ``library.py``, the rise and fall pin capacitances swapped, and
+       ``slews * 0.6`` written where the model takes ``slew / 0.6``, each
+       passed.
+     - high
+     - No product change was needed.
+     - ``tests/test_library_edges.py``: stub stages whose rise and fall
+       differ and that keep the ramp they are given, and records with unequal
+       rise and fall charges in both orders.
+   * - T25
+     - Decision bookkeeping: the cell row of ``exclusions`` taking the least
+       ratio, and ``library.write`` writing an arc that missed, both passed.
+       ``test_misses_fail_on_a_heldout_row_off_its_corners`` passed only
+       because its fixture's pending row was stale.
+     - high
+     - The fixture keeps its device fits in their own file and holds no
+       stale row, and the test first passes with no mismatch.
+     - ``tests/test_exclusions.py::test_cell_row_takes_the_worst_arc`` (worst
+       arc first and last), ``tests/test_library_edges.py::test_missed_arc_is_not_written``
+       and ``test_cell_with_every_arc_missed_is_not_written``, and the mended
+       ``tests/test_lib_command.py`` test.
+   * - T26
+     - OpenSTA logs: a count of partially unannotated drivers and a bare
+       unannotated driver line were both ignored by ``zirc sta read``.
+     - high
+     - ``opensta.check_annotation`` reads the annotation report section by
+       section and fails on an unannotated driver of the case, on any
+       partial count above zero, and on a missing count. The canned reports
+       are OpenSTA 3.1's own output on ``tree_unbalanced_2`` with a sink cut
+       from its SPEF and with the ``side`` net alone.
+     - ``tests/test_sta.py::test_unannotated_driver_fails_the_annotation_check``
+       and ``test_net_with_a_sink_cut_from_its_spef_fails_the_read``.
+   * - T27
+     - ``writer.axis([1, 1, 2])`` was accepted once ``b <= a`` became
+       ``b < a``.
+     - low
+     - No product change was needed.
+     - ``tests/test_liberty.py::test_axis_not_positive_and_rising_fails``
+       (repeats in the first and last pair) and
+       ``test_axis_repeated_in_a_table_fails``.
+   * - T28
+     - The review could not reach the chain code, whose tests need
+       ``build/devices``. Sixteen one-line changes were made there on a
+       scratch copy with a device build. Four passed: the kick read at the
+       inner net's own level instead of the next output's, the stack-node
+       charge doubled in the kernel, the measured short-circuit weight not
+       kept by ``build_chain``, and the inner-net rows of ``chain_terms``
+       reversed.
+     - high
+     - No product change was needed.
+     - ``tests/test_chain_terms.py``, which calls the kernel's chain rates,
+       ``back_terms``, ``chain_terms``, ``chain_jobs`` and ``build_chain``
+       with hand values and stub runs. It fails on all sixteen changes.
