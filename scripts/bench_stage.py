@@ -26,8 +26,9 @@ def cpu(function, *args):
 def measure(corner_name, model_dir):
     """CPU seconds of the model work of every arc-edge, with the zirc found on the import path."""
     from zirc import kit
-    from zirc.model import characterize, inverter, library, sample
-    from zirc.model.characterize import ArcEdge, compare
+    from zirc.flow import characterize, library, sample
+    from zirc.flow.characterize import ArcEdge, compare
+    from zirc.model import inverter
     from zirc.model.inverter import evaluate
 
     characterize.MODEL_DIR = Path(model_dir)

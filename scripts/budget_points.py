@@ -5,9 +5,10 @@ import numpy as np
 
 from zirc import kit
 from zirc.cells.switch import arcs as switch_arcs
-from zirc.model import runs, sample
+from zirc.flow import sample
+from zirc.flow.characterize import grid
+from zirc.flow.jobs import stack as runs
 from zirc.model.arcs import Arc
-from zirc.model.characterize import grid
 from zirc.spice.pool import run_jobs
 
 # CPU seconds per transient point of each driver, one worker, one model load per cell

@@ -4,7 +4,9 @@ import sys
 import numpy as np
 
 from zirc import kit
-from zirc.model import characterize, kernel, runs
+from zirc.flow import characterize
+from zirc.flow.jobs import stack as runs
+from zirc.model import kernel
 from zirc.model.arcs import arcs
 from zirc.model.inverter import input_offsets
 from zirc.model.stage import links

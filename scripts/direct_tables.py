@@ -7,7 +7,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from zirc import kit
-from zirc.model import characterize, library, runs
+from zirc.flow import characterize, library
+from zirc.flow.jobs import stack as runs
 from zirc.model.arcs import arcs
 from zirc.spice.pool import run_jobs
 

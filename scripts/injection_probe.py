@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from zirc.model import characterize
+from zirc.flow import characterize
 from zirc.model.calibrate import calibrate
 
 CORNER = "typ_1p20V_25C"

@@ -3,7 +3,7 @@ import sys
 import time
 
 from zirc import kit
-from zirc.model import runs
+from zirc.flow.jobs import stack as runs
 from zirc.model.arcs import arcs
 from zirc.spice import pool
 

@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 from zirc import kit
-from zirc.model import characterize, trace
+from zirc.flow import characterize
+from zirc.model import trace
 from zirc.model.arcs import arcs
 from zirc.spice.pool import run_jobs
 

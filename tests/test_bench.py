@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from zirc import kit
-from zirc.model import bench, characterize, exclusions, library, sample
+from zirc.flow import bench, characterize, exclusions, library, sample
+from zirc.flow.characterize import ArcEdge
 from zirc.model.arcs import arcs
-from zirc.model.characterize import ArcEdge
 
 CELL = "sg13g2_inv_2"
 CORNER = "typ_1p20V_25C"

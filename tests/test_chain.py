@@ -9,9 +9,11 @@ from zirc import kit
 from zirc.cells import switch
 from zirc.cells.netlist import parse_subckt
 from zirc.devices import fit
+from zirc.flow import characterize, library
+from zirc.flow.jobs import stack as runs
 from zirc.liberty.header import shipped_header
 from zirc.liberty.writer import write_library
-from zirc.model import characterize, integration, inverter, kernel, library, runs, trace
+from zirc.model import integration, inverter, kernel, trace
 from zirc.model.arcs import Arc, arcs
 from zirc.model.chain import Chain, ChainError, build_chain
 from zirc.model.inverter import Device, Stage, evaluate, static_drive

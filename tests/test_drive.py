@@ -3,7 +3,8 @@ import pytest
 
 from zirc import kit
 from zirc.devices import fit
-from zirc.model import drive, runs
+from zirc.flow.jobs import stack as runs
+from zirc.model import drive
 from zirc.model.arcs import arcs
 from zirc.model.chain import ChainError, build_chain
 from zirc.model.drive import DriveError

@@ -1,9 +1,9 @@
 import pytest
 
 from zirc import kit
-from zirc.model import exclusions
+from zirc.flow import exclusions
+from zirc.flow.characterize import ArcEdge
 from zirc.model.arcs import arcs
-from zirc.model.characterize import ArcEdge
 
 CELL = "sg13g2_inv_2"
 CORNER = "typ_1p20V_25C"

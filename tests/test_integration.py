@@ -8,9 +8,10 @@ import pytest
 
 from zirc import kit
 from zirc.devices.alpha import AlphaParams
-from zirc.model import characterize, integration, inverter, sample
+from zirc.flow import characterize, sample
+from zirc.flow.characterize import ArcEdge
+from zirc.model import integration, inverter
 from zirc.model.arcs import arcs
-from zirc.model.characterize import ArcEdge
 from zirc.model.integration import LIMIT, IntegrationError, check, differences
 from zirc.model.inverter import Device, Integration, Stage
 

@@ -4,7 +4,7 @@ import pytest
 
 from zirc import cli
 from zirc.devices import fit as device_fit
-from zirc.model import characterize, exclusions, library
+from zirc.flow import characterize, exclusions, library
 
 CORNER = "slow_1p08V_125C"
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zirc.model.library import slowest, timing_groups
+from zirc.flow.library import slowest, timing_groups
 
 
 def test_slowest_state_per_point():

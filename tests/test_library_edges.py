@@ -5,7 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from zirc import kit
-from zirc.model import characterize, library
+from zirc.flow import characterize, library
 
 NS, PF = 1e-9, 1e-12
 CORNER = kit.corner("typ_1p20V_25C")

@@ -10,10 +10,11 @@ from liberty.parser import parse_liberty
 from zirc import kit
 from zirc.cells.netlist import read_cell
 from zirc.devices import fit
-from zirc.model import characterize, library, runs
+from zirc.flow import characterize, library
+from zirc.flow.characterize import ArcEdge
+from zirc.flow.jobs import stack as runs
 from zirc.model.arcs import arcs
 from zirc.model.calibrate import ratio
-from zirc.model.characterize import ArcEdge
 from zirc.model.inverter import evaluate
 from zirc.spice.pool import run_jobs
 

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from zirc.model import characterize
+from zirc.flow import characterize
 from zirc.nets import generate, moments
 from zirc.nets.generate import Piece
 from zirc.nets.tree import Pin, Segment, Tree
@@ -81,7 +81,7 @@ def test_pin_capacitance():
 
 
 def test_pin_capacitance_of_a_cell_without_liberty(tmp_path, monkeypatch):
-    from zirc.model import library
+    from zirc.flow import library
 
     monkeypatch.setattr(library, "path_of", lambda corner: tmp_path / "absent.lib")
     generate.pin_capacitance.cache_clear()

@@ -1,7 +1,8 @@
 import pytest
 
 from zirc import kit
-from zirc.model import characterize, runs
+from zirc.flow import characterize
+from zirc.flow.jobs import stack as runs
 from zirc.model.arcs import arcs
 from zirc.model.inverter import evaluate
 from zirc.spice.pool import run_jobs

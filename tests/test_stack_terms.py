@@ -5,7 +5,7 @@ from test_model import EPSILON_0, MODEL_CARDS, overlap, oxide
 from zirc import kit
 from zirc.cells.netlist import read_cell
 from zirc.devices import fit
-from zirc.model import runs
+from zirc.flow.jobs import stack as runs
 from zirc.model.arcs import arcs
 from zirc.model.stage import MOVES, build, stack_nodes
 from zirc.spice.pool import run_jobs

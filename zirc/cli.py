@@ -103,10 +103,10 @@ def cmd_devices(args):
 
 def cmd_lib(args):
     from zirc.devices import fit as device_fit
-    from zirc.model import exclusions, library
-    from zirc.model import characterize as models
-    from zirc.model.characterize import characterize
-    from zirc.model.exclusions import decide, write_misses
+    from zirc.flow import exclusions, library
+    from zirc.flow import characterize as models
+    from zirc.flow.characterize import characterize
+    from zirc.flow.exclusions import decide, write_misses
 
     corners, cells = _corners(args.corner), _cells(args.cell)
     library_cells = [cell for cell in ACTIVE_CELLS if cell in cells]
@@ -216,12 +216,12 @@ def cmd_playback(args):
 
 
 def cmd_bench(args):
-    from zirc.model.bench import heldout
+    from zirc.flow.bench import heldout
     return heldout(args.cell, args.jobs)
 
 
 def cmd_point(args):
-    from zirc.model.bench import point
+    from zirc.flow.bench import point
     if args.cell not in CHARACTERISED_CELLS:
         raise kit.KitError(f"{args.cell} is not characterised. The known cells, which make lib characterises, are "
                            f"{', '.join(CHARACTERISED_CELLS)}")
@@ -256,7 +256,7 @@ LEFT_OUT = re.compile(r"^(arc:\S+|zirc:liberty:[^/\s]+(/[^/\s]+)?/present)$")
 def cmd_misses(args):
     import json
     from datetime import date
-    from zirc.model.exclusions import MISSES, pending_keys
+    from zirc.flow.exclusions import MISSES, pending_keys
     if not MISSES.is_file():
         console.print(f"[red]zirc: {MISSES} is missing (run `make lib`)")
         return 2
@@ -291,7 +291,7 @@ def heldout_corner_mismatches(config=None):
     written arc goes unjudged and no row runs on a cell that the corner lacks.
     """
     import tomllib
-    from zirc.model import library
+    from zirc.flow import library
     config = tomllib.loads((config or kit.ROOT / "signoff" / "zirc.toml").read_text())
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
     names = [corner.name for corner in kit.corners()]
@@ -309,7 +309,7 @@ def heldout_corner_mismatches(config=None):
 
 
 def cmd_accuracy(args):
-    from zirc.model.bench import accuracy
+    from zirc.flow.bench import accuracy
     scoped = bool(args.corner or args.cell)
     if scoped:
         console.print("reports/accuracy/heldout.md is left as it is, because only a run of every corner and cell "

@@ -2,10 +2,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from zirc.flow.jobs.stack import KICK_BINS, NEXT_LEVELS, STACK_STATES
 from zirc.model import drive, kernel
 from zirc.model import inverter
 from zirc.model.inverter import EXTEND, SWITCHING, Stage, input_offsets
-from zirc.model.runs import KICK_BINS, NEXT_LEVELS, STACK_STATES
 from zirc.model.stage import StageError, build, link_edge, links, stack_nodes
 
 

@@ -1,10 +1,10 @@
 import numpy as np
 from scipy import optimize
 
+from zirc.flow.jobs.stack import _pin_held, _stage_deck, node_of, rises_into
 from zirc.model import kernel
 from zirc.model.arcs import EDGES
 from zirc.model.inverter import input_offsets
-from zirc.model.runs import _pin_held, _stage_deck, node_of, rises_into
 from zirc.model.stage import StageError, links
 from zirc.spice.pool import Job
 

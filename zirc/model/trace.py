@@ -1,7 +1,8 @@
 import numpy as np
 from scipy.integrate import solve_ivp
 
-from zirc.model import kernel, runs
+from zirc.flow.jobs import stack as runs
+from zirc.model import kernel
 from zirc.model.inverter import input_offsets
 from zirc.spice import deck
 from zirc.spice.pool import Job

@@ -59,9 +59,9 @@ class Piece:
 @cache
 def pin_capacitance(cell, pin):
     """F at an input pin: the Zirc Liberty of PIN_CORNER where it holds the cell, else the model record."""
+    from zirc.flow import characterize, library
     from zirc.liberty.header import text
     from zirc.liberty.read import library as read_library
-    from zirc.model import characterize, library
 
     liberty = library.path_of(PIN_CORNER)
     if liberty.is_file():

@@ -5,11 +5,11 @@ import numpy as np
 
 from zirc import kit
 from zirc.cells.switch import arcs as switch_arcs, function_string
+from zirc.flow import characterize
+from zirc.flow.exclusions import record_misses
 from zirc.liberty.grid import refine
 from zirc.liberty.header import shipped_header
 from zirc.liberty.writer import library_name, library_text, write_library
-from zirc.model import characterize
-from zirc.model.exclusions import record_misses
 from zirc.model.inverter import evaluate
 
 NS, PF = 1e-9, 1e-12

@@ -7,8 +7,10 @@ import numpy as np
 
 from zirc import kit
 from zirc.devices import fit as device_fit
+from zirc.flow import sample
+from zirc.flow.jobs import stack as runs
 from zirc.liberty.header import shipped_index
-from zirc.model import drive, integration, kernel, runs, sample
+from zirc.model import drive, integration, kernel
 from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import calibrate, ratio
 from zirc.model.chain import Chain, build_chain

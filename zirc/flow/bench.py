@@ -6,11 +6,12 @@ import numpy as np
 
 from zirc import kit
 from zirc.cells import switch
+from zirc.flow import characterize, library, sample
+from zirc.flow.characterize import ArcEdge, compare, spice_points
+from zirc.flow.jobs import stack as runs
 from zirc.liberty import interp, read
-from zirc.model import characterize, library, runs, sample
 from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import ratio
-from zirc.model.characterize import ArcEdge, compare, spice_points
 from zirc.spice.pool import run_jobs
 
 REPORTS = kit.ROOT / "reports" / "accuracy"
@@ -148,7 +149,7 @@ def accuracy(corners, cells, workers, report=True):
              "No calibration uses these points, but they were read when the device law gained its threshold knee",
              "and DIBL terms (reports/devices.md), so they are not blind to that choice. Six of them per arc-edge",
              "form the decision sample, which zirc lib reads to choose the written arcs, and six others the CI",
-             "sample of the heldout_CELL gate (zirc/model/sample.py).", "",
+             "sample of the heldout_CELL gate (zirc/flow/sample.py).", "",
              "The two table columns come from the corner's written Liberty rather than the model. Its delay and",
              "slew tables are interpolated at the same points, bilinearly as OpenSTA does, and each column gives",
              "the worst ratio of delay or slew, first at the grid points and then at the midpoints. At the grid",

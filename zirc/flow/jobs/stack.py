@@ -30,7 +30,7 @@ def kit_header(corner):
 def vtc_job(arc, corner, header=None, netlist=None):
     header, netlist = (header, netlist) if header else kit_header(corner)
     text = deck.render("cell_vtc.sp", **fields(arc, header, netlist))
-    point = {"params": {}, "analysis": f"dc vin 0 {corner.vdd:g} 1m", "measure": "zirc.model.runs:measure_vtc", "args": {}}
+    point = {"params": {}, "analysis": f"dc vin 0 {corner.vdd:g} 1m", "measure": "zirc.flow.jobs.stack:measure_vtc", "args": {}}
     return Job(f"vtc {arc.name} {corner.name}", text, [point])
 
 
@@ -62,7 +62,7 @@ def coupling_job(arc, corner, input_rises, header=None, netlist=None):
     text = deck.render("cell_coupling.sp", **fields(arc, header, netlist, input_rises))
     tstop = T0 + COUPLING_TAU + 40e-12
     point = {"params": {"tau": COUPLING_TAU, "t0": T0}, "analysis": f"tran 0.05p {tstop:.6g} 0 0.05p",
-             "measure": "zirc.model.runs:measure_coupling",
+             "measure": "zirc.flow.jobs.stack:measure_coupling",
              "args": {"vdd": corner.vdd, "rising": input_rises}}
     return Job(f"coupling {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
@@ -89,7 +89,7 @@ def charge_job(arc, corner, input_rises, header=None, netlist=None):
     text = deck.render("cell_charge.sp", **fields(arc, header, netlist, input_rises))
     tstop = T0 + CHARGE_TAU + 1.5e-9
     point = {"params": {"tau": CHARGE_TAU, "t0": T0, "load": 1e-18}, "analysis": f"tran 0.5p {tstop:.6g} 0 1p",
-             "measure": "zirc.model.runs:measure_charge", "args": {}}
+             "measure": "zirc.flow.jobs.stack:measure_charge", "args": {}}
     return Job(f"charge {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
 
@@ -244,7 +244,7 @@ def levels_job(arc, corner, input_rises, header=None, netlist=None):
                        free=" ".join([_ports(arc), *(f"n_{n}" for n in nets)]),
                        held=" ".join([_ports(arc, "mid"), *(f"m_{n}" for n in nets)]))
     start, end = (0.0, corner.vdd) if input_rises else (corner.vdd, 0.0)
-    point = {"params": {"vin": start}, "analysis": "op", "measure": "zirc.model.runs:measure_levels",
+    point = {"params": {"vin": start}, "analysis": "op", "measure": "zirc.flow.jobs.stack:measure_levels",
              "args": {"nets": nets, "final": end}}
     return Job(f"levels {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
@@ -282,7 +282,7 @@ def node_job(arc, corner, net, inside, bottom, swing, vin, vout, holds, header=N
                        holds=_holds({n: v for n, v in holds.items() if n != net}),
                        ports=wiring.ports, nodes=wiring.nodes, extra=extra)
     point = {"params": {"t0": STACK_T0, "tau": tau or STACK_TAU}, "analysis": _stack_analysis(tau),
-             "measure": "zirc.model.runs:measure_node", "args": {"net": net, "v0": v0, "v1": v1}}
+             "measure": "zirc.flow.jobs.stack:measure_node", "args": {"net": net, "v0": v0, "v1": v1}}
     if binned:
         point["args"]["vdd"] = corner.vdd
     return Job(f"node {net} {arc.name} {corner.name}", text, [point])
@@ -362,7 +362,7 @@ def injection_job(arc, corner, input_rises, levels, vout, header=None, extra="",
                        probe=probe_subckt(arc.cell, internal_nodes(arc.cell)), vout=f"{vout:.6g}",
                        holds=_holds(levels), nodes=wiring.nodes, extra=extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
-             "measure": "zirc.model.runs:measure_injection",
+             "measure": "zirc.flow.jobs.stack:measure_injection",
              "args": {"nets": nets, "vdd": corner.vdd, "rising": input_rises}}
     return Job(f"injection {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
@@ -386,7 +386,7 @@ def stack_coupling_job(arc, corner, input_rises, levels, header=None, extra="", 
                        probe=probe_subckt(arc.cell, internal_nodes(arc.cell)), holds=_holds(levels),
                        nodes=wiring.nodes, extra=extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
-             "measure": "zirc.model.runs:measure_stack_coupling", "args": {"vdd": corner.vdd}}
+             "measure": "zirc.flow.jobs.stack:measure_stack_coupling", "args": {"vdd": corner.vdd}}
     return Job(f"stack coupling {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
 
@@ -495,7 +495,7 @@ def stage_vtc_job(arc, corner, index, header=None):
     level = corner.vdd if rises_into(arc, index, True) else 0.0
     sources = [f"VIN {node_of(arc, link.pin)} 0 0", *_pin_held(arc, link, level)]
     text = _stage_deck(arc, corner, link, sources, header)
-    point = {"params": {}, "analysis": f"dc vin 0 {corner.vdd:g} 1m", "measure": "zirc.model.runs:measure_stage_vtc",
+    point = {"params": {}, "analysis": f"dc vin 0 {corner.vdd:g} 1m", "measure": "zirc.flow.jobs.stack:measure_stage_vtc",
              "args": {"node": node_of(arc, link.output)}}
     return Job(f"stage vtc {index} {arc.name} {corner.name}", text, [point])
 
@@ -515,7 +515,7 @@ def stage_coupling_job(arc, corner, index, input_rises, header=None, extra=""):
                *_pin_held(arc, link, corner.vdd if input_rises else 0.0)]
     text = _stage_deck(arc, corner, link, sources, header, extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
-             "measure": "zirc.model.runs:measure_stage_coupling",
+             "measure": "zirc.flow.jobs.stack:measure_stage_coupling",
              "args": {"vdd": corner.vdd, "node": node_of(arc, link.pin)}}
     return Job(f"stage coupling {index} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
@@ -540,7 +540,7 @@ def kick_job(arc, corner, index, input_rises, header=None, extra=""):
                f"VPIN in 0 {corner.vdd if input_rises else 0.0:.6g}"]
     text = _stage_deck(arc, corner, following, sources, header, extra)
     point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
-             "measure": "zirc.model.runs:measure_kick",
+             "measure": "zirc.flow.jobs.stack:measure_kick",
              "args": {"vdd": corner.vdd, "node": node_of(arc, following.output), "rising": rising}}
     return Job(f"kick {index} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 
@@ -626,7 +626,7 @@ def back_jobs(arc, corner, input_rises, levels, header=None, extra=""):
                        f"VPIN in 0 {corner.vdd if input_rises else 0.0:.6g}", _holds(holds)]
             text = _stage_deck(arc, corner, following, sources, header, extra)
             point = {"params": {"t0": STACK_T0, "tau": STACK_TAU}, "analysis": _stack_analysis(),
-                     "measure": "zirc.model.runs:measure_back",
+                     "measure": "zirc.flow.jobs.stack:measure_back",
                      "args": {"node": f"n_{node.net}", "v0": swing[0], "v1": swing[1]}}
             plans.append((link.index, node.name))
             jobs.append(Job(f"back {node.net} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text,
@@ -732,7 +732,7 @@ def link_levels_job(arc, corner, index, input_rises, header=None):
                        probe=probe_subckt(arc.cell, nets), sides="",
                        free=" ".join([_ports(arc), *(f"n_{n}" for n in nets)]), held=" ".join(held))
     start, end = (0.0, corner.vdd) if input_rises else (corner.vdd, 0.0)
-    point = {"params": {"vin": start}, "analysis": "op", "measure": "zirc.model.runs:measure_levels",
+    point = {"params": {"vin": start}, "analysis": "op", "measure": "zirc.flow.jobs.stack:measure_levels",
              "args": {"nets": [n for n in nets if n not in (link.pin, link.output)], "final": end}}
     return Job(f"link levels {index} {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
 

@@ -4,7 +4,7 @@ A ratio is the error over the specification's bound (5% or 2 ps), so 1.0 is on t
 No calibration uses these points, but they were read when the device law gained its threshold knee
 and DIBL terms (reports/devices.md), so they are not blind to that choice. Six of them per arc-edge
 form the decision sample, which zirc lib reads to choose the written arcs, and six others the CI
-sample of the heldout_CELL gate (zirc/model/sample.py).
+sample of the heldout_CELL gate (zirc/flow/sample.py).
 
 The two table columns come from the corner's written Liberty rather than the model. Its delay and
 slew tables are interpolated at the same points, bilinearly as OpenSTA does, and each column gives
