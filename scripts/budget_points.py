@@ -7,7 +7,7 @@ from zirc import kit
 from zirc.cells.switch import arcs as switch_arcs
 from zirc.flow import sample
 from zirc.flow.characterize import grid
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.transient import tran_job
 from zirc.model.arcs import Arc
 from zirc.spice.pool import run_jobs
 
@@ -26,7 +26,7 @@ def main(corner_name="typ_1p20V_25C"):
         slews, loads = grid(cell)
         points = [sample.coordinates(p, slews, loads) for p in sample.TRAINING_POINTS]
         sized = [(s, c, RESISTANCE * (c + 5e-15), 2 * RESISTANCE * (c + 5e-15)) for s, c in points]
-        jobs = [runs.tran_job(arc, corner, edge, sized, label="budget") for edge in ("rise", "fall")]
+        jobs = [tran_job(arc, corner, edge, sized, label="budget") for edge in ("rise", "fall")]
         results = run_jobs(jobs, workers=1, use_cache=False)
         flat = [r for job in results for r in job]
         cpu = np.mean([r["cpu_s"] for r in flat])

@@ -5,7 +5,8 @@ import numpy as np
 
 from zirc import kit
 from zirc.flow import characterize
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.probe import _stage_deck, node_of
+from zirc.flow.jobs.transient import tran_job
 from zirc.model import kernel
 from zirc.model.arcs import arcs
 from zirc.model.inverter import input_offsets
@@ -27,7 +28,7 @@ def table(corner_name="typ_1p20V_25C", slew_ps="2507.4", load_ff="1"):
     slew, load = float(slew_ps) * 1e-12, float(load_ff) * 1e-15
     arc, chains = _chains(corner)
     for edge, chain in chains.items():
-        [[spice]] = run_jobs([runs.tran_job(arc, corner, edge, characterize.predict(chain, [(slew, load)]))], 1)
+        [[spice]] = run_jobs([tran_job(arc, corner, edge, characterize.predict(chain, [(slew, load)]))], 1)
         plain = copy.deepcopy(chain)
         plain.drive, plain.sc, plain.c_p = 1.0, 1.0, 0.0
         # the bins are scaled to the whole charge, so their mean is the whole-swing kick
@@ -62,8 +63,8 @@ def stall(corner_name="typ_1p20V_125C"):
         pin = gate if rising else vdd - gate
 
         link = links(arc, edge)[0]
-        sources = ["VIN in 0 0", f"VHOLD {runs.node_of(arc, link.output)} 0 {held:.6g}"]
-        job = Job(f"stall {edge}", runs._stage_deck(arc, corner, link, sources),
+        sources = ["VIN in 0 0", f"VHOLD {node_of(arc, link.output)} 0 {held:.6g}"]
+        job = Job(f"stall {edge}", _stage_deck(arc, corner, link, sources),
                   [{"params": {}, "analysis": f"dc vin {pin - 0.12:.5g} {pin + 0.12:.5g} 2m",
                     "measure": "scripts.chain_kick:_held_current", "args": {}}])
         [[spice]] = run_jobs([job], 1, use_cache=False)

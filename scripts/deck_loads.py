@@ -3,7 +3,7 @@ import argparse
 import time
 
 from zirc import kit
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.charge import charge_job
 from zirc.model.arcs import arcs
 from zirc.spice.ngspice import NgSpice
 
@@ -16,7 +16,7 @@ def main():
     args = parser.parse_args()
 
     corner = kit.corner("typ_1p20V_25C")
-    deck = runs.charge_job(arcs("sg13g2_inv_2")[0], corner, True).deck
+    deck = charge_job(arcs("sg13g2_inv_2")[0], corner, True).deck
     ng = NgSpice([str(path) for path in kit.osdi_files()])
     for count in range(args.loads + 1):
         start = time.process_time()

@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 
 from zirc import kit
 from zirc.flow import characterize, library
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.transient import tran_job
 from zirc.model.arcs import arcs
 from zirc.spice.pool import run_jobs
 
@@ -31,7 +31,7 @@ def main(corner_name="typ_1p20V_25C"):
                   for c in table.get_array("index_2").ravel()]
         count += len(points)
         stage = record["arcs"][arc.name]["edges"][edge]["stage"]
-        jobs.append(runs.tran_job(arc, corner, edge, characterize.predict(stage, points), label="direct"))
+        jobs.append(tran_job(arc, corner, edge, characterize.predict(stage, points), label="direct"))
 
     start = time.time()
     with tempfile.TemporaryDirectory() as folder:

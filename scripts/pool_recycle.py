@@ -3,7 +3,7 @@ import sys
 import time
 
 from zirc import kit
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.charge import charge_job
 from zirc.model.arcs import arcs
 from zirc.spice import pool
 
@@ -11,7 +11,7 @@ from zirc.spice import pool
 def main(recycle):
     pool.RECYCLE_JOBS = recycle
     corner = kit.corner("typ_1p20V_25C")
-    jobs = [runs.charge_job(arc, corner, rising)
+    jobs = [charge_job(arc, corner, rising)
             for cell in ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1")
             for arc in arcs(cell) for rising in (True, False)]
     jobs = (jobs * 40)[:600]

@@ -10,14 +10,19 @@ from zirc.cells import switch
 from zirc.cells.netlist import parse_subckt
 from zirc.devices import fit
 from zirc.flow import characterize, library
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.chain import (NET_TAU, back_jobs, back_terms, chain_jobs, chain_terms, kick_job, next_levels,
+                                  stage_coupling_job)
+from zirc.flow.jobs.levels import levels_job, link_levels_job
+from zirc.flow.jobs.link import link_jobs, link_wiring, stacked_links
+from zirc.flow.jobs.probe import internal_nodes
+from zirc.flow.jobs.stack import StackError, injection_job, node_job, stack_coupling_job
 from zirc.liberty.header import shipped_header
 from zirc.liberty.writer import write_library
 from zirc.model import integration, inverter, kernel, trace
 from zirc.model.arcs import Arc, arcs
-from zirc.model.chain import Chain, ChainError, build_chain
+from zirc.model.chain import KICK_BINS, NEXT_LEVELS, Chain, ChainError, build_chain
 from zirc.model.inverter import Device, Stage, evaluate, static_drive
-from zirc.model.stage import StageError, devices, link_edge, links, stack_nodes
+from zirc.model.stage import STACK_STATES, StageError, devices, link_edge, links, stack_nodes
 from zirc.spice.pool import run_jobs
 
 CORNER = "typ_1p20V_25C"
@@ -137,15 +142,15 @@ def test_links_see_only_their_own_stage():
 # MEASURED TERMS
 def test_stage_coupling_against_added_capacitor(tmp_path):
     arc, corner = arc_of(BUFFER), kit.corner(CORNER)
-    jobs = [runs.stage_coupling_job(arc, corner, 1, True), runs.stage_coupling_job(arc, corner, 1, True,
-                                                                                   extra="CADD n_net1 out 2f")]
+    jobs = [stage_coupling_job(arc, corner, 1, True), stage_coupling_job(arc, corner, 1, True,
+                                                                         extra="CADD n_net1 out 2f")]
     bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert 0.9 < (added["c_m"] - bare["c_m"]) / (2 * FF) < 1.1
 
 
 def test_kick_against_added_capacitor(tmp_path):
     arc, corner = arc_of(BUFFER), kit.corner(CORNER)
-    jobs = [runs.kick_job(arc, corner, 0, True), runs.kick_job(arc, corner, 0, True, extra="CADD n_net1 out 2f")]
+    jobs = [kick_job(arc, corner, 0, True), kick_job(arc, corner, 0, True, extra="CADD n_net1 out 2f")]
     bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert 0.9 < (added["kick"] - bare["kick"]) / (2 * FF) < 1.1
     # a linear capacitor adds the same at every level
@@ -156,17 +161,17 @@ def test_kick_against_added_capacitor(tmp_path):
 def test_kick_is_not_the_next_stage_coupling(tmp_path):
     # X moving shifts less charge onto net1 than net1 moving shifts onto X
     arc, corner = arc_of(BUFFER), kit.corner(CORNER)
-    jobs = [runs.kick_job(arc, corner, 0, True), runs.stage_coupling_job(arc, corner, 1, True)]
+    jobs = [kick_job(arc, corner, 0, True), stage_coupling_job(arc, corner, 1, True)]
     kick, coupling = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert kick["kick"] < 0.9 * coupling["c_m"]
 
 
 def test_inner_net_capacitance_against_added_capacitor(tmp_path):
     arc, corner = arc_of(BUFFER), kit.corner(CORNER)
-    [[levels]] = run_jobs([runs.levels_job(arc, corner, True)], 1, cache_path=tmp_path / "runs.sqlite")
+    [[levels]] = run_jobs([levels_job(arc, corner, True)], 1, cache_path=tmp_path / "runs.sqlite")
     level = levels["nodes"]["net1"]
-    jobs = [runs.node_job(arc, corner, "net1", {"net1"}, None, (level["before"], level["after"]), corner.vdd,
-                          corner.vdd / 2, {}, extra=extra, binned=True, tau=runs.NET_TAU)
+    jobs = [node_job(arc, corner, "net1", {"net1"}, None, (level["before"], level["after"]), corner.vdd,
+                     corner.vdd / 2, {}, extra=extra, binned=True, tau=NET_TAU)
             for extra in ("", "CADD n_net1 0 5f")]
     bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert 0.9 < (added["capacitance"] - bare["capacitance"]) / (5 * FF) < 1.1
@@ -180,9 +185,9 @@ def test_inner_net_bins_follow_a_net_that_joins_late(tmp_path):
     # A0 falling with A1=0: net5 joins net6 through the A1 device only once net6 is well up,
     # so net6 takes more charge per volt late in its swing (low levels in its stage's coordinates)
     arc, corner = arc_of(MUX, "A0_A10_S0"), kit.corner(CORNER)
-    [[levels]] = run_jobs([runs.levels_job(arc, corner, False)], 1, cache_path=tmp_path / "runs.sqlite")
-    nodes = [job for job in runs.chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
-    assert len(nodes) == runs.NEXT_LEVELS
+    [[levels]] = run_jobs([levels_job(arc, corner, False)], 1, cache_path=tmp_path / "runs.sqlite")
+    nodes = [job for job in chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
+    assert len(nodes) == NEXT_LEVELS
     # X held at mid rail
     [[result]] = run_jobs([nodes[1]], 1, cache_path=tmp_path / "runs.sqlite")
     curve = np.array(result["curve"])
@@ -193,14 +198,14 @@ def test_inner_net_bins_follow_a_net_that_joins_late(tmp_path):
 def test_next_levels_run_from_the_starting_rail(edge, levels):
     arc = arc_of(BUFFER)
     following = links(arc, edge)[1]
-    assert runs.next_levels(arc, following, edge, 1.2) == pytest.approx(levels, rel=1e-6, abs=0)
+    assert next_levels(arc, following, edge, 1.2) == pytest.approx(levels, rel=1e-6, abs=0)
 
 
 def test_inner_net_takes_more_charge_with_the_next_output_at_its_starting_rail(tmp_path):
     # A falling: net1 climbs to the second stage's switching point while X still stands at VDD
     arc, corner = arc_of(BUFFER), kit.corner(CORNER)
-    [[levels]] = run_jobs([runs.levels_job(arc, corner, False)], 1, cache_path=tmp_path / "runs.sqlite")
-    nodes = [job for job in runs.chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
+    [[levels]] = run_jobs([levels_job(arc, corner, False)], 1, cache_path=tmp_path / "runs.sqlite")
+    nodes = [job for job in chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
     start, middle, _ = (np.array(r[0]["curve"]) for r in run_jobs(nodes, 3, cache_path=tmp_path / "runs.sqlite"))
     # bins of net1 from 0.24 V to 0.72 V, in its stage's coordinates
     assert np.all(start[4:8] > middle[4:8] + 0.5 * FF), (start - middle) / FF
@@ -211,12 +216,12 @@ def test_stack_node_charge_against_added_capacitor(tmp_path, net, state, sign):
     # S falling with A0=1, A1=0: net1 is the d node and net5 the od node of the Sb stage
     arc, corner = arc_of(MUX, "S_A01_A10"), kit.corner(CORNER)
     cache = tmp_path / "runs.sqlite"
-    [[levels]] = run_jobs([runs.levels_job(arc, corner, False)], 1, cache_path=cache)
+    [[levels]] = run_jobs([levels_job(arc, corner, False)], 1, cache_path=cache)
     terms = []
     for extra in ("", f"CADD n_Sb n_{net} 1f"):
-        plans, jobs = runs.back_jobs(arc, corner, False, levels["nodes"], extra=extra)
+        plans, jobs = back_jobs(arc, corner, False, levels["nodes"], extra=extra)
         assert plans == [(0, "d"), (0, "od")]
-        terms.append(np.array(runs.back_terms(arc, plans, [r[0] for r in run_jobs(jobs, 2, cache_path=cache)])))
+        terms.append(np.array(back_terms(arc, plans, [r[0] for r in run_jobs(jobs, 2, cache_path=cache)])))
     bare, added = terms
     # the opposing node is kept from its own rail, so its charge turns sign
     assert 0.95 < sign * (added[0, state] - bare[0, state]) / FF < 1.05
@@ -226,45 +231,45 @@ def test_stack_node_charge_against_added_capacitor(tmp_path, net, state, sign):
 @pytest.mark.parametrize("results, message", [([{"back": 1e-16}], "1 stack node charge results for 2 nodes"),
                                               ([{"back": 1e-16}, {"back": float("nan")}], "gave charge nan")])
 def test_stack_node_charges_missing_or_garbled_fail(results, message):
-    with pytest.raises(runs.StackError, match=message):
-        runs.back_terms(arc_of(MUX, "S_A01_A10"), [(0, "d"), (0, "od")], results)
+    with pytest.raises(StackError, match=message):
+        back_terms(arc_of(MUX, "S_A01_A10"), [(0, "d"), (0, "od")], results)
 
 
 def test_chain_terms_with_a_missing_run_fail():
     arc = arc_of(BUFFER)
     coupling, node, kick = {"c_m": 3 * FF, "charge": 3.6 * FF}, {"curve": [20 * FF] * 10}, {"curve": [6 * FF] * 10}
-    terms = runs.chain_terms(arc, [coupling, coupling, node, node, node, kick], False)
-    assert np.array(terms["capacitance"]).shape == (1, runs.NEXT_LEVELS, runs.KICK_BINS)
-    with pytest.raises(runs.StackError, match="5 chain results"):
-        runs.chain_terms(arc, [coupling, coupling, node, node, kick], False)
+    terms = chain_terms(arc, [coupling, coupling, node, node, node, kick], False)
+    assert np.array(terms["capacitance"]).shape == (1, NEXT_LEVELS, KICK_BINS)
+    with pytest.raises(StackError, match="5 chain results"):
+        chain_terms(arc, [coupling, coupling, node, node, kick], False)
 
 
 @pytest.mark.parametrize("input_rises", [True, False])
 def test_stacked_links_get_no_coupling_run(input_rises):
     # their C_M comes from the stack terms, so a coupling run would be thrown away
     arc = arc_of(MUX, "S_A01_A10")
-    stacked = {link.index for link in runs.stacked_links(arc, input_rises)}
+    stacked = {link.index for link in stacked_links(arc, input_rises)}
     assert stacked and len(stacked) < arc.stages
-    levels = {net: {"before": 0.1, "after": 1.1} for net in runs.internal_nodes(arc.cell)}
+    levels = {net: {"before": 0.1, "after": 1.1} for net in internal_nodes(arc.cell)}
     corner = kit.corner(CORNER)
-    jobs = runs.chain_jobs(arc, corner, input_rises, levels)
+    jobs = chain_jobs(arc, corner, input_rises, levels)
     couplings = [job for job in jobs if job.label.startswith("stage coupling")]
     assert len(couplings) == arc.stages - len(stacked)
 
     coupling, node, kick = {"c_m": 3 * FF, "charge": 3.6 * FF}, {"curve": [20 * FF] * 10}, {"curve": [6 * FF] * 10}
     inner = arc.stages - 1
-    results = [coupling] * len(couplings) + [node] * (inner * runs.NEXT_LEVELS) + [kick] * inner
-    terms = runs.chain_terms(arc, results, input_rises)
+    results = [coupling] * len(couplings) + [node] * (inner * NEXT_LEVELS) + [kick] * inner
+    terms = chain_terms(arc, results, input_rises)
     assert [c is None for c in terms["c_m"]] == [index in stacked for index in range(arc.stages)]
 
 
 # STACKED LINKS
 def link_plans(arc, rising, cache):
     corner = kit.corner(CORNER)
-    [link] = runs.stacked_links(arc, rising)
-    [[levels]] = run_jobs([runs.link_levels_job(arc, corner, link.index, rising)], 1, cache_path=cache)
-    [(_, plans, _)], _ = runs.link_jobs(arc, corner, rising, {link.index: levels["nodes"]})
-    return link, levels["nodes"], plans, runs.link_wiring(arc, corner, link, rising)
+    [link] = stacked_links(arc, rising)
+    [[levels]] = run_jobs([link_levels_job(arc, corner, link.index, rising)], 1, cache_path=cache)
+    [(_, plans, _)], _ = link_jobs(arc, corner, rising, {link.index: levels["nodes"]})
+    return link, levels["nodes"], plans, link_wiring(arc, corner, link, rising)
 
 
 def test_stacked_link_node_against_added_capacitor(tmp_path):
@@ -273,8 +278,8 @@ def test_stacked_link_node_against_added_capacitor(tmp_path):
     link, _, plans, wiring = link_plans(arc, False, tmp_path / "runs.sqlite")
     plan = next(p for p in plans if p["net"] == "net1")
     assert (link.pin, link.output, plan["name"]) == ("Sb", "net6", "d")
-    jobs = [runs.node_job(link, corner, "net1", set(plan["inside"]), plan["bottom"], plan["swing"], plan["vin"],
-                          plan["vout"], plan["holds"], extra=extra, wiring=wiring)
+    jobs = [node_job(link, corner, "net1", set(plan["inside"]), plan["bottom"], plan["swing"], plan["vin"],
+                     plan["vout"], plan["holds"], extra=extra, wiring=wiring)
             for extra in ("", "CADD n_net1 0 1f")]
     bare, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert 0.9 < (added["capacitance"] - bare["capacitance"]) / FF < 1.1
@@ -286,9 +291,9 @@ def test_stacked_link_injection_and_coupling_against_added_capacitors(tmp_path):
     link, levels, _, wiring = link_plans(arc, True, tmp_path / "runs.sqlite")
     before = {n: v["before"] for n, v in levels.items()}
     start = {n: v["held_start"] for n, v in levels.items()}
-    jobs = [runs.injection_job(link, corner, True, before, corner.vdd, extra=extra, wiring=wiring)
+    jobs = [injection_job(link, corner, True, before, corner.vdd, extra=extra, wiring=wiring)
             for extra in ("", "CADD in n_net1 1f")]
-    jobs += [runs.stack_coupling_job(link, corner, True, start, extra=extra, wiring=wiring)
+    jobs += [stack_coupling_job(link, corner, True, start, extra=extra, wiring=wiring)
              for extra in ("", "CADD in out 1f")]
     bare, injected, coupled, added = (r[0] for r in run_jobs(jobs, 2, cache_path=tmp_path / "runs.sqlite"))
     assert 0.9 < (injected["nodes"]["net1"]["injection"] - bare["nodes"]["net1"]["injection"]) / FF < 1.1
@@ -406,7 +411,7 @@ def test_inner_capacitance_of_another_shape_fails(shape):
 
 def test_single_row_of_inner_capacitance_is_taken_at_every_level():
     chain = synthetic(4 * FF, capacitance=np.linspace(15, 25, 10) * FF)
-    assert chain.capacitance[0].shape == (runs.NEXT_LEVELS, runs.KICK_BINS)
+    assert chain.capacitance[0].shape == (NEXT_LEVELS, KICK_BINS)
     assert np.array_equal(chain.capacitance[0][0], chain.capacitance[0][2])
 
 
@@ -575,7 +580,7 @@ def test_stack_nodes_of_the_next_stage_slow_the_inner_net(mux_model):
     items, _ = mux_model
     chain = items[("S_A01_A10", "fall")].stage
     without = copy.deepcopy(chain)
-    without.back = [np.zeros(runs.STACK_STATES) for _ in chain.nets]
+    without.back = [np.zeros(STACK_STATES) for _ in chain.nets]
     tau, load = 2507.4 * PS / 0.6, 1 * FF
     (delay, _), (plain, _) = (c.inner(tau, load) for c in (chain, without))
     assert delay[0, 0] > plain[0, 0] + 3 * PS, (delay / PS, plain / PS)

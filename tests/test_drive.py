@@ -3,7 +3,7 @@ import pytest
 
 from zirc import kit
 from zirc.devices import fit
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.transfer import stage_vtc_job
 from zirc.model import drive
 from zirc.model.arcs import arcs
 from zirc.model.chain import ChainError, build_chain
@@ -145,7 +145,7 @@ def test_buffer_first_stage_current_near_its_switching_point(tmp_path):
     # A falling, so the first stage's pMOS pulls net1 up against its nMOS
     arc, corner = buffer(), kit.corner(CORNER)
     cache = tmp_path / "runs.sqlite"
-    curves = [r[0] for r in run_jobs([runs.stage_vtc_job(arc, corner, index) for index in range(2)], 2,
+    curves = [r[0] for r in run_jobs([stage_vtc_job(arc, corner, index) for index in range(2)], 2,
                                      cache_path=cache)]
     [found] = run_jobs([drive.drive_job(arc, corner, 0, False, curves)], 1, cache_path=cache)
     assert len(found) == len(drive.NEXT_OUTPUT)

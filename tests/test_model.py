@@ -12,7 +12,7 @@ from zirc.cells.netlist import read_cell
 from zirc.devices import fit
 from zirc.flow import characterize, library
 from zirc.flow.characterize import ArcEdge
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.transfer import threshold, vtc_job
 from zirc.model.arcs import arcs
 from zirc.model.calibrate import ratio
 from zirc.model.inverter import evaluate
@@ -289,10 +289,10 @@ def test_slow_input_limit_against_transfer_curve(stages, record):
 
 def test_saved_curve_against_fresh_sweep(stages, tmp_path):
     corner = kit.corner(CORNER)
-    job = runs.vtc_job(arcs(CELL)[0], corner)
+    job = vtc_job(arcs(CELL)[0], corner)
     [[curve]] = run_jobs([job], workers=2, cache_path=tmp_path / "runs.sqlite")
     vin, vout = np.asarray(curve["vin"]), np.asarray(curve["vout"])
-    v_m, _ = runs.threshold(vin, vout, corner.vdd)
+    v_m, _ = threshold(vin, vout, corner.vdd)
     fresh = curve_inputs(vin, vout, corner.vdd)
     saved = curve_inputs(stages["fall"].curve_g, stages["fall"].curve_x, corner.vdd)
     assert fresh[1] == pytest.approx(v_m, abs=1e-4)

@@ -115,7 +115,7 @@ def test_unknown_cell():
 
 def test_measure_digest_follows_its_module():
     from zirc.spice.pool import measure_digest
-    assert measure_digest("zirc.spice.measure:edge") != measure_digest("zirc.flow.jobs.stack:measure_vtc")
+    assert measure_digest("zirc.spice.measure:edge") != measure_digest("zirc.flow.jobs.transfer:measure_vtc")
     assert measure_digest("zirc.spice.measure:edge") == measure_digest("zirc.spice.measure:crossing")
 
 

@@ -2,7 +2,7 @@ import pytest
 
 from zirc import kit
 from zirc.flow import characterize
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.transient import tran_job
 from zirc.model.arcs import arcs
 from zirc.model.inverter import evaluate
 from zirc.spice.pool import run_jobs
@@ -23,7 +23,7 @@ def delays(edge, cache):
     for arc in arcs(CELL):
         stage = record["arcs"][arc.name]["edges"][edge]["stage"]
         model[arc.pin] = float(evaluate(stage, SLEW / 0.6, LOAD)[0][0])
-        jobs.append(runs.tran_job(arc, corner, edge, characterize.predict(stage, [(SLEW, LOAD)]), label="order"))
+        jobs.append(tran_job(arc, corner, edge, characterize.predict(stage, [(SLEW, LOAD)]), label="order"))
     spice = {arc.pin: result["delay"] for arc, [result] in zip(arcs(CELL), run_jobs(jobs, workers=2, cache_path=cache))}
     return model, spice
 

@@ -5,7 +5,9 @@ from test_model import EPSILON_0, MODEL_CARDS, overlap, oxide
 from zirc import kit
 from zirc.cells.netlist import read_cell
 from zirc.devices import fit
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs import stack
+from zirc.flow.jobs.charge import coupling_job
+from zirc.flow.jobs.levels import levels_job
 from zirc.model.arcs import arcs
 from zirc.model.stage import MOVES, build, stack_nodes
 from zirc.spice.pool import run_jobs
@@ -24,7 +26,7 @@ def run(jobs, tmp_path):
 
 
 def levels_of(arc, rising, tmp_path):
-    [levels] = run([runs.levels_job(arc, kit.corner(CORNER), rising)], tmp_path)
+    [levels] = run([levels_job(arc, kit.corner(CORNER), rising)], tmp_path)
     return levels["nodes"]
 
 
@@ -33,8 +35,8 @@ def plan_of(plans, net):
 
 
 def node_job(arc, plan, swing=None, extra=""):
-    return runs.node_job(arc, kit.corner(CORNER), plan["net"], set(plan["inside"]), plan["bottom"],
-                         swing or plan["swing"], plan["vin"], plan["vout"], plan["holds"], extra=extra)
+    return stack.node_job(arc, kit.corner(CORNER), plan["net"], set(plan["inside"]), plan["bottom"],
+                          swing or plan["swing"], plan["vin"], plan["vout"], plan["holds"], extra=extra)
 
 
 # NODE CHARGE
@@ -42,7 +44,7 @@ def test_node_capacitance_against_added_capacitor(tmp_path):
     # net2 on A rising is a state beside net3, which is held
     arc = arc_of(NAND, "A")
     levels = levels_of(arc, True, tmp_path)
-    plan = plan_of(runs.node_plan(arc, kit.corner(CORNER), True, levels), "net2")
+    plan = plan_of(stack.node_plan(arc, kit.corner(CORNER), True, levels), "net2")
     assert plan["inside"] == ["net2"] and plan["bottom"] is None and list(plan["holds"]) == ["net3"]
     bare, loaded = run([node_job(arc, plan), node_job(arc, plan, extra="CADD n_net2 0 2f")], tmp_path)
     assert 0.9 < (loaded["capacitance"] - bare["capacitance"]) / (2 * FF) < 1.1
@@ -52,7 +54,7 @@ def test_node_capacitance_against_added_capacitor(tmp_path):
 def test_switching_inner_nets_are_states(tmp_path):
     arc = arc_of(NAND, "C")
     levels = levels_of(arc, True, tmp_path)
-    plans = runs.node_plan(arc, kit.corner(CORNER), True, levels)
+    plans = stack.node_plan(arc, kit.corner(CORNER), True, levels)
     assert [(p["net"], p["name"], p["bottom"]) for p in plans] == [("net3", "d", None), ("net2", "di", "Y")]
     assert plan_of(plans, "net2")["swing"] == (levels["net2"]["before"], levels["net2"]["after"])
 
@@ -62,7 +64,7 @@ def test_node_capacitance_counts_its_stack(tmp_path):
     # side keeps net3 as a state, so the plan is the collapsed one that the opposing side takes.
     arc = arc_of(NAND, "A")
     levels = levels_of(arc, True, tmp_path)
-    plan = {**plan_of(runs.node_plan(arc, kit.corner(CORNER), True, levels), "net2"),
+    plan = {**plan_of(stack.node_plan(arc, kit.corner(CORNER), True, levels), "net2"),
             "inside": ["net2", "net3"], "bottom": "VSS", "holds": {}}
     bare, loaded = run([node_job(arc, plan), node_job(arc, plan, extra="CADD n_net3 0 2f")], tmp_path)
     follows = levels["net3"]["held_end"] / levels["net2"]["held_end"]
@@ -72,7 +74,7 @@ def test_node_capacitance_counts_its_stack(tmp_path):
 def test_node_capacitance_either_direction(tmp_path):
     arc = arc_of(NAND, "C")
     levels = levels_of(arc, True, tmp_path)
-    plan = plan_of(runs.node_plan(arc, kit.corner(CORNER), True, levels), "net3")
+    plan = plan_of(stack.node_plan(arc, kit.corner(CORNER), True, levels), "net3")
     v0, v1 = plan["swing"]
     assert v0 > v1
     down, up = run([node_job(arc, plan), node_job(arc, plan, swing=(v1, v0))], tmp_path)
@@ -88,8 +90,8 @@ def test_injection_against_added_capacitor(tmp_path, rising):
     levels = levels_of(arc, rising, tmp_path)
     before = {n: v["before"] for n, v in levels.items()}
     output = corner.vdd if rising else 0.0
-    bare, loaded = run([runs.injection_job(arc, corner, rising, before, output),
-                        runs.injection_job(arc, corner, rising, before, output, extra="CADD in n_net2 1f")],
+    bare, loaded = run([stack.injection_job(arc, corner, rising, before, output),
+                        stack.injection_job(arc, corner, rising, before, output, extra="CADD in n_net2 1f")],
                        tmp_path)
     added = loaded["nodes"]["net2"]["injection"] - bare["nodes"]["net2"]["injection"]
     assert 0.9 < added / FF < 1.1
@@ -104,8 +106,8 @@ def test_coupling_against_added_capacitor(tmp_path):
     arc = arc_of(NAND, "C")
     corner = kit.corner(CORNER)
     start = {n: v["held_start"] for n, v in levels_of(arc, False, tmp_path).items()}
-    bare, loaded = run([runs.stack_coupling_job(arc, corner, False, start),
-                        runs.stack_coupling_job(arc, corner, False, start, extra="CADD in out 1f")], tmp_path)
+    bare, loaded = run([stack.stack_coupling_job(arc, corner, False, start),
+                        stack.stack_coupling_job(arc, corner, False, start, extra="CADD in out 1f")], tmp_path)
     assert 0.9 < (loaded["c_m"] - bare["c_m"]) / FF < 1.1
 
 
@@ -121,7 +123,7 @@ def test_coupling_against_overlap(tmp_path, rising):
             _, permittivity = oxide(MODEL_CARDS[device.model])
             hand += permittivity * EPSILON_0 / thickness * length * device.w
     start = {n: v["held_start"] for n, v in levels_of(arc, rising, tmp_path).items()}
-    [coupling] = run([runs.stack_coupling_job(arc, corner, rising, start)], tmp_path)
+    [coupling] = run([stack.stack_coupling_job(arc, corner, rising, start)], tmp_path)
     assert 0.8 < coupling["c_m"] / hand < 1.6, (coupling["c_m"], hand)
 
 
@@ -131,7 +133,7 @@ def test_inverter_coupling_unchanged(tmp_path):
     cases = [(corner, rising) for corner in kit.corners() for rising in (True, False)]
     jobs = []
     for corner, rising in cases:
-        jobs += [runs.coupling_job(arc, corner, rising), runs.stack_coupling_job(arc, corner, rising, {})]
+        jobs += [coupling_job(arc, corner, rising), stack.stack_coupling_job(arc, corner, rising, {})]
     results = run(jobs, tmp_path)
     for (corner, rising), old, new in zip(cases, results[::2], results[1::2]):
         assert new["c_m"] == pytest.approx(abs(old["charge"]) / corner.vdd, rel=0.02, abs=0), (corner.name, rising)
@@ -145,30 +147,30 @@ def nand_levels(net2, net3):
 
 @pytest.mark.parametrize("after, end", [(MOVES * 1.02, MOVES * 1.02), (MOVES * 0.98, 0.25)])
 def test_still_net_driven_to_its_loaded_level(after, end):
-    plans = runs.node_plan(arc_of(NAND, "A"), kit.corner(CORNER), True, nand_levels(after, 0.0))
+    plans = stack.node_plan(arc_of(NAND, "A"), kit.corner(CORNER), True, nand_levels(after, 0.0))
     assert [p["net"] for p in plans] == ["net2", "net3"]
     assert plans[0]["swing"] == (0.0, end) and plans[1]["swing"] == (0.0, 0.1)
 
 
 def test_opposing_still_net_driven_past_its_rail():
-    [plan] = runs.node_plan(arc_of(NAND, "A"), kit.corner(CORNER), False, nand_levels(0.0, 0.0))
-    assert plan["name"] == "os" and plan["swing"] == (0.0, -runs.STILL_SWING) and plan["vin"] == 0.0
+    [plan] = stack.node_plan(arc_of(NAND, "A"), kit.corner(CORNER), False, nand_levels(0.0, 0.0))
+    assert plan["name"] == "os" and plan["swing"] == (0.0, -stack.STILL_SWING) and plan["vin"] == 0.0
     levels = {"net1": {"before": 1.2, "after": 1.2, "held_start": 1.0, "held_end": 1.0}}
-    [plan] = runs.node_plan(arc_of("sg13g2_nor2_2", "B"), kit.corner(CORNER), True, levels)
-    assert plan["name"] == "os" and plan["swing"] == (1.2, 1.2 + runs.STILL_SWING)
+    [plan] = stack.node_plan(arc_of("sg13g2_nor2_2", "B"), kit.corner(CORNER), True, levels)
+    assert plan["name"] == "os" and plan["swing"] == (1.2, 1.2 + stack.STILL_SWING)
 
 
 @pytest.mark.parametrize("swing, fails", [(0.99e-3, True), (1.01e-3, False), (-0.99e-3, True), (-1.01e-3, False)])
 def test_swing_limit(swing, fails):
     if fails:
-        with pytest.raises(runs.StackError, match="net2 is driven over"):
-            runs.checked_swing("net2", 0.3, 0.3 + swing)
+        with pytest.raises(stack.StackError, match="net2 is driven over"):
+            stack.checked_swing("net2", 0.3, 0.3 + swing)
     else:
-        assert runs.checked_swing("net2", 0.3, 0.3 + swing) == pytest.approx(swing, rel=1e-6, abs=0)
+        assert stack.checked_swing("net2", 0.3, 0.3 + swing) == pytest.approx(swing, rel=1e-6, abs=0)
 
 
 def test_far_end_moved_onto_ammeter():
-    text = runs.stack_subckt(NAND, ["net2", "net3"], {"net2", "net3"}, "VSS")
+    text = stack.stack_subckt(NAND, ["net2", "net3"], {"net2", "net3"}, "VSS")
     lines = {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
     assert lines["XN2"][1:5] == ["net3", "C", "far", "VSS"]
     assert lines["XN0"][1:5] == ["Y", "A", "net2", "VSS"]
@@ -177,22 +179,22 @@ def test_far_end_moved_onto_ammeter():
 
 def test_unknown_net_fails():
     arc = arc_of(NAND, "A")
-    with pytest.raises(runs.StackError, match=r"no internal nets \['net9'\].*\['net2', 'net3'\]"):
-        runs.node_job(arc, kit.corner(CORNER), "net9", {"net9"}, "VSS", (0.0, 0.2), 1.2, 0.6, {})
+    with pytest.raises(stack.StackError, match=r"no internal nets \['net9'\].*\['net2', 'net3'\]"):
+        stack.node_job(arc, kit.corner(CORNER), "net9", {"net9"}, "VSS", (0.0, 0.2), 1.2, 0.6, {})
 
 
 def test_garbled_stack_end_fails():
     arc = arc_of(NAND, "A")
-    with pytest.raises(runs.StackError, match="ends on VXX"):
-        runs.node_job(arc, kit.corner(CORNER), "net2", {"net2", "net3"}, "VXX", (0.0, 0.2), 1.2, 0.6, {})
+    with pytest.raises(stack.StackError, match="ends on VXX"):
+        stack.node_job(arc, kit.corner(CORNER), "net2", {"net2", "net3"}, "VXX", (0.0, 0.2), 1.2, 0.6, {})
 
 
 def test_missing_level_fails():
     arc = arc_of(NAND, "A")
-    with pytest.raises(runs.StackError, match=r"no level to hold nets \['net3'\]"):
-        runs.injection_job(arc, kit.corner(CORNER), True, {"net2": 0.0}, 1.2)
-    with pytest.raises(runs.StackError, match=r"no DC levels of nets \['net3'\]"):
-        runs.node_plan(arc, kit.corner(CORNER), True, {"net2": nand_levels(0, 0)["net2"]})
+    with pytest.raises(stack.StackError, match=r"no level to hold nets \['net3'\]"):
+        stack.injection_job(arc, kit.corner(CORNER), True, {"net2": 0.0}, 1.2)
+    with pytest.raises(stack.StackError, match=r"no DC levels of nets \['net3'\]"):
+        stack.node_plan(arc, kit.corner(CORNER), True, {"net2": nand_levels(0, 0)["net2"]})
 
 
 # STAGE

@@ -8,7 +8,7 @@ from zirc import kit
 from zirc.cells import switch
 from zirc.flow import characterize, library, sample
 from zirc.flow.characterize import ArcEdge, compare, spice_points
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.transient import tran_job
 from zirc.liberty import interp, read
 from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import ratio
@@ -85,7 +85,7 @@ def point(cell, corner, slew, load, workers):
         raise BenchError(f"no model of {cell} at {corner.name}: "
                          f"`zirc lib --corner {corner.name} --cell {cell}` builds it")
     items = _items(corner, cell)
-    jobs = [runs.tran_job(item.arc, corner, item.edge, characterize.predict(item.stage, [(slew, load)]), label="point")
+    jobs = [tran_job(item.arc, corner, item.edge, characterize.predict(item.stage, [(slew, load)]), label="point")
             for item in items]
     records = []
     for item, result in zip(items, run_jobs(jobs, workers)):

@@ -8,7 +8,13 @@ import numpy as np
 from zirc import kit
 from zirc.devices import fit as device_fit
 from zirc.flow import sample
-from zirc.flow.jobs import stack as runs
+from zirc.flow.jobs.chain import back_jobs, back_terms, chain_jobs, chain_terms
+from zirc.flow.jobs.charge import charge_job
+from zirc.flow.jobs.levels import levels_job, link_levels_job
+from zirc.flow.jobs.link import link_jobs, link_terms, stacked_links
+from zirc.flow.jobs.stack import stack_jobs, stack_terms
+from zirc.flow.jobs.transfer import stage_vtc_job, vtc_job
+from zirc.flow.jobs.transient import tran_job
 from zirc.liberty.header import shipped_index
 from zirc.model import drive, integration, kernel
 from zirc.model.arcs import EDGES, arcs
@@ -61,7 +67,7 @@ def _predict(task):
 def spice_points(items, names, workers, header=None, netlist=None, label="", progress=None):
     """ngspice delay and slew at the named points of every arc-edge."""
     sizes = model_map(_predict, [(item.stage, points_of(item.arc.cell, names)) for item in items], workers)
-    jobs = [runs.tran_job(item.arc, item.corner, item.edge, sized, header, netlist, label)
+    jobs = [tran_job(item.arc, item.corner, item.edge, sized, header, netlist, label)
             for item, sized in zip(items, sizes)]
     results = run_jobs(jobs, workers, progress=progress)
     out = []
@@ -129,14 +135,14 @@ def measure(corners, cells, workers, fits, progress=None):
     """
     edges = [(corner, arc, rising) for corner in corners for cell in cells for arc in arcs(cell)
              for rising in (True, False)]
-    link_indices = [[link.index for link in runs.stacked_links(arc, rising)] if arc.stages > 1 else []
+    link_indices = [[link.index for link in stacked_links(arc, rising)] if arc.stages > 1 else []
                     for _, arc, rising in edges]
-    level_jobs = [runs.levels_job(arc, corner, rising) for corner, arc, rising in edges]
-    level_jobs += [runs.link_levels_job(arc, corner, index, rising)
+    level_jobs = [levels_job(arc, corner, rising) for corner, arc, rising in edges]
+    level_jobs += [link_levels_job(arc, corner, index, rising)
                    for (corner, arc, rising), indices in zip(edges, link_indices) for index in indices]
     stage_curves = [(corner, arc, index) for corner in corners for cell in cells for arc in arcs(cell)
                     if arc.stages > 1 for index in range(arc.stages)]
-    level_jobs += [runs.stage_vtc_job(arc, corner, index) for corner, arc, index in stage_curves]
+    level_jobs += [stage_vtc_job(arc, corner, index) for corner, arc, index in stage_curves]
     found = iter(run_jobs(level_jobs, workers))
     levels = [next(found) for _ in edges]
     link_levels = [{index: next(found)[0]["nodes"] for index in indices} for indices in link_indices]
@@ -147,22 +153,22 @@ def measure(corners, cells, workers, fits, progress=None):
         for cell in cells:
             for arc in arcs(cell):
                 if arc.stages == 1:
-                    jobs.append(runs.vtc_job(arc, corner))
+                    jobs.append(vtc_job(arc, corner))
                     keys.append((corner.name, arc.name, "vtc"))
     for (corner, arc, rising), [level], own in zip(edges, levels, link_levels):
         edge = "rise" if rising else "fall"
-        jobs.append(runs.charge_job(arc, corner, rising))
+        jobs.append(charge_job(arc, corner, rising))
         keys.append((corner.name, arc.name, f"charge_{edge}"))
         # groups of runs, in this order: chain, drive, stack node charge, stack terms
         if arc.stages == 1:
             backs, groups = None, [[], [], []]
-            plan, stack = runs.stack_jobs(arc, corner, rising, level["nodes"])
+            plan, stack = stack_jobs(arc, corner, rising, level["nodes"])
         else:
             curves = [measured[(corner.name, arc.name, f"vtc_{index}")] for index in range(arc.stages)]
-            backs, back = runs.back_jobs(arc, corner, rising, level["nodes"])
-            groups = [runs.chain_jobs(arc, corner, rising, level["nodes"]),
+            backs, back = back_jobs(arc, corner, rising, level["nodes"])
+            groups = [chain_jobs(arc, corner, rising, level["nodes"]),
                       [drive.drive_job(arc, corner, index, rising, curves) for index in range(arc.stages - 1)], back]
-            plan, stack = runs.link_jobs(arc, corner, rising, own)
+            plan, stack = link_jobs(arc, corner, rising, own)
         groups.append(stack)
         plans.append((corner, arc, edge, plan, backs, level["nodes"], own, len(jobs), [len(g) for g in groups]))
         for group in groups:
@@ -175,12 +181,12 @@ def measure(corners, cells, workers, fits, progress=None):
         ends = np.cumsum([first, *sizes])
         chained, drove, backed, stacked = (results[start:end] for start, end in zip(ends[:-1], ends[1:]))
         if arc.stages == 1:
-            measured[(corner.name, arc.name, f"stack_{edge}")] = runs.stack_terms(plan, level, [r[0] for r in stacked])
+            measured[(corner.name, arc.name, f"stack_{edge}")] = stack_terms(plan, level, [r[0] for r in stacked])
         else:
-            terms = runs.chain_terms(arc, [r[0] for r in chained], rising)
+            terms = chain_terms(arc, [r[0] for r in chained], rising)
             terms["drive"] = drove
-            terms["back"] = runs.back_terms(arc, backs, [r[0] for r in backed])
-            terms["links"] = runs.link_terms(arc, plan, own, [r[0] for r in stacked])
+            terms["back"] = back_terms(arc, backs, [r[0] for r in backed])
+            terms["links"] = link_terms(arc, plan, own, [r[0] for r in stacked])
             measured[(corner.name, arc.name, f"chain_{edge}")] = terms
     return measured
 

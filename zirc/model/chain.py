@@ -2,11 +2,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from zirc.flow.jobs.stack import KICK_BINS, NEXT_LEVELS, STACK_STATES
 from zirc.model import drive, kernel
 from zirc.model import inverter
 from zirc.model.inverter import EXTEND, SWITCHING, Stage, input_offsets
-from zirc.model.stage import StageError, build, link_edge, links, stack_nodes
+from zirc.model.stage import STACK_STATES, StageError, build, link_edge, links, stack_nodes
+
+KICK_BINS = 10
+NEXT_LEVELS = 3   # next stage's output at its starting rail, mid rail and final rail
 
 
 class ChainError(StageError):

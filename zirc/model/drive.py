@@ -1,7 +1,7 @@
 import numpy as np
 from scipy import optimize
 
-from zirc.flow.jobs.stack import _pin_held, _stage_deck, node_of, rises_into
+from zirc.flow.jobs.probe import _pin_held, _stage_deck, node_of, rises_into
 from zirc.model import kernel
 from zirc.model.arcs import EDGES
 from zirc.model.inverter import input_offsets

@@ -11,6 +11,8 @@ from zirc.model.inverter import Device, Stage
 
 CURVE_LOW, CURVE_HIGH = 0.03, 0.97
 MOVES = 0.05   # V, swing below which an internal net is taken as still
+STATES = ("s", "d", "os", "od", "si", "di")   # stack node states, in the kernel's order
+STACK_STATES = len(STATES)
 KIND = {"n": "nmos", "p": "pmos"}
 PARTS = ("below", "above", "foot", "top")
 
