@@ -5,6 +5,7 @@ import numpy as np
 
 from zirc import kit
 from zirc.flow import characterize
+from zirc.flow.jobs.waves import spice_job
 from zirc.model import trace
 from zirc.model.arcs import arcs
 from zirc.spice.pool import run_jobs
@@ -27,7 +28,7 @@ def compare(cell, pin, edge, corner, slew, load, times, jobs):
     stage = characterize.load(corner.name, cell)["arcs"][arc.name]["edges"][edge]["stage"]
     tau, vdd = slew / 0.6, corner.vdd
     stop = 1.3 * tau + 400e-12
-    [[spice]] = run_jobs([trace.spice_job(arc, corner, edge, slew, load, step=max(0.05e-12, tau / 3000),
+    [[spice]] = run_jobs([spice_job(arc, corner, edge, slew, load, step=max(0.05e-12, tau / 3000),
                                           stop=stop)], jobs)
     model = trace.model_waves(stage, tau, load, stop, max_step=tau / 2000)
 

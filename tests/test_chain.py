@@ -16,9 +16,10 @@ from zirc.flow.jobs.levels import levels_job, link_levels_job
 from zirc.flow.jobs.link import link_jobs, link_wiring, stacked_links
 from zirc.flow.jobs.probe import internal_nodes
 from zirc.flow.jobs.stack import StackError, injection_job, node_job, stack_coupling_job
+from zirc.flow.jobs.waves import spice_job
 from zirc.liberty.header import shipped_header
 from zirc.liberty.writer import write_library
-from zirc.model import integration, inverter, kernel, trace
+from zirc.model import integration, inverter, kernel
 from zirc.model.arcs import Arc, arcs
 from zirc.model.chain import KICK_BINS, NEXT_LEVELS, Chain, ChainError, build_chain
 from zirc.model.inverter import Device, Stage, evaluate, static_drive
@@ -529,7 +530,7 @@ def test_inner_net_against_ngspice(buffer_model, load):
     corner, slew, edge = kit.corner(CORNER), 18.6 * PS, "rise"
     tau = slew / 0.6
     arc = arc_of(BUFFER)
-    [[waves]] = run_jobs([trace.spice_job(arc, corner, edge, slew, load, step=0.05 * PS, stop=400 * PS)], 1)
+    [[waves]] = run_jobs([spice_job(arc, corner, edge, slew, load, step=0.05 * PS, stop=400 * PS)], 1)
     time, net1 = np.asarray(waves["time"]), np.asarray(waves["net1"])
     vdd = corner.vdd
     spice_delay = crossing(time, net1, 0.5 * vdd, False) - tau / 2
@@ -591,7 +592,7 @@ def test_select_inner_net_against_ngspice(mux_model):
     items, _ = mux_model
     corner, slew, load, edge = kit.corner(CORNER), 18.6 * PS, 1 * FF, "fall"
     tau = slew / 0.6
-    [[waves]] = run_jobs([trace.spice_job(arc_of(MUX, "S_A01_A10"), corner, edge, slew, load, step=0.05 * PS,
+    [[waves]] = run_jobs([spice_job(arc_of(MUX, "S_A01_A10"), corner, edge, slew, load, step=0.05 * PS,
                                           stop=400 * PS)], 1)
     time, sb = np.asarray(waves["time"]), np.asarray(waves["Sb"])
     vdd = corner.vdd

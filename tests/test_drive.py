@@ -3,6 +3,7 @@ import pytest
 
 from zirc import kit
 from zirc.devices import fit
+from zirc.flow.jobs.drive import NEXT_OUTPUT, PAST, drive_job, window
 from zirc.flow.jobs.transfer import stage_vtc_job
 from zirc.model import drive
 from zirc.model.arcs import arcs
@@ -51,12 +52,12 @@ def runs_of(stage, sc, scale=1.0):
 def test_window_holds_the_net_where_the_next_stage_switches(pin_rises, sign):
     # A falling runs the input down past the first stage's curve, so the pMOS pulls net1 up
     curves = [inverter_curve(0.58), inverter_curve(0.62)]
-    found = drive.window(buffer(), 0, pin_rises, curves, VDD)
+    found = window(buffer(), 0, pin_rises, curves, VDD)
     assert [held for held, _, _ in found] == pytest.approx([0.62 - 0.03 * np.log(x / (1 - x))
-                                                            for x in drive.NEXT_OUTPUT], abs=1e-3)
+                                                            for x in NEXT_OUTPUT], abs=1e-3)
     for held, low, high in found:
         anchor = 0.58 - 0.03 * np.log(held / (VDD - held))
-        assert (low, high) == pytest.approx(sorted((anchor + sign * drive.PAST[0], anchor + sign * drive.PAST[1])),
+        assert (low, high) == pytest.approx(sorted((anchor + sign * PAST[0], anchor + sign * PAST[1])),
                                             abs=1e-3)
 
 
@@ -65,7 +66,7 @@ def test_window_past_the_next_curve_fails():
     curve = inverter_curve(0.6)
     shallow = {"vin": curve["vin"], "vout": [0.3 * VDD + 0.7 * v for v in curve["vout"]]}
     with pytest.raises(DriveError, match="outside the transfer curve"):
-        drive.window(buffer(), 0, True, [curve, shallow], VDD)
+        window(buffer(), 0, True, [curve, shallow], VDD)
 
 
 @pytest.mark.parametrize("curve", [{"vin": [0.0, 0.6, 1.2], "vout": [1.2, 0.6]},
@@ -73,12 +74,12 @@ def test_window_past_the_next_curve_fails():
                                    {"vin": [0.6], "vout": [0.6]}])
 def test_garbled_curve_fails(curve):
     with pytest.raises(DriveError, match="garbled transfer curve"):
-        drive.window(buffer(), 0, True, [inverter_curve(0.6), curve], VDD)
+        window(buffer(), 0, True, [inverter_curve(0.6), curve], VDD)
 
 
 def test_last_stage_has_no_window():
     with pytest.raises(DriveError, match="no next stage"):
-        drive.window(buffer(), 1, True, [inverter_curve(0.6), inverter_curve(0.6)], VDD)
+        window(buffer(), 1, True, [inverter_curve(0.6), inverter_curve(0.6)], VDD)
 
 
 # WEIGHT
@@ -147,8 +148,8 @@ def test_buffer_first_stage_current_near_its_switching_point(tmp_path):
     cache = tmp_path / "runs.sqlite"
     curves = [r[0] for r in run_jobs([stage_vtc_job(arc, corner, index) for index in range(2)], 2,
                                      cache_path=cache)]
-    [found] = run_jobs([drive.drive_job(arc, corner, 0, False, curves)], 1, cache_path=cache)
-    assert len(found) == len(drive.NEXT_OUTPUT)
+    [found] = run_jobs([drive_job(arc, corner, 0, False, curves)], 1, cache_path=cache)
+    assert len(found) == len(NEXT_OUTPUT)
     link = links(arc, "fall")[0]
     edge = link_edge(arc, 0, "fall")
     stage = build(link, edge, fit.load(CORNER), corner.vdd, 3 * FF, curves[0]["vin"], curves[0]["vout"], None)

@@ -10,13 +10,14 @@ from zirc.devices import fit as device_fit
 from zirc.flow import sample
 from zirc.flow.jobs.chain import back_jobs, back_terms, chain_jobs, chain_terms
 from zirc.flow.jobs.charge import charge_job
+from zirc.flow.jobs.drive import drive_job
 from zirc.flow.jobs.levels import levels_job, link_levels_job
 from zirc.flow.jobs.link import link_jobs, link_terms, stacked_links
 from zirc.flow.jobs.stack import stack_jobs, stack_terms
 from zirc.flow.jobs.transfer import stage_vtc_job, vtc_job
 from zirc.flow.jobs.transient import tran_job
 from zirc.liberty.header import shipped_index
-from zirc.model import drive, integration, kernel
+from zirc.model import integration, kernel
 from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import calibrate, ratio
 from zirc.model.chain import Chain, build_chain
@@ -167,7 +168,7 @@ def measure(corners, cells, workers, fits, progress=None):
             curves = [measured[(corner.name, arc.name, f"vtc_{index}")] for index in range(arc.stages)]
             backs, back = back_jobs(arc, corner, rising, level["nodes"])
             groups = [chain_jobs(arc, corner, rising, level["nodes"]),
-                      [drive.drive_job(arc, corner, index, rising, curves) for index in range(arc.stages - 1)], back]
+                      [drive_job(arc, corner, index, rising, curves) for index in range(arc.stages - 1)], back]
             plan, stack = link_jobs(arc, corner, rising, own)
         groups.append(stack)
         plans.append((corner, arc, edge, plan, backs, level["nodes"], own, len(jobs), [len(g) for g in groups]))
