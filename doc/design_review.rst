@@ -103,7 +103,7 @@ the repair. T4 and T10 name their own runs.
      - medium
      - The smallest load is trained at the slow slews. The fastest slew at the
        smallest load is held out in the decision sample
-       (``zirc/model/sample.py``), so ``zirc lib`` leaves out an arc that
+       (``zirc/flow/sample.py``), so ``zirc lib`` leaves out an arc that
        misses there. The CI sample holds the midpoint of the first interval of
        both axes next to it.
      - The ``miller_dropped`` fault (``zirc point`` at 18.6 ps and 1 fF),
@@ -191,7 +191,7 @@ the repair. T4 and T10 name their own runs.
        so the gate read a point that the fit saw and the slowest slew into the
        largest load was never tested unseen.
      - medium
-     - ``zirc/model/sample.py`` holds ``TRAINING``, ``DECISION_SAMPLE`` and
+     - ``zirc/flow/sample.py`` holds ``TRAINING``, ``DECISION_SAMPLE`` and
        ``CI_SAMPLE``. The decision sample holds grid (0,0), (6,5) and (5,6),
        the last two in place of the training point (6,6).
      - ``tests/test_bench.py::test_training_and_samples_are_disjoint``,

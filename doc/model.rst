@@ -147,11 +147,11 @@ held node and no ammeter is placed there. The opposing side keeps the plain
 collapse.
 
 The charges of the stack nodes are measured per arc, input edge and corner
-(``zirc/model/runs.py``). Every run is a 20 ps ramp with a 30 ps tail, less
-the DC current of the same holds at the same voltage of the ramped source,
-integrated over the run. A DC sweep overshoots its end points by two steps,
-because ngspice can stop one step short and the clamped end point would then be
-integrated over the whole tail.
+(``zirc/flow/jobs/stack.py``). Every run is a 20 ps ramp with a 30 ps tail,
+less the DC current of the same holds at the same voltage of the ramped
+source, integrated over the run. A DC sweep overshoots its end points by two
+steps, because ngspice can stop one step short and the clamped end point would
+then be integrated over the whole tail.
 
 .. list-table::
    :header-rows: 1
@@ -408,11 +408,11 @@ from its own input net, and its own ``C_M`` (deck ``cell_stage.sp``). Each
 inner net has a capacitance measured with the next stage's output held, so the
 next stage's ``C_M`` is not counted in it. It is measured three times, with
 that output at its starting rail, at mid rail and at its final rail
-(``runs.next_levels``), and the kernel interpolates between the three at the
-output's level. Each run is kept in ten bins of the net's own level, from a
-400 ps ramp of the net (``runs.NET_TAU``), so that a net which joins it through
-a device part way through its swing is charged at that level (Stacked links,
-below).
+(``flow.jobs.chain.next_levels``), and the kernel interpolates between the
+three at the output's level. Each run is kept in ten bins of the net's own
+level, from a 400 ps ramp of the net (``flow.jobs.chain.NET_TAU``), so that a
+net which joins it through a device part way through its swing is charged at
+that level (Stacked links, below).
 
 The links are integrated as one system (``kernel.integrate_chain``). Every
 link keeps the single-stage coordinates, so the gate of link ``k + 1`` is
@@ -424,14 +424,14 @@ last link's three parameters. The links before it keep a drive of 1 and no
 ``C_P``, and take a short-circuit weight measured in DC (below), so each inner
 net follows ngspice on its own.
 
-The kick ``C_K`` is measured on its own (``runs.kick_job``). The inner net is
-held at mid rail with the pin at its final level, the next stage's output is
-driven over its swing, and the charge into the inner net is taken against
-that output's level. It must not be replaced by the next stage's ``C_M``. The
-device charges are not reciprocal, so the charge that the gate takes per volt
-of drain differs from the charge that the drain takes per volt of gate. At
-``typ_1p20V_25C`` the kick of ``sg13g2_buf_8`` is 6.31 fF over the whole
-swing against a ``C_M`` of 7.96 fF.
+The kick ``C_K`` is measured on its own (``flow.jobs.chain.kick_job``). The
+inner net is held at mid rail with the pin at its final level, the next stage's
+output is driven over its swing, and the charge into the inner net is taken
+against that output's level. It must not be replaced by the next stage's
+``C_M``. The device charges are not reciprocal, so the charge that the gate
+takes per volt of drain differs from the charge that the drain takes per volt
+of gate. At ``typ_1p20V_25C`` the kick of ``sg13g2_buf_8`` is 6.31 fF over the
+whole swing against a ``C_M`` of 7.96 fF.
 
 The kick is kept in ten bins of the next output's level, because the gate-drain
 charge is far from linear near the rails. At ``typ_1p20V_125C`` it is 5.99 fF
@@ -773,15 +773,15 @@ arc does, from the same node, injection and coupling decks. The link's own
 input net is driven on ``in`` and its output net is held on ``out``, the arc's
 pin is held at its final level, and every other internal net is held at its
 level. The held levels of a link are taken with its output net at mid rail in
-place of the arc's output (``runs.link_levels_job``). The link's ``C_M`` comes
-from the coupling deck with the internal nets held, in place of its stage
-coupling. In ``sg13g2_mux2_1`` these are the first stage of the data arcs
-(``A0`` through ``net1`` and ``net4``, ``A1`` through ``net3`` and ``net5``),
-the first stage of the select arc with ``A0=0, A1=1`` and the ``Sb`` stage of
-the select arc with ``A0=1, A1=0``. The select devices stand at the rails, so
-their ``C_M`` is zero and all their coupling goes into the stack nodes as
-injection. A link before the last measures no other moving net, because the
-capacitance of its output net already holds them.
+place of the arc's output (``flow.jobs.levels.link_levels_job``). The link's
+``C_M`` comes from the coupling deck with the internal nets held, in place of
+its stage coupling. In ``sg13g2_mux2_1`` these are the first stage of the data
+arcs (``A0`` through ``net1`` and ``net4``, ``A1`` through ``net3`` and
+``net5``), the first stage of the select arc with ``A0=0, A1=1`` and the ``Sb``
+stage of the select arc with ``A0=1, A1=0``. The select devices stand at the
+rails, so their ``C_M`` is zero and all their coupling goes into the stack
+nodes as injection. A link before the last measures no other moving net,
+because the capacitance of its output net already holds them.
 
 A stage sees only the channel-connected group of its own output. The other
 stages of a chain meet it at the rails, and a stack collapsed through ``VDD``
@@ -807,8 +807,8 @@ against 75.9 ps (decision ratio 1.24).
 
 Each stack node of the next stage is now driven over its swing with the inner
 net and the next stage's output held at mid rail, the pin at its final level
-and the other stack nodes held (``runs.back_jobs``). The charge into the inner
-net per volt is ``C_B``, and the inner net's balance carries
+and the other stack nodes held (``flow.jobs.chain.back_jobs``). The charge
+into the inner net per volt is ``C_B``, and the inner net's balance carries
 ``-C_B,i * d s_i / dt`` with the node's own state ``s_i`` in the kernel. An
 opposing node is kept from its own rail, so its ``C_B`` changes sign. At
 ``typ_1p20V_25C`` with ``X`` falling, ``C_B`` is 0.50 fF for ``net1`` and
@@ -969,7 +969,7 @@ Every arc-edge has 49 shipped grid points. Eleven of them train the stage, and
 the other 38 and the 36 geometric midpoints of the grid's intervals are held
 out. Two fixed samples of six held-out points are taken from these, disjoint
 from each other and from training. All sets are listed in
-``zirc/model/sample.py``. No calibration reads a held-out point, but the
+``zirc/flow/sample.py``. No calibration reads a held-out point, but the
 held-out points were read when the device law gained its knee and DIBL terms,
 and some of them when the stack form was chosen (above), so they are not blind
 to those choices.

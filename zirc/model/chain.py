@@ -32,7 +32,7 @@ class Chain:
     output sets that level. The stack nodes of the next stage give charge
     back into the inner net through back, one figure per stack state in the
     kernel's order, measured apart for the same reason. The capacitance has a row of bins for each level
-    of the next stage's output (runs.next_levels) and is interpolated between
+    of the next stage's output (flow.jobs.chain.next_levels) and is interpolated between
     them, and a single row is taken as the same at every level.
     """
     stages: list
@@ -207,7 +207,7 @@ def build_chain(arc, output_edge, fits, vdd, terms, curves):
 
     terms are chain_terms, with the stack terms of each stacked link under
     links (link_terms), the drive runs of each stage before the last under
-    drive (drive.drive_job) and the stack node charges under back
+    drive (flow.jobs.drive.drive_job) and the stack node charges under back
     (back_terms). A stacked link takes its C_M from its stack terms, measured
     with its internal nets held, and has no stage coupling run.
     A stage before the last takes its short-circuit weight from its drive runs
