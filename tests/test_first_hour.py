@@ -8,7 +8,7 @@ from rich.console import Console
 from zirc import cli, kit
 from zirc.devices import fit, playback, report, sweep
 from zirc.devices.alpha import AlphaParams
-from zirc.model import bench, characterize, exclusions, library
+from zirc.flow import bench, characterize, exclusions, library
 from zirc.spice import cache as run_cache
 from zirc.spice import pool
 
