@@ -6,10 +6,12 @@ import pytest
 from test_drive import inverter_curve, runs_of
 from zirc import kit
 from zirc.devices import fit
-from zirc.model import kernel, runs
+from zirc.flow.jobs import chain as chain_jobs
+from zirc.flow.jobs.probe import internal_nodes
+from zirc.model import kernel
 from zirc.model.arcs import arcs
-from zirc.model.chain import build_chain
-from zirc.model.stage import build, link_edge, links
+from zirc.model.chain import KICK_BINS, NEXT_LEVELS, build_chain
+from zirc.model.stage import STACK_STATES, build, link_edge, links
 
 CORNER = "typ_1p20V_25C"
 VDD = 1.2
@@ -37,12 +39,12 @@ def inner_rate(kick=None, back=None, rows=None, next_level=NEXT, moves=None, c_m
     y = np.zeros(2 * size)
     y[0], y[size] = INNER, next_level
     past = y - (np.zeros(2 * size) if moves is None else moves)
-    kick = np.zeros(runs.KICK_BINS) if kick is None else kick
-    back = np.zeros(runs.STACK_STATES) if back is None else back
-    rows = np.full((runs.NEXT_LEVELS, runs.KICK_BINS), 20 * FF) if rows is None else rows
+    kick = np.zeros(KICK_BINS) if kick is None else kick
+    back = np.zeros(STACK_STATES) if back is None else back
+    rows = np.full((NEXT_LEVELS, KICK_BINS), 20 * FF) if rows is None else rows
     f = np.zeros(2 * size)
-    kernel._chain_rates(np.zeros((2, 8, 11)), VDD, np.array([c_m, 0.0]), np.vstack([kick, np.zeros(runs.KICK_BINS)]),
-                        np.vstack([back, np.zeros(runs.STACK_STATES)]), np.stack([rows, np.zeros_like(rows)]),
+    kernel._chain_rates(np.zeros((2, 8, 11)), VDD, np.array([c_m, 0.0]), np.vstack([kick, np.zeros(KICK_BINS)]),
+                        np.vstack([back, np.zeros(STACK_STATES)]), np.stack([rows, np.zeros_like(rows)]),
                         np.array([C_OUT, 1 * FF]), np.zeros((2, 12)), np.array([[0.0, VDD]] * 2), np.zeros((2, 2)),
                         np.array([2, 2]), np.array([0.1, 0.1]), np.array([1.1, 1.1]), 0.0, slope, y, past, STEP, f)
     return f[0]
@@ -71,7 +73,7 @@ def test_stack_nodes_of_the_next_stage_give_their_charge_once():
 @pytest.mark.parametrize("next_level, net", [(VDD, 30.0), (0.9, 25.0), (0.3, 15.0), (0.0, 10.0)])
 def test_inner_capacitance_follows_the_next_output_level(next_level, net):
     # rows at the next output's starting rail, mid rail and final rail
-    rows = np.repeat(np.array([30.0, 20.0, 10.0])[:, None], runs.KICK_BINS, axis=1) * FF
+    rows = np.repeat(np.array([30.0, 20.0, 10.0])[:, None], KICK_BINS, axis=1) * FF
     rate = inner_rate(rows=rows, next_level=next_level, c_m=1 * FF, slope=1e10)
     assert rate == pytest.approx(1 * FF * 1e10 / (C_OUT + net * FF), rel=1e-9, abs=0)
 
@@ -79,16 +81,16 @@ def test_inner_capacitance_follows_the_next_output_level(next_level, net):
 # MEASURED TERMS
 def test_stack_node_charges_turn_sign_on_the_opposing_side():
     plans = [(0, "d"), (0, "od"), (1, "os")]
-    terms = runs.back_terms(arc_of(MUX, "S_A01_A10"), plans, [{"back": 0.5 * FF}, {"back": 0.4 * FF},
+    terms = chain_jobs.back_terms(arc_of(MUX, "S_A01_A10"), plans, [{"back": 0.5 * FF}, {"back": 0.4 * FF},
                                                               {"back": 0.3 * FF}])
     assert np.array(terms) / FF == pytest.approx(np.array([[0.0, 0.5, 0.0, -0.4, 0.0, 0.0],
                                                            [0.0, 0.0, -0.3, 0.0, 0.0, 0.0]]), abs=1e-9)
 
 
 def test_inner_net_rows_keep_the_order_of_their_runs():
-    coupling, kick = {"c_m": 3 * FF, "charge": 3.6 * FF}, {"curve": [6 * FF] * runs.KICK_BINS}
-    nodes = [{"curve": [c * FF] * runs.KICK_BINS} for c in (22.0, 20.0, 19.0)]
-    terms = runs.chain_terms(arc_of(BUFFER), [coupling, coupling, *nodes, kick], False)
+    coupling, kick = {"c_m": 3 * FF, "charge": 3.6 * FF}, {"curve": [6 * FF] * KICK_BINS}
+    nodes = [{"curve": [c * FF] * KICK_BINS} for c in (22.0, 20.0, 19.0)]
+    terms = chain_jobs.chain_terms(arc_of(BUFFER), [coupling, coupling, *nodes, kick], False)
     assert np.array(terms["capacitance"])[0, :, 0] / FF == pytest.approx([22.0, 20.0, 19.0], abs=1e-9)
 
 
@@ -107,14 +109,14 @@ def held_levels(jobs):
 def test_inner_net_runs_hold_the_next_output_at_each_level(input_rises, order):
     arc, corner = arc_of(BUFFER), kit.corner(CORNER)
     levels = {"net1": {"before": 0.1, "after": 1.1}}
-    assert held_levels(runs.chain_jobs(arc, corner, input_rises, levels)) == [(v, None) for v in order]
+    assert held_levels(chain_jobs.chain_jobs(arc, corner, input_rises, levels)) == [(v, None) for v in order]
 
 
 def test_inner_net_runs_hold_an_inner_next_output_at_each_level():
     # S falling: the Sb runs hold net6 and leave X at mid rail
     arc, corner = arc_of(MUX, "S_A01_A10"), kit.corner(CORNER)
-    levels = {net: {"before": 0.1, "after": 1.1} for net in runs.internal_nodes(arc.cell)}
-    found = held_levels(runs.chain_jobs(arc, corner, False, levels))
+    levels = {net: {"before": 0.1, "after": 1.1} for net in internal_nodes(arc.cell)}
+    found = held_levels(chain_jobs.chain_jobs(arc, corner, False, levels))
     assert found == [(0.6, 1.2), (0.6, 0.6), (0.6, 0.0), (0.0, None), (0.6, None), (1.2, None)]
 
 
