@@ -21,6 +21,7 @@ not built yet, the row says so and the rule stands in ``signoff/pending``.
   the repair made every one of them fail at least one test. The exact change
   of each row was made again here on a scratch copy, because the review gave
   its changes by kind and not line by line.
+- T29 and T30 were found while the delay calculators were built.
 
 Figures in the R rows are those of the design review of the architecture, from
 its own runs, and they were not re-run here. The 6% of S1 is the architecture
@@ -597,3 +598,29 @@ the repair. T4 and T10 name their own runs.
      - ``tests/test_chain_terms.py``, which calls the kernel's chain rates,
        ``back_terms``, ``chain_terms``, ``chain_jobs`` and ``build_chain``
        with hand values and stub runs. It fails on all sixteen changes.
+   * - T29
+     - The ``ceff`` calculator as the plan gave it, with its charge from the
+       model's waveform into the lumped trial capacitance, put Ceff 10 to
+       20 fF low behind ``sg13g2_inv_2``: 60.2 fF against the 74.4 fF that
+       ngspice's driver put into 2000 um of Metal1 up to the pin's 50% at
+       ``typ_1p20V_25C``, and a pin delay 12% early. The waveform into a
+       lumped load speeds up into its 50% point, where the pin of a resistive
+       net slows down.
+     - high
+     - The charge comes from the model's pin waveform with the net's ladder as
+       its load (``doc/nets.rst``, Delay calculation). Ceff is then 74.2 fF
+       and the delay 132.4 ps against ngspice's 134.0 ps. The pi's own
+       waveform left it up to 8 ps early on the Metal1 to Metal5 via ladder.
+     - ``tests/test_dcalc.py`` (the bracket, the count, the waveform charge by
+       hand). The comparison with ngspice is not built on main
+       (``todo:nets/bench``).
+   * - T30
+     - The pin delay of the pi and the ladder falls by up to 0.6% as every
+       sink pin grows on ``line_metal1_2000um`` and
+       ``ladder_via_metal1_metal5_2000um``, where a linear solve of the whole
+       tree behind a resistive driver rises.
+     - low
+     - None yet. The reductions keep the moments, not the response
+       (``todo:dcalc/pin-monotonic``).
+     - ``tests/test_dcalc.py::test_pin_delay_rises_with_the_sink_pins_of_the_sample_nets``,
+       whose failing cases are expected failures.

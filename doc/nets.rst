@@ -207,3 +207,59 @@ shows up, and the gap stands in ``signoff/pending`` as
 
 The ``swap_cnear_cfar`` fault writes ``C_far`` first, and the readback test on
 2000 um of Metal1 then finds the pi misplaced.
+
+Delay calculation
+-----------------
+
+``zirc/dcalc/calculators.py`` gives the delay from the input's 50% to the
+driver pin's 50% and the pin's 20% to 80% slew of a net driven by a cell's
+model record, for one input slew and edge. ``zirc dcalc`` prints them for a
+detailed SPEF. The calculators differ in the load that the model drives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - calculator
+     - load of the model
+   * - ``lumped``
+     - the net's total capacitance with its pins
+   * - ``pi``
+     - ``C_near`` on the output, and ``R_pi`` into ``C_far`` as one more state
+   * - ``ladder``
+     - ``C1`` on the output, then ``R1``, ``C2``, ``R2`` and ``C3`` as two more
+       states, matched to ``y1`` to ``y5``
+   * - ``ceff``
+     - one lumped capacitance for the delay and one for the slew
+
+The kernel takes the RC tail behind the output node in ``integrate`` and, for
+the last stage of a chain, in ``integrate_chain``. Without a tail its figures
+are bit-identical to those before the tail existed
+(``tests/cases/dcalc/lumped_figures.json``). ``zirc/nets/ladder.py`` matches
+``Y/s`` by a [2/2] Pade approximant of the five moments and expands it as a
+continued fraction. A net whose moments are those of one section, or whose
+ladder has an element that is not positive, falls back to the pi, and the
+calculator's note says so.
+
+The ``ceff`` calculator matches each capacitance to the charge that the net
+takes up to the pin's 50% point (and between its 20% and 80% points for the
+slew), over the same voltage, bracketed to ``[C_near, C_near + C_far]`` with a
+limit of 30 trials and a relative move of 0.1%. We first took that charge from
+the model's waveform into the lumped trial capacitance, as the plan gives it.
+That waveform speeds up into its 50% point where the real pin slows down behind
+the wire, and the fixed point sat 10 to 20 fF low: on 2000 um of Metal1 behind
+``sg13g2_inv_2`` at ``typ_1p20V_25C`` with a 96.6 ps input, 60.2 fF and 76.7 fF
+against the 74.4 fF and 88.9 fF that ngspice's driver put into the net, so the
+delay was 12% to 13% early. Into a lumped 74.4 fF the model itself gives
+132.6 ps against ngspice's 134.0 ps. The charge now comes from the model's pin
+waveform with the net's ladder as its load, which does not depend on the trial,
+so the iteration settles on its second trial. These figures are from runs of
+the calculators against ngspice reference decks on a branch of commit 4083037.
+
+Nothing gates the calculators against ngspice yet (``todo:nets/bench``). On
+that branch the ladder held the pin delay of the 2000 um Metal1 line and the
+Metal1 to Metal5 via ladder within 0.3 of the bound at the nine corners. The
+pin slew on 50 um of Metal2 behind ``sg13g2_inv_2`` missed by up to 1.7 of the
+bound, because the sink's inverter draws its Miller charge late in the pin's
+edge. A linear capacitor with the same charge over the edge gave the ladder's
+figure in ngspice within 0.1 ps, so the sink needs its charge as a function of
+its input voltage.

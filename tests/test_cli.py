@@ -4,8 +4,8 @@ import pytest
 
 from zirc import cli, kit
 
-COMMANDS = [[], ["devices"], ["lib"], ["bench"], ["bench", "heldout"], ["playback"], ["point"], ["misses"],
-            ["accuracy"], ["nets"], ["sta"], ["sta", "read"], ["sta", "hand-check"], ["sta", "hand-cases"],
+COMMANDS = [[], ["devices"], ["lib"], ["bench"], ["bench", "heldout"], ["playback"], ["point"], ["dcalc"],
+            ["misses"], ["accuracy"], ["nets"], ["sta"], ["sta", "read"], ["sta", "hand-check"], ["sta", "hand-cases"],
             ["sta", "pi"]]
 
 

@@ -145,7 +145,8 @@ def test_interrupt_is_one_line(monkeypatch, capsys):
 class Ramp:
     """Stand-in stage whose delay and slew grow with the input ramp."""
 
-    def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False):
+    def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
+                 c_load=()):
         tau, load = np.broadcast_arrays(np.asarray(tau, float), np.asarray(load, float))
         return 20e-12 + 0.5 * tau + 1e3 * load, 30e-12 + 0.25 * tau + 2e3 * load, tau
 

@@ -250,6 +250,48 @@ def load_pf(text):
     return value
 
 
+def calculator_name(text):
+    from zirc.dcalc.calculators import NAMES
+    if text not in NAMES:
+        raise argparse.ArgumentTypeError(f"'{text}' is no calculator, which is one of {', '.join(NAMES)}")
+    return text
+
+
+def cmd_dcalc(args):
+    from zirc.dcalc import calculators
+    from zirc.flow import characterize as models
+    from zirc.nets import spef
+    if args.driver not in CHARACTERISED_CELLS:
+        raise kit.KitError(f"{args.driver} is not characterised. The known cells, which make lib characterises, are "
+                           f"{', '.join(CHARACTERISED_CELLS)}")
+    corner = kit.corner(args.corner)
+    edges = [args.edge] if args.edge else list(calculators.EDGES)
+    try:
+        trees = spef.read(args.spef)
+        record = models.load(corner.name, args.driver)
+        arc = calculators.arc_of(record, args.arc)
+        rows = [(tree, edge, calculators.pin(args.calculator, tree, record, args.slew * 1e-9, edge, arc))
+                for tree in trees for edge in edges]
+    except ValueError as error:
+        console.print(f"[red]zirc: {error}")
+        return 2
+
+    for tree, edge, timing in rows:
+        pin_edge = calculators.output_edge(record["arcs"][arc], edge)
+        text = f"{tree.name} {arc} input {edge} (pin {pin_edge}) {timing.calculator}: "
+        if timing.converged:
+            text += f"delay {timing.delay * 1e12:.2f} ps, slew {timing.slew * 1e12:.2f} ps"
+        else:
+            text += "not converged"
+        if timing.ceff is not None:
+            text += (f", Ceff {timing.ceff * 1e15:.2f} fF, slew Ceff {timing.ceff_slew * 1e15:.2f} fF "
+                     f"in {timing.iterations} iterations")
+        if timing.note:
+            text += f" ({timing.note})"
+        print(text)
+    return 0 if all(timing.converged for _, _, timing in rows) else 1
+
+
 LEFT_OUT = re.compile(r"^(arc:\S+|zirc:liberty:[^/\s]+(/[^/\s]+)?/present)$")
 
 
@@ -446,6 +488,16 @@ def main(argv=None):
     point.add_argument("--slew", type=slew_ns, required=True, help="20-80%% input slew, ns")
     point.add_argument("--load", type=load_pf, required=True, help="pF")
     point.set_defaults(run=cmd_point)
+
+    dcalc = sub.add_parser("dcalc", help="driver pin delay and slew of a detailed SPEF net under a calculator")
+    dcalc.add_argument("spef", type=Path, help="detailed SPEF; its sink pins keep their *L capacitances")
+    dcalc.add_argument("--driver", required=True, help=f"driving cell, one of {', '.join(CHARACTERISED_CELLS)}")
+    dcalc.add_argument("--corner", required=True, help=f"one of {corner_names}")
+    dcalc.add_argument("--slew", type=slew_ns, required=True, help="20-80%% input slew, ns")
+    dcalc.add_argument("--calculator", type=calculator_name, required=True, help="lumped, ceff, pi or ladder")
+    dcalc.add_argument("--edge", choices=("rise", "fall"), help="input edge, default both")
+    dcalc.add_argument("--arc", help="the driver's arc, needed where it has more than one")
+    dcalc.set_defaults(run=cmd_dcalc)
 
     misses = sub.add_parser("misses", help="arcs and corners left out, each needing its pending row")
     misses.add_argument("--rows", action="store_true", help="print a pending row for each one not listed")

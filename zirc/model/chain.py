@@ -132,8 +132,13 @@ class Chain:
         return out
 
     def crossings(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False,
-                  inner=False):
-        """Per point and stage, the times of the output's 50%, upper and lower crossings (stage coordinates)."""
+                  inner=False, r_load=(), c_load=(), swing=None):
+        """Per point and stage, the times of the output's 50%, upper and lower crossings (stage coordinates).
+
+        The last output carries load and the RC tail of r_load and c_load, as in inverter.evaluate.
+        With swing, the crossings are those of each of its fractions of the output's swing instead.
+        """
+        r_load, c_load = inverter.rc_tail(r_load, c_load)
         tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)),
                                         np.atleast_1d(np.asarray(load, float)))
         shape = tau.shape
@@ -166,16 +171,18 @@ class Chain:
         nets = np.stack([*self.capacitance, np.zeros((NEXT_LEVELS, KICK_BINS))])
         c_out = np.tile(fixed, (tau.size, 1))
         c_out[:, -1] += load
-        t_end = 1.25 * tau + 3.0 * vdd * ((c_out + nets.max(axis=(1, 2)) + charge) / i_on).sum(axis=1)
+        ending = c_out.copy()
+        ending[:, -1] += c_load.sum()
+        t_end = 1.25 * tau + 3.0 * vdd * ((ending + nets.max(axis=(1, 2)) + charge) / i_on).sum(axis=1)
 
-        levels = np.array([0.5, upper, lower]) * vdd
-        result = np.full((tau.size, count, 3), np.nan)
+        levels = np.array([0.5, upper, lower]) * vdd if swing is None else (1.0 - np.asarray(swing, float)) * vdd
+        result = np.full((tau.size, count, levels.size), np.nan)
         unsettled = np.arange(tau.size)
         steps = inverter.FINE if fine else inverter.COARSE
         for _ in range(EXTEND):
-            found = kernel.integrate_chain(devices, vdd, c_m, kick, back, nets, c_out[unsettled], caps, starts,
-                                           tau[unsettled], t_end[unsettled], curve_x, curve_offset, lengths, low,
-                                           high, levels,
+            found = kernel.integrate_chain(devices, vdd, c_m, kick, back, nets, c_out[unsettled], r_load, c_load,
+                                           caps, starts, tau[unsettled], t_end[unsettled], curve_x, curve_offset,
+                                           lengths, low, high, levels,
                                            steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd, inner)
             wanted = found if inner else found[:, -1:, :]
             done = np.isfinite(wanted).all(axis=(1, 2))
@@ -186,15 +193,21 @@ class Chain:
             t_end[unsettled] *= 2
         if unsettled.size:
             raise RuntimeError(f"chain output did not settle at {unsettled.size} points")
-        return result.reshape(*shape, count, 3), tau.reshape(shape)
+        return result.reshape(*shape, count, levels.size), tau.reshape(shape)
 
-    def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False):
+    def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
+                 c_load=()):
         """Delay, 20-80% time and full ramp duration of the chain's output, as inverter.evaluate gives a stage's."""
-        result, tau = self.crossings(tau, load, drive, sc, c_p, lower, upper, fine)
+        result, tau = self.crossings(tau, load, drive, sc, c_p, lower, upper, fine, r_load=r_load, c_load=c_load)
         last = result[..., -1, :]
         delay = last[..., 0] - tau / 2
         slew = last[..., 2] - last[..., 1]
         return delay, slew, slew / (upper - lower)
+
+    def times(self, tau, load, swing, drive=None, sc=None, c_p=None, fine=False, r_load=(), c_load=()):
+        """Times of the chain's output through fractions of its swing, as inverter.times gives a stage's."""
+        result, _ = self.crossings(tau, load, drive, sc, c_p, fine=fine, r_load=r_load, c_load=c_load, swing=swing)
+        return result[..., -1, :]
 
     def inner(self, tau, load, lower=0.2, upper=0.8, fine=False):
         """Delay from the input's 50% and lower-to-upper time of every stage's output, stages in the last axis."""

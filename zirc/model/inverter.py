@@ -7,6 +7,7 @@ from zirc.devices.alpha import AlphaParams
 from zirc.model import kernel
 
 EXTEND = 5
+TAIL = 2    # RC sections behind the output node, at most
 
 
 @dataclass(frozen=True)
@@ -172,15 +173,57 @@ def _offsets(devices, vdd, drive, sc, x, g):
     return x, offsets
 
 
-def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False):
+def rc_tail(r_load, c_load):
+    """An RC tail as the kernel takes it, or ValueError with the reason."""
+    r_load, c_load = np.array(r_load, float).ravel(), np.array(c_load, float).ravel()
+    if r_load.size != c_load.size or r_load.size > TAIL:
+        raise ValueError(f"an RC tail takes up to {TAIL} resistances and as many capacitances, got "
+                         f"{r_load.size} and {c_load.size}")
+    if not (np.all(np.isfinite(r_load)) and np.all(r_load > 0)):
+        raise ValueError(f"RC tail resistances {r_load.tolist()} must be positive and finite")
+    if not (np.all(np.isfinite(c_load)) and np.all(c_load > 0)):
+        raise ValueError(f"RC tail capacitances {c_load.tolist()} must be positive and finite")
+    return r_load, c_load
+
+
+def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
+             c_load=()):
     """Delay (input 50% to output 50%), output 20-80% time and full output ramp duration.
 
     tau is the full input ramp duration; tau and load broadcast over points,
     the calibrated values are scalars. fine takes the reference integration.
-    A chain evaluates itself.
+    load sits on the output node, and r_load and c_load hang an RC tail
+    behind it (kernel._tail), the same at every point; the figures are those
+    of the output node. A chain evaluates itself.
     """
     if not isinstance(stage, Stage):
-        return stage.evaluate(tau, load, drive, sc, c_p, lower, upper, fine)
+        return stage.evaluate(tau, load, drive, sc, c_p, lower, upper, fine, r_load, c_load)
+    tau, found = _integrate(stage, tau, load, np.array([0.5, upper, lower]) * stage.vdd, drive, sc, c_p, fine,
+                            r_load, c_load)
+    delay = found[..., 0] - tau / 2
+    slew = found[..., 2] - found[..., 1]
+    full = slew / (upper - lower)
+    return delay, slew, full
+
+
+def times(stage, tau, load, swing, drive=None, sc=None, c_p=None, fine=False, r_load=(), c_load=()):
+    """Times from the start of the input ramp at which the output has moved through each fraction of its swing.
+
+    swing holds fractions between 0 and 1, and the times of a point run along
+    the last axis. Every fraction comes from the one integration that evaluate
+    makes, so the 50% time less tau / 2 is its delay.
+    """
+    swing = np.atleast_1d(np.asarray(swing, float))
+    if swing.ndim != 1 or not np.all((swing > 0) & (swing < 1)):
+        raise ValueError(f"swing fractions {swing.tolist()} must lie between 0 and 1")
+    if not isinstance(stage, Stage):
+        return stage.times(tau, load, swing, drive, sc, c_p, fine, r_load, c_load)
+    return _integrate(stage, tau, load, (1.0 - swing) * stage.vdd, drive, sc, c_p, fine, r_load, c_load)[1]
+
+
+def _integrate(stage, tau, load, levels, drive, sc, c_p, fine, r_load, c_load):
+    """The points' ramp durations and their falling crossings of levels (stage coordinates), in the points' shape."""
+    r_load, c_load = rc_tail(r_load, c_load)
     tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)), np.atleast_1d(np.asarray(load, float)))
     shape = tau.shape
     tau, load = tau.ravel(), load.ravel()
@@ -194,30 +237,25 @@ def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0
     i_on = kernel.static_current(*vectors[:SWITCHING], vdd, vdd + offsets[1].max(), vdd / 2)
     c_total = load + c_p + stage.c_m + stage.c_int
     internal = float(stage.charges()[:6] @ stage.starts()) / vdd
-    t_end = tau + 3.0 * (c_total + internal) * vdd / i_on + 0.25 * tau
+    t_end = tau + 3.0 * (c_total + c_load.sum() + internal) * vdd / i_on + 0.25 * tau
     low, high = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) if stage.curve_g is not None \
         else (1e-9, vdd - 1e-9)
-    levels = np.array([0.5, upper, lower]) * vdd
-    delay = np.full(tau.size, np.nan)
-    slew = np.full(tau.size, np.nan)
+    found = np.full((tau.size, levels.size), np.nan)
     # writable copies, so that every call takes the kernel build that kernel.prepare made
     curve = np.array(offsets[0], float), np.array(offsets[1], float)
     unsettled = np.arange(tau.size)
     steps = FINE if fine else COARSE
     caps, starts = stage.charges(), stage.starts()
     for _ in range(EXTEND):
-        crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], caps, starts,
+        crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], r_load, c_load, caps, starts,
                                      tau[unsettled], t_end[unsettled], *curve, low, high, levels,
                                      steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd)
-        t50, t_up, t_low = crossings[:, 0], crossings[:, 1], crossings[:, 2]
-        done = np.isfinite(t50) & np.isfinite(t_up) & np.isfinite(t_low)
-        delay[unsettled[done]] = t50[done] - tau[unsettled[done]] / 2
-        slew[unsettled[done]] = t_low[done] - t_up[done]
+        done = np.isfinite(crossings).all(axis=1)
+        found[unsettled[done]] = crossings[done]
         unsettled = unsettled[~done]
         if unsettled.size == 0:
             break
         t_end[unsettled] *= 2
     if unsettled.size:
         raise RuntimeError(f"model output did not settle at {unsettled.size} points")
-    full = slew / (upper - lower)
-    return delay.reshape(shape), slew.reshape(shape), full.reshape(shape)
+    return tau.reshape(shape), found.reshape(*shape, levels.size)

@@ -27,11 +27,11 @@ def prepare():
     caps, starts, pair = np.zeros(12), np.zeros(6), np.array([0.0, 1.0])
     static_current(none, none, none, none, none, 1.0, 1.0, 0.5)
     static_gates(none, none, none, none, none, none, none, none, 1.0, empty)
-    integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, caps, starts, empty, empty, pair,
-              pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
+    integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, empty.copy(), empty.copy(), caps, starts,
+              empty, empty, pair, pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
     links = np.zeros((1, 8, 11))
     integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 6)), np.zeros((1, 1, 2)), np.zeros((0, 1)),
-                    np.zeros((1, 12)), np.zeros((1, 6)),
+                    empty.copy(), empty.copy(), np.zeros((1, 12)), np.zeros((1, 6)),
                     empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]),
                     np.array([0.9]), pair, 1, 1, 1, 0.0, False)
 
@@ -345,6 +345,26 @@ def static_gates(sw, below, above, foot, top, op, op_below, op_above, vdd, xs):
     return out
 
 
+# RC LOAD
+@njit(cache=True)
+def _tail(y, node, first, r_load, c_load, c_node, f):
+    """Rates of the RC tail behind the output node into f, and its current out of that node.
+
+    The tail is r_load[0] from the output node to the first of its nodes,
+    which carries c_load[0], then r_load[1] to the next with c_load[1]. Its
+    nodes sit from first on, in the output's coordinates.
+    """
+    count = r_load.size
+    upstream = node
+    for i in range(count):
+        here = first + i
+        inflow = (y[upstream] - y[here]) / r_load[i]
+        outflow = (y[here] - y[here + 1]) / r_load[i + 1] if i + 1 < count else 0.0
+        f[here] = (inflow - outflow) / c_load[i]
+        upstream = here
+    f[node] -= (y[node] - y[first]) / r_load[0] / c_node
+
+
 # INTEGRATION
 @njit(cache=True)
 def _crossing(t0, t1, v0, v1, level):
@@ -376,8 +396,8 @@ def _solve(a, b, n):
 
 
 @njit(cache=True)
-def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out, caps, starts, tau, t_end,
-              curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton, move):
+def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out, r_load, c_load, caps, starts, tau,
+              t_end, curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton, move):
     """Falling crossings of each level per point (NaN where none), BDF2 in two phases.
 
     The state is the output, the nodes below and above the pin's device on
@@ -390,24 +410,35 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
     keeps its Jacobian while it contracts and stops once it has settled, and a
     step whose Newton does not settle within newton iterations is retried at a
     quarter of its length. A point stops once its output has crossed every level.
+    c_out is the capacitance at the output node. An RC tail (r_load, c_load,
+    see _tail) adds its nodes as states after the others; with none the load
+    is c_out alone.
     """
     out = np.full((tau.size, levels.size), np.nan)
-    active = np.zeros(SIZE, np.int64)
+    tail = r_load.size
+    total = SIZE + tail
+    active = np.zeros(total, np.int64)
     n = _active(below, above, foot, top, op_below, op_above, active)
+    for i in range(tail):
+        active[n] = SIZE + i
+        n += 1
     moving = move > 0.0
-    y, now, before, past = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
-    f, probe, step = np.zeros(SIZE), np.zeros(SIZE), np.zeros(SIZE)
-    rate, rate_before = np.zeros(SIZE), np.zeros(SIZE)
-    jacobian, work = np.zeros((SIZE, SIZE)), np.zeros((SIZE, SIZE))
+    y, now, before, past = np.zeros(total), np.zeros(total), np.zeros(total), np.zeros(total)
+    f, probe, step = np.zeros(total), np.zeros(total), np.zeros(total)
+    rate, rate_before = np.zeros(total), np.zeros(total)
+    jacobian, work = np.zeros((total, total)), np.zeros((total, total))
 
     for j in range(tau.size):
         now[0] = vdd
-        now[1:] = starts
+        now[1:SIZE] = starts
+        now[SIZE:] = vdd
         before[:] = now
         t, h_prev, found, failed = 0.0, 0.0, 0, False
         gate = _gate(vdd, 0.0, now[0], curve_x, curve_offset, low, high)
         _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, vdd / tau[j],
                now, rate)
+        if tail:
+            _tail(now, 0, SIZE, r_load, c_load, c_out[j], rate)
         rate_before[:] = rate
 
         for phase in range(2):
@@ -453,7 +484,7 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
                 if have_prev:
                     ratio = h / h_prev
                     weight = h * (1.0 + ratio) / (1.0 + 2.0 * ratio)
-                    for k in range(SIZE):
+                    for k in range(total):
                         y[k] = now[k] + ratio * (now[k] - before[k])
                         past[k] = ((1.0 + ratio) ** 2 * now[k] - ratio ** 2 * before[k]) / (1.0 + 2.0 * ratio)
                 else:
@@ -468,6 +499,8 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
                     gate = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
                     _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate,
                            slope, y, f)
+                    if tail:
+                        _tail(y, 0, SIZE, r_load, c_load, c_out[j], f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
@@ -475,6 +508,8 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
                             gate = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
                             _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps,
                                    gate, slope, y, probe)
+                            if tail:
+                                _tail(y, 0, SIZE, r_load, c_load, c_out[j], probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]
@@ -579,18 +614,21 @@ def _chain_rates(links, vdd, c_m, kick, back, nets, c_out, caps, curve_x, curve_
 
 
 @njit(cache=True)
-def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, caps, starts, tau, t_end, curve_x, curve_offset, lengths,
-                    low, high, levels, ramp_steps, tail_steps, newton, move, inner):
+def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, caps, starts, tau, t_end, curve_x,
+                    curve_offset, lengths, low, high, levels, ramp_steps, tail_steps, newton, move, inner):
     """Falling crossings of each level by each stage's output per point, the stages integrated as one system.
 
     links holds the eight device vectors of each stage, c_out the capacitance
     of each stage's output per point, and caps and starts the stack nodes of
     each stage, all in the stage's own coordinates. Steps and Newton follow
     integrate. A point stops once the last output has crossed every level, or
-    with inner once every output has.
+    with inner once every output has. The RC tail hangs on the last output,
+    as in integrate.
     """
     count = links.shape[0]
-    total = count * SIZE
+    tail = r_load.size
+    last_node = (count - 1) * SIZE
+    total = count * SIZE + tail
     out = np.full((tau.size, count, levels.size), np.nan)
     active = np.zeros(total, np.int64)
     local = np.zeros(SIZE, np.int64)
@@ -601,6 +639,9 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, caps, starts, tau,
         for p in range(m):
             active[n] = k * SIZE + local[p]
             n += 1
+    for i in range(tail):
+        active[n] = count * SIZE + i
+        n += 1
     wanted = count * levels.size if inner else levels.size
     moving = move > 0.0
     y, now, before, past = np.zeros(total), np.zeros(total), np.zeros(total), np.zeros(total)
@@ -612,11 +653,14 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, caps, starts, tau,
         for k in range(count):
             now[k * SIZE] = vdd
             now[k * SIZE + 1:(k + 1) * SIZE] = starts[k]
+        now[count * SIZE:] = vdd
         before[:] = now
         t, h_prev, failed = 0.0, 0.0, False
         found = np.zeros(count, np.int64)
         _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0,
                      vdd / tau[j], now, now, 0.0, rate)
+        if tail:
+            _tail(now, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], rate)
         rate_before[:] = rate
 
         for phase in range(2):
@@ -677,12 +721,16 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, caps, starts, tau,
                 for _ in range(newton):
                     _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset, lengths, low,
                                  high, g, slope, y, past, weight, f)
+                    if tail:
+                        _tail(y, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
                             y[k] += PROBE
                             _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset,
                                          lengths, low, high, g, slope, y, past, weight, probe)
+                            if tail:
+                                _tail(y, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]
