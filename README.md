@@ -59,6 +59,7 @@ When stderr is a terminal, each phase shows a progress bar. In a log (`zirc lib 
 |---|---|
 | `make lib JOBS=6` from an empty `build/` on an 8-core machine that was running tests beside it (commit 50c9e5a, 2026-12-20) | 950 s, of which the device fits took 44 s |
 | `.ci/run` on 2 cores from a fresh clone (commit 12c9bff, 2026-12-20) | 26 min 51 s, of which `zirc lib` took 1166 s |
+| `.ci/run` on 2 cores from a fresh clone (commit c7b8842, 2026-12-21; the code was no slower, see `todo:budget/ci-time`) | 56 min 16 s, of which `zirc lib` took 2478 s |
 | `zirc --jobs 2 lib --cell sg13g2_inv_2 --corner typ_1p20V_25C` from an empty `build/` (commit 50c9e5a with the scoped Liberty, 2026-12-20) | 26 s |
 
 ## Sign-off
