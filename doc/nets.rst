@@ -253,7 +253,8 @@ delay was 12% to 13% early. Into a lumped 74.4 fF the model itself gives
 132.6 ps against ngspice's 134.0 ps. The charge now comes from the model's pin
 waveform with the net's ladder as its load, which does not depend on the trial,
 so the iteration settles on its second trial. These figures are from runs of
-the calculators against ngspice reference decks on a branch of commit 4083037.
+the calculators against the ngspice reference decks of a branch that is not on
+main yet, on 2026-12-21.
 
 Nothing gates the calculators against ngspice yet (``todo:nets/bench``). On
 that branch the ladder held the pin delay of the 2000 um Metal1 line and the
