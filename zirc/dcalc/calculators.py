@@ -136,6 +136,14 @@ def _figures(stage, tau, load, r_load=(), c_load=()):
     return float(delay[0]), float(slew[0])
 
 
+def _ladder_load(tree):
+    """Output capacitance and RC tail of the net's ladder, or of its pi where the ladder falls back, and the note."""
+    model, note = ladder.fit(tree)
+    if note:
+        return model.c_near, [model.r_pi], [model.c_far], note
+    return model.c1, [model.r1, model.r2], [model.c2, model.c3], None
+
+
 def _ceff(stage, tau, tree):
     # The charge is matched to the model's pin waveform with the net's ladder as its load (its pi where
     # the ladder falls back). A waveform into a lumped trial Ceff speeds up into its 50% point where the
@@ -146,12 +154,8 @@ def _ceff(stage, tau, tree):
     model = pi.of_tree(tree)
     known = {}
     middle, lower, upper = (int(np.flatnonzero(SWING == level)[0]) for level in (0.5, 0.2, 0.8))
-    reduced, _ = ladder.fit(tree)
-    if isinstance(reduced, ladder.Ladder):
-        shielded = times(stage, tau, reduced.c1, SWING, r_load=[reduced.r1, reduced.r2],
-                         c_load=[reduced.c2, reduced.c3])[0]
-    else:
-        shielded = times(stage, tau, model.c_near, SWING, r_load=[model.r_pi], c_load=[model.c_far])[0]
+    load, r_load, c_load, _ = _ladder_load(tree)
+    shielded = times(stage, tau, load, SWING, r_load=r_load, c_load=c_load)[0]
 
     def crossings(c):
         if c not in known:
@@ -201,7 +205,5 @@ def pin(calculator, tree, record, slew, input_edge, arc=None):
     if calculator == "pi":
         model = pi.of_tree(tree)
         return PinTiming(calculator, *_figures(stage, tau, model.c_near, [model.r_pi], [model.c_far]))
-    model, note = ladder.fit(tree)
-    if note:
-        return PinTiming(calculator, *_figures(stage, tau, model.c_near, [model.r_pi], [model.c_far]), note=note)
-    return PinTiming(calculator, *_figures(stage, tau, model.c1, [model.r1, model.r2], [model.c2, model.c3]))
+    load, r_load, c_load, note = _ladder_load(tree)
+    return PinTiming(calculator, *_figures(stage, tau, load, r_load, c_load), note=note)
