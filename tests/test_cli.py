@@ -4,9 +4,9 @@ import pytest
 
 from zirc import cli, kit
 
-COMMANDS = [[], ["devices"], ["lib"], ["bench"], ["bench", "heldout"], ["playback"], ["point"], ["dcalc"],
-            ["misses"], ["accuracy"], ["nets"], ["sta"], ["sta", "read"], ["sta", "hand-check"], ["sta", "hand-cases"],
-            ["sta", "pi"]]
+COMMANDS = [[], ["devices"], ["lib"], ["bench"], ["bench", "heldout"], ["bench", "nets"], ["playback"], ["point"],
+            ["dcalc"], ["misses"], ["accuracy"], ["nets"], ["sta"], ["sta", "read"], ["sta", "hand-check"],
+            ["sta", "hand-cases"], ["sta", "pi"]]
 
 
 @pytest.mark.parametrize("command", COMMANDS, ids=lambda command: " ".join(command) or "zirc")

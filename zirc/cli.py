@@ -220,6 +220,15 @@ def cmd_bench(args):
     return heldout(args.cell, args.jobs)
 
 
+def cmd_bench_nets(args):
+    from zirc.dcalc import bench as nets_bench
+    if args.report:
+        return nets_bench.report(_corners(args.corner), args.jobs)
+    if args.corner:
+        raise kit.KitError("--corner goes with --report, because under signoff the corner is SIGNOFF_CORNER")
+    return nets_bench.nets(args.jobs)
+
+
 def cmd_point(args):
     from zirc.flow.bench import point
     if args.cell not in CHARACTERISED_CELLS:
@@ -478,6 +487,11 @@ def main(argv=None):
     held = bench_sub.add_parser("heldout", help="model against ngspice on the CI sample")
     held.add_argument("cell", help=f"one of {', '.join(CHARACTERISED_CELLS)}")
     held.set_defaults(run=cmd_bench)
+    nets_bench = bench_sub.add_parser("nets", help="driver pin delay and slew on the CI sample of nets against ngspice")
+    nets_bench.add_argument("--report", action="store_true",
+                            help="run outside signoff with the kit's SPICE and write reports/nets.md")
+    nets_bench.add_argument("--corner", action="append", help=f"with --report, {corner_help}")
+    nets_bench.set_defaults(run=cmd_bench_nets)
 
     playback = sub.add_parser("playback", help="fitted devices as B-sources against the PSP inverter")
     playback.set_defaults(run=cmd_playback)

@@ -9,7 +9,7 @@ from zirc import kit
 from zirc.devices import fit as device_fit
 from zirc.flow import sample
 from zirc.flow.jobs.chain import back_jobs, back_terms, chain_jobs, chain_terms
-from zirc.flow.jobs.charge import charge_job
+from zirc.flow.jobs.charge import RAMP_SLEWS, charge_job
 from zirc.flow.jobs.drive import drive_job
 from zirc.flow.jobs.levels import levels_job, link_levels_job
 from zirc.flow.jobs.link import link_jobs, link_terms, stacked_links
@@ -178,6 +178,9 @@ def measure(corners, cells, workers, fits, progress=None):
     results = run_jobs(jobs, workers, progress=progress)
 
     measured |= {key: result[0] for key, result in zip(keys, results) if key}
+    for key, result in zip(keys, results):
+        if key and key[2].startswith("charge_"):
+            measured[key] = {**result[0], "ramps": result[1:]}
     for corner, arc, edge, plan, backs, level, own, first, sizes in plans:
         ends = np.cumsum([first, *sizes])
         chained, drove, backed, stacked = (results[start:end] for start, end in zip(ends[:-1], ends[1:]))
@@ -260,13 +263,22 @@ def path_of(corner_name, cell):
     return MODEL_DIR / corner_name / f"{cell}.json"
 
 
+def pin_levels(run, where):
+    ramps = run.get("ramps", [])
+    if len(ramps) != len(RAMP_SLEWS):
+        raise RuntimeError(f"{where}: charge run has {len(ramps)} ramps where {len(RAMP_SLEWS)} are wanted")
+    return {"slews": list(RAMP_SLEWS), "levels": [ramp["levels"] for ramp in ramps]}
+
+
 def save(corner, items, measured, cells):
     for cell in cells:
-        record = {"corner": corner.name, "cell": cell, "arcs": {}, "pins": {}}
+        record = {"corner": corner.name, "cell": cell, "arcs": {}, "pins": {}, "pin_levels": {}}
         for arc in arcs(cell):
-            charges = {edge: abs(measured[(corner.name, arc.name, f"charge_{edge}")]["charge"]) / corner.vdd
-                       for edge in ("rise", "fall")}
-            record["pins"].setdefault(arc.pin, charges)
+            runs = {edge: measured[(corner.name, arc.name, f"charge_{edge}")] for edge in ("rise", "fall")}
+            record["pins"].setdefault(arc.pin, {edge: abs(run["charge"]) / corner.vdd for edge, run in runs.items()})
+            # charge drawn by the times the input is 20, 50 and 80% through its swing, at each ramp
+            record["pin_levels"].setdefault(arc.pin, {edge: pin_levels(run, f"{arc.name} {edge} at {corner.name}")
+                                                     for edge, run in runs.items()})
             entry = {"pin": arc.pin, "output": arc.output, "sides": [list(s) for s in arc.sides],
                      "sense": arc.sense, "chain": list(arc.chain), "edges": {}}
             for item in items:

@@ -6,6 +6,9 @@ from zirc.spice.pool import Job
 
 COUPLING_TAU = 20e-12
 CHARGE_TAU = 160e-12
+LEVELS = (0.2, 0.5, 0.8)     # of the input swing, for the sink pin charge at the 20/50/80% crossings
+RAMP_SLEWS = (30e-12, 100e-12, 300e-12, 1000e-12)     # s, 20-80% input edges of the sink pin levels
+RAMP_LOAD = 2e-15            # F on the output, as on the sinks of the nets bench
 
 
 # COUPLING CHARGE
@@ -43,10 +46,45 @@ def charge_job(arc, corner, input_rises, header=None, netlist=None):
     tstop = T0 + CHARGE_TAU + 1.5e-9
     point = {"params": {"tau": CHARGE_TAU, "t0": T0, "load": 1e-18}, "analysis": f"tran 0.5p {tstop:.6g} 0 1p",
              "measure": "zirc.flow.jobs.charge:measure_charge", "args": {}}
-    return Job(f"charge {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, [point])
+    points = [point]
+
+    # pin levels at several input edges with the sink load, after the Liberty point
+    for slew in RAMP_SLEWS:
+        tau = slew / (LEVELS[2] - LEVELS[0])
+        tstop = T0 + tau + 0.5e-9
+        points.append({"params": {"tau": tau, "t0": T0, "load": RAMP_LOAD},
+                       "analysis": f"tran 0.5p {tstop:.6g} 0 1p",
+                       "measure": "zirc.flow.jobs.charge:measure_charge", "args": {}})
+    return Job(f"charge {arc.name} {corner.name} {'rise' if input_rises else 'fall'}", text, points)
 
 
 def measure_charge(ng):
     time = ng.vector("time")
     current = ng.vector("i(vin)")
-    return {"charge": float(-np.trapezoid(current, time))}
+    vin = ng.vector("in")
+    return {"charge": float(-np.trapezoid(current, time)), "levels": charge_at_levels(time, -current, vin)}
+
+
+def charge_at_levels(time, current, vin, levels=LEVELS):
+    """Charge drawn with the input's swing up to the times it is that fraction of the way through the swing."""
+    time, current, vin = (np.asarray(v, dtype=float) for v in (time, current, vin))
+    if not (time.size == current.size == vin.size and time.size >= 2):
+        raise RuntimeError(f"charge run has {time.size} times, {current.size} currents and {vin.size} inputs")
+    if not all(np.isfinite(v).all() for v in (time, current, vin)):
+        raise RuntimeError("charge run has a time, current or input that is not finite")
+    swing = vin[-1] - vin[0]
+    if swing == 0:
+        raise RuntimeError(f"charge run input stays at {vin[0]:g} V")
+    sign = 1.0 if swing > 0 else -1.0
+    progress = (vin - vin[0]) / swing
+    steps = np.diff(time) * (current[1:] + current[:-1]) / 2
+    drawn = np.concatenate(([0.0], np.cumsum(steps)))
+    out = []
+    for level in levels:
+        k = int(np.argmax(progress >= level))
+        # the current is linear between samples, so the part step to the crossing is a trapezoid as well
+        share = (level - progress[k - 1]) / (progress[k] - progress[k - 1])
+        when = time[k - 1] + share * (time[k] - time[k - 1])
+        there = current[k - 1] + share * (current[k] - current[k - 1])
+        out.append(float(sign * (drawn[k - 1] + (when - time[k - 1]) * (current[k - 1] + there) / 2)))
+    return out

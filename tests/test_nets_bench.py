@@ -1,0 +1,331 @@
+import math
+import tomllib
+from types import SimpleNamespace
+
+import pytest
+
+from zirc import cli, kit
+from zirc.dcalc import bench, sample
+from zirc.spice.ngspice import SpiceError
+
+PS = 1e-12
+CORNER = "typ_1p20V_25C"
+
+
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", CORNER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def _point(name, cell="sg13g2_inv_2", edge="rise"):
+    """A point whose trees carry the kind of their sink pins and the sink slew they were taken at."""
+    return SimpleNamespace(key=f"{name} {cell} input {edge}", corner=kit.corner(CORNER), output_edge="fall",
+                           tree=SimpleNamespace(name=name, pins="whole", slew=None),
+                           at=lambda kind, slew: SimpleNamespace(name=name, pins=kind, slew=slew),
+                           arc=SimpleNamespace(cell=cell, name=f"{cell}/A"), record={}, slew=96.6 * PS, input_edge=edge)
+
+
+def _result(delay=100.0, slew=200.0, converged=True, note=""):
+    return SimpleNamespace(delay=delay * PS, slew=slew * PS, ceff=50e-15, converged=converged, note=note)
+
+
+class Setup:
+    """Two points whose ngspice figures are 100 ps of delay and 200 ps of slew, and calculators set per test.
+
+    A figure keyed (net, calculator) holds on every tree, and one keyed (net, calculator, pins) on that tree only.
+    Where ladder_slew is set, it gives the ladder's slew in ps from the sink slew of the tree, None on whole pins.
+    """
+
+    def __init__(self, monkeypatch):
+        self.points = [_point("net_a"), _point("net_b")]
+        self.spice = [[{"delay": 100 * PS, "slew": 200 * PS, "charge": -30e-15}] for _ in self.points]
+        self.figures = {(p.tree.name, c): _result() for p in self.points for c in bench.CALCULATORS}
+        self.asked = []
+        self.ladder_slew = None
+        plan = sample.Sample(kit.corner(CORNER), self.points, [])
+        monkeypatch.setattr(sample, "of_corner", lambda corner: plan)
+        monkeypatch.setattr(bench.reference, "job", lambda point, header, netlist: point.key)
+        monkeypatch.setattr(bench, "run_jobs", lambda jobs, workers: self.run(jobs))
+        monkeypatch.setattr(bench.calculators, "pin", self.pin)
+
+    def run(self, jobs):
+        if isinstance(self.spice, Exception):
+            raise self.spice
+        return self.spice
+
+    def pin(self, calculator, tree, record, slew, input_edge, arc):
+        self.asked.append((calculator, tree.name, input_edge, arc, tree.pins))
+        if calculator == "ladder" and self.ladder_slew:
+            taken = None if tree.slew is None else round(tree.slew / PS, 6)
+            return _result(100.0 + (taken or 0.0) / 1000, self.ladder_slew(taken))
+        return self.figures.get((tree.name, calculator, tree.pins), self.figures[(tree.name, calculator)])
+
+
+@pytest.fixture
+def setup(monkeypatch, signoff_env):
+    return Setup(monkeypatch)
+
+
+def _last(capsys):
+    return capsys.readouterr().out.splitlines()[-1]
+
+
+# WORST RATIO
+@pytest.mark.parametrize("calculator, kind", bench.GATED)
+def test_worst_of_each_gated_figure_in_both_orders(setup, capsys, calculator, kind):
+    for first, second in ((0.4, 0.9), (0.9, 0.4)):
+        for net, value in (("net_a", first), ("net_b", second)):
+            base = {"delay": 100.0, "slew": 200.0}
+            base[kind] += value * 0.05 * base[kind]
+            setup.figures[(net, calculator)] = _result(**base)
+        assert bench.nets(1) == 0
+        assert _last(capsys) == "worst_ratio = 0.9000"
+
+
+def test_reported_figures_stay_out_of_the_worst(setup, capsys):
+    for net in ("net_a", "net_b"):
+        setup.figures[(net, "lumped")] = _result(150.0, 300.0)
+        setup.figures[(net, "pi")] = _result(100.0, 260.0)
+        setup.figures[(net, "ceff")] = _result(100.0, 260.0)
+    assert bench.nets(1) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[-1] == "worst_ratio = 0.0000"
+    assert "lumped delay q50 150.00 ps (10.00)" in out
+    assert "pi slew q20-q80 260.00 ps (6.00)" in out
+
+
+def test_just_past_the_five_percent_bound(setup, capsys):
+    setup.figures[("net_a", "ladder")] = _result(105.01, 200.0)
+    bench.nets(1)
+    assert _last(capsys) == "worst_ratio = 1.0020"
+
+
+def test_just_past_the_two_ps_floor(setup, capsys):
+    setup.spice[0] = [{"delay": 10 * PS, "slew": 200 * PS, "charge": -1e-15}]
+    for calculator in bench.CALCULATORS:
+        setup.figures[("net_a", calculator)] = _result(10.0, 200.0)
+    setup.figures[("net_a", "ceff")] = _result(12.01, 200.0)
+    bench.nets(1)
+    assert _last(capsys) == "worst_ratio = 1.0050"
+
+
+def test_each_point_is_printed_in_ps_with_its_ratios(setup, capsys):
+    setup.figures[("net_b", "ladder")] = _result(103.0, 190.0)
+    bench.nets(1)
+    lines = capsys.readouterr().out.splitlines()
+    assert "net_b sg13g2_inv_2 input rise (pin fall): ngspice delay 100.00 ps slew 200.00 ps, " \
+           "ladder delay q50 103.00 ps (0.60) slew q20-q80 190.00 ps (1.00), ceff delay q50 100.00 ps (0.00), " \
+           "sink pins at 190.00 ps after 2 passes" in lines
+    assert "  reported: pi slew q20-q80 200.00 ps (0.00), ceff slew q20-q80 200.00 ps (0.00), " \
+           "lumped delay q50 100.00 ps (0.00), lumped slew q20-q80 200.00 ps (0.00)" in lines
+    assert lines[0].startswith("# sink pins at q50, their charge to 50% of their input swing over VDD/2")
+    # only the last line has the form that signoff reads as a figure
+    assert [line for line in lines if "=" in line] == ["worst_ratio = 1.0000"]
+    assert {name for name, _, _, _, _ in setup.asked} == set(bench.CALCULATORS)
+    assert {arc for _, _, _, arc, _ in setup.asked} == {"sg13g2_inv_2/A"}
+    # the ladder on whole-swing pins, then every calculator once on each tree of each point, which settles there
+    assert sorted(setup.asked) == sorted([(c, net, "rise", "sg13g2_inv_2/A", pins) for c in bench.CALCULATORS
+                                          for net in ("net_a", "net_b") for pins in ("delay", "slew")]
+                                         + [("ladder", net, "rise", "sg13g2_inv_2/A", "whole")
+                                            for net in ("net_a", "net_b")])
+    assert lines[1].endswith(", sink pins at 200.00 ps after 2 passes")
+
+
+@pytest.mark.parametrize("calculator", bench.CALCULATORS)
+def test_delays_come_from_the_delay_tree_and_slews_from_the_slew_tree(setup, capsys, calculator):
+    setup.figures[("net_a", calculator, "delay")] = _result(103.0, 900.0)
+    setup.figures[("net_a", calculator, "slew")] = _result(900.0, 190.0)
+    rows = bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1)[1]
+    assert (rows[0].figure(calculator, "delay") / PS, rows[0].figure(calculator, "slew") / PS) == (103.0, 190.0)
+    assert rows[0].ratio(calculator, "delay") == pytest.approx(0.6, rel=1e-9, abs=0)
+    assert rows[0].ratio(calculator, "slew") == pytest.approx(1.0, rel=1e-9, abs=0)
+
+
+def test_a_slew_tree_figure_past_the_bound_sets_the_worst(setup, capsys):
+    setup.figures[("net_b", "ladder", "slew")] = _result(100.0, 189.9)
+    setup.figures[("net_b", "ladder", "delay")] = _result(100.0, 400.0)
+    assert bench.nets(1) == 0
+    assert _last(capsys) == "worst_ratio = 1.0100"
+
+
+# FAILURES
+def test_a_failed_run_fails(setup):
+    setup.spice = SpiceError("net_a: run stopped at 1e-10 s of 2e-09 s")
+    with pytest.raises(bench.BenchError, match="an ngspice run of the nets failed: net_a"):
+        bench.nets(1)
+
+
+def test_a_missing_point_fails(setup):
+    setup.spice = setup.spice[:1]
+    with pytest.raises(bench.BenchError, match="1 ngspice results for 2 points"):
+        bench.nets(1)
+
+
+def test_a_point_without_a_result_fails(setup):
+    setup.spice[1] = [None]
+    with pytest.raises(bench.BenchError, match="net_b sg13g2_inv_2 input rise at typ_1p20V_25C: no ngspice result"):
+        bench.nets(1)
+
+
+def test_a_nan_from_ngspice_fails(setup):
+    setup.spice[0] = [{"delay": math.nan, "slew": 200 * PS, "charge": 0.0}]
+    with pytest.raises(bench.BenchError, match="ngspice pin delay is nan"):
+        bench.nets(1)
+
+
+@pytest.mark.parametrize("calculator", bench.CALCULATORS)
+def test_a_nan_from_a_calculator_fails(setup, calculator):
+    setup.figures[("net_b", calculator)] = _result(100.0, math.nan)
+    # the ladder's first pass is on whole-swing pins, and its slew is what the later passes need
+    pins = "whole-swing" if calculator == "ladder" else "q20-q80"
+    with pytest.raises(bench.BenchError, match=f"the {calculator} calculator on {pins} pins gives a pin slew of nan"):
+        bench.nets(1)
+
+
+def test_a_nan_on_the_later_passes_fails(setup):
+    setup.figures[("net_b", "ladder", "delay")] = _result(math.nan, 200.0)
+    with pytest.raises(bench.BenchError, match="net_b .* the ladder calculator on q50 pins gives a pin delay of nan"):
+        bench.nets(1)
+
+
+def test_a_calculator_that_refuses_the_net_fails(setup, monkeypatch):
+    def refuse(*args):
+        raise bench.calculators.CalculatorError("C_near would be -1 fF")
+
+    monkeypatch.setattr(bench.calculators, "pin", refuse)
+    with pytest.raises(bench.BenchError, match="net_a sg13g2_inv_2 input rise at typ_1p20V_25C: the ladder calculator "
+                                               "on whole-swing pins failed: C_near would be -1 fF"):
+        bench.nets(1)
+
+
+def test_a_calculator_that_refuses_only_the_slew_tree_fails(setup, monkeypatch):
+    def refuse(calculator, tree, *args):
+        if tree.pins == "slew":
+            raise bench.calculators.CalculatorError("C_near would be -1 fF")
+        return setup.pin(calculator, tree, *args)
+
+    monkeypatch.setattr(bench.calculators, "pin", refuse)
+    with pytest.raises(bench.BenchError, match="the ladder calculator on q20-q80 pins failed: C_near would be -1 fF"):
+        bench.nets(1)
+
+
+def test_a_sink_record_that_fails_at_a_slew_fails_the_point(setup):
+    def refuse(kind, slew):
+        raise sample.SampleError("the typ_1p20V_25C model record of sg13g2_nor2_2 has no pin_levels")
+
+    setup.points[1].at = refuse
+    with pytest.raises(bench.BenchError, match="net_b sg13g2_inv_2 input rise at typ_1p20V_25C: the typ_1p20V_25C "
+                                               "model record of sg13g2_nor2_2 has no pin_levels"):
+        bench.nets(1)
+
+
+# PASSES
+def _ladder(steps):
+    """Ladder slew in ps after each sink slew in ps, keyed None for the first pass on whole-swing pins."""
+    return lambda taken: steps[taken]
+
+
+@pytest.mark.parametrize("second", [104.99, 95.01])
+def test_a_move_inside_five_percent_settles_in_two_passes(setup, capsys, second):
+    setup.ladder_slew = _ladder({None: 100.0, 100.0: second})
+    rows = bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1)[1]
+    assert [(row.passes, row.pin_slew / PS) for row in rows] == [(2, 100.0), (2, 100.0)]
+    # the figures are those of the pass with the pins at 100 ps
+    assert rows[0].figure("ladder", "slew") / PS == pytest.approx(second, rel=1e-12, abs=0)
+    assert rows[0].figure("ladder", "delay") / PS == pytest.approx(100.1, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("second, third", [(105.01, 107.0), (94.99, 93.0)])
+def test_a_move_just_past_five_percent_takes_a_third_pass(setup, capsys, second, third):
+    setup.ladder_slew = _ladder({None: 100.0, 100.0: second, second: third})
+    rows = bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1)[1]
+    assert [(row.passes, row.pin_slew / PS) for row in rows] == [(3, second), (3, second)]
+    assert rows[0].figure("ladder", "slew") / PS == pytest.approx(third, rel=1e-12, abs=0)
+    bench.nets(1)
+    assert f"sink pins at {second:.2f} ps after 3 passes" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("third", [120.0 * 1.0501, 120.0 * 0.9499])
+def test_a_slew_that_still_moves_after_three_passes_fails(setup, third):
+    setup.ladder_slew = _ladder({None: 100.0, 100.0: 120.0, 120.0: third})
+    with pytest.raises(bench.BenchError, match=f"net_a sg13g2_inv_2 input rise at typ_1p20V_25C: the ladder's pin "
+                                               f"slew did not settle within 5% in 3 passes "
+                                               f"\\(100.00, 120.00, {third:.2f} ps\\)"):
+        bench.nets(1)
+
+
+def test_a_ceff_that_did_not_converge_fails(setup):
+    setup.figures[("net_a", "ceff")] = _result(converged=False, note="Ceff left its bracket")
+    with pytest.raises(bench.BenchError, match="ceff calculator on q50 pins did not converge .Ceff left its bracket."):
+        bench.nets(1)
+
+
+def test_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(kit.KitError, match="SIGNOFF_CORNER"):
+        bench.nets(1)
+    assert cli.main(["bench", "nets"]) == 2
+
+
+def test_corner_without_report_is_refused(signoff_env):
+    assert cli.main(["bench", "nets", "--corner", CORNER]) == 2
+
+
+def test_a_failed_bench_exits_non_zero(setup):
+    setup.figures[("net_a", "ceff")] = _result(converged=False)
+    assert cli.main(["--jobs", "1", "bench", "nets"]) != 0
+
+
+# REPORT
+def test_a_scoped_report_leaves_the_file(setup, monkeypatch, capsys):
+    monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
+    assert bench.report([kit.corner(CORNER)], 1) == 0
+    assert not bench.REPORT.exists()
+    assert _last(capsys) == "build/no_such_folder/nets.md is left as it is, because only a run of every corner writes it"
+
+
+def test_a_report_over_the_bound_exits_one(setup, monkeypatch):
+    monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
+    setup.figures[("net_a", "ladder")] = _result(105.01, 200.0)
+    assert bench.report([kit.corner(CORNER)], 1) == 1
+
+
+def test_report_names_command_commit_and_every_corner(setup):
+    setup.figures[("net_b", "ceff")] = _result(120.0, 200.0)
+    rows = bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1)[1]
+    plan = sample.Sample(kit.corner(CORNER), setup.points, ["sg13g2_buf_8 is not in the typ_1p20V_25C Liberty"])
+    text = bench.report_text([(kit.corner(CORNER), plan, rows)], "abc1234")
+    assert "Made by `zirc bench nets --report` at commit abc1234." in text
+    assert f"| {CORNER} | 2 | 0.00 | 0.00 | 4.00 |" in text
+    assert "| ladder delay (q50) | ladder slew (q20-q80) | ceff delay (q50) |" in text
+    assert "For a delay every sink pin is the charge its input draws until the input is 50% through its swing" in text
+    assert "- typ_1p20V_25C: sg13g2_buf_8 is not in the typ_1p20V_25C Liberty" in text
+    assert "| net_b | sg13g2_inv_2 | rise | 100.00 | 200.00 | 100.00 (0.00) | 200.00 (0.00) | 120.00 (4.00) |" in text
+    assert text.splitlines()[-1].endswith("| 200.00 (0.00) | 200.00 |")
+    assert "in at most three passes" in text
+
+
+# SIGNOFF
+def test_signoff_runs_the_bench_on_every_cell_that_the_sample_needs():
+    config = tomllib.loads((kit.ROOT / "signoff" / "zirc.toml").read_text())
+    [entry] = [b for b in config["bench"] if b["name"] == "nets"]
+    assert entry["command"] == ".venv/bin/python -m zirc --jobs 2 bench nets"
+    needed = set(sample.DRIVERS) | {s.cell for tree in sample.nets() for s in tree.sinks}
+    assert set(entry["cell"]) == needed
+    [spec] = [s for s in config["spec"] if s["name"] == "nets_ratio"]
+    assert (spec["figure"], spec["max"]) == ("nets.worst_ratio", 1.0)
+    assert "corners" not in spec
+
+
+def test_help_prints(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["bench", "nets", "--help"])
+    assert stop.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert "usage: zirc bench nets" in text and "--report" in text
+    assert all(corner.name in text for corner in kit.corners())

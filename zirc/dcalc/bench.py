@@ -1,0 +1,225 @@
+import math
+import subprocess
+from dataclasses import dataclass
+
+from zirc import kit
+from zirc.dcalc import calculators, reference, sample
+from zirc.flow.bench import _signoff_environment
+from zirc.model.calibrate import ratio
+from zirc.spice.deck import corner_header
+from zirc.spice.pool import run_jobs
+
+REPORT = kit.ROOT / "reports" / "nets.md"
+CALCULATORS = ("ladder", "ceff", "pi", "lumped")
+GATED = (("ladder", "delay"), ("ladder", "slew"), ("ceff", "delay"))
+REPORTED = (("pi", "slew"), ("ceff", "slew"), ("lumped", "delay"), ("lumped", "slew"))
+PS = 1e-12
+# sink pin charge under each figure, as printed beside it
+PINS = {"delay": "q50", "slew": "q20-q80"}
+PINS_NOTE = ("sink pins at q50, their charge to 50% of their input swing over VDD/2, for a delay, and at q20-q80, "
+             "their charge from 20% to 80% over 0.6 VDD, for a slew, each at the ladder's pin slew as its input slew")
+PASSES = 3          # calculator passes of a point, the first on whole-swing sink pins
+SETTLED = 0.05      # relative move of the ladder's pin slew between passes
+
+
+class BenchError(kit.KitError):
+    pass
+
+
+@dataclass
+class Row:
+    point: object
+    spice: dict          # delay, slew and charge of the driver pin in ngspice
+    results: dict        # calculator name -> {"delay": result on the delay tree, "slew": on the slew tree}
+    pin_slew: float = None      # s, sink input slew at which the sink pins were taken
+    passes: int = None
+
+    def figure(self, calculator, kind):
+        return getattr(self.results[calculator][kind], kind)
+
+    def ratio(self, calculator, kind):
+        return float(ratio(self.figure(calculator, kind), self.spice[kind]))
+
+    @property
+    def worst(self):
+        return max(self.ratio(c, k) for c, k in GATED)
+
+
+# MEASUREMENT
+def _spice(point, result):
+    if not result or result[0] is None:
+        raise BenchError(f"{point.key} at {point.corner.name}: no ngspice result")
+    values = result[0]
+    for kind in ("delay", "slew", "charge"):
+        if kind not in values or not math.isfinite(values[kind]):
+            raise BenchError(f"{point.key} at {point.corner.name}: ngspice pin {kind} is {values.get(kind)}")
+    if not values["slew"] > 0:
+        raise BenchError(f"{point.key} at {point.corner.name}: ngspice pin slew is {values['slew']}")
+    return values
+
+
+def _run(point, name, tree, kind, pins):
+    where = f"{point.key} at {point.corner.name}: the {name} calculator on {pins} pins"
+    try:
+        result = calculators.pin(name, tree, point.record, point.slew, point.input_edge, point.arc.name)
+    except ValueError as error:
+        raise BenchError(f"{where} failed: {error}") from None
+    if not result.converged:
+        raise BenchError(f"{where} did not converge ({result.note or 'no note'})")
+    value = getattr(result, kind)
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"{where} gives a pin {kind} of {value}")
+    return result
+
+
+def _calculate(point):
+    """Every calculator's results with the sink pins at the ladder's pin slew, the slew and the passes taken.
+
+    The first pass puts the ladder on whole-swing pins. Each later pass takes the pins at the last pass's ladder
+    slew, and the point fails if that slew still moves by more than SETTLED after PASSES passes.
+    """
+    slew = _run(point, "ladder", point.tree, "slew", "whole-swing").slew
+    history = [slew]
+    for count in range(2, PASSES + 1):
+        try:
+            trees = {kind: point.at(kind, slew) for kind in ("delay", "slew")}
+        except sample.SampleError as error:
+            raise BenchError(f"{point.key} at {point.corner.name}: {error}") from None
+        results = {name: {kind: _run(point, name, tree, kind, PINS[kind]) for kind, tree in trees.items()}
+                   for name in CALCULATORS}
+        moved = results["ladder"]["slew"].slew
+        if abs(moved - slew) <= SETTLED * slew:
+            return results, slew, count
+        slew = moved
+        history.append(slew)
+    steps = ", ".join(f"{value / PS:.2f}" for value in history)
+    raise BenchError(f"{point.key} at {point.corner.name}: the ladder's pin slew did not settle within "
+                     f"{SETTLED:.0%} in {PASSES} passes ({steps} ps)")
+
+
+def measure(corner, header, netlist, workers):
+    """The sample's points at a corner, each with ngspice and every calculator, and the lines left out."""
+    plan = sample.of_corner(corner)
+    jobs = [reference.job(point, header, netlist) for point in plan.points]
+    try:
+        results = run_jobs(jobs, workers)
+    except RuntimeError as error:
+        raise BenchError(f"{corner.name}: an ngspice run of the nets failed: {error}") from None
+    if len(results) != len(plan.points):
+        raise BenchError(f"{corner.name}: {len(results)} ngspice results for {len(plan.points)} points")
+    rows = [Row(point, _spice(point, result), *_calculate(point)) for point, result in zip(plan.points, results)]
+    return plan, rows
+
+
+# OUTPUT
+def _pair(row, calculator, kind):
+    return f"{PINS[kind]} {row.figure(calculator, kind) / PS:.2f} ps ({row.ratio(calculator, kind):.2f})"
+
+
+def lines(rows):
+    out = [f"# {PINS_NOTE}"]
+    for row in rows:
+        out.append(f"{row.point.key} (pin {row.point.output_edge}): ngspice delay {row.spice['delay'] / PS:.2f} ps "
+                   f"slew {row.spice['slew'] / PS:.2f} ps, ladder delay {_pair(row, 'ladder', 'delay')} "
+                   f"slew {_pair(row, 'ladder', 'slew')}, ceff delay {_pair(row, 'ceff', 'delay')}, "
+                   f"sink pins at {row.pin_slew / PS:.2f} ps after {row.passes} passes")
+        out.append("  reported: " + ", ".join(f"{c} {k} {_pair(row, c, k)}" for c, k in REPORTED))
+    return out
+
+
+def worst_of(rows, calculator, kind):
+    return max(row.ratio(calculator, kind) for row in rows)
+
+
+def nets(workers):
+    """The gate of signoff's nets_ratio row at the corner that signoff gives."""
+    corner, header, netlist = _signoff_environment()
+    plan, rows = measure(corner, header, netlist, workers)
+    for line in plan.left_out:
+        print(f"# left out: {line}")
+    print("\n".join(lines(rows)))
+    print("# worst " + ", ".join(f"{c} {k} {PINS[k]} {worst_of(rows, c, k):.2f}" for c, k in GATED + REPORTED))
+    worst = max(row.worst for row in rows)
+    if not math.isfinite(worst):
+        raise BenchError(f"{corner.name}: the worst ratio is {worst}")
+    print(f"worst_ratio = {worst:.4f}")
+    return 0
+
+
+# REPORT
+def _commit():
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=kit.ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def report(corners, workers):
+    """Every corner outside signoff with the kit's SPICE; only a run of all nine rewrites reports/nets.md."""
+    measured = []
+    for corner in corners:
+        plan, rows = measure(corner, corner_header(corner), str(kit.cell_spice()), workers)
+        measured.append((corner, plan, rows))
+        for line in plan.left_out:
+            print(f"# {corner.name} left out: {line}")
+        print("\n".join(f"{corner.name} {line}" for line in lines(rows)))
+
+    text = report_text(measured, _commit())
+    if [c.name for c in corners] == [c.name for c in kit.corners()]:
+        REPORT.parent.mkdir(parents=True, exist_ok=True)
+        REPORT.write_text(text)
+        print(f"wrote {REPORT.relative_to(kit.ROOT)}")
+    else:
+        print(f"{REPORT.relative_to(kit.ROOT)} is left as it is, because only a run of every corner writes it")
+    return 1 if any(row.worst > 1.0 for _, _, rows in measured for row in rows) else 0
+
+
+def report_text(measured, commit):
+    figures = GATED + REPORTED
+    out = [
+        "# Driver pin delay and slew on nets",
+        "",
+        f"Made by `zirc bench nets --report` at commit {commit}.",
+        "",
+        "Each point is a net of the CI sample (zirc/dcalc/sample.py) driven by `sg13g2_inv_2` or `sg13g2_buf_8` "
+        "with a 96.6 ps input edge. The reference is ngspice of the driver's transistors, the generator's RC tree "
+        "and each sink's own cell with 2 fF on its output.",
+        "",
+        "The calculators take the same tree twice, with two sets of sink pins from each sink's model record. For a "
+        "delay every sink pin is the charge its input draws until the input is 50% through its swing, over VDD/2 "
+        "(q50). For a slew it is the charge drawn from 20% to 80% of the swing, over 0.6 VDD (q20-q80). Both differ "
+        "from the Liberty pin capacitance, the whole swing's charge over VDD, because a gate input draws its Miller "
+        "charge while its own output switches.",
+        "",
+        "The levels come from charge runs at input slews of 30 to 1000 ps with 2 fF on the sink's output and are "
+        "taken at the driver pin slew, linear in its log. A first pass of the ladder on whole-swing pins gives that "
+        "slew, and the calculators run again until the ladder's slew moves by 5% or less, in at most three passes.",
+        "",
+        "A ratio is the error over the bound of 5% or 2 ps, so 1.0 is on the bound. The nets_ratio row of signoff "
+        "gates the ladder delay and slew and the Ceff delay, and the other figures are reported.",
+        "",
+        "| corner | points | " + " | ".join(f"{c} {k} ({PINS[k]})" for c, k in figures) + " | gated worst |",
+        "|---|---|" + "---|" * (len(figures) + 1),
+    ]
+    for corner, _, rows in measured:
+        worst = " | ".join(f"{worst_of(rows, c, k):.2f}" for c, k in figures)
+        out.append(f"| {corner.name} | {len(rows)} | {worst} | {max(r.worst for r in rows):.2f} |")
+    left = [(corner.name, line) for corner, plan, _ in measured for line in plan.left_out]
+    if left:
+        out += ["", "Left out of the sample:", ""] + [f"- {name}: {line}" for name, line in left]
+
+    for corner, _, rows in measured:
+        out += ["", f"## {corner.name}", "",
+                "Delay and slew at the driver pin in ps, each calculator's ratio in parentheses.", "",
+                "| net | driver | input | ngspice delay | ngspice slew | "
+                + " | ".join(f"{c} {k} ({PINS[k]})" for c in CALCULATORS for k in ("delay", "slew"))
+                + " | sink pin slew |",
+                "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in rows:
+            cells = [f"{row.figure(c, k) / PS:.2f} ({row.ratio(c, k):.2f})"
+                     for c in CALCULATORS for k in ("delay", "slew")]
+            out.append(f"| {row.point.tree.name} | {row.point.arc.cell} | {row.point.input_edge} "
+                       f"| {row.spice['delay'] / PS:.2f} | {row.spice['slew'] / PS:.2f} | " + " | ".join(cells)
+                       + f" | {row.pin_slew / PS:.2f} |")
+    return "\n".join(out) + "\n"
