@@ -146,7 +146,7 @@ class Ramp:
     """Stand-in stage whose delay and slew grow with the input ramp."""
 
     def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
-                 c_load=()):
+                 c_load=(), sink=None):
         tau, load = np.broadcast_arrays(np.asarray(tau, float), np.asarray(load, float))
         return 20e-12 + 0.5 * tau + 1e3 * load, 30e-12 + 0.25 * tau + 2e3 * load, tau
 

@@ -23,7 +23,7 @@ class Ramp:
         self.ramps = []
 
     def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
-                 c_load=()):
+                 c_load=(), sink=None):
         tau, load = np.broadcast_arrays(np.asarray(tau, float), np.asarray(load, float))
         self.ramps += list(tau.ravel())
         return self.delay + 0.5 * tau, self.slew + 0.25 * tau, tau

@@ -26,6 +26,7 @@ def _point(name, cell="sg13g2_inv_2", edge="rise"):
     return SimpleNamespace(key=f"{name} {cell} input {edge}", corner=kit.corner(CORNER), output_edge="fall",
                            tree=SimpleNamespace(name=name, pins="whole", slew=None),
                            at=lambda kind, slew: SimpleNamespace(name=name, pins=kind, slew=slew),
+                           charged=lambda slew: (SimpleNamespace(name=name, pins="charged", slew=slew), f"{name} sink"),
                            arc=SimpleNamespace(cell=cell, name=f"{cell}/A"), record={}, slew=96.6 * PS, input_edge=edge)
 
 
@@ -45,6 +46,7 @@ class Setup:
         self.spice = [[{"delay": 100 * PS, "slew": 200 * PS, "charge": -30e-15}] for _ in self.points]
         self.figures = {(p.tree.name, c): _result() for p in self.points for c in bench.CALCULATORS}
         self.asked = []
+        self.sinks = []
         self.ladder_slew = None
         plan = sample.Sample(kit.corner(CORNER), self.points, [])
         monkeypatch.setattr(sample, "of_corner", lambda corner: plan)
@@ -57,8 +59,9 @@ class Setup:
             raise self.spice
         return self.spice
 
-    def pin(self, calculator, tree, record, slew, input_edge, arc):
+    def pin(self, calculator, tree, record, slew, input_edge, arc, sink=None):
         self.asked.append((calculator, tree.name, input_edge, arc, tree.pins))
+        self.sinks.append((calculator, tree.pins, sink))
         if calculator == "ladder" and self.ladder_slew:
             taken = None if tree.slew is None else round(tree.slew / PS, 6)
             return _result(100.0 + (taken or 0.0) / 1000, self.ladder_slew(taken))
@@ -95,7 +98,7 @@ def test_reported_figures_stay_out_of_the_worst(setup, capsys):
     out = capsys.readouterr().out
     assert out.splitlines()[-1] == "worst_ratio = 0.0000"
     assert "lumped delay q50 150.00 ps (10.00)" in out
-    assert "pi slew q20-q80 260.00 ps (6.00)" in out
+    assert "pi slew charged 260.00 ps (6.00)" in out
 
 
 def test_just_past_the_five_percent_bound(setup, capsys):
@@ -118,24 +121,28 @@ def test_each_point_is_printed_in_ps_with_its_ratios(setup, capsys):
     bench.nets(1)
     lines = capsys.readouterr().out.splitlines()
     assert "net_b sg13g2_inv_2 input rise (pin fall): ngspice delay 100.00 ps slew 200.00 ps, " \
-           "ladder delay q50 103.00 ps (0.60) slew q20-q80 190.00 ps (1.00), ceff delay q50 100.00 ps (0.00), " \
+           "ladder delay charged 103.00 ps (0.60) slew charged 190.00 ps (1.00), ceff delay q50 100.00 ps (0.00), " \
            "sink pins at 190.00 ps after 2 passes" in lines
-    assert "  reported: pi slew q20-q80 200.00 ps (0.00), ceff slew q20-q80 200.00 ps (0.00), " \
-           "lumped delay q50 100.00 ps (0.00), lumped slew q20-q80 200.00 ps (0.00)" in lines
-    assert lines[0].startswith("# sink pins at q50, their charge to 50% of their input swing over VDD/2")
+    assert "  reported: pi delay charged 100.00 ps (0.00), pi slew charged 200.00 ps (0.00), " \
+           "ceff slew q20-q80 200.00 ps (0.00), lumped delay q50 100.00 ps (0.00), " \
+           "lumped slew q20-q80 200.00 ps (0.00)" in lines
+    assert lines[0].startswith("# sink pins charged: each at its least capacitance through its input swing")
     # only the last line has the form that signoff reads as a figure
     assert [line for line in lines if "=" in line] == ["worst_ratio = 1.0000"]
     assert {name for name, _, _, _, _ in setup.asked} == set(bench.CALCULATORS)
     assert {arc for _, _, _, arc, _ in setup.asked} == {"sg13g2_inv_2/A"}
-    # the ladder on whole-swing pins, then every calculator once on each tree of each point, which settles there
-    assert sorted(setup.asked) == sorted([(c, net, "rise", "sg13g2_inv_2/A", pins) for c in bench.CALCULATORS
+    # the ladder on whole-swing pins, then the ladder and the pi once on the charged tree of each point and the
+    # others once on each of its two linear trees, which settles there
+    assert sorted(setup.asked) == sorted([(c, net, "rise", "sg13g2_inv_2/A", pins) for c in ("ceff", "lumped")
                                           for net in ("net_a", "net_b") for pins in ("delay", "slew")]
+                                         + [(c, net, "rise", "sg13g2_inv_2/A", "charged") for c in bench.CHARGED
+                                            for net in ("net_a", "net_b")]
                                          + [("ladder", net, "rise", "sg13g2_inv_2/A", "whole")
                                             for net in ("net_a", "net_b")])
     assert lines[1].endswith(", sink pins at 200.00 ps after 2 passes")
 
 
-@pytest.mark.parametrize("calculator", bench.CALCULATORS)
+@pytest.mark.parametrize("calculator", ["ceff", "lumped"])
 def test_delays_come_from_the_delay_tree_and_slews_from_the_slew_tree(setup, capsys, calculator):
     setup.figures[("net_a", calculator, "delay")] = _result(103.0, 900.0)
     setup.figures[("net_a", calculator, "slew")] = _result(900.0, 190.0)
@@ -145,9 +152,19 @@ def test_delays_come_from_the_delay_tree_and_slews_from_the_slew_tree(setup, cap
     assert rows[0].ratio(calculator, "slew") == pytest.approx(1.0, rel=1e-9, abs=0)
 
 
-def test_a_slew_tree_figure_past_the_bound_sets_the_worst(setup, capsys):
-    setup.figures[("net_b", "ladder", "slew")] = _result(100.0, 189.9)
-    setup.figures[("net_b", "ladder", "delay")] = _result(100.0, 400.0)
+@pytest.mark.parametrize("calculator", bench.CHARGED)
+def test_the_ladder_and_the_pi_take_both_figures_from_the_charged_tree_with_its_sink(setup, calculator):
+    setup.figures[("net_a", calculator, "charged")] = _result(103.0, 190.0)
+    rows = bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1)[1]
+    assert (rows[0].figure(calculator, "delay") / PS, rows[0].figure(calculator, "slew") / PS) == (103.0, 190.0)
+    assert ("ladder", "whole", None) in setup.sinks
+    assert {sink for name, pins, sink in setup.sinks if pins == "charged"} == {"net_a sink", "net_b sink"}
+    assert {sink for name, pins, sink in setup.sinks if pins in ("delay", "slew")} == {None}
+
+
+def test_a_charged_figure_past_the_bound_sets_the_worst(setup, capsys):
+    setup.figures[("net_b", "ladder", "charged")] = _result(100.0, 189.9)
+    setup.figures[("net_b", "ladder", "slew")] = _result(100.0, 200.0)
     assert bench.nets(1) == 0
     assert _last(capsys) == "worst_ratio = 1.0100"
 
@@ -181,19 +198,20 @@ def test_a_nan_from_ngspice_fails(setup):
 def test_a_nan_from_a_calculator_fails(setup, calculator):
     setup.figures[("net_b", calculator)] = _result(100.0, math.nan)
     # the ladder's first pass is on whole-swing pins, and its slew is what the later passes need
-    pins = "whole-swing" if calculator == "ladder" else "q20-q80"
+    pins = {"ladder": "whole-swing", "pi": "charged"}.get(calculator, "q20-q80")
     with pytest.raises(bench.BenchError, match=f"the {calculator} calculator on {pins} pins gives a pin slew of nan"):
         bench.nets(1)
 
 
 def test_a_nan_on_the_later_passes_fails(setup):
-    setup.figures[("net_b", "ladder", "delay")] = _result(math.nan, 200.0)
-    with pytest.raises(bench.BenchError, match="net_b .* the ladder calculator on q50 pins gives a pin delay of nan"):
+    setup.figures[("net_b", "ladder", "charged")] = _result(math.nan, 200.0)
+    with pytest.raises(bench.BenchError, match="net_b .* the ladder calculator on charged pins gives a pin delay of "
+                                               "nan"):
         bench.nets(1)
 
 
 def test_a_calculator_that_refuses_the_net_fails(setup, monkeypatch):
-    def refuse(*args):
+    def refuse(*args, **named):
         raise bench.calculators.CalculatorError("C_near would be -1 fF")
 
     monkeypatch.setattr(bench.calculators, "pin", refuse)
@@ -202,22 +220,25 @@ def test_a_calculator_that_refuses_the_net_fails(setup, monkeypatch):
         bench.nets(1)
 
 
-def test_a_calculator_that_refuses_only_the_slew_tree_fails(setup, monkeypatch):
-    def refuse(calculator, tree, *args):
-        if tree.pins == "slew":
+@pytest.mark.parametrize("pins, first", [("slew", "the ceff calculator on q20-q80 pins"),
+                                         ("charged", "the ladder calculator on charged pins")])
+def test_a_calculator_that_refuses_one_tree_fails(setup, monkeypatch, pins, first):
+    def refuse(calculator, tree, *args, **named):
+        if tree.pins == pins:
             raise bench.calculators.CalculatorError("C_near would be -1 fF")
-        return setup.pin(calculator, tree, *args)
+        return setup.pin(calculator, tree, *args, **named)
 
     monkeypatch.setattr(bench.calculators, "pin", refuse)
-    with pytest.raises(bench.BenchError, match="the ladder calculator on q20-q80 pins failed: C_near would be -1 fF"):
+    with pytest.raises(bench.BenchError, match=f"{first} failed: C_near would be -1 fF"):
         bench.nets(1)
 
 
-def test_a_sink_record_that_fails_at_a_slew_fails_the_point(setup):
-    def refuse(kind, slew):
+@pytest.mark.parametrize("method", ["at", "charged"])
+def test_a_sink_record_that_fails_at_a_slew_fails_the_point(setup, method):
+    def refuse(*args):
         raise sample.SampleError("the typ_1p20V_25C model record of sg13g2_nor2_2 has no pin_levels")
 
-    setup.points[1].at = refuse
+    setattr(setup.points[1], method, refuse)
     with pytest.raises(bench.BenchError, match="net_b sg13g2_inv_2 input rise at typ_1p20V_25C: the typ_1p20V_25C "
                                                "model record of sg13g2_nor2_2 has no pin_levels"):
         bench.nets(1)
@@ -302,8 +323,8 @@ def test_report_names_command_commit_and_every_corner(setup):
     text = bench.report_text([(kit.corner(CORNER), plan, rows)], "abc1234")
     assert "Made by `zirc bench nets --report` at commit abc1234." in text
     assert f"| {CORNER} | 2 | 0.00 | 0.00 | 4.00 |" in text
-    assert "| ladder delay (q50) | ladder slew (q20-q80) | ceff delay (q50) |" in text
-    assert "For a delay every sink pin is the charge its input draws until the input is 50% through its swing" in text
+    assert "| ladder delay (charged) | ladder slew (charged) | ceff delay (q50) |" in text
+    assert "The ladder and the pi take each sink's charge as a monotone cubic through those points" in text
     assert "- typ_1p20V_25C: sg13g2_buf_8 is not in the typ_1p20V_25C Liberty" in text
     assert "| net_b | sg13g2_inv_2 | rise | 100.00 | 200.00 | 100.00 (0.00) | 200.00 (0.00) | 120.00 (4.00) |" in text
     assert text.splitlines()[-1].endswith("| 200.00 (0.00) | 200.00 |")

@@ -11,15 +11,23 @@ from zirc.spice.pool import run_jobs
 
 REPORT = kit.ROOT / "reports" / "nets.md"
 CALCULATORS = ("ladder", "ceff", "pi", "lumped")
+CHARGED = ("ladder", "pi")      # calculators that hold the sinks' charge on the net's far node
 GATED = (("ladder", "delay"), ("ladder", "slew"), ("ceff", "delay"))
-REPORTED = (("pi", "slew"), ("ceff", "slew"), ("lumped", "delay"), ("lumped", "slew"))
+REPORTED = (("pi", "delay"), ("pi", "slew"), ("ceff", "slew"), ("lumped", "delay"), ("lumped", "slew"))
 PS = 1e-12
-# sink pin charge under each figure, as printed beside it
-PINS = {"delay": "q50", "slew": "q20-q80"}
-PINS_NOTE = ("sink pins at q50, their charge to 50% of their input swing over VDD/2, for a delay, and at q20-q80, "
-             "their charge from 20% to 80% over 0.6 VDD, for a slew, each at the ladder's pin slew as its input slew")
+# sink pins of the other calculators, for each figure
+LINEAR = {"delay": "q50", "slew": "q20-q80"}
+PINS_NOTE = ("sink pins charged: each at its least capacitance through its input swing, and the rest of its charge, "
+             "which follows its input voltage, on the far node of the ladder or the pi; of ceff and lumped, sink pins "
+             "at q50, their charge to 50% of their input swing over VDD/2, for a delay, and at q20-q80, their charge "
+             "from 20% to 80% over 0.6 VDD, for a slew; all at the ladder's pin slew as the sinks' input slew")
 PASSES = 3          # calculator passes of a point, the first on whole-swing sink pins
 SETTLED = 0.05      # relative move of the ladder's pin slew between passes
+
+
+def pins(calculator, kind):
+    """How the sink pins enter a calculator's figure of that kind, as printed beside it."""
+    return "charged" if calculator in CHARGED else LINEAR[kind]
 
 
 class BenchError(kit.KitError):
@@ -58,18 +66,37 @@ def _spice(point, result):
     return values
 
 
-def _run(point, name, tree, kind, pins):
+def _run(point, name, tree, kinds, pins, sink=None):
     where = f"{point.key} at {point.corner.name}: the {name} calculator on {pins} pins"
     try:
-        result = calculators.pin(name, tree, point.record, point.slew, point.input_edge, point.arc.name)
+        result = calculators.pin(name, tree, point.record, point.slew, point.input_edge, point.arc.name, sink=sink)
     except ValueError as error:
         raise BenchError(f"{where} failed: {error}") from None
     if not result.converged:
         raise BenchError(f"{where} did not converge ({result.note or 'no note'})")
-    value = getattr(result, kind)
-    if value is None or not math.isfinite(value):
-        raise BenchError(f"{where} gives a pin {kind} of {value}")
+    for kind in kinds:
+        value = getattr(result, kind)
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"{where} gives a pin {kind} of {value}")
     return result
+
+
+def _pass(point, slew):
+    """Every calculator's results with the sink pins taken at a sink input slew in s."""
+    try:
+        tree, sink = point.charged(slew)
+        linear = {kind: point.at(kind, slew) for kind in LINEAR}
+    except sample.SampleError as error:
+        raise BenchError(f"{point.key} at {point.corner.name}: {error}") from None
+    results = {}
+    for name in CALCULATORS:
+        if name in CHARGED:
+            both = _run(point, name, tree, tuple(LINEAR), "charged", sink)
+            results[name] = {kind: both for kind in LINEAR}
+        else:
+            results[name] = {kind: _run(point, name, linear[kind], (kind,), pins)
+                             for kind, pins in LINEAR.items()}
+    return results
 
 
 def _calculate(point):
@@ -78,15 +105,10 @@ def _calculate(point):
     The first pass puts the ladder on whole-swing pins. Each later pass takes the pins at the last pass's ladder
     slew, and the point fails if that slew still moves by more than SETTLED after PASSES passes.
     """
-    slew = _run(point, "ladder", point.tree, "slew", "whole-swing").slew
+    slew = _run(point, "ladder", point.tree, ("slew",), "whole-swing").slew
     history = [slew]
     for count in range(2, PASSES + 1):
-        try:
-            trees = {kind: point.at(kind, slew) for kind in ("delay", "slew")}
-        except sample.SampleError as error:
-            raise BenchError(f"{point.key} at {point.corner.name}: {error}") from None
-        results = {name: {kind: _run(point, name, tree, kind, PINS[kind]) for kind, tree in trees.items()}
-                   for name in CALCULATORS}
+        results = _pass(point, slew)
         moved = results["ladder"]["slew"].slew
         if abs(moved - slew) <= SETTLED * slew:
             return results, slew, count
@@ -113,7 +135,7 @@ def measure(corner, header, netlist, workers):
 
 # OUTPUT
 def _pair(row, calculator, kind):
-    return f"{PINS[kind]} {row.figure(calculator, kind) / PS:.2f} ps ({row.ratio(calculator, kind):.2f})"
+    return f"{pins(calculator, kind)} {row.figure(calculator, kind) / PS:.2f} ps ({row.ratio(calculator, kind):.2f})"
 
 
 def lines(rows):
@@ -138,7 +160,7 @@ def nets(workers):
     for line in plan.left_out:
         print(f"# left out: {line}")
     print("\n".join(lines(rows)))
-    print("# worst " + ", ".join(f"{c} {k} {PINS[k]} {worst_of(rows, c, k):.2f}" for c, k in GATED + REPORTED))
+    print("# worst " + ", ".join(f"{c} {k} {pins(c, k)} {worst_of(rows, c, k):.2f}" for c, k in GATED + REPORTED))
     worst = max(row.worst for row in rows)
     if not math.isfinite(worst):
         raise BenchError(f"{corner.name}: the worst ratio is {worst}")
@@ -186,20 +208,26 @@ def report_text(measured, commit):
         "with a 96.6 ps input edge. The reference is ngspice of the driver's transistors, the generator's RC tree "
         "and each sink's own cell with 2 fF on its output.",
         "",
-        "The calculators take the same tree twice, with two sets of sink pins from each sink's model record. For a "
-        "delay every sink pin is the charge its input draws until the input is 50% through its swing, over VDD/2 "
-        "(q50). For a slew it is the charge drawn from 20% to 80% of the swing, over 0.6 VDD (q20-q80). Both differ "
-        "from the Liberty pin capacitance, the whole swing's charge over VDD, because a gate input draws its Miller "
-        "charge while its own output switches.",
+        "Each sink pin comes from the sink's model record, where charge runs of the sink's own cell at input slews "
+        "of 30 to 1000 ps with 2 fF on its output give the charge that its input draws by the times it is 20, 50 "
+        "and 80% through its swing. A gate input draws its Miller charge while its own output switches, so its "
+        "capacitance rises through the swing, and the whole swing's charge over VDD, the Liberty pin capacitance, "
+        "holds for no part of it.",
         "",
-        "The levels come from charge runs at input slews of 30 to 1000 ps with 2 fF on the sink's output and are "
-        "taken at the driver pin slew, linear in its log. A first pass of the ladder on whole-swing pins gives that "
-        "slew, and the calculators run again until the ladder's slew moves by 5% or less, in at most three passes.",
+        "The ladder and the pi take each sink's charge as a monotone cubic through those points (charged). The "
+        "sink pin keeps its least capacitance in the tree that they are reduced from, and the rest, which follows "
+        "the voltage, sits on the far node of the ladder or the pi, whose capacitance then depends on that node's "
+        "voltage. Ceff and lumped take one capacitance for each sink pin, its charge to 50% over VDD/2 (q50) for a "
+        "delay and from 20% to 80% over 0.6 VDD (q20-q80) for a slew.",
+        "",
+        "The charges are taken at the driver pin slew, linear in its log. A first pass of the ladder on whole-swing "
+        "pins gives that slew, and the calculators run again until the ladder's slew moves by 5% or less, in at "
+        "most three passes.",
         "",
         "A ratio is the error over the bound of 5% or 2 ps, so 1.0 is on the bound. The nets_ratio row of signoff "
         "gates the ladder delay and slew and the Ceff delay, and the other figures are reported.",
         "",
-        "| corner | points | " + " | ".join(f"{c} {k} ({PINS[k]})" for c, k in figures) + " | gated worst |",
+        "| corner | points | " + " | ".join(f"{c} {k} ({pins(c, k)})" for c, k in figures) + " | gated worst |",
         "|---|---|" + "---|" * (len(figures) + 1),
     ]
     for corner, _, rows in measured:
@@ -213,7 +241,7 @@ def report_text(measured, commit):
         out += ["", f"## {corner.name}", "",
                 "Delay and slew at the driver pin in ps, each calculator's ratio in parentheses.", "",
                 "| net | driver | input | ngspice delay | ngspice slew | "
-                + " | ".join(f"{c} {k} ({PINS[k]})" for c in CALCULATORS for k in ("delay", "slew"))
+                + " | ".join(f"{c} {k} ({pins(c, k)})" for c in CALCULATORS for k in ("delay", "slew"))
                 + " | sink pin slew |",
                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:

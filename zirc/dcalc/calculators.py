@@ -131,8 +131,8 @@ def output_edge(entry, input_edge):
     raise CalculatorError(f"arc sense {sense} gives no output edge")
 
 
-def _figures(stage, tau, load, r_load=(), c_load=()):
-    delay, slew, _ = evaluate(stage, tau, load, r_load=r_load, c_load=c_load)
+def _figures(stage, tau, load, r_load=(), c_load=(), sink=None):
+    delay, slew, _ = evaluate(stage, tau, load, r_load=r_load, c_load=c_load, sink=sink)
     return float(delay[0]), float(slew[0])
 
 
@@ -181,11 +181,13 @@ def _ceff(stage, tau, tree):
     return PinTiming("ceff", delay, slew, c_delay, c_slew, iterations)
 
 
-def pin(calculator, tree, record, slew, input_edge, arc=None):
+def pin(calculator, tree, record, slew, input_edge, arc=None, sink=None):
     """Delay and slew at the driver pin of the tree, driven by the record's model at an input slew and edge.
 
     slew is the 20-80% input slew in s. The tree's sink pin capacitances are taken as they stand.
-    arc may be left out where the cell has one arc.
+    arc may be left out where the cell has one arc. sink, a SinkCharge, puts the sinks' charge that
+    depends on their input voltage on the far node of the pi or the ladder; the lumped and ceff
+    calculators take none.
     """
     if calculator not in NAMES:
         raise CalculatorError(f"no calculator {calculator}; the calculators are {', '.join(NAMES)}")
@@ -197,6 +199,8 @@ def pin(calculator, tree, record, slew, input_edge, arc=None):
     stage = entry["edges"][output_edge(entry, input_edge)]["stage"]
     tau = slew / SLEW_SPAN
 
+    if sink is not None and calculator in ("lumped", "ceff"):
+        raise CalculatorError(f"the {calculator} calculator has no far node for a sink charge")
     if calculator == "lumped":
         total = moments.admittance(tree, pins=True)[0]
         return PinTiming(calculator, *_figures(stage, tau, total))
@@ -204,6 +208,6 @@ def pin(calculator, tree, record, slew, input_edge, arc=None):
         return _ceff(stage, tau, tree)
     if calculator == "pi":
         model = pi.of_tree(tree)
-        return PinTiming(calculator, *_figures(stage, tau, model.c_near, [model.r_pi], [model.c_far]))
+        return PinTiming(calculator, *_figures(stage, tau, model.c_near, [model.r_pi], [model.c_far], sink))
     load, r_load, c_load, note = _ladder_load(tree)
-    return PinTiming(calculator, *_figures(stage, tau, load, r_load, c_load), note=note)
+    return PinTiming(calculator, *_figures(stage, tau, load, r_load, c_load, sink), note=note)

@@ -2,10 +2,14 @@ import math
 from dataclasses import dataclass, field, replace
 from functools import cache
 
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
 from zirc import kit
 from zirc.cells.netlist import read_cell
 from zirc.flow import characterize, library
 from zirc.model.arcs import arcs
+from zirc.model.inverter import SinkCharge
 from zirc.nets import generate
 from zirc.nets.tree import Pin, Tree
 
@@ -16,6 +20,7 @@ DRIVERS = ("sg13g2_inv_2", "sg13g2_buf_8")
 INPUT_EDGES = ("rise", "fall")
 SLEW_INDEX = 1      # second slew of the shipped axis
 PS = 1e-12
+CHARGE_AT = np.linspace(0.0, 1.0, 101)  # fractions of a sink's input swing at which its capacitance is held
 
 
 class SampleError(kit.KitError):
@@ -49,6 +54,21 @@ class Point:
                 for sink, record in zip(self.tree.sinks, self.sinks)]
         tree = self.tree
         return Tree(tree.name, tree.family, tree.driver, list(tree.segments), dict(tree.capacitance), pins)
+
+    def charged(self, slew):
+        """The tree with each sink pin at the least of its capacitance through the swing, and the rest of every
+        sink's capacitance as a SinkCharge for the far node, for a sink input slew in s."""
+        if len(self.sinks) != len(self.tree.sinks):
+            raise SampleError(f"{self.key} at {self.corner.name}: {len(self.sinks)} sink records for "
+                              f"{len(self.tree.sinks)} sinks")
+        pins, extra = [], np.zeros(CHARGE_AT.size)
+        for sink, record in zip(self.tree.sinks, self.sinks):
+            held = pin_charge(record, self.corner, sink.pin, self.output_edge, slew)
+            pins.append(replace(sink, capacitance=float(held.min())))
+            extra += held - held.min()
+        tree = self.tree
+        pinned = Tree(tree.name, tree.family, tree.driver, list(tree.segments), dict(tree.capacitance), pins)
+        return pinned, SinkCharge(tuple(CHARGE_AT.tolist()), tuple(extra.tolist()))
 
 
 @dataclass
@@ -140,6 +160,19 @@ def pin_capacitance(record, corner, pin, edge, kind, slew):
     if kind == "slew":
         return (q80 - q20) / (corner.vdd * 0.6)
     raise ValueError(f"pin charge kind {kind!r} is neither delay nor slew")
+
+
+def pin_charge(record, corner, pin, edge, slew):
+    """Capacitance of a sink pin per fraction of its input swing (CHARGE_AT), at a 20-80% input slew in s.
+
+    The charge drawn through the swing is a monotone cubic through zero and the charges at 20, 50 and 80%,
+    carried on past 80% at the slope from 50 to 80%, and the capacitance is its slope per volt. The sink's
+    Miller charge comes while its own output switches, so the capacitance rises through the swing.
+    """
+    q20, q50, q80 = levels_at(*pin_levels(record, corner, pin, edge), slew)
+    swing = np.array([0.0, 0.2, 0.5, 0.8, 1.0])
+    drawn = np.array([0.0, q20, q50, q80, q80 + (q80 - q50) * 0.2 / 0.3])
+    return PchipInterpolator(swing, drawn).derivative()(CHARGE_AT) / corner.vdd
 
 
 def with_pins(tree, corner, edge):

@@ -132,13 +132,14 @@ class Chain:
         return out
 
     def crossings(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False,
-                  inner=False, r_load=(), c_load=(), swing=None):
+                  inner=False, r_load=(), c_load=(), swing=None, sink=None):
         """Per point and stage, the times of the output's 50%, upper and lower crossings (stage coordinates).
 
-        The last output carries load and the RC tail of r_load and c_load, as in inverter.evaluate.
+        The last output carries load and the RC tail of r_load, c_load and sink, as in inverter.evaluate.
         With swing, the crossings are those of each of its fractions of the output's swing instead.
         """
         r_load, c_load = inverter.rc_tail(r_load, c_load)
+        sink_at, sink_c = inverter.sink_arrays(sink, c_load)
         tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)),
                                         np.atleast_1d(np.asarray(load, float)))
         shape = tau.shape
@@ -172,7 +173,7 @@ class Chain:
         c_out = np.tile(fixed, (tau.size, 1))
         c_out[:, -1] += load
         ending = c_out.copy()
-        ending[:, -1] += c_load.sum()
+        ending[:, -1] += c_load.sum() + sink_c.max(initial=0.0)
         t_end = 1.25 * tau + 3.0 * vdd * ((ending + nets.max(axis=(1, 2)) + charge) / i_on).sum(axis=1)
 
         levels = np.array([0.5, upper, lower]) * vdd if swing is None else (1.0 - np.asarray(swing, float)) * vdd
@@ -181,8 +182,8 @@ class Chain:
         steps = inverter.FINE if fine else inverter.COARSE
         for _ in range(EXTEND):
             found = kernel.integrate_chain(devices, vdd, c_m, kick, back, nets, c_out[unsettled], r_load, c_load,
-                                           caps, starts, tau[unsettled], t_end[unsettled], curve_x, curve_offset,
-                                           lengths, low, high, levels,
+                                           sink_at, sink_c, caps, starts, tau[unsettled], t_end[unsettled], curve_x,
+                                           curve_offset, lengths, low, high, levels,
                                            steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd, inner)
             wanted = found if inner else found[:, -1:, :]
             done = np.isfinite(wanted).all(axis=(1, 2))
@@ -196,17 +197,19 @@ class Chain:
         return result.reshape(*shape, count, levels.size), tau.reshape(shape)
 
     def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
-                 c_load=()):
+                 c_load=(), sink=None):
         """Delay, 20-80% time and full ramp duration of the chain's output, as inverter.evaluate gives a stage's."""
-        result, tau = self.crossings(tau, load, drive, sc, c_p, lower, upper, fine, r_load=r_load, c_load=c_load)
+        result, tau = self.crossings(tau, load, drive, sc, c_p, lower, upper, fine, r_load=r_load, c_load=c_load,
+                                     sink=sink)
         last = result[..., -1, :]
         delay = last[..., 0] - tau / 2
         slew = last[..., 2] - last[..., 1]
         return delay, slew, slew / (upper - lower)
 
-    def times(self, tau, load, swing, drive=None, sc=None, c_p=None, fine=False, r_load=(), c_load=()):
+    def times(self, tau, load, swing, drive=None, sc=None, c_p=None, fine=False, r_load=(), c_load=(), sink=None):
         """Times of the chain's output through fractions of its swing, as inverter.times gives a stage's."""
-        result, _ = self.crossings(tau, load, drive, sc, c_p, fine=fine, r_load=r_load, c_load=c_load, swing=swing)
+        result, _ = self.crossings(tau, load, drive, sc, c_p, fine=fine, r_load=r_load, c_load=c_load, swing=swing,
+                                   sink=sink)
         return result[..., -1, :]
 
     def inner(self, tau, load, lower=0.2, upper=0.8, fine=False):

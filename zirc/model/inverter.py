@@ -186,27 +186,56 @@ def rc_tail(r_load, c_load):
     return r_load, c_load
 
 
+@dataclass(frozen=True)
+class SinkCharge:
+    """Capacitance that depends on how far a node has moved through its swing, as sink inputs draw it.
+
+    at holds rising fractions of the swing from 0 to 1, and extra the capacitance in F at each. Between
+    them it is linear, and beyond them it is held.
+    """
+    at: tuple
+    extra: tuple
+
+
+def sink_arrays(sink, c_load):
+    """The kernel's sink_at and sink_c for a SinkCharge on the last node of an RC tail, or ValueError."""
+    if sink is None:
+        return np.zeros(0), np.zeros(0)
+    at, extra = np.array(sink.at, float).ravel(), np.array(sink.extra, float).ravel()
+    if c_load.size == 0:
+        raise ValueError("a sink charge needs an RC tail to sit on")
+    if at.size < 2 or at.size != extra.size:
+        raise ValueError(f"a sink charge takes two or more fractions and as many capacitances, got {at.size} and "
+                         f"{extra.size}")
+    if not (np.all(np.isfinite(at)) and at[0] >= 0 and at[-1] <= 1 and np.all(np.diff(at) > 0)):
+        raise ValueError(f"sink charge fractions {at.tolist()} must rise from 0 to 1")
+    if not (np.all(np.isfinite(extra)) and np.all(extra >= 0)):
+        raise ValueError(f"sink charge capacitances {extra.tolist()} must be finite and not negative")
+    return at, extra
+
+
 def evaluate(stage, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
-             c_load=()):
+             c_load=(), sink=None):
     """Delay (input 50% to output 50%), output 20-80% time and full output ramp duration.
 
     tau is the full input ramp duration; tau and load broadcast over points,
     the calibrated values are scalars. fine takes the reference integration.
     load sits on the output node, and r_load and c_load hang an RC tail
     behind it (kernel._tail), the same at every point; the figures are those
-    of the output node. A chain evaluates itself.
+    of the output node. sink, a SinkCharge, adds capacitance that depends on
+    the voltage to the tail's last node. A chain evaluates itself.
     """
     if not isinstance(stage, Stage):
-        return stage.evaluate(tau, load, drive, sc, c_p, lower, upper, fine, r_load, c_load)
+        return stage.evaluate(tau, load, drive, sc, c_p, lower, upper, fine, r_load, c_load, sink)
     tau, found = _integrate(stage, tau, load, np.array([0.5, upper, lower]) * stage.vdd, drive, sc, c_p, fine,
-                            r_load, c_load)
+                            r_load, c_load, sink)
     delay = found[..., 0] - tau / 2
     slew = found[..., 2] - found[..., 1]
     full = slew / (upper - lower)
     return delay, slew, full
 
 
-def times(stage, tau, load, swing, drive=None, sc=None, c_p=None, fine=False, r_load=(), c_load=()):
+def times(stage, tau, load, swing, drive=None, sc=None, c_p=None, fine=False, r_load=(), c_load=(), sink=None):
     """Times from the start of the input ramp at which the output has moved through each fraction of its swing.
 
     swing holds fractions between 0 and 1, and the times of a point run along
@@ -217,13 +246,14 @@ def times(stage, tau, load, swing, drive=None, sc=None, c_p=None, fine=False, r_
     if swing.ndim != 1 or not np.all((swing > 0) & (swing < 1)):
         raise ValueError(f"swing fractions {swing.tolist()} must lie between 0 and 1")
     if not isinstance(stage, Stage):
-        return stage.times(tau, load, swing, drive, sc, c_p, fine, r_load, c_load)
-    return _integrate(stage, tau, load, (1.0 - swing) * stage.vdd, drive, sc, c_p, fine, r_load, c_load)[1]
+        return stage.times(tau, load, swing, drive, sc, c_p, fine, r_load, c_load, sink)
+    return _integrate(stage, tau, load, (1.0 - swing) * stage.vdd, drive, sc, c_p, fine, r_load, c_load, sink)[1]
 
 
-def _integrate(stage, tau, load, levels, drive, sc, c_p, fine, r_load, c_load):
+def _integrate(stage, tau, load, levels, drive, sc, c_p, fine, r_load, c_load, sink):
     """The points' ramp durations and their falling crossings of levels (stage coordinates), in the points' shape."""
     r_load, c_load = rc_tail(r_load, c_load)
+    sink_at, sink_c = sink_arrays(sink, c_load)
     tau, load = np.broadcast_arrays(np.atleast_1d(np.asarray(tau, float)), np.atleast_1d(np.asarray(load, float)))
     shape = tau.shape
     tau, load = tau.ravel(), load.ravel()
@@ -237,7 +267,7 @@ def _integrate(stage, tau, load, levels, drive, sc, c_p, fine, r_load, c_load):
     i_on = kernel.static_current(*vectors[:SWITCHING], vdd, vdd + offsets[1].max(), vdd / 2)
     c_total = load + c_p + stage.c_m + stage.c_int
     internal = float(stage.charges()[:6] @ stage.starts()) / vdd
-    t_end = tau + 3.0 * (c_total + c_load.sum() + internal) * vdd / i_on + 0.25 * tau
+    t_end = tau + 3.0 * (c_total + c_load.sum() + sink_c.max(initial=0.0) + internal) * vdd / i_on + 0.25 * tau
     low, high = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) if stage.curve_g is not None \
         else (1e-9, vdd - 1e-9)
     found = np.full((tau.size, levels.size), np.nan)
@@ -247,7 +277,8 @@ def _integrate(stage, tau, load, levels, drive, sc, c_p, fine, r_load, c_load):
     steps = FINE if fine else COARSE
     caps, starts = stage.charges(), stage.starts()
     for _ in range(EXTEND):
-        crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], r_load, c_load, caps, starts,
+        crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], r_load, c_load, sink_at, sink_c,
+                                     caps, starts,
                                      tau[unsettled], t_end[unsettled], *curve, low, high, levels,
                                      steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd)
         done = np.isfinite(crossings).all(axis=1)

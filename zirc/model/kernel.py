@@ -27,11 +27,11 @@ def prepare():
     caps, starts, pair = np.zeros(12), np.zeros(6), np.array([0.0, 1.0])
     static_current(none, none, none, none, none, 1.0, 1.0, 0.5)
     static_gates(none, none, none, none, none, none, none, none, 1.0, empty)
-    integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, empty.copy(), empty.copy(), caps, starts,
-              empty, empty, pair, pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
+    integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, empty.copy(), empty.copy(), empty.copy(),
+              empty.copy(), caps, starts, empty, empty, pair, pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
     links = np.zeros((1, 8, 11))
     integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 6)), np.zeros((1, 1, 2)), np.zeros((0, 1)),
-                    empty.copy(), empty.copy(), np.zeros((1, 12)), np.zeros((1, 6)),
+                    empty.copy(), empty.copy(), empty.copy(), empty.copy(), np.zeros((1, 12)), np.zeros((1, 6)),
                     empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]),
                     np.array([0.9]), pair, 1, 1, 1, 0.0, False)
 
@@ -347,12 +347,14 @@ def static_gates(sw, below, above, foot, top, op, op_below, op_above, vdd, xs):
 
 # RC LOAD
 @njit(cache=True)
-def _tail(y, node, first, r_load, c_load, c_node, f):
+def _tail(y, node, first, r_load, c_load, c_node, sink_at, sink_c, vdd, f):
     """Rates of the RC tail behind the output node into f, and its current out of that node.
 
     The tail is r_load[0] from the output node to the first of its nodes,
     which carries c_load[0], then r_load[1] to the next with c_load[1]. Its
-    nodes sit from first on, in the output's coordinates.
+    nodes sit from first on, in the output's coordinates. The last node also
+    carries sink_c, linear in how far it has moved through its swing between
+    the fractions sink_at and held beyond them, where sink_at is not empty.
     """
     count = r_load.size
     upstream = node
@@ -360,7 +362,10 @@ def _tail(y, node, first, r_load, c_load, c_node, f):
         here = first + i
         inflow = (y[upstream] - y[here]) / r_load[i]
         outflow = (y[here] - y[here + 1]) / r_load[i + 1] if i + 1 < count else 0.0
-        f[here] = (inflow - outflow) / c_load[i]
+        cap = c_load[i]
+        if i + 1 == count and sink_at.size:
+            cap += np.interp(1.0 - y[here] / vdd, sink_at, sink_c)
+        f[here] = (inflow - outflow) / cap
         upstream = here
     f[node] -= (y[node] - y[first]) / r_load[0] / c_node
 
@@ -396,8 +401,8 @@ def _solve(a, b, n):
 
 
 @njit(cache=True)
-def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out, r_load, c_load, caps, starts, tau,
-              t_end, curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton, move):
+def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out, r_load, c_load, sink_at, sink_c,
+              caps, starts, tau, t_end, curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton, move):
     """Falling crossings of each level per point (NaN where none), BDF2 in two phases.
 
     The state is the output, the nodes below and above the pin's device on
@@ -411,8 +416,8 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
     step whose Newton does not settle within newton iterations is retried at a
     quarter of its length. A point stops once its output has crossed every level.
     c_out is the capacitance at the output node. An RC tail (r_load, c_load,
-    see _tail) adds its nodes as states after the others; with none the load
-    is c_out alone.
+    sink_at, sink_c, see _tail) adds its nodes as states after the others; with
+    none the load is c_out alone.
     """
     out = np.full((tau.size, levels.size), np.nan)
     tail = r_load.size
@@ -438,7 +443,7 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
         _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, vdd / tau[j],
                now, rate)
         if tail:
-            _tail(now, 0, SIZE, r_load, c_load, c_out[j], rate)
+            _tail(now, 0, SIZE, r_load, c_load, c_out[j], sink_at, sink_c, vdd, rate)
         rate_before[:] = rate
 
         for phase in range(2):
@@ -500,7 +505,7 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
                     _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate,
                            slope, y, f)
                     if tail:
-                        _tail(y, 0, SIZE, r_load, c_load, c_out[j], f)
+                        _tail(y, 0, SIZE, r_load, c_load, c_out[j], sink_at, sink_c, vdd, f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
@@ -509,7 +514,7 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
                             _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps,
                                    gate, slope, y, probe)
                             if tail:
-                                _tail(y, 0, SIZE, r_load, c_load, c_out[j], probe)
+                                _tail(y, 0, SIZE, r_load, c_load, c_out[j], sink_at, sink_c, vdd, probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]
@@ -614,8 +619,8 @@ def _chain_rates(links, vdd, c_m, kick, back, nets, c_out, caps, curve_x, curve_
 
 
 @njit(cache=True)
-def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, caps, starts, tau, t_end, curve_x,
-                    curve_offset, lengths, low, high, levels, ramp_steps, tail_steps, newton, move, inner):
+def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, sink_at, sink_c, caps, starts, tau,
+                    t_end, curve_x, curve_offset, lengths, low, high, levels, ramp_steps, tail_steps, newton, move, inner):
     """Falling crossings of each level by each stage's output per point, the stages integrated as one system.
 
     links holds the eight device vectors of each stage, c_out the capacitance
@@ -660,7 +665,8 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, ca
         _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0,
                      vdd / tau[j], now, now, 0.0, rate)
         if tail:
-            _tail(now, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], rate)
+            _tail(now, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], sink_at, sink_c, vdd,
+                  rate)
         rate_before[:] = rate
 
         for phase in range(2):
@@ -722,7 +728,8 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, ca
                     _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset, lengths, low,
                                  high, g, slope, y, past, weight, f)
                     if tail:
-                        _tail(y, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], f)
+                        _tail(y, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], sink_at, sink_c,
+                              vdd, f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
@@ -730,7 +737,8 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, ca
                             _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset,
                                          lengths, low, high, g, slope, y, past, weight, probe)
                             if tail:
-                                _tail(y, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], probe)
+                                _tail(y, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], sink_at,
+                                      sink_c, vdd, probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]
