@@ -217,12 +217,14 @@ the repair. T4 and T10 name their own runs.
        400 ps edge, while its pin delay stayed within 2.3%. One ramp into one
        ``Ceff`` lacks the slow tail that the far capacitance gives.
      - high
-     - Not built yet. ``sta_nets_ratio`` is to gate OpenSTA's pin delay only
-       and report its pin slew. Zirc's pin waveform is to come from the model
-       integrated with the pi as its load (``todo:nets/bench``,
-       ``todo:sta/spef``).
-     - Nothing yet. ``nets_ratio`` on the long Metal1 and Metal2 lines at both
-       input slews is to cover it.
+     - Zirc's pin waveform comes from the model integrated with the net's
+       two-section ladder (``doc/nets.rst``, Delay calculation), whose pin
+       slew ``nets_ratio`` gates. OpenSTA's own pin slew is not gated yet:
+       ``sta_nets_ratio`` is to gate its pin delay only and report its slew
+       (``todo:sta/spef``).
+     - ``nets_ratio`` in signoff (``zirc bench nets``), on the 2000 um Metal1
+       line and three other nets at the second slew of the axis, nine
+       corners. OpenSTA is not in it yet.
    * - S1
      - One drive factor sets both delay and slew, so heavy loads leave about
        6% on both.
@@ -612,8 +614,8 @@ the repair. T4 and T10 name their own runs.
        and the delay 132.4 ps against ngspice's 134.0 ps. The pi's own
        waveform left it up to 8 ps early on the Metal1 to Metal5 via ladder.
      - ``tests/test_dcalc.py`` (the bracket, the count, the waveform charge by
-       hand). The comparison with ngspice is not built on main
-       (``todo:nets/bench``).
+       hand), ``tests/test_nets_reference.py::test_ceff_holds_the_charge_to_the_pin_50_percent``
+       and the ``ceff`` delay in ``nets_ratio``.
    * - T30
      - The pin delay of the pi and the ladder falls by up to 0.6% as every
        sink pin grows on ``line_metal1_2000um`` and
@@ -624,3 +626,18 @@ the repair. T4 and T10 name their own runs.
        (``todo:dcalc/pin-monotonic``).
      - ``tests/test_dcalc.py::test_pin_delay_rises_with_the_sink_pins_of_the_sample_nets``,
        whose failing cases are expected failures.
+   * - T31
+     - With each sink pin as one capacitance, its charge from 20% to 80% of
+       its input swing, the ladder's pin slew on 50 um of Metal2 behind
+       ``sg13g2_inv_2`` missed by 1.14 to 1.71 of the bound at the fast
+       corners and at ``typ_1p20V_25C`` and ``typ_1p20V_125C``. The sink's
+       Miller charge comes late in the edge, where the driver's current is
+       already falling, so equal charge over the edge is not equal time.
+     - high
+     - Each sink's charge through its swing comes from its charge runs, and
+       the part above its least capacitance sits on the far node of the
+       ladder and the pi, as a capacitance that follows that node's voltage
+       (``doc/nets.rst``, Sinks). The worst ladder slew at the nine corners
+       is then 0.61.
+     - ``tests/test_sink_charge.py`` and the ``ladder`` slew in
+       ``nets_ratio``.

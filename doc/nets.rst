@@ -256,11 +256,111 @@ so the iteration settles on its second trial. These figures are from runs of
 the calculators against the ngspice reference decks of a branch that is not on
 main yet, on 2026-12-21.
 
-Nothing gates the calculators against ngspice yet (``todo:nets/bench``). On
-that branch the ladder held the pin delay of the 2000 um Metal1 line and the
-Metal1 to Metal5 via ladder within 0.3 of the bound at the nine corners. The
-pin slew on 50 um of Metal2 behind ``sg13g2_inv_2`` missed by up to 1.7 of the
-bound, because the sink's inverter draws its Miller charge late in the pin's
-edge. A linear capacitor with the same charge over the edge gave the ladder's
-figure in ngspice within 0.1 ps, so the sink needs its charge as a function of
-its input voltage.
+Sinks
+~~~~~
+
+A sink is a gate input, and it draws its Miller charge while its own output
+switches, late in its input's edge. Its whole-swing charge over ``VDD``, the
+Liberty pin capacitance, holds for no part of that edge. On 50 um of Metal2
+behind ``sg13g2_inv_2`` into one ``sg13g2_inv_2`` at ``typ_1p20V_25C``, the
+pin's rising slew is 43.64 ps in ngspice. With a linear capacitor in place of
+the sink, ngspice gives that slew at 8.05 fF, where the sink draws 6.09 fF per
+volt from 20% to 80% of a 42 ps ramp, because the late charge meets a driver
+whose current is already falling. The model with 8.05 fF gives 43.38 ps, so
+the miss of a linear sink pin is the sink's and not the driver model's.
+
+The charge runs of each sink pin (``zirc/flow/jobs/charge.py``) therefore give
+the charge drawn by 20%, 50% and 80% of the input swing, at input slews of 30,
+100, 300 and 1000 ps with 2 fF on the sink's output. ``sample.pin_charge``
+takes them at the sink's input slew, linear in its log, and holds the charge
+through the swing as a monotone cubic through zero and those three points,
+carried past 80% at the slope from 50% to 80%. Its slope per volt is the pin's
+capacitance at 101 points of the swing. For the ``ladder`` and ``pi``
+calculators each sink pin keeps its least capacitance in the tree that they
+are reduced from, and the rest of every sink's capacitance sits on the far
+node (``C3``, or ``C_far``) as a ``SinkCharge``, which the kernel holds linear
+between the 101 points against that node's own progress through its swing.
+That places the Miller charge of a sink deep in a tree on the far node. The
+``ceff`` and ``lumped`` calculators take one capacitance per sink pin, the
+charge to 50% over ``VDD / 2`` for a delay and from 20% to 80% over
+``0.6 VDD`` for a slew.
+
+The sink's input slew is the driver pin's. The bench takes it from the
+``ladder`` on whole-swing pins first, and runs the calculators again until the
+ladder's slew moves by 5% or less, in at most three passes.
+
+Gate
+~~~~
+
+``zirc bench nets`` runs the CI sample of ``zirc/dcalc/sample.py`` in ngspice
+(``zirc/spice/templates/net_tran.sp``): the 2000 um Metal1 line, the Metal1 to
+Metal5 via ladder, the unbalanced tree of eight sinks and 50 um of Metal2,
+each driven by ``sg13g2_inv_2`` and by ``sg13g2_buf_8`` at the second slew of
+the shipped axis (96.6 ps), both input edges. The deck holds the driver's
+transistors, the tree as the generator builds it in memory and each sink's
+own cell with its other inputs at their sensitising levels and 2 fF on its
+output. The ``nets_ratio`` row of signoff holds the worst of the ``ladder``
+delay and slew and the ``ceff`` delay at 1.0 of the bound of 5% or 2 ps, at
+every corner. A corner takes its drivers and sinks from the cells that its
+Liberty holds and names any that it leaves out.
+
+.. list-table:: Worst ratio per corner (``zirc bench nets --report`` at commit 581488f, ``reports/nets.md``)
+   :header-rows: 1
+
+   * - corner
+     - ladder delay
+     - ladder slew
+     - ceff delay
+     - pi slew (reported)
+   * - typ_1p20V_m40C
+     - 0.22
+     - 0.37
+     - 0.59
+     - 2.50
+   * - typ_1p20V_25C
+     - 0.22
+     - 0.36
+     - 0.58
+     - 2.87
+   * - typ_1p20V_125C
+     - 0.13
+     - 0.38
+     - 0.52
+     - 3.00
+   * - slow_1p08V_m40C
+     - 0.30
+     - 0.46
+     - 0.50
+     - 2.48
+   * - slow_1p08V_25C
+     - 0.26
+     - 0.50
+     - 0.50
+     - 2.23
+   * - slow_1p08V_125C
+     - 0.23
+     - 0.40
+     - 0.47
+     - 2.20
+   * - fast_1p32V_m40C
+     - 0.14
+     - 0.60
+     - 0.65
+     - 1.69
+   * - fast_1p32V_25C
+     - 0.12
+     - 0.61
+     - 0.67
+     - 1.76
+   * - fast_1p32V_125C
+     - 0.21
+     - 0.55
+     - 0.70
+     - 1.77
+
+The pi's pin slew misses behind ``sg13g2_buf_8`` on the long nets
+(``todo:dcalc/pi-slew``). The reduction itself is the cause, not the model: in
+ngspice, the transistors of ``sg13g2_buf_8`` on the via ladder give a rising
+pin slew of 43.30 ps from the whole tree, 43.22 ps from its ladder and 37.12 ps
+from its pi, and 33.91 ps, 33.52 ps and 31.38 ps falling
+(``tests/test_nets_reference.py``).

@@ -589,3 +589,64 @@ def test_dcalc_help_names_the_cells_corners_and_calculators(capsys):
     text = " ".join(capsys.readouterr().out.split())
     for name in [*cli.CHARACTERISED_CELLS, *(corner.name for corner in kit.corners()), *calculators.NAMES]:
         assert name in text
+
+
+# CHARGED SINKS
+SHORT = NETS / "lines" / "line_metal2_50um.spef"
+
+
+@pytest.mark.parametrize("calculator", ["ladder", "pi"])
+def test_dcalc_with_charged_sinks_gives_the_bench_figures(records, calculator, capsys):
+    from zirc import kit
+    from zirc.dcalc import bench, sample
+    assert _dcalc("--calculator", calculator, "--sinks", "charged", spef_path=SHORT, driver="sg13g2_inv_2") == 0
+    lines = capsys.readouterr().out.splitlines()
+    [tree] = spef.read(SHORT)
+    corner = kit.corner(CORNER)
+    sinks = sample.sink_records(tree, corner)
+    for line, edge in zip(lines, ("rise", "fall")):
+        timing, taken, count = bench.charged_pin(calculator, tree, records["sg13g2_inv_2"], sinks, corner, SLEW, edge,
+                                                 "sg13g2_inv_2/A")
+        assert line.endswith(f"delay {timing.delay / PS:.2f} ps, slew {timing.slew / PS:.2f} ps, "
+                             f"sinks charged at {taken / PS:.2f} ps after {count} passes")
+        # the sink's Miller charge comes late in the pin's edge, where its whole-swing pin holds it evenly
+        plain = calculators.pin(calculator, tree, records["sg13g2_inv_2"], SLEW, edge)
+        assert timing.delay / PS < plain.delay / PS - 1.0
+
+
+def test_dcalc_with_charged_sinks_refuses_the_lumped_calculators(capsys):
+    assert _dcalc("--calculator", "ceff", "--sinks", "charged", spef_path=SHORT, driver="sg13g2_inv_2") == 2
+    assert "the ceff calculator takes no charged sinks; ladder and pi do" in capsys.readouterr().err
+
+
+def test_charged_sinks_whose_slew_keeps_moving_fail(records, monkeypatch):
+    from zirc import kit
+    from zirc.dcalc import bench, sample
+    [tree] = spef.read(SHORT)
+    corner = kit.corner(CORNER)
+    real = calculators.pin
+    growth = iter([1.0, 1.2, 1.2 * 1.2])
+
+    def moving(*args, **named):
+        timing = real(*args, **named)
+        return dataclasses.replace(timing, slew=40 * PS * next(growth))
+
+    monkeypatch.setattr(calculators, "pin", moving)
+    with pytest.raises(calculators.CalculatorError, match=r"line_metal2_50um: the pin slew did not settle within 5% "
+                                                          r"in 3 passes \(40.00, 48.00, 57.60 ps\)"):
+        bench.charged_pin("ladder", tree, records["sg13g2_inv_2"], sample.sink_records(tree, corner), corner, SLEW,
+                          "rise", "sg13g2_inv_2/A")
+
+
+def test_charged_sinks_without_their_pin_levels_fail(records, monkeypatch, capsys):
+    from zirc.flow import characterize
+    real = characterize.load
+
+    def bare(corner_name, cell):
+        record = real(corner_name, cell)
+        record.pop("pin_levels")
+        return record
+
+    monkeypatch.setattr(characterize, "load", bare)
+    assert _dcalc("--calculator", "ladder", "--sinks", "charged", spef_path=SHORT, driver="sg13g2_inv_2") == 2
+    assert "model record of sg13g2_inv_2 has no pin_levels" in " ".join(capsys.readouterr().err.split())

@@ -1,6 +1,7 @@
 import copy
 import math
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -8,10 +9,10 @@ import pytest
 from zirc import kit
 from zirc.cells import switch
 from zirc.cells.netlist import read_cell
-from zirc.dcalc import reference, sample
+from zirc.dcalc import calculators, reference, sample
 from zirc.flow import characterize, library
 from zirc.model.arcs import arcs, ports
-from zirc.nets import generate
+from zirc.nets import generate, ladder, pi
 from zirc.flow.jobs.transient import tran_job
 from zirc.nets.tree import Pin, Segment, Tree
 from zirc.spice.deck import corner_header
@@ -511,3 +512,68 @@ def test_the_generators_tree_is_left_as_it_is(points):
     kept = sample.nets()[0]
     assert kept.driver == generated.driver
     assert [s.capacitance for s in kept.sinks] == [s.capacitance for s in generated.sinks]
+
+
+# REDUCTIONS UNDER THE TRANSISTOR DRIVER
+def _pins_as_wire(tree):
+    """The tree with each sink pin moved into the wire capacitance of its node, and no sink cells."""
+    capacitance = dict(tree.capacitance)
+    for sink in tree.sinks:
+        capacitance[sink.node] = capacitance.get(sink.node, 0.0) + sink.capacitance
+    return Tree(tree.name, tree.family, tree.driver, list(tree.segments), capacitance, [])
+
+
+def _sections(name, driver, elements):
+    """A net of lumped sections: C at the driver, then R and C in turn."""
+    caps, resistances = elements[0::2], elements[1::2]
+    nodes = [driver.node] + [f"{name}:{k}" for k in range(1, len(caps))]
+    segments = [Segment(a, b, r, "Metal1") for a, b, r in zip(nodes, nodes[1:], resistances)]
+    return Tree(name, "ladders", driver, segments, dict(zip(nodes, caps)), [])
+
+
+def test_buf_8_sees_the_same_pin_slew_from_the_ladder_as_from_the_via_ladder_tree(points):
+    # ngspice of the transistor driver on the whole tree, its two-section ladder and its pi (R18)
+    corner = kit.corner(CORNER)
+    chosen = [p for p in points if (p.tree.name, p.arc.cell) == ("ladder_via_metal1_metal5_2000um", "sg13g2_buf_8")]
+    assert len(chosen) == 2
+    jobs, shapes = [], []
+    for point in chosen:
+        whole = _pins_as_wire(point.tree)
+        model = ladder.of_tree(point.tree)
+        reduced = pi.of_tree(point.tree)
+        for net in (whole, _sections("ladder", whole.driver, [model.c1, model.r1, model.c2, model.r2, model.c3]),
+                    _sections("pi", whole.driver, [reduced.c_near, reduced.r_pi, reduced.c_far])):
+            jobs.append(reference.job(replace(point, tree=net), corner_header(corner), str(kit.cell_spice())))
+            shapes.append((point.output_edge, net.name))
+    slews = {shape: result[0]["slew"] / PS for shape, result in zip(shapes, run_jobs(jobs, 2))}
+    for edge in ("rise", "fall"):
+        whole = slews[(edge, "ladder_via_metal1_metal5_2000um")]
+        figures = (f"pin {edge}: tree {whole:.2f} ps, ladder {slews[(edge, 'ladder')]:.2f} ps, "
+                   f"pi {slews[(edge, 'pi')]:.2f} ps")
+        assert slews[(edge, "ladder")] == pytest.approx(whole, rel=0.05, abs=0), figures
+        assert abs(slews[(edge, "ladder")] - whole) < abs(slews[(edge, "pi")] - whole), figures
+
+
+def test_nor2_2_rise_and_fall_each_match_their_own_ngspice_run():
+    # the pull-ups of sg13g2_nor2_2 are in series, so its rising pin is the slower, on 2000 um of Metal1
+    corner = kit.corner(CORNER)
+    tree = sample.driven_by(sample._tree("line_metal1_2000um"), "sg13g2_nor2_2")
+    arc = sample.driver_arc("sg13g2_nor2_2", library.written(CORNER)["cells"]["sg13g2_nor2_2"])
+    record = characterize.load(CORNER, "sg13g2_nor2_2")
+    points = []
+    for edge in sample.INPUT_EDGES:
+        point = sample.Point(corner, tree, arc, record, edge, sample.slew_of("sg13g2_nor2_2"))
+        pinned, sinks = sample.with_pins(tree, corner, point.output_edge)
+        points.append(replace(point, tree=pinned, sinks=sinks))
+    runs = run_jobs([reference.job(p, corner_header(corner), str(kit.cell_spice())) for p in points], 2)
+    figures = {}
+    for point, [spice] in zip(points, runs):
+        pinned, sink = point.charged(spice["slew"])
+        model = calculators.pin("ladder", pinned, record, point.slew, point.input_edge, arc.name, sink=sink)
+        figures[point.output_edge] = (spice["delay"] / PS, spice["slew"] / PS, model.delay / PS, model.slew / PS)
+    said = "; ".join(f"pin {edge}: ngspice {d:.2f} ps and {s:.2f} ps, ladder {md:.2f} ps and {ms:.2f} ps"
+                     for edge, (d, s, md, ms) in figures.items())
+    assert figures["rise"][1] > 1.5 * figures["fall"][1], said
+    for spice_delay, spice_slew, delay, slew in figures.values():
+        assert abs(delay - spice_delay) <= max(0.05 * spice_delay, 2.0), said
+        assert abs(slew - spice_slew) <= max(0.05 * spice_slew, 2.0), said

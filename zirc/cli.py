@@ -267,7 +267,7 @@ def calculator_name(text):
 
 
 def cmd_dcalc(args):
-    from zirc.dcalc import calculators
+    from zirc.dcalc import bench, calculators, sample
     from zirc.flow import characterize as models
     from zirc.nets import spef
     if args.driver not in CHARACTERISED_CELLS:
@@ -279,13 +279,22 @@ def cmd_dcalc(args):
         trees = spef.read(args.spef)
         record = models.load(corner.name, args.driver)
         arc = calculators.arc_of(record, args.arc)
-        rows = [(tree, edge, calculators.pin(args.calculator, tree, record, args.slew * 1e-9, edge, arc))
-                for tree in trees for edge in edges]
-    except ValueError as error:
+        rows = []
+        for tree in trees:
+            records = sample.sink_records(tree, corner) if args.sinks == "charged" else None
+            for edge in edges:
+                if records is None:
+                    timing, taken = calculators.pin(args.calculator, tree, record, args.slew * 1e-9, edge, arc), None
+                else:
+                    timing, taken, count = bench.charged_pin(args.calculator, tree, record, records, corner,
+                                                             args.slew * 1e-9, edge, arc)
+                    taken = f"sinks charged at {taken * 1e12:.2f} ps after {count} passes"
+                rows.append((tree, edge, timing, taken))
+    except (ValueError, OSError) as error:
         console.print(f"[red]zirc: {error}")
         return 2
 
-    for tree, edge, timing in rows:
+    for tree, edge, timing, taken in rows:
         pin_edge = calculators.output_edge(record["arcs"][arc], edge)
         text = f"{tree.name} {arc} input {edge} (pin {pin_edge}) {timing.calculator}: "
         if timing.converged:
@@ -295,10 +304,12 @@ def cmd_dcalc(args):
         if timing.ceff is not None:
             text += (f", Ceff {timing.ceff * 1e15:.2f} fF, slew Ceff {timing.ceff_slew * 1e15:.2f} fF "
                      f"in {timing.iterations} iterations")
+        if taken:
+            text += f", {taken}"
         if timing.note:
             text += f" ({timing.note})"
         print(text)
-    return 0 if all(timing.converged for _, _, timing in rows) else 1
+    return 0 if all(timing.converged for _, _, timing, _ in rows) else 1
 
 
 LEFT_OUT = re.compile(r"^(arc:\S+|zirc:liberty:[^/\s]+(/[^/\s]+)?/present)$")
@@ -511,6 +522,9 @@ def main(argv=None):
     dcalc.add_argument("--calculator", type=calculator_name, required=True, help="lumped, ceff, pi or ladder")
     dcalc.add_argument("--edge", choices=("rise", "fall"), help="input edge, default both")
     dcalc.add_argument("--arc", help="the driver's arc, needed where it has more than one")
+    dcalc.add_argument("--sinks", choices=("spef", "charged"), default="spef",
+                       help="sink pins at their *L capacitances (spef), or with each sink cell's charge through its "
+                            "input swing on the far node (charged, ladder and pi only), as zirc bench nets takes them")
     dcalc.set_defaults(run=cmd_dcalc)
 
     misses = sub.add_parser("misses", help="arcs and corners left out, each needing its pending row")

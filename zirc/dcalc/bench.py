@@ -119,6 +119,29 @@ def _calculate(point):
                      f"{SETTLED:.0%} in {PASSES} passes ({steps} ps)")
 
 
+def charged_pin(calculator, tree, record, records, corner, slew, input_edge, arc):
+    """A calculator's pin figures with the tree's sinks charged at its own pin slew, the slew and the passes.
+
+    The first pass takes the sink pins as the tree holds them; records holds each sink's model record.
+    """
+    if calculator not in CHARGED:
+        raise calculators.CalculatorError(f"the {calculator} calculator takes no charged sinks; "
+                                          f"{' and '.join(CHARGED)} do")
+    edge = calculators.output_edge(record["arcs"][arc], input_edge)
+    taken = calculators.pin(calculator, tree, record, slew, input_edge, arc).slew
+    history = [taken]
+    for count in range(2, PASSES + 1):
+        charged, sink = sample.charged_tree(tree, records, corner, edge, taken)
+        timing = calculators.pin(calculator, charged, record, slew, input_edge, arc, sink=sink)
+        if abs(timing.slew - taken) <= SETTLED * taken:
+            return timing, taken, count
+        taken = timing.slew
+        history.append(taken)
+    steps = ", ".join(f"{value / PS:.2f}" for value in history)
+    raise calculators.CalculatorError(f"{tree.name}: the pin slew did not settle within {SETTLED:.0%} in "
+                                      f"{PASSES} passes ({steps} ps)")
+
+
 def measure(corner, header, netlist, workers):
     """The sample's points at a corner, each with ngspice and every calculator, and the lines left out."""
     plan = sample.of_corner(corner)

@@ -56,19 +56,11 @@ class Point:
         return Tree(tree.name, tree.family, tree.driver, list(tree.segments), dict(tree.capacitance), pins)
 
     def charged(self, slew):
-        """The tree with each sink pin at the least of its capacitance through the swing, and the rest of every
-        sink's capacitance as a SinkCharge for the far node, for a sink input slew in s."""
+        """The tree with its sinks charged (charged_tree) on the driver's output edge, for a sink input slew in s."""
         if len(self.sinks) != len(self.tree.sinks):
             raise SampleError(f"{self.key} at {self.corner.name}: {len(self.sinks)} sink records for "
                               f"{len(self.tree.sinks)} sinks")
-        pins, extra = [], np.zeros(CHARGE_AT.size)
-        for sink, record in zip(self.tree.sinks, self.sinks):
-            held = pin_charge(record, self.corner, sink.pin, self.output_edge, slew)
-            pins.append(replace(sink, capacitance=float(held.min())))
-            extra += held - held.min()
-        tree = self.tree
-        pinned = Tree(tree.name, tree.family, tree.driver, list(tree.segments), dict(tree.capacitance), pins)
-        return pinned, SinkCharge(tuple(CHARGE_AT.tolist()), tuple(extra.tolist()))
+        return charged_tree(self.tree, self.sinks, self.corner, self.output_edge, slew)
 
 
 @dataclass
@@ -173,6 +165,32 @@ def pin_charge(record, corner, pin, edge, slew):
     swing = np.array([0.0, 0.2, 0.5, 0.8, 1.0])
     drawn = np.array([0.0, q20, q50, q80, q80 + (q80 - q50) * 0.2 / 0.3])
     return PchipInterpolator(swing, drawn).derivative()(CHARGE_AT) / corner.vdd
+
+
+def charged_tree(tree, records, corner, edge, slew):
+    """The tree with each sink pin at the least of its capacitance through the swing, and the rest of every
+    sink's capacitance as a SinkCharge for the far node, for the sinks' input edge and slew in s.
+
+    records holds each sink's model record in the tree's order.
+    """
+    pins, extra = [], np.zeros(CHARGE_AT.size)
+    for sink, record in zip(tree.sinks, records, strict=True):
+        held = pin_charge(record, corner, sink.pin, edge, slew)
+        pins.append(replace(sink, capacitance=float(held.min())))
+        extra += held - held.min()
+    pinned = Tree(tree.name, tree.family, tree.driver, list(tree.segments), dict(tree.capacitance), pins)
+    return pinned, SinkCharge(tuple(CHARGE_AT.tolist()), tuple(extra.tolist()))
+
+
+def sink_records(tree, corner):
+    """Model record of each sink cell of the tree at the corner, in the tree's order."""
+    records = []
+    for sink in tree.sinks:
+        record = characterize.load(corner.name, sink.cell)
+        if sink.pin not in record["pins"]:
+            raise SampleError(f"the {corner.name} model record of {sink.cell} has no pin {sink.pin}")
+        records.append(record)
+    return records
 
 
 def with_pins(tree, corner, edge):
