@@ -310,6 +310,130 @@ def test_report_names_command_commit_and_every_corner(setup):
     assert "in at most three passes" in text
 
 
+# FILTERS
+@pytest.fixture
+def sample_points(setup, monkeypatch):
+    """Both drivers on two nets of the CI sample, both input edges, and ngspice answering each job by its key."""
+    setup.points[:] = [_point(net, cell, edge) for net in sample.NETS[:2] for cell in sample.DRIVERS
+                       for edge in sample.INPUT_EDGES]
+    setup.figures = {(p.tree.name, c): _result() for p in setup.points for c in bench.CALCULATORS}
+    spice = {p.key: [{"delay": 100 * PS, "slew": 200 * PS, "charge": -30e-15}] for p in setup.points}
+    monkeypatch.setattr(bench, "run_jobs", lambda jobs, workers: [spice[key] for key in jobs])
+    return setup
+
+
+@pytest.mark.parametrize("option, name, choices", [("--net", "line_metal1_200um", sample.NETS),
+                                                   ("--driver", "sg13g2_inv_1", sample.DRIVERS)])
+def test_an_unknown_net_or_driver_is_refused_with_the_choices(sample_points, capsys, monkeypatch, option, name,
+                                                             choices):
+    monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
+    for report in ([], ["--report", "--corner", CORNER]):
+        given = [option, choices[0], option, name]
+        assert cli.main(["--jobs", "1", "bench", "nets", *report, *given]) == 2
+        [line] = capsys.readouterr().err.splitlines()
+        assert f"{option} {name} is not in the CI sample" in line
+        assert all(choice in line for choice in choices)
+    assert sample_points.asked == []
+
+
+@pytest.mark.parametrize("names, cells, kept, ran", [
+    (["line_metal1_2000um"], ["sg13g2_buf_8"], {("line_metal1_2000um", "sg13g2_buf_8")},
+     "net line_metal1_2000um and driver sg13g2_buf_8, 2 points"),
+    (["ladder_via_metal1_metal5_2000um"], None, {("ladder_via_metal1_metal5_2000um", "sg13g2_inv_2"),
+                                                  ("ladder_via_metal1_metal5_2000um", "sg13g2_buf_8")},
+     "net ladder_via_metal1_metal5_2000um and driver sg13g2_inv_2, sg13g2_buf_8, 4 points"),
+    (None, ["sg13g2_inv_2"], {("line_metal1_2000um", "sg13g2_inv_2"),
+                              ("ladder_via_metal1_metal5_2000um", "sg13g2_inv_2")},
+     "net line_metal1_2000um, ladder_via_metal1_metal5_2000um and driver sg13g2_inv_2, 4 points"),
+    (["ladder_via_metal1_metal5_2000um", "line_metal1_2000um"], ["sg13g2_buf_8", "sg13g2_inv_2"],
+     {(net, cell) for net in sample.NETS[:2] for cell in sample.DRIVERS},
+     "net line_metal1_2000um, ladder_via_metal1_metal5_2000um and driver sg13g2_inv_2, sg13g2_buf_8, 8 points"),
+])
+def test_a_filter_keeps_only_the_named_points(sample_points, capsys, names, cells, kept, ran):
+    rows = bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1, bench.choose(names, cells))[1]
+    assert {(row.point.tree.name, row.point.arc.cell) for row in rows} == kept
+    assert len(rows) == 2 * len(kept)
+    assert {(net, arc.split("/")[0]) for _, net, _, arc, _ in sample_points.asked} == kept
+
+    assert bench.nets(1, names, cells) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert [line for line in out if "filtered" in line] == [f"# filtered run of {ran}"]
+    assert len([line for line in out if "(pin " in line]) == len(rows)
+
+
+def test_without_a_filter_every_point_runs_and_nothing_says_filtered(sample_points, capsys):
+    assert bench.choose(None, []) is None
+    assert bench.nets(1) == 0
+    out = capsys.readouterr().out
+    assert "filtered" not in out
+    assert out.count(" input rise (pin ") + out.count(" input fall (pin ") == 8
+
+
+def test_a_filter_that_leaves_no_point_fails(sample_points):
+    with pytest.raises(bench.BenchError, match="typ_1p20V_25C: no point of the CI sample has net tree_unbalanced_8 "
+                                               "and driver sg13g2_inv_2 or sg13g2_buf_8"):
+        bench.nets(1, ["tree_unbalanced_8"])
+
+
+def test_left_out_lines_stay_in_a_filtered_run(sample_points, capsys, monkeypatch):
+    plan = sample.Sample(kit.corner(CORNER), sample_points.points, ["sg13g2_buf_8 is not in the Liberty"])
+    monkeypatch.setattr(sample, "of_corner", lambda corner: plan)
+    bench.nets(1, ["line_metal1_2000um"], ["sg13g2_inv_2"])
+    assert "# left out: sg13g2_buf_8 is not in the Liberty" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("every_corner", [False, True])
+def test_a_filtered_report_is_not_written(sample_points, capsys, monkeypatch, every_corner):
+    monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
+    corners = kit.corners() if every_corner else [kit.corner(CORNER)]
+    monkeypatch.setattr(bench, "corner_header", lambda corner: "* h")
+    assert bench.report(corners, 1, ["line_metal1_2000um"], ["sg13g2_buf_8"]) == 0
+    assert not bench.REPORT.exists()
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "build/no_such_folder/nets.md is left as it is, because a run filtered by --net or --driver " \
+                      "never writes it"
+    assert f"# {corners[0].name} filtered run of net line_metal1_2000um and driver sg13g2_buf_8, 2 points" in out
+
+
+def test_the_cli_passes_the_filters_to_the_report(sample_points, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
+    assert cli.main(["--jobs", "1", "bench", "nets", "--report", "--corner", CORNER, "--net", "line_metal1_2000um",
+                     "--driver", "sg13g2_buf_8", "--driver", "sg13g2_inv_2"]) == 0
+    assert not bench.REPORT.exists()
+    out = capsys.readouterr().out
+    assert f"# {CORNER} filtered run of net line_metal1_2000um and driver sg13g2_inv_2, sg13g2_buf_8, 4 points" \
+        in out
+    assert "ladder_via_metal1_metal5_2000um" not in out
+
+
+# MISSES
+@pytest.mark.parametrize("calculator, kind", bench.GATED)
+def test_a_miss_names_the_figure_and_its_worst_point(setup, capsys, monkeypatch, calculator, kind):
+    monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
+    for first, second in ((1.002, 1.5), (1.5, 1.002)):
+        for net, value in (("net_a", first), ("net_b", second)):
+            base = {"delay": 100.0, "slew": 200.0}
+            base[kind] += value * 0.05 * base[kind]
+            setup.figures[(net, calculator)] = _result(**base)
+        worst = "net_a" if first > second else "net_b"
+        assert bench.report([kit.corner(CORNER)], 1) == 1
+        out = capsys.readouterr().out.splitlines()
+        assert [line for line in out if "miss" in line] == [
+            f"{CORNER} miss: {calculator} {kind} {bench.PINS[kind]} ratio 1.50 on {worst} sg13g2_inv_2 input rise"]
+        bench.nets(1)
+        out = capsys.readouterr().out.splitlines()
+        assert [line for line in out if "miss" in line] == [
+            f"# miss: {calculator} {kind} {bench.PINS[kind]} ratio 1.50 on {worst} sg13g2_inv_2 input rise"]
+
+
+def test_just_inside_the_bound_is_no_miss(setup, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
+    setup.figures[("net_a", "ceff")] = _result(104.99, 200.0)
+    setup.figures[("net_b", "ladder")] = _result(95.01, 209.99)
+    assert bench.report([kit.corner(CORNER)], 1) == 0
+    assert "miss" not in capsys.readouterr().out
+
+
 # SIGNOFF
 def test_signoff_runs_the_bench_on_every_cell_that_the_sample_needs():
     config = tomllib.loads((kit.ROOT / "signoff" / "zirc.toml").read_text())

@@ -223,10 +223,10 @@ def cmd_bench(args):
 def cmd_bench_nets(args):
     from zirc.dcalc import bench as nets_bench
     if args.report:
-        return nets_bench.report(_corners(args.corner), args.jobs)
+        return nets_bench.report(_corners(args.corner), args.jobs, args.net, args.driver)
     if args.corner:
         raise kit.KitError("--corner goes with --report, because under signoff the corner is SIGNOFF_CORNER")
-    return nets_bench.nets(args.jobs)
+    return nets_bench.nets(args.jobs, args.net, args.driver)
 
 
 def cmd_point(args):
@@ -491,6 +491,10 @@ def main(argv=None):
     nets_bench.add_argument("--report", action="store_true",
                             help="run outside signoff with the kit's SPICE and write reports/nets.md")
     nets_bench.add_argument("--corner", action="append", help=f"with --report, {corner_help}")
+    nets_bench.add_argument("--net", action="append",
+                            help="run only this net of the CI sample and leave the report as it is, repeat for more")
+    nets_bench.add_argument("--driver", action="append",
+                            help="run only this driver of the CI sample and leave the report as it is, repeat for more")
     nets_bench.set_defaults(run=cmd_bench_nets)
 
     playback = sub.add_parser("playback", help="fitted devices as B-sources against the PSP inverter")

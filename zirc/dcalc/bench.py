@@ -97,9 +97,32 @@ def _calculate(point):
                      f"{SETTLED:.0%} in {PASSES} passes ({steps} ps)")
 
 
-def measure(corner, header, netlist, workers):
+def choose(names, cells):
+    """The nets and drivers of a filtered run, or None for the whole sample."""
+    for given, choices, option in ((names, sample.NETS, "net"), (cells, sample.DRIVERS, "driver")):
+        for name in given or ():
+            if name not in choices:
+                raise BenchError(f"--{option} {name} is not in the CI sample, whose {option}s are "
+                                 f"{', '.join(choices)}")
+    if not names and not cells:
+        return None
+    return tuple(names or sample.NETS), tuple(cells or sample.DRIVERS)
+
+
+def _filtered(plan, chosen):
+    names, cells = chosen
+    points = [point for point in plan.points if point.tree.name in names and point.arc.cell in cells]
+    if not points:
+        raise BenchError(f"{plan.corner.name}: no point of the CI sample has net {' or '.join(names)} "
+                         f"and driver {' or '.join(cells)}")
+    return sample.Sample(plan.corner, points, plan.left_out)
+
+
+def measure(corner, header, netlist, workers, chosen=None):
     """The sample's points at a corner, each with ngspice and every calculator, and the lines left out."""
     plan = sample.of_corner(corner)
+    if chosen:
+        plan = _filtered(plan, chosen)
     jobs = [reference.job(point, header, netlist) for point in plan.points]
     try:
         results = run_jobs(jobs, workers)
@@ -131,13 +154,35 @@ def worst_of(rows, calculator, kind):
     return max(row.ratio(calculator, kind) for row in rows)
 
 
-def nets(workers):
+def ran(rows):
+    names = dict.fromkeys(row.point.tree.name for row in rows)
+    cells = dict.fromkeys(row.point.arc.cell for row in rows)
+    return f"filtered run of net {', '.join(names)} and driver {', '.join(cells)}, {len(rows)} points"
+
+
+def misses(rows):
+    """A line for each gated figure over the bound, at its worst point."""
+    out = []
+    for calculator, kind in GATED:
+        row = max(rows, key=lambda row: row.ratio(calculator, kind))
+        if row.ratio(calculator, kind) > 1.0:
+            out.append(f"miss: {calculator} {kind} {PINS[kind]} ratio {row.ratio(calculator, kind):.2f} on "
+                       f"{row.point.key}")
+    return out
+
+
+def nets(workers, names=None, cells=None):
     """The gate of signoff's nets_ratio row at the corner that signoff gives."""
+    chosen = choose(names, cells)
     corner, header, netlist = _signoff_environment()
-    plan, rows = measure(corner, header, netlist, workers)
+    plan, rows = measure(corner, header, netlist, workers, chosen)
     for line in plan.left_out:
         print(f"# left out: {line}")
+    if chosen:
+        print(f"# {ran(rows)}")
     print("\n".join(lines(rows)))
+    for line in misses(rows):
+        print(f"# {line}")
     print("# worst " + ", ".join(f"{c} {k} {PINS[k]} {worst_of(rows, c, k):.2f}" for c, k in GATED + REPORTED))
     worst = max(row.worst for row in rows)
     if not math.isfinite(worst):
@@ -155,20 +200,28 @@ def _commit():
         return "unknown"
 
 
-def report(corners, workers):
-    """Every corner outside signoff with the kit's SPICE; only a run of all nine rewrites reports/nets.md."""
+def report(corners, workers, names=None, cells=None):
+    """Every corner outside signoff with the kit's SPICE; only an unfiltered run of all nine rewrites
+    reports/nets.md."""
+    chosen = choose(names, cells)
     measured = []
     for corner in corners:
-        plan, rows = measure(corner, corner_header(corner), str(kit.cell_spice()), workers)
+        plan, rows = measure(corner, corner_header(corner), str(kit.cell_spice()), workers, chosen)
         measured.append((corner, plan, rows))
         for line in plan.left_out:
             print(f"# {corner.name} left out: {line}")
+        if chosen:
+            print(f"# {corner.name} {ran(rows)}")
         print("\n".join(f"{corner.name} {line}" for line in lines(rows)))
+        for line in misses(rows):
+            print(f"{corner.name} {line}")
 
-    text = report_text(measured, _commit())
-    if [c.name for c in corners] == [c.name for c in kit.corners()]:
+    if chosen:
+        print(f"{REPORT.relative_to(kit.ROOT)} is left as it is, because a run filtered by --net or --driver "
+              f"never writes it")
+    elif [c.name for c in corners] == [c.name for c in kit.corners()]:
         REPORT.parent.mkdir(parents=True, exist_ok=True)
-        REPORT.write_text(text)
+        REPORT.write_text(report_text(measured, _commit()))
         print(f"wrote {REPORT.relative_to(kit.ROOT)}")
     else:
         print(f"{REPORT.relative_to(kit.ROOT)} is left as it is, because only a run of every corner writes it")
