@@ -452,4 +452,5 @@ def test_help_prints(capsys):
     assert stop.value.code == 0
     text = " ".join(capsys.readouterr().out.split())
     assert "usage: zirc bench nets" in text and "--report" in text
+    assert "--net NET" in text and "--driver DRIVER" in text
     assert all(corner.name in text for corner in kit.corners())
