@@ -74,8 +74,9 @@ the repair. T4 and T10 name their own runs.
        reference and OpenSTA.
      - high
      - Partly built. OpenSTA reads the written 1000 um Metal2 line back as
-       515.0 ohm and 93.02 fF. The reference deck from the generator's tree
-       in memory is not built (``todo:sta/spef``, ``todo:fault/spef-kilohm``).
+       515.0 ohm and 93.02 fF. The reference deck of the nets bench takes the
+       generator's tree in memory (``zirc/dcalc/reference.py``). OpenSTA is
+       not held to it yet (``todo:sta/spef``, ``todo:fault/spef-kilohm``).
      - ``zirc sta hand-check`` on the generator's
        ``tests/cases/nets/lines/line_metal2_1000um.spef`` and on
        ``tests/cases/nets_hand/metal2_1000um.spef`` in ``tests/test_sta.py``,

@@ -205,8 +205,12 @@ warning. The test expects no pi on the falling edge, so a change in OpenSTA
 shows up, and the gap stands in ``signoff/pending`` as
 ``todo:sta/reduced-fall``.
 
-The ``swap_cnear_cfar`` fault writes ``C_far`` first, and the readback test on
-2000 um of Metal1 then finds the pi misplaced.
+The ``swap_cnear_cfar`` fault swaps ``C_near`` and ``C_far`` where the pi is
+computed from the moments, so the ``ceff`` calculator and the reduced SPEF
+carry it alike and the readback test no longer sees it. The nets bench on
+2000 um of Metal1 behind ``sg13g2_buf_8`` at ``typ_1p20V_25C``, the fault's
+narrow command, then gives a ``ceff`` pin delay of 128.19 ps against ngspice's
+95.11 ps (6.96 of the bound) with the input rising.
 
 Delay calculation
 -----------------
