@@ -146,3 +146,41 @@ def test_a_charge_run_short_of_its_ramps_fails(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError, match="sg13g2_inv_2/A fall at typ_1p20V_25C: charge run has 3 ramps where 4 "
                                            "are wanted"):
         characterize.save(corner, [], measured, [cell])
+
+
+# FIRST ARC OF EACH PIN
+def test_only_the_first_arc_of_each_pin_runs_the_ramps():
+    assert characterize.first_arcs("sg13g2_a21oi_1") == {"sg13g2_a21oi_1/A1_A21_B10", "sg13g2_a21oi_1/A2_A11_B10",
+                                                         "sg13g2_a21oi_1/B1_A10_A20"}
+    assert characterize.first_arcs("sg13g2_mux2_1") == {"sg13g2_mux2_1/A0_A10_S0", "sg13g2_mux2_1/A1_A00_S1",
+                                                        "sg13g2_mux2_1/S_A00_A11"}
+    job = charge.charge_job(arcs("sg13g2_a21oi_1")[3], kit.corner(CORNER), True, header="* header",
+                            netlist="/cells.spice", ramps=False)
+    assert [p["params"]["tau"] / PS for p in job.points] == pytest.approx([160.0], rel=1e-12, abs=0)
+
+
+def test_the_first_arc_of_each_pin_is_the_one_whose_state_the_reference_holds():
+    from zirc.dcalc import reference
+    for cell in ("sg13g2_inv_2", "sg13g2_nand3_1", "sg13g2_nor2_2", "sg13g2_a21oi_1", "sg13g2_buf_8",
+                 "sg13g2_mux2_1"):
+        for arc in arcs(cell):
+            if arc.name in characterize.first_arcs(cell):
+                assert dict(arc.sides) == reference.held_levels(cell, arc.pin), arc.name
+
+
+def test_the_record_takes_no_ramps_from_the_later_arcs_of_a_pin(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterize, "MODEL_DIR", tmp_path)
+    corner = kit.corner(CORNER)
+    cell = "sg13g2_mux2_1"
+    measured = _measured(cell, corner)
+    for arc in arcs(cell):
+        if arc.name not in characterize.first_arcs(cell):
+            for edge in ("rise", "fall"):
+                measured[(CORNER, arc.name, f"charge_{edge}")]["ramps"] = []
+    characterize.save(corner, [], measured, [cell])
+    record = json.loads(characterize.path_of(CORNER, cell).read_text())
+    # A0 and A1 from their first arcs, the first and third of the cell, and S from its first, the fifth
+    for pin, index in (("A0", 1), ("A1", 3), ("S", 5)):
+        assert record["pins"][pin]["rise"] / FF == pytest.approx(4 * index / corner.vdd, rel=1e-12, abs=0)
+        assert record["pin_levels"][pin]["rise"]["levels"][0][0] / FF == pytest.approx(0.4 * index, rel=1e-12,
+                                                                                       abs=0)

@@ -158,7 +158,8 @@ def measure(corners, cells, workers, fits, progress=None):
                     keys.append((corner.name, arc.name, "vtc"))
     for (corner, arc, rising), [level], own in zip(edges, levels, link_levels):
         edge = "rise" if rising else "fall"
-        jobs.append(charge_job(arc, corner, rising))
+        # only the pin's first arc carries its levels into the record
+        jobs.append(charge_job(arc, corner, rising, ramps=arc.name in first_arcs(arc.cell)))
         keys.append((corner.name, arc.name, f"charge_{edge}"))
         # groups of runs, in this order: chain, drive, stack node charge, stack terms
         if arc.stages == 1:
@@ -263,6 +264,14 @@ def path_of(corner_name, cell):
     return MODEL_DIR / corner_name / f"{cell}.json"
 
 
+def first_arcs(cell):
+    """Names of the first arc from each input pin of the cell, whose charge runs give the pin's record."""
+    first = {}
+    for arc in arcs(cell):
+        first.setdefault(arc.pin, arc.name)
+    return set(first.values())
+
+
 def pin_levels(run, where):
     ramps = run.get("ramps", [])
     if len(ramps) != len(RAMP_SLEWS):
@@ -275,10 +284,11 @@ def save(corner, items, measured, cells):
         record = {"corner": corner.name, "cell": cell, "arcs": {}, "pins": {}, "pin_levels": {}}
         for arc in arcs(cell):
             runs = {edge: measured[(corner.name, arc.name, f"charge_{edge}")] for edge in ("rise", "fall")}
-            record["pins"].setdefault(arc.pin, {edge: abs(run["charge"]) / corner.vdd for edge, run in runs.items()})
-            # charge drawn by the times the input is 20, 50 and 80% through its swing, at each ramp
-            record["pin_levels"].setdefault(arc.pin, {edge: pin_levels(run, f"{arc.name} {edge} at {corner.name}")
-                                                     for edge, run in runs.items()})
+            if arc.name in first_arcs(cell):
+                record["pins"][arc.pin] = {edge: abs(run["charge"]) / corner.vdd for edge, run in runs.items()}
+                # charge drawn by the times the input is 20, 50 and 80% through its swing, at each ramp
+                record["pin_levels"][arc.pin] = {edge: pin_levels(run, f"{arc.name} {edge} at {corner.name}")
+                                                 for edge, run in runs.items()}
             entry = {"pin": arc.pin, "output": arc.output, "sides": [list(s) for s in arc.sides],
                      "sense": arc.sense, "chain": list(arc.chain), "edges": {}}
             for item in items:

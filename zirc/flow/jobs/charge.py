@@ -40,7 +40,8 @@ def measure_coupling(ng, vdd, rising):
 
 
 # INPUT CHARGE
-def charge_job(arc, corner, input_rises, header=None, netlist=None):
+def charge_job(arc, corner, input_rises, header=None, netlist=None, ramps=True):
+    """The Liberty point of a pin's charge, and with ramps the pin levels at RAMP_SLEWS after it."""
     header, netlist = (header, netlist) if header else kit_header(corner)
     text = deck.render("cell_charge.sp", **fields(arc, header, netlist, input_rises))
     tstop = T0 + CHARGE_TAU + 1.5e-9
@@ -49,7 +50,7 @@ def charge_job(arc, corner, input_rises, header=None, netlist=None):
     points = [point]
 
     # pin levels at several input edges with the sink load, after the Liberty point
-    for slew in RAMP_SLEWS:
+    for slew in RAMP_SLEWS if ramps else ():
         tau = slew / (LEVELS[2] - LEVELS[0])
         tstop = T0 + tau + 0.5e-9
         points.append({"params": {"tau": tau, "t0": T0, "load": RAMP_LOAD},
