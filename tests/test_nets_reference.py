@@ -173,12 +173,18 @@ class Waves:
     """Stand-in for ngspice: an RC charge of the pin and the current that makes it."""
 
     def __init__(self, rising, vdd=1.2, tau=100 * PS, capacitance=50 * FF, stop=1000 * PS):
+        self.vdd, self.rising = vdd, rising
         self.time = np.linspace(0, stop, 20001)
         shape = 1 - np.exp(-self.time / tau)
         self.pin = vdd * shape if rising else vdd * (1 - shape)
         self.current = (1 if rising else -1) * capacitance * vdd / tau * np.exp(-self.time / tau)
 
     def vector(self, name):
+        # two sink nodes: one behind a further 100 ps, one 200 ps behind, with their own shapes
+        later = {"n_a": 200 * PS, "n_b": 300 * PS}
+        if name in later:
+            shape = 1 - np.exp(-self.time / later[name])
+            return self.vdd * shape if self.rising else self.vdd * (1 - shape)
         return {"time": self.time, "pin": self.pin, "i(vnet)": self.current}[name]
 
 
@@ -189,6 +195,24 @@ def test_measure_of_an_rc_pin(rising):
     assert result["slew"] / PS == pytest.approx(100 * np.log(4), rel=1e-5, abs=0)
     # up to the 50% point the source has moved half the capacitor's charge
     assert result["charge"] / 1e-15 == pytest.approx((1 if rising else -1) * 50 * 0.6, rel=1e-5, abs=0)
+    assert result["sinks"] == []
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("order", [("n_a", "n_b"), ("n_b", "n_a")])
+def test_measure_of_each_sink_in_its_order(rising, order):
+    result = reference.pin_edge(Waves(rising, stop=3000 * PS), 1.2, 10 * PS, rising, sinks=list(order))
+    taus = {"n_a": 200.0, "n_b": 300.0}
+    assert [s["delay"] / PS for s in result["sinks"]] == pytest.approx([taus[n] * np.log(2) - 10 for n in order],
+                                                                       rel=1e-5, abs=0)
+    assert [s["slew"] / PS for s in result["sinks"]] == pytest.approx([taus[n] * np.log(4) for n in order],
+                                                                      rel=1e-5, abs=0)
+
+
+def test_a_sink_short_of_its_far_threshold_fails():
+    # the run stops where the pin is past 80% but the slower sink is not
+    with pytest.raises(MeasureError, match="net x: sink node n_b no rising crossing"):
+        reference.pin_edge(Waves(True, stop=400 * PS), 1.2, 10 * PS, True, label="net x", sinks=["n_a", "n_b"])
 
 
 @pytest.mark.parametrize("rising", [True, False])

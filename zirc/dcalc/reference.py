@@ -139,7 +139,8 @@ def job(point, header, netlist):
            "fallbacks": [f"tran {length.step / 8:.4g} {length.stop:.4g} 0 {length.step / 8:.4g}"],
            "measure": "zirc.dcalc.reference:pin_edge",
            "args": {"vdd": point.corner.vdd, "t_in50": T0 + point.slew / 0.6 / 2,
-                    "out_rising": point.output_edge == "rise", "label": label}}
+                    "out_rising": point.output_edge == "rise", "label": label,
+                    "sinks": [node_names(point.tree)[sink.node] for sink in point.tree.sinks]}}
     return Job(label, text(point.tree, point.arc, point.input_edge, header, netlist), [run])
 
 
@@ -152,16 +153,24 @@ def charge_until(time, current, end):
     return float(np.trapezoid(i, t))
 
 
-def pin_edge(ng, vdd, t_in50, out_rising, label="", node="pin", source="vnet", lower=0.2, upper=0.8):
-    """Driver pin delay from the input's 50%, its 20-80% time and the charge into the net up to its 50%."""
-    time, wave = ng.vector("time"), ng.vector(node)
-    first, last = (lower, upper) if out_rising else (upper, lower)
+def _edge(time, wave, vdd, t_in50, rising, lower, upper, where):
+    first, last = (lower, upper) if rising else (upper, lower)
     try:
-        t50 = crossing(time, wave, 0.5 * vdd, out_rising)
-        t_first = crossing(time, wave, first * vdd, out_rising)
-        t_last = crossing(time, wave, last * vdd, out_rising, after=t_first)
+        t50 = crossing(time, wave, 0.5 * vdd, rising)
+        t_first = crossing(time, wave, first * vdd, rising)
+        t_last = crossing(time, wave, last * vdd, rising, after=t_first)
     except MeasureError as error:
-        raise MeasureError(f"{label}: driver pin {error}, up to {time[-1]:g} s") from None
+        raise MeasureError(f"{where} {error}, up to {time[-1]:g} s") from None
+    return t50, {"delay": t50 - t_in50, "slew": t_last - t_first}
+
+
+def pin_edge(ng, vdd, t_in50, out_rising, label="", node="pin", source="vnet", lower=0.2, upper=0.8, sinks=()):
+    """Driver pin delay from the input's 50%, its 20-80% time and the charge into the net up to its 50%, and
+    the same delay and slew at each sink node named in sinks."""
+    time = ng.vector("time")
+    t50, figures = _edge(time, ng.vector(node), vdd, t_in50, out_rising, lower, upper, f"{label}: driver pin")
     # current into the + node of the source is current from the driver into the net
-    charge = charge_until(time, ng.vector(f"i({source})"), t50)
-    return {"delay": t50 - t_in50, "slew": t_last - t_first, "charge": charge}
+    figures["charge"] = charge_until(time, ng.vector(f"i({source})"), t50)
+    figures["sinks"] = [_edge(time, ng.vector(sink), vdd, t_in50, out_rising, lower, upper,
+                              f"{label}: sink node {sink}")[1] for sink in sinks]
+    return figures
