@@ -80,3 +80,31 @@ def distributed(pieces, root, order=ORDER):
 
 def errors(moments, reference):
     return tuple(float(abs(m / r - 1)) for m, r in zip(moments, reference))
+
+
+def _loads(tree, pins, order):
+    """Admittance expansion at every node, of the node and everything beyond it, by the traversal of admittance."""
+    tree.check()
+    load = {node: _grounded(tree.capacitance.get(node, 0.0), order) for node in tree.nodes()}
+    if pins:
+        for sink in tree.sinks:
+            load[sink.node] = load[sink.node] + _grounded(sink.capacitance, order)
+    for segment in reversed(tree.segments):
+        load[segment.start] = load[segment.start] + _resistor(load[segment.end], segment.resistance)
+    return load
+
+
+def transfer(tree, pins=True, order=ORDER):
+    """Moments m1 to m_order of each sink's voltage transfer H(s) = V_sink / V_pin = 1 + m1 s + m2 s^2 + ...,
+    in the order of tree.sinks, with the driver pin as an ideal source.
+
+    Each segment divides its end node's voltage from its start node's by 1 + R Y(s), where Y is the admittance
+    at the end node and beyond, so m1 is minus the Elmore delay, m2 is positive and m3 negative. With pins the
+    sink pin capacitances are loads too.
+    """
+    load = _loads(tree, pins, order)
+    one = np.eye(order + 1)[0]
+    gain = {tree.driver.node: one}
+    for segment in tree.segments:
+        gain[segment.end] = _quotient(gain[segment.start], one + segment.resistance * load[segment.end])
+    return [tuple(float(m) for m in gain[sink.node][1:]) for sink in tree.sinks]
