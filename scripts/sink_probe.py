@@ -1,34 +1,15 @@
-"""Ladder sink delay and slew against ngspice at every sink of the CI sample, for each choice of the sink pins
-that the transfer moments take.
-
-Run from the repository root: PYTHONPATH=. .venv/bin/python scripts/sink_probe.py [--corner NAME ...] [--workers 2]
-"""
 import argparse
 import sys
-from dataclasses import replace
 
 from zirc import kit
 from zirc.dcalc import bench, reference, sample, sinks
 from zirc.model.calibrate import ratio
 from zirc.nets import moments
-from zirc.nets.tree import Tree
 from zirc.spice.deck import corner_header
 from zirc.spice.pool import run_jobs
 
 PS = 1e-12
-OPTIONS = ("least", "whole", "q50/q20-q80", "own slew")
-
-
-def _own(point, slews):
-    """q50 and q20-q80 pins with each sink at its own input slew, as (delay tree, slew tree)."""
-    trees = []
-    for kind in ("delay", "slew"):
-        pins = [replace(pin, capacitance=sample.pin_capacitance(record, point.corner, pin.pin, point.output_edge,
-                                                                kind, own))
-                for pin, record, own in zip(point.tree.sinks, point.sinks, slews)]
-        tree = point.tree
-        trees.append(Tree(tree.name, tree.family, tree.driver, list(tree.segments), dict(tree.capacitance), pins))
-    return trees
+OPTIONS = ("least", "whole", "q50/q20-q80", "own slew", "own slew again")
 
 
 def _figures(crossings, duration, delay_tree, slew_tree):
@@ -50,15 +31,23 @@ def probe(corner, workers):
         choices = {"least": (tree, tree), "whole": (point.tree, point.tree),
                    "q50/q20-q80": (point.at("delay", pin_slew), point.at("slew", pin_slew))}
         found = {name: _figures(crossings, duration, *pair) for name, pair in choices.items()}
-        own = [values[1] for values in found["q50/q20-q80"]]
-        found["own slew"] = _figures(crossings, duration, *_own(point, own))
+        # each sink's pins at its own slew, and once more to show how far that has settled
+        for name, before in (("own slew", "q50/q20-q80"), ("own slew again", "own slew")):
+            own = [values[1] for values in found[before]]
+            found[name] = _figures(crossings, duration,
+                                   *sinks.own_pins(point.tree, point.sinks, corner, point.output_edge, own))
+        chosen = sinks.at_own_slews(tree, point.record, point.slew, point.input_edge, point.arc.name, charge,
+                                    point.tree, point.sinks, corner, pin_slew)
+        if [(t.delay, t.slew) for t in chosen] != [values[:2] for values in found["own slew"]]:
+            raise SystemExit(f"{point.key} at {corner.name}: at_own_slews differs from the probe's own slew")
         for index, (pin, measured) in enumerate(zip(point.tree.sinks, spice)):
             rows.append((point, pin, measured, {name: found[name][index] for name in OPTIONS}))
     return rows
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="Ladder sink delay and slew against ngspice at every sink of the "
+                                     "CI sample, for each choice of sink pins in the transfer moments")
     parser.add_argument("--corner", action="append")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)

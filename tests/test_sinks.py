@@ -312,3 +312,22 @@ def test_sinks_follow_the_ladder_pin(record):
     assert near.poles == (0, 0) and near.note is None
     assert far.delay > near.delay + 50 * PS and far.slew > near.slew
     assert far.poles == (2, 2)
+
+
+def test_own_pins_give_each_sink_the_charge_at_its_own_slew(record):
+    from zirc import kit
+    from zirc.dcalc import sample
+
+    corner = next(c for c in kit.corners() if c.name == "typ_1p20V_25C")
+    line = _line(4, 844.0, 69 * FF, 4 * FF)
+    tree = Tree(line.name, line.family, line.driver, line.segments, line.capacitance,
+                [Pin("2", "s0", "sg13g2_inv_2", "A")] + line.sinks)
+    for slews in ((40 * PS, 300 * PS), (300 * PS, 40 * PS)):
+        delay_pins, slew_pins = sinks.own_pins(tree, [record, record], corner, "rise", slews)
+        for pins, kind in ((delay_pins, "delay"), (slew_pins, "slew")):
+            want = [sample.pin_capacitance(record, corner, "A", "rise", kind, own) for own in slews]
+            assert [pin.capacitance / FF for pin in pins.sinks] == pytest.approx(np.array(want) / FF, rel=1e-12,
+                                                                                 abs=0)
+        assert delay_pins.sinks[0].capacitance != delay_pins.sinks[1].capacitance
+    with pytest.raises(sinks.SinkError, match="1 sink records and 2 sink slews for 2 sinks"):
+        sinks.own_pins(tree, [record], corner, "rise", slews)

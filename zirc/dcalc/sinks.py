@@ -1,12 +1,13 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq
 
-from zirc.dcalc import calculators
+from zirc.dcalc import calculators, sample
 from zirc.model.inverter import times
 from zirc.nets import moments
+from zirc.nets.tree import Tree
 
 # Pin levels that carry the waveform to the sinks. The last piece is carried on to the rail and held there,
 # which leaves out at most 2% of the swing from the pin's tail.
@@ -85,8 +86,8 @@ def fit(m1, m2, m3):
     b2 = (-u3 - u2 * u2) / (u2 - 1)
     a1 = b1 - 1
     if not (b1 > 0 and b2 > 0):
-        return one_pole(m1, f"one pole matched to m1, because a pole of m1 to m3 is not negative (b1 {b1 * scale:.4g} s, "
-                            f"b2 {b2 * scale**2:.4g} s^2)")
+        return one_pole(m1, f"one pole matched to m1, because a pole of m1 to m3 is not negative "
+                            f"(b1 {b1 * scale:.4g} s, b2 {b2 * scale**2:.4g} s^2)")
     discriminant = b1 * b1 - 4 * b2
     if discriminant <= COINCIDE * b1 * b1:
         return one_pole(m1, f"one pole matched to m1, because the poles of m1 to m3 are complex or coincide "
@@ -248,10 +249,19 @@ def at_sinks(tree, record, slew, input_edge, arc=None, sink=None, delay_pins=Non
     the slew the pins of slew_pins, each the same wire as tree; either left out takes the pins of tree itself.
     """
     delay_pins, slew_pins = delay_pins or tree, slew_pins or tree
-    for other in (delay_pins, slew_pins):
+    _same_sinks(tree, delay_pins, slew_pins)
+    crossings, duration = pin_crossings(tree, record, slew, input_edge, arc, sink)
+    return _timed(tree, crossings, duration, delay_pins, slew_pins)
+
+
+def _same_sinks(tree, *others):
+    for other in others:
         if [(s.instance, s.pin, s.node) for s in other.sinks] != [(s.instance, s.pin, s.node) for s in tree.sinks]:
             raise SinkError(f"{tree.name}: the trees of the transfer moments must hold the sinks of the tree")
-    crossings, duration = pin_crossings(tree, record, slew, input_edge, arc, sink)
+
+
+def _timed(tree, crossings, duration, delay_pins, slew_pins):
+    _same_sinks(tree, delay_pins, slew_pins)
     out = []
     for pin, of_delay, of_slew in zip(tree.sinks, moments.transfer(delay_pins), moments.transfer(slew_pins)):
         try:
@@ -260,3 +270,34 @@ def at_sinks(tree, record, slew, input_edge, arc=None, sink=None, delay_pins=Non
             raise SinkError(f"{tree.name} sink {pin.instance}/{pin.pin}: {error}") from None
         out.append(SinkTiming(pin.instance, pin.pin, *values))
     return out
+
+
+def own_pins(tree, records, corner, edge, slews):
+    """The tree with each sink pin at its q50 charge per volt, and again at its q20-q80, each at the sink's own
+    20-80% input slew in s, for the transfer moments of the delay and of the slew.
+
+    records holds each sink's model record in the tree's order, and edge is the sinks' input edge.
+    """
+    if not (len(records) == len(slews) == len(tree.sinks)):
+        raise SinkError(f"{tree.name}: {len(records)} sink records and {len(slews)} sink slews for "
+                        f"{len(tree.sinks)} sinks")
+    trees = []
+    for kind in ("delay", "slew"):
+        pins = [replace(pin, capacitance=sample.pin_capacitance(record, corner, pin.pin, edge, kind, own))
+                for pin, record, own in zip(tree.sinks, records, slews)]
+        trees.append(Tree(tree.name, tree.family, tree.driver, list(tree.segments), dict(tree.capacitance), pins))
+    return tuple(trees)
+
+
+def at_own_slews(tree, record, slew, input_edge, arc, sink, whole, records, corner, pin_slew):
+    """at_sinks with every sink pin at its own input slew, for the bench.
+
+    tree and sink are the charged tree and SinkCharge of the ladder, and whole the tree with whole-swing pins
+    (Point.tree). A first pass takes each sink's pins at the pin slew, and a second at the sink slew that the
+    first gives.
+    """
+    entry = record["arcs"][calculators.arc_of(record, arc)]
+    edge = calculators.output_edge(entry, input_edge)
+    crossings, duration = pin_crossings(tree, record, slew, input_edge, arc, sink)
+    first = _timed(tree, crossings, duration, *own_pins(whole, records, corner, edge, [pin_slew] * len(whole.sinks)))
+    return _timed(tree, crossings, duration, *own_pins(whole, records, corner, edge, [timing.slew for timing in first]))
