@@ -331,3 +331,18 @@ def test_own_pins_give_each_sink_the_charge_at_its_own_slew(record):
         assert delay_pins.sinks[0].capacitance != delay_pins.sinks[1].capacitance
     with pytest.raises(sinks.SinkError, match="1 sink records and 2 sink slews for 2 sinks"):
         sinks.own_pins(tree, [record], corner, "rise", slews)
+
+
+def test_delay_and_slew_take_their_own_moments():
+    # one pole of 10 ps for the delay and of 40 ps for the slew, each against the response of its own pole
+    swing = np.array([0.1, 0.5, 0.9])
+    crossings = swing * 200 * PS
+    fast, slow = sinks.one_pole(-10 * PS), sinks.one_pole(-40 * PS)
+    delay, slew, *_ = sinks.figures(crossings, swing, 0.0, (-10 * PS, 100 * PS**2, -1000 * PS**3),
+                                    (-40 * PS, 1600 * PS**2, -64000 * PS**3))
+    assert delay / PS == pytest.approx(sinks.Waveform(fast, crossings, swing).crossing(0.5) / PS, rel=0, abs=1e-9)
+    slewing = sinks.Waveform(slow, crossings, swing)
+    assert slew / PS == pytest.approx((slewing.crossing(0.8) - slewing.crossing(0.2)) / PS, rel=0, abs=1e-9)
+    swapped = sinks.figures(crossings, swing, 0.0, (-40 * PS, 1600 * PS**2, -64000 * PS**3),
+                            (-10 * PS, 100 * PS**2, -1000 * PS**3))
+    assert swapped[0] > delay and swapped[1] < slew
