@@ -293,6 +293,171 @@ The sink's input slew is the driver pin's. The bench takes it from the
 ``ladder`` on whole-swing pins first, and runs the calculators again until the
 ladder's slew moves by 5% or less, in at most three passes.
 
+Sink waveforms
+~~~~~~~~~~~~~~
+
+The waveform at a sink node is the ``ladder`` calculator's pin waveform passed
+through the sink's voltage transfer function from the driver pin
+(``zirc/dcalc/sinks.py``). With the pin as an ideal source, each segment
+divides its end node's voltage from its start node's by ``1 + R Y(s)``, where
+``Y`` is the admittance at the end node and beyond. ``moments.transfer`` takes
+these products along the tree after the same reverse traversal that gives the
+admittance moments, so each sink has ``H(s) = 1 + m1 s + m2 s^2 + m3 s^3``
+with ``m1`` equal to minus its Elmore delay, ``m2`` positive and ``m3``
+negative. On a uniform line of equal pi sections ``m1`` is
+``-R (C / 2 + C_pin)`` at any section count, and an open distributed line
+gives ``1 / cosh(sqrt(s R C))``, whose ``5 R^2 C^2 / 24`` and
+``-61 R^3 C^3 / 720`` a line of 200 sections meets within 1e-4.
+
+The response is reduced to two poles that match ``m1`` to ``m3``,
+``H = (1 + a1 s) / (1 + b1 s + b2 s^2)``, with
+
+- ``b1 = (m1 m2 - m3) / (m2 - m1^2)`` and ``b2 = (m1 m3 - m2^2) / (m2 - m1^2)``,
+- ``a1 = m1 + b1``,
+- time constants ``tau1`` and ``tau2``, the roots of ``tau^2 - b1 tau + b2``,
+  and residues ``r1 = (tau1 - a1) / (tau1 - tau2)`` and ``r2 = 1 - r1``.
+
+Where ``b1`` or ``b2`` is not positive a pole is not negative, and where
+``b1^2 - 4 b2`` is at or below ``1e-9 b1^2`` the poles are complex or
+coincide. Either case falls back to one pole ``tau = -m1``, and the sink's
+note says which. One resistor into one capacitor has ``m2 = m1^2``, and
+within ``1e-6`` of that the sink takes the exact single pole without a note.
+No sink of the CI sample fell back at any corner.
+
+The pin waveform is piecewise linear through the ``ladder``'s crossing times
+of 2% to 98% of its swing (13 levels). Its first piece is carried back to the
+starting rail, and its last piece is carried on to the final rail and held
+there, so at most 2% of the swing is taken early. Over each piece every pole
+has its exact ramp response, and the sink is the residues' sum of them. The
+sink delay is from the input's 50% to the sink's 50%, and the sink slew is its
+20% to 80% time. D2M (``ln 2 m1^2 / sqrt(m2)``, added to the pin delay) and
+PERI (``sqrt(slew_pin^2 + slew_step^2)`` with the step slew
+``ln 4 sqrt(2 m2 - m1^2)``, exact for one pole) are reported beside them.
+
+The sink pins in the transfer moments are each sink's charge to 50% over
+``VDD / 2`` for the delay and from 20% to 80% over ``0.6 VDD`` for the slew,
+at the sink's own input slew, because a sink draws its Miller charge at its
+own edge rate. Behind ``sg13g2_buf_8`` on the Metal1 to Metal5 via ladder at
+``typ_1p20V_25C`` the far sink's slew is 336 ps to 353 ps in ngspice, where
+the pin's is 34 ps to 43 ps. A first pass with the pins at the pin slew gives
+each sink's slew, and a second pass takes the pins there
+(``sinks.at_own_slews``). A third pass moved no worst ratio by more than 0.01.
+The pin waveform keeps the charged tree and its ``SinkCharge``.
+
+The other pin choices were run too (``scripts/sink_probe.py``). Each column
+is the worst ratio over the 44 sinks of a corner against the ngspice sink
+nodes, on the bound of 5% or 2 ps. "least" is the charged tree's least
+capacitance, "whole" the whole-swing charge per volt, and "pin slew" the
+q50 and q20-q80 pins at the driver pin's slew.
+
+.. list-table:: Worst sink ratio per corner for each choice of sink pins (``scripts/sink_probe.py``)
+   :header-rows: 1
+
+   * - corner
+     - least delay
+     - least slew
+     - whole delay
+     - whole slew
+     - pin slew delay
+     - pin slew slew
+     - own slew delay
+     - own slew slew
+   * - typ_1p20V_m40C
+     - 0.23
+     - 1.56
+     - 0.48
+     - 0.87
+     - 0.23
+     - 1.35
+     - 0.23
+     - 0.83
+   * - typ_1p20V_25C
+     - 0.22
+     - 1.48
+     - 0.46
+     - 0.78
+     - 0.22
+     - 1.23
+     - 0.22
+     - 0.74
+   * - typ_1p20V_125C
+     - 0.26
+     - 1.28
+     - 0.44
+     - 0.64
+     - 0.14
+     - 0.95
+     - 0.14
+     - 0.64
+   * - slow_1p08V_m40C
+     - 0.17
+     - 0.94
+     - 0.49
+     - 0.55
+     - 0.17
+     - 0.74
+     - 0.17
+     - 0.53
+   * - slow_1p08V_25C
+     - 0.22
+     - 0.80
+     - 0.49
+     - 0.49
+     - 0.22
+     - 0.58
+     - 0.22
+     - 0.49
+   * - slow_1p08V_125C
+     - 0.21
+     - 0.79
+     - 0.48
+     - 0.53
+     - 0.21
+     - 0.64
+     - 0.21
+     - 0.54
+   * - fast_1p32V_m40C
+     - 0.28
+     - 1.44
+     - 0.49
+     - 0.87
+     - 0.15
+     - 1.04
+     - 0.15
+     - 0.87
+   * - fast_1p32V_25C
+     - 0.30
+     - 1.37
+     - 0.46
+     - 0.78
+     - 0.14
+     - 0.95
+     - 0.13
+     - 0.76
+   * - fast_1p32V_125C
+     - 0.35
+     - 1.18
+     - 0.45
+     - 0.65
+     - 0.16
+     - 0.75
+     - 0.15
+     - 0.63
+
+The worst sink slews are 3% to 4% short, on the far sink of the via ladder
+and the deep sinks of ``tree_unbalanced_8`` behind ``sg13g2_buf_8``. The two
+poles are not the cause. Driven by the same pin waveform, the whole linear
+tree with the same pins gives the two-pole figures within 0.05 ps of delay and
+0.22 ps of slew on ``tree_unbalanced_8`` at ``fast_1p32V_m40C``, and within
+0.19 ps and 1.14 ps of 320 ps on the via ladder at ``typ_1p20V_m40C``. The
+rest lies in the pin waveform or in the linear sink pins, which spread over
+the edge a charge that each sink draws late in it, and the probe does not
+separate the two.
+
+D2M and PERI are reported only. With the chosen pins the worst D2M ratio of a
+corner is 2.88 to 3.96, always on the via ladder behind ``sg13g2_inv_2``, and
+the worst PERI ratio 3.53 to 3.89, on the via ladder or on 2000 um of Metal1.
+
 Gate
 ~~~~
 

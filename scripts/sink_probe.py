@@ -9,7 +9,7 @@ from zirc.spice.deck import corner_header
 from zirc.spice.pool import run_jobs
 
 PS = 1e-12
-OPTIONS = ("least", "whole", "q50/q20-q80", "own slew", "own slew again")
+OPTIONS = ("least", "whole", "pin slew", "own slew", "own slew again")
 
 
 def _figures(crossings, duration, delay_tree, slew_tree):
@@ -29,10 +29,10 @@ def probe(corner, workers):
         crossings, duration = sinks.pin_crossings(tree, point.record, point.slew, point.input_edge, point.arc.name,
                                                   charge)
         choices = {"least": (tree, tree), "whole": (point.tree, point.tree),
-                   "q50/q20-q80": (point.at("delay", pin_slew), point.at("slew", pin_slew))}
+                   "pin slew": (point.at("delay", pin_slew), point.at("slew", pin_slew))}
         found = {name: _figures(crossings, duration, *pair) for name, pair in choices.items()}
         # each sink's pins at its own slew, and once more to show how far that has settled
-        for name, before in (("own slew", "q50/q20-q80"), ("own slew again", "own slew")):
+        for name, before in (("own slew", "pin slew"), ("own slew again", "own slew")):
             own = [values[1] for values in found[before]]
             found[name] = _figures(crossings, duration,
                                    *sinks.own_pins(point.tree, point.sinks, corner, point.output_edge, own))
