@@ -1,3 +1,4 @@
+import copy
 import math
 import tomllib
 from types import SimpleNamespace
@@ -22,9 +23,10 @@ def signoff_env(monkeypatch, tmp_path):
 
 
 def _point(name, cell="sg13g2_inv_2", edge="rise"):
-    """A point whose trees carry the kind of their sink pins and the sink slew they were taken at."""
+    """A point whose trees carry the kind of their sink pins and the sink slew they were taken at, with two sinks."""
+    sinks = [SimpleNamespace(instance="s1", pin="A"), SimpleNamespace(instance="s2", pin="B")]
     return SimpleNamespace(key=f"{name} {cell} input {edge}", corner=kit.corner(CORNER), output_edge="fall",
-                           tree=SimpleNamespace(name=name, pins="whole", slew=None),
+                           tree=SimpleNamespace(name=name, pins="whole", slew=None, sinks=sinks), sinks=(),
                            at=lambda kind, slew: SimpleNamespace(name=name, pins=kind, slew=slew),
                            charged=lambda slew: (SimpleNamespace(name=name, pins="charged", slew=slew), f"{name} sink"),
                            arc=SimpleNamespace(cell=cell, name=f"{cell}/A"), record={}, slew=96.6 * PS, input_edge=edge)
@@ -32,6 +34,14 @@ def _point(name, cell="sg13g2_inv_2", edge="rise"):
 
 def _result(delay=100.0, slew=200.0, converged=True, note=""):
     return SimpleNamespace(delay=delay * PS, slew=slew * PS, ceff=50e-15, converged=converged, note=note)
+
+
+def _sink(instance, delay=300.0, slew=400.0, d2m=300.0, peri=400.0, note=None):
+    return SimpleNamespace(instance=instance, pin="A" if instance == "s1" else "B", delay=delay * PS, slew=slew * PS,
+                           d2m=d2m * PS, peri=peri * PS, poles=(2, 2), note=note)
+
+
+SINK_SPICE = [{"delay": 300 * PS, "slew": 400 * PS}, {"delay": 300 * PS, "slew": 400 * PS}]
 
 
 class Setup:
@@ -43,16 +53,24 @@ class Setup:
 
     def __init__(self, monkeypatch):
         self.points = [_point("net_a"), _point("net_b")]
-        self.spice = [[{"delay": 100 * PS, "slew": 200 * PS, "charge": -30e-15}] for _ in self.points]
+        self.spice = [[{"delay": 100 * PS, "slew": 200 * PS, "charge": -30e-15, "sinks": copy.deepcopy(SINK_SPICE)}]
+                      for _ in self.points]
+        self.sink_figures = {p.tree.name: [_sink("s1"), _sink("s2")] for p in self.points}
         self.figures = {(p.tree.name, c): _result() for p in self.points for c in bench.CALCULATORS}
         self.asked = []
         self.sinks = []
+        self.sink_calls = []
         self.ladder_slew = None
         plan = sample.Sample(kit.corner(CORNER), self.points, [])
         monkeypatch.setattr(sample, "of_corner", lambda corner: plan)
         monkeypatch.setattr(bench.reference, "job", lambda point, header, netlist: point.key)
         monkeypatch.setattr(bench, "run_jobs", lambda jobs, workers: self.run(jobs))
         monkeypatch.setattr(bench.calculators, "pin", self.pin)
+        monkeypatch.setattr(bench.sinks, "at_own_slews", self.at_sinks)
+
+    def at_sinks(self, tree, record, slew, input_edge, arc, charge, whole, records, corner, pin_slew):
+        self.sink_calls.append((tree.name, tree.pins, charge, whole.pins, round(pin_slew / PS, 6)))
+        return self.sink_figures[tree.name]
 
     def run(self, jobs):
         if isinstance(self.spice, Exception):
@@ -78,7 +96,11 @@ def _last(capsys):
 
 
 # WORST RATIO
-@pytest.mark.parametrize("calculator, kind", bench.GATED)
+PIN_GATED = [(c, k) for c, k in bench.GATED if not k.startswith("sink")]
+SINK_GATED = [(c, k) for c, k in bench.GATED if k.startswith("sink")]
+
+
+@pytest.mark.parametrize("calculator, kind", PIN_GATED)
 def test_worst_of_each_gated_figure_in_both_orders(setup, capsys, calculator, kind):
     for first, second in ((0.4, 0.9), (0.9, 0.4)):
         for net, value in (("net_a", first), ("net_b", second)):
@@ -108,7 +130,7 @@ def test_just_past_the_five_percent_bound(setup, capsys):
 
 
 def test_just_past_the_two_ps_floor(setup, capsys):
-    setup.spice[0] = [{"delay": 10 * PS, "slew": 200 * PS, "charge": -1e-15}]
+    setup.spice[0] = [{"delay": 10 * PS, "slew": 200 * PS, "charge": -1e-15, "sinks": copy.deepcopy(SINK_SPICE)}]
     for calculator in bench.CALCULATORS:
         setup.figures[("net_a", calculator)] = _result(10.0, 200.0)
     setup.figures[("net_a", "ceff")] = _result(12.01, 200.0)
@@ -327,7 +349,10 @@ def test_report_names_command_commit_and_every_corner(setup):
     assert "The ladder and the pi take each sink's charge as a monotone cubic through those points" in text
     assert "- typ_1p20V_25C: sg13g2_buf_8 is not in the typ_1p20V_25C Liberty" in text
     assert "| net_b | sg13g2_inv_2 | rise | 100.00 | 200.00 | 100.00 (0.00) | 200.00 (0.00) | 120.00 (4.00) |" in text
-    assert text.splitlines()[-1].endswith("| 200.00 (0.00) | 200.00 |")
+    assert "| net_b | sg13g2_inv_2 | rise | 100.00 | 200.00 | 100.00 (0.00) | 200.00 (0.00) | 120.00 (4.00) | " \
+           "200.00 (0.00) | 100.00 (0.00) | 200.00 (0.00) | 100.00 (0.00) | 200.00 (0.00) | 200.00 |" in text
+    assert text.splitlines()[-1] == ("| net_b | sg13g2_inv_2 | rise | s2/B | 300.00 | 400.00 | 300.00 (0.00) | "
+                                     "400.00 (0.00) | 300.00 (0.00) | 400.00 (0.00) | 2/2 |")
     assert "in at most three passes" in text
 
 
@@ -338,7 +363,9 @@ def sample_points(setup, monkeypatch):
     setup.points[:] = [_point(net, cell, edge) for net in sample.NETS[:2] for cell in sample.DRIVERS
                        for edge in sample.INPUT_EDGES]
     setup.figures = {(p.tree.name, c): _result() for p in setup.points for c in bench.CALCULATORS}
-    spice = {p.key: [{"delay": 100 * PS, "slew": 200 * PS, "charge": -30e-15}] for p in setup.points}
+    spice = {p.key: [{"delay": 100 * PS, "slew": 200 * PS, "charge": -30e-15, "sinks": copy.deepcopy(SINK_SPICE)}]
+             for p in setup.points}
+    setup.sink_figures = {name: [_sink("s1"), _sink("s2")] for name in sample.NETS[:2]}
     monkeypatch.setattr(bench, "run_jobs", lambda jobs, workers: [spice[key] for key in jobs])
     return setup
 
@@ -428,7 +455,7 @@ def test_the_cli_passes_the_filters_to_the_report(sample_points, capsys, monkeyp
 
 
 # MISSES
-@pytest.mark.parametrize("calculator, kind", bench.GATED)
+@pytest.mark.parametrize("calculator, kind", PIN_GATED)
 def test_a_miss_names_the_figure_and_its_worst_point(setup, capsys, monkeypatch, calculator, kind):
     monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
     for first, second in ((1.002, 1.5), (1.5, 1.002)):
@@ -475,3 +502,73 @@ def test_help_prints(capsys):
     assert "usage: zirc bench nets" in text and "--report" in text
     assert "--net NET" in text and "--driver DRIVER" in text
     assert all(corner.name in text for corner in kit.corners())
+
+
+# SINKS
+@pytest.mark.parametrize("calculator, kind", SINK_GATED)
+def test_worst_sink_figure_over_sinks_and_points_in_both_orders(setup, capsys, calculator, kind):
+    figure = "delay" if kind == "sink delay" else "slew"
+    for values in ((0.4, 0.9, 0.2, 0.6), (0.9, 0.4, 0.6, 0.2), (0.2, 0.6, 0.9, 0.4)):
+        for k, (net, instance) in enumerate((("net_a", "s1"), ("net_a", "s2"), ("net_b", "s1"), ("net_b", "s2"))):
+            base = {"delay": 300.0, "slew": 400.0}
+            base[figure] += values[k] * 0.05 * base[figure]
+            setup.sink_figures[net][int(instance[1]) - 1] = _sink(instance, **base)
+        assert bench.nets(1) == 0
+        assert _last(capsys) == "worst_ratio = 0.9000"
+
+
+@pytest.mark.parametrize("calculator, kind", SINK_GATED)
+def test_a_sink_just_past_the_bound_fails_and_is_named(setup, capsys, monkeypatch, calculator, kind):
+    monkeypatch.setattr(bench, "REPORT", kit.ROOT / "build" / "no_such_folder" / "nets.md")
+    figure = "delay" if kind == "sink delay" else "slew"
+    base = {"delay": 300.0, "slew": 400.0}
+    base[figure] *= 1.0501
+    setup.sink_figures["net_b"][1] = _sink("s2", **base)
+    assert bench.report([kit.corner(CORNER)], 1) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert [line for line in out if "miss" in line] == [
+        f"{CORNER} miss: ladder {kind} own slew ratio 1.00 on net_b sg13g2_inv_2 input rise at s2/B"]
+
+
+def test_reported_sink_figures_stay_out_of_the_worst(setup, capsys):
+    setup.sink_figures["net_a"][0] = _sink("s1", d2m=200.0, peri=300.0, note="one pole matched to m1")
+    assert bench.nets(1) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "worst_ratio = 0.0000"
+    assert "  sink s1/A: ngspice delay 300.00 ps slew 400.00 ps, ladder delay 300.00 ps (0.00) slew 400.00 ps " \
+           "(0.00), reported: d2m delay 200.00 ps (6.67), peri slew 300.00 ps (5.00) (one pole matched to m1)" in out
+
+
+def test_the_sinks_take_the_charged_tree_at_the_settled_slew(setup):
+    setup.ladder_slew = _ladder({None: 100.0, 100.0: 102.0})
+    bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1)
+    assert setup.sink_calls == [(net, "charged", f"{net} sink", "whole", 100.0) for net in ("net_a", "net_b")]
+
+
+@pytest.mark.parametrize("sinks, message", [
+    (None, "ngspice gives no sinks for the tree's 2"),
+    ([{"delay": 1e-10, "slew": 1e-10}], "ngspice gives 1 sinks for the tree's 2"),
+    ([{"delay": 1e-10, "slew": 1e-10}, {"delay": math.nan, "slew": 1e-10}], "ngspice sink s2/B delay is nan"),
+    ([{"delay": 1e-10, "slew": 0.0}, {"delay": 1e-10, "slew": 1e-10}], "ngspice sink s1/A slew is 0.0"),
+    ([{"delay": 1e-10}, {"delay": 1e-10, "slew": 1e-10}], "ngspice sink s1/A slew is None"),
+])
+def test_a_missing_or_garbled_sink_from_ngspice_fails(setup, sinks, message):
+    setup.spice[1][0]["sinks"] = sinks
+    with pytest.raises(bench.BenchError, match=f"net_b sg13g2_inv_2 input rise at typ_1p20V_25C: {message}"):
+        bench.nets(1)
+
+
+def test_a_sink_figure_that_is_not_finite_fails(setup):
+    setup.sink_figures["net_a"][1] = _sink("s2", slew=math.nan)
+    with pytest.raises(bench.BenchError, match="net_a sg13g2_inv_2 input rise at typ_1p20V_25C: the sinks: s2/B "
+                                               "slew is nan"):
+        bench.nets(1)
+
+
+def test_sinks_that_fail_fail_the_point(setup, monkeypatch):
+    def refuse(*args):
+        raise bench.sinks.SinkError("transfer moments (0.0, 1.0, 0.0) must be finite numbers")
+
+    monkeypatch.setattr(bench.sinks, "at_own_slews", refuse)
+    with pytest.raises(bench.BenchError, match="net_a .* the sinks failed: transfer moments"):
+        bench.nets(1)

@@ -3,7 +3,7 @@ import subprocess
 from dataclasses import dataclass
 
 from zirc import kit
-from zirc.dcalc import calculators, reference, sample
+from zirc.dcalc import calculators, reference, sample, sinks
 from zirc.flow.bench import _signoff_environment
 from zirc.model.calibrate import ratio
 from zirc.spice.deck import corner_header
@@ -12,8 +12,11 @@ from zirc.spice.pool import run_jobs
 REPORT = kit.ROOT / "reports" / "nets.md"
 CALCULATORS = ("ladder", "ceff", "pi", "lumped")
 CHARGED = ("ladder", "pi")      # calculators that hold the sinks' charge on the net's far node
-GATED = (("ladder", "delay"), ("ladder", "slew"), ("ceff", "delay"))
-REPORTED = (("pi", "delay"), ("pi", "slew"), ("ceff", "slew"), ("lumped", "delay"), ("lumped", "slew"))
+GATED = (("ladder", "delay"), ("ladder", "slew"), ("ceff", "delay"), ("ladder", "sink delay"), ("ladder", "sink slew"))
+REPORTED = (("pi", "delay"), ("pi", "slew"), ("ceff", "slew"), ("lumped", "delay"), ("lumped", "slew"),
+            ("d2m", "sink delay"), ("peri", "sink slew"))
+SINK_FIGURES = {("ladder", "sink delay"): "delay", ("ladder", "sink slew"): "slew", ("d2m", "sink delay"): "d2m",
+                ("peri", "sink slew"): "peri"}
 PS = 1e-12
 # sink pins of the other calculators, for each figure
 LINEAR = {"delay": "q50", "slew": "q20-q80"}
@@ -27,6 +30,8 @@ SETTLED = 0.05      # relative move of the ladder's pin slew between passes
 
 def pins(calculator, kind):
     """How the sink pins enter a calculator's figure of that kind, as printed beside it."""
+    if kind.startswith("sink"):
+        return "own slew"
     return "charged" if calculator in CHARGED else LINEAR[kind]
 
 
@@ -37,15 +42,22 @@ class BenchError(kit.KitError):
 @dataclass
 class Row:
     point: object
-    spice: dict          # delay, slew and charge of the driver pin in ngspice
+    spice: dict          # delay, slew and charge of the driver pin in ngspice, and delay and slew of its sinks
     results: dict        # calculator name -> {"delay": result on the delay tree, "slew": on the slew tree}
     pin_slew: float = None      # s, sink input slew at which the sink pins were taken
     passes: int = None
+    sinks: list = None          # SinkTiming of each sink, in the tree's order
 
     def figure(self, calculator, kind):
         return getattr(self.results[calculator][kind], kind)
 
+    def sink_ratio(self, index, calculator, kind):
+        measured = self.spice["sinks"][index]["delay" if kind == "sink delay" else "slew"]
+        return float(ratio(getattr(self.sinks[index], SINK_FIGURES[(calculator, kind)]), measured))
+
     def ratio(self, calculator, kind):
+        if kind.startswith("sink"):
+            return max(self.sink_ratio(index, calculator, kind) for index in range(len(self.sinks)))
         return float(ratio(self.figure(calculator, kind), self.spice[kind]))
 
     @property
@@ -63,7 +75,21 @@ def _spice(point, result):
             raise BenchError(f"{point.key} at {point.corner.name}: ngspice pin {kind} is {values.get(kind)}")
     if not values["slew"] > 0:
         raise BenchError(f"{point.key} at {point.corner.name}: ngspice pin slew is {values['slew']}")
+    measured = values.get("sinks")
+    if not isinstance(measured, list) or len(measured) != len(point.tree.sinks):
+        raise BenchError(f"{point.key} at {point.corner.name}: ngspice gives {_count(measured)} sinks for the "
+                         f"tree's {len(point.tree.sinks)}")
+    for sink, figures in zip(point.tree.sinks, measured):
+        for kind in ("delay", "slew"):
+            value = figures.get(kind) if isinstance(figures, dict) else None
+            if not (isinstance(value, float) and math.isfinite(value)) or (kind == "slew" and not value > 0):
+                raise BenchError(f"{point.key} at {point.corner.name}: ngspice sink {sink.instance}/{sink.pin} "
+                                 f"{kind} is {value}")
     return values
+
+
+def _count(measured):
+    return len(measured) if isinstance(measured, list) else "no"
 
 
 def _run(point, name, tree, kinds, pins, sink=None):
@@ -117,6 +143,31 @@ def _calculate(point):
     steps = ", ".join(f"{value / PS:.2f}" for value in history)
     raise BenchError(f"{point.key} at {point.corner.name}: the ladder's pin slew did not settle within "
                      f"{SETTLED:.0%} in {PASSES} passes ({steps} ps)")
+
+
+def _sinks(point, slew):
+    """The ladder's figures at every sink, with the sinks charged at the settled pin slew."""
+    where = f"{point.key} at {point.corner.name}: the sinks"
+    try:
+        tree, charge = point.charged(slew)
+        timings = sinks.at_own_slews(tree, point.record, point.slew, point.input_edge, point.arc.name, charge,
+                                     point.tree, point.sinks, point.corner, slew)
+    except (ValueError, sample.SampleError) as error:
+        raise BenchError(f"{where} failed: {error}") from None
+    if len(timings) != len(point.tree.sinks):
+        raise BenchError(f"{where}: {len(timings)} figures for {len(point.tree.sinks)} sinks")
+    for timing in timings:
+        for kind in ("delay", "slew"):
+            value = getattr(timing, kind)
+            if value is None or not math.isfinite(value):
+                raise BenchError(f"{where}: {timing.instance}/{timing.pin} {kind} is {value}")
+    return timings
+
+
+def _row(point, result):
+    spice = _spice(point, result)
+    results, slew, passes = _calculate(point)
+    return Row(point, spice, results, slew, passes, _sinks(point, slew))
 
 
 def charged_pin(calculator, tree, record, records, corner, slew, input_edge, arc):
@@ -175,13 +226,24 @@ def measure(corner, header, netlist, workers, chosen=None):
         raise BenchError(f"{corner.name}: an ngspice run of the nets failed: {error}") from None
     if len(results) != len(plan.points):
         raise BenchError(f"{corner.name}: {len(results)} ngspice results for {len(plan.points)} points")
-    rows = [Row(point, _spice(point, result), *_calculate(point)) for point, result in zip(plan.points, results)]
+    rows = [_row(point, result) for point, result in zip(plan.points, results)]
     return plan, rows
 
 
 # OUTPUT
 def _pair(row, calculator, kind):
     return f"{pins(calculator, kind)} {row.figure(calculator, kind) / PS:.2f} ps ({row.ratio(calculator, kind):.2f})"
+
+
+def _sink_line(row, index):
+    timing, measured = row.sinks[index], row.spice["sinks"][index]
+    text = (f"  sink {timing.instance}/{timing.pin}: ngspice delay {measured['delay'] / PS:.2f} ps slew "
+            f"{measured['slew'] / PS:.2f} ps, ladder delay {timing.delay / PS:.2f} ps "
+            f"({row.sink_ratio(index, 'ladder', 'sink delay'):.2f}) slew {timing.slew / PS:.2f} ps "
+            f"({row.sink_ratio(index, 'ladder', 'sink slew'):.2f}), reported: d2m delay {timing.d2m / PS:.2f} ps "
+            f"({row.sink_ratio(index, 'd2m', 'sink delay'):.2f}), peri slew {timing.peri / PS:.2f} ps "
+            f"({row.sink_ratio(index, 'peri', 'sink slew'):.2f})")
+    return text + (f" ({timing.note})" if timing.note else "")
 
 
 def lines(rows):
@@ -191,7 +253,9 @@ def lines(rows):
                    f"slew {row.spice['slew'] / PS:.2f} ps, ladder delay {_pair(row, 'ladder', 'delay')} "
                    f"slew {_pair(row, 'ladder', 'slew')}, ceff delay {_pair(row, 'ceff', 'delay')}, "
                    f"sink pins at {row.pin_slew / PS:.2f} ps after {row.passes} passes")
-        out.append("  reported: " + ", ".join(f"{c} {k} {_pair(row, c, k)}" for c, k in REPORTED))
+        out.append("  reported: " + ", ".join(f"{c} {k} {_pair(row, c, k)}" for c, k in REPORTED
+                                             if not k.startswith("sink")))
+        out += [_sink_line(row, index) for index in range(len(row.sinks))]
     return out
 
 
@@ -211,8 +275,12 @@ def misses(rows):
     for calculator, kind in GATED:
         row = max(rows, key=lambda row: row.ratio(calculator, kind))
         if row.ratio(calculator, kind) > 1.0:
+            where = row.point.key
+            if kind.startswith("sink"):
+                index = max(range(len(row.sinks)), key=lambda k: row.sink_ratio(k, calculator, kind))
+                where += f" at {row.sinks[index].instance}/{row.sinks[index].pin}"
             out.append(f"miss: {calculator} {kind} {pins(calculator, kind)} ratio {row.ratio(calculator, kind):.2f} on "
-                       f"{row.point.key}")
+                       f"{where}")
     return out
 
 
@@ -276,7 +344,7 @@ def report(corners, workers, names=None, cells=None):
 def report_text(measured, commit):
     figures = GATED + REPORTED
     out = [
-        "# Driver pin delay and slew on nets",
+        "# Driver pin and sink delay and slew on nets",
         "",
         f"Made by `zirc bench nets --report` at commit {commit}.",
         "",
@@ -300,8 +368,15 @@ def report_text(measured, commit):
         "pins gives that slew, and the calculators run again until the ladder's slew moves by 5% or less, in at "
         "most three passes.",
         "",
+        "Each sink's waveform is the ladder's pin waveform through two poles matched to the sink's first three "
+        "voltage transfer moments from the pin (one pole where the two come out complex or not negative). The "
+        "transfer moments take the sink pins at q50 for the delay and at q20-q80 for the slew, each at the sink's own "
+        "input slew (own slew), from a first pass at the pin slew. D2M and PERI are the closed-form sink delay and "
+        "slew on the same moments, reported.",
+        "",
         "A ratio is the error over the bound of 5% or 2 ps, so 1.0 is on the bound. The nets_ratio row of signoff "
-        "gates the ladder delay and slew and the Ceff delay, and the other figures are reported.",
+        "gates the ladder's pin and sink delay and slew and the Ceff pin delay, and the other figures are "
+        "reported. A sink figure of a corner is the worst over every sink of every point.",
         "",
         "| corner | points | " + " | ".join(f"{c} {k} ({pins(c, k)})" for c, k in figures) + " | gated worst |",
         "|---|---|" + "---|" * (len(figures) + 1),
@@ -326,4 +401,19 @@ def report_text(measured, commit):
             out.append(f"| {row.point.tree.name} | {row.point.arc.cell} | {row.point.input_edge} "
                        f"| {row.spice['delay'] / PS:.2f} | {row.spice['slew'] / PS:.2f} | " + " | ".join(cells)
                        + f" | {row.pin_slew / PS:.2f} |")
+        out += ["", "Delay and slew at each sink in ps, from the input's 50%, each figure's ratio in parentheses.", "",
+                "| net | driver | input | sink | ngspice delay | ngspice slew | ladder delay | ladder slew | d2m delay "
+                "| peri slew | poles |",
+                "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in rows:
+            for index, timing in enumerate(row.sinks):
+                measured = row.spice["sinks"][index]
+                figures = " | ".join(f"{getattr(timing, SINK_FIGURES[(c, k)]) / PS:.2f} "
+                                     f"({row.sink_ratio(index, c, k):.2f})"
+                                     for c, k in (("ladder", "sink delay"), ("ladder", "sink slew"),
+                                                  ("d2m", "sink delay"), ("peri", "sink slew")))
+                poles = "/".join(str(count) for count in timing.poles)
+                out.append(f"| {row.point.tree.name} | {row.point.arc.cell} | {row.point.input_edge} | "
+                           f"{timing.instance}/{timing.pin} | {measured['delay'] / PS:.2f} | "
+                           f"{measured['slew'] / PS:.2f} | {figures} | {poles} |")
     return "\n".join(out) + "\n"
