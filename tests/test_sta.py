@@ -93,6 +93,7 @@ def test_reduced_net_on_a_pin_that_is_not_there_fails(tmp_path):
     verilog.write(line, tmp_path / f"{line.name}.v")
     path = spef.write_reduced(line, tmp_path / f"{line.name}.reduced.spef")
     path.write_text(path.read_text().replace("*DRIVER drv:Y", "*DRIVER drv:Q"))
+    spef.write_tcl(path)
     with pytest.raises(opensta.StaError, match="pin drv:Q not found"):
         opensta.read_nets(path, [opensta.LIBERTY / "typ_1p20V_25C" / "sg13g2_zirc_typ_1p20V_25C.lib"])
 
@@ -143,11 +144,15 @@ UNITS = " time 1ns\n capacitance 1pF\n resistance 1kohm\n"
 def test_opensta_uses_the_generators_pi_on_the_rising_driver(name):
     # held to the tree in memory, so a writer that swaps the capacitances fails here
     model = pi.of_tree(generate.find(Path(name).name))
-    edges = opensta.dcalc_pi(CASES / "nets" / f"{name}{spef.REDUCED}")
-    assert not opensta.misplaced(edges["rise"], model), f"OpenSTA reads the pi misplaced: {edges['rise']}"
+    path = CASES / "nets" / f"{name}{spef.REDUCED}"
+    edges = opensta.dcalc_pi(path)
+    for edge in ("rise", "fall"):
+        assert not opensta.misplaced(edges[edge], model), f"OpenSTA reads the pi misplaced: {edges[edge]}"
 
-    # OpenSTA 3.1 keeps the pi of an *R_NET under the rising edge alone
-    assert edges["fall"] is None
+    # OpenSTA 3.1 keeps the pi of an *R_NET under the rising edge alone, so the Tcl is needed
+    bare = opensta.dcalc_pi(path, tcl=False)
+    assert bare["fall"] is None
+    assert not opensta.misplaced(bare["rise"], model), f"OpenSTA reads the pi misplaced: {bare['rise']}"
 
 
 @pytest.mark.parametrize("name", READBACK)
@@ -155,9 +160,11 @@ def test_opensta_uses_the_pi_of_a_freshly_written_reduced_net(name, tmp_path):
     # the committed files lag the writer until `zirc nets` runs again
     tree = generate.find(Path(name).name)
     path = spef.write_reduced(tree, tmp_path / f"{tree.name}{spef.REDUCED}")
+    spef.write_tcl(path)
     verilog.write(tree, tmp_path / f"{tree.name}.v")
     edges = opensta.dcalc_pi(path)
-    assert not opensta.misplaced(edges["rise"], pi.of_tree(tree)), f"OpenSTA reads the pi misplaced: {edges['rise']}"
+    for edge in ("rise", "fall"):
+        assert not opensta.misplaced(edges[edge], pi.of_tree(tree)), f"OpenSTA reads the pi misplaced: {edges[edge]}"
 
 
 @pytest.mark.parametrize("name", READBACK)

@@ -381,34 +381,23 @@ def cmd_accuracy(args):
 
 def cmd_nets(args):
     from pathlib import Path
-    from zirc.nets import generate, pi, spef, verilog, wires
+    from zirc.nets import generate, wires
 
-    out = Path(args.out) if args.out else kit.ROOT / "tests" / "cases" / "nets"
+    cases = Path(args.out) if args.out else generate.CASES
+    built = Path(args.built) if args.built else generate.BUILT
+    corners = [corner.name for corner in kit.corners()]
     try:
         trees = generate.families()
+        kept = generate.write_all(trees, corners, cases, built)
     except (generate.NetError, wires.WireError) as error:
         console.print(f"[red]zirc: {error}")
         return 2
-
-    # a net that the generator no longer makes must not linger
-    for family in generate.FAMILIES:
-        folder = out / family
-        for stale in [*folder.glob("*.spef"), *folder.glob("*.v")]:
-            stale.unlink()
-        folder.mkdir(parents=True, exist_ok=True)
-    for tree in trees:
-        folder = out / tree.family
-        spef.write(tree, folder / f"{tree.name}.spef")
-        verilog.write(tree, folder / f"{tree.name}.v")
-    reduced, kept = pi.reduce(trees)
-    for tree, _ in reduced:
-        spef.write_reduced(tree, spef.reduced_path(out / tree.family / f"{tree.name}.spef"))
     for tree, reason in kept:
         console.print(f"{tree.family}/{tree.name} kept detailed: {reason}")
-    (out / "README.md").write_text(generate.readme(trees))
 
     counts = ", ".join(f"{sum(t.family == f for t in trees)} {f}" for f in generate.FAMILIES)
-    console.print(f"zirc nets: {counts} in {out}, {len(reduced)} reduced and {len(kept)} kept detailed")
+    console.print(f"zirc nets: {counts} in {cases}, {len(trees) - len(kept)} reduced and {len(kept)} kept detailed, "
+                  f"reduced SPEF of {generate.PIN_CORNER} beside them and of {len(corners) - 1} more corners in {built}")
     return 0
 
 
@@ -457,7 +446,8 @@ def cmd_sta_pi(args):
         text = f"C_near {model.c_near * 1e15:.4f} fF, R_pi {model.r_pi:.3f} ohm, C_far {model.c_far * 1e15:.4f} fF" \
             if model else "no pi"
         print(f"{label:14} {text}")
-    misplaced = opensta.misplaced(edges["rise"], written.pi) if edges.get("rise") else ["all"]
+    misplaced = [f"{edge} {name}" for edge in ("rise", "fall")
+                 for name in (opensta.misplaced(edges[edge], written.pi) if edges.get(edge) else ["all"])]
     print(f"pi misplaced: {', '.join(misplaced)}" if misplaced else "pi read back")
     return 1 if misplaced else 0
 
@@ -540,8 +530,10 @@ def main(argv=None):
     accuracy.add_argument("--cell", action="append", help=cell_help)
     accuracy.set_defaults(run=cmd_accuracy)
 
-    nets = sub.add_parser("nets", help="generated RC nets as SPEF and Verilog in tests/cases/nets")
+    nets = sub.add_parser("nets", help="generated RC nets as SPEF and Verilog in tests/cases/nets, and the reduced "
+                                       "SPEF of the other corners in build/nets")
     nets.add_argument("--out", help="folder to write in place of tests/cases/nets")
+    nets.add_argument("--built", help="folder for the other corners in place of build/nets")
     nets.set_defaults(run=cmd_nets)
 
     sta = sub.add_parser("sta", help="OpenSTA on the written views")
@@ -555,7 +547,8 @@ def main(argv=None):
     hand_check.add_argument("--ff", type=float, required=True, help="hand value of the wire capacitance")
     hand_check.add_argument("--corner", default="typ_1p20V_25C")
     hand_check.set_defaults(run=cmd_sta_hand_check)
-    pi_read = sta_sub.add_parser("pi", help="the pi of a reduced SPEF as written and as report_dcalc uses it")
+    pi_read = sta_sub.add_parser("pi", help="the pi of a reduced SPEF as written and as report_dcalc uses it on "
+                                            "both edges, with its Tcl")
     pi_read.add_argument("spef", type=Path)
     pi_read.add_argument("--corner", default="typ_1p20V_25C")
     pi_read.set_defaults(run=cmd_sta_pi)

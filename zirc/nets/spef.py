@@ -11,6 +11,7 @@ OHM = 1.0      # R_UNIT written
 FF = 1e-15     # C_UNIT written
 NS = 1e-9      # T_UNIT written
 REDUCED = ".reduced.spef"
+REDUCED_TCL = ".reduced.tcl"
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 UNITS = {
@@ -133,6 +134,57 @@ def write_reduced(tree, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(reduced_text(tree))
     return path
+
+
+# OPENSTA TCL
+TCL_NOTE = """\
+# OpenSTA 3.1 keeps the pi and Elmore delays of an *R_NET under the rising edge of max analysis
+# alone. Source this file after read_spef to give the falling edge and min analysis the same
+# values. The rising edge of max analysis is left as the SPEF sets it, so a fault in the SPEF
+# still shows there. Values are in F, ohm and s, the units of the sta::*_cmd procs.
+"""
+OTHER_EDGES = "fall max rise min fall min"
+TCL_UNSAFE = re.compile(r"[\s{}\[\]$\\\";]")
+
+
+def tcl_path(path):
+    """NAME.reduced.tcl beside NAME.reduced.spef."""
+    path = Path(path)
+    if not path.name.endswith(REDUCED):
+        raise SpefError(f"{path}: a reduced SPEF is named NAME{REDUCED}")
+    return path.with_name(path.name.removesuffix(REDUCED) + REDUCED_TCL)
+
+
+def _tcl_pin(name, where):
+    if TCL_UNSAFE.search(name):
+        raise SpefError(f"{where}: pin '{name}' cannot be written in Tcl as a bare word")
+    instance, _, pin = name.rpartition(":")
+    return f"[get_pins {instance}/{pin}]" if instance else f"[get_ports {pin}]"
+
+
+def tcl_text(path):
+    """Tcl that sets the falling edge and min analysis of each *R_NET in a reduced SPEF, as read back."""
+    lines = [TCL_NOTE]
+    for net in read_reduced(path):
+        where = f"{Path(path).name} net {net.name}"
+        model = " ".join(_number(value) for value in (net.pi.c_near, net.pi.r_pi, net.pi.c_far))
+        lines += [
+            f"# {net.name.upper()}",
+            f"set driver {_tcl_pin(net.driver, where)}",
+            f"foreach {{edge analysis}} {{{OTHER_EDGES}}} {{",
+            f"    sta::set_pi_model_cmd $driver $edge $analysis {model}",
+        ]
+        for load, delay in net.loads.items():
+            lines.append(f"    sta::set_elmore_cmd $driver {_tcl_pin(load, where)} $edge $analysis {_number(delay)}")
+        lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def write_tcl(path):
+    """Write the Tcl of a reduced SPEF beside it."""
+    out = tcl_path(path)
+    out.write_text(tcl_text(path))
+    return out
 
 
 # READER

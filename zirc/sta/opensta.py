@@ -92,16 +92,27 @@ def case_files(spef_path):
     return spef_path, verilog
 
 
+def reduced_tcl(spef_path):
+    """The Tcl that sets the other edges of a reduced SPEF, which must stand beside it."""
+    path = spef.tcl_path(spef_path)
+    if not path.is_file():
+        raise StaError(f"{spef_path} has no Tcl beside it ({path.name}), so its falling edge and min analysis "
+                       "would see no wire (run `zirc nets`)")
+    return path
+
+
 def read_nets(spef_path, liberty=None):
     """Read one case through OpenSTA with each Liberty in its own run, and its nets annotated in each."""
     spef_path, verilog = case_files(spef_path)
     if spef.reduced(spef_path):
         drivers = [net.driver.replace(":", "/") for net in spef.read_reduced(spef_path)]
+        tcl = reduced_tcl(spef_path)
     else:
         drivers = [f"{t.driver.instance}/{t.driver.pin}" for t in spef.read(spef_path)]
+        tcl = ""
     for library in liberty or liberty_files():
         script = render("read_nets.tcl", liberty=library, verilog=verilog, design=design_of(verilog),
-                        spef=spef_path)
+                        spef=spef_path, tcl=tcl)
         output = run(script, f"read_{spef_path.stem}_{library.parent.name}")
         try:
             check_annotation(output, drivers)
@@ -226,13 +237,41 @@ def parse_dcalc(output):
     return edges
 
 
-def dcalc_pi(spef_path, corner="typ_1p20V_25C"):
-    """Pi that OpenSTA uses at the driver of a one-net case, by output edge, from its report_dcalc."""
+def parse_delays(output):
+    """Driver delay in s that report_dcalc prints for each output edge."""
+    second = _unit(output, "time", "s")
+    delays = {}
+    edge = None
+    for line in output.splitlines():
+        arc = re.match(r"^\S+ [\^v] -> \S+ ([\^v])$", line.strip())
+        if arc:
+            edge = "rise" if arc.group(1) == "^" else "fall"
+            continue
+        found = re.match(r"^Delay = (\S+)$", line.strip())
+        if found and edge and edge not in delays:
+            try:
+                delays[edge] = float(found.group(1)) * second
+            except ValueError:
+                raise StaError(f"cannot read the delay in '{line.strip()}'") from None
+    if not delays:
+        raise StaError("report_dcalc printed no delay for the driver")
+    return delays
+
+
+def dcalc_report(spef_path, corner="typ_1p20V_25C", analysis="max", tcl=True):
+    """report_dcalc from the driver input to its output in a one-net case.
+
+    A reduced SPEF is read with its Tcl unless tcl is False, which shows what OpenSTA makes of the file alone.
+    """
     spef_path, verilog = case_files(spef_path)
+    if analysis not in ("max", "min"):
+        raise StaError(f"analysis is max or min, not {analysis}")
+    script_tcl = ""
     if spef.reduced(spef_path):
         [net] = spef.read_reduced(spef_path)
         instance, _, pin = net.driver.partition(":")
         cell = net.cell
+        script_tcl = reduced_tcl(spef_path) if tcl else ""
     else:
         [tree] = spef.read(spef_path)
         instance, pin, cell = tree.driver.instance, tree.driver.pin, tree.driver.cell
@@ -240,9 +279,21 @@ def dcalc_pi(spef_path, corner="typ_1p20V_25C"):
     if library is None:
         raise StaError(f"no Liberty for {corner} in {LIBERTY}")
     script = render("dcalc_pi.tcl", liberty=library, verilog=verilog, design=design_of(verilog), spef=spef_path,
-                    slew=DCALC_SLEW, port=netlist.SOURCE, driver_input=f"{instance}/{read_cell(cell).inputs[0]}",
-                    driver=f"{instance}/{pin}")
-    return parse_dcalc(run(script, f"dcalc_{spef_path.stem}_{corner}"))
+                    tcl=script_tcl, slew=DCALC_SLEW, port=netlist.SOURCE,
+                    driver_input=f"{instance}/{read_cell(cell).inputs[0]}", driver=f"{instance}/{pin}",
+                    analysis=analysis)
+    suffix = "" if tcl else "_bare"
+    return run(script, f"dcalc_{spef_path.stem}_{corner}_{analysis}{suffix}")
+
+
+def dcalc_pi(spef_path, corner="typ_1p20V_25C", analysis="max", tcl=True):
+    """Pi that OpenSTA uses at the driver of a one-net case, by output edge, from its report_dcalc."""
+    return parse_dcalc(dcalc_report(spef_path, corner, analysis, tcl))
+
+
+def dcalc_delay(spef_path, corner="typ_1p20V_25C", analysis="max", tcl=True):
+    """Driver delay in s that OpenSTA gives a one-net case, by output edge."""
+    return parse_delays(dcalc_report(spef_path, corner, analysis, tcl))
 
 
 def misplaced(read, written):

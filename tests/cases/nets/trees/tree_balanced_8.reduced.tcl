@@ -1,0 +1,18 @@
+# OpenSTA 3.1 keeps the pi and Elmore delays of an *R_NET under the rising edge of max analysis
+# alone. Source this file after read_spef to give the falling edge and min analysis the same
+# values. The rising edge of max analysis is left as the SPEF sets it, so a fault in the SPEF
+# still shows there. Values are in F, ohm and s, the units of the sta::*_cmd procs.
+
+# TREE_BALANCED_8
+set driver [get_pins drv/Y]
+foreach {edge analysis} {fall max rise min fall min} {
+    sta::set_pi_model_cmd $driver $edge $analysis 6.74475701485e-15 226.358138103 1.24622282985e-13
+    sta::set_elmore_cmd $driver [get_pins s1/A1] $edge $analysis 2.99386783125e-11
+    sta::set_elmore_cmd $driver [get_pins s2/A1] $edge $analysis 2.99386783125e-11
+    sta::set_elmore_cmd $driver [get_pins s3/A1] $edge $analysis 2.99386783125e-11
+    sta::set_elmore_cmd $driver [get_pins s4/A1] $edge $analysis 2.99386783125e-11
+    sta::set_elmore_cmd $driver [get_pins s5/A1] $edge $analysis 2.99386783125e-11
+    sta::set_elmore_cmd $driver [get_pins s6/A1] $edge $analysis 2.99386783125e-11
+    sta::set_elmore_cmd $driver [get_pins s7/A1] $edge $analysis 2.99386783125e-11
+    sta::set_elmore_cmd $driver [get_pins s8/A1] $edge $analysis 2.99386783125e-11
+}
