@@ -1,9 +1,11 @@
 import dataclasses
+import re
 from pathlib import Path
 
 import pytest
 
-from zirc.nets import hand, pi, spef, verilog
+from zirc.flow import library
+from zirc.nets import generate, hand, pi, spef, verilog
 
 CASES = Path(__file__).resolve().parent / "cases" / "spef"
 NET = Path(__file__).resolve().parent / "cases" / "nets" / "trees" / "tree_unbalanced_2.spef"
@@ -221,3 +223,162 @@ def test_negative_resistance_or_far_capacitance_of_the_pi_fails(tmp_path, index)
 def test_reduced_file_is_not_read_as_detailed(tmp_path):
     with pytest.raises(spef.SpefError, match="is a reduced net, not a detailed one"):
         spef.read(spef.write_reduced(hand.branched(), tmp_path / "net.reduced.spef"))
+
+
+# PER CORNER
+NETS = Path(__file__).resolve().parent / "cases" / "nets"
+SLOW = "slow_1p08V_125C"
+
+
+def _liberty_pin_ff(corner, cell, pin):
+    """The capacitance of an input pin as the corner's Liberty file states it, in fF."""
+    text = library.path_of(corner).read_text()
+    block = text.split(f"cell ({cell})", 1)[1].split("\n  cell (", 1)[0]
+    found = re.search(rf"pin \({pin}\) \{{\s*direction : input;\s*capacitance : (\S+);", block)
+    assert found, f"no capacitance of {cell}/{pin} in {library.path_of(corner)}"
+    return float(found.group(1)) * 1e3
+
+
+def test_committed_nets_are_what_zirc_nets_writes(tmp_path):
+    # the committed files follow build/lib, so a rebuilt Liberty with other pins fails here
+    generate.write_all(generate.families(), [generate.PIN_CORNER], tmp_path / "cases", tmp_path / "built")
+    written = {path.relative_to(tmp_path / "cases"): path for path in (tmp_path / "cases").rglob("*") if path.is_file()}
+    committed = {path.relative_to(NETS): path for path in NETS.rglob("*") if path.is_file()}
+    assert sorted(map(str, written)) == sorted(map(str, committed))
+    assert sum(name.name.endswith(spef.REDUCED_TCL) for name in written) == 32
+    stale = [str(name) for name in sorted(written) if written[name].read_text() != committed[name].read_text()]
+    assert not stale, f"run `zirc nets` and commit: these differ from what it writes now: {stale}"
+
+
+def test_each_corner_reduces_with_its_own_liberty_pins(tmp_path):
+    tree = generate.find("tree_unbalanced_4")
+    typical = generate.at_corner(tree, generate.PIN_CORNER)
+    slow = generate.at_corner(tree, SLOW)
+    for corner, pins in ((generate.PIN_CORNER, typical), (SLOW, slow)):
+        want = [_liberty_pin_ff(corner, s.cell, s.pin) for s in tree.sinks]
+        assert [s.capacitance / FF for s in pins.sinks] == pytest.approx(want, rel=1e-9, abs=0)
+    assert all(abs(a.capacitance - b.capacitance) > 0.05 * FF for a, b in zip(typical.sinks, slow.sinks))
+
+    # the tree in memory keeps the typical pins, as the detailed SPEF does
+    assert [s.capacitance for s in tree.sinks] == [s.capacitance for s in typical.sinks]
+
+    # each file's pi holds the wire and that corner's pins
+    paths = {corner: generate.write_corner(tree, corner, tmp_path / "cases", tmp_path / "built")
+             for corner in (generate.PIN_CORNER, SLOW)}
+    assert paths[generate.PIN_CORNER] == tmp_path / "cases" / "trees" / f"tree_unbalanced_4{spef.REDUCED}"
+    assert paths[SLOW] == tmp_path / "built" / SLOW / "trees" / f"tree_unbalanced_4{spef.REDUCED}"
+    for corner, pins in ((generate.PIN_CORNER, typical), (SLOW, slow)):
+        [read] = spef.read_reduced(paths[corner])
+        total = tree.wire_capacitance + sum(s.capacitance for s in pins.sinks)
+        assert read.total / FF == pytest.approx(total / FF, rel=1e-9, abs=0)
+        assert list(read.loads.values()) == pytest.approx(pi.elmore(pins), rel=1e-9, abs=0)
+        assert spef.tcl_path(paths[corner]).is_file()
+        assert paths[corner].with_name("tree_unbalanced_4.v").is_file()
+
+
+def test_reduced_file_of_each_corner():
+    tree = generate.find("line_metal1_2000um")
+    assert generate.reduced_file(tree, generate.PIN_CORNER) == NETS / "lines" / f"line_metal1_2000um{spef.REDUCED}"
+    built = generate.reduced_file(tree, SLOW)
+    assert built == generate.kit.ROOT / "build" / "nets" / SLOW / "lines" / f"line_metal1_2000um{spef.REDUCED}"
+
+
+def _without_liberty(monkeypatch, tmp_path, corner):
+    real = library.path_of
+    monkeypatch.setattr(library, "path_of", lambda name: tmp_path / "absent.lib" if name == corner else real(name))
+
+
+def test_zirc_nets_writes_nothing_without_a_corners_liberty(tmp_path, monkeypatch):
+    _without_liberty(monkeypatch, tmp_path, SLOW)
+    with pytest.raises(generate.NetError) as error:
+        generate.write_all([generate.find("line_metal2_50um")], [generate.PIN_CORNER, SLOW], tmp_path / "cases",
+                           tmp_path / "built")
+    assert f"no Liberty at {tmp_path / 'absent.lib'}" in str(error.value)
+    assert "run `make lib`" in str(error.value)
+    assert not (tmp_path / "cases").exists() and not (tmp_path / "built").exists()
+
+    with pytest.raises(generate.NetError, match=f"no Liberty for {SLOW}"):
+        generate.at_corner(generate.find("line_metal2_50um"), SLOW)
+
+
+def test_zirc_nets_command_fails_without_a_corners_liberty(tmp_path, monkeypatch):
+    from zirc import cli
+    _without_liberty(monkeypatch, tmp_path, SLOW)
+    assert cli.main(["nets", "--out", str(tmp_path / "cases"), "--built", str(tmp_path / "built")]) == 2
+    assert not (tmp_path / "cases").exists()
+
+
+# TCL OF A REDUCED NET
+def _tcl(tmp_path, tree=None, old=None, new=None):
+    path = spef.write_reduced(tree or hand.branched(), tmp_path / f"net{spef.REDUCED}")
+    if old is not None:
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+    return path, spef.tcl_text(path)
+
+
+def _numbers(line):
+    return [float(token) for token in line.split()[-3:]]
+
+
+def test_tcl_sets_every_edge_but_the_rising_edge_of_max(tmp_path):
+    tree = hand.branched()
+    path, text = _tcl(tmp_path, tree)
+    [loop] = [line for line in text.splitlines() if line.startswith("foreach")]
+    pairs = loop.split("{")[2].split("}")[0].split()
+    assert list(zip(pairs[::2], pairs[1::2])) == [("fall", "max"), ("rise", "min"), ("fall", "min")]
+    code = "\n".join(line for line in text.splitlines() if not line.startswith("#"))
+    assert code.count("$edge $analysis") == 1 + len(tree.sinks)
+    assert "rise max" not in code and "min_max" not in code
+
+    model = pi.of_tree(tree)
+    [pi_line] = [line for line in text.splitlines() if "set_pi_model_cmd" in line]
+    assert _numbers(pi_line) == pytest.approx([model.c_near, model.r_pi, model.c_far], rel=1e-11, abs=0)
+    elmore = {line.split()[3].strip("]"): float(line.split()[-1]) for line in text.splitlines()
+              if "set_elmore_cmd" in line}
+    want = {f"{s.instance}/{s.pin}": delay for s, delay in zip(tree.sinks, pi.elmore(tree))}
+    assert elmore == pytest.approx(want, rel=1e-9, abs=0)
+    assert "set driver [get_pins drv/Y]" in text
+    assert spef.write_tcl(path) == tmp_path / "net.reduced.tcl"
+    assert spef.tcl_path(path).read_text() == text
+
+
+def test_tcl_follows_the_reduced_spef_as_read_back(tmp_path):
+    # a pi swapped in the file is swapped in the Tcl too, so both carry one mapping of C_near and C_far
+    model = pi.of_tree(hand.branched())
+    near, far = _number_text(model.c_near), _number_text(model.c_far)
+    _, text = _tcl(tmp_path, old=f"*C2_R1_C1 {near} ", new=f"*C2_R1_C1 {far} ")
+    [pi_line] = [line for line in text.splitlines() if "set_pi_model_cmd" in line]
+    assert _numbers(pi_line)[0] == pytest.approx(model.c_far, rel=1e-11, abs=0)
+
+
+def _number_text(farads):
+    return format(farads / FF, ".12g")
+
+
+def test_tcl_of_a_net_with_no_near_capacitance(tmp_path):
+    model = pi.of_tree(hand.branched())
+    _, text = _tcl(tmp_path, old=f"*C2_R1_C1 {_number_text(model.c_near)} ", new="*C2_R1_C1 0 ")
+    [pi_line] = [line for line in text.splitlines() if "set_pi_model_cmd" in line]
+    assert _numbers(pi_line) == pytest.approx([0.0, model.r_pi, model.c_far], rel=1e-11, abs=0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C2_R1_C1 ", "*C2_R1_C1 1.5.", "is not a number"),
+    ("*LOADS\n", "", "*LOADS expected"),
+    ("*R_NET", "*D_NET", "is a detailed net, not a reduced one"),
+    ("*DRIVER drv:Y", "*DRIVER drv:Y[0]", "pin 'drv:Y[0]' cannot be written in Tcl"),
+    ("*RC s1:B ", "*RC s1:B$ ", "pin 's1:B$' cannot be written in Tcl"),
+], ids=["number", "loads", "detailed", "driver", "load"])
+def test_tcl_of_a_garbled_reduced_spef_fails(tmp_path, old, new, message):
+    with pytest.raises(spef.SpefError) as error:
+        _tcl(tmp_path, old=old, new=new)
+    assert message in str(error.value)
+
+
+def test_tcl_of_a_missing_or_misnamed_reduced_spef_fails(tmp_path):
+    with pytest.raises(spef.SpefError, match="no such SPEF file"):
+        spef.tcl_text(tmp_path / f"absent{spef.REDUCED}")
+    with pytest.raises(spef.SpefError, match=r"a reduced SPEF is named NAME\.reduced\.spef"):
+        spef.tcl_path(NET)

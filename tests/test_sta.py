@@ -206,3 +206,166 @@ def test_dcalc_pi_in_user_units():
 def test_missing_or_garbled_pi_fails(output, message):
     with pytest.raises(opensta.StaError, match=message):
         opensta.parse_dcalc(output)
+
+
+# FALLING EDGE AND MIN ANALYSIS OF A REDUCED NET
+LINE = CASES / "nets" / "lines" / "line_metal1_2000um"
+PS = 1e-12
+SLOW = "slow_1p08V_125C"
+
+
+def _case(tmp_path, tree, old=None, new=None, tcl_from=None):
+    """A reduced SPEF of the tree with its Verilog and Tcl in tmp_path, the SPEF edited after the Tcl is written
+    when tcl_from is "written", or before it when tcl_from is "edited"."""
+    path = spef.write_reduced(tree, tmp_path / f"{tree.name}{spef.REDUCED}")
+    verilog.write(tree, tmp_path / f"{tree.name}.v")
+    if tcl_from == "written":
+        spef.write_tcl(path)
+    if old is not None:
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+    if tcl_from == "edited":
+        spef.write_tcl(path)
+    return path
+
+
+def _pi_line(tree):
+    model = pi.of_tree(tree)
+    return f"*C2_R1_C1 {format(model.c_near / 1e-15, '.12g')} {format(model.r_pi, '.12g')} " \
+           f"{format(model.c_far / 1e-15, '.12g')}"
+
+
+def _swapped(tree):
+    model = pi.of_tree(tree)
+    return f"*C2_R1_C1 {format(model.c_far / 1e-15, '.12g')} {format(model.r_pi, '.12g')} " \
+           f"{format(model.c_near / 1e-15, '.12g')}"
+
+
+@pytest.mark.parametrize("analysis", ["max", "min"])
+def test_falling_output_sees_the_wire_once_the_tcl_is_sourced(analysis):
+    # sg13g2_inv_2 on 2000 um of Metal1 at typ_1p20V_25C, 20 ps input: 103.27 ps falling from either file
+    detailed = opensta.dcalc_delay(LINE.with_suffix(".spef"), analysis=analysis)
+    reduced = opensta.dcalc_delay(Path(f"{LINE}{spef.REDUCED}"), analysis=analysis)
+    bare = opensta.dcalc_delay(Path(f"{LINE}{spef.REDUCED}"), analysis=analysis, tcl=False)
+    for edge in ("rise", "fall"):
+        assert reduced[edge] / PS == pytest.approx(detailed[edge] / PS, abs=0.1)
+    assert detailed["fall"] / PS > 90
+
+    # without the Tcl OpenSTA 3.1 sees the pin alone, so a change in OpenSTA shows up here
+    assert bare["fall"] / PS < 30
+    if analysis == "max":
+        assert bare["rise"] / PS == pytest.approx(detailed["rise"] / PS, abs=0.1)
+    else:
+        assert bare["rise"] / PS < 30
+
+
+@pytest.mark.parametrize("analysis", ["max", "min"])
+def test_tcl_gives_both_edges_the_pi_of_the_spef(analysis):
+    model = pi.of_tree(generate.find("line_metal1_2000um"))
+    edges = opensta.dcalc_pi(Path(f"{LINE}{spef.REDUCED}"), analysis=analysis)
+    for edge in ("rise", "fall"):
+        assert not opensta.misplaced(edges[edge], model), f"{edge}: {edges[edge]}"
+    if analysis == "max":
+        bare = opensta.dcalc_pi(Path(f"{LINE}{spef.REDUCED}"), tcl=False)
+        assert bare["fall"] is None and not opensta.misplaced(bare["rise"], model)
+    else:
+        with pytest.raises(opensta.StaError, match="printed no pi model"):
+            opensta.dcalc_pi(Path(f"{LINE}{spef.REDUCED}"), analysis="min", tcl=False)
+
+
+def test_rising_edge_of_max_shows_a_pi_swapped_in_the_spef(tmp_path):
+    # the Tcl of the good file leaves the rising edge of max analysis to the swapped SPEF
+    tree = generate.find("line_metal1_2000um")
+    model = pi.of_tree(tree)
+    path = _case(tmp_path, tree, _pi_line(tree), _swapped(tree), tcl_from="written")
+    edges = opensta.dcalc_pi(path)
+    assert opensta.misplaced(edges["rise"], model) == ["c_near", "c_far"]
+    assert not opensta.misplaced(edges["fall"], model)
+    minimum = opensta.dcalc_pi(path, analysis="min")
+    assert not opensta.misplaced(minimum["rise"], model) and not opensta.misplaced(minimum["fall"], model)
+
+
+def test_tcl_of_a_swapped_spef_swaps_every_edge(tmp_path):
+    tree = generate.find("line_metal1_2000um")
+    model = pi.of_tree(tree)
+    edges = opensta.dcalc_pi(_case(tmp_path, tree, _pi_line(tree), _swapped(tree), tcl_from="edited"))
+    assert opensta.misplaced(edges["rise"], model) == ["c_near", "c_far"]
+    assert opensta.misplaced(edges["fall"], model) == ["c_near", "c_far"]
+
+
+def test_net_with_no_near_capacitance(tmp_path):
+    tree = generate.find("line_metal1_2000um")
+    model = pi.of_tree(tree)
+    path = _case(tmp_path, tree, _pi_line(tree), _pi_line(tree).replace(format(model.c_near / 1e-15, ".12g"), "0", 1),
+                 tcl_from="edited")
+    path.write_text(path.read_text().replace(format((model.c_near + model.c_far) / 1e-15, ".12g"),
+                                             format(model.c_far / 1e-15, ".12g"), 1))
+    for analysis in ("max", "min"):
+        edges = opensta.dcalc_pi(path, analysis=analysis)
+        for edge in ("rise", "fall"):
+            assert edges[edge].c_near == 0.0
+            assert edges[edge].c_far / 1e-15 == pytest.approx(model.c_far / 1e-15, rel=1e-6, abs=0)
+        assert set(opensta.dcalc_delay(path, analysis=analysis)) == {"rise", "fall"}
+    opensta.read_nets(path, [opensta.LIBERTY / "typ_1p20V_25C" / "sg13g2_zirc_typ_1p20V_25C.lib"])
+
+
+def test_reduced_spef_of_the_slow_corner_carries_its_pins_into_opensta(tmp_path):
+    tree = generate.find("tree_unbalanced_4")
+    path = generate.write_corner(tree, SLOW, tmp_path, tmp_path)
+    edges = opensta.dcalc_pi(path, corner=SLOW)
+    slow, typical = pi.of_tree(generate.at_corner(tree, SLOW)), pi.of_tree(tree)
+    for edge in ("rise", "fall"):
+        assert not opensta.misplaced(edges[edge], slow), f"{edge}: {edges[edge]}"
+        assert opensta.misplaced(edges[edge], typical)
+
+
+def test_reduced_spef_without_its_tcl_fails(tmp_path):
+    tree = generate.find("line_metal1_2000um")
+    path = _case(tmp_path, tree)
+    for run in (lambda: opensta.dcalc_pi(path), lambda: opensta.read_nets(path)):
+        with pytest.raises(opensta.StaError, match=r"has no Tcl beside it \(line_metal1_2000um\.reduced\.tcl\)"):
+            run()
+
+
+def test_garbled_or_missing_reduced_spef_fails(tmp_path):
+    tree = generate.find("line_metal1_2000um")
+    path = _case(tmp_path, tree, "*C2_R1_C1 24.", "*C2_R1_C1 2x4.", tcl_from="written")
+    with pytest.raises(spef.SpefError, match="line 20: '2x4.2576773696' is not a number"):
+        opensta.dcalc_pi(path)
+    with pytest.raises(opensta.StaError, match="no SPEF file"):
+        opensta.dcalc_pi(tmp_path / f"absent{spef.REDUCED}")
+
+
+def test_bare_report_without_a_delay_fails():
+    with pytest.raises(opensta.StaError, match="printed no delay"):
+        opensta.parse_delays(UNITS + "A v -> Y ^\nSlew = 0.14\n")
+    with pytest.raises(opensta.StaError, match="cannot read the delay"):
+        opensta.parse_delays(UNITS + "A v -> Y ^\nDelay = 0.1x4\n")
+    assert opensta.parse_delays(UNITS + "A v -> Y ^\nDelay = 0.14845\n")["rise"] / PS == pytest.approx(148.45, abs=1e-9)
+
+
+def test_tcl_gives_every_edge_the_elmore_delays_of_the_spef():
+    path = CASES / "nets" / "trees" / f"tree_unbalanced_3{spef.REDUCED}"
+    [net] = spef.read_reduced(path)
+    want = {load.replace(":", "/"): delay / PS for load, delay in net.loads.items()}
+    held = opensta.elmore(path)
+    assert {key[0] for key in held} == set(want)
+    for (load, edge, analysis), delay in held.items():
+        assert delay / PS == pytest.approx(want[load], rel=1e-6, abs=0), (load, edge, analysis)
+
+    # OpenSTA 3.1 alone holds them under the rising edge of max analysis
+    for (load, edge, analysis), delay in opensta.elmore(path, tcl=False).items():
+        expected = want[load] if (edge, analysis) == ("rise", "max") else 0.0
+        assert delay / PS == pytest.approx(expected, rel=1e-6, abs=0), (load, edge, analysis)
+
+
+def test_rising_edge_of_max_shows_an_elmore_delay_changed_in_the_spef(tmp_path):
+    tree = generate.find("line_metal1_2000um")
+    [delay] = pi.elmore(tree)
+    written = format(delay / 1e-9, ".12g")
+    path = _case(tmp_path, tree, f"*RC s1:A {written}", f"*RC s1:A {format(2 * delay / 1e-9, '.12g')}",
+                 tcl_from="written")
+    for (_, edge, analysis), held in opensta.elmore(path).items():
+        factor = 2 if (edge, analysis) == ("rise", "max") else 1
+        assert held / PS == pytest.approx(factor * delay / PS, rel=1e-6, abs=0), (edge, analysis)

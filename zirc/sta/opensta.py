@@ -296,6 +296,31 @@ def dcalc_delay(spef_path, corner="typ_1p20V_25C", analysis="max", tcl=True):
     return parse_delays(dcalc_report(spef_path, corner, analysis, tcl))
 
 
+def elmore(spef_path, corner="typ_1p20V_25C", tcl=True):
+    """Elmore delay in s that OpenSTA holds from the driver of a one-net reduced case to each load.
+
+    Keys are (load, edge, analysis), and a delay that OpenSTA does not hold is None.
+    """
+    spef_path, verilog = case_files(spef_path)
+    [net] = spef.read_reduced(spef_path)
+    library = next((p for p in liberty_files() if p.parent.name == kit.corner(corner).name), None)
+    if library is None:
+        raise StaError(f"no Liberty for {corner} in {LIBERTY}")
+    script = render("elmore.tcl", liberty=library, verilog=verilog, design=design_of(verilog), spef=spef_path,
+                    tcl=reduced_tcl(spef_path) if tcl else "", driver=net.driver.replace(":", "/"), net=net.name)
+    suffix = "" if tcl else "_bare"
+    output = run(script, f"elmore_{spef_path.stem}_{corner}{suffix}")
+    delays = {}
+    for load, edge, analysis, value in re.findall(r"^zirc elmore (\S+) (\w+) (\w+) ?(\S*)$", output, re.M):
+        try:
+            delays[load, edge, analysis] = float(value) if value else None
+        except ValueError:
+            raise StaError(f"cannot read the Elmore delay '{value}' to {load}") from None
+    if not delays:
+        raise StaError(f"OpenSTA gave no Elmore delay for {spef_path}:\n{output}")
+    return delays
+
+
 def misplaced(read, written):
     """Elements of the pi that OpenSTA read which differ from the written ones by more than READBACK_TOLERANCE."""
     return [name for name in ("c_near", "r_pi", "c_far")
