@@ -96,8 +96,9 @@ loop or a missing ``*D_NET``.
 
 ``zirc sta read`` runs OpenSTA on each SPEF with its Verilog, once for each
 corner's Liberty, from the Tcl templates in ``zirc/sta/templates/``, and fails
-on any line that holds ``Warning`` or ``Error``. The nine Liberty files cannot
-share one OpenSTA run. The arcs that each corner leaves out differ, so the
+on any line that holds ``Warning`` or ``Error``. A reduced SPEF is read with
+the Tcl beside it (see below), and a reduced SPEF without its Tcl fails the
+run. The nine Liberty files cannot share one OpenSTA run. The arcs that each corner leaves out differ, so the
 later files raise ``Warning 1111``, and with one scene per Liberty the
 reduction took its pin capacitances from the first file read (93.38 fF in
 place of 93.02 fF). A sink whose cell a corner's Liberty leaves out is linked
@@ -141,6 +142,36 @@ of Metal1 gave a driver delay of 145.5 ps (Ceff 92.7 fF) against 148.4 ps
 (94.9 fF) from the detailed SPEF. With the pins included, the two files give
 the same delay.
 
+Because the pins are in the pi, the reduced SPEF is written per corner, with
+the ``capacitance`` of each sink pin in that corner's Zirc Liberty. That is
+the figure OpenSTA adds to a detailed net when it reads the same Liberty, and
+it equals the model record's whole-swing pin charge over ``VDD``. Before, every
+reduced file carried the pins of ``typ_1p20V_25C``, which the tree in memory
+and the detailed SPEF keep. The pins of ``tree_unbalanced_8`` add up to
+37.66 fF at ``typ_1p20V_25C``, 35.57 fF at ``slow_1p08V_125C`` and 39.89 fF
+at ``fast_1p32V_m40C``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reduced SPEF and Tcl
+   * - ``typ_1p20V_25C``
+     - ``tests/cases/nets/FAMILY/NAME.reduced.spef`` and ``NAME.reduced.tcl``,
+       committed
+   * - every other corner
+     - ``build/nets/CORNER/FAMILY/NAME.reduced.spef`` and ``NAME.reduced.tcl``,
+       with a copy of ``NAME.v``
+
+``zirc nets`` writes all of them and needs the Liberty of every corner. It
+names any that is missing and writes nothing. ``--built`` moves the other
+corners out of ``build/nets``. ``generate.reduced_file`` gives the reduced
+SPEF of a net at a corner, ``generate.write_corner`` writes one, and
+``spef.tcl_path`` gives the Tcl of a reduced SPEF. ``tests/test_spef.py``
+regenerates every committed file under ``tests/cases/nets`` from
+``build/lib`` and compares, so a rebuilt Liberty with other pins fails there
+until ``zirc nets`` runs and the files are committed.
+
 Every committed net reduces. Over the 32 nets the pi's first three moments
 match the net's within 7e-16 in memory and 1.5e-11 as written with 12 digits.
 No RC tree with positive elements can give a negative element, because its
@@ -164,9 +195,10 @@ nine corners with the same rules as the detailed ones. ``zirc sta pi`` runs
 ``report_dcalc`` from the driver input to its output (template
 ``dcalc_pi.tcl``, 20 ps input transition) and parses the line
 ``Pi model C2=... Rpi=... C1=...`` in the units of ``report_units``. A test
-holds the pi that OpenSTA uses to the generator's pi within 0.1% for 2000 um of
-Metal1 and for ``tree_unbalanced_6``. OpenSTA's own reduction of the detailed
-file of each net meets the same bound. For 2000 um of Metal1 at
+holds the pi that OpenSTA uses on both output edges, with the Tcl below, to
+the generator's pi within 0.1% for 2000 um of Metal1 and for
+``tree_unbalanced_6``. OpenSTA's own reduction of the detailed file of each
+net meets the same bound. For 2000 um of Metal1 at
 ``typ_1p20V_25C`` (``zirc sta pi`` on commit 0bb24b9):
 
 .. list-table::
@@ -196,14 +228,59 @@ file of each net meets the same bound. For 2000 um of Metal1 at
 OpenSTA prints ``Pi model C2=0.02425768 Rpi=0.85172915 C1=0.12002996`` for the
 reduced file, which is the file's values in pF and kohm.
 
-Note that OpenSTA 3.1 stores the pi of an ``*R_NET`` under the rising edge of
-max analysis alone and does not fall back to it for the other edge. On the
-reduced SPEF a falling driver output, and every edge under ``-min``, sees only
-the pin capacitance. For 2000 um of Metal1 with ``sg13g2_inv_2`` output
-falling, the reduced file gave 22.6 ps and the detailed one 103.3 ps, with no
-warning. The test expects no pi on the falling edge, so a change in OpenSTA
-shows up, and the gap stands in ``signoff/pending`` as
-``todo:sta/reduced-fall``.
+OpenSTA 3.1 stores the pi and the Elmore delays of an ``*R_NET`` under the
+rising edge of max analysis alone and does not fall back to them elsewhere. On
+the reduced SPEF alone a falling driver output, and every edge under ``-min``,
+sees only the pin capacitance, with no warning. ``zirc nets`` therefore writes
+``NAME.reduced.tcl`` beside each reduced SPEF, and ``zirc sta`` sources it
+after ``read_spef``. It sets the falling edge of max analysis and both edges
+of min analysis with ``sta::set_pi_model_cmd`` and ``sta::set_elmore_cmd``, in
+F, ohm and s. The Tcl is generated from the reduced SPEF as read back, so a
+pi swapped in the file is swapped in the Tcl too. It never sets the rising
+edge of max analysis, which keeps what the SPEF says, so a fault in the
+reduced writer still shows there (R19). For 2000 um of Metal1:
+
+.. code-block:: tcl
+
+   set driver [get_pins drv/Y]
+   foreach {edge analysis} {fall max rise min fall min} {
+       sta::set_pi_model_cmd $driver $edge $analysis 2.42576773696e-14 851.729152441 1.2002996263e-13
+       sta::set_elmore_cmd $driver [get_pins s1/A] $edge $analysis 1.274123925e-10
+   }
+
+The ``sg13g2_inv_2`` driver delay from ``report_dcalc`` on that line at
+``typ_1p20V_25C`` with a 20 ps input transition (``opensta.dcalc_delay`` on
+commit 153d5d3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - SPEF
+     - max, Y rising (ps)
+     - max, Y falling (ps)
+     - min, Y rising (ps)
+     - min, Y falling (ps)
+   * - detailed
+     - 148.448
+     - 103.271
+     - 148.448
+     - 103.271
+   * - reduced with its Tcl
+     - 148.448
+     - 103.271
+     - 148.448
+     - 103.271
+   * - reduced alone
+     - 148.448
+     - 22.554
+     - 25.384
+     - 22.554
+
+The tests hold the reduced file with its Tcl to the detailed one within
+0.1 ps on both edges under ``-max`` and ``-min``. They also expect the reduced
+file alone to lose the wire on the other edges, so a change in OpenSTA shows
+up. A pi with ``C_near`` of zero is read and set on every edge without a
+warning.
 
 The ``swap_cnear_cfar`` fault swaps ``C_near`` and ``C_far`` where the pi is
 computed from the moments, so the ``ceff`` calculator and the reduced SPEF
