@@ -494,9 +494,14 @@ the repair. T4 and T10 name their own runs.
        warning. On 2000 um of Metal1 driven by ``sg13g2_inv_2`` with Y
        falling, the reduced file gave 22.6 ps and the detailed one 103.3 ps.
      - high
-     - Not worked around (``todo:sta/reduced-fall``). A test expects no pi on
-       the falling edge, so that a change in OpenSTA shows.
-     - ``tests/test_sta.py``.
+     - Worked around: beside each reduced SPEF a Tcl file sets the pi and the
+       Elmore delays of the falling edge and the min analysis with
+       ``sta::set_pi_model_cmd`` and ``sta::set_elmore_cmd``, and ``zirc sta``
+       sources it. The falling output then gives 103.3 ps from the reduced
+       file. The rising edge of max analysis keeps what the SPEF says. A test
+       still expects no pi on the falling edge without the Tcl, so that a
+       change in OpenSTA shows.
+     - ``tests/test_sta.py``, ``tests/test_spef.py``.
    * - T20
      - ``pytest.approx(x, rel=...)`` keeps pytest's absolute tolerance of
        1e-12, so on farads and seconds it accepts anything within 1 pF or

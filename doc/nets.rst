@@ -425,9 +425,12 @@ The other pin choices were run too (``scripts/sink_probe.py``). Each column
 is the worst ratio over the 44 sinks of a corner against the ngspice sink
 nodes, on the bound of 5% or 2 ps. "least" is the charged tree's least
 capacitance, "whole" the whole-swing charge per volt, and "pin slew" the
-q50 and q20-q80 pins at the driver pin's slew.
+q50 and q20-q80 pins at the driver pin's slew. The four were run against the
+CI sample before one was taken, so that choice was made on the same sinks that
+``nets_ratio`` now judges. The whole-swing pins, which involve no choice, also
+stay within the bound at every corner.
 
-.. list-table:: Worst sink ratio per corner for each choice of sink pins (``scripts/sink_probe.py``)
+.. list-table:: Worst sink ratio per corner for each choice of sink pins (``scripts/sink_probe.py`` at commit a9febc1, 2026-12-21)
    :header-rows: 1
 
    * - corner
@@ -546,62 +549,83 @@ the shipped axis (96.6 ps), both input edges. The deck holds the driver's
 transistors, the tree as the generator builds it in memory and each sink's
 own cell with its other inputs at their sensitising levels and 2 fF on its
 output. The ``nets_ratio`` row of signoff holds the worst of the ``ladder``
-delay and slew and the ``ceff`` delay at 1.0 of the bound of 5% or 2 ps, at
-every corner. A corner takes its drivers and sinks from the cells that its
-Liberty holds and names any that it leaves out.
+pin delay and slew, the ``ladder`` delay and slew at every sink and the
+``ceff`` pin delay at 1.0 of the bound of 5% or 2 ps, at every corner. A corner
+takes its drivers and sinks from the cells that its Liberty holds and names
+any that it leaves out.
 
-.. list-table:: Worst ratio per corner (``zirc bench nets --report`` at commit 581488f, ``reports/nets.md``)
+.. list-table:: Worst ratio per corner (``zirc bench nets --report`` at commit 83f60e1, ``reports/nets.md``)
    :header-rows: 1
 
    * - corner
-     - ladder delay
-     - ladder slew
-     - ceff delay
-     - pi slew (reported)
+     - ladder pin delay
+     - ladder pin slew
+     - ceff pin delay
+     - ladder sink delay
+     - ladder sink slew
+     - pi pin slew (reported)
    * - typ_1p20V_m40C
      - 0.22
      - 0.37
      - 0.59
+     - 0.23
+     - 0.83
      - 2.50
    * - typ_1p20V_25C
      - 0.22
      - 0.36
      - 0.58
+     - 0.22
+     - 0.74
      - 2.87
    * - typ_1p20V_125C
      - 0.13
      - 0.38
      - 0.52
+     - 0.14
+     - 0.64
      - 3.00
    * - slow_1p08V_m40C
      - 0.30
      - 0.46
      - 0.50
+     - 0.17
+     - 0.53
      - 2.48
    * - slow_1p08V_25C
      - 0.26
      - 0.50
      - 0.50
+     - 0.22
+     - 0.49
      - 2.23
    * - slow_1p08V_125C
      - 0.23
      - 0.40
      - 0.47
+     - 0.21
+     - 0.54
      - 2.20
    * - fast_1p32V_m40C
      - 0.14
      - 0.60
      - 0.65
+     - 0.15
+     - 0.87
      - 1.69
    * - fast_1p32V_25C
      - 0.12
      - 0.61
      - 0.67
+     - 0.13
+     - 0.76
      - 1.76
    * - fast_1p32V_125C
      - 0.21
      - 0.55
      - 0.70
+     - 0.15
+     - 0.63
      - 1.77
 
 The pi's pin slew misses behind ``sg13g2_buf_8`` on the long nets
