@@ -229,6 +229,15 @@ def cmd_bench_nets(args):
     return nets_bench.nets(args.jobs, args.net, args.driver)
 
 
+def cmd_bench_sta_nets(args):
+    from zirc.dcalc import sta_bench
+    if args.report:
+        return sta_bench.report(_corners(args.corner), args.jobs, args.net, args.driver)
+    if args.corner:
+        raise kit.KitError("--corner goes with --report, because under signoff the corner is SIGNOFF_CORNER")
+    return sta_bench.nets(args.jobs, args.net, args.driver)
+
+
 def cmd_point(args):
     from zirc.flow.bench import point
     if args.cell not in CHARACTERISED_CELLS:
@@ -507,6 +516,13 @@ def main(argv=None):
     nets_bench.add_argument("--driver", action="append",
                             help="run only this driver of the CI sample and leave the report as it is, repeat for more")
     nets_bench.set_defaults(run=cmd_bench_nets)
+    sta_nets = bench_sub.add_parser("sta-nets", help="OpenSTA's driver pin and sink delay on the CI sample of nets "
+                                                     "against ngspice, with the detailed and the reduced SPEF")
+    sta_nets.add_argument("--report", action="store_true", help="run outside signoff with the kit's SPICE")
+    sta_nets.add_argument("--corner", action="append", help=f"with --report, {corner_help}")
+    sta_nets.add_argument("--net", action="append", help="run only this net of the CI sample, repeat for more")
+    sta_nets.add_argument("--driver", action="append", help="run only this driver of the CI sample, repeat for more")
+    sta_nets.set_defaults(run=cmd_bench_sta_nets)
 
     playback = sub.add_parser("playback", help="fitted devices as B-sources against the PSP inverter")
     playback.set_defaults(run=cmd_playback)
