@@ -368,3 +368,166 @@ ngspice, the transistors of ``sg13g2_buf_8`` on the via ladder give a rising
 pin slew of 43.30 ps from the whole tree, 43.22 ps from its ladder and 37.12 ps
 from its pi, and 33.91 ps, 33.52 ps and 31.38 ps falling
 (``tests/test_nets_reference.py``).
+
+OpenSTA against ngspice
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``zirc bench sta-nets`` holds OpenSTA 3.1 with the Zirc Liberty to the very
+ngspice runs of ``zirc bench nets``, which it builds with ``reference.job``,
+so the two benches share the run cache. For each net and driver of the CI
+sample it writes the detailed SPEF, the reduced SPEF and the Verilog from the
+tree in memory with ``zirc/nets/spef.py`` into
+``build/sta_nets/CORNER/NET_DRIVER/``, so the SPEF writer and its units stand
+between the generator and OpenSTA. OpenSTA runs once for each SPEF kind and
+calculator (template ``sta_nets.tcl``), with ``set_input_transition`` at the
+point's 96.6 ps.
+
+The driver pin delay is the ``Delay =`` line of ``report_dcalc`` for the arc
+to the pin's output edge. ``report_dcalc -from drv/X -to s1/A`` prints
+nothing, and ``report_edges`` gives the wire delay of each edge alone, so the
+sink delay comes from ``report_checks -unconstrained -rise_from`` (or
+``-fall_from``) the input port ``-through`` the sink pin, with
+``-fields {slew input_pins} -digits 6``. It is the arrival at the sink pin
+less the arrival at the port, which OpenSTA places at the input's 50% point.
+A missing line for the port, the driver pin or a sink, a number that does not
+read, a crash or a time-out fails the bench.
+
+A ratio is ``|OpenSTA - ngspice| / max(10% of ngspice, 4 ps)``. The
+``sta_nets_ratio`` row gates the pin delay and every sink delay under
+``dmp_ceff_elmore``, OpenSTA's default, on both SPEF kinds. The reduced SPEF
+runs the rising driver output alone until the Tcl for its falling edge is
+sourced (``todo:sta/spef``). The pin and sink slews are printed under
+``dmp_ceff_elmore``, ``dmp_ceff_two_pole`` and ``arnoldi`` and not gated,
+all from the ``report_checks`` path.
+
+We found three traps in OpenSTA 3.1:
+
+- With ``dmp_ceff_two_pole`` set after ``dmp_ceff_elmore`` in one run, each
+  sink took the driver pin's slew (39.44 ps against 146.33 ps from a run of
+  its own), so every calculator has its own run.
+- Under ``arnoldi``, ``report_dcalc`` prints the table at the net's whole
+  capacitance (133.29 ps) while the path uses 97.07 ps.
+- On the reduced SPEF, ``arnoldi`` sees no wire (15.25 ps at the pin and the
+  sink) and ``dmp_ceff_two_pole`` gives each sink the pin's slew.
+
+.. list-table:: Worst delay ratio per corner (``zirc bench sta-nets --report`` at commit 5e8acc6)
+   :header-rows: 1
+
+   * - corner
+     - detailed pin
+     - detailed sink
+     - reduced pin
+     - reduced sink
+   * - typ_1p20V_m40C
+     - 0.79
+     - 0.68
+     - 0.79
+     - 0.68
+   * - typ_1p20V_25C
+     - 0.80
+     - 0.72
+     - 0.80
+     - 0.72
+   * - typ_1p20V_125C
+     - 0.82
+     - 0.78
+     - 0.82
+     - 0.78
+   * - slow_1p08V_m40C
+     - 0.58
+     - 0.59
+     - 0.58
+     - 0.59
+   * - slow_1p08V_25C
+     - 0.55
+     - 0.55
+     - 0.55
+     - 0.55
+   * - slow_1p08V_125C
+     - 0.62
+     - 0.62
+     - 0.62
+     - 0.62
+   * - fast_1p32V_m40C
+     - 0.88
+     - 0.79
+     - 0.88
+     - 0.79
+   * - fast_1p32V_25C
+     - 0.89
+     - 0.80
+     - 0.89
+     - 0.80
+   * - fast_1p32V_125C
+     - 0.89
+     - 0.79
+     - 0.89
+     - 0.79
+
+Every worst is behind ``sg13g2_inv_2`` with its output rising, so the two
+kinds agree. The reduced and the detailed SPEF give the same figures on every
+rising output, at every corner.
+
+The bound is 10%, twice the specification's, because OpenSTA's NLDM delay
+calculation misses 5% on these nets where Zirc's tables do not. OpenSTA is
+late on every worst point, for two reasons:
+
+- One ramp into one ``Ceff``. On the via ladder behind ``sg13g2_inv_2`` at
+  ``typ_1p20V_25C`` with the output rising, OpenSTA gives a pin delay of
+  156.04 ps against ngspice's 144.51 ps (8.0%), where Zirc's ``ceff`` gives
+  142.26 ps and its ``ladder`` 144.71 ps from the model behind that Liberty.
+- A linear pin capacitance. On 50 um of Metal2 the sink pin is most of the
+  load, and OpenSTA takes its Liberty capacitance of 6.72 fF, the whole
+  swing's charge, where the sink draws 4.82 fF per volt by its 50% point. The
+  pin delay is 61.41 ps against 57.32 ps (7.1%), and Zirc's ``lumped`` delay
+  on q50 pins is 57.46 ps.
+
+The slews on 2000 um of Metal1 behind ``sg13g2_buf_8`` at ``typ_1p20V_25C``,
+detailed SPEF, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - source
+     - pin slew
+     - sink slew
+   * - rise
+     - ngspice
+     - 56.13
+     - 191.41
+   * - rise
+     - dmp_ceff_elmore
+     - 39.44
+     - 218.50
+   * - rise
+     - dmp_ceff_two_pole
+     - 39.44
+     - 146.33
+   * - rise
+     - arnoldi
+     - 75.18
+     - 206.88
+   * - fall
+     - ngspice
+     - 40.16
+     - 173.16
+   * - fall
+     - dmp_ceff_elmore
+     - 32.48
+     - 211.00
+   * - fall
+     - dmp_ceff_two_pole
+     - 32.48
+     - 146.03
+   * - fall
+     - arnoldi
+     - 57.88
+     - 196.81
+
+The ``spef_kilohm`` fault has a second entry on this bench, on the same net
+and driver at ``typ_1p20V_25C``. With the patch, the SPEF holds 1.69 ohm for
+the line's 1687.5 ohm, and OpenSTA gives a pin delay of 133.23 ps against 95.11 ps (4.01) and a sink
+delay of 133.36 ps against 210.71 ps (3.67), and the bench prints
+``miss: OpenSTA``. The reduced SPEF is not changed by that fault, because its
+pi is written apart from the ``*RES`` section.
