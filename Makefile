@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 PYTHON311 ?= $(shell command -v python3.11 2>/dev/null)
 VENV_STAMP = .venv/.installed
 
-.PHONY: .venv lib playback check accuracy clean
+.PHONY: .venv lib nets playback check accuracy clean
 
 # VENV
 .venv: $(VENV_STAMP)
@@ -20,6 +20,10 @@ $(VENV_STAMP): pyproject.toml
 lib: .venv
 	.venv/bin/zirc --jobs $(JOBS) lib
 
+# reduced SPEF and its Tcl per corner, with each corner's pins from its Liberty
+nets: lib
+	.venv/bin/zirc nets
+
 playback: lib
 	.venv/bin/zirc --jobs $(JOBS) playback
 
@@ -27,7 +31,7 @@ accuracy: .venv
 	.venv/bin/zirc accuracy
 
 # TESTS AND SIGN-OFF
-check: lib playback
+check: lib nets playback
 	.venv/bin/python -m pytest -q tests
 	@status=0; signoff run signoff/zirc.toml || status=$$?; \
 	echo; echo "PENDING (signoff/pending)"; \

@@ -2,7 +2,7 @@
 
 Zirc characterises IHP SG13G2 standard-cell drivers with a charge-based driver model. The model is fitted to the kit's low-voltage MOS devices and calibrated against ngspice transients of the cells' own netlists, and the Liberty tables come from the model. Each written arc is compared with ngspice on points that the calibration never saw, and the Liberty files are read back by OpenSTA and Yosys.
 
-Today `make lib` characterises `sg13g2_inv_2`, `sg13g2_nand3_1`, `sg13g2_nor2_2`, `sg13g2_a21oi_1`, `sg13g2_buf_8` and `sg13g2_mux2_1` at all nine corners, and the Liberty holds each arc that passes its decision sample and its training points. `sg13g2_buf_8` and `sg13g2_mux2_1` are chains of two or three stages integrated as one system. Every cell is in the Liberty at every corner. `sg13g2_mux2_1` has its select arcs everywhere but its data arcs at two corners only, and some arcs of `sg13g2_nand3_1`, `sg13g2_nor2_2` and `sg13g2_a21oi_1` are left out too. `zirc nets` writes 32 RC nets of three families from the kit's wire data as detailed SPEF in `tests/cases/nets/`, reduces each to the O'Brien and Savarino pi, and writes that as reduced SPEF beside it. OpenSTA reads every file with every corner's Liberty (`doc/nets.rst`). `zirc dcalc` gives the driver-pin delay and slew of any net under four calculators (`doc/nets.rst`, Delay calculation), and `zirc bench nets` holds the ladder's delay and slew and the Ceff delay to ngspice of the driver, the net and its sink cells on a sample of four nets at every corner (`reports/nets.md`). The sink figures, SDF and timed paths are planned in the same way. Everything not built and every arc left out stands in `signoff/pending`. The model is described in `doc/model.rst`, and the held-out results are in `reports/accuracy/heldout.md`.
+Today `make lib` characterises `sg13g2_inv_2`, `sg13g2_nand3_1`, `sg13g2_nor2_2`, `sg13g2_a21oi_1`, `sg13g2_buf_8` and `sg13g2_mux2_1` at all nine corners, and the Liberty holds each arc that passes its decision sample and its training points. `sg13g2_buf_8` and `sg13g2_mux2_1` are chains of two or three stages integrated as one system. Every cell is in the Liberty at every corner. `sg13g2_mux2_1` has its select arcs everywhere but its data arcs at two corners only, and some arcs of `sg13g2_nand3_1`, `sg13g2_nor2_2` and `sg13g2_a21oi_1` are left out too. `zirc nets` writes 32 RC nets of three families from the kit's wire data as detailed SPEF in `tests/cases/nets/`, reduces each to the O'Brien and Savarino pi, and writes that as reduced SPEF beside it. OpenSTA reads every file with every corner's Liberty (`doc/nets.rst`). `zirc dcalc` gives the driver-pin delay and slew of any net under four calculators (`doc/nets.rst`, Delay calculation), and `zirc bench nets` holds the ladder's pin and sink delay and slew and the Ceff pin delay to ngspice of the driver, the net and its sink cells on a sample of four nets at every corner (`reports/nets.md`). `zirc bench sta-nets` holds OpenSTA with the Zirc Liberty to the same runs, from the detailed and from the reduced SPEF. SDF and timed paths are planned in the same way. Everything not built and every arc left out stands in `signoff/pending`. The model is described in `doc/model.rst`, and the held-out results are in `reports/accuracy/heldout.md`.
 
 ## Prerequisites
 
@@ -21,11 +21,12 @@ Today `make lib` characterises `sg13g2_inv_2`, `sg13g2_nand3_1`, `sg13g2_nor2_2`
 | `make lib` | the main job: device fits, characterisation and Liberty for every corner, on `JOBS` workers (default: `nproc`) |
 | `make check` | `make lib`, then `zirc playback`, the tests, `signoff run signoff/zirc.toml` and the pending list |
 | `make accuracy` | the model and the written tables against ngspice on every held-out point, not only the two samples |
-| `zirc nets` | writes every generated net as detailed and reduced SPEF and Verilog into `tests/cases/nets/`, with its `README.md`; a rerun writes the same files |
+| `zirc nets` | writes every generated net as detailed SPEF and Verilog into `tests/cases/nets/`, with its `README.md`, and its reduced SPEF with the Tcl that gives OpenSTA the falling edge and min analysis, per corner with that corner's Liberty pins: the typical corner's beside the detailed file, the others under `build/nets/CORNER/`; it needs every corner's Liberty, and `make check` runs it after `make lib`; a rerun writes the same files |
 | `zirc sta read PATH` | reads each SPEF under `PATH` with the Verilog beside it into OpenSTA, once with each corner's Liberty, and fails on any warning |
 | `zirc sta hand-check LINE.spef --ohm R --ff C` | the resistance and wire capacitance of a uniform line with one sink as OpenSTA reads them, against hand values to 1% |
 | `zirc sta pi NET.reduced.spef` | the pi of a reduced SPEF as Zirc wrote it and as `report_dcalc` of OpenSTA uses it, per output edge of the driver |
 | `zirc dcalc NET.spef --driver CELL --corner C --slew S --calculator NAME` | the driver-pin delay and slew of a detailed SPEF net under the `lumped`, `ceff`, `pi` or `ladder` calculator, for both input edges unless `--edge` names one; with `--sinks charged` the `ladder` and `pi` take each sink cell's charge through its input swing, as the nets bench does; it needs the model records from `make lib` |
+| `zirc bench sta-nets --report` | OpenSTA with the Zirc Liberty on the CI sample of nets, from the detailed SPEF and from the reduced SPEF with its Tcl, against the same ngspice runs, pin and sink delay within 10% or 4 ps; `--net`, `--driver` and `--corner` as for `zirc bench nets`. Under signoff it is the bench of the `sta_nets_ratio` row |
 | `zirc bench nets --report` | ngspice of the CI sample of nets at every corner (or those that `--corner` names) against the calculators; an unfiltered run of all nine writes `reports/nets.md`. `--net` and `--driver` run part of the sample. Under signoff, without `--report`, it is the bench of the `nets_ratio` row |
 | `make clean` | removes `build/`, which holds the run cache too |
 
