@@ -65,28 +65,33 @@ the repair. T4 and T10 name their own runs.
      - high
      - ``zirc/nets/pi.py`` uses ``C_near`` and ``C_far``, and the reduced
        SPEF writer alone maps them to ``C2`` and ``C1``. OpenSTA's
-       ``report_dcalc`` reads the pi back in place. The ``sta_nets_ratio``
-       row is not built (``todo:sta/spef``).
+       ``report_dcalc`` reads the pi back in place, and ``sta_nets_ratio``
+       holds OpenSTA on the reduced SPEF to ngspice.
      - ``tests/test_pi.py`` (``C/6``, ``12R/25``, ``5C/6``),
-       ``tests/test_sta.py``, and the ``swap_cnear_cfar`` fault.
+       ``tests/test_sta.py``, and the ``swap_cnear_cfar`` fault, which now
+       swaps the pi where it is computed and fails ``nets_ratio``.
    * - R4
      - A SPEF written in kilohms under ``*R_UNIT 1 OHM`` fooled both the
        reference and OpenSTA.
      - high
      - Partly built. OpenSTA reads the written 1000 um Metal2 line back as
        515.0 ohm and 93.02 fF. The reference deck of the nets bench takes the
-       generator's tree in memory (``zirc/dcalc/reference.py``). OpenSTA is
-       not held to it yet (``todo:sta/spef``, ``todo:fault/spef-kilohm``).
+       generator's tree in memory (``zirc/dcalc/reference.py``), and
+       ``sta_nets_ratio`` holds OpenSTA, which reads the written SPEF, to it.
      - ``zirc sta hand-check`` on the generator's
        ``tests/cases/nets/lines/line_metal2_1000um.spef`` and on
        ``tests/cases/nets_hand/metal2_1000um.spef`` in ``tests/test_sta.py``,
        and the ``spef_kilohm`` fault, whose hand check on the generator's
-       line must miss.
+       line must miss, and its ``spef_kilohm_sta_nets`` entry, whose OpenSTA
+       bench on 2000 um of Metal1 must miss.
    * - R5
      - D2M at the sink of 2000 um of Metal1 misses the ramp response by 10%.
      - high
-     - Not built yet (``todo:dcalc/sink-ramp``).
-     - Nothing yet.
+     - The sink waveform is the ladder's pin waveform through two poles
+       matched to the sink's first three transfer moments
+       (``doc/nets.rst``, Sink waveforms). D2M and PERI are reported beside
+       it and miss by 2 to 4 of the bound on the CI sample of nets.
+     - ``tests/test_sinks.py`` and the sink figures of ``nets_ratio``.
    * - R6
      - The CI budget did not close on 2 cores.
      - high
@@ -150,11 +155,11 @@ the repair. T4 and T10 name their own runs.
        library without a warning. On 2000 um of Metal1 behind ``sg13g2_buf_8``
        it gave a sink slew of 218.3 ps against 172.2 ps in ngspice (27% high).
      - high
-     - Not built yet. ``sta_nets_ratio`` is to gate OpenSTA's driver-pin delay
-       with the reduced and the detailed SPEF. By R17 the pin slew is only
-       reported, and OpenSTA's sink figures are reported for each NLDM
-       calculator, naming the one that ran (``todo:sta/spef``).
-     - Nothing yet.
+     - ``sta_nets_ratio`` gates OpenSTA's driver-pin delay and sink delay
+       under ``dmp_ceff_elmore`` with the reduced and the detailed SPEF, at
+       10% or 4 ps. The pin and sink slews are reported under
+       ``dmp_ceff_elmore``, ``dmp_ceff_two_pole`` and ``arnoldi``, each named.
+     - ``zirc bench sta-nets`` in signoff, ``tests/test_sta_bench.py``.
    * - R13
      - ``zirc lib`` of four cells at nine corners took 102 CPU minutes, 32 s
        per stacked arc-edge. A 2 s calibration target still left 12 to 26 s
@@ -243,8 +248,8 @@ the repair. T4 and T10 name their own runs.
        Elmore delay of each sink in its ``*RC``. By R12 and R17 of the design
        review of the architecture, ``sta_nets_ratio`` gates OpenSTA's
        driver-pin delay with both files and only reports its pin slew and
-       sink figures, naming the calculator that ran. The row is not built
-       (``todo:sta/spef``).
+       sink figures, naming the calculator that ran. The row is built with
+       the sink delays gated too (``zirc bench sta-nets``).
      - ``tests/test_pi.py``, ``tests/test_sta.py`` (the pi read back from
        ``report_dcalc``).
    * - S3
