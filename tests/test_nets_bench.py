@@ -572,3 +572,36 @@ def test_sinks_that_fail_fail_the_point(setup, monkeypatch):
     monkeypatch.setattr(bench.sinks, "at_own_slews", refuse)
     with pytest.raises(bench.BenchError, match="net_a .* the sinks failed: transfer moments"):
         bench.nets(1)
+
+
+# OPENSTA BESIDE ZIRC
+def _sta_row(point, kind, pin_delay, sink_delays):
+    paths = [SimpleNamespace(pin_slew=210 * PS, sink_delay=d * PS, sink_slew=420 * PS) for d in sink_delays]
+    run = SimpleNamespace(delays={"fall": pin_delay * PS}, paths={point.input_edge: paths})
+    spice_sinks = SINK_SPICE
+    return SimpleNamespace(point=point, kind=kind, runs={"dmp_ceff_elmore": run}, pin_delay=pin_delay * PS,
+                           pin_ratio=abs(pin_delay - 100.0) / 10.0,
+                           sink_ratio=lambda index: abs(sink_delays[index] * PS - spice_sinks[index]["delay"])
+                           / (30 * PS))
+
+
+def test_report_puts_opensta_beside_the_ladder(setup):
+    from zirc.dcalc import sta_bench
+    rows = bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1)[1]
+    plan = sample.Sample(kit.corner(CORNER), setup.points, [])
+    sta_rows = [_sta_row(p, kind, 104.0 if kind == "detailed" else 106.0, [310.0, 320.0]) for p in setup.points
+                for kind in ("detailed", "reduced")]
+    text = bench.report_text([(kit.corner(CORNER), plan, rows)], "abc1234", {CORNER: sta_rows})
+    assert "| net_a | sg13g2_inv_2 | rise | pin | 100.00 | 100.00 (0.00) | 104.00 (0.40) | 106.00 (0.60) | 200.00 " \
+           "| 200.00 (0.00) | 210.00 (0.50) |" in text
+    assert "| net_b | sg13g2_inv_2 | rise | s2/B | 300.00 | 300.00 (0.00) | 320.00 (0.67) | 320.00 (0.67) | 400.00 " \
+           "| 400.00 (0.00) | 420.00 (0.50) |" in text
+    assert sta_bench.ratio(210 * PS, 200 * PS) == pytest.approx(0.5, rel=1e-12, abs=0)
+
+
+def test_report_without_an_opensta_row_fails(setup):
+    rows = bench.measure(kit.corner(CORNER), "* h", "/cells.spice", 1)[1]
+    plan = sample.Sample(kit.corner(CORNER), setup.points, [])
+    sta_rows = [_sta_row(setup.points[0], kind, 104.0, [310.0, 320.0]) for kind in ("detailed", "reduced")]
+    with pytest.raises(bench.BenchError, match="net_b sg13g2_inv_2 input rise at typ_1p20V_25C: OpenSTA gave no row"):
+        bench.report_text([(kit.corner(CORNER), plan, rows)], "abc1234", {CORNER: sta_rows})

@@ -333,15 +333,53 @@ def report(corners, workers, names=None, cells=None):
         print(f"{REPORT.relative_to(kit.ROOT)} is left as it is, because a run filtered by --net or --driver "
               f"never writes it")
     elif [c.name for c in corners] == [c.name for c in kit.corners()]:
+        # OpenSTA on the same nets and ngspice runs, beside Zirc in the report
+        from zirc.dcalc import sta_bench
+        beside = {corner.name: sta_bench.measure(corner, corner_header(corner), str(kit.cell_spice()), workers)[1]
+                  for corner in corners}
         REPORT.parent.mkdir(parents=True, exist_ok=True)
-        REPORT.write_text(report_text(measured, _commit()))
+        REPORT.write_text(report_text(measured, _commit(), beside))
         print(f"wrote {REPORT.relative_to(kit.ROOT)}")
     else:
         print(f"{REPORT.relative_to(kit.ROOT)} is left as it is, because only a run of every corner writes it")
     return 1 if any(row.worst > 1.0 for _, _, rows in measured for row in rows) else 0
 
 
-def report_text(measured, commit):
+def _beside(rows, sta_rows, sta_ratio):
+    """Zirc's ladder and OpenSTA's delays at the pin and each sink of every point, against ngspice."""
+    found = {(row.point.key, row.kind): row for row in sta_rows}
+    out = ["", "Zirc's ladder beside OpenSTA (`zirc bench sta-nets`, `dmp_ceff_elmore`) on the same ngspice runs, "
+           "delays in ps from the input's 50%. Zirc's ratio is on the bound of 5% or 2 ps and OpenSTA's on "
+           "10% or 4 ps, the bound of `sta_nets_ratio`. The pin slew of OpenSTA is the path's at the pin.", "",
+           "| net | driver | input | node | ngspice delay | ladder delay | OpenSTA detailed | OpenSTA reduced "
+           "| ngspice slew | ladder slew | OpenSTA detailed slew |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        detailed, reduced = (found.get((row.point.key, kind)) for kind in ("detailed", "reduced"))
+        if detailed is None or reduced is None:
+            raise BenchError(f"{row.point.key} at {row.point.corner.name}: OpenSTA gave no row beside it")
+        head = f"| {row.point.tree.name} | {row.point.arc.cell} | {row.point.input_edge}"
+        gated = detailed.runs["dmp_ceff_elmore"].paths[row.point.input_edge][0].pin_slew
+        out.append(f"{head} | pin | {row.spice['delay'] / PS:.2f} | {row.figure('ladder', 'delay') / PS:.2f} "
+                   f"({row.ratio('ladder', 'delay'):.2f}) | {detailed.pin_delay / PS:.2f} ({detailed.pin_ratio:.2f}) "
+                   f"| {reduced.pin_delay / PS:.2f} ({reduced.pin_ratio:.2f}) | {row.spice['slew'] / PS:.2f} "
+                   f"| {row.figure('ladder', 'slew') / PS:.2f} ({row.ratio('ladder', 'slew'):.2f}) "
+                   f"| {gated / PS:.2f} ({sta_ratio(gated, row.spice['slew']):.2f}) |")
+        for index, timing in enumerate(row.sinks):
+            measured = row.spice["sinks"][index]
+            sta = [path.paths[row.point.input_edge][index] for path in
+                   (detailed.runs["dmp_ceff_elmore"], reduced.runs["dmp_ceff_elmore"])]
+            out.append(f"{head} | {timing.instance}/{timing.pin} | {measured['delay'] / PS:.2f} "
+                       f"| {timing.delay / PS:.2f} ({row.sink_ratio(index, 'ladder', 'sink delay'):.2f}) "
+                       f"| {sta[0].sink_delay / PS:.2f} ({detailed.sink_ratio(index):.2f}) "
+                       f"| {sta[1].sink_delay / PS:.2f} ({reduced.sink_ratio(index):.2f}) "
+                       f"| {measured['slew'] / PS:.2f} | {timing.slew / PS:.2f} "
+                       f"({row.sink_ratio(index, 'ladder', 'sink slew'):.2f}) | {sta[0].sink_slew / PS:.2f} "
+                       f"({sta_ratio(sta[0].sink_slew, measured['slew']):.2f}) |")
+    return out
+
+
+def report_text(measured, commit, beside=None):
     figures = GATED + REPORTED
     out = [
         "# Driver pin and sink delay and slew on nets",
@@ -416,4 +454,7 @@ def report_text(measured, commit):
                 out.append(f"| {row.point.tree.name} | {row.point.arc.cell} | {row.point.input_edge} | "
                            f"{timing.instance}/{timing.pin} | {measured['delay'] / PS:.2f} | "
                            f"{measured['slew'] / PS:.2f} | {figures} | {poles} |")
+        if beside is not None:
+            from zirc.dcalc import sta_bench
+            out += _beside(rows, beside[corner.name], sta_bench.ratio)
     return "\n".join(out) + "\n"
