@@ -661,10 +661,11 @@ read, a crash or a time-out fails the bench.
 A ratio is ``|OpenSTA - ngspice| / max(10% of ngspice, 4 ps)``. The
 ``sta_nets_ratio`` row gates the pin delay and every sink delay under
 ``dmp_ceff_elmore``, OpenSTA's default, on both SPEF kinds. The reduced SPEF
-runs the rising driver output alone until the Tcl for its falling edge is
-sourced (``todo:sta/spef``). The pin and sink slews are printed under
-``dmp_ceff_elmore``, ``dmp_ceff_two_pole`` and ``arnoldi`` and not gated,
-all from the ``report_checks`` path.
+runs with its Tcl sourced after ``read_spef``, so both driver output edges run
+on it. The pin and sink slews are printed under ``dmp_ceff_elmore``,
+``dmp_ceff_two_pole`` and ``arnoldi`` and not gated, all from the
+``report_checks`` path. ``reports/nets.md`` puts OpenSTA's pin and sink
+figures on both SPEF kinds beside the ladder's, point by point.
 
 We found three traps in OpenSTA 3.1:
 
@@ -676,7 +677,7 @@ We found three traps in OpenSTA 3.1:
 - On the reduced SPEF, ``arnoldi`` sees no wire (15.25 ps at the pin and the
   sink) and ``dmp_ceff_two_pole`` gives each sink the pin's slew.
 
-.. list-table:: Worst delay ratio per corner (``zirc bench sta-nets --report`` at commit 5e8acc6)
+.. list-table:: Worst delay ratio per corner (``zirc bench sta-nets --report`` at commit 5e8acc6, the reduced SPEF on the rising driver output alone; the run of commit 20ed07c with the Tcl and both edges gave the same figures)
    :header-rows: 1
 
    * - corner
