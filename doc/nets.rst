@@ -677,7 +677,7 @@ We found three traps in OpenSTA 3.1:
 - On the reduced SPEF, ``arnoldi`` sees no wire (15.25 ps at the pin and the
   sink) and ``dmp_ceff_two_pole`` gives each sink the pin's slew.
 
-.. list-table:: Worst delay ratio per corner (``zirc bench sta-nets --report`` at commit 5e8acc6, the reduced SPEF on the rising driver output alone; the run of commit 20ed07c with the Tcl and both edges gave the same figures)
+.. list-table:: Worst delay ratio per corner (``zirc bench sta-nets --report`` at commit 5e8acc6, the reduced SPEF on the rising driver output alone; the run of commit ec27f6b with the Tcl and both edges gave the same figures)
    :header-rows: 1
 
    * - corner
