@@ -136,7 +136,7 @@ def _figures(stage, tau, load, r_load=(), c_load=(), sink=None):
     return float(delay[0]), float(slew[0])
 
 
-def _ladder_load(tree):
+def ladder_load(tree):
     """Output capacitance and RC tail of the net's ladder, or of its pi where the ladder falls back, and the note."""
     model, note = ladder.fit(tree)
     if note:
@@ -154,7 +154,7 @@ def _ceff(stage, tau, tree):
     model = pi.of_tree(tree)
     known = {}
     middle, lower, upper = (int(np.flatnonzero(SWING == level)[0]) for level in (0.5, 0.2, 0.8))
-    load, r_load, c_load, _ = _ladder_load(tree)
+    load, r_load, c_load, _ = ladder_load(tree)
     shielded = times(stage, tau, load, SWING, r_load=r_load, c_load=c_load)[0]
 
     def crossings(c):
@@ -209,5 +209,5 @@ def pin(calculator, tree, record, slew, input_edge, arc=None, sink=None):
     if calculator == "pi":
         model = pi.of_tree(tree)
         return PinTiming(calculator, *_figures(stage, tau, model.c_near, [model.r_pi], [model.c_far], sink))
-    load, r_load, c_load, note = _ladder_load(tree)
+    load, r_load, c_load, note = ladder_load(tree)
     return PinTiming(calculator, *_figures(stage, tau, load, r_load, c_load, sink), note=note)

@@ -237,7 +237,7 @@ def pin_crossings(tree, record, slew, input_edge, arc=None, sink=None):
     entry = record["arcs"][calculators.arc_of(record, arc)]
     stage = entry["edges"][calculators.output_edge(entry, input_edge)]["stage"]
     duration = slew / calculators.SLEW_SPAN
-    load, r_load, c_load, _ = calculators._ladder_load(tree)
+    load, r_load, c_load, _ = calculators.ladder_load(tree)
     return times(stage, duration, load, SWING, r_load=r_load, c_load=c_load, sink=sink)[0], duration
 
 
