@@ -528,7 +528,7 @@ def _dcalc(*extra, spef_path=LINE, driver="sg13g2_buf_8"):
 @pytest.mark.parametrize("calculator", calculators.NAMES)
 def test_dcalc_prints_each_input_edge(records, calculator, capsys):
     assert _dcalc("--calculator", calculator) == 0
-    lines = capsys.readouterr().out.splitlines()
+    lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("  sink ")]
     assert len(lines) == 2
     tree = _read("lines/line_metal1_2000um")
     for line, edge in zip(lines, ("rise", "fall")):
@@ -600,7 +600,7 @@ def test_dcalc_with_charged_sinks_gives_the_bench_figures(records, calculator, c
     from zirc import kit
     from zirc.dcalc import bench, sample
     assert _dcalc("--calculator", calculator, "--sinks", "charged", spef_path=SHORT, driver="sg13g2_inv_2") == 0
-    lines = capsys.readouterr().out.splitlines()
+    lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("  sink ")]
     [tree] = spef.read(SHORT)
     corner = kit.corner(CORNER)
     sinks = sample.sink_records(tree, corner)
@@ -650,3 +650,44 @@ def test_charged_sinks_without_their_pin_levels_fail(records, monkeypatch, capsy
     monkeypatch.setattr(characterize, "load", bare)
     assert _dcalc("--calculator", "ladder", "--sinks", "charged", spef_path=SHORT, driver="sg13g2_inv_2") == 2
     assert "model record of sg13g2_inv_2 has no pin_levels" in " ".join(capsys.readouterr().err.split())
+
+
+TREE = NETS / "trees" / "tree_unbalanced_8.spef"
+
+
+def test_dcalc_prints_every_sink_under_the_ladder(records, capsys):
+    from zirc.dcalc import sinks
+    assert _dcalc("--calculator", "ladder", "--edge", "fall", spef_path=TREE) == 0
+    lines = capsys.readouterr().out.splitlines()
+    [tree] = spef.read(TREE)
+    timed = sinks.at_sinks(tree, records["sg13g2_buf_8"], SLEW, "fall")
+    assert len(lines) == 1 + len(tree.sinks) == 9
+    for line, sink in zip(lines[1:], timed):
+        assert line == (f"  sink {sink.instance}/{sink.pin}: delay {sink.delay / PS:.2f} ps, slew "
+                        f"{sink.slew / PS:.2f} ps, D2M delay {sink.d2m / PS:.2f} ps, PERI slew {sink.peri / PS:.2f} ps")
+    # a sink further out is later
+    delays = {sink.instance: sink.delay for sink in timed}
+    assert max(delays.values()) / PS > float(lines[0].split("delay ")[1].split(" ps")[0])
+
+
+def test_dcalc_prints_no_sink_under_the_other_calculators(capsys):
+    assert _dcalc("--calculator", "pi", "--edge", "fall", spef_path=TREE) == 0
+    assert [line for line in capsys.readouterr().out.splitlines() if "sink" in line] == []
+
+
+def test_dcalc_with_charged_sinks_prints_the_benchs_sink_figures(records, capsys):
+    from zirc import kit
+    from zirc.dcalc import bench, sample, sinks
+    assert _dcalc("--calculator", "ladder", "--sinks", "charged", "--edge", "rise", spef_path=SHORT,
+                  driver="sg13g2_inv_2") == 0
+    lines = capsys.readouterr().out.splitlines()
+    [tree] = spef.read(SHORT)
+    corner = kit.corner(CORNER)
+    records_ = sample.sink_records(tree, corner)
+    record = records["sg13g2_inv_2"]
+    _, settled, _ = bench.charged_pin("ladder", tree, record, records_, corner, SLEW, "rise", "sg13g2_inv_2/A")
+    charged, charge = sample.charged_tree(tree, records_, corner, "fall", settled)
+    whole = sample.with_pins(tree, corner, "fall")[0]
+    [sink] = sinks.at_own_slews(charged, record, SLEW, "rise", "sg13g2_inv_2/A", charge, whole, records_, corner,
+                                settled)
+    assert lines[1].startswith(f"  sink s1/A: delay {sink.delay / PS:.2f} ps, slew {sink.slew / PS:.2f} ps")

@@ -276,7 +276,7 @@ def calculator_name(text):
 
 
 def cmd_dcalc(args):
-    from zirc.dcalc import bench, calculators, sample
+    from zirc.dcalc import bench, calculators, sample, sinks
     from zirc.flow import characterize as models
     from zirc.nets import spef
     if args.driver not in CHARACTERISED_CELLS:
@@ -292,18 +292,27 @@ def cmd_dcalc(args):
         for tree in trees:
             records = sample.sink_records(tree, corner) if args.sinks == "charged" else None
             for edge in edges:
+                slew, timed = args.slew * 1e-9, []
                 if records is None:
-                    timing, taken = calculators.pin(args.calculator, tree, record, args.slew * 1e-9, edge, arc), None
+                    timing, taken = calculators.pin(args.calculator, tree, record, slew, edge, arc), None
+                    if args.calculator == "ladder":
+                        timed = sinks.at_sinks(tree, record, slew, edge, arc)
                 else:
-                    timing, taken, count = bench.charged_pin(args.calculator, tree, record, records, corner,
-                                                             args.slew * 1e-9, edge, arc)
-                    taken = f"sinks charged at {taken * 1e12:.2f} ps after {count} passes"
-                rows.append((tree, edge, timing, taken))
+                    timing, settled, count = bench.charged_pin(args.calculator, tree, record, records, corner, slew,
+                                                               edge, arc)
+                    taken = f"sinks charged at {settled * 1e12:.2f} ps after {count} passes"
+                    if args.calculator == "ladder":
+                        pin_edge = calculators.output_edge(record["arcs"][arc], edge)
+                        charged, charge = sample.charged_tree(tree, records, corner, pin_edge, settled)
+                        whole = sample.with_pins(tree, corner, pin_edge)[0]
+                        timed = sinks.at_own_slews(charged, record, slew, edge, arc, charge, whole, records, corner,
+                                                   settled)
+                rows.append((tree, edge, timing, taken, timed))
     except (ValueError, OSError) as error:
         console.print(f"[red]zirc: {error}")
         return 2
 
-    for tree, edge, timing, taken in rows:
+    for tree, edge, timing, taken, timed in rows:
         pin_edge = calculators.output_edge(record["arcs"][arc], edge)
         text = f"{tree.name} {arc} input {edge} (pin {pin_edge}) {timing.calculator}: "
         if timing.converged:
@@ -318,7 +327,11 @@ def cmd_dcalc(args):
         if timing.note:
             text += f" ({timing.note})"
         print(text)
-    return 0 if all(timing.converged for _, _, timing, _ in rows) else 1
+        for sink in timed:
+            line = (f"  sink {sink.instance}/{sink.pin}: delay {sink.delay * 1e12:.2f} ps, slew {sink.slew * 1e12:.2f} "
+                    f"ps, D2M delay {sink.d2m * 1e12:.2f} ps, PERI slew {sink.peri * 1e12:.2f} ps")
+            print(line + (f" ({sink.note})" if sink.note else ""))
+    return 0 if all(timing.converged for _, _, timing, _, _ in rows) else 1
 
 
 LEFT_OUT = re.compile(r"^(arc:\S+|zirc:liberty:[^/\s]+(/[^/\s]+)?/present)$")

@@ -25,7 +25,7 @@ Today `make lib` characterises `sg13g2_inv_2`, `sg13g2_nand3_1`, `sg13g2_nor2_2`
 | `zirc sta read PATH` | reads each SPEF under `PATH` with the Verilog beside it into OpenSTA, once with each corner's Liberty, and fails on any warning |
 | `zirc sta hand-check LINE.spef --ohm R --ff C` | the resistance and wire capacitance of a uniform line with one sink as OpenSTA reads them, against hand values to 1% |
 | `zirc sta pi NET.reduced.spef` | the pi of a reduced SPEF as Zirc wrote it and as `report_dcalc` of OpenSTA uses it, per output edge of the driver |
-| `zirc dcalc NET.spef --driver CELL --corner C --slew S --calculator NAME` | the driver-pin delay and slew of a detailed SPEF net under the `lumped`, `ceff`, `pi` or `ladder` calculator, for both input edges unless `--edge` names one; with `--sinks charged` the `ladder` and `pi` take each sink cell's charge through its input swing, as the nets bench does; it needs the model records from `make lib` |
+| `zirc dcalc NET.spef --driver CELL --corner C --slew S --calculator NAME` | the driver-pin delay and slew of a detailed SPEF net under the `lumped`, `ceff`, `pi` or `ladder` calculator, for both input edges unless `--edge` names one; under the `ladder` it also prints each sink's delay and slew, with D2M and PERI beside them; with `--sinks charged` the `ladder` and `pi` take each sink cell's charge through its input swing, as the nets bench does; it needs the model records from `make lib` |
 | `zirc bench sta-nets --report` | OpenSTA with the Zirc Liberty on the CI sample of nets, from the detailed SPEF and from the reduced SPEF with its Tcl, against the same ngspice runs, pin and sink delay within 10% or 4 ps; `--net`, `--driver` and `--corner` as for `zirc bench nets`. Under signoff it is the bench of the `sta_nets_ratio` row |
 | `zirc bench nets --report` | ngspice of the CI sample of nets at every corner (or those that `--corner` names) against the calculators; an unfiltered run of all nine writes `reports/nets.md`. `--net` and `--driver` run part of the sample. Under signoff, without `--report`, it is the bench of the `nets_ratio` row |
 | `make clean` | removes `build/`, which holds the run cache too |
