@@ -48,6 +48,7 @@ class Device:
 
 
 SWITCHING = 5   # devices of the switching side at the head of Stage.devices
+SIDE = ("side", "side_opposing", "c_side", "side0")   # fields that a record from before the side net may lack
 DEVICES = ("switching", "opposing", "below", "above", "foot", "top", "opposing_below", "opposing_above")
 
 
@@ -95,13 +96,17 @@ class Stage:
     di0: float = 0.0
     q_si: float = 0.0
     q_di: float = 0.0
+    side: Device = None   # device that joins a side net to the output, its gate at a rail
+    side_opposing: bool = False   # side device of the opposing side's kind
+    c_side: float = 0.0   # side net, measured
+    side0: float = 0.0    # its voltage before the edge, from the switching rail
 
     def as_dict(self):
         data = {name: getattr(self, name) for name in
                 ("vdd", "c_m", "drive", "c_p", "sc", "c_int", "c_s", "c_d", "s0", "d0",
                  "c_os", "c_od", "os0", "od0", "q_s", "q_d", "q_os", "q_od", "c_si", "c_di", "si0", "di0",
-                 "q_si", "q_di")}
-        for name in DEVICES:
+                 "q_si", "q_di", "side_opposing", "c_side", "side0")}
+        for name in (*DEVICES, "side"):
             device = getattr(self, name)
             data[name] = device.as_dict() if device else None
         data["curve_x"] = np.asarray(self.curve_x).tolist()
@@ -110,12 +115,14 @@ class Stage:
 
     @classmethod
     def from_dict(cls, data):
-        missing = sorted({f.name for f in fields(cls)} - set(data))
+        missing = sorted({f.name for f in fields(cls)} - set(data) - set(SIDE))
         if missing:
             raise KeyError(f"stage record lacks {', '.join(missing)}; rerun `make lib`")
         values = dict(data)
         for name in DEVICES:
             values[name] = Device.from_dict(data[name]) if data[name] else None
+        if data.get("side"):
+            values["side"] = Device.from_dict(data["side"])
         values["curve_x"], values["curve_g"] = np.asarray(data["curve_x"]), np.asarray(data["curve_g"])
         return cls(**values)
 
@@ -139,6 +146,12 @@ class Stage:
 
     def starts(self):
         return np.array([self.s0, self.d0, self.os0, self.od0, self.si0, self.di0])
+
+    def side_vector(self):
+        """Kernel vector of the side device, which no calibrated factor scales, or NO_DEVICE where there is none."""
+        if self.side is None:
+            return kernel.NO_DEVICE.copy()
+        return kernel.device_vector(self.side, 1.0)
 
 
 def static_drive(stage, x, drive=None, sc=None):
@@ -267,6 +280,8 @@ def _integrate(stage, tau, load, levels, drive, sc, c_p, fine, r_load, c_load, s
     i_on = kernel.static_current(*vectors[:SWITCHING], vdd, vdd + offsets[1].max(), vdd / 2)
     c_total = load + c_p + stage.c_m + stage.c_int
     internal = float(stage.charges()[:6] @ stage.starts()) / vdd
+    if stage.side is not None:
+        internal += stage.c_side * stage.side0 / vdd
     t_end = tau + 3.0 * (c_total + c_load.sum() + sink_c.max(initial=0.0) + internal) * vdd / i_on + 0.25 * tau
     low, high = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) if stage.curve_g is not None \
         else (1e-9, vdd - 1e-9)
@@ -280,7 +295,9 @@ def _integrate(stage, tau, load, levels, drive, sc, c_p, fine, r_load, c_load, s
         crossings = kernel.integrate(*vectors, vdd, stage.c_m, c_total[unsettled], r_load, c_load, sink_at, sink_c,
                                      caps, starts,
                                      tau[unsettled], t_end[unsettled], *curve, low, high, levels,
-                                     steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd)
+                                     steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd,
+                                     stage.side_vector(), stage.c_side or 1.0, stage.side0,
+                                     stage.side_opposing)
         done = np.isfinite(crossings).all(axis=1)
         found[unsettled[done]] = crossings[done]
         unsettled = unsettled[~done]

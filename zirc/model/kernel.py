@@ -28,7 +28,8 @@ def prepare():
     static_current(none, none, none, none, none, 1.0, 1.0, 0.5)
     static_gates(none, none, none, none, none, none, none, none, 1.0, empty)
     integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, empty.copy(), empty.copy(), empty.copy(),
-              empty.copy(), caps, starts, empty, empty, pair, pair, 0.1, 0.9, pair, 1, 1, 1, 0.0)
+              empty.copy(), caps, starts, empty, empty, pair, pair, 0.1, 0.9, pair, 1, 1, 1, 0.0, none.copy(), 1.0, 0.0,
+              False)
     links = np.zeros((1, 8, 11))
     integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 6)), np.zeros((1, 1, 2)), np.zeros((0, 1)),
                     empty.copy(), empty.copy(), empty.copy(), empty.copy(), np.zeros((1, 12)), np.zeros((1, 6)),
@@ -117,6 +118,24 @@ def _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out,
     f[4] = (o_upper - o_pin + caps[9] * slope) / caps[3] if op_above[5] > 0.0 else 0.0
     f[5] = (lower - lowest + caps[10] * slope) / caps[4] if foot[5] > 0.0 and below[5] > 0.0 else 0.0
     f[6] = (highest - upper + caps[11] * slope) / caps[5] if top[5] > 0.0 and above[5] > 0.0 else 0.0
+
+
+
+# SIDE NODE
+@njit(cache=True)
+def _side(side, vdd, opposing, node, out):
+    """Current from a side net into the output through its device, in the stage's coordinates.
+
+    The device's gate stands at the rail that turns it on. A device of the
+    switching side's kind has its gate at vdd and its body at 0 in these
+    coordinates, and one of the opposing kind the other way round.
+    """
+    high, low = max(node, out), min(node, out)
+    if opposing:
+        current = _law(side, high, high - low, vdd - high)
+    else:
+        current = _law(side, vdd - low, high - low, low)
+    return current if node >= out else -current
 
 
 # STATIC SOLVES
@@ -402,7 +421,8 @@ def _solve(a, b, n):
 
 @njit(cache=True)
 def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out, r_load, c_load, sink_at, sink_c,
-              caps, starts, tau, t_end, curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton, move):
+              caps, starts, tau, t_end, curve_x, curve_offset, low, high, levels, ramp_steps, tail_steps, newton, move,
+              side, side_c, side_start, side_opposing):
     """Falling crossings of each level per point (NaN where none), BDF2 in two phases.
 
     The state is the output, the nodes below and above the pin's device on
@@ -418,13 +438,19 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
     c_out is the capacitance at the output node. An RC tail (r_load, c_load,
     sink_at, sink_c, see _tail) adds its nodes as states after the others; with
     none the load is c_out alone.
+    A side net (side, a device vector with a width) hangs on the output
+    through that device and is one more state after the stack nodes, with
+    capacitance side_c and start side_start (see _side). With NO_DEVICE it is
+    absent and the states are those above.
     """
     out = np.full((tau.size, levels.size), np.nan)
     tail = r_load.size
-    total = SIZE + tail
+    sides = 1 if side[5] > 0.0 else 0
+    first = SIZE + sides
+    total = first + tail
     active = np.zeros(total, np.int64)
     n = _active(below, above, foot, top, op_below, op_above, active)
-    for i in range(tail):
+    for i in range(sides + tail):
         active[n] = SIZE + i
         n += 1
     moving = move > 0.0
@@ -437,13 +463,19 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
         now[0] = vdd
         now[1:SIZE] = starts
         now[SIZE:] = vdd
+        if sides:
+            now[SIZE] = side_start
         before[:] = now
         t, h_prev, found, failed = 0.0, 0.0, 0, False
         gate = _gate(vdd, 0.0, now[0], curve_x, curve_offset, low, high)
         _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate, vdd / tau[j],
                now, rate)
+        if sides:
+            current = _side(side, vdd, side_opposing, now[SIZE], now[0])
+            rate[0] += current / c_out[j]
+            rate[SIZE] = -current / side_c
         if tail:
-            _tail(now, 0, SIZE, r_load, c_load, c_out[j], sink_at, sink_c, vdd, rate)
+            _tail(now, 0, first, r_load, c_load, c_out[j], sink_at, sink_c, vdd, rate)
         rate_before[:] = rate
 
         for phase in range(2):
@@ -504,8 +536,12 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
                     gate = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
                     _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps, gate,
                            slope, y, f)
+                    if sides:
+                        current = _side(side, vdd, side_opposing, y[SIZE], y[0])
+                        f[0] += current / c_out[j]
+                        f[SIZE] = -current / side_c
                     if tail:
-                        _tail(y, 0, SIZE, r_load, c_load, c_out[j], sink_at, sink_c, vdd, f)
+                        _tail(y, 0, first, r_load, c_load, c_out[j], sink_at, sink_c, vdd, f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
@@ -513,8 +549,12 @@ def integrate(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_o
                             gate = _gate(vdd, g, y[0], curve_x, curve_offset, low, high)
                             _rates(sw, below, above, foot, top, op, op_below, op_above, vdd, c_m, c_out[j], caps,
                                    gate, slope, y, probe)
+                            if sides:
+                                current = _side(side, vdd, side_opposing, y[SIZE], y[0])
+                                probe[0] += current / c_out[j]
+                                probe[SIZE] = -current / side_c
                             if tail:
-                                _tail(y, 0, SIZE, r_load, c_load, c_out[j], sink_at, sink_c, vdd, probe)
+                                _tail(y, 0, first, r_load, c_load, c_out[j], sink_at, sink_c, vdd, probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]

@@ -270,3 +270,55 @@ def build(arc, output_edge, fits, vdd, c_m, vin, vout, nodes=None):
     moving = [n for n in set(nodes) - placed if abs(nodes[n]["before"] - nodes[n]["after"]) > MOVES]
     stage.c_int = sum(abs(nodes[n]["before"] - nodes[n]["after"]) * capacitance(n) for n in moving) / vdd
     return stage
+
+
+# SIDE NETS
+def side_nets(arc, output_edge):
+    """Nets that hang on the output through one device held on by a side pin, every other device on them held off.
+
+    Each comes as (net, device). Such a net joins the output part way through
+    its swing and lags it, so it can be a state of its own (with_side) in
+    place of charge through the output.
+    """
+    cell, _, _ = _one_stage(arc, output_edge)
+    sides = dict(arc.sides)
+
+    def held(device, on):
+        return device.gate in sides and (sides[device.gate] == CONDUCTS[device.kind]) == on
+
+    found = []
+    for device in cell.devices:
+        if not held(device, True) or arc.output not in (device.drain, device.source):
+            continue
+        net = device.source if device.drain == arc.output else device.drain
+        if net in (SUPPLY, GROUND, arc.output):
+            continue
+        others = [d for d in cell.devices if d is not device and net in (d.drain, d.source)]
+        if all(held(d, False) for d in others):
+            found.append((net, device))
+    return found
+
+
+def with_side(stage, arc, output_edge, nodes):
+    """The stage with its side net as a state, its charge taken out of c_int; the stage itself where it has none.
+
+    nodes holds the side net's DC levels and large-signal capacitance, as build takes them.
+    """
+    found = side_nets(arc, output_edge)
+    if not found:
+        return stage
+    if len(found) > 1:
+        raise StageError(f"{arc.name}: side nets {[net for net, _ in found]}, one is handled")
+    [(net, device)] = found
+    if "capacitance" not in nodes.get(net, {}):
+        raise StageError(f"{arc.name}: side net {net} has no measured charge")
+    falling = output_edge == "fall"
+    opposing = (device.kind == "n") != falling
+    params = (stage.opposing if opposing else stage.switching).params
+    level = nodes[net]
+    vdd = stage.vdd
+    out = dataclasses.replace(stage, side=Device(params, device.finger_width, device.ng, device.l),
+                              side_opposing=opposing, c_side=level["capacitance"],
+                              side0=level["before"] if falling else vdd - level["before"])
+    out.c_int = max(stage.c_int - abs(level["before"] - level["after"]) * level["capacitance"] / vdd, 0.0)
+    return out

@@ -1,0 +1,130 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from zirc.devices.alpha import AlphaParams
+from zirc.model import kernel
+from zirc.model.arcs import arcs
+from zirc.model.inverter import Device, Stage, evaluate
+from zirc.model.stage import StageError, side_nets, with_side
+
+FF = 1e-15
+PS = 1e-12
+NMOS = AlphaParams(vt0=0.4, alpha=1.3, b=1e-4, k=0.5, m=0.5, lam=0.2, gamma=0.0, dw=0.0)
+PMOS = AlphaParams(vt0=0.4, alpha=1.3, b=5e-5, k=0.5, m=0.5, lam=0.2, gamma=0.0, dw=0.0, polarity=-1)
+TAU = np.array([20.0, 200.0, 2000.0]) * PS
+LOAD = np.array([1.0, 20.0, 5.0]) * FF
+
+
+def plain():
+    return Stage(Device(NMOS, 1e-6, 2), Device(PMOS, 1e-6, 2), vdd=1.2, c_m=1 * FF, c_int=1 * FF)
+
+
+def sided(params=NMOS, start=1.0, c_side=1.5 * FF, opposing=False):
+    return dataclasses.replace(plain(), side=Device(params, 0.74e-6), side_opposing=opposing, c_side=c_side,
+                               side0=start)
+
+
+def _arc(name):
+    return next(a for a in arcs(name.split("/")[0]) if a.name == name)
+
+
+# KERNEL
+@pytest.mark.parametrize("fine", [False, True])
+def test_side_device_held_off_gives_the_figures_without_it(fine):
+    off = sided(dataclasses.replace(NMOS, vt0=5.0, smooth=0.0))
+    for got, want in zip(evaluate(off, TAU, LOAD, fine=fine), evaluate(plain(), TAU, LOAD, fine=fine)):
+        assert got.tolist() == want.tolist()
+
+
+def test_charged_side_net_slows_a_falling_output():
+    # the net starts where the output does and gives its charge up through its device as the output falls
+    bare, bare_slew, _ = evaluate(plain(), TAU, LOAD)
+    charged, charged_slew, _ = evaluate(sided(start=1.2), TAU, LOAD)
+    assert np.all(charged > bare)
+    assert np.all(charged_slew > bare_slew)
+    assert charged[-1] - bare[-1] > 5 * PS
+
+
+@pytest.mark.parametrize("opposing", [False, True])
+def test_side_current_flows_from_the_higher_end(opposing):
+    device = kernel.device_vector(Device(PMOS if opposing else NMOS, 0.74e-6), 1.0)
+    for node, out in ((0.9, 0.3), (0.3, 0.9), (1.1, 0.2), (0.2, 1.1)):
+        forward = kernel._side(device, 1.2, opposing, node, out)
+        assert forward == -kernel._side(device, 1.2, opposing, out, node)
+        assert (forward > 0) == (node > out)
+    assert kernel._side(device, 1.2, opposing, 0.6, 0.6) == 0.0
+
+
+def test_side_net_takes_charge_only_once_its_device_turns_on():
+    # switching kind: gate at VDD and the body at 0, so it conducts while the lower end is below VDD - VT
+    device = kernel.device_vector(Device(dataclasses.replace(NMOS, smooth=0.0), 0.74e-6), 1.0)
+    assert kernel._side(device, 1.2, False, 0.85, 0.81) == 0.0
+    assert kernel._side(device, 1.2, False, 0.85, 0.79) > 0.0
+
+
+# RECORDS
+def test_stage_record_round_trips_with_its_side_net():
+    stage = sided(start=0.7)
+    again = Stage.from_dict(stage.as_dict())
+    assert again.side == stage.side
+    assert (again.c_side, again.side0, again.side_opposing) == (stage.c_side, stage.side0, stage.side_opposing)
+
+
+def test_stage_record_from_before_the_side_net_loads_without_one():
+    data = plain().as_dict()
+    for name in ("side", "side_opposing", "c_side", "side0"):
+        del data[name]
+    stage = Stage.from_dict(data)
+    assert stage.side is None and stage.c_side == 0.0
+    del data["c_int"]
+    with pytest.raises(KeyError, match="lacks c_int"):
+        Stage.from_dict(data)
+
+
+# SIDE NETS OF THE KIT'S CELLS
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_a21oi_b1_with_a1_high_has_net1_behind_xn1(edge):
+    [(net, device)] = side_nets(_arc("sg13g2_a21oi_1/B1_A11_A20"), edge)
+    assert (net, device.name) == ("net1", "XN1")
+
+
+@pytest.mark.parametrize("name", ["sg13g2_a21oi_1/B1_A10_A21", "sg13g2_a21oi_1/A1_A21_B10", "sg13g2_nand3_1/A_B1_C1"])
+def test_arcs_whose_nets_are_stack_nodes_or_still_have_no_side_net(name):
+    assert side_nets(_arc(name), "fall") == []
+
+
+def _nodes(before=1.03, after=0.0, capacitance=1.5 * FF):
+    return {"net1": {"before": before, "after": after, "capacitance": capacitance}, "net2": {"before": 0.0}}
+
+
+@pytest.mark.parametrize("edge, start, opposing", [("fall", 1.03, False), ("rise", 1.2 - 1.03, True)])
+def test_with_side_sets_the_state_and_takes_its_share_out_of_c_int(edge, start, opposing):
+    stage = dataclasses.replace(plain(), c_int=2 * FF)
+    out = with_side(stage, _arc("sg13g2_a21oi_1/B1_A11_A20"), edge, _nodes())
+    assert out.side.w_finger == 0.74e-6 and out.side.params == (stage.opposing if opposing else stage.switching).params
+    assert out.side_opposing is opposing
+    assert out.side0 == pytest.approx(start, abs=1e-12)
+    assert out.c_int / FF == pytest.approx(2 - 1.03 * 1.5 / 1.2, abs=1e-9)
+    assert stage.side is None and stage.c_int == 2 * FF
+
+
+def test_with_side_never_leaves_c_int_below_zero():
+    stage = dataclasses.replace(plain(), c_int=1.2 * FF)
+    out = with_side(stage, _arc("sg13g2_a21oi_1/B1_A11_A20"), "fall", _nodes(capacitance=1.2001 * FF, before=1.2))
+    assert out.c_int == 0.0
+    out = with_side(stage, _arc("sg13g2_a21oi_1/B1_A11_A20"), "fall", _nodes(capacitance=1.1999 * FF, before=1.2))
+    assert 0.0 < out.c_int / FF < 1e-3
+
+
+def test_with_side_needs_the_side_net_measured():
+    nodes = _nodes()
+    del nodes["net1"]["capacitance"]
+    with pytest.raises(StageError, match="side net net1 has no measured charge"):
+        with_side(plain(), _arc("sg13g2_a21oi_1/B1_A11_A20"), "fall", nodes)
+
+
+def test_with_side_leaves_a_stage_without_side_net_alone():
+    stage = plain()
+    assert with_side(stage, _arc("sg13g2_a21oi_1/B1_A10_A21"), "fall", {}) is stage
