@@ -47,3 +47,25 @@ def model_waves(stage, tau, load, stop, points=2000, max_step=0.02e-12):
     for row, k in enumerate(active[1:], start=1):
         out[STATES[k - 1]] = values[row]
     return out
+
+
+def chain_waves(chain, tau, load, swing=None, fine=False):
+    """Every stage's output of a chain as the kernel integrates it, time from the ramp start.
+
+    The kernel gives crossings only, so a trace is the time at which each
+    output passes each fraction of its swing, in the stage's own coordinates
+    (falling from VDD). A list of (time, volts) per stage, in chain order.
+    """
+    swing = np.linspace(0.01, 0.99, 99) if swing is None else np.asarray(swing, float)
+    result, _ = chain.crossings(np.array([tau]), np.array([load]), swing=swing, inner=True, fine=fine)
+    vdd = chain.vdd
+    return [(result[0, k], (1.0 - swing) * vdd) for k in range(len(chain.stages))]
+
+
+def stage_waves(stage, tau, load, swing=None, fine=False):
+    """The output of a one-stage arc as the kernel integrates it, as chain_waves gives one stage."""
+    from zirc.model.inverter import times
+
+    swing = np.linspace(0.01, 0.99, 99) if swing is None else np.asarray(swing, float)
+    found = times(stage, np.array([tau]), np.array([load]), swing, fine=fine)
+    return [(found[0], (1.0 - swing) * stage.vdd)]
