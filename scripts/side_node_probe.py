@@ -4,7 +4,6 @@ import sys
 import numpy as np
 
 from zirc import kit
-from zirc.cells.netlist import read_cell
 from zirc.flow import characterize
 from zirc.flow.jobs.probe import T0, fields, internal_nodes, kit_header
 from zirc.flow.jobs.stack import node_job
@@ -222,7 +221,7 @@ def main():
     parser.add_argument("--corner", default="typ_1p20V_25C")
     parser.add_argument("--edges", default="fall,rise", help="output edges")
     parser.add_argument("--waves", action="store_true", help="print sampled waveforms as well")
-    parser.add_argument("--state", action="store_true", help="the one-stage side state, scipy prototype, instead")
+    parser.add_argument("--state", action="store_true", help="the side net's trace with the side state, one-stage arcs")
     parser.add_argument("--kernel", action="store_true", help="the one-stage side state in the kernel, refitted")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
@@ -236,7 +235,7 @@ def main():
         for name in args.arcs:
             for edge in args.edges.split(","):
                 for point in POINTS:
-                    prototype(name, edge, corner, point, args.jobs)
+                    side_trace(name, edge, corner, point, args.jobs)
         return 0
     samples = 9 if args.waves else 0
     for name in args.arcs:
@@ -247,15 +246,13 @@ def main():
 
 
 
-# SIDE STATE, ONE-STAGE PROTOTYPE
-def side_state_waves(stage, tau, load, side, stop, points=4000):
-    """The stage with the side net as one more state, integrated by scipy, output in physical volts.
+# SIDE NET TRACE
+def side_state_waves(stage, tau, load, stop, points=4000):
+    """Output and side net of a stage with a side state, integrated by scipy with the kernel's rates.
 
-    side holds the joining device (a kernel device vector), the node's
-    capacitance, its start and its swing in physical volts, and whether the
-    output falls. The device's current goes from the side net into the
-    output, and the output's fixed charge loses the share of c_int that the
-    side net had in it. With the device's width at 0 this is the plain stage.
+    Both come back in the stage's coordinates, time from the ramp start. The
+    kernel gives crossings of the output only, so this is the trace of the
+    side net beside ngspice's.
     """
     from scipy.integrate import solve_ivp
 
@@ -264,15 +261,14 @@ def side_state_waves(stage, tau, load, side, stop, points=4000):
 
     vdd = stage.vdd
     vectors = stage.vectors(stage.drive, stage.sc)
+    side = stage.side_vector()
     x, offset = (np.array(v, float) for v in input_offsets(stage))
     low, high = float(np.min(stage.curve_g)), float(np.max(stage.curve_g))
     caps = stage.charges()
-    folded = abs(side["swing"]) * side["c"] / vdd if side["device"][5] > 0.0 else 0.0
-    c_out = load + stage.c_p + stage.c_m + max(stage.c_int - folded, 0.0)
+    c_out = load + stage.c_p + stage.c_m + stage.c_int
     index = np.zeros(kernel.SIZE, np.int64)
     active = list(index[:kernel._active(*vectors[1:5], *vectors[6:8], index)])
     starts = np.concatenate([[vdd], stage.starts()])
-    falling = side["falling"]
 
     def rates(t, state):
         y = starts.copy()
@@ -281,80 +277,57 @@ def side_state_waves(stage, tau, load, side, stop, points=4000):
         gate = kernel._gate(vdd, g, y[0], x, offset, low, high)
         f = np.zeros(kernel.SIZE)
         kernel._rates(*vectors, vdd, stage.c_m, c_out, caps, gate, vdd / tau if t < tau else 0.0, y, f)
-        out = y[0] if falling else vdd - y[0]
-        node = state[-1]
-        # the side device as an nMOS or pMOS between the side net and the output, its gate at a rail
-        if side["kind"] == "n":
-            high_end, low_end = max(node, out), min(node, out)
-            current = kernel._law(side["device"], vdd - low_end, high_end - low_end, low_end)
-            into_out = current if node > out else -current
-        else:
-            high_end, low_end = max(node, out), min(node, out)
-            current = kernel._law(side["device"], high_end, high_end - low_end, vdd - high_end)
-            into_out = current if node > out else -current
-        rise = into_out / c_out
-        f[0] += rise if falling else -rise
-        return np.concatenate([f[active], [-into_out / side["c"]]])
+        current = kernel._side(side, vdd, stage.side_opposing, state[-1], y[0])
+        f[0] += current / c_out
+        return np.concatenate([f[active], [-current / stage.c_side]])
 
-    start = np.concatenate([starts[active], [side["start"]]])
+    start = np.concatenate([starts[active], [stage.side0]])
     times, states = [], []
     for first, last in ((0.0, tau), (tau, stop)):
-        grid = np.linspace(first, last, points)
-        result = solve_ivp(rates, (first, last), start, method="Radau", t_eval=grid, max_step=min(tau, 200e-12) / 400,
-                           rtol=1e-8, atol=1e-9)
+        result = solve_ivp(rates, (first, last), start, method="Radau", t_eval=np.linspace(first, last, points),
+                           max_step=min(tau, 200e-12) / 400, rtol=1e-8, atol=1e-9)
         times.append(result.t)
         states.append(result.y)
         start = result.y[:, -1]
-    time = np.concatenate(times)
     values = np.concatenate(states, axis=1)
-    out = values[0] if falling else vdd - values[0]
-    return time, out, values[-1]
+    return np.concatenate(times), values[0], values[-1]
 
 
-def prototype(arc_name, edge, corner, point, jobs):
-    """ngspice, the stage as recorded, and the stage with the side state, every factor as calibrated and at 1."""
+def refitted(stage, training):
+    """A copy of the stage calibrated again on the record's training points, and the fit."""
     import copy
 
-    from zirc.model import kernel
-    from zirc.model.inverter import Device
+    from zirc.model.calibrate import calibrate
 
+    out = copy.deepcopy(stage)
+    fit = calibrate(out, np.array([r["slew"] for r in training]) / 0.6, np.array([r["load"] for r in training]),
+                    np.array([r["spice_delay"] for r in training]), np.array([r["spice_slew"] for r in training]))
+    return out, fit
+
+
+def side_trace(arc_name, edge, corner, point, jobs):
+    """ngspice against the side state, with the recorded factors and refitted, output and side net."""
+    arc = next(a for a in arcs(arc_name.split("/")[0]) if a.name == arc_name)
     result = probe(arc_name, edge, corner, point, jobs)
-    arc, stage, vdd, tau = result["arc"], result["model"], corner.vdd, result["tau"]
-    cell_device = next(d for d in read_cell(arc.cell).devices if d.name == result["device"])
-    kind = cell_device.kind
-    params = (stage.switching if (kind == "n") == (edge == "fall") else stage.opposing).params
-    device = kernel.device_vector(Device(params, cell_device.finger_width, cell_device.ng, cell_device.l), 1.0)
-    waves, time = result["waves"], result["time"]
-    side = {"device": device, "c": result["c_side"], "start": float(waves[result["side"]][0]),
-            "swing": float(waves[result["side"]][-1] - waves[result["side"]][0]), "falling": edge == "fall",
-            "kind": kind}
-    stop = float(time[-1])
-    rows = [("ngspice", time, waves[arc.output], waves[result["side"]])]
-    plain = copy.deepcopy(stage)
-    plain.drive, plain.sc, plain.c_p = 1.0, 1.0, 0.0
-    for label, model in (("calibrated", stage), ("factors at 1", plain)):
-        off = dict(side, device=np.where(np.arange(device.size) == 5, 0.0, device))
-        t, out, _ = side_state_waves(model, tau, result["load"], off, stop)
-        rows.append((f"{label}, no state", t, out, None))
-        t, out, node = side_state_waves(model, tau, result["load"], side, stop)
-        rows.append((f"{label}, side state", t, out, node))
+    stage = with_side(result["model"], arc, edge, measured_nodes(arc, corner, edge, jobs))
+    training = characterize.load(corner.name, arc.cell)["arcs"][arc.name]["edges"][edge]["checks"]["training"]
+    vdd, tau, side = corner.vdd, result["tau"], result["side"]
+    time, waves = result["time"], result["waves"]
     print(f"### {arc.name}, {arc.output} {edge}, {result['slew'] * 1e12:.1f} ps into {result['load'] * 1e15:.1f} fF, "
-          f"{result['side']} as a state ({side['c'] * 1e15:.2f} fF from {side['start']:.3f} V)")
+          f"{side} as a state ({stage.c_side * 1e15:.2f} fF)")
     print()
-    print(f"| model | {arc.output} delay ps | {arc.output} 20-80 ps | {result['side']} delay ps | "
-          f"{result['side']} 20-80 ps |")
+    print(f"| model | {arc.output} delay ps | {arc.output} 20-80 ps | {side} delay ps | {side} 20-80 ps |")
     print("|---|---|---|---|---|")
-    for label, t, out, node in rows:
-        delay, ramp, _ = figures(t, out, tau, *((0.0, vdd) if out[-1] > out[0] else (vdd, 0.0)))
-        cells = [f"{delay * 1e12:.1f}", f"{ramp * 1e12:.1f}"]
-        if node is not None:
-            d, r, _ = figures(t, node, tau, waves[result["side"]][0], waves[result["side"]][-1])
-            cells += [f"{d * 1e12:.1f}", f"{r * 1e12:.1f}"]
-        else:
-            cells += ["", ""]
-        print(f"| {label} | " + " | ".join(cells) + " |")
+    rail = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    ends = (waves[side][0], waves[side][-1])
+    rows = [("ngspice", time, waves[arc.output], waves[side])]
+    for label, model in (("side state, recorded factors", stage), ("side state, refitted", refitted(stage, training)[0])):
+        t, out, node = side_state_waves(model, tau, result["load"], float(time[-1]))
+        rows.append((label, t, *((vdd - out, vdd - node) if edge == "rise" else (out, node))))
+    for label, time_of, y, z in rows:
+        cells = [*figures(time_of, y, tau, *rail)[:2], *figures(time_of, z, tau, *ends)[:2]]
+        print(f"| {label} | " + " | ".join(f"{v * 1e12:.1f}" for v in cells) + " |")
     print()
-
 
 
 # SIDE STATE IN THE KERNEL
@@ -382,9 +355,6 @@ def worst(stage, records):
 
 def kernel_state(arc_name, edge, corner, jobs):
     """The recorded stage against the stage with its side state, as calibrated and recalibrated, against ngspice."""
-    import copy
-
-    from zirc.model.calibrate import calibrate
     from zirc.model.inverter import evaluate
 
     arc = next(a for a in arcs(arc_name.split("/")[0]) if a.name == arc_name)
@@ -397,10 +367,7 @@ def kernel_state(arc_name, edge, corner, jobs):
           f"{nodes[net]['capacitance'] * 1e15:.2f} fF; c_int {stage.c_int * 1e15:.2f} fF recorded, "
           f"{side.c_int * 1e15:.2f} fF with the state")
     print()
-    refit = copy.deepcopy(side)
-    training = checks["training"]
-    fit = calibrate(refit, np.array([r["slew"] for r in training]) / 0.6, np.array([r["load"] for r in training]),
-                    np.array([r["spice_delay"] for r in training]), np.array([r["spice_slew"] for r in training]))
+    refit, fit = refitted(side, checks["training"])
     models = (("recorded", stage), ("side state, recorded factors", side),
               (f"side state, refitted (drive {fit['drive']:.3f}, C_P {fit['c_p'] * 1e15:.2f} fF, "
                f"w_sc {fit['sc']:.2f})", refit))
