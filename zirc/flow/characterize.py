@@ -22,7 +22,7 @@ from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import calibrate, ratio
 from zirc.model.chain import Chain, build_chain
 from zirc.model.inverter import Stage, evaluate
-from zirc.model.stage import build
+from zirc.model.stage import build, with_side
 from zirc.spice.pool import fork_map, run_jobs
 
 NS, PF = 1e-9, 1e-12
@@ -205,7 +205,9 @@ def model_of(corner, arc, edge, fits, measured):
         return build_chain(arc, edge, fits[corner.name], corner.vdd, terms, curves)
     vtc = measured[(corner.name, arc.name, "vtc")]
     terms = measured[(corner.name, arc.name, f"stack_{input_edge}")]
-    return build(arc, edge, fits[corner.name], corner.vdd, terms["c_m"], vtc["vin"], vtc["vout"], terms["nodes"])
+    stage = build(arc, edge, fits[corner.name], corner.vdd, terms["c_m"], vtc["vin"], vtc["vout"], terms["nodes"])
+    # a side net takes its charge from the node run of the int plan, so it leaves c_int
+    return with_side(stage, arc, edge, terms["nodes"])
 
 
 def stages(corners, cells, fits, measured):
