@@ -279,9 +279,9 @@ def _integrate(stage, tau, load, levels, drive, sc, c_p, fine, r_load, c_load, s
     vectors = stage.vectors(drive, sc)
     i_on = kernel.static_current(*vectors[:SWITCHING], vdd, vdd + offsets[1].max(), vdd / 2)
     c_total = load + c_p + stage.c_m + stage.c_int
+    # The window leaves the side net's charge out, so that a side device that never conducts gives the steps
+    # of the stage without it. A point that has not settled by then is run again over twice the window.
     internal = float(stage.charges()[:6] @ stage.starts()) / vdd
-    if stage.side is not None:
-        internal += stage.c_side * stage.side0 / vdd
     t_end = tau + 3.0 * (c_total + c_load.sum() + sink_c.max(initial=0.0) + internal) * vdd / i_on + 0.25 * tau
     low, high = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) if stage.curve_g is not None \
         else (1e-9, vdd - 1e-9)
