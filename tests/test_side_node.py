@@ -3,10 +3,15 @@ import dataclasses
 import numpy as np
 import pytest
 
+from scripts import side_node_probe as probe
+from zirc import kit
 from zirc.devices.alpha import AlphaParams
-from zirc.model import kernel
+from zirc.flow import characterize, sample
+from zirc.model import integration, kernel
 from zirc.model.arcs import arcs
+from zirc.model.calibrate import ratio
 from zirc.model.inverter import Device, Stage, evaluate
+from zirc.spice.pool import run_jobs
 from zirc.model.stage import StageError, side_nets, with_side
 
 FF = 1e-15
@@ -24,6 +29,10 @@ def plain():
 def sided(params=NMOS, start=1.0, c_side=1.5 * FF, opposing=False):
     return dataclasses.replace(plain(), side=Device(params, 0.74e-6), side_opposing=opposing, c_side=c_side,
                                side0=start)
+
+
+A21OI_B1 = "sg13g2_a21oi_1/B1_A11_A20"
+CORNER = "typ_1p20V_25C"
 
 
 def _arc(name):
@@ -128,3 +137,105 @@ def test_with_side_needs_the_side_net_measured():
 def test_with_side_leaves_a_stage_without_side_net_alone():
     stage = plain()
     assert with_side(stage, _arc("sg13g2_a21oi_1/B1_A10_A21"), "fall", {}) is stage
+
+
+@pytest.mark.parametrize("edge, input_edge", [("fall", "rise"), ("rise", "fall")])
+def test_flow_takes_the_side_net_from_the_stack_run_of_the_input_edge(edge, input_edge):
+    corner = kit.corner(CORNER)
+    measured = {(CORNER, A21OI_B1, f"stack_{input_edge}"): {"nodes": _nodes()}}
+    stage = characterize.side_net_of(corner, _arc(A21OI_B1), edge, plain(), measured)
+    assert stage.side is not None and stage.c_side == 1.5 * FF
+    with pytest.raises(KeyError):
+        characterize.side_net_of(corner, _arc(A21OI_B1), edge, plain(), {})
+
+
+def test_flow_leaves_chains_and_stages_without_a_side_net_alone():
+    corner = kit.corner(CORNER)
+    stage = plain()
+    measured = {(CORNER, "sg13g2_a21oi_1/B1_A10_A21", "stack_rise"): {"nodes": {}}}
+    assert characterize.side_net_of(corner, _arc("sg13g2_a21oi_1/B1_A10_A21"), "fall", stage, measured) is stage
+    assert characterize.side_net_of(corner, _arc("sg13g2_mux2_1/A0_A10_S0"), "fall", stage, {}) is stage
+
+
+# THE FLOW'S RECORD OF SG13G2_A21OI_1
+@pytest.fixture(scope="module")
+def a21oi():
+    try:
+        return characterize.load(CORNER, "sg13g2_a21oi_1")
+    except FileNotFoundError as error:
+        pytest.fail(str(error))
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_record_carries_net1_as_a_state_in_place_of_c_int(a21oi, edge):
+    stage = a21oi["arcs"][A21OI_B1]["edges"][edge]["stage"]
+    assert stage.side is not None and stage.side.w_finger == 0.74e-6
+    assert stage.side_opposing is (edge == "rise")
+    assert 1.0 < stage.c_side / FF < 2.5
+    assert stage.c_int / FF == pytest.approx(0.0, abs=1e-6)
+    for name, entry in a21oi["arcs"].items():
+        if name != A21OI_B1:
+            assert entry["edges"][edge]["stage"].side is None, name
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_record_with_its_side_device_held_off_gives_the_figures_without_it(a21oi, edge):
+    stage = a21oi["arcs"][A21OI_B1]["edges"][edge]["stage"]
+    off = dataclasses.replace(stage.side, params=dataclasses.replace(stage.side.params, vt0=5.0, smooth=0.0))
+    slews, loads = characterize.grid("sg13g2_a21oi_1")
+    tau, load = (m.ravel() for m in np.meshgrid(slews[::3] / 0.6, loads[::3], indexing="ij"))
+    for fine in (False, True):
+        held = evaluate(dataclasses.replace(stage, side=off), tau, load, fine=fine)
+        bare = evaluate(dataclasses.replace(stage, side=None), tau, load, fine=fine)
+        for got, want in zip(held, bare):
+            assert got.tolist() == want.tolist()
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_integration_check_holds_with_the_side_state(a21oi, edge):
+    stage = a21oi["arcs"][A21OI_B1]["edges"][edge]["stage"]
+    worst = integration.check(f"{A21OI_B1}/{edge}", stage, characterize.points_of("sg13g2_a21oi_1", sample.CI_SAMPLE))
+    assert 0.0 <= worst < integration.LIMIT
+
+
+# AGAINST NGSPICE
+@pytest.fixture(scope="module")
+def fast_point(a21oi):
+    """ngspice and the model at 18.6 ps into 1 fF, where net1 holds a quarter of the charge at Y, per edge."""
+    arc, corner = _arc(A21OI_B1), kit.corner(CORNER)
+    slews, loads = characterize.grid(arc.cell)
+    slew, load = slews[0], loads[0]
+    tau, vdd = slew / 0.6, corner.vdd
+    jobs = [probe.side_job(arc, corner, edge, slew, load, "net1", "XN1", max(0.05 * PS, tau / 3000), 1.3 * tau + 400 * PS)
+            for edge in ("fall", "rise")]
+    out = {}
+    for edge, [spice] in zip(("fall", "rise"), run_jobs(jobs, 2)):
+        stage = a21oi["arcs"][A21OI_B1]["edges"][edge]["stage"]
+        time = np.asarray(spice["time"])
+        output, side = np.asarray(spice["out"]), np.asarray(spice["net1"])
+        rail = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        ends = (side[0], side[-1])
+        delay, slew_out, _ = evaluate(stage, np.array([tau]), np.array([load]))
+        t, y, z = probe.side_state_waves(stage, tau, load, float(time[-1]))
+        if edge == "rise":
+            y, z = vdd - y, vdd - z
+        out[edge] = {"Y": (probe.figures(time, output, tau, *rail)[:2], (delay[0], slew_out[0])),
+                     "net1": (probe.figures(time, side, tau, *ends)[:2], probe.figures(t, z, tau, *ends)[:2]),
+                     "traced": probe.figures(t, y, tau, *rail)[:2], "ends": ends}
+    return out
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+@pytest.mark.parametrize("node", ["Y", "net1"])
+def test_side_net_and_output_follow_ngspice(fast_point, edge, node):
+    # net1 against its own swing in ngspice, which falls from 1.03 V or rises to 0.76 V by the end of the run
+    spice, model = fast_point[edge][node]
+    assert abs(fast_point[edge]["ends"][1] - fast_point[edge]["ends"][0]) > 0.5
+    for figure, got, want in zip(("delay", "20-80"), model, spice):
+        assert ratio(got, want) <= 1.0, (figure, got / PS, want / PS)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_side_state_trace_of_the_output_matches_the_kernel(fast_point, edge):
+    _, kernel_figures = fast_point[edge]["Y"]
+    assert np.abs(np.subtract(fast_point[edge]["traced"], kernel_figures)).max() / PS < 0.5

@@ -205,9 +205,7 @@ def model_of(corner, arc, edge, fits, measured):
         return build_chain(arc, edge, fits[corner.name], corner.vdd, terms, curves)
     vtc = measured[(corner.name, arc.name, "vtc")]
     terms = measured[(corner.name, arc.name, f"stack_{input_edge}")]
-    stage = build(arc, edge, fits[corner.name], corner.vdd, terms["c_m"], vtc["vin"], vtc["vout"], terms["nodes"])
-    # a side net takes its charge from the node run of the int plan, so it leaves c_int
-    return with_side(stage, arc, edge, terms["nodes"])
+    return build(arc, edge, fits[corner.name], corner.vdd, terms["c_m"], vtc["vin"], vtc["vout"], terms["nodes"])
 
 
 def stages(corners, cells, fits, measured):
@@ -216,8 +214,17 @@ def stages(corners, cells, fits, measured):
         for cell in cells:
             for arc in arcs(cell):
                 for edge in EDGES:
-                    items.append(ArcEdge(corner, arc, edge, model_of(corner, arc, edge, fits, measured)))
+                    stage = side_net_of(corner, arc, edge, model_of(corner, arc, edge, fits, measured), measured)
+                    items.append(ArcEdge(corner, arc, edge, stage))
     return items
+
+
+def side_net_of(corner, arc, edge, stage, measured):
+    """The stage of a one-stage arc with its side net as a state, its charge from the node run of the int plan."""
+    if arc.stages > 1:
+        return stage
+    input_edge = "rise" if arc.input_rises(edge) else "fall"
+    return with_side(stage, arc, edge, measured[(corner.name, arc.name, f"stack_{input_edge}")]["nodes"])
 
 
 def characterize(corners, cells, workers=None, progress=None):
