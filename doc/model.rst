@@ -396,6 +396,162 @@ The three cells are in the Liberty at nine corners with every arc that passes
 its decision sample. Each arc left out stands in ``signoff/pending`` with its
 worst ratio on that sample.
 
+Side nets
+~~~~~~~~~
+
+A side net hangs on the output through one device whose gate a side pin holds
+on, and every other device on it is held off (``stage.side_nets``). Of the
+one-stage arcs only ``sg13g2_a21oi_1`` ``B1`` with ``A1=1, A2=0`` has one:
+``net1`` behind ``XN1`` (nMOS, 0.74/0.13 um), with ``XN2`` held off by
+``A2=0``. The net carries no DC current, so the static solves never see it.
+During an edge it follows ``Y`` through ``XN1`` and lags it.
+
+Its charge used to be folded into ``c_int`` (1.32 fF at ``typ_1p20V_25C``,
+about the 1.58 fC that ``net1`` moves over 1.2 V), which spread it over the
+whole swing of ``Y``. We ran ``scripts/side_node_probe.py`` of commit 7f0c058
+against that model at ``typ_1p20V_25C``:
+
+- With ``Y`` falling, ``net1`` starts at 1.03 V and crosses mid rail 10 ps
+  after ``Y`` at 18.6 ps into 1 fF and 61 ps after it at 2507 ps into
+  23.4 fF. It stands 0.43 V and 0.32 V above ``Y`` when ``Y`` crosses mid
+  rail.
+- With ``Y`` rising, ``net1`` follows from the start of the swing and stops at
+  0.76 V to 0.83 V within the run, a threshold short of its DC level of
+  1.03 V, because ``XN1`` passes the high level by subthreshold conduction
+  only.
+- At 18.6 ps into 1 fF ``net1`` holds a quarter of the charge at ``Y``. ``Y``
+  fell at 20.3 ps in ngspice and at 23.6 ps in the model, which charged
+  ``net1`` from the first millivolt of the swing.
+
+The side net is now one more state of the kernel, with its own device,
+capacitance and starting voltage. In the stage's coordinates (switching rail at
+0, output ``y`` falling from ``VDD``) the current from the side net ``z`` into
+the output is
+
+.. code-block:: text
+
+   hi = max(z, y), lo = min(z, y)
+   switching kind:  I = sign(z - y) * I_law(W, L; vgs = VDD - lo, vds = hi - lo, vsb = lo)
+   opposing kind:   I = sign(z - y) * I_law(W, L; vgs = hi,       vds = hi - lo, vsb = VDD - hi)
+
+   C_side dz/dt = -I
+   (C_L + C_P + C_M + C_int') dy/dt = ... + I
+
+``I_law`` is the kernel's device law with the fitted constants of the device's
+kind, knee, DIBL and body effect included. No calibrated factor scales it,
+because the device belongs to neither collapsed side. ``XN1`` is of the
+switching kind when ``Y`` falls and of the opposing kind when it rises.
+``C_side`` is the node run that the ``int`` plan already makes for a net
+charged through the output (``cell_stack_node.sp``, the net driven over its DC
+swing with ``Y`` held at mid rail), so no ngspice run is added or removed. It
+is 1.51 fF to 1.58 fF over the nine corners. The state starts at the net's DC
+level before the edge. ``C_int'`` is ``c_int`` less
+``|before - after| * C_side / VDD`` and never below zero, which leaves zero on
+both edges of this arc.
+
+The integration window of a point leaves the side net's charge out. A side
+device that never conducts then gives the figures of the stage without it to
+the last bit, and a point that has not settled at the end of its window is run
+again over twice the window, as for any stage.
+
+The table gives the worst ratios of the arc, training and then decision, from
+``zirc --jobs 3 lib --cell sg13g2_a21oi_1`` at nine corners on commit 7f0c058
+(before) and on commit f91897c (after). The coarse-against-fine check read
+0.012 to 0.040 after, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fall, before
+     - fall, after
+     - rise, before
+     - rise, after
+   * - ``typ_1p20V_m40C``
+     - 3.27, 2.41
+     - 0.45, 0.40
+     - 1.67, 1.91
+     - 0.73, 0.79
+   * - ``typ_1p20V_25C``
+     - 3.05, 2.37
+     - 0.43, 0.29
+     - 1.59, 1.96
+     - 0.70, 0.90
+   * - ``typ_1p20V_125C``
+     - 2.43, 1.80
+     - 0.37, 0.18
+     - 1.18, 1.84
+     - 0.48, 0.96
+   * - ``slow_1p08V_m40C``
+     - 3.68, 2.88
+     - 1.03, 0.64
+     - 1.75, 2.23
+     - 1.03, 0.88
+   * - ``slow_1p08V_25C``
+     - 3.59, 2.92
+     - 0.59, 0.56
+     - 1.69, 2.27
+     - 0.83, 0.88
+   * - ``slow_1p08V_125C``
+     - 3.13, 2.71
+     - 0.28, 0.35
+     - 1.79, 2.34
+     - 0.74, 1.04
+   * - ``fast_1p32V_m40C``
+     - 2.76, 1.93
+     - 0.84, 0.54
+     - 1.26, 1.10
+     - 0.65, 0.62
+   * - ``fast_1p32V_25C``
+     - 3.27, 1.46
+     - 0.85, 0.60
+     - 1.03, 1.16
+     - 0.55, 0.72
+   * - ``fast_1p32V_125C``
+     - 4.07, 1.76
+     - 0.62, 0.48
+     - 0.83, 1.06
+     - 0.44, 0.76
+
+The calibration no longer has to hide the early charge, so the short-circuit
+weight of the falling edge at ``typ_1p20V_25C`` went from 1.91 to 1.09. The
+arc is written at seven corners, and the default ``B1`` group with it, because
+the other two states of ``B1`` are written there as well. It stays out at
+``slow_1p08V_m40C`` (training 1.03 on both edges) and at ``slow_1p08V_125C``
+(decision 1.04 rising), and both stand in ``signoff/pending``.
+
+``tests/test_side_node.py`` runs the cell in ngspice at 18.6 ps into 1 fF
+(``typ_1p20V_25C``, commit f91897c) and traces ``net1`` with the kernel's
+rates. The table gives delay and 20% to 80% time in ps, ``Y`` over the rail and
+``net1`` over its own swing in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge of ``Y``
+     - ``Y``, ngspice
+     - ``Y``, model
+     - ``net1``, ngspice
+     - ``net1``, model
+   * - fall
+     - 20.3, 12.6
+     - 20.0, 12.5
+     - 31.2, 9.8
+     - 30.6, 9.7
+   * - rise
+     - 44.7, 37.9
+     - 42.7, 36.3
+     - 38.6, 46.2
+     - 37.1, 42.4
+
+The 20% to 80% time of the rising ``net1`` is outside the bound (1.65), and
+its test fails. The model's ``net1`` ends at 0.80 V against 0.76 V in
+ngspice. At 300 ps ngspice charges ``net1`` with about 0.27 uA (its slope
+times ``C_side``) at 0.74 V, where the device law gives 0.65 uA. ``XN1`` then
+has its source 0.74 V above its body, past the 0.6 V of the device sweeps, so
+the law's subthreshold current under body bias is the likely cause, which we
+have not checked further. The output is inside the bound on both edges.
+
 Chains
 ------
 
