@@ -518,7 +518,11 @@ weight of the falling edge at ``typ_1p20V_25C`` went from 1.91 to 1.09. The
 arc is written at seven corners, and the default ``B1`` group with it, because
 the other two states of ``B1`` are written there as well. It stays out at
 ``slow_1p08V_m40C`` (training 1.03 on both edges) and at ``slow_1p08V_125C``
-(decision 1.04 rising), and both stand in ``signoff/pending``.
+(decision 1.04 rising), and both stand in ``signoff/pending``. A scoped
+``zirc --jobs 3 accuracy --cell sg13g2_a21oi_1`` on commit 4d5fd62 ran the
+arc's 74 held-out points at the nine corners. At the seven written corners the
+model reads 0.96 at worst (``typ_1p20V_125C``, rising) and the tables 0.85 at
+worst at the midpoints.
 
 ``tests/test_side_node.py`` runs the cell in ngspice at 18.6 ps into 1 fF
 (``typ_1p20V_25C``, commit f91897c) and traces ``net1`` with the kernel's
