@@ -190,6 +190,12 @@ def report(result, edge, samples):
         mean, low, high = result["c_net"]
         print(f"The model gives {result['joined']} {mean * 1e15:.2f} fF on the mean over its swing "
               f"({low * 1e15:.2f} to {high * 1e15:.2f} fF).")
+    elif getattr(result["model"], "side", None) is not None:
+        model = result["model"]
+        print(f"The model carries {result['side']} as a state: C_side {model.c_side * 1e15:.2f} fF from "
+              f"{model.side0:.3f} V in stage coordinates, c_int {model.c_int * 1e15:.2f} fF beside c_m "
+              f"{model.c_m * 1e15:.2f} fF and c_p {model.c_p * 1e15:.2f} fF, short-circuit weight {model.sc:.2f}, "
+              f"drive {model.drive:.3f}.")
     else:
         model = result["model"]
         print(f"The model folds {result['side']} into the output's fixed charge: c_int {model.c_int * 1e15:.2f} fF "
@@ -360,6 +366,8 @@ def kernel_state(arc_name, edge, corner, jobs):
     arc = next(a for a in arcs(arc_name.split("/")[0]) if a.name == arc_name)
     record = characterize.load(corner.name, arc.cell)["arcs"][arc.name]["edges"][edge]
     stage, checks = record["stage"], record["checks"]
+    if getattr(stage, "side", None) is not None:
+        print(f"{arc.name} {edge}: the record already carries its side net, so the rows below compare it with itself")
     nodes = measured_nodes(arc, corner, edge, jobs)
     net, _, _ = side_of(arc, edge)
     side = with_side(stage, arc, edge, nodes)
