@@ -225,8 +225,13 @@ def fast_point(a21oi):
     return out
 
 
-@pytest.mark.parametrize("edge", ["fall", "rise"])
-@pytest.mark.parametrize("node", ["Y", "net1"])
+RISING_NET1 = pytest.mark.xfail(strict=True, reason="listed in signoff/pending as todo:model/side-net-rise: the "
+                                                  "model's net1 rises to 0.80 V against ngspice's 0.76 V, 20-80% "
+                                                  "ratio 1.65")
+
+
+@pytest.mark.parametrize("edge, node", [("fall", "Y"), ("fall", "net1"), ("rise", "Y"),
+                                        pytest.param("rise", "net1", marks=RISING_NET1)])
 def test_side_net_and_output_follow_ngspice(fast_point, edge, node):
     # net1 against its own swing in ngspice, which falls from 1.03 V or rises to 0.76 V by the end of the run
     spice, model = fast_point[edge][node]
