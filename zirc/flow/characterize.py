@@ -22,7 +22,7 @@ from zirc.model.arcs import EDGES, arcs
 from zirc.model.calibrate import calibrate, ratio
 from zirc.model.chain import Chain, build_chain
 from zirc.model.inverter import Stage, evaluate
-from zirc.model.stage import build
+from zirc.model.stage import build, with_side
 from zirc.spice.pool import fork_map, run_jobs
 
 NS, PF = 1e-9, 1e-12
@@ -214,8 +214,17 @@ def stages(corners, cells, fits, measured):
         for cell in cells:
             for arc in arcs(cell):
                 for edge in EDGES:
-                    items.append(ArcEdge(corner, arc, edge, model_of(corner, arc, edge, fits, measured)))
+                    stage = side_net_of(corner, arc, edge, model_of(corner, arc, edge, fits, measured), measured)
+                    items.append(ArcEdge(corner, arc, edge, stage))
     return items
+
+
+def side_net_of(corner, arc, edge, stage, measured):
+    """The stage of a one-stage arc with its side net as a state, its charge from the node run of the int plan."""
+    if arc.stages > 1:
+        return stage
+    input_edge = "rise" if arc.input_rises(edge) else "fall"
+    return with_side(stage, arc, edge, measured[(corner.name, arc.name, f"stack_{input_edge}")]["nodes"])
 
 
 def characterize(corners, cells, workers=None, progress=None):
