@@ -5,15 +5,16 @@ import numpy as np
 
 from zirc import kit
 from zirc.flow import characterize
-from zirc.flow.jobs.probe import T0, fields, internal_nodes, kit_header
+from zirc.flow.jobs.probe import internal_nodes
 from zirc.flow.jobs.stack import node_job
+from zirc.flow.jobs.side import crossing, figures, side_job
 from zirc.model import trace
+from zirc.model.trace import side_state_waves
 from zirc.model.arcs import arcs
 from zirc.model.chain import Chain
 from zirc.model.kernel import _net_capacitance
 from zirc.model.stage import link_edge, links, side_nets, with_side
-from zirc.spice import deck
-from zirc.spice.pool import Job, run_jobs
+from zirc.spice.pool import run_jobs
 
 POINTS = ((0, 0), (6, 1))   # grid (slew, load): fastest into the smallest, slowest into the second
 
@@ -26,67 +27,6 @@ def side_of(arc, edge):
     link = links(arc, edge)[0]
     [(net, device)] = side_nets(link, link_edge(arc, 0, edge))
     return net, device.name, link.output
-
-
-# NGSPICE
-def tapped_subckt(cell, nets, device, net):
-    """The probe subcircuit with the channel end of device on net moved to an extra port, tap."""
-    lines = kit.cell_subckt(cell).splitlines()
-    head = lines[0].split()
-    body = []
-    for line in lines[1:-1]:
-        words = line.split()
-        if words and words[0].upper() == device.upper():
-            if words[1] == net:
-                words[1] = "tap"
-            elif words[3] == net:
-                words[3] = "tap"
-            else:
-                raise ValueError(f"{cell}: {device} does not reach {net}")
-            line = " ".join(words)
-        body.append(line)
-    return "\n".join([" ".join([".subckt", "zirc_probe", *head[2:], *nets, "tap"]), *body, ".ends"])
-
-
-def side_job(arc, corner, output_edge, slew, load, side, device, step, stop):
-    """One transient with every internal net recorded and an ammeter between device and the side net."""
-    header, _ = kit_header(corner)
-    nets = internal_nodes(arc.cell)
-    rising = arc.input_rises(output_edge)
-    text = deck.render("cell_tran_probe.sp", **{**fields(arc, header, "", rising), "sides": f"VSIDE n_tap n_{side} 0"},
-                       probe=tapped_subckt(arc.cell, nets, device, side),
-                       nodes=" ".join([*(f"n_{n}" for n in nets), "n_tap"]))
-    point = {"params": {"slew": slew, "load": load, "t0": T0},
-             "analysis": f"tran {step:.4g} {T0 + stop:.6g} 0 {step:.4g}",
-             "measure": "scripts.side_node_probe:measure_side", "args": {"nets": nets}}
-    return Job(f"side {arc.name} {output_edge} {corner.name}", text, [point])
-
-
-def measure_side(ng, nets):
-    time = ng.vector("time") - T0
-    waves = {"time": time.tolist(), "in": ng.vector("in").tolist(), "out": ng.vector("out").tolist(),
-             "i_side": ng.vector("i(vside)").tolist()}
-    for net in nets:
-        waves[net] = ng.vector(f"n_{net.lower()}").tolist()
-    return waves
-
-
-# FIGURES
-def crossing(time, wave, level):
-    """First time wave passes level, either way, after it started on the other side."""
-    side = wave >= level
-    hits = np.flatnonzero(side[:-1] != side[1:])
-    if not hits.size:
-        return np.nan
-    i = hits[0]
-    return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
-
-
-def figures(time, wave, tau, low=None, high=None):
-    """Delay from the input's 50% and 20-80% time of a node over its own swing, from low to high."""
-    start, end = (wave[0], wave[-1]) if low is None else (low, high)
-    at = [crossing(time, wave, start + f * (end - start)) for f in (0.2, 0.5, 0.8)]
-    return at[1] - tau / 2, at[2] - at[0], at[1]
 
 
 def model_traces(model, arc, edge, tau, load):
@@ -250,53 +190,6 @@ def main():
                 report(probe(name, edge, corner, point, args.jobs), edge, samples)
     return 0
 
-
-
-# SIDE NET TRACE
-def side_state_waves(stage, tau, load, stop, points=4000):
-    """Output and side net of a stage with a side state, integrated by scipy with the kernel's rates.
-
-    Both come back in the stage's coordinates, time from the ramp start. The
-    kernel gives crossings of the output only, so this is the trace of the
-    side net beside ngspice's.
-    """
-    from scipy.integrate import solve_ivp
-
-    from zirc.model import kernel
-    from zirc.model.inverter import input_offsets
-
-    vdd = stage.vdd
-    vectors = stage.vectors(stage.drive, stage.sc)
-    side = stage.side_vector()
-    x, offset = (np.array(v, float) for v in input_offsets(stage))
-    low, high = float(np.min(stage.curve_g)), float(np.max(stage.curve_g))
-    caps = stage.charges()
-    c_out = load + stage.c_p + stage.c_m + stage.c_int
-    index = np.zeros(kernel.SIZE, np.int64)
-    active = list(index[:kernel._active(*vectors[1:5], *vectors[6:8], index)])
-    starts = np.concatenate([[vdd], stage.starts()])
-
-    def rates(t, state):
-        y = starts.copy()
-        y[active] = state[:-1]
-        g = min(vdd * t / tau, vdd)
-        gate = kernel._gate(vdd, g, y[0], x, offset, low, high)
-        f = np.zeros(kernel.SIZE)
-        kernel._rates(*vectors, vdd, stage.c_m, c_out, caps, gate, vdd / tau if t < tau else 0.0, y, f)
-        current = kernel._side(side, vdd, stage.side_opposing, state[-1], y[0])
-        f[0] += current / c_out
-        return np.concatenate([f[active], [-current / stage.c_side]])
-
-    start = np.concatenate([starts[active], [stage.side0]])
-    times, states = [], []
-    for first, last in ((0.0, tau), (tau, stop)):
-        result = solve_ivp(rates, (first, last), start, method="Radau", t_eval=np.linspace(first, last, points),
-                           max_step=min(tau, 200e-12) / 400, rtol=1e-8, atol=1e-9)
-        times.append(result.t)
-        states.append(result.y)
-        start = result.y[:, -1]
-    values = np.concatenate(states, axis=1)
-    return np.concatenate(times), values[0], values[-1]
 
 
 def refitted(stage, training):

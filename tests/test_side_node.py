@@ -3,11 +3,11 @@ import dataclasses
 import numpy as np
 import pytest
 
-from scripts import side_node_probe as probe
 from zirc import kit
 from zirc.devices.alpha import AlphaParams
 from zirc.flow import characterize, sample
-from zirc.model import integration, kernel
+from zirc.flow.jobs import side as side_runs
+from zirc.model import integration, kernel, trace
 from zirc.model.arcs import arcs
 from zirc.model.calibrate import ratio
 from zirc.model.inverter import Device, Stage, evaluate
@@ -206,7 +206,8 @@ def fast_point(a21oi):
     slews, loads = characterize.grid(arc.cell)
     slew, load = slews[0], loads[0]
     tau, vdd = slew / 0.6, corner.vdd
-    jobs = [probe.side_job(arc, corner, edge, slew, load, "net1", "XN1", max(0.05 * PS, tau / 3000), 1.3 * tau + 400 * PS)
+    step, stop = max(0.05 * PS, tau / 3000), 1.3 * tau + 400 * PS
+    jobs = [side_runs.side_job(arc, corner, edge, slew, load, "net1", "XN1", step, stop)
             for edge in ("fall", "rise")]
     out = {}
     for edge, [spice] in zip(("fall", "rise"), run_jobs(jobs, 2)):
@@ -216,12 +217,12 @@ def fast_point(a21oi):
         rail = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         ends = (side[0], side[-1])
         delay, slew_out, _ = evaluate(stage, np.array([tau]), np.array([load]))
-        t, y, z = probe.side_state_waves(stage, tau, load, float(time[-1]))
+        t, y, z = trace.side_state_waves(stage, tau, load, float(time[-1]))
         if edge == "rise":
             y, z = vdd - y, vdd - z
-        out[edge] = {"Y": (probe.figures(time, output, tau, *rail)[:2], (delay[0], slew_out[0])),
-                     "net1": (probe.figures(time, side, tau, *ends)[:2], probe.figures(t, z, tau, *ends)[:2]),
-                     "traced": probe.figures(t, y, tau, *rail)[:2], "ends": ends}
+        out[edge] = {"Y": (side_runs.figures(time, output, tau, *rail)[:2], (delay[0], slew_out[0])),
+                     "net1": (side_runs.figures(time, side, tau, *ends)[:2], side_runs.figures(t, z, tau, *ends)[:2]),
+                     "traced": side_runs.figures(t, y, tau, *rail)[:2], "ends": ends}
     return out
 
 

@@ -69,3 +69,45 @@ def stage_waves(stage, tau, load, swing=None, fine=False):
     swing = np.linspace(0.01, 0.99, 99) if swing is None else np.asarray(swing, float)
     found = times(stage, np.array([tau]), np.array([load]), swing, fine=fine)
     return [(found[0], (1.0 - swing) * stage.vdd)]
+
+
+# SIDE NET
+def side_state_waves(stage, tau, load, stop, points=4000):
+    """Output and side net of a stage with a side state, integrated by scipy with the kernel's rates.
+
+    Both come back in the stage's coordinates, time from the ramp start. The
+    kernel gives crossings of the output only, so this is the trace of the
+    side net beside ngspice's.
+    """
+    vdd = stage.vdd
+    vectors = stage.vectors(stage.drive, stage.sc)
+    side = stage.side_vector()
+    x, offset = (np.array(v, float) for v in input_offsets(stage))
+    low, high = float(np.min(stage.curve_g)), float(np.max(stage.curve_g))
+    caps = stage.charges()
+    c_out = load + stage.c_p + stage.c_m + stage.c_int
+    index = np.zeros(kernel.SIZE, np.int64)
+    active = list(index[:kernel._active(*vectors[1:5], *vectors[6:8], index)])
+    starts = np.concatenate([[vdd], stage.starts()])
+
+    def rates(t, state):
+        y = starts.copy()
+        y[active] = state[:-1]
+        g = min(vdd * t / tau, vdd)
+        gate = kernel._gate(vdd, g, y[0], x, offset, low, high)
+        f = np.zeros(kernel.SIZE)
+        kernel._rates(*vectors, vdd, stage.c_m, c_out, caps, gate, vdd / tau if t < tau else 0.0, y, f)
+        current = kernel._side(side, vdd, stage.side_opposing, state[-1], y[0])
+        f[0] += current / c_out
+        return np.concatenate([f[active], [-current / stage.c_side]])
+
+    start = np.concatenate([starts[active], [stage.side0]])
+    times, states = [], []
+    for first, last in ((0.0, tau), (tau, stop)):
+        result = solve_ivp(rates, (first, last), start, method="Radau", t_eval=np.linspace(first, last, points),
+                           max_step=min(tau, 200e-12) / 400, rtol=1e-8, atol=1e-9)
+        times.append(result.t)
+        states.append(result.y)
+        start = result.y[:, -1]
+    values = np.concatenate(states, axis=1)
+    return np.concatenate(times), values[0], values[-1]
