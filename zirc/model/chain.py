@@ -5,7 +5,7 @@ import numpy as np
 from zirc.model import drive, kernel
 from zirc.model import inverter
 from zirc.model.inverter import EXTEND, SWITCHING, Stage, input_offsets
-from zirc.model.stage import STACK_STATES, StageError, build, link_edge, links, stack_nodes
+from zirc.model.stage import STACK_STATES, StageError, build, link_edge, links, stack_nodes, with_side
 
 KICK_BINS = 10
 NEXT_LEVELS = 3   # next stage's output at its starting rail, mid rail and final rail
@@ -25,7 +25,8 @@ class Chain:
     Each inner net is loaded by its measured capacitance, which holds its own
     stage's junctions and gate-drain share, the next stage's gate with that
     stage's output held, and any net that joins it through a device part way
-    through its swing.
+    through its swing, except a side net, which is a state of its stage
+    (Stage.side) and is held in the runs that measure the inner net.
     The next stage's output kicks the inner net back through kick, measured
     apart from that stage's C_M because the device charges are not reciprocal.
     Both are kept in bins of level, in the coordinates of the stage whose
@@ -132,11 +133,13 @@ class Chain:
         return out
 
     def crossings(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False,
-                  inner=False, r_load=(), c_load=(), swing=None, sink=None):
+                  inner=False, r_load=(), c_load=(), swing=None, sink=None, side_levels=None):
         """Per point and stage, the times of the output's 50%, upper and lower crossings (stage coordinates).
 
         The last output carries load and the RC tail of r_load, c_load and sink, as in inverter.evaluate.
         With swing, the crossings are those of each of its fractions of the output's swing instead.
+        With side_levels (volts in each stage's coordinates, a row per stage, as many as the levels), the
+        falling crossings of each stage's side net follow the outputs', and a point waits for them with inner.
         """
         r_load, c_load = inverter.rc_tail(r_load, c_load)
         sink_at, sink_c = inverter.sink_arrays(sink, c_load)
@@ -148,23 +151,27 @@ class Chain:
         settings = self.settings(drive, sc, c_p)
 
         # per stage devices, curves and charges
-        devices = np.zeros((count, 8, 11))
+        devices = np.zeros((count, kernel.LINK_ROWS, 11))
         offsets = [input_offsets(stage, d, s) for stage, (d, s, _) in zip(self.stages, settings)]
         width = max(o[0].size for o in offsets)
         curve_x, curve_offset = np.zeros((count, width)), np.zeros((count, width))
         lengths = np.zeros(count, np.int64)
         low, high = np.zeros(count), np.zeros(count)
-        caps, starts, c_m = np.zeros((count, 12)), np.zeros((count, 6)), np.zeros(count)
+        caps, starts, c_m = np.zeros((count, kernel.LINK_CAPS)), np.zeros((count, kernel.SIZE)), np.zeros(count)
         fixed, charge, i_on = np.zeros(count), np.zeros(count), np.zeros(count)
         for k, (stage, (d, s, c), (x, offset)) in enumerate(zip(self.stages, settings, offsets)):
-            devices[k] = np.array(stage.vectors(d, s))
+            devices[k, :8] = np.array(stage.vectors(d, s))
+            devices[k, 8] = stage.side_vector()
             lengths[k] = x.size
             curve_x[k, :x.size], curve_offset[k, :x.size] = x, offset
             curve_x[k, x.size:], curve_offset[k, x.size:] = x[-1], offset[-1]
             low[k], high[k] = (float(np.min(stage.curve_g)), float(np.max(stage.curve_g))) \
                 if stage.curve_g is not None else (1e-9, vdd - 1e-9)
-            caps[k], starts[k], c_m[k] = stage.charges(), stage.starts(), stage.c_m
+            caps[k, :12], starts[k, :6], c_m[k] = stage.charges(), stage.starts(), stage.c_m
             charge[k] = float(stage.charges()[:6] @ stage.starts()) / vdd
+            if stage.side is not None:
+                caps[k, 12:], starts[k, 6] = (stage.c_side, float(stage.side_opposing)), stage.side0
+                charge[k] += stage.c_side * stage.side0 / vdd
             i_on[k] = kernel.static_current(*devices[k][:SWITCHING], vdd, vdd + offset.max(), vdd / 2)
             fixed[k] = c if k + 1 < count else c + stage.c_m + stage.c_int
         kick = np.vstack([*self.kick, np.zeros(KICK_BINS)])
@@ -177,24 +184,28 @@ class Chain:
         t_end = 1.25 * tau + 3.0 * vdd * ((ending + nets.max(axis=(1, 2)) + charge) / i_on).sum(axis=1)
 
         levels = np.array([0.5, upper, lower]) * vdd if swing is None else (1.0 - np.asarray(swing, float)) * vdd
-        result = np.full((tau.size, count, levels.size), np.nan)
+        sided = side_levels is not None
+        side_levels = np.full((count, levels.size), np.nan) if not sided else \
+            np.broadcast_to(np.asarray(side_levels, float), (count, levels.size)).copy()
+        rows = 2 * count if sided else count
+        result = np.full((tau.size, rows, levels.size), np.nan)
         unsettled = np.arange(tau.size)
         steps = inverter.FINE if fine else inverter.COARSE
         for _ in range(EXTEND):
             found = kernel.integrate_chain(devices, vdd, c_m, kick, back, nets, c_out[unsettled], r_load, c_load,
                                            sink_at, sink_c, caps, starts, tau[unsettled], t_end[unsettled], curve_x,
-                                           curve_offset, lengths, low, high, levels,
+                                           curve_offset, lengths, low, high, levels, side_levels,
                                            steps.ramp_steps, steps.tail_steps, steps.newton, steps.move * vdd, inner)
-            wanted = found if inner else found[:, -1:, :]
+            wanted = found[:, :count] if inner else found[:, count - 1:count, :]
             done = np.isfinite(wanted).all(axis=(1, 2))
-            result[unsettled[done]] = found[done]
+            result[unsettled[done]] = found[done, :rows]
             unsettled = unsettled[~done]
             if unsettled.size == 0:
                 break
             t_end[unsettled] *= 2
         if unsettled.size:
             raise RuntimeError(f"chain output did not settle at {unsettled.size} points")
-        return result.reshape(*shape, count, levels.size), tau.reshape(shape)
+        return result.reshape(*shape, rows, levels.size), tau.reshape(shape)
 
     def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
                  c_load=(), sink=None):
@@ -249,7 +260,8 @@ def build_chain(arc, output_edge, fits, vdd, terms, curves):
             raise ChainError(f"{arc.name}: stage {link.index} ({link.pin} to {link.output}) has no coupling run")
         else:
             nodes = None
-        stages.append(build(link, edge, fits, vdd, c_m, curve["vin"], curve["vout"], nodes))
+        stage = build(link, edge, fits, vdd, c_m, curve["vin"], curve["vout"], nodes)
+        stages.append(with_side(stage, link, edge, nodes or {}))
 
     # measured short-circuit weight of the stages before the last
     runs = terms.get("drive")

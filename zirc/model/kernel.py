@@ -7,6 +7,8 @@ VD0_FLOOR = 1e-6
 NO_DEVICE = np.zeros(11)
 SIZE = 7            # output, the four stack nodes and the inner nodes of the switching stacks
 PROBE = 1e-5        # V, finite-difference step of the Newton Jacobians
+LINK_ROWS = 9       # device rows of a chain link, the side device last
+LINK_CAPS = 14      # stack node charges of a link, then the side net's capacitance and its opposing-kind flag
 
 # static solves
 STATIC_STEPS = 60   # iterations of a bracketed solve
@@ -30,11 +32,11 @@ def prepare():
     integrate(none, none, none, none, none, none, none, none, 1.0, 0.0, empty, empty.copy(), empty.copy(), empty.copy(),
               empty.copy(), caps, starts, empty, empty, pair, pair, 0.1, 0.9, pair, 1, 1, 1, 0.0, none.copy(), 1.0, 0.0,
               False)
-    links = np.zeros((1, 8, 11))
+    links = np.zeros((1, LINK_ROWS, 11))
     integrate_chain(links, 1.0, np.zeros(1), np.zeros((1, 2)), np.zeros((1, 6)), np.zeros((1, 1, 2)), np.zeros((0, 1)),
-                    empty.copy(), empty.copy(), empty.copy(), empty.copy(), np.zeros((1, 12)), np.zeros((1, 6)),
-                    empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]), np.array([0.1]),
-                    np.array([0.9]), pair, 1, 1, 1, 0.0, False)
+                    empty.copy(), empty.copy(), empty.copy(), empty.copy(), np.zeros((1, LINK_CAPS)),
+                    np.zeros((1, SIZE)), empty, empty, np.zeros((1, 2)), np.zeros((1, 2)), np.array([2]),
+                    np.array([0.1]), np.array([0.9]), pair, np.zeros((1, 2)), 1, 1, 1, 0.0, False)
 
 
 def device_vector(device, scale):
@@ -632,6 +634,9 @@ def _chain_rates(links, vdd, c_m, kick, back, nets, c_out, caps, curve_x, curve_
     Each stage's gate is the previous stage's output flipped into its own
     coordinates. An inner net's capacitance follows its own level and the
     next stage's output through nets.
+    A link with a side device (a ninth row of links) has its side net after
+    every stage's block, at count * SIZE + k, and the net's capacitance and
+    opposing-kind flag at caps[k, 12:14].
     The slope of that gate, the next stage's output kicking back through
     kick and its stack nodes giving charge back through back, come from the
     BDF relation (y - past) / weight, so the Newton solve holds them
@@ -651,6 +656,11 @@ def _chain_rates(links, vdd, c_m, kick, back, nets, c_out, caps, curve_x, curve_
         c_here = c_out[k] + (_net_capacitance(nets[k], y[base], y[base + SIZE], vdd) if k + 1 < count else 0.0)
         _rates(d[0], d[1], d[2], d[3], d[4], d[5], d[6], d[7], vdd, c_m[k], c_here, caps[k], gate, slope,
                y[base:base + SIZE], f[base:base + SIZE])
+        if links.shape[1] > 8 and d[8, 5] > 0.0:
+            node = count * SIZE + k
+            current = _side(d[8], vdd, caps[k, 13] > 0.0, y[node], y[base])
+            f[base] += current / c_here
+            f[node] = -current / caps[k, 12]
         if k + 1 < count and weight > 0.0:
             f[base] -= _binned(kick[k], y[base + SIZE], vdd) * (y[base + SIZE] - past[base + SIZE]) / weight / c_here
             for i in range(back.shape[1]):
@@ -660,7 +670,8 @@ def _chain_rates(links, vdd, c_m, kick, back, nets, c_out, caps, curve_x, curve_
 
 @njit(cache=True)
 def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, sink_at, sink_c, caps, starts, tau,
-                    t_end, curve_x, curve_offset, lengths, low, high, levels, ramp_steps, tail_steps, newton, move, inner):
+                    t_end, curve_x, curve_offset, lengths, low, high, levels, side_levels, ramp_steps, tail_steps, newton,
+                    move, inner):
     """Falling crossings of each level by each stage's output per point, the stages integrated as one system.
 
     links holds the eight device vectors of each stage, c_out the capacitance
@@ -669,12 +680,16 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, si
     integrate. A point stops once the last output has crossed every level, or
     with inner once every output has. The RC tail hangs on the last output,
     as in integrate.
+    A link's side net (see _chain_rates) starts at starts[k, SIZE - 1]. Its
+    falling crossings of side_levels[k] follow the outputs' in the result,
+    at count + k, and with inner a point also waits for each finite one.
     """
     count = links.shape[0]
     tail = r_load.size
     last_node = (count - 1) * SIZE
-    total = count * SIZE + tail
-    out = np.full((tau.size, count, levels.size), np.nan)
+    first = count * (SIZE + 1)
+    total = first + tail
+    out = np.full((tau.size, 2 * count, levels.size), np.nan)
     active = np.zeros(total, np.int64)
     local = np.zeros(SIZE, np.int64)
     n = 0
@@ -684,10 +699,17 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, si
         for p in range(m):
             active[n] = k * SIZE + local[p]
             n += 1
+    sided = 0
+    for k in range(count):
+        if links[k, 8, 5] > 0.0:
+            active[n] = count * SIZE + k
+            n += 1
+            for c in range(levels.size):
+                sided += 1 if math.isfinite(side_levels[k, c]) else 0
     for i in range(tail):
-        active[n] = count * SIZE + i
+        active[n] = first + i
         n += 1
-    wanted = count * levels.size if inner else levels.size
+    wanted = count * levels.size + sided if inner else levels.size
     moving = move > 0.0
     y, now, before, past = np.zeros(total), np.zeros(total), np.zeros(total), np.zeros(total)
     f, probe, step = np.zeros(total), np.zeros(total), np.zeros(total)
@@ -697,16 +719,18 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, si
     for j in range(tau.size):
         for k in range(count):
             now[k * SIZE] = vdd
-            now[k * SIZE + 1:(k + 1) * SIZE] = starts[k]
+            now[k * SIZE + 1:(k + 1) * SIZE] = starts[k, :SIZE - 1]
         now[count * SIZE:] = vdd
+        for k in range(count):
+            if links[k, 8, 5] > 0.0:
+                now[count * SIZE + k] = starts[k, SIZE - 1]
         before[:] = now
         t, h_prev, failed = 0.0, 0.0, False
-        found = np.zeros(count, np.int64)
+        found = np.zeros(2 * count, np.int64)
         _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset, lengths, low, high, 0.0,
                      vdd / tau[j], now, now, 0.0, rate)
         if tail:
-            _tail(now, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], sink_at, sink_c, vdd,
-                  rate)
+            _tail(now, last_node, first, r_load, c_load, c_out[j, count - 1], sink_at, sink_c, vdd, rate)
         rate_before[:] = rate
 
         for phase in range(2):
@@ -768,8 +792,7 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, si
                     _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset, lengths, low,
                                  high, g, slope, y, past, weight, f)
                     if tail:
-                        _tail(y, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], sink_at, sink_c,
-                              vdd, f)
+                        _tail(y, last_node, first, r_load, c_load, c_out[j, count - 1], sink_at, sink_c, vdd, f)
                     if fresh:
                         for p in range(n):
                             k = active[p]
@@ -777,8 +800,8 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, si
                             _chain_rates(links, vdd, c_m, kick, back, nets, c_out[j], caps, curve_x, curve_offset,
                                          lengths, low, high, g, slope, y, past, weight, probe)
                             if tail:
-                                _tail(y, last_node, count * SIZE, r_load, c_load, c_out[j, count - 1], sink_at,
-                                      sink_c, vdd, probe)
+                                _tail(y, last_node, first, r_load, c_load, c_out[j, count - 1], sink_at, sink_c,
+                                      vdd, probe)
                             y[k] -= PROBE
                             for q in range(n):
                                 m = active[q]
@@ -818,6 +841,13 @@ def integrate_chain(links, vdd, c_m, kick, back, nets, c_out, r_load, c_load, si
                         if math.isnan(out[j, k, c]) and now[node] >= levels[c] and y[node] < levels[c]:
                             out[j, k, c] = _crossing(t, t_new, now[node], y[node], levels[c])
                             found[k] += 1
+                    if sided and links[k, 8, 5] > 0.0:
+                        node = count * SIZE + k
+                        for c in range(levels.size):
+                            level = side_levels[k, c]
+                            if math.isnan(out[j, count + k, c]) and now[node] >= level and y[node] < level:
+                                out[j, count + k, c] = _crossing(t, t_new, now[node], y[node], level)
+                                found[count + k] += 1
                 done = found[count - 1] if not inner else found.sum()
                 before[:] = now
                 now[:] = y
