@@ -6,7 +6,7 @@ from zirc.flow.jobs.stack import (STACK_T0, STACK_TAU, StackError, _bins, _holds
                                   node_job)
 from zirc.model.arcs import EDGES
 from zirc.model.chain import NEXT_LEVELS
-from zirc.model.stage import MOVES, STACK_STATES, STATES, link_edge, links, stack_nodes
+from zirc.model.stage import MOVES, STACK_STATES, STATES, link_edge, links, side_nets, stack_nodes
 from zirc.spice.pool import Job
 
 NET_TAU = 400e-12
@@ -76,14 +76,15 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
     the next stage's output held, once at each of next_levels. The kick is
     measured apart, so the net's charge holds the next stage's gate-drain share
     at a held output only.
-    The stack nodes of both stages are held at their levels after the edge,
-    because the model charges them itself. A stack node left free follows a
-    net through a conducting device, and 1.2 fF of net3 and net4 went into net6 of
-    sg13g2_mux2_1 from S at typ_1p20V_25C.
+    The stack nodes and side nets of both stages are held at their levels
+    after the edge, because the model charges them itself. A stack node left
+    free follows a net through a conducting device, and 1.2 fF of net3 and net4
+    went into net6 of sg13g2_mux2_1 from S at typ_1p20V_25C.
     """
     output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
     chain = links(arc, output_edge)
-    states = [{node.net for node in stack_nodes(link, link_edge(arc, link.index, output_edge))} for link in chain]
+    states = [{node.net for node in stack_nodes(link, link_edge(arc, link.index, output_edge))}
+              | {net for net, _ in side_nets(link, link_edge(arc, link.index, output_edge))} for link in chain]
     missing = sorted(({link.output for link in chain[:-1]} | set().union(*states)) - set(levels))
     if missing:
         raise StackError(f"{arc.name}: no DC levels of inner nets {missing}")
@@ -92,6 +93,9 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
     jobs = [stage_coupling_job(arc, corner, link.index, input_rises, header) for link in chain
             if link.index not in stacked]
     vin = corner.vdd if input_rises else 0.0
+    # The long ramp spreads the charge of a side net over the levels where it joins. A side net that is a
+    # state is held, and the net's bins then agree at both ramps to 0.3 fF, so its runs take the short one.
+    sided = any(side_nets(link, link_edge(arc, link.index, output_edge)) for link in chain)
     for link, following in zip(chain, chain[1:]):
         level = levels[link.output]
         held = {net: levels[net]["after"] for net in states[link.index] | states[following.index]}
@@ -101,7 +105,7 @@ def chain_jobs(arc, corner, input_rises, levels, header=None):
             else:
                 holds, vout = held | {following.output: next_level}, corner.vdd / 2
             jobs.append(node_job(arc, corner, link.output, {link.output}, None, (level["before"], level["after"]),
-                                 vin, vout, holds, header, binned=True, tau=NET_TAU))
+                                 vin, vout, holds, header, binned=True, tau=None if sided else NET_TAU))
     jobs.extend(kick_job(arc, corner, link.index, input_rises, header) for link in chain[:-1])
     return jobs
 

@@ -3,7 +3,7 @@ from zirc.cells.netlist import read_cell
 from zirc.flow.jobs.probe import Wiring, internal_nodes, rises_into
 from zirc.flow.jobs.stack import StackError, stack_jobs, stack_terms
 from zirc.model.arcs import EDGES, instance_ports
-from zirc.model.stage import link_edge, links, stack_nodes
+from zirc.model.stage import link_edge, links, side_nets, stack_nodes
 
 
 def stacked_links(arc, input_rises):
@@ -36,14 +36,18 @@ def link_jobs(arc, corner, input_rises, levels, header=None):
     levels (link_levels_job, by link index). A link before the last charges its
     other moving nets through its output net, whose measured capacitance holds
     them, so only the last link measures them, and only those of its own group.
+    A side net of a link before the last is a state of its own, so that link
+    measures it.
     """
+    output_edge = next(edge for edge in EDGES if arc.input_rises(edge) == input_rises)
     plans, jobs = [], []
     for link in stacked_links(arc, input_rises):
         if link.index not in levels:
             raise StackError(f"{arc.name}: no levels of stage {link.index} ({link.pin} to {link.output})")
         rising = rises_into(arc, link.index, input_rises)
         group = {n for d in switch.groups(read_cell(arc.cell))[link.output] for n in (d.drain, d.source)}
-        charged = group if link.index == arc.stages - 1 else set()
+        sides = {net for net, _ in side_nets(link, link_edge(arc, link.index, output_edge))}
+        charged = group if link.index == arc.stages - 1 else sides
         plan, stack = stack_jobs(link, corner, rising, levels[link.index], header,
                                  link_wiring(arc, corner, link, input_rises), charged)
         plans.append((link.index, plan, len(stack)))
