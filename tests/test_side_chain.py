@@ -6,6 +6,9 @@ import pytest
 from zirc import kit
 from zirc.devices.alpha import AlphaParams
 from zirc.flow import characterize
+from zirc.flow.jobs.chain import chain_jobs
+from zirc.flow.jobs.levels import levels_job, link_levels_job
+from zirc.flow.jobs.link import link_jobs
 from zirc.flow.jobs.waves import spice_job
 from zirc.model.arcs import arcs
 from zirc.model.chain import Chain
@@ -96,6 +99,28 @@ def test_side_net_with_a_garbled_device_fails_with_its_field():
         Chain.from_dict(data)
 
 
+# FLOW
+@pytest.mark.parametrize("rising", [True, False])
+def test_data_arc_runs_measure_the_side_net_and_hold_it_in_the_net6_runs(rising):
+    arc, corner = _arc("A0_A10_S0"), kit.corner(CORNER)
+    [[levels], [own]] = run_jobs([levels_job(arc, corner, rising), link_levels_job(arc, corner, 0, rising)], 1)
+    nodes = levels["nodes"]
+    runs = [job for job in chain_jobs(arc, corner, rising, nodes) if job.label.startswith("node")]
+    assert len(runs) == 3
+    for job in runs:
+        assert f"VH_net5 n_net5 0 {nodes['net5']['after']:.6g}" in job.deck
+    [(index, plans, _)], _ = link_jobs(arc, corner, rising, {0: own["nodes"]})
+    assert index == 0 and [p["net"] for p in plans if p["name"] == "int"] == ["net5"]
+
+    # with net5 held, net6 takes its charge evenly over its swing
+    curve = np.array(run_jobs([runs[1]], 1)[0][0]["curve"]) / FF
+    assert curve.max() < 1.1 * curve.min(), curve
+
+
+def _arc(name):
+    return next(a for a in arcs(MUX) if a.name == f"{MUX}/{name}")
+
+
 # AGAINST NGSPICE
 def crossing(time, wave, level):
     """First time the wave passes level, either way."""
@@ -112,7 +137,7 @@ def test_side_net_of_the_mux_data_arc_against_ngspice(edge):
     # A0 at 18.6 ps into 1 fF with A1 = 0 and S = 0: net5 joins net6 through XP4
     corner, slew, load = kit.corner(CORNER), 18.6 * PS, 1 * FF
     tau, vdd = slew / 0.6, corner.vdd
-    arc = next(a for a in arcs(MUX) if a.name == f"{MUX}/A0_A10_S0")
+    arc = _arc("A0_A10_S0")
     chain = characterize.load(CORNER, MUX)["arcs"][arc.name]["edges"][edge]["stage"]
     assert chain.stages[0].side is not None, "the model record has no side net; run zirc lib"
     [[waves]] = run_jobs([spice_job(arc, corner, edge, slew, load, step=0.05 * PS, stop=400 * PS)], 1)
