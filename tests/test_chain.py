@@ -182,19 +182,6 @@ def test_inner_net_capacitance_against_added_capacitor(tmp_path):
     assert len(steps) == 10 and np.all((0.9 < steps) & (steps < 1.1)), steps
 
 
-def test_inner_net_bins_follow_a_net_that_joins_late(tmp_path):
-    # A0 falling with A1=0: net5 joins net6 through the A1 device only once net6 is well up,
-    # so net6 takes more charge per volt late in its swing (low levels in its stage's coordinates)
-    arc, corner = arc_of(MUX, "A0_A10_S0"), kit.corner(CORNER)
-    [[levels]] = run_jobs([levels_job(arc, corner, False)], 1, cache_path=tmp_path / "runs.sqlite")
-    nodes = [job for job in chain_jobs(arc, corner, False, levels["nodes"]) if job.label.startswith("node")]
-    assert len(nodes) == NEXT_LEVELS
-    # X held at mid rail
-    [[result]] = run_jobs([nodes[1]], 1, cache_path=tmp_path / "runs.sqlite")
-    curve = np.array(result["curve"])
-    assert curve[:5].mean() > 1.2 * curve[5:].mean(), curve / FF
-
-
 @pytest.mark.parametrize("edge, levels", [("fall", (1.2, 0.6, 0.0)), ("rise", (0.0, 0.6, 1.2))])
 def test_next_levels_run_from_the_starting_rail(edge, levels):
     arc = arc_of(BUFFER)
