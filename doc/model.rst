@@ -1120,7 +1120,32 @@ fell from 1.48 to 2.80 (scalar capacitance) to 0.13 to 1.31. The output slew at
 slow inputs into light loads is still up to 13% slow (2.62 at
 ``slow_1p08V_m40C``), where ``net6`` moves slowly and ``net5`` follows it more
 closely than in any ramp of the bins. Such a node needs its own
-state with its device in the chain kernel (``todo:model/side-node``).
+state with its device in the chain kernel.
+
+The node is now that state, as ``net1`` of ``sg13g2_a21oi_1`` is in a
+one-stage arc (Side nets, above). Each of the four data arcs has one side net
+on its first link (``net5`` behind ``XP4`` and ``net3`` behind ``XN3`` from
+``A0``, ``net4`` behind ``XP2`` and ``net1`` behind ``XN1`` from ``A1``). The
+chain kernel keeps it after the stage blocks and before the RC tail, its device
+in a ninth row of the link's devices and its capacitance and kind in the
+link's ``caps``, and adds the device's current to ``net6``'s balance. The first
+link measures the side net's capacitance over its swing, and the ``net6`` runs
+hold it at its level after the edge, so its charge is no longer in the bins.
+With the side net held, the bins of ``net6`` agree to 0.01 fF on their mean
+and 0.26 fF in any bin between the 20 ps and 400 ps ramps, so the data arcs'
+``net6`` runs take the 20 ps ramp. ``sg13g2_buf_8`` and the select arcs keep
+the 400 ps one. A chain whose side device is held off gives the figures of the
+chain without it, bit for bit (``tests/test_side_chain.py``).
+
+The data arcs now pass their training points and decision samples at eight
+corners (0.76 at worst) and are written there, each pin with its default arc.
+At ``fast_1p32V_m40C`` all four still miss at 2507 ps into 1 fF, where ``X``
+comes out 5.3% to 6.4% fast (1.07 to 1.28). Before the change two of them
+passed there (0.94 and 0.95), so that corner lost them (``zirc lib`` of the
+merge of branch ``sideb``, 2026-12-21, and ``signoff/pending``). At 18.6 ps into
+1 fF (``typ_1p20V_25C``) ``net6`` and ``X`` meet the bound on both edges, and
+``net5``'s own 20% to 80% time misses on the edge where it stops short of its
+DC level (``todo:model/side-node``).
 
 Accuracy
 --------

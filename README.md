@@ -2,7 +2,7 @@
 
 Zirc characterises IHP SG13G2 standard-cell drivers with a charge-based driver model. The model is fitted to the kit's low-voltage MOS devices and calibrated against ngspice transients of the cells' own netlists, and the Liberty tables come from the model. Each written arc is compared with ngspice on points that the calibration never saw, and the Liberty files are read back by OpenSTA and Yosys.
 
-Today `make lib` characterises `sg13g2_inv_2`, `sg13g2_nand3_1`, `sg13g2_nor2_2`, `sg13g2_a21oi_1`, `sg13g2_buf_8` and `sg13g2_mux2_1` at all nine corners, and the Liberty holds each arc that passes its decision sample and its training points. `sg13g2_buf_8` and `sg13g2_mux2_1` are chains of two or three stages integrated as one system. Every cell is in the Liberty at every corner. `sg13g2_mux2_1` has its select arcs everywhere but its data arcs at two corners only, and some arcs of `sg13g2_nand3_1`, `sg13g2_nor2_2` and `sg13g2_a21oi_1` are left out too. `zirc nets` writes 32 RC nets of three families from the kit's wire data as detailed SPEF in `tests/cases/nets/`, reduces each to the O'Brien and Savarino pi, and writes that as reduced SPEF beside it. OpenSTA reads every file with every corner's Liberty (`doc/nets.rst`). `zirc dcalc` gives the driver-pin delay and slew of any net under four calculators (`doc/nets.rst`, Delay calculation), and `zirc bench nets` holds the ladder's pin and sink delay and slew and the Ceff pin delay to ngspice of the driver, the net and its sink cells on a sample of four nets at every corner (`reports/nets.md`). `zirc bench sta-nets` holds OpenSTA with the Zirc Liberty to the same runs, from the detailed and from the reduced SPEF. SDF and timed paths are planned in the same way. Everything not built and every arc left out stands in `signoff/pending`. The model is described in `doc/model.rst`, and the held-out results are in `reports/accuracy/heldout.md`.
+Today `make lib` characterises `sg13g2_inv_2`, `sg13g2_nand3_1`, `sg13g2_nor2_2`, `sg13g2_a21oi_1`, `sg13g2_buf_8` and `sg13g2_mux2_1` at all nine corners, and the Liberty holds each arc that passes its decision sample and its training points. `sg13g2_buf_8` and `sg13g2_mux2_1` are chains of two or three stages integrated as one system. Every cell is in the Liberty at every corner. `sg13g2_mux2_1` has its select arcs everywhere and its data arcs at eight corners, with the node of the branch that is not selected as a state of the chain kernel, and `sg13g2_a21oi_1` has `B1` with `A1=1, A2=0` at seven corners in the same way (`doc/model.rst`, Side nets). Some arcs of `sg13g2_nand3_1`, `sg13g2_nor2_2` and `sg13g2_a21oi_1` are left out, 39 arc-corners of 162 in all. `zirc nets` writes 32 RC nets of three families from the kit's wire data as detailed SPEF in `tests/cases/nets/`, reduces each to the O'Brien and Savarino pi, and writes that as reduced SPEF beside it. OpenSTA reads every file with every corner's Liberty (`doc/nets.rst`). `zirc dcalc` gives the driver-pin delay and slew of any net under four calculators (`doc/nets.rst`, Delay calculation), and `zirc bench nets` holds the ladder's pin and sink delay and slew and the Ceff pin delay to ngspice of the driver, the net and its sink cells on a sample of four nets at every corner (`reports/nets.md`). `zirc bench sta-nets` holds OpenSTA with the Zirc Liberty to the same runs, from the detailed and from the reduced SPEF. SDF and timed paths are planned in the same way. Everything not built and every arc left out stands in `signoff/pending`. The model is described in `doc/model.rst`, and the held-out results are in `reports/accuracy/heldout.md`.
 
 ## Prerequisites
 
