@@ -125,3 +125,36 @@ def test_cell_with_every_arc_missed_is_not_written(nor_build):
     assert path is None and not library.path_of(CORNER.name).exists()
     assert manifest["cells"] == {}
     assert manifest["excluded"] == [f"{NOR}/A_B0", f"{NOR}/B_A0"]
+
+
+# DEFAULT GROUP OVER SIDE STATES
+class Curved:
+    """Stand-in stage whose delay grows with the square root of the load and whose slew with the load."""
+
+    def __init__(self, delay_ps, per_root_ff_ps, slew_ps):
+        self.delay, self.per_root, self.slew = delay_ps * 1e-12, per_root_ff_ps * 1e-12, slew_ps * 1e-12
+
+    def evaluate(self, tau, load, drive=None, sc=None, c_p=None, lower=0.2, upper=0.8, fine=False, r_load=(),
+                 c_load=(), sink=None):
+        tau, load = np.broadcast_arrays(np.asarray(tau, float), np.asarray(load, float))
+        root = np.sqrt(load / 1e-15)
+        return self.delay + self.per_root * root + 0.3 * tau, self.slew + 2e-12 * load / 1e-15 + 0.2 * tau, tau
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_group_refines_on_each_state_alone(order):
+    # the two states cross near 4 fF, where the slowest of them has a kink
+    states = [Curved(40.0, 5.0, 10.0), Curved(20.0, 15.0, 30.0)]
+    states = [states[k] for k in order]
+    slews, loads = (list(axis / unit) for axis, unit in zip(characterize.grid(INV), (NS, PF)))
+    own = [library.edge_tables([stage], slews, loads)[:2] for stage in states]
+    index_1, index_2, delay, slew = library.edge_tables(states, slews, loads)
+    for axes in own:
+        assert set(axes[0]) <= set(index_1) and set(axes[1]) <= set(index_2)
+
+    # off the grid in both axes, and in the last interval of both, the default is within 1% of the slower state
+    from zirc.liberty import interp
+    for slew_ns, load_pf in ((0.05, 0.0123), (0.9 * slews[-1] + 0.1 * slews[-2], 0.9 * loads[-1] + 0.1 * loads[-2])):
+        got = interp.lookup(index_1, index_2, np.asarray(delay), slew_ns, load_pf)
+        want = max(float(s.evaluate(slew_ns * NS / 0.6, load_pf * PF)[0]) for s in states) / NS
+        assert got == pytest.approx(want, rel=0.01, abs=0)

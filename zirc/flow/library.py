@@ -44,16 +44,26 @@ def slowest(delays, slews):
 
 
 def edge_tables(stages, slews_ns, loads_pf):
-    """Refined axes and delay and slew tables of one edge, in ns, at each point the slowest of the stages."""
+    """Refined axes and delay and slew tables of one edge, in ns, at each point the slowest of the stages.
 
-    def batch(points):
-        slews = np.array([p[0] for p in points]) * NS
-        loads = np.array([p[1] for p in points]) * PF
-        results = [evaluate(stage, slews / 0.6, loads)[:2] for stage in stages]
-        delay, slew = slowest([r[0] for r in results], [r[1] for r in results])
-        return np.stack([delay, slew], axis=1) / NS
+    Several stages (a default group over side states) take the union of the axes that each refines to
+    alone. The slowest of them has a kink where two states cross, and refining that spent the whole budget
+    of added points beside it, which left an interval of the shipped loads five times wide unrefined.
+    """
 
-    index_1, index_2 = refine(slews_ns, loads_pf, lambda s, l: batch([(s, l)])[0], batch=batch)
+    def batch_of(group):
+        def batch(points):
+            slews = np.array([p[0] for p in points]) * NS
+            loads = np.array([p[1] for p in points]) * PF
+            results = [evaluate(stage, slews / 0.6, loads)[:2] for stage in group]
+            delay, slew = slowest([r[0] for r in results], [r[1] for r in results])
+            return np.stack([delay, slew], axis=1) / NS
+        return batch
+
+    batch = batch_of(stages)
+    axes = [refine(slews_ns, loads_pf, lambda s, l, one=batch_of([stage]): one([(s, l)])[0], batch=batch_of([stage]))
+            for stage in stages]
+    index_1, index_2 = (sorted(set().union(*(axis[which] for axis in axes))) for which in (0, 1))
     mesh_s, mesh_l = np.meshgrid(index_1, index_2, indexing="ij")
     values = batch(list(zip(mesh_s.ravel(), mesh_l.ravel())))
     delay = values[:, 0].reshape(mesh_s.shape)
