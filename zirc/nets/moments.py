@@ -53,14 +53,7 @@ def admittance(tree, pins=False, order=ORDER):
     Segments are taken in reverse order, so each node's admittance is whole before it is carried
     through the segment above it. With pins the sink pin capacitances are loads too.
     """
-    tree.check()
-    load = {node: _grounded(tree.capacitance.get(node, 0.0), order) for node in tree.nodes()}
-    if pins:
-        for sink in tree.sinks:
-            load[sink.node] = load[sink.node] + _grounded(sink.capacitance, order)
-    for segment in reversed(tree.segments):
-        load[segment.start] = load[segment.start] + _resistor(load[segment.end], segment.resistance)
-    return tuple(float(y) for y in load[tree.driver.node][1:])
+    return tuple(float(y) for y in _loads(tree, pins, order)[tree.driver.node][1:])
 
 
 def distributed(pieces, root, order=ORDER):
@@ -83,7 +76,7 @@ def errors(moments, reference):
 
 
 def _loads(tree, pins, order):
-    """Admittance expansion at every node, of the node and everything beyond it, by the traversal of admittance."""
+    """Admittance expansion at every node, of the node and everything beyond it."""
     tree.check()
     load = {node: _grounded(tree.capacitance.get(node, 0.0), order) for node in tree.nodes()}
     if pins:
