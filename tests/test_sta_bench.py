@@ -176,8 +176,9 @@ def canned(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setattr(sta_bench, "RUNS", tmp_path / "runs")
     spice = json.loads((CASES / f"{STEM}_ngspice.json").read_text())
-    monkeypatch.setattr(sta_bench.reference, "job", lambda point, header, netlist: point)
-    monkeypatch.setattr(sta_bench, "run_jobs", lambda jobs, workers: [[spice[point.input_edge]] for point in jobs])
+    monkeypatch.setattr(sta_bench.bench.reference, "job", lambda point, header, netlist: point)
+    monkeypatch.setattr(sta_bench.bench, "run_jobs",
+                        lambda jobs, workers: [[spice[point.input_edge]] for point in jobs])
     state = SimpleNamespace(texts={kind: _canned(kind) for kind in sta_bench.KINDS}, names=[], scripts=[])
 
     def run(script, name):
@@ -253,7 +254,8 @@ def test_a_crash_or_time_out_fails_the_bench(canned, monkeypatch, error):
 def test_bench_fails_on_a_missing_ngspice_sink(canned, monkeypatch):
     spice = json.loads((CASES / f"{STEM}_ngspice.json").read_text())
     spice["fall"]["sinks"] = []
-    monkeypatch.setattr(sta_bench, "run_jobs", lambda jobs, workers: [[spice[point.input_edge]] for point in jobs])
+    monkeypatch.setattr(sta_bench.bench, "run_jobs",
+                        lambda jobs, workers: [[spice[point.input_edge]] for point in jobs])
     with pytest.raises(BenchError, match=re.escape("ngspice gave [] for 1 sinks")):
         _bench()
 

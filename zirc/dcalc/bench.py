@@ -216,18 +216,27 @@ def _filtered(plan, chosen):
 
 def measure(corner, header, netlist, workers, chosen=None):
     """The sample's points at a corner, each with ngspice and every calculator, and the lines left out."""
+    plan = planned(corner, chosen)
+    rows = [_row(point, result) for point, result in zip(plan.points, reference_runs(plan, header, netlist, workers))]
+    return plan, rows
+
+
+def planned(corner, chosen=None):
+    """The CI sample of nets at a corner, filtered to the nets and drivers chosen."""
     plan = sample.of_corner(corner)
-    if chosen:
-        plan = _filtered(plan, chosen)
+    return _filtered(plan, chosen) if chosen else plan
+
+
+def reference_runs(plan, header, netlist, workers):
+    """ngspice of every point of the plan through the pool and the run cache, one result a point."""
     jobs = [reference.job(point, header, netlist) for point in plan.points]
     try:
         results = run_jobs(jobs, workers)
     except RuntimeError as error:
-        raise BenchError(f"{corner.name}: an ngspice run of the nets failed: {error}") from None
+        raise BenchError(f"{plan.corner.name}: an ngspice run of the nets failed: {error}") from None
     if len(results) != len(plan.points):
-        raise BenchError(f"{corner.name}: {len(results)} ngspice results for {len(plan.points)} points")
-    rows = [_row(point, result) for point, result in zip(plan.points, results)]
-    return plan, rows
+        raise BenchError(f"{plan.corner.name}: {len(results)} ngspice results for {len(plan.points)} points")
+    return results
 
 
 # OUTPUT

@@ -5,11 +5,10 @@ from dataclasses import dataclass
 
 from zirc import kit
 from zirc.cells.netlist import read_cell
-from zirc.dcalc import bench, reference, sample
+from zirc.dcalc import bench, sample
 from zirc.flow.bench import _signoff_environment
 from zirc.nets import spef, verilog
 from zirc.spice.deck import corner_header
-from zirc.spice.pool import run_jobs
 from zirc.sta import opensta
 
 RUNS = kit.ROOT / "build" / "sta_nets"
@@ -276,24 +275,12 @@ def run_design(points, kind, folder):
 def measure(corner, header, netlist, workers, chosen=None):
     """The sample's points at a corner, each with ngspice and OpenSTA on both SPEF kinds, and the lines left out."""
     try:
-        plan = sample.of_corner(corner)
+        plan = bench.planned(corner, chosen)
     except sample.SampleError as error:
         raise BenchError(str(error)) from None
-    if chosen:
-        names, cells = chosen
-        plan.points = [point for point in plan.points if point.tree.name in names and point.arc.cell in cells]
-        if not plan.points:
-            raise BenchError(f"{corner.name}: no point of the CI sample has net {' or '.join(names)} and driver "
-                             f"{' or '.join(cells)}")
 
     # ngspice, the very runs of zirc bench nets
-    jobs = [reference.job(point, header, netlist) for point in plan.points]
-    try:
-        results = run_jobs(jobs, workers)
-    except RuntimeError as error:
-        raise BenchError(f"{corner.name}: an ngspice run of the nets failed: {error}") from None
-    if len(results) != len(plan.points):
-        raise BenchError(f"{corner.name}: {len(results)} ngspice results for {len(plan.points)} points")
+    results = bench.reference_runs(plan, header, netlist, workers)
     spice = {id(point): _spice(point, result) for point, result in zip(plan.points, results)}
 
     rows = []
