@@ -9,6 +9,7 @@ from zirc.flow import characterize
 from zirc.flow.jobs.chain import chain_jobs
 from zirc.flow.jobs.levels import levels_job, link_levels_job
 from zirc.flow.jobs.link import link_jobs
+from zirc.flow.jobs.side import crossing
 from zirc.flow.jobs.waves import spice_job
 from zirc.model.arcs import arcs
 from zirc.model.chain import Chain
@@ -122,16 +123,6 @@ def _arc(name):
 
 
 # AGAINST NGSPICE
-def crossing(time, wave, level):
-    """First time the wave passes level, either way."""
-    above = wave >= level
-    hits = np.flatnonzero(above[:-1] != above[1:])
-    if not hits.size:
-        return np.nan
-    i = hits[0]
-    return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
-
-
 @pytest.mark.parametrize("edge", [pytest.param("rise", marks=pytest.mark.xfail(
     strict=True, reason="listed in signoff/pending as todo:model/side-node: net5's own 20-80% time, on the edge "
                         "where it stops short of its DC level, misses by 2.65 ps against a bound of 2.48 ps")),
