@@ -652,3 +652,9 @@ the repair. T4 and T10 name their own runs.
        is then 0.61.
      - ``tests/test_sink_charge.py`` and the ``ladder`` slew in
        ``nets_ratio``.
+   * - T32
+     - A default group took each transition from the state with the largest
+       delay, 1.93 of the bound at 2.1 ns into 1.7 fF (``sg13g2_a21oi_1`` ``B1``).
+     - high
+     - The largest transition over the states.
+     - ``tests/test_default_groups.py``

@@ -16,10 +16,19 @@ def test_slowest_state_in_the_other_order():
     assert slews.tolist() == [30.0, 50.0]
 
 
-def test_tie_takes_the_first_state():
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slew_is_the_largest_even_where_another_state_gives_the_delay(order):
+    delays = np.array([[2.0, 4.0], [1.9, 3.0]])[list(order)]
+    slews = np.array([[7.0, 40.0], [9.0, 30.0]])[list(order)]
+    largest_delay, largest_slew = slowest(delays, slews)
+    assert largest_delay.tolist() == [2.0, 4.0]
+    assert largest_slew.tolist() == [9.0, 40.0]
+
+
+def test_tie_of_delays_takes_the_larger_slew():
     delays, slews = slowest([[2.0], [2.0]], [[7.0], [9.0]])
     assert delays.tolist() == [2.0]
-    assert slews.tolist() == [7.0]
+    assert slews.tolist() == [9.0]
 
 
 @pytest.mark.parametrize("delays, slews", [([[1.0, 2.0]], [[1.0]]), ([1.0, 2.0], [1.0, 2.0]), (np.zeros((0, 3)), np.zeros((0, 3)))])

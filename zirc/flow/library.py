@@ -34,17 +34,19 @@ def scoped_path(corner_name, cells):
 
 
 def slowest(delays, slews):
-    """Per point, the largest delay over the side states and the slew of the state that gives it."""
+    """Per point, the largest delay and the largest slew over the side states.
+
+    The slew is taken on its own, not from the state with the largest delay, because two states can share a
+    delay within a picosecond while their slews lie 20% apart, and that state then changes between grid points.
+    """
     delays, slews = np.asarray(delays), np.asarray(slews)
     if delays.ndim != 2 or delays.shape != slews.shape or delays.shape[0] == 0:
         raise ValueError(f"expected one row per side state, got delays {delays.shape} and slews {slews.shape}")
-    state = np.argmax(delays, axis=0)
-    columns = np.arange(delays.shape[1])
-    return delays[state, columns], slews[state, columns]
+    return delays.max(axis=0), slews.max(axis=0)
 
 
 def edge_tables(stages, slews_ns, loads_pf):
-    """Refined axes and delay and slew tables of one edge, in ns, at each point the slowest of the stages.
+    """Refined axes and delay and slew tables of one edge, in ns, at each point the largest over the stages.
 
     Several stages (a default group over side states) take the union of the axes that each refines to
     alone. The slowest of them has a kink where two states cross, and refining that spent the whole budget
@@ -87,8 +89,8 @@ def timing_groups(cell, record, written_arcs):
         states[pin] = states.get(pin, 0) + 1
 
     groups = []
-    # One group per side state where a pin has several, and a default at the slowest of them. The
-    # default is written only when every state of the pin is, because it must be the slowest of all,
+    # One group per side state where a pin has several, and a default at the largest of them. The
+    # default is written only when every state of the pin is, because it must hold the largest of all,
     # and only when the states share a sense, so S of sg13g2_mux2_1 has its two conditional groups alone.
     for pin, entries in by_pin.items():
         senses = {entry["sense"] for entry in entries}
