@@ -1153,6 +1153,19 @@ DC level (``todo:model/side-node``).
 Accuracy
 --------
 
+The reference is ngspice of the kit's schematic SPICE netlists of the cells,
+which carry no wiring parasitics of the layout, and the tables and pin
+capacitances describe those netlists. Against the cells' extracted layouts
+both the delays and the pin capacitances miss the bound of 5% or 2 ps, and no
+check of the project compares with the layouts.
+
+Every table point is an edge from the settled DC state. An edge that follows
+the opposite edge within a few nanoseconds finds the floating nets of the
+unselected branch of ``sg13g2_mux2_1`` and of the stack of ``sg13g2_nand3_1``
+away from their DC levels, and its output transition then misses the bound,
+worst on ``X`` of ``sg13g2_mux2_1`` from ``A0`` and ``A1`` with slow inputs
+into light loads. The delays stay inside the bound.
+
 Every arc-edge has 49 shipped grid points. Eleven of them train the stage, and
 the other 38 and the 36 geometric midpoints of the grid's intervals are held
 out. Two fixed samples of six held-out points are taken from these, disjoint

@@ -1,6 +1,6 @@
 # Zirc
 
-Zirc characterises IHP SG13G2 standard-cell drivers with a charge-based driver model. The model is fitted to the kit's low-voltage MOS devices and calibrated against ngspice transients of the cells' own netlists, and the Liberty tables come from the model. Each written arc is compared with ngspice on points that the calibration never saw, and the Liberty files are read back by OpenSTA and Yosys.
+Zirc characterises IHP SG13G2 standard-cell drivers with a charge-based driver model. The model is fitted to the kit's low-voltage MOS devices and calibrated against ngspice transients of the cells' own netlists, and the Liberty tables come from the model. Those netlists are the kit's schematic SPICE netlists, which carry no wiring parasitics of the layout, and the tables and pin capacitances describe them. Against the cells' extracted layouts both the delays and the pin capacitances miss the bound of 5% or 2 ps, and no check of the project compares with the layouts. Each written arc is compared with ngspice on points that the calibration never saw, and the Liberty files are read back by OpenSTA and Yosys.
 
 Today `make lib` characterises `sg13g2_inv_2`, `sg13g2_nand3_1`, `sg13g2_nor2_2`, `sg13g2_a21oi_1`, `sg13g2_buf_8` and `sg13g2_mux2_1` at all nine corners, and the Liberty holds each arc that passes its decision sample and its training points. `sg13g2_buf_8` and `sg13g2_mux2_1` are chains of two or three stages integrated as one system. Every cell is in the Liberty at every corner. `sg13g2_mux2_1` has its select arcs everywhere and its data arcs at eight corners, with the node of the branch that is not selected as a state of the chain kernel, and `sg13g2_a21oi_1` has `B1` with `A1=1, A2=0` at seven corners in the same way (`doc/model.rst`, Side nets). Some arcs of `sg13g2_nand3_1`, `sg13g2_nor2_2` and `sg13g2_a21oi_1` are left out, 39 arc-corners of 162 in all. `zirc nets` writes 32 RC nets of three families from the kit's wire data as detailed SPEF in `tests/cases/nets/`, reduces each to the O'Brien and Savarino pi, and writes that as reduced SPEF beside it. OpenSTA reads every file with every corner's Liberty (`doc/nets.rst`). `zirc dcalc` gives the driver-pin delay and slew of any net under four calculators (`doc/nets.rst`, Delay calculation), and `zirc bench nets` holds the ladder's pin and sink delay and slew and the Ceff pin delay to ngspice of the driver, the net and its sink cells on a sample of four nets at every corner (`reports/nets.md`). `zirc bench sta-nets` holds OpenSTA with the Zirc Liberty to the same runs, from the detailed and from the reduced SPEF. SDF and timed paths are planned in the same way. Everything not built and every arc left out stands in `signoff/pending`. The model is described in `doc/model.rst`, and the held-out results are in `reports/accuracy/heldout.md`.
 
@@ -43,7 +43,7 @@ The `sta` commands read the Liberty files under `build/lib/`, so they need a `ma
 | `build/devices/CORNER.json` | the alpha-power fit of both devices at a corner |
 | `build/model/CORNER/CELL.json` | the model record of a cell: every arc-edge's calibration and its training and decision figures |
 | `build/model/misses.json` | every arc, cell or corner left out, with its measured error, which `zirc misses` holds to `signoff/pending` |
-| `build/lib/CORNER/sg13g2_zirc_CORNER.lib` | the Liberty of a corner, which signoff reads, with `arcs.json` listing the arcs that it holds |
+| `build/lib/CORNER/sg13g2_zirc_CORNER.lib` | the Liberty of a corner, which signoff reads, with `arcs.json` listing the arcs that it holds. A pin with several side states has a timing group with `when` for each, and its default group (no `when`) holds at each point the largest delay and the largest transition over those states, each taken on its own. OpenSTA takes the worst of the default and the conditional groups |
 | `build/lib/CORNER/scoped/` | Liberty files of scoped runs |
 | `build/cache/runs.sqlite` | the run cache |
 | `lib/sg13g2_zirc_typ_1p20V_25C.lib` | the committed sample of the typical corner, copied from `build/lib/` by a full `make lib` and compared with the built file by signoff's `rebuilt` check |
