@@ -519,7 +519,7 @@ arc is written at seven corners, and the default ``B1`` group with it, because
 the other two states of ``B1`` are written there as well. A group without
 ``when`` holds at each point the largest delay and the largest transition over
 the pin's side states, each taken on its own, and OpenSTA takes the worst of it
-and the conditional groups. It stays out at
+and the conditional groups. The arc stays out at
 ``slow_1p08V_m40C`` (training 1.03 on both edges) and at ``slow_1p08V_125C``
 (decision 1.04 rising), and both stand in ``signoff/pending``. A scoped
 ``zirc --jobs 3 accuracy --cell sg13g2_a21oi_1`` on commit 4d5fd62 ran the
