@@ -4,14 +4,12 @@ import numpy as np
 
 from zirc.cells import switch
 from zirc.flow.jobs.transient import tran_job
+from zirc.flow.library import NS, PF, TABLE
 from zirc.liberty import interp, read
 from zirc.liberty.header import text
 from zirc.model.arcs import arcs
 from zirc.model.calibrate import ratio
 from zirc.spice.pool import run_jobs
-
-NS, PF = 1e-9, 1e-12
-KINDS = {"fall": ("cell_fall", "fall_transition"), "rise": ("cell_rise", "rise_transition")}
 
 
 class DefaultError(ValueError):
@@ -43,7 +41,7 @@ def default_groups(path, cell):
 
 def values_at(tables, edge, slew_ns, load_pf):
     """Delay and transition of one edge, in ns, read as OpenSTA reads them."""
-    return tuple(float(interp.lookup(*tables[kind], slew_ns, load_pf)) for kind in KINDS[edge])
+    return tuple(float(interp.lookup(*tables[kind], slew_ns, load_pf)) for kind in TABLE[edge])
 
 
 def judge(delay, slew, state_delays, state_slews):
@@ -65,7 +63,7 @@ def centre(index_1, index_2, i, j):
 def probe_points(default, states, edge, named=(), count=2):
     """The last cell centre of the table and the count centres where the default reads furthest from its
     states' own tables, with any named points, as (slew ns, load pF)."""
-    index_1, index_2 = default[KINDS[edge][0]][:2]
+    index_1, index_2 = default[TABLE[edge][0]][:2]
     if len(index_1) < 2 or len(index_2) < 2:
         raise DefaultError(f"a {len(index_1)}x{len(index_2)} table has no point between its grid points")
     gaps = []
@@ -95,7 +93,7 @@ def check(corner, path, cells, named=None, workers=None):
             unknown = sorted(set(states) - set(by_condition))
             if unknown:
                 raise DefaultError(f"{path}: {cell} {pin} has when {', '.join(unknown)}, no side state of the cell")
-            for edge in KINDS:
+            for edge in TABLE:
                 points = probe_points(default, states, edge, named.get((cell, pin), ()))
                 first = len(jobs)
                 for when, tables in states.items():
