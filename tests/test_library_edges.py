@@ -154,12 +154,14 @@ def test_default_group_refines_on_each_state_alone(order):
 
     # off the grid in both axes, and in the last interval of both, the default is within 1% of the larger state
     from zirc.liberty import interp
-    for slew_ns, load_pf in ((0.05, 0.0123), (0.9 * slews[-1] + 0.1 * slews[-2], 0.9 * loads[-1] + 0.1 * loads[-2])):
+    # and at 2 fF, below the crossing, where the state with the larger delay has the smaller slew
+    for slew_ns, load_pf in ((0.05, 0.0123), (0.05, 0.002),
+                             (0.9 * slews[-1] + 0.1 * slews[-2], 0.9 * loads[-1] + 0.1 * loads[-2])):
         got = interp.lookup(index_1, index_2, np.asarray(delay), slew_ns, load_pf)
         want = max(float(s.evaluate(slew_ns * NS / 0.6, load_pf * PF)[0]) for s in states) / NS
         assert got == pytest.approx(want, rel=0.01, abs=0)
 
-        # the slew is the larger state's on both sides of the crossing of the delays
+        # the slew is the larger state's on either side of the crossing of the delays
         got = interp.lookup(index_1, index_2, np.asarray(slew), slew_ns, load_pf)
         want = max(float(s.evaluate(slew_ns * NS / 0.6, load_pf * PF)[1]) for s in states) / NS
         assert got == pytest.approx(want, rel=0.01, abs=0)
